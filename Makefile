@@ -1,0 +1,41 @@
+# LACUS build and verification
+
+CORNER ?= tt
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all loop vco vco-fit model layout extract datasheet plots tables test pytest signoff clean
+
+all: tables
+
+tables:
+	$(PYTHON) -m lacus.gmid
+
+loop:
+	$(PYTHON) benches/loop.py whole --corner $(CORNER)
+
+vco:
+	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+plots:
+	$(PYTHON) benches/plot_tuning.py
+	$(PYTHON) benches/plot_lock.py
+
+vco-fit model layout extract datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

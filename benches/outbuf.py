@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Output buffer testbench"""
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lacus import netlist, spice  # noqa: E402
+
+FREQUENCIES_GHZ = [3.9, 4.0, 4.1]
+TANK_DC_V = 0.85
+TANK_PEAK_V = 0.8
+SOURCE_OHM = 50.0
+LOAD_FF = 200.0
+STOP_NS = 6.0
+MEASURED_CYCLES = 8
+CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
+
+
+def deck_text(header, cells):
+    step_ps = 1e3 / (max(FREQUENCIES_GHZ) * 50)
+    lines = [
+        "* Output buffer at three frequencies",
+        f".include {header}",
+        f".include {cells}",
+        "",
+        "Vdd_bias vdd_bias 0 {vdd}",
+        "Xbias vdd_bias bias_p bias_i vbn vdd_bias 0 bias",
+        "Xbias_p_load bias_p bias_p 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",
+        "Xbias_i_load bias_i bias_i 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",
+        "",
+    ]
+    saves = []
+    for index, frequency in enumerate(FREQUENCIES_GHZ):
+        tag = f"f{index}"
+        lines += [
+            f"* {frequency} GHz, tank drive through {SOURCE_OHM:g} ohm",
+            f"Vdd_{tag} vdd_{tag} 0 {{vdd}}",
+            f"Vp_{tag} src_p_{tag} 0 SIN({TANK_DC_V} {TANK_PEAK_V} {frequency}g)",
+            f"Vn_{tag} src_n_{tag} 0 SIN({TANK_DC_V} {-TANK_PEAK_V} {frequency}g)",
+            f"Rp_{tag} src_p_{tag} ip_{tag} {SOURCE_OHM:g}",
+            f"Rn_{tag} src_n_{tag} in_{tag} {SOURCE_OHM:g}",
+            f"Xbuf_{tag} ip_{tag} in_{tag} op_{tag} on_{tag} vbn vdd_{tag} 0 outbuf",
+            f"Cload_p_{tag} op_{tag} 0 {LOAD_FF:g}f",
+            f"Cload_n_{tag} on_{tag} 0 {LOAD_FF:g}f",
+            "",
+        ]
+        saves += [f"v(op_{tag})", f"v(on_{tag})", f"v(src_p_{tag})", f"v(ip_{tag})", f"i(Vdd_{tag})"]
+    lines += [
+        ".option method=trap",
+        f".tran {step_ps:.2f}p {STOP_NS}n 0 {step_ps:.2f}p",
+        ".control",
+        "run",
+        f"wrdata outbuf_tran.txt {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saves
+
+
+def window(time, frequency, cycles=MEASURED_CYCLES):
+    """Mask of the last whole cycles of a run."""
+    time = numpy.asarray(time, dtype=float)
+    period = 1.0 / frequency
+    start = time[-1] - cycles * period
+    if start <= time[0]:
+        raise ValueError("run shorter than the measured cycles")
+    return (time >= start) & (time < start + cycles * period)
+
+
+def smallest_peak(time, differential, frequency, cycles=MEASURED_CYCLES):
+    """Smallest half peak-to-peak of the differential output over the last cycles."""
+    time = numpy.asarray(time, dtype=float)
+    differential = numpy.asarray(differential, dtype=float)
+    if time.size != differential.size or time.size < 20:
+        raise ValueError("waveform too short or garbled")
+    period = 1.0 / frequency
+    end = time[-1]
+    peaks = []
+    for cycle in range(cycles):
+        mask = (time >= end - (cycle + 1) * period) & (time < end - cycle * period)
+        if numpy.count_nonzero(mask) < 10:
+            raise ValueError("too few points a cycle")
+        part = differential[mask]
+        peaks.append((part.max() - part.min()) / 2)
+    return float(min(peaks))
+
+
+def duty_cycle(time, differential, frequency, cycles=MEASURED_CYCLES):
+    """Share of each cycle that the differential output is positive, from interpolated crossings."""
+    time = numpy.asarray(time, dtype=float)
+    differential = numpy.asarray(differential, dtype=float)
+    positive = differential > 0
+    rising = numpy.nonzero(~positive[:-1] & positive[1:])[0]
+    falling = numpy.nonzero(positive[:-1] & ~positive[1:])[0]
+
+    def exact(index):
+        fraction = -differential[index] / (differential[index + 1] - differential[index])
+        return time[index] + fraction * (time[index + 1] - time[index])
+
+    rises = exact(rising)
+    falls = exact(falling)
+    if rises.size < cycles + 1 or falls.size < cycles:
+        raise ValueError("output does not switch")
+    rises = rises[-(cycles + 1):]
+    shares = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > first) & (falls < second)]
+        if fall.size != 1:
+            raise ValueError("output switches more than once a cycle")
+        shares.append((fall[0] - first) / (second - first))
+    return float(numpy.mean(shares)), float(1.0 / numpy.mean(numpy.diff(rises)))
+
+
+def input_capacitance(time, source, node, resistance, frequency, cycles=MEASURED_CYCLES):
+    """Capacitance at the input fundamental, from the current through the source resistor."""
+    time = numpy.asarray(time, dtype=float)
+    mask = window(time, frequency, cycles)
+    omega = 2 * numpy.pi * frequency
+    basis = numpy.vstack([numpy.cos(omega * time[mask]), numpy.sin(omega * time[mask]),
+                          numpy.ones(numpy.count_nonzero(mask))]).T
+    current = (numpy.asarray(source, dtype=float) - numpy.asarray(node, dtype=float)) / resistance
+    current_fit = numpy.linalg.lstsq(basis, current[mask], rcond=None)[0]
+    voltage_fit = numpy.linalg.lstsq(basis, numpy.asarray(node, dtype=float)[mask], rcond=None)[0]
+    voltage = voltage_fit[0] - 1j * voltage_fit[1]
+    if abs(voltage) < 1e-3:
+        raise ValueError("no input signal")
+    admittance = (current_fit[0] - 1j * current_fit[1]) / voltage
+    return float(admittance.imag / omega)
+
+
+def supply_of(header_path):
+    for line in pathlib.Path(header_path).read_text().splitlines():
+        if line.lower().startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise spice.SimulationError(f"no vdd in {header_path}")
+
+
+def measure(corner, temp=None, vdd=None, label=None):
+    label = label or corner
+    run_dir = spice.run_folder(f"outbuf/{label}")
+    overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
+    header = spice.header(run_dir, corner, **overrides)
+    cells = netlist.bench_netlist(["outbuf", "bias"], run_dir)
+    deck, saves = deck_text(header, cells)
+    log, seconds = spice.run(deck, run_dir, "tones")
+    table = numpy.asarray(spice.read_table(run_dir / "outbuf_tran.txt"), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 * len(saves):
+        raise spice.SimulationError("outbuf_tran.txt has the wrong number of columns")
+    time = table[:, 0]
+    wave = {name: table[:, 2 * index + 1] for index, name in enumerate(saves)}
+    supply = supply_of(header)
+
+    result = {}
+    swings, duties, capacitances, powers = [], [], [], []
+    for index, frequency_ghz in enumerate(FREQUENCIES_GHZ):
+        tag = f"f{index}"
+        frequency = frequency_ghz * 1e9
+        differential = wave[f"v(op_{tag})"] - wave[f"v(on_{tag})"]
+        swing = smallest_peak(time, differential, frequency)
+        duty, measured = duty_cycle(time, differential, frequency)
+        if abs(measured - frequency) > 0.01 * frequency:
+            raise ValueError(f"output runs at {measured / 1e9:.3f} GHz, not {frequency_ghz} GHz")
+        capacitance = input_capacitance(time, wave[f"v(src_p_{tag})"], wave[f"v(ip_{tag})"],
+                                        SOURCE_OHM, frequency)
+        mask = window(time, frequency)
+        power = -float(numpy.mean(wave[f"i(Vdd_{tag})"][mask])) * supply
+        name = f"{frequency_ghz:.1f}".replace(".", "p")
+        result[f"swing_{name}_mv"] = 1e3 * swing
+        result[f"duty_{name}_pct"] = 100 * duty
+        swings.append(swing)
+        duties.append(duty)
+        capacitances.append(capacitance)
+        powers.append(power)
+    result["swing_min_mv"] = 1e3 * min(swings)
+    result["duty_worst_pct"] = 100 * max(duties, key=lambda duty: abs(duty - 0.5))
+    result["input_ff"] = 1e15 * max(capacitances)
+    result["power_mw"] = 1e3 * max(powers)
+    result["wall_s"] = seconds
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", help="tt, ss or ff (default $SIGNOFF_CORNER, else all three)")
+    parser.add_argument("--crossings", action="store_true", help="also run ss at -40 C and ff at 125 C, 1.71 V")
+    args = parser.parse_args()
+    given = os.environ.get("SIGNOFF_CORNER")
+    chosen = args.corner or ([given] if given else ["tt", "ss", "ff"])
+    runs = [(corner, None, None, corner) for corner in chosen]
+    if args.crossings:
+        runs += [(corner, temp, vdd, label) for label, (corner, temp, vdd) in CROSSINGS.items()]
+    failed = False
+    for corner, temp, vdd, label in runs:
+        print(f"outbuf: running {label}", flush=True)
+        try:
+            result = measure(corner, temp, vdd, label)
+        except (spice.SimulationError, ValueError) as error:
+            print(f"outbuf: {label} failed: {error}", flush=True)
+            failed = True
+            continue
+        prefix = "" if len(runs) == 1 else f"{label}."
+        for name, value in result.items():
+            print(f"{prefix}{name} = {value:.4g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

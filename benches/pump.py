@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+"""Charge pump testbench"""
+import argparse
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lacus import corners, netlist, spice  # noqa: E402
+
+CELLS = ["bias", "opamp", "cp", "lf"]
+DRIVERS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"]
+PUMPS = {"p": "ibias_p", "i": "ibias_i"}
+POINTS_V = [0.3, 0.6, 0.9, 1.2, 1.5]
+ERROR_POINTS_V = [0.3, 0.9, 1.5]
+MID_CODE = 9
+STEP = 1.076
+PERIOD_NS = 8.0
+PULSE_NS = 0.3
+EDGE_NS = 0.04
+FIRST_PULSE_NS = 2.0
+SETTLE_CYCLES = 9
+MEASURE_CYCLES = 3
+TIME_STEP_PS = 20.0
+PRESET_NS = 500.0
+FILTER_STOP_NS = 1000.0
+SETTLE_BAND = 0.01
+SIGNALS = ["up", "upb", "dn", "dnb"]
+
+# DC levels of the drive sources in each state (up, upb, dn, dnb)
+STATES = {"both": (1, 0, 1, 0), "idle": (0, 1, 0, 1)}
+
+
+def label(volts):
+    return f"{volts:.1f}".replace(".", "p")
+
+
+def instance(pump, volts):
+    return f"cp_{pump}{label(volts)}"
+
+
+def reference_current(pump, volts):
+    """Drain current of the pump's own reference diode."""
+    return f"@m.x{instance(pump, volts)}.xm1.msky130_fd_pr__nfet_01v8[id]"
+
+
+def sink_current(pump, volts):
+    """Drain current of the main sink, which is the dn current while dn is on."""
+    return f"@m.x{instance(pump, volts)}.xm20.msky130_fd_pr__nfet_01v8[id]"
+
+
+def pulse(high_during_pulse):
+    """Drive source text: a DC level for the static analyses and the coincident pulses for the transient."""
+    low, high = ("0", "{vdd}") if high_during_pulse else ("{vdd}", "0")
+    width = PULSE_NS - EDGE_NS
+    return (f"dc 0 pulse({low} {high} {FIRST_PULSE_NS}n {EDGE_NS}n {EDGE_NS}n "
+            f"{width:.3f}n {PERIOD_NS}n)")
+
+
+def alter_state(state, vdd):
+    lines = []
+    for signal, level in zip(SIGNALS, STATES[state]):
+        lines.append(f"alter Vsrc_{signal} dc={vdd if level else 0}")
+    return lines
+
+
+def alter_code(code, vdd):
+    return [f"alter Vt{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
+    lines = ["* Charge pump currents, trim and reset-pulse charge", f".include {header}", f".include {cells}"]
+    if seed is not None:
+        # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
+        lines.append(f".options seed={int(seed)}")
+    if drivers:
+        lines.append(f".include {drivers}")
+    lines += ["", "* supplies", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", ""]
+
+    # drive the four switch signals from shared sources, through two kit inverters for each point
+    lines.append("* switch drivers")
+    for signal in SIGNALS:
+        high = signal in ("up", "dn")
+        lines += [f"Vsrc_{signal} src_{signal} 0 {pulse(high)}"]
+        for volts in POINTS_V:
+            tag = label(volts)
+            lines += [
+                f"Rsrc_{signal}{tag} src_{signal} in_{signal}{tag} 100",
+                f"Xd1_{signal}{tag} in_{signal}{tag} 0 0 vdd vdd mid_{signal}{tag} sky130_fd_sc_hd__inv_1",
+                f"Xd2_{signal}{tag} mid_{signal}{tag} 0 0 vdd vdd {signal}{tag} sky130_fd_sc_hd__inv_4",
+            ]
+    lines.append("")
+
+    # trim and forcing inputs
+    lines += ["* trim code and forcing", *[f"Vt{bit} t{bit} 0 dc 0" for bit in range(4)],
+              "Vfup fup 0 dc 0", "Vfdn fdn 0 dc 0", ""]
+
+    # one bias cell for each held output voltage, feeding one pump of each kind
+    lines.append("* pumps on held outputs")
+    for volts in POINTS_V:
+        tag = label(volts)
+        lines += [f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias",
+                  f"Vhold{tag} hold{tag} 0 dc {volts}"]
+        for pump, reference in PUMPS.items():
+            name = instance(pump, volts)
+            bias_net = ("ibp" if pump == "p" else "ibi") + tag
+            lines += [f"X{name} up{tag} upb{tag} dn{tag} dnb{tag} out_{name} fup fdn t0 t1 t2 t3 {bias_net} vdd 0 cp",
+                      f"Vm_{name} out_{name} hold{tag} 0"]
+        lines.append("")
+
+    meters = [f"i(Vm_{instance(pump, volts)})" for pump in PUMPS for volts in POINTS_V]
+    references = [reference_current(pump, volts) for pump in PUMPS for volts in POINTS_V]
+    stop_ns = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_NS
+    control = [".option method=trap", ".control"]
+
+    # with up and dn both on, the output takes their difference and the replica loop sees only its own branch
+    control += alter_state("both", vdd)
+    for code in range(16 if trim else 0):
+        control += alter_code(code, vdd)
+        control.append("op")
+        for pump in PUMPS:
+            control += [f"let code{code}_{pump}_a = {sink_current(pump, 0.9)}", f"print code{code}_{pump}_a"]
+    control += alter_code(MID_CODE, vdd)
+
+    # dn current and the up excess of every instance at its own point
+    control.append("op")
+    for meter, reference, (pump, volts) in zip(meters, references, [(p, v) for p in PUMPS for v in POINTS_V]):
+        tag = f"{pump}{label(volts)}"
+        control += [f"let excess_{tag}_a = {meter}", f"print excess_{tag}_a"]
+        control += [f"let sink_{tag}_a = {sink_current(pump, volts)}", f"print sink_{tag}_a"]
+        control += [f"let ref_{tag}_a = {reference}", f"print ref_{tag}_a"]
+
+    # forcing currents with both switch paths idle
+    control += alter_state("idle", vdd)
+    for force, value in (("fup", "up"), ("fdn", "dn")):
+        control.append(f"alter V{force} dc={vdd}")
+        control.append("op")
+        for pump in PUMPS:
+            control += [f"let force_{value}_{pump}_a = i(Vm_{instance(pump, 0.9)})", f"print force_{value}_{pump}_a"]
+        control.append(f"alter V{force} dc=0")
+
+    # coincident pulses, charge over whole cycles
+    control.append(f"tran {TIME_STEP_PS}p {stop_ns}n 0 {TIME_STEP_PS}p")
+    control.append(f"wrdata charge.txt {' '.join(meters)}")
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def filter_deck_text(header, cells):
+    """Loop filter values, vcm start-up and the vi preset."""
+    lines = [
+        "* Loop filter values and settling", f".include {header}", f".include {cells}", "",
+        "* values with vcm held",
+        "Vdd vdd 0 {vdd}",
+        "Vcm cm 0 {vdd/2}",
+        "Vp vp cm dc 0.2 ac 1",
+        "Vi vi 0 dc 0.9 ac 1",
+        "Xvalues vp vi cm 0 vdd 0 lf",
+        "",
+        "* vcm from a supply ramp, then the preset of vi from 0.3 V",
+        "Vramp vdd_ramp 0 pwl(0 0 10n {vdd})",
+        f"Vpreset preset 0 pwl(0 0 {PRESET_NS}n 0 {PRESET_NS + 0.04}n {{vdd}})",
+        "Xsettle vp_settle vi_settle vcm_settle preset vdd_ramp 0 lf",
+        ".ic v(vi_settle)=0.3",
+        "",
+        ".option method=trap",
+        ".control",
+        "op",
+        "let rp_ohm = 0.2 / (-i(Vp))",
+        "print rp_ohm",
+        "ac lin 1 20e6 20e6",
+        "let cp_f = imag(-i(Vp)) / (2 * pi * 20e6)",
+        "let ci_f = imag(-i(Vi)) / (2 * pi * 20e6)",
+        "print cp_f ci_f",
+        f"tran 0.5n {FILTER_STOP_NS}n 0 0.5n uic",
+        "wrdata filter.txt v(vcm_settle) v(vi_settle) v(vdd_ramp)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def broken_loop_cell(netlist_text):
+    """The pump with its replica loop opened at the op-amp input, for the loop gain."""
+    match = re.search(r"^\.subckt cp .*?^\.ends cp", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError("no cp subcircuit in the netlist")
+    text = match.group(0)
+    amplifier = re.compile(r"^(Xamp )vrep( out vpg ibias vdd vss opamp)", re.MULTILINE)
+    if not amplifier.search(text):
+        raise spice.SimulationError("replica amplifier not found in cp")
+    text = amplifier.sub(r"\1vrep_in\2\nLbreak vrep vrep_in 1e9\nCbreak vrep_in inject 1", text)
+    text = re.sub(r"^\.subckt cp (.*)$", r".subckt cp_open \1 inject", text, count=1, flags=re.MULTILINE)
+    return re.sub(r"^\.ends cp", ".ends cp_open", text, flags=re.MULTILINE)
+
+
+def loop_deck_text(header, cells, open_cell, vdd):
+    """Loop gain of the replica loop of both pumps at three output voltages, paths idle."""
+    lines = ["* Replica loop gain", f".include {header}", f".include {cells}", f".include {open_cell}", "",
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vidle_high high 0 {vdd}",
+             *[f"Vt{bit} t{bit} 0 dc {vdd if (MID_CODE >> bit) & 1 else 0}" for bit in range(4)], ""]
+    vectors = []
+    for volts in ERROR_POINTS_V:
+        tag = label(volts)
+        lines += [f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias", f"Vhold{tag} hold{tag} 0 dc {volts}"]
+        for pump in PUMPS:
+            name = f"{pump}{tag}"
+            bias_net = ("ibp" if pump == "p" else "ibi") + tag
+            lines += [f"Xopen_{name} 0 high 0 high hold{tag} 0 0 t0 t1 t2 t3 {bias_net} vdd 0 inject_{name} cp_open",
+                      f"Vinject_{name} inject_{name} 0 dc 0 ac 1"]
+            vectors.append(name)
+        lines.append("")
+    control = [".control", "ac dec 40 1e3 1e10"]
+    names = []
+    for name in vectors:
+        control += [f"let gain_{name} = -v(xopen_{name}.vrep) / v(xopen_{name}.vrep_in)",
+                    f"let db_{name} = db(gain_{name})",
+                    f"let phase_{name} = 180 / pi * cph(gain_{name})"]
+        names += [f"db_{name}", f"phase_{name}"]
+    control += [f"wrdata loop.txt {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", vectors
+
+
+# measurements
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Unity-gain frequency and phase margin of a loop gain whose DC phase is near 0."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    gain_db = numpy.asarray(gain_db, dtype=float)
+    phase_deg = numpy.asarray(phase_deg, dtype=float)
+    if frequency.size < 3 or not (frequency.shape == gain_db.shape == phase_deg.shape):
+        raise ValueError("loop gain too short or garbled")
+    if not (numpy.all(numpy.isfinite(gain_db)) and numpy.all(numpy.isfinite(phase_deg))):
+        raise ValueError("loop gain holds non-finite values")
+    if gain_db[0] <= 0:
+        raise ValueError("loop gain starts below unity")
+    below = numpy.nonzero(gain_db <= 0)[0]
+    if below.size == 0:
+        raise ValueError("loop gain never falls to unity")
+    index = int(below[0])
+    fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+    crossing = numpy.exp(numpy.log(frequency[index - 1])
+                         + fraction * (numpy.log(frequency[index]) - numpy.log(frequency[index - 1])))
+    unwrapped = numpy.degrees(numpy.unwrap(numpy.radians(phase_deg)))
+    phase = unwrapped[index - 1] + fraction * (unwrapped[index] - unwrapped[index - 1])
+    return float(crossing), float(180.0 + phase - 360.0 * round(unwrapped[0] / 360.0))
+
+
+def settle_time(time, values, target, start, band):
+    """Time from start until values stay within band of target."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 10 or time.shape != values.shape:
+        raise ValueError("waveform too short or garbled")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("waveform holds non-finite values")
+    if band <= 0:
+        raise ValueError("band must be positive")
+    after = time >= start
+    outside = after & (numpy.abs(values - target) > band)
+    if not numpy.any(after):
+        raise ValueError("waveform ends before start")
+    if not numpy.any(outside):
+        return 0.0
+    last = int(numpy.nonzero(outside)[0][-1])
+    if last + 1 >= time.size:
+        raise ValueError("waveform never settles within the band")
+    return float(time[last + 1] - start)
+
+
+def mismatch_pct(up, down):
+    """Worst |up - down| over the sweep, as a share of their mean, in percent."""
+    up = numpy.asarray(up, dtype=float)
+    down = numpy.asarray(down, dtype=float)
+    if up.size == 0 or up.shape != down.shape:
+        raise ValueError("up and down sweeps are empty or of different length")
+    if not (numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down))):
+        raise ValueError("sweep holds non-finite values")
+    mean = 0.5 * (up + down)
+    if numpy.any(mean <= 0):
+        raise ValueError("a pump current is zero or of the wrong sign")
+    return float(numpy.max(numpy.abs(up - down) / mean) * 100.0)
+
+
+def static_error_ps(charge_c, current_a, cycles):
+    """Timing offset that cancels the net charge of one cycle: t = Q / I."""
+    if cycles <= 0:
+        raise ValueError("no cycles measured")
+    if not numpy.isfinite(charge_c) or not numpy.isfinite(current_a):
+        raise ValueError("charge or current is not a number")
+    if current_a <= 0:
+        raise ValueError("pump current must be positive")
+    return charge_c / cycles / current_a * 1e12
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    if not all(numpy.isfinite(value) for value in values):
+        raise ValueError("a value is not a number")
+    return max(values, key=abs)
+
+
+def trim_error_pct(currents, reference):
+    """Worst deviation of the code currents from reference x STEP^(code - MID_CODE), in percent."""
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.shape != (16,):
+        raise ValueError("expected one current for each of the 16 codes")
+    if reference <= 0 or numpy.any(currents <= 0):
+        raise ValueError("currents must be positive")
+    ideal = reference * STEP ** (numpy.arange(16) - MID_CODE)
+    return float(numpy.max(numpy.abs(currents / ideal - 1.0)) * 100.0)
+
+
+def trim_step_spread_pct(currents):
+    """Worst deviation of each code-to-code ratio from STEP, in percent."""
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.shape != (16,) or numpy.any(currents <= 0):
+        raise ValueError("expected 16 positive currents")
+    ratios = currents[1:] / currents[:-1]
+    return float(numpy.max(numpy.abs(ratios / STEP - 1.0)) * 100.0)
+
+
+def sweep_columns(rows, count):
+    table = numpy.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 * count:
+        raise spice.SimulationError(f"expected {2 * count} columns, got {table.shape}")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def required(found, name):
+    if name not in found:
+        raise spice.SimulationError(f"figure {name} missing from the log")
+    return found[name]
+
+
+def cycle_charges(time, current, period, count):
+    """Charge of each whole cycle, trapezoidal like the integration itself."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.size < 4 or time.shape != current.shape:
+        raise ValueError("waveform too short or garbled")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(current))):
+        raise ValueError("waveform holds non-finite values")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if time[0] > 0 or time[-1] < count * period * (1 - 1e-9):
+        raise ValueError("waveform does not cover every cycle")
+    edges = numpy.arange(count + 1) * period
+    charge = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (current[1:] + current[:-1]) * numpy.diff(time))])
+    at_edges = numpy.interp(edges, time, charge)
+    return numpy.diff(at_edges)
+
+
+def settled_charge(cycles):
+    """Charge a cycle once the loops inside the pump have settled.
+
+    The last three cycles are extrapolated as a geometric series, because the
+    dump follower settles over tens of cycles. The larger in magnitude of the
+    last cycle and the extrapolated value is returned.
+    """
+    cycles = numpy.asarray(cycles, dtype=float)
+    if cycles.size < 3:
+        raise ValueError("fewer than three cycles")
+    if not numpy.all(numpy.isfinite(cycles)):
+        raise ValueError("a cycle charge is not a number")
+    first, second, last = cycles[-3:]
+    estimate = last
+    step, previous = last - second, second - first
+    if previous != 0.0:
+        ratio = step / previous
+        if 0.0 < ratio < 0.95:
+            estimate = last + step * ratio / (1.0 - ratio)
+    return float(estimate if abs(estimate) > abs(last) else last), float(last)
+
+
+def kit_drivers(run_dir, cells_path):
+    """Kit inverters for the drivers, unless the leaf netlist already holds them."""
+    text = pathlib.Path(cells_path).read_text()
+    missing = [name for name in DRIVERS if not re.search(rf"^\.subckt\s+{name}\s", text, re.MULTILINE | re.IGNORECASE)]
+    if not missing:
+        return None
+    path = pathlib.Path(run_dir) / "drivers.spice"
+    path.write_text(netlist.kit_subckts(missing))
+    return path
+
+
+def measure(corner, seed=None):
+    if seed is None:
+        seed = os.environ.get("SIGNOFF_SEED")
+    run_dir = spice.run_folder(f"pump/{corner}" + (f"_seed{seed}" if seed is not None else ""))
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = spice.header(run_dir, corner)
+    else:
+        header = spice.header(run_dir, corner, mismatch=seed is not None)
+    cells = netlist.bench_netlist(CELLS, run_dir)
+    drivers = kit_drivers(run_dir, cells)
+    vdd = corners.corner(corner)["vdd"]
+    if os.environ.get("SIGNOFF_HEADER"):
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.MULTILINE)
+        if match:
+            vdd = float(match.group(1))
+    print(f"pump: corner {corner}, vdd {vdd} V, seed {seed}, running ngspice", flush=True)
+    trim = seed is None
+    log, seconds = spice.run(deck_text(header, cells, drivers, vdd, trim, seed), run_dir, "pump")
+    print(f"pump: simulation done in {seconds:.1f} s", flush=True)
+    result = evaluate(run_dir, log, trim)
+    if trim:
+        print("pump: replica loop gain", flush=True)
+        open_cell = pathlib.Path(run_dir) / "cp_open.spice"
+        open_cell.write_text(broken_loop_cell(pathlib.Path(cells).read_text()))
+        deck, vectors = loop_deck_text(header, cells, open_cell, vdd)
+        spice.run(deck, run_dir, "loop")
+        result.update(evaluate_loop(run_dir, vectors))
+        print("pump: loop filter", flush=True)
+        log, seconds = spice.run(filter_deck_text(header, cells), run_dir, "filter")
+        result.update(evaluate_filter(run_dir, log, vdd))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return result
+
+
+def evaluate_loop(run_dir, vectors):
+    """Worst phase margin of the replica loops, and the unity-gain frequency of each pump."""
+    table = numpy.asarray(spice.read_table(pathlib.Path(run_dir) / "loop.txt"), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 4 * len(vectors):
+        raise spice.SimulationError(f"loop gain table has shape {table.shape}")
+    result = {}
+    margins = []
+    for index, name in enumerate(vectors):
+        frequency = table[:, 4 * index]
+        crossing, margin = phase_margin(frequency, table[:, 4 * index + 1], table[:, 4 * index + 3])
+        prefix = "ip" if name.startswith("p") else "ii"
+        result[f"{prefix}_loop_ugf_{name[1:]}_mhz"] = crossing / 1e6
+        result[f"{prefix}_loop_pm_{name[1:]}_deg"] = margin
+        margins.append(margin)
+    result["loop_pm_deg"] = min(margins)
+    return result
+
+
+def evaluate_filter(run_dir, log, vdd):
+    """Filter values and settling times of one finished filter run."""
+    found = spice.figures(log)
+    result = {
+        "rp_kohm": required(found, "rp_ohm") / 1e3,
+        "cp_pf": required(found, "cp_f") * 1e12,
+        "ci_pf": required(found, "ci_f") * 1e12,
+    }
+    time, (vcm, vi, supply) = sweep_columns(spice.read_table(pathlib.Path(run_dir) / "filter.txt"), 3)
+    half = 0.5 * vdd
+    before = time < PRESET_NS * 1e-9
+    result["vcm_settle_ns"] = settle_time(time[before], vcm[before], half, 0.0, SETTLE_BAND * half) * 1e9
+    step = abs(half - 0.3)
+    result["preset_settle_ns"] = settle_time(time, vi, half, PRESET_NS * 1e-9, SETTLE_BAND * step) * 1e9
+    return result
+
+
+def evaluate(run_dir, log, trim):
+    """Figures of one finished run."""
+    found = spice.figures(log)
+    result = {}
+
+    # currents at each point
+    mismatches = []
+    currents = {}
+    for pump in PUMPS:
+        prefix = "ip" if pump == "p" else "ii"
+        for volts in POINTS_V:
+            tag = f"{pump}{label(volts)}"
+            down = required(found, f"sink_{tag}_a")
+            up = down + required(found, f"excess_{tag}_a")
+            currents[tag] = (up, down, required(found, f"ref_{tag}_a"))
+            mismatches.append(mismatch_pct([up], [down]))
+            result[f"{prefix}_mismatch_{label(volts)}_pct"] = 100.0 * (up - down) / (0.5 * (up + down))
+            if volts == 0.9:
+                result[f"{prefix}_up_ua"] = up * 1e6
+                result[f"{prefix}_dn_ua"] = down * 1e6
+                result[f"{prefix}_ref_ua"] = currents[tag][2] * 1e6
+    result["mismatch_pct"] = max(mismatches)
+
+    # trim codes
+    for pump in PUMPS if trim else []:
+        prefix = "ip" if pump == "p" else "ii"
+        codes = [required(found, f"code{code}_{pump}_a") for code in range(16)]
+        for code, value in enumerate(codes):
+            result[f"{prefix}_code{code}_ua"] = value * 1e6
+        result[f"{prefix}_trim_error_pct"] = trim_error_pct(codes, currents[f"{pump}0p9"][2])
+        result[f"{prefix}_trim_step_pct"] = trim_step_spread_pct(codes)
+
+    # forcing
+    for pump in PUMPS:
+        prefix = "ip" if pump == "p" else "ii"
+        result[f"{prefix}_force_up_ua"] = required(found, f"force_up_{pump}_a") * 1e6
+        result[f"{prefix}_force_dn_ua"] = -required(found, f"force_dn_{pump}_a") * 1e6
+
+    # static phase error from the net charge of coincident pulses
+    tags = [(pump, volts) for pump in PUMPS for volts in POINTS_V]
+    time, waves = sweep_columns(spice.read_table(run_dir / "charge.txt"), len(tags))
+    errors = {}
+    for (pump, volts), wave in zip(tags, waves):
+        prefix = "ip" if pump == "p" else "ii"
+        tag = f"{pump}{label(volts)}"
+        cycles = cycle_charges(time, wave, PERIOD_NS * 1e-9, SETTLE_CYCLES + MEASURE_CYCLES)
+        charge, last = settled_charge(cycles)
+        up, down, _ = currents[tag]
+        errors[tag] = static_error_ps(charge, 0.5 * (up + down), 1)
+        result[f"{prefix}_error_{label(volts)}_ps"] = errors[tag]
+        result[f"{prefix}_last_cycle_{label(volts)}_ps"] = static_error_ps(last, 0.5 * (up + down), 1)
+        result[f"{prefix}_charge_{label(volts)}_fc"] = charge * 1e15
+    result["static_error_ps"] = abs(worst_magnitude([errors[f"i{label(volts)}"] for volts in ERROR_POINTS_V]))
+    result["ip_static_error_ps"] = abs(worst_magnitude([errors[f"p{label(volts)}"] for volts in ERROR_POINTS_V]))
+
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="mismatch sample, as SIGNOFF_SEED gives it")
+    args = parser.parse_args()
+    try:
+        result = measure(args.corner, args.seed)
+    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"pump: FAILED: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

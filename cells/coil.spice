@@ -1,0 +1,14 @@
+* Centre-tapped tank coil
+.subckt coil tp tn ct vss
+
+* series branches
+L1 tp xp 1.07n $ half coil at the regime border, from the oscillator sizing
+R1 xp ct 2.69 $ Q = 10 at 4 GHz
+L2 tn xn 1.07n $ matches L1
+R2 xn ct 2.69 $ matches R1
+
+* winding capacitance
+C1 tp vss 20f $ winding estimate, outer turns
+C2 tn vss 20f $ winding estimate, outer turns
+C3 ct vss 10f $ winding estimate, centre tap
+.ends coil

@@ -1,0 +1,69 @@
+"""Corner headers for plain ngspice runs."""
+import os
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lacus.limits.toml"
+
+RES_PARAMETERS = {"high": "high", "low": "low", None: "nom"}
+RESCAP_NAMES = {"high": "high", "low": "low", None: "typical"}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}, expected one of {sorted(table)}")
+    return table[name]
+
+
+def pdk_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise RuntimeError(f"kit models not found under {path}")
+    return path
+
+
+def header_text(name, temp=None, vdd=None, vosc=None, mismatch=False):
+    entry = corner(name)
+    models = pdk_path()
+    process = entry["process"]
+    res = entry.get("res")
+    cap = entry.get("cap")
+    temp = entry["temp"] if temp is None else temp
+    vdd = entry["vdd"] if vdd is None else vdd
+    vosc = entry["params"]["vosc"] if vosc is None else vosc
+    switch = 1 if mismatch else 0
+    rescap = f"res_{RESCAP_NAMES[res]}__cap_{RESCAP_NAMES[cap]}"
+    lines = [
+        f"* {name}",
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {models}/continuous/parameters_fet_{process}.spice",
+        f".include {models}/continuous/parameters_res_{RES_PARAMETERS[res]}.spice",
+        f".include {models}/continuous/parameters_cap_{RES_PARAMETERS[cap]}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {models}/continuous/models_{part}.spice")
+    lines += [
+        f".include {models}/corners/{process}.spice",
+        f".include {models}/corners/{process}/specialized_cells.spice",
+        f".include {models}/rescap/{rescap}.spice",
+        f".include {models}/rescap/{rescap}__lin.spice",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param vosc={vosc}",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,329 @@
+"""Cross-coupled LC-tank oscillator sizing."""
+import argparse
+import itertools
+import math
+import sys
+
+import numpy as np
+
+FREQUENCY = 4.0e9
+COIL_Q = 10.0
+POWER_BUDGET = 6.0e-3
+TAP = {"tt": 0.900, "ss": 0.855, "ff": 0.945}
+PAIR_LENGTH = 0.15
+BORDER_FRACTION = 0.1
+STRESS_LIMIT = 1.95
+
+# K0 fit for SKY130 nfet_01v8 at L = 0.15 um, refitted from ngspice points at tt
+XI = 1.1361
+K0_EXPONENT = 0.0834
+
+
+def coil_series_resistance(inductance, omega, quality=COIL_Q):
+    """R of a coil half with quality factor Q at omega."""
+    return omega * inductance / quality
+
+
+def parallel_resistance(resistance, quality):
+    """R_eq = R(1 + Q^2), the series-to-parallel step of the cross-coupled LC-tank oscillator analysis,
+    section Output voltage amplitude."""
+    return resistance * (1 + quality**2)
+
+
+def parallel_inductance(inductance, quality):
+    """L_eq = L(1 + 1/Q^2)."""
+    return inductance * (1 + 1 / quality**2)
+
+
+def dc_level(tap, resistance, a0):
+    """A0 = Vtap - R a0."""
+    return tap - resistance * a0
+
+
+def first_harmonic_cosine(a0_level, vt):
+    """A1 = sqrt(A0 (A0 - 2 VT)), zero where the root is imaginary."""
+    square = a0_level * (a0_level - 2 * vt)
+    return math.sqrt(square) if square > 0 else 0.0
+
+
+def first_part(a0_level, vt):
+    """pi (A0 + VT) / 4, the supply-set part of B1."""
+    return math.pi * (a0_level + vt) / 4
+
+
+def second_part(x, r_eq):
+    """pi / (2 x R_eq), the part of B1 set by the pair and the tank loss."""
+    return math.pi / (2 * x * r_eq)
+
+
+def first_harmonic_sine(a0_level, vt, x, r_eq):
+    """B1 from the sine balance of the first harmonic (the cross-coupled LC-tank oscillator analysis,
+    section Output voltage amplitude).
+
+    Where A1 is real, B1 = pi(A0 + VT)/4 - pi/(2 x R_eq). Where A0 < 2 VT the cosine
+    balance only holds with A1 = 0, and B1 is the root of B1^2 - P B1 - A0 (A0/2 - VT) = 0
+    with P the difference of the same two parts, so both forms meet at A0 = 2 VT.
+    """
+    half = first_part(a0_level, vt) - second_part(x, r_eq)
+    square = a0_level * (a0_level - 2 * vt)
+    if square >= 0:
+        return half
+    return (half + math.sqrt(max(half**2 + 2 * square, 0.0))) / 2
+
+
+def amplitude(a1, b1):
+    """Amplitude of the first harmonic, sqrt(A1^2 + B1^2)."""
+    return math.hypot(a1, b1)
+
+
+def dc_current(x, a0_level, vt, a1, b1):
+    """a0 = x [A0 (A0/2 - VT)/2 + (A0 + VT) B1/pi - 3 (A1^2 + B1^2)/8], DC current of each transistor.
+
+    This is the mean of the triode current over the conducting half period (the cross-coupled
+    LC-tank oscillator analysis, section Power consumption).
+    """
+    return x * (a0_level * (a0_level / 2 - vt) / 2 + (a0_level + vt) * b1 / math.pi
+                - 3 * (a1**2 + b1**2) / 8)
+
+
+def border_x(a0_level, vt, r_eq, fraction=BORDER_FRACTION):
+    """x at which the second part of B1 is the given fraction of the first part.
+
+    The analysis (section Discussion) puts the border where the second part becomes much smaller
+    than the first. A tenth is taken here, where doubling the pair adds only about 6% of amplitude.
+    """
+    return 2 / (fraction * (a0_level + vt) * r_eq)
+
+
+def regime(x, a0_level, vt, r_eq, fraction=BORDER_FRACTION):
+    """'voltage' past the border, else 'current'."""
+    return "voltage" if second_part(x, r_eq) <= fraction * first_part(a0_level, vt) else "current"
+
+
+def operating_point(x, vt, inductance, tap, omega=2 * math.pi * FREQUENCY, quality=COIL_Q, iterations=20):
+    """Amplitude, DC level and DC current, with A0 solved against the coil's series drop.
+
+    The coil's R is the one that gives Q at the design frequency, and R_eq is taken at omega.
+    """
+    resistance = coil_series_resistance(inductance, 2 * math.pi * FREQUENCY, quality)
+    r_eq = parallel_resistance(resistance, omega * inductance / resistance)
+    a0 = 0.0
+    for _ in range(iterations):
+        level = dc_level(tap, resistance, a0)
+        a1 = first_harmonic_cosine(level, vt)
+        b1 = first_harmonic_sine(level, vt, x, r_eq)
+        a0 = max(dc_current(x, level, vt, a1, b1), 0.0)
+    level = dc_level(tap, resistance, a0)
+    return {"A0": level, "A1": a1, "B1": b1, "amplitude": amplitude(a1, b1), "a0": a0,
+            "power": 2 * a0 * tap, "R": resistance, "R_eq": r_eq}
+
+
+def k0(width, inductance, capacitance, xi=XI, exponent=K0_EXPONENT):
+    """K0 = xi (C / (L W))^p, with C in pF, L in nH and W in um.
+
+    The form falls as W and L grow and rises with C. The analysis (section Frequency of oscillation)
+    has p = 1/2, and for SKY130 p is refitted with xi because K0 varies far less with W here.
+    """
+    return xi * ((capacitance * 1e12) / ((inductance * 1e9) * width)) ** exponent
+
+
+def free_running_omega(inductance, capacitance, quality=COIL_Q):
+    """1 / sqrt(L_eq C) of the half-circuit tank."""
+    return 1 / math.sqrt(parallel_inductance(inductance, quality) * capacitance)
+
+
+def conduction_time(omega, level, k0_value, k1):
+    """tau = arcsin((A0 - K0)/K1)/omega, the time the ringing takes to fall from A0 to K0."""
+    ratio = (level - k0_value) / k1
+    if not -1 <= ratio <= 1:
+        raise ValueError(f"K0 = {k0_value:.3f} V is outside the swing {level:.3f} +- {k1:.3f} V")
+    return math.asin(ratio) / omega
+
+
+def frequency(inductance, capacitance, width, level, k1, xi=XI, exponent=K0_EXPONENT, quality=COIL_Q,
+              k0_value=None):
+    """f = 1/Tn with Tn = 2 pi / omega + 2 tau (section Frequency of oscillation)."""
+    omega = free_running_omega(inductance, capacitance, quality)
+    k0_value = k0(width, inductance, capacitance, xi, exponent) if k0_value is None else k0_value
+    tau = conduction_time(omega, level, k0_value, k1)
+    return 1 / (2 * math.pi / omega + 2 * tau)
+
+
+def k0_from_measurement(measured_frequency, inductance, capacitance, level, k1, quality=COIL_Q):
+    """K0 that makes the frequency equation give the measured frequency."""
+    omega = free_running_omega(inductance, capacitance, quality)
+    tau = (1 / measured_frequency - 2 * math.pi / omega) / 2
+    return level - k1 * math.sin(omega * tau)
+
+
+def fit_xi(points):
+    """Least-squares xi and exponent of ln K0 = ln xi + p ln(C/(L W)) over points of (K0, W um, L H, C F)."""
+    measured = np.array([k for k, _, _, _ in points])
+    if len(points) < 3 or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
+        raise ValueError("need at least three positive K0 points")
+    ratio = np.log([(c * 1e12) / ((l * 1e9) * w) for _, w, l, c in points])
+    basis = np.column_stack([np.ones_like(ratio), ratio])
+    (log_xi, exponent), *_ = np.linalg.lstsq(basis, np.log(measured), rcond=None)
+    return float(math.exp(log_xi)), float(exponent)
+
+
+def capacitance_for(target, inductance, width, level, k1, xi=XI, exponent=K0_EXPONENT):
+    """Tank capacitance per side that the frequency equation puts at target, by bisection."""
+    low, high = 1e-14, 1e-10
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if frequency(inductance, middle, width, level, k1, xi, exponent) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def pick_border_design(k, vt, tap, power_budget=POWER_BUDGET, amplitude_min=0.7,
+                       stress_tap=None, fraction=BORDER_FRACTION, length=PAIR_LENGTH,
+                       inductances=None, omega=2 * math.pi * FREQUENCY):
+    """Smallest coil half and pair width at the regime border within power and amplitude.
+
+    The pair sits exactly at the border (x R_eq set by the fraction) for every inductance
+    tried, and the smallest inductance whose power fits the budget is kept.
+    """
+    inductances = np.arange(0.10e-9, 3.0e-9, 0.005e-9) if inductances is None else inductances
+    for inductance in inductances:
+        resistance = coil_series_resistance(inductance, omega)
+        r_eq = parallel_resistance(resistance, COIL_Q)
+        level = tap
+        for _ in range(8):
+            x = border_x(level, vt, r_eq, fraction)
+            point = operating_point(x, vt, inductance, tap, omega)
+            level = point["A0"]
+        if point["power"] > power_budget or point["amplitude"] < amplitude_min:
+            continue
+        if stress_tap is not None and stress_tap + point["amplitude"] > STRESS_LIMIT:
+            continue
+        width = x * length / k
+        capacitance = 1 / (omega**2 * parallel_inductance(inductance, COIL_Q))
+        return dict(point, x=x, width=width, inductance=inductance, capacitance=capacitance)
+    raise ValueError("no inductance meets the power budget and amplitude at the border")
+
+
+def point_deck(header_path, width, inductance, capacitance, quality=COIL_Q):
+    """Pair, coil halves and a tank capacitor alone, for the equation fit."""
+    fingers = max(1, int(round(width / 3)))
+    area = round(0.29 * width * (fingers + 1) / (2 * fingers), 3)
+    perimeter = round((fingers + 1) * (width / fingers + 0.29), 2)
+    geometry = f"w={width} l={PAIR_LENGTH} nf={fingers} ad={area} as={area} pd={perimeter} ps={perimeter}"
+    resistance = coil_series_resistance(inductance, 2 * math.pi * FREQUENCY, quality)
+    step = 1 / (6e9 * 50)
+    return f"""* oscillator equation point
+.include {header_path}
+.option method=trap
+XM1 tp tn 0 0 sky130_fd_pr__nfet_01v8 {geometry}
+XM2 tn tp 0 0 sky130_fd_pr__nfet_01v8 {geometry}
+L1 tp xp {inductance:.6g}
+R1 xp ct {resistance:.6g}
+L2 tn xn {inductance:.6g}
+R2 xn ct {resistance:.6g}
+C1 tp 0 {capacitance:.6g} $ swept tank capacitance
+C2 tn 0 {capacitance:.6g} $ swept tank capacitance
+Vtap ct 0 {{vosc}}
+Ikick 0 tp pulse(0 4m 50p 20p 20p 100p 1)
+.control
+tran {step:.4g} 20n 0 {step:.4g}
+wrdata point.dat v(tp)-v(tn) v(tp) i(Vtap)
+.endc
+.end
+"""
+
+
+def simulate_point(corner, width, inductance, capacitance, run_dir):
+    """Measured frequency, first-harmonic amplitude and DC current of each device."""
+    from lacus import spice, vco_measure
+
+    header_path = spice.header(run_dir, corner)
+    spice.run(point_deck(header_path, width, inductance, capacitance), run_dir, "point")
+    data = np.array(spice.read_table(run_dir / "point.dat"))
+    time, difference, node, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    period = vco_measure.period(time, difference, 10e-9)
+    settled = time >= 10e-9
+    return {"frequency": 1 / period, "amplitude": vco_measure.first_harmonic(time, node, 10e-9, period),
+            "a0": -np.mean(current[settled]) / 2}
+
+
+def refit(corner="tt", widths=(30, 48, 75), capacitances=(1.2e-12, 1.8e-12), inductances=(0.8e-9, 1.07e-9)):
+    """Refit xi from ngspice points and report the equations' errors."""
+    from lacus import gmid, spice
+
+    print(f"sweeping the pair device at {corner}", flush=True)
+    gmid.make_table(corner)
+    k, vt = gmid.triode_fit(gmid.load_table(corner))
+    pair_per_um = gmid.pair_capacitance_per_um(corner, TAP[corner])
+    run_dir = spice.run_folder(f"vco/fit_{corner}")
+    points = []
+    for inductance, width, capacitance in itertools.product(inductances, widths, capacitances):
+        print(f"simulating L = {inductance * 1e9:.2f} nH, W = {width} um, C = {capacitance * 1e12:.2f} pF",
+              flush=True)
+        measured = simulate_point(corner, width, inductance, capacitance, run_dir)
+        total = capacitance + pair_per_um * width
+        omega = free_running_omega(inductance, total)
+        model = operating_point(width * k / PAIR_LENGTH, vt, inductance, TAP[corner], omega)
+        value = k0_from_measurement(measured["frequency"], inductance, total, model["A0"], measured["amplitude"])
+        points.append((value, width, inductance, total, measured, model))
+    xi, exponent = fit_xi([point[:4] for point in points])
+    worst_frequency, worst_amplitude = 0.0, 0.0
+    for value, width, inductance_value, total, measured, model in points:
+        predicted = frequency(inductance_value, total, width, model["A0"], model["amplitude"], xi, exponent)
+        frequency_error = 100 * abs(predicted / measured["frequency"] - 1)
+        amplitude_error = 100 * abs(model["amplitude"] / measured["amplitude"] - 1)
+        worst_frequency = max(worst_frequency, frequency_error)
+        worst_amplitude = max(worst_amplitude, amplitude_error)
+        print(f"L = {inductance_value * 1e9:.2f} nH, W = {width} um, C = {total * 1e12:.3f} pF: f {measured['frequency'] / 1e9:.4f} GHz "
+              f"(model {predicted / 1e9:.4f}), amplitude {measured['amplitude']:.3f} V "
+              f"(model {model['amplitude']:.3f}), a0 {measured['a0'] * 1e3:.2f} mA (model {model['a0'] * 1e3:.2f}), "
+              f"K0 {value:.3f} V")
+    return xi, exponent, worst_frequency, worst_amplitude
+
+
+def main(argv=None):
+    from lacus import gmid
+
+    parser = argparse.ArgumentParser(description="Size the oscillator pair and coil at the regime border")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--refit", action="store_true", help="refit xi from ngspice points")
+    args = parser.parse_args(argv)
+
+    if args.refit:
+        import resource
+
+        xi, exponent, frequency_error, amplitude_error = refit(args.corner)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"xi = {xi:.4f}")
+        print(f"k0_exponent = {exponent:.4f}")
+        print(f"frequency_error_pct = {frequency_error:.3f}")
+        print(f"amplitude_error_pct = {amplitude_error:.3f}")
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
+        return 0
+
+    print(f"reading gm/ID table at {args.corner}", flush=True)
+    try:
+        table = gmid.load_table(args.corner)
+    except FileNotFoundError:
+        print("no table yet, sweeping the pair device", flush=True)
+        gmid.make_table(args.corner)
+        table = gmid.load_table(args.corner)
+    k, vt = gmid.triode_fit(table)
+    design = pick_border_design(k, vt, TAP[args.corner])
+    print(f"k_n = {k * 1e6:.1f} uA/V^2, VT = {vt:.3f} V (L = {PAIR_LENGTH} um triode fit)")
+    print(f"coil half L = {design['inductance'] * 1e9:.3f} nH, R = {design['R']:.3f} ohm, R_eq = {design['R_eq']:.1f} ohm")
+    print(f"pair W = {design['width']:.1f} um (x = {design['x'] * 1e3:.1f} mA/V^2)")
+    tank = capacitance_for(FREQUENCY, design["inductance"], design["width"], design["A0"], design["amplitude"])
+    print(f"tank C per side = {design['capacitance'] * 1e12:.3f} pF from 1/sqrt(L_eq C), "
+          f"{tank * 1e12:.3f} pF from the frequency equation with K0 = "
+          f"{k0(design['width'], design['inductance'], tank):.3f} V, for {FREQUENCY / 1e9:.1f} GHz")
+    print(f"A0 = {design['A0']:.3f} V, A1 = {design['A1']:.3f} V, B1 = {design['B1']:.3f} V, "
+          f"amplitude = {design['amplitude']:.3f} V")
+    print(f"a0 = {design['a0'] * 1e3:.2f} mA per device, power = {design['power'] * 1e3:.2f} mW")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+# Oscillator equations against hand-worked values
+import math
+
+import pytest
+
+from lacus import oscillator as osc
+
+OMEGA = 2 * math.pi * 4e9
+
+
+def test_coil_conversion():
+    print("series to parallel coil at 4 GHz, Q = 10")
+    # R = 2 pi 4e9 * 1e-9 / 10 = 2.5133 ohm; R_eq = 2.5133 * 101 = 253.84 ohm; L_eq = 1.01 nH
+    resistance = osc.coil_series_resistance(1e-9, OMEGA)
+    assert resistance == pytest.approx(2.5133, rel=1e-4)
+    assert osc.parallel_resistance(resistance, 10) == pytest.approx(253.84, rel=1e-4)
+    assert osc.parallel_inductance(1e-9, 10) == pytest.approx(1.01e-9)
+
+
+def test_dc_level():
+    print("A0 less the coil drop")
+    # 0.9 - 2.24 * 3e-3 = 0.89328 V
+    assert osc.dc_level(0.9, 2.24, 3e-3) == pytest.approx(0.89328)
+
+
+def test_first_harmonic_cosine():
+    print("A1 on both sides of A0 = 2 VT")
+    # sqrt(1.8 * (1.8 - 1.0)) = sqrt(1.44) = 1.2 V
+    assert osc.first_harmonic_cosine(1.8, 0.5) == pytest.approx(1.2)
+    assert osc.first_harmonic_cosine(0.9, 0.5) == 0.0
+
+
+def test_first_harmonic_sine_with_real_cosine():
+    print("B1 where A1 is real")
+    # pi * 2.3 / 4 = 1.80642; pi / (2 * 0.05 * 200) = 0.15708; B1 = 1.64934 V
+    assert osc.first_part(1.8, 0.5) == pytest.approx(1.80642, rel=1e-5)
+    assert osc.second_part(0.05, 200) == pytest.approx(0.15708, rel=1e-5)
+    assert osc.first_harmonic_sine(1.8, 0.5, 0.05, 200) == pytest.approx(1.64934, rel=1e-5)
+
+
+def test_first_harmonic_sine_below_twice_threshold():
+    print("B1 where A1 = 0")
+    # P = pi * 1.4 / 4 - 0.15708 = 0.94248; A0 (A0 - 2 VT) = -0.09
+    # B1 = (0.94248 + sqrt(0.94248^2 - 2 * 0.09)) / 2 = (0.94248 + 0.841587) / 2 = 0.892034 V
+    assert osc.first_harmonic_sine(0.9, 0.5, 0.05, 200) == pytest.approx(0.892034, rel=1e-5)
+
+
+def test_amplitude():
+    print("amplitude of 0.3 V and 0.4 V")
+    assert osc.amplitude(0.3, 0.4) == pytest.approx(0.5)
+
+
+def test_dc_current():
+    print("a0 at A0 = 0.9 V, B1 = 0.93 V")
+    # 0.9 * (0.45 - 0.5) / 2 = -0.0225; 1.4 * 0.93 / pi = 0.414437; 3 * 0.8649 / 8 = 0.324338
+    # a0 = 0.05 * 0.067599 = 3.37995 mA
+    assert osc.dc_current(0.05, 0.9, 0.5, 0.0, 0.93) == pytest.approx(3.37995e-3, rel=1e-4)
+
+
+def test_border():
+    print("x at the regime border")
+    # 2 / (0.1 * 1.4 * 200) = 0.0714286 A/V^2, where the second part is 0.1 of the first
+    x = osc.border_x(0.9, 0.5, 200)
+    assert x == pytest.approx(0.0714286, rel=1e-5)
+    assert osc.second_part(x, 200) == pytest.approx(0.1 * osc.first_part(0.9, 0.5))
+    assert osc.regime(1.01 * x, 0.9, 0.5, 200) == "voltage"
+    assert osc.regime(0.99 * x, 0.9, 0.5, 200) == "current"
+
+
+def test_frequency_equation():
+    print("frequency with a known conduction time")
+    # L_eq = 0.909 nH, C = 1.6 pF: omega = 1 / sqrt(1.4544e-21) = 2.62214e10 rad/s
+    # (A0 - K0) / K1 = 0.5 gives tau = (pi / 6) / omega; f = omega / (2 pi + pi / 3) = 3.57710 GHz
+    omega = osc.free_running_omega(0.9e-9, 1.6e-12)
+    assert omega == pytest.approx(2.62214e10, rel=1e-5)
+    value = osc.frequency(0.9e-9, 1.6e-12, 50, 0.9, 0.8, k0_value=0.5)
+    assert value == pytest.approx(3.57710e9, rel=1e-5)
+    assert osc.k0_from_measurement(value, 0.9e-9, 1.6e-12, 0.9, 0.8) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_k0_form():
+    print("K0 from xi, C, L and W")
+    # 0.052 * sqrt(1.6 / (0.9 * 50)) = 0.052 * 0.188562 = 0.00980522
+    assert osc.k0(50, 0.9e-9, 1.6e-12, xi=0.052, exponent=0.5) == pytest.approx(0.00980522, rel=1e-5)
+
+
+def test_conduction_time_rejects_k0_outside_swing():
+    print("K0 outside the swing")
+    with pytest.raises(ValueError):
+        osc.conduction_time(2.6e10, 0.9, -0.5, 0.8)
+
+
+def test_border_picker_known_case():
+    print("border design for k = 100 uA/V^2, VT = 0.5 V, 0.9 V tap, 6 mW")
+    design = osc.pick_border_design(100e-6, 0.5, 0.9)
+    assert design["power"] <= 6e-3
+    assert osc.second_part(design["x"], design["R_eq"]) == pytest.approx(
+        0.1 * osc.first_part(design["A0"], 0.5), rel=1e-3)
+    assert design["width"] == pytest.approx(design["x"] * 0.15 / 100e-6)
+    with pytest.raises(ValueError):
+        osc.pick_border_design(100e-6, 0.5, 0.9, inductances=[design["inductance"] - 0.005e-9])
+
+
+def test_border_picker_tighter_budget_needs_more_inductance():
+    print("border design at 6 and 3 mW")
+    loose = osc.pick_border_design(100e-6, 0.5, 0.9, power_budget=6e-3)
+    tight = osc.pick_border_design(100e-6, 0.5, 0.9, power_budget=3e-3)
+    assert tight["inductance"] > 1.5 * loose["inductance"]
+    assert tight["width"] < loose["width"]
+
+
+def test_border_picker_fails_when_nothing_fits():
+    print("border design with no budget")
+    with pytest.raises(ValueError):
+        osc.pick_border_design(100e-6, 0.5, 0.9, power_budget=1e-6)
+
+
+def test_xi_fit_recovers_known_constants():
+    print("xi and exponent from points made with xi = 1.1, p = 0.08")
+    points = [(osc.k0(w, 0.9e-9, c, 1.1, 0.08), w, 0.9e-9, c) for w in (30, 70) for c in (1.2e-12, 1.9e-12)]
+    xi, exponent = osc.fit_xi(points)
+    assert xi == pytest.approx(1.1, rel=1e-6)
+    assert exponent == pytest.approx(0.08, rel=1e-6)
+
+
+def test_xi_fit_fails_on_too_few_points():
+    print("xi fit with two points")
+    with pytest.raises(ValueError):
+        osc.fit_xi([(0.85, 30, 0.9e-9, 1.2e-12), (0.84, 70, 0.9e-9, 1.2e-12)])
+
+
+def test_capacitance_for_target_frequency():
+    print("tank capacitance that the frequency equation puts at 4 GHz")
+    capacitance = osc.capacitance_for(4e9, 0.89e-9, 48, 0.9, 0.85)
+    assert osc.frequency(0.89e-9, capacitance, 48, 0.9, 0.85) == pytest.approx(4e9, rel=1e-6)
+    assert osc.capacitance_for(2e9, 0.89e-9, 48, 0.9, 0.85) > 3.5 * capacitance

@@ -1,0 +1,230 @@
+# Charge pump bench measurements
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import pump  # noqa: E402
+
+
+def test_mismatch_is_the_worst_point_either_way():
+    up = [10.0, 10.2, 10.0]
+    down = [10.0, 10.0, 9.9]
+    print("mismatch of a 2 % step at one point")
+    assert pump.mismatch_pct(up, down) == pytest.approx(100 * 0.2 / 10.1)
+    assert pump.mismatch_pct(down, up) == pytest.approx(100 * 0.2 / 10.1)
+    assert pump.mismatch_pct(up[::-1], down[::-1]) == pytest.approx(100 * 0.2 / 10.1)
+
+
+def test_mismatch_rejects_garbled_sweeps():
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([], [])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([1.0, float("nan")], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([-1.0], [-1.0])
+
+
+def test_static_error_is_charge_over_current_with_sign():
+    print("0.1 fC a cycle at 10 uA is 10 ps")
+    assert pump.static_error_ps(0.1e-15, 10e-6, 1) == pytest.approx(10.0)
+    assert pump.static_error_ps(-0.1e-15, 10e-6, 1) == pytest.approx(-10.0)
+    assert pump.static_error_ps(0.8e-15, 10e-6, 8) == pytest.approx(10.0)
+    assert pump.static_error_ps(0.1e-15, 20e-6, 1) == pytest.approx(5.0)
+
+
+def test_static_error_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        pump.static_error_ps(1e-15, 0.0, 1)
+    with pytest.raises(ValueError):
+        pump.static_error_ps(1e-15, 10e-6, 0)
+    with pytest.raises(ValueError):
+        pump.static_error_ps(float("nan"), 10e-6, 1)
+
+
+def test_worst_magnitude_keeps_sign_in_both_orders():
+    assert pump.worst_magnitude([3.0, -7.0, 5.0]) == -7.0
+    assert pump.worst_magnitude([5.0, -7.0, 3.0]) == -7.0
+    assert pump.worst_magnitude([-2.0, 9.0]) == 9.0
+    assert pump.worst_magnitude([9.0, -2.0]) == 9.0
+    with pytest.raises(ValueError):
+        pump.worst_magnitude([])
+    with pytest.raises(ValueError):
+        pump.worst_magnitude([1.0, float("nan")])
+
+
+def test_trim_error_of_an_exact_geometric_set_is_zero():
+    reference = 10e-6
+    ideal = reference * pump.STEP ** (numpy.arange(16) - pump.MID_CODE)
+    assert pump.trim_error_pct(ideal, reference) == pytest.approx(0.0, abs=1e-9)
+    assert pump.trim_step_spread_pct(ideal) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_error_finds_one_bad_code_wherever_it_is():
+    reference = 10e-6
+    ideal = reference * pump.STEP ** (numpy.arange(16) - pump.MID_CODE)
+    for code in (0, 9, 15):
+        bent = ideal.copy()
+        bent[code] *= 1.03
+        print(f"3 % high at code {code}")
+        assert pump.trim_error_pct(bent, reference) == pytest.approx(3.0)
+    print("a linear trim is far from geometric")
+    linear = reference * (0.52 + (1.55 - 0.52) * numpy.arange(16) / 15)
+    assert pump.trim_error_pct(linear, reference) > 5.0
+
+
+def test_trim_catches_a_reversed_or_doubled_code():
+    reference = 10e-6
+    ideal = reference * pump.STEP ** (numpy.arange(16) - pump.MID_CODE)
+    assert pump.trim_step_spread_pct(ideal[::-1]) > 10.0
+    assert pump.trim_error_pct(2 * ideal, reference) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        pump.trim_error_pct(ideal[:15], reference)
+    with pytest.raises(ValueError):
+        pump.trim_error_pct(ideal, 0.0)
+
+
+def test_cycle_charges_of_a_known_current():
+    period = 8e-9
+    time = numpy.linspace(0.0, 3 * period, 3001)
+    current = numpy.full_like(time, 1e-6)
+    current[time > 2 * period] = -1e-6
+    cycles = pump.cycle_charges(time, current, period, 3)
+    print("cycle charges", cycles)
+    assert cycles[0] == pytest.approx(8e-15, rel=1e-3)
+    assert cycles[1] == pytest.approx(8e-15, rel=1e-3)
+    assert cycles[2] == pytest.approx(-8e-15, rel=1e-3)
+
+
+def test_cycle_charges_of_a_short_pulse_are_its_area():
+    period = 8e-9
+    time = numpy.linspace(0.0, 2 * period, 16001)
+    current = numpy.where((time > 2e-9) & (time < 2.3e-9), 10e-6, 0.0)
+    cycles = pump.cycle_charges(time, current, period, 2)
+    assert cycles[0] == pytest.approx(3e-15, rel=0.01)
+    assert cycles[1] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_cycle_charges_reject_garbled_waveforms():
+    time = numpy.linspace(0.0, 16e-9, 100)
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time, numpy.zeros(99), 8e-9, 2)
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time, numpy.zeros(100), 8e-9, 3)
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time[::-1], numpy.zeros(100), 8e-9, 2)
+    bad = numpy.zeros(100)
+    bad[5] = numpy.nan
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time, bad, 8e-9, 2)
+
+
+def test_settled_charge_extrapolates_a_geometric_approach():
+    final = -0.3e-15
+    cycles = [final + 0.2e-15 * 0.8 ** index for index in range(10)]
+    charge, last = pump.settled_charge(cycles)
+    print("settled", charge, "last", last)
+    assert last == pytest.approx(cycles[-1])
+    assert charge == pytest.approx(final, rel=1e-6)
+
+
+def test_settled_charge_never_reports_less_than_the_last_cycle():
+    rising = [0.1e-15, 0.2e-15, 0.25e-15]
+    falling = [0.25e-15, 0.2e-15, 0.1e-15]
+    assert abs(pump.settled_charge(rising)[0]) >= 0.25e-15
+    assert abs(pump.settled_charge(falling)[0]) >= 0.1e-15
+    flat = [0.2e-15] * 4
+    assert pump.settled_charge(flat) == (pytest.approx(0.2e-15), pytest.approx(0.2e-15))
+    with pytest.raises(ValueError):
+        pump.settled_charge([1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        pump.settled_charge([1e-15, float("inf"), 2e-15])
+
+
+def test_deck_holds_every_point_pump_and_driver():
+    deck = pump.deck_text("header.spice", "cells.spice", "drivers.spice", 1.8)
+    for volts in pump.POINTS_V:
+        tag = pump.label(volts)
+        for kind in pump.PUMPS:
+            assert f"Xcp_{kind}{tag} up{tag} upb{tag} dn{tag} dnb{tag}" in deck
+        assert f"Vhold{tag} hold{tag} 0 dc {volts}" in deck
+    assert deck.count("sky130_fd_sc_hd__inv_4") == 4 * len(pump.POINTS_V)
+    assert "{vdd}" in deck and "1.8 " not in deck.split(".control")[0]
+    assert ".option method=trap" in deck
+    print("the up and dn drive pulses coincide")
+    up = [line for line in deck.splitlines() if line.startswith("Vsrc_up ")][0]
+    dn = [line for line in deck.splitlines() if line.startswith("Vsrc_dn ")][0]
+    assert up.split("pulse")[1] == dn.split("pulse")[1]
+
+
+def test_missing_figure_or_measure_fails(tmp_path):
+    with pytest.raises(pump.spice.SimulationError):
+        pump.required({"up_p0p9_a": 1e-5}, "sink_p0p9_a")
+    with pytest.raises(pump.spice.SimulationError):
+        pump.evaluate(tmp_path, "no figures here\n", trim=False)
+
+
+def test_settle_time_of_an_exponential():
+    time = numpy.linspace(0.0, 1e-6, 10001)
+    tau = 50e-9
+    values = 0.9 * (1.0 - numpy.exp(-time / tau))
+    settled = pump.settle_time(time, values, 0.9, 0.0, 0.009)
+    print("settle of a 50 ns exponential to 1 %:", settled)
+    assert settled == pytest.approx(tau * numpy.log(100.0), rel=0.01)
+    late = pump.settle_time(time, values, 0.9, 100e-9, 0.009)
+    assert late == pytest.approx(tau * numpy.log(100.0) - 100e-9, rel=0.02)
+
+
+def test_settle_time_sees_a_late_excursion_and_fails_when_never_settled():
+    time = numpy.linspace(0.0, 1e-6, 1001)
+    values = numpy.full_like(time, 0.9)
+    values[500] = 0.5
+    assert pump.settle_time(time, values, 0.9, 0.0, 0.01) == pytest.approx(time[501])
+    with pytest.raises(ValueError):
+        pump.settle_time(time, numpy.zeros_like(time), 0.9, 0.0, 0.01)
+    with pytest.raises(ValueError):
+        pump.settle_time(time, values[:-1], 0.9, 0.0, 0.01)
+    with pytest.raises(ValueError):
+        pump.settle_time(time, values, 0.9, 0.0, 0.0)
+
+
+def two_pole_loop(gain, first_hz, second_hz):
+    frequency = numpy.logspace(2, 10, 801)
+    response = gain / ((1 + 1j * frequency / first_hz) * (1 + 1j * frequency / second_hz))
+    return frequency, 20 * numpy.log10(numpy.abs(response)), numpy.degrees(numpy.angle(response))
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    frequency, gain_db, phase = two_pole_loop(1e4, 1e3, 1e8)
+    crossing, margin = pump.phase_margin(frequency, gain_db, phase)
+    print(f"crossing {crossing:.3g} Hz, margin {margin:.1f} deg")
+    assert crossing == pytest.approx(9.95e6, rel=0.02)
+    assert margin == pytest.approx(180 - 90 - numpy.degrees(numpy.arctan(9.95e6 / 1e8)), abs=0.5)
+    frequency, gain_db, phase = two_pole_loop(1e4, 1e3, 1e6)
+    crossing, margin = pump.phase_margin(frequency, gain_db, phase)
+    assert margin < 20.0
+
+
+def test_phase_margin_fails_without_a_crossing():
+    frequency, gain_db, phase = two_pole_loop(1e4, 1e3, 1e8)
+    with pytest.raises(ValueError):
+        pump.phase_margin(frequency, gain_db - 200, phase)
+    with pytest.raises(ValueError):
+        pump.phase_margin(frequency[:400], gain_db[:400] + 200, phase[:400])
+    with pytest.raises(ValueError):
+        pump.phase_margin(frequency, gain_db[:-1], phase)
+
+
+def test_loop_break_opens_only_the_replica_amplifier():
+    cell = pathlib.Path(__file__).resolve().parent.parent / "cells" / "cp.spice"
+    text = pump.broken_loop_cell(cell.read_text())
+    assert text.startswith(".subckt cp_open ") and text.rstrip().endswith(".ends cp_open")
+    assert "Xamp vrep_in out vpg" in text and "Lbreak vrep vrep_in" in text
+    assert text.splitlines()[0].endswith(" inject")
+    with pytest.raises(pump.spice.SimulationError):
+        pump.broken_loop_cell("* nothing here\n")

@@ -1,0 +1,176 @@
+# Oscillator measurements on known signals and tables
+import numpy as np
+import pytest
+
+from lacus import vco_measure as measure
+
+VCM = 0.9
+WINDOW = (0.3, 1.5)
+VOLTAGES = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+
+
+def sine(frequency, cycles=40, points=50, amplitude=0.8, offset=0.0):
+    time = np.arange(cycles * points) / (frequency * points)
+    return time, offset + amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def linear_table(centres, kp, ki):
+    """Bands with f = centre - k (v - vcm) on each control."""
+    table = []
+    for band, centre in enumerate(centres):
+        for control, gain in (("vp", kp), ("vi", ki)):
+            table += [(band, control, v, centre - gain * (v - VCM)) for v in VOLTAGES]
+    return table
+
+
+def test_period_of_two_sines():
+    print("period of 4.0 and 2.0 GHz sines")
+    for frequency in (4.0e9, 2.0e9):
+        time, signal = sine(frequency)
+        assert measure.period(time, signal, settle=2e-9 * 4e9 / frequency) == pytest.approx(1 / frequency, rel=1e-4)
+
+
+def test_period_ignores_sign_and_window():
+    print("period of an inverted sine inside a window")
+    time, signal = sine(3.7e9, cycles=60)
+    value = measure.period(time, -signal, settle=3e-9, cycles_min=12, end=8e-9)
+    assert value == pytest.approx(1 / 3.7e9, rel=1e-4)
+
+
+def test_period_fails_on_bad_input():
+    print("period on garbled waveforms")
+    time, signal = sine(4e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.period(time, signal, settle=9.5e-9)
+    garbled = signal.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.period(time, garbled, settle=0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period(time[::-1], signal, settle=0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period(time, np.full_like(time, 0.9), settle=0)
+
+
+def test_first_harmonic_amplitude():
+    print("first harmonic of 0.8 V on 0.9 V")
+    time, signal = sine(4e9, amplitude=0.8, offset=0.9)
+    assert measure.first_harmonic(time, signal, 1e-9, 2.5e-10) == pytest.approx(0.8, rel=3e-3)
+
+
+def test_range_and_overlap_of_linear_bands():
+    print("range and overlap of three linear bands")
+    table = linear_table([4.30e9, 4.22e9, 4.14e9], kp=300e6, ki=150e6)
+    low, high = measure.usable_range(table, 3, WINDOW)
+    assert low == pytest.approx(4.14e9 - 150e6 * 0.6)
+    assert high == pytest.approx(4.30e9 + 150e6 * 0.6)
+    overlap, step = measure.band_overlap(table, 3, WINDOW, VCM)
+    assert step == pytest.approx(80e6)
+    assert overlap == pytest.approx(100 * (180e6 - 80e6) / 80e6)
+
+
+@pytest.mark.parametrize("centres", [[4.30e9, 4.15e9, 4.07e9], [4.30e9, 4.22e9, 4.07e9]])
+def test_overlap_picks_the_worst_pair_in_either_order(centres):
+    print("worst overlap with the wide gap first and last")
+    table = linear_table(centres, kp=300e6, ki=150e6)
+    overlap, step = measure.band_overlap(table, 3, WINDOW, VCM)
+    assert step == pytest.approx(115e6)
+    assert overlap == pytest.approx(100 * (180e6 - 150e6) / 150e6)
+
+
+def test_overlap_fails_on_missing_band():
+    print("overlap with a band missing")
+    table = [row for row in linear_table([4.3e9, 4.2e9], 300e6, 150e6) if row[0] == 0]
+    with pytest.raises(measure.MeasurementError):
+        measure.band_overlap(table, 2, WINDOW, VCM)
+
+
+def test_slope_sign():
+    print("slope sign of falling, rising and mixed tables")
+    assert measure.slope_sign(linear_table([4.3e9, 4.2e9], 300e6, 150e6), 2) == -1
+    assert measure.slope_sign(linear_table([4.3e9, 4.2e9], -300e6, -150e6), 2) == 1
+    mixed = linear_table([4.3e9, 4.2e9], 300e6, 150e6)
+    mixed[-1] = (1, "vi", 1.8, 4.5e9)
+    assert measure.slope_sign(mixed, 2) == 0
+
+
+def test_slope_sign_ignores_flat_steps():
+    print("slope sign with a flat start")
+    table = linear_table([4.3e9], 300e6, 150e6)
+    table[0] = (0, "vp", 0.0, table[1][3] + 1e3)
+    assert measure.slope_sign(table, 1) == -1
+
+
+def test_gains_pick_smallest_in_either_order():
+    print("smallest gain in the window, low band first and last")
+    for centres in ([4.3e9, 4.2e9], [4.2e9, 4.3e9]):
+        table = linear_table(centres, 300e6, 150e6)
+        table = [(b, c, v, f - (b == 1) * 100e6 * (v - VCM) * (c == "vp")) for b, c, v, f in table]
+        smallest, centre = measure.gains(table, 2, "vp", WINDOW, VCM)
+        assert smallest == pytest.approx(300e6)
+        assert centre == pytest.approx(350e6)
+        smallest, centre = measure.gains(table, 2, "vi", WINDOW, VCM)
+        assert smallest == pytest.approx(150e6)
+
+
+def test_mean_gain_over_window():
+    print("mean gain of two bands with 150 and 100 MHz/V")
+    table = linear_table([4.3e9], 300e6, 150e6) + [
+        (1, c, v, 4.2e9 - g * (v - VCM)) for c, g in (("vp", 300e6), ("vi", 100e6)) for v in VOLTAGES]
+    assert measure.mean_gain(table, 2, "vi", WINDOW) == pytest.approx(125e6)
+    assert measure.mean_gain(table, 2, "vp", WINDOW) == pytest.approx(300e6)
+
+
+def test_peak_stress_in_either_order():
+    print("peak stress over two pairs, both orders")
+    low = (np.array([0.0, 1.0]), np.array([0.0, 0.0]))
+    high = (np.array([0.0, -1.9]), np.array([0.1, 0.0]))
+    assert measure.peak_stress({"a": low, "b": high}) == (pytest.approx(1.9), "b")
+    assert measure.peak_stress({"b": high, "a": low}) == (pytest.approx(1.9), "b")
+
+
+def test_peak_stress_fails_on_bad_pairs():
+    print("peak stress on empty and unequal pairs")
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_stress({})
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_stress({"a": (np.array([1.0, 2.0]), np.array([1.0]))})
+
+
+def load_bench():
+    import importlib.util
+    import pathlib
+
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "vco.py"
+    spec = importlib.util.spec_from_file_location("vco_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CORE = """.subckt vco_core tp tn vp vi b0 b1 b2 vdd vss
+XM1 tp tn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 $ pair
+XM3 vp tp vp vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=48 $ varactor
+XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ not a transistor
+.ends vco_core
+"""
+
+
+def test_stress_pairs_map_ports_and_internal_nodes():
+    print("terminal pairs of a pair device and a varactor")
+    bench = load_bench()
+    devices = bench.device_nodes("vco_core", CORE)
+    assert devices == [("xvco.xcore.XM1", "tp", "tn", "0", "0"), ("xvco.xcore.XM3", "vp", "tp", "vp", "vdd")]
+    pairs = bench.stress_pairs(devices)
+    assert set(pairs) == {("tn", "tp"), ("0", "tp"), ("0", "tn"), ("tp", "vp"), ("vdd", "vp"), ("tp", "vdd")}
+    assert bench.probe(("0", "tp")) == "v(tp)"
+    assert bench.probe(("tp", "vp")) == "v(tp)-v(vp)"
+
+
+def test_stress_pairs_fail_without_devices():
+    print("terminal pairs of a missing or empty cell")
+    bench = load_bench()
+    with pytest.raises(ValueError):
+        bench.device_nodes("vco_core", CORE.replace("vco_core", "other"))
+    with pytest.raises(ValueError):
+        bench.device_nodes("vco_core", ".subckt vco_core tp tn\nR1 tp tn 1k\n.ends vco_core\n")

@@ -1,0 +1,5 @@
+# vi preset shares charge with the vcm decoupling
+
+Closing the preset gate puts Ci (1.6 pF) across the vcm node, whose 6 pF of decoupling then dips by about 0.11 V and recovers through the divider. With 16 kohm divider resistors (8 kohm Thevenin) vi was still 11.7 mV short of vcm 0.2 us after a preset from 0.3 V at ss. The divider resistors are now 12 kohm (75 uA from vdd), which leaves 4.6 mV at ss and 1.8 mV at tt.
+
+Shown by a preset step from vi = 0.3 V at tt, ss and ff on the filter alone (build/runs/pump/lfcheck); the pump bench now reports preset_settle_ns (145 ns to 1% at tt).
