@@ -14,7 +14,7 @@ from lacus import netlist, spice  # noqa: E402
 
 LEAVES = ["cml_div2", "cml2cmos", "tspc_div2", "bias"]
 RATIO = 32
-TANK_DC = 0.85
+TANK_DC = "{vosc}"
 TANK_PEAK = 0.8
 TANK_SOURCE_OHM = 220.0
 STEPS_PER_CYCLE = 50
@@ -29,15 +29,35 @@ COUNT_RESET_NS = 3.5
 COUNT_OPEN_NS = (5.0, 17.3)
 COUNT_GHZ = 4.0
 DRAFT = None
+RUNS = "divider"
 VCO_LEAVES = ["vco_core", "coil", "outbuf"]
 VCO_SETTLE_DIV_CYCLES = 2
 VCO_BANDS = (0, 7)
 VCO_LOWEST_GHZ = 3.5
+VCO_HIGHEST_GHZ = 4.5
 GLITCH_STEPS = 8
 GLITCH_SHORTEST_NS = 0.4
 HOLD_NS = 500.0
 BENCH_KIT_CELLS = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__clkdlybuf4s50_1",
                    "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_2"]
+STRESS_LIMIT_V = 1.95
+STRESS_START_NS = 8.0
+STRESS_HOLD_NS = 4.0
+STRESS_RAMP_NS = 0.3
+STRESS_SETTINGS = (("vp", 0.0), ("vp", 1.0), ("vi", 0.0), ("vi", 1.0))
+STRESS_SHOWN = 6
+KIT_FET = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)", re.I)
+
+# Cells whose devices are checked for stress, with the bench nets on their ports
+STRESS_CELLS = {
+    "cml1": ("cml_div2", "xdiv.xcml1", {"ckp": "ckp", "ckn": "ckn", "qp": "xdiv.c2p", "qn": "xdiv.c2n",
+                                        "vbn": "vbn", "vdd": "vddcml", "vss": "vss"}),
+    "cml2": ("cml_div2", "xdiv.xcml2", {"ckp": "xdiv.c2p", "ckn": "xdiv.c2n", "qp": "xdiv.c1p",
+                                        "qn": "xdiv.c1n", "vbn": "vbn", "vdd": "vddcml", "vss": "vss"}),
+    "outbuf": ("outbuf", "xbuf", {"ip": "ckp", "in": "ckn", "op": "op", "on": "on", "vbn": "vbn",
+                                  "vdd": "vddaux", "vss": "vss"}),
+}
+OPERATING_POINT = ".option gminsteps=50"
 SAVED = ["tank", "div", "q0", "q1", "ck1", "ckg", "c2", "c1", "srcp", "ckp"]
 
 # Cell loads on the outputs
@@ -114,6 +134,11 @@ def chain_delay(edge, stages):
     return edge - start
 
 
+def launch_edges(edges, stages):
+    """Tank crossing that launched each edge, traced back through stages."""
+    return numpy.array([edge - chain_delay(edge, stages) for edge in edges])
+
+
 def input_capacitance(time, source, node, resistance, frequency):
     """Capacitance at the fundamental seen by a source through a series resistance."""
     time = numpy.asarray(time, dtype=float)
@@ -164,10 +189,10 @@ Rtn srcn ckn {TANK_SOURCE_OHM}
 """
 
 
-def vco_drive(band):
+def vco_drive(band, vp="{vdd/2}", vi="{vdd/2}"):
     bits = [(band >> bit) & 1 for bit in range(3)]
-    lines = ["* oscillator at vcm with the output buffer, both on their own supply",
-             "Vaux vddaux 0 {vdd}", "Vosc vosc 0 {vosc}", "Vvp vp 0 {vdd/2}", "Vvi vi 0 {vdd/2}"]
+    lines = ["* oscillator with the output buffer, both on their own supply",
+             "Vaux vddaux 0 {vdd}", "Vosc vosc 0 {vosc}", f"Vvp vp 0 {vp}", f"Vvi vi 0 {vi}"]
     lines += [f"Vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
     lines += ["Ikick 0 ckp PULSE(0 4m 50p 20p 20p 100p 1) $ start-up kick",
               "Xvco ckp ckn vp vi b0 b1 b2 vosc vddaux vss vco",
@@ -208,6 +233,7 @@ Xbuf_gate gate_in vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
 Xdiv ckp ckn div q0 q1 gate rstb vbn vdd vss vddcml divider_split
 {LOADS}
 .option method=trap
+{OPERATING_POINT}
 .tran {step:.4g} {stop:.4g} 0 {step:.4g}
 .control
 set wr_singlescale
@@ -233,10 +259,25 @@ wrdata waves.txt {vectors}
 """
 
 
+def run_deck(deck, run_dir, name):
+    """Run a deck with the default operating-point search, and once more with the stepped one."""
+    # At ff the default search fails on some oscillator decks and source stepping then ends on a
+    # singular matrix, while the stepped search fails on some sine-driven decks. The deck is rerun
+    # with the stepped search only when the default one stops on a singular matrix.
+    try:
+        return spice.run(deck.replace(OPERATING_POINT + "\n", ""), run_dir, name)
+    except spice.SimulationError as error:
+        if "singular matrix" not in str(error):
+            raise
+        print(f"{pathlib.Path(run_dir).name}: default operating point failed, rerunning with {OPERATING_POINT}")
+        sys.stdout.flush()
+        return spice.run(deck, run_dir, name)
+
+
 def prepare(run_name, corner, draft=None, oscillator=False):
     draft = draft or DRAFT
     leaves = LEAVES + (VCO_LEAVES if oscillator else [])
-    run_dir = spice.run_folder(f"divider/{run_name}")
+    run_dir = spice.run_folder(f"{RUNS}/{run_name}")
     header = spice.header(run_dir, corner)
     if draft:
         # take the divider's own cells from a draft folder, the others from cells/
@@ -279,15 +320,8 @@ def measure(table, frequency, vdd, settle=SETTLE_DIV_CYCLES):
     if len(judged) < 2:
         result.update(ratio_min=0, ratio_max=0)
         return result
-    counts = counts_between(tank_rises, judged)
-    result.update(ratio_min=min(counts), ratio_max=max(counts))
-    if not divides(result):
-        return result
-    window = time >= judged[0]
-    duties = duty_cycles(time[window], table["ck1"][window], half)
-    result.update(duty_min=100 * duties.min(), duty_max=100 * duties.max())
 
-    # trace the last div edge back to the tank crossing that launched it
+    # trace every div edge back to the tank crossing that launched it
     stages = [crossings(time, table["q1"], half, True), crossings(time, table["q0"], half, True),
               crossings(time, table["ckg"], half, True), crossings(time, table["ck1"], half, True),
               numpy.sort(numpy.concatenate([crossings(time, table["c1"], 0.0, True),
@@ -295,7 +329,20 @@ def measure(table, frequency, vdd, settle=SETTLE_DIV_CYCLES):
               numpy.sort(numpy.concatenate([crossings(time, table["c2"], 0.0, True),
                                             crossings(time, table["c2"], 0.0, False)])),
               tank_edges]
-    result["delay_ns"] = 1e9 * chain_delay(judged[-1], stages)
+    launches = launch_edges(judged, stages)
+
+    # count between launches a quarter period early, so that no boundary sits on a tank edge
+    # A div edge can fall within a picosecond of a tank rising edge, and counting between the
+    # div edges themselves then reads 31 and 33 as the chain delay drifts.
+    quarter = numpy.median(numpy.diff(tank_rises)) / 4
+    counts = counts_between(tank_rises, launches - quarter)
+    result.update(ratio_min=min(counts), ratio_max=max(counts))
+    if not divides(result):
+        return result
+    window = time >= judged[0]
+    duties = duty_cycles(time[window], table["ck1"][window], half)
+    result.update(duty_min=100 * duties.min(), duty_max=100 * duties.max())
+    result["delay_ns"] = 1e9 * (judged[-1] - launches[-1])
     result["tank_peak_v"] = float(numpy.abs(table["tank"][window]).max() / 2)
     if "srcp" not in table:
         result["tank_ghz"] = 1e-9 * (len(tank_rises[tank_rises >= judged[0]]) - 1) / (
@@ -312,7 +359,7 @@ def run_case(corner, frequency, peak, label, cycles=None, draft=None, band=None)
     run_dir, header, cells, parent = prepare(f"{corner}_{label}", corner, draft, band is not None)
     stop = RESET_NS * 1e-9 + 1e-9 + cycles * RATIO / frequency
     deck = deck_text(header, cells, parent, frequency, peak, stop, band=band)
-    log, seconds = spice.run(deck, run_dir, "divider")
+    log, seconds = run_deck(deck, run_dir, "divider")
     found = spice.figures(log)
     for name in ("current_cml", "current_rest", "gate_peak", "tank_top"):
         if name not in found:
@@ -325,6 +372,133 @@ def run_case(corner, frequency, peak, label, cycles=None, draft=None, band=None)
     result["tank_top_v"] = found["tank_top"]
     result["seconds"] = seconds
     return result
+
+
+# Terminal stress
+
+def cell_fets(text, cell):
+    """(device, [d, g, s, b]) of every kit transistor in one subcircuit."""
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise ValueError(f"subcircuit {cell} not found")
+    fets = []
+    for line in body.group(0).splitlines():
+        match = KIT_FET.match(line)
+        if match:
+            fets.append((match.group(1), list(match.group(2, 3, 4, 5))))
+    if not fets:
+        raise ValueError(f"no kit transistors in {cell}")
+    return fets
+
+
+def terminal_pairs(fets, prefix, ports):
+    """Distinct bench node pairs across the terminals of each device, with one device naming each."""
+    pairs = {}
+    for name, nodes in fets:
+        nets = [ports.get(node, f"{prefix}.{node}") for node in nodes]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                pair = tuple(sorted((nets[first], nets[second])))
+                if pair[0] != pair[1]:
+                    pairs.setdefault(pair, f"{prefix}.{name}")
+    return pairs
+
+
+def worst_pair(peaks):
+    """(peak, pair) of the largest peak."""
+    if not peaks:
+        raise ValueError("no terminal pairs")
+    pair = max(peaks, key=lambda key: peaks[key])
+    return peaks[pair], pair
+
+
+def extremes(log, count):
+    """hiN and loN values printed by a stress run; a missing one fails."""
+    values = {}
+    for match in re.finditer(r"^(hi|lo)(\d+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        values[match.group(1) + match.group(2)] = float(match.group(3))
+    missing = [f"{kind}{number}" for number in range(count) for kind in ("hi", "lo")
+               if f"{kind}{number}" not in values]
+    if missing:
+        raise spice.SimulationError(f"stress run lacks {missing[:4]}")
+    return [max(abs(values[f"hi{number}"]), abs(values[f"lo{number}"])) for number in range(count)]
+
+
+def control_pwl(control):
+    """PWL of one control: vcm, then each setting of STRESS_SETTINGS in turn."""
+    points = [(0.0, 0.5)]
+    for index, (name, fraction) in enumerate(STRESS_SETTINGS):
+        start = STRESS_START_NS + index * STRESS_HOLD_NS
+        points += [(start, points[-1][1]), (start + STRESS_RAMP_NS, fraction if name == control else 0.5)]
+    return "PWL(" + " ".join(f"{time:g}n {{vdd*{value:g}}}" for time, value in points) + ")"
+
+
+def stress_deck_text(header, cells, parent, band, pairs, stop):
+    step = 1.0 / (VCO_HIGHEST_GHZ * 1e9 * STEPS_PER_CYCLE)
+    drive = vco_drive(band, control_pwl("vp"), control_pwl("vi"))
+    lines = []
+    for number, (first, second) in enumerate(pairs):
+        lines += [f"let d{number} = v({first}) - v({second})",
+                  f"meas tran hi{number} max d{number} from={STRESS_START_NS / 2:g}n to={stop:.6g}",
+                  f"meas tran lo{number} min d{number} from={STRESS_START_NS / 2:g}n to={stop:.6g}"]
+    prints = [f"print hi{number} lo{number}" for number in range(len(pairs))]
+    measures = "\n".join(lines + prints)
+    return f"""* Terminal stress of the tank loads
+.include {header}
+.include {cells}
+.include {parent}
+.include {netlist.parent('vco')}
+
+* supplies and bias
+Vdd vdd 0 {{vdd}}
+Vcml vddcml 0 {{vdd}}
+Vss vss 0 0
+Xbias vdd ibias_p ibias_i vbn vdd vss bias
+Xload_p ibias_p ibias_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_i ibias_i ibias_i vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+{drive}
+* controls through kit buffers
+Vrst rstb_in 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
+Vgate gate_in 0 0
+Xbuf_rst rstb_in vss vss vdd vdd rstb sky130_fd_sc_hd__buf_2
+Xbuf_gate gate_in vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
+
+Xdiv ckp ckn div q0 q1 gate rstb vbn vdd vss vddcml divider_split
+{LOADS}
+.option method=trap
+{OPERATING_POINT}
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}
+.control
+run
+{measures}
+.endc
+.end
+"""
+
+
+def run_stress(corner, band):
+    """Peak on every terminal pair of the tank loads, with vp and vi at vcm and at both rails."""
+    run_dir, header, cells, parent = prepare(f"{corner}_stress_band{band}", corner, oscillator=True)
+    text = pathlib.Path(cells).read_text()
+    pairs, owners = {}, {}
+    for label, (cell, prefix, ports) in STRESS_CELLS.items():
+        for pair, device in terminal_pairs(cell_fets(text, cell), prefix, ports).items():
+            pairs.setdefault(pair, device)
+            owners.setdefault(pair, label)
+    ordered = list(pairs)
+    stop = (STRESS_START_NS + len(STRESS_SETTINGS) * STRESS_HOLD_NS) * 1e-9
+    log, seconds = run_deck(stress_deck_text(header, cells, parent, band, ordered, stop), run_dir, "stress")
+    peaks = dict(zip(ordered, extremes(log, len(ordered))))
+    with open(run_dir / "stress.csv", "w") as handle:
+        handle.write("cell,device,node_a,node_b,peak_v\n")
+        for pair in sorted(ordered, key=lambda key: -peaks[key]):
+            handle.write(f"{owners[pair]},{pairs[pair]},{pair[0]},{pair[1]},{peaks[pair]:.4f}\n")
+    result = {}
+    for label in STRESS_CELLS:
+        own = {pair: peak for pair, peak in peaks.items() if owners[pair] == label}
+        result[label] = (worst_pair(own), sorted(own.items(), key=lambda item: -item[1])[:STRESS_SHOWN])
+    return result, pairs, seconds
 
 
 def pulse_widths(time, value, level):
@@ -346,7 +520,7 @@ def run_count(corner, hold_ns, offset_ns=0.0, label="count"):
     # release reset only once the stopped gate has passed the synchroniser
     rstb = f"PWL(0 0 {COUNT_RESET_NS}n 0 {COUNT_RESET_NS + 0.1}n {{vdd}})"
     deck = deck_text(header, cells, parent, frequency, TANK_PEAK, stop, gate=gate, rstb=rstb)
-    spice.run(deck, run_dir, "count")
+    run_deck(deck, run_dir, "count")
     vdd = float(re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M).group(1))
     table = waves(run_dir)
     time = table["time"]
@@ -390,10 +564,14 @@ def main():
     parser.add_argument("--hold", type=float, default=HOLD_NS, help="stopped time after the count, ns")
     parser.add_argument("--no-bands", action="store_true", help="skip the band-edge runs")
     parser.add_argument("--vco", action="store_true", help="drive the chain from the oscillator")
+    parser.add_argument("--stress", action="store_true", help="peak terminal voltages of the tank loads")
+    parser.add_argument("--band", type=int, action="append", help="band of the stress runs (default 0 and 7)")
     parser.add_argument("--draft", help="folder with draft divider cells to use in place of cells/")
+    parser.add_argument("--runs", default="divider", help="run folder under build/runs")
     arguments = parser.parse_args()
-    global DRAFT
+    global DRAFT, RUNS
     DRAFT = arguments.draft
+    RUNS = arguments.runs
     corners = arguments.corner or ["tt", "ss", "ff"]
     frequencies = arguments.frequency or FREQUENCIES_GHZ
     failures = 0
@@ -419,6 +597,22 @@ def main():
                 if not divides(result):
                     print(f"FAIL {corner} from the oscillator in band {band} does not divide by {RATIO}")
                     failures += 1
+
+    if arguments.stress:
+        # the oscillator at both end bands, vp and vi at vcm and at both rails
+        for corner in corners:
+            for band in arguments.band or VCO_BANDS:
+                print(f"running {corner} stress in band {band}")
+                result, owners, seconds = run_stress(corner, band)
+                for label, ((peak, pair), shown) in result.items():
+                    print(f"{corner}_band{band}.stress_{label}_v = {peak:.4g}")
+                    for (first, second), value in shown:
+                        print(f"    {value:6.3f} V  {owners[(first, second)]}  {first} to {second}")
+                    if peak > STRESS_LIMIT_V:
+                        print(f"FAIL {corner} band {band}: {owners[pair]} sees {peak:.3f} V, over {STRESS_LIMIT_V} V")
+                        failures += 1
+                print(f"{corner}_band{band}.stress_seconds = {seconds:.4g}")
+                sys.stdout.flush()
 
     if arguments.margin:
         # raise the frequency at ss until the chain fails

@@ -62,6 +62,7 @@ MODES = {
 
 # CPU shares of the whole bench, which must finish within 60 minutes
 SETTLE_MINUTES = 10
+STEADY_SPAN = 3e-12
 WHOLE_MINUTES = 55
 
 PROGRESS = sys.stderr
@@ -110,11 +111,7 @@ def cell_text(name):
 
 
 def leaf_netlist(blocks, run_dir, complete):
-    """Leaf netlist of the real blocks with the kit cells they use.
-
-    Inline comments are stripped before the kit cells are looked up, because a
-    commented instance line would otherwise give its last comment word as its subcircuit.
-    """
+    """Leaf netlist of the real blocks with the kit cells they use."""
     names = [leaf for block in blocks for leaf in BLOCKS[block][0]]
     if not names:
         return None
@@ -213,9 +210,10 @@ def whole_lines(force_up):
 class Loop:
     """One closed-loop configuration at one corner and its run folder."""
 
-    def __init__(self, mode, corner, stand_in=False, fit=None, label=None, models=(), confirm=1):
+    def __init__(self, mode, corner, stand_in=False, fit=None, label=None, models=(), confirm=1, steady=False):
         settings = MODES[mode]
         self.confirm = confirm
+        self.steady = steady
         self.mode = mode
         self.corner = corner
         self.entry = corners.corner(corner)
@@ -331,7 +329,7 @@ class Loop:
 
         # closed loop, stopped once settled
         text = self.deck("main", ref_delay, stop, vi_start, stops)
-        watch = LockWatch(self.vdd, ref_delay, self.confirm)
+        watch = LockWatch(self.vdd, ref_delay, self.confirm, self.steady)
         vectors, _, _ = run_chunks(text, self.run_dir, "main", len(stops) + 1, watch)
         cpu = child_cpu() - began
         check_start(vectors, self.vdd, self.vectors, "main")
@@ -350,11 +348,20 @@ class Loop:
             "stop_us": float(vectors["time"][-1] - ref_delay) * 1e6,
         }
         if not ended:
+            if watch.steady_mean is not None:
+                result["steady_error_ps"] = watch.steady_mean * 1e12
+                say(f"steady at {watch.steady_mean * 1e12:.1f} ps, outside the lock limit, run stopped")
             say(f"not settled by {vectors['time'][-1] * 1e6:.2f} us")
+            if self.mode == "whole":
+                self.last_cycles(result, ref, edges, errors, vectors)
             return result
         result["lock_error_ps"] = measure.lock_error(errors) * 1e12
         settle = measure.settle_time(edges, errors)
-        if settle is None or not measure.settled(errors):
+        if self.steady and (settle is None or not measure.settled(errors)):
+            # a settling run for vi only needs the error to have stopped moving
+            settle = float(edges[-measure.LOCK_CYCLES - 1])
+            say(f"steady at {result['lock_error_ps']:.1f} ps, outside the lock limit")
+        elif settle is None or not measure.settled(errors):
             say(f"lock lost again by {vectors['time'][-1] * 1e6:.2f} us")
             result["ended"] = False
             return result
@@ -366,6 +373,14 @@ class Loop:
         result["vi_lock"] = float(numpy.mean(vectors[self.vectors["vi"]][lock]))
         result["vp_lock"] = float(numpy.mean(vectors[self.vectors["vp"]][lock]))
         return result
+
+    def last_cycles(self, result, ref, edges, errors, vectors):
+        """Error and power over the last ten reference cycles of a run that did not settle."""
+        result["lock_error_ps"] = measure.lock_error(errors) * 1e12
+        start, end = measure.whole_cycles(ref, float(edges[-measure.LOCK_CYCLES - 1]))
+        supplies = [(self.vdd, -vectors[self.vectors["vdd"]]), (self.vosc, -vectors[self.vectors["vosc"]])]
+        result["power_mw"] = measure.average_power(vectors["time"], supplies, start, end) * 1e3
+        say(f"last ten cycles: largest error {result['lock_error_ps']:.1f} ps, power {result['power_mw']:.2f} mW")
 
     def save_record(self, result):
         """Keep the phase errors and 1 ns averages of the controls for the lock plot.
@@ -392,10 +407,7 @@ class Loop:
 
 def check_log(log, deck_path):
     for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("warning"):
-            continue
-        if any(word in lowered for word in spice.FATAL) and "no error" not in lowered:
+        if spice.fatal(line):
             raise spice.SimulationError(f"{deck_path}: {line.strip()}")
 
 
@@ -474,23 +486,40 @@ def lock_state(vectors, vdd):
 class LockWatch:
     """Chunk check: true once the loop has settled and run confirm more chunks."""
 
-    def __init__(self, vdd, first_ref, confirm):
+    def __init__(self, vdd, first_ref, confirm, steady=False):
         self.vdd = vdd
         self.first_ref = first_ref
         self.confirm = confirm
+        self.steady = steady
         self.reached = None
         self.extra = 0
+        self.steady_mean = None
 
     def __call__(self, vectors):
         if self.reached is not None:
             self.extra += 1
-        elif settled_now(vectors, self.vdd, self.first_ref):
+        elif settled_now(vectors, self.vdd, self.first_ref, self.steady):
             self.reached = float(vectors["time"][-1])
+        elif self.stuck(vectors):
+            return True
         return self.reached is not None and self.extra >= self.confirm
 
+    def stuck(self, vectors):
+        """True at the second check in a row that finds the error steady outside the limit.
 
-def settled_now(vectors, vdd, first_ref):
-    """True once the last ten phase errors are inside the limit."""
+        Such a loop is locked in frequency with a static error beyond the limit and will not
+        settle, so the run is ended rather than left to use its whole CPU budget.
+        """
+        mean = None
+        if settled_now(vectors, self.vdd, self.first_ref, steady=True):
+            _, edges, errors = lock_state(vectors, self.vdd)
+            mean = float(numpy.mean(errors[-measure.LOCK_CYCLES:]))
+        previous, self.steady_mean = self.steady_mean, mean
+        return mean is not None and previous is not None and abs(mean - previous) < STEADY_SPAN
+
+
+def settled_now(vectors, vdd, first_ref, steady=False):
+    """True once the last ten phase errors are inside the limit, or only steady if asked."""
     try:
         _, edges, errors = lock_state(vectors, vdd)
     except measure.MeasurementError:
@@ -498,6 +527,9 @@ def settled_now(vectors, vdd, first_ref):
     errors = errors[edges >= first_ref - REF_PERIOD / 4]
     if errors.size < measure.LOCK_CYCLES + 1:
         return False
+    if steady:
+        last = errors[-measure.LOCK_CYCLES:]
+        return bool(numpy.ptp(last) < STEADY_SPAN and numpy.max(numpy.abs(last)) < REF_PERIOD / 4)
     return measure.settled(errors)
 
 
@@ -577,17 +609,31 @@ def table_fit_text(path, corner):
 
 
 def choose_band(loop):
-    """Band nearest the target at mid vi, from open-loop pilots, as the band search would end."""
+    """Lowest-frequency band that still reaches the target at mid vi, from open-loop pilots.
+
+    The integral varactors barely tune below vi = 0.6 V, so a band that reaches the target only
+    below mid vi locks where Ki is near zero and leaves a static phase error. The band is taken
+    so that the loop locks with vi above the middle instead.
+    """
     global BAND
-    for _ in range(3):
+    measured = {}
+    for _ in range(5):
         point = loop.pilot(VI_MID, name=f"band{BAND}")
-        steps = int(round((point["tank_hz"] / 1e9 - TARGET_GHZ) / BAND_STEP_GHZ))
-        say(f"band {BAND}: {point['tank_hz'] / 1e9:.4f} GHz at vi {point['vi']:.3f} V")
-        chosen = min(max(BAND + steps, 0), 7)
-        if chosen == BAND:
+        measured[BAND] = point
+        ghz = point["tank_hz"] / 1e9
+        say(f"band {BAND}: {ghz:.4f} GHz at vi {point['vi']:.3f} V")
+        if ghz < TARGET_GHZ:
+            if BAND == 0:
+                break
+            BAND -= 1
+            if BAND in measured:
+                return measured[BAND]
+            continue
+        lower = BAND + 1
+        if lower > 7 or lower in measured or ghz - BAND_STEP_GHZ < TARGET_GHZ:
             return point
-        BAND = chosen
-    raise spice.SimulationError("no band settles the open-loop frequency nearest the target")
+        BAND = lower
+    raise spice.SimulationError(f"no band reaches {TARGET_GHZ} GHz at vi {VI_MID} V")
 
 
 def calibrate(loop):
@@ -637,7 +683,7 @@ def main():
     signal.signal(signal.SIGTERM, stop_on_terminate)
     parser = argparse.ArgumentParser(description="closed-loop testbenches")
     parser.add_argument("mode", choices=sorted(MODES))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stand-in", action="store_true",
                         help="use behavioural models for blocks not yet in cells/")
     parser.add_argument("--model", action="append", default=[], choices=sorted(BLOCKS),
@@ -678,7 +724,7 @@ def main():
         if arguments.mode == "whole":
             # a short settling run of its own gives the starting vi
             settle = Loop("settle", arguments.corner, arguments.stand_in, fit=fit, label=f"{label}_settle",
-                          models=arguments.model)
+                          models=arguments.model, confirm=0, steady=True)
             settle = settle.closed(vi_start, SETTLE_MINUTES)
             if not settle["ended"]:
                 raise spice.SimulationError("the settling run for the starting vi did not settle")
@@ -695,9 +741,18 @@ def main():
         loop.save_record(result)
         result["cpu_minutes"] = child_cpu() / 60
         say(f"first phase error {result['first_error_ps']:.1f} ps, run {result['stop_us']:.2f} us")
+        if arguments.mode == "whole" and not result["ended"]:
+            # A run that ends outside the limit is a measured miss: its last ten cycles are printed.
+            say("no lock within the run; the figures are those of its last ten reference cycles")
+            print("locked = 0")
+            report(result, [("lock_error_ps", "lock_error_ps"), ("power_mw", "power_mw"), ("step_ms", "step_ms"),
+                            ("cpu_minutes", "cpu_minutes")])
+            return 0
         if not result["ended"]:
+            say(f"CPU {result['cpu_minutes']:.2f} minutes")
             raise spice.SimulationError("no lock within the run")
         if arguments.mode == "whole":
+            print("locked = 1")
             report(result, [("lock_error_ps", "lock_error_ps"), ("power_mw", "power_mw"), ("step_ms", "step_ms"),
                             ("cpu_minutes", "cpu_minutes"), ("settle_us", "settle_us")])
         elif arguments.mode == "settle":

@@ -13,12 +13,21 @@ sys.path.insert(0, str(ROOT))
 from lacus import netlist, spice  # noqa: E402
 
 FREQUENCIES_GHZ = [3.9, 4.0, 4.1]
-TANK_DC_V = 0.85
+TANK_DC_V = "{vosc}"
 TANK_PEAK_V = 0.8
 SOURCE_OHM = 50.0
 LOAD_FF = 200.0
 STOP_NS = 6.0
 MEASURED_CYCLES = 8
+RUNS = "outbuf"
+# The default gmin search fails on the oscillator at ff and source stepping then ends on a
+# singular matrix, so the oscillator deck uses the stepped gmin search, which converges there.
+OPERATING_POINT = ".option gminsteps=50"
+VCO_BANDS = {"tt": 4, "ss": 2, "ff": 5}
+VCO_STOP_NS = 40.0
+VCO_SETTLED = 0.03
+VCO_RANGE_GHZ = (3.9, 4.1)
+SWING_MIN_MV = 300.0
 CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 
 
@@ -143,7 +152,7 @@ def supply_of(header_path):
 
 def measure(corner, temp=None, vdd=None, label=None):
     label = label or corner
-    run_dir = spice.run_folder(f"outbuf/{label}")
+    run_dir = spice.run_folder(f"{RUNS}/{label}")
     overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
     header = spice.header(run_dir, corner, **overrides)
     cells = netlist.bench_netlist(["outbuf", "bias"], run_dir)
@@ -185,11 +194,96 @@ def measure(corner, temp=None, vdd=None, label=None):
     return result
 
 
+def vco_deck_text(header, cells, band):
+    step_ps = 1e3 / (4.5 * 50)
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    lines = [
+        f"* Output buffer on the oscillator, band {band}",
+        f".include {header}",
+        f".include {cells}",
+        f".include {netlist.parent('vco')}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vosc vosc 0 {vosc}",
+        "Vvp vp 0 {vdd/2}",
+        "Vvi vi 0 {vdd/2}",
+    ]
+    lines += [f"Vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
+    lines += [
+        "Ikick 0 tp PULSE(0 4m 50p 20p 20p 100p 1) $ start-up kick",
+        "Xvco tp tn vp vi b0 b1 b2 vosc vdd 0 vco",
+        "Xbias vdd bias_p bias_i vbn vdd 0 bias",
+        "Xbias_p_load bias_p bias_p 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",
+        "Xbias_i_load bias_i bias_i 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",
+        "",
+        "* first divider stage on the tank, its output loaded by the second stage's input estimate",
+        "Xdiv tp tn qp qn vbn vdd 0 cml_div2",
+        "Cq1 qp 0 12f $ second divider stage input estimate",
+        "Cq2 qn 0 12f $ second divider stage input estimate",
+        "",
+        "Xbuf tp tn op on vbn vdd 0 outbuf",
+        f"Cload_p op 0 {LOAD_FF:g}f",
+        f"Cload_n on 0 {LOAD_FF:g}f",
+        "",
+        ".option method=trap",
+        OPERATING_POINT,
+        f".tran {step_ps:.2f}p {VCO_STOP_NS}n 0 {step_ps:.2f}p",
+        ".control",
+        "run",
+        "wrdata outbuf_vco.txt v(op) v(on) v(tp) v(xbuf.gp) v(xbuf.gn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_swing(time, differential, frequency, cycles=MEASURED_CYCLES, tolerance=VCO_SETTLED):
+    """Smallest peak of the last cycles, once it matches the cycles before them."""
+    time = numpy.asarray(time, dtype=float)
+    differential = numpy.asarray(differential, dtype=float)
+    last = smallest_peak(time, differential, frequency, cycles)
+    earlier = time <= time[-1] - cycles / frequency
+    before = smallest_peak(time[earlier], differential[earlier], frequency, cycles)
+    if abs(last - before) > tolerance * last:
+        raise ValueError(f"swing still settling, {1e3 * before:.0f} mV then {1e3 * last:.0f} mV")
+    return last
+
+
+def measure_vco(corner, band):
+    """Swing, frequency and gate peak of the buffer on the oscillator."""
+    run_dir = spice.run_folder(f"{RUNS}/{corner}_vco_band{band}")
+    header = spice.header(run_dir, corner)
+    cells = netlist.bench_netlist(["vco_core", "coil", "cml_div2", "outbuf", "bias"], run_dir)
+    log, seconds = spice.run(vco_deck_text(header, cells, band), run_dir, "vco")
+    table = numpy.asarray(spice.read_table(run_dir / "outbuf_vco.txt"), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 10:
+        raise spice.SimulationError("outbuf_vco.txt has the wrong number of columns")
+    time = table[:, 0]
+    differential = table[:, 1] - table[:, 3]
+    tank = table[:, 5] - supply_of(header) / 2
+    late = time >= time[-1] / 2
+    _, frequency = duty_cycle(time[late], tank[late], 4e9)
+    duty, _ = duty_cycle(time[late], differential[late], frequency)
+    swing = settled_swing(time, differential, frequency)
+    return {
+        "band": band,
+        "frequency_ghz": frequency / 1e9,
+        "swing_min_mv": 1e3 * swing,
+        "duty_pct": 100 * duty,
+        "gate_peak_v": float(max(table[late, 7].max(), table[late, 9].max())),
+        "wall_s": seconds,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="tt, ss or ff (default $SIGNOFF_CORNER, else all three)")
     parser.add_argument("--crossings", action="store_true", help="also run ss at -40 C and ff at 125 C, 1.71 V")
+    parser.add_argument("--vco", action="store_true", help="drive the buffer from the oscillator near 4 GHz")
+    parser.add_argument("--runs", default="outbuf", help="run folder under build/runs")
     args = parser.parse_args()
+    global RUNS
+    RUNS = args.runs
     given = os.environ.get("SIGNOFF_CORNER")
     chosen = args.corner or ([given] if given else ["tt", "ss", "ff"])
     runs = [(corner, None, None, corner) for corner in chosen]
@@ -207,6 +301,26 @@ def main():
         prefix = "" if len(runs) == 1 else f"{label}."
         for name, value in result.items():
             print(f"{prefix}{name} = {value:.4g}")
+
+    # the oscillator itself in the band nearest 4 GHz
+    for corner in chosen if args.vco else []:
+        band = VCO_BANDS[corner]
+        print(f"outbuf: running {corner} from the oscillator in band {band}", flush=True)
+        try:
+            result = measure_vco(corner, band)
+        except (spice.SimulationError, ValueError) as error:
+            print(f"outbuf: {corner} oscillator run failed: {error}", flush=True)
+            failed = True
+            continue
+        for name, value in result.items():
+            print(f"{corner}_vco.{name} = {value:.4g}")
+        low, high = VCO_RANGE_GHZ
+        if not low <= result["frequency_ghz"] <= high:
+            print(f"outbuf: {corner} band {band} runs at {result['frequency_ghz']:.3f} GHz, outside {low} to {high}")
+            failed = True
+        if result["swing_min_mv"] < SWING_MIN_MV:
+            print(f"FAIL {corner} swing {result['swing_min_mv']:.0f} mV under {SWING_MIN_MV:g} mV")
+            failed = True
     return 1 if failed else 0
 
 

@@ -65,11 +65,7 @@ def clock_pwl(rising_edges, stop, width=PERIOD_NS / 2, inverted=False):
 
 
 def cell_netlist(names, run_dir, text=None):
-    """Leaf netlist with every kit cell it instantiates.
-
-    The kit cells are found after the inline comments are stripped, because
-    netlist.referenced takes the last word of a commented instance line as its subcircuit.
-    """
+    """Leaf netlist with every kit cell it instantiates."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given and text is None:
         return pathlib.Path(given)

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import corners, netlist, spice  # noqa: E402
 
-CELLS = ["bias", "opamp", "cp", "lf"]
-DRIVERS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"]
+CELLS = ["bias", "opamp", "cp", "lf", "pfd"]
+DRIVERS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 PUMPS = {"p": "ibias_p", "i": "ibias_i"}
 POINTS_V = [0.3, 0.6, 0.9, 1.2, 1.5]
 ERROR_POINTS_V = [0.3, 0.9, 1.5]
@@ -25,13 +25,23 @@ PERIOD_NS = 8.0
 PULSE_NS = 0.3
 EDGE_NS = 0.04
 FIRST_PULSE_NS = 2.0
-SETTLE_CYCLES = 9
-MEASURE_CYCLES = 3
-TIME_STEP_PS = 20.0
 PRESET_NS = 500.0
 FILTER_STOP_NS = 1000.0
 SETTLE_BAND = 0.01
 SIGNALS = ["up", "upb", "dn", "dnb"]
+
+# closed-loop offset: ref and div edges into the pfd, pumps crossed as in the top level
+VI_POINTS_V = [0.6, 0.9, 1.2, 1.5]
+CLOCK_EDGE_NS = 0.05
+CLOCK_SOURCE_OHM = 100
+ENABLE_NS = 0.5
+FIRST_EDGE_NS = 1.5
+WINDOW_LEAD_NS = 1.0
+OFFSET_CYCLES = 4
+OFFSET_STEP_PS = 25.0
+FIRST_SKEWS_PS = (0.0, 30.0)
+REFINE_HALF_SPAN_PS = 5.0
+OFFSET_ROUNDS = 3
 
 # DC levels of the drive sources in each state (up, upb, dn, dnb)
 STATES = {"both": (1, 0, 1, 0), "idle": (0, 1, 0, 1)}
@@ -74,8 +84,8 @@ def alter_code(code, vdd):
     return [f"alter Vt{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
 
 
-def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
-    lines = ["* Charge pump currents, trim and reset-pulse charge", f".include {header}", f".include {cells}"]
+def deck_text(header, cells, drivers, vdd, trim=True, seed=None, points=POINTS_V):
+    lines = ["* Charge pump currents, trim and forcing", f".include {header}", f".include {cells}"]
     if seed is not None:
         # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
         lines.append(f".options seed={int(seed)}")
@@ -88,7 +98,7 @@ def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
     for signal in SIGNALS:
         high = signal in ("up", "dn")
         lines += [f"Vsrc_{signal} src_{signal} 0 {pulse(high)}"]
-        for volts in POINTS_V:
+        for volts in points:
             tag = label(volts)
             lines += [
                 f"Rsrc_{signal}{tag} src_{signal} in_{signal}{tag} 100",
@@ -103,7 +113,7 @@ def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
 
     # one bias cell for each held output voltage, feeding one pump of each kind
     lines.append("* pumps on held outputs")
-    for volts in POINTS_V:
+    for volts in points:
         tag = label(volts)
         lines += [f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias",
                   f"Vhold{tag} hold{tag} 0 dc {volts}"]
@@ -114,9 +124,8 @@ def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
                       f"Vm_{name} out_{name} hold{tag} 0"]
         lines.append("")
 
-    meters = [f"i(Vm_{instance(pump, volts)})" for pump in PUMPS for volts in POINTS_V]
-    references = [reference_current(pump, volts) for pump in PUMPS for volts in POINTS_V]
-    stop_ns = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD_NS
+    meters = [f"i(Vm_{instance(pump, volts)})" for pump in PUMPS for volts in points]
+    references = [reference_current(pump, volts) for pump in PUMPS for volts in points]
     control = [".option method=trap", ".control"]
 
     # with up and dn both on, the output takes their difference and the replica loop sees only its own branch
@@ -130,7 +139,7 @@ def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
 
     # dn current and the up excess of every instance at its own point
     control.append("op")
-    for meter, reference, (pump, volts) in zip(meters, references, [(p, v) for p in PUMPS for v in POINTS_V]):
+    for meter, reference, (pump, volts) in zip(meters, references, [(p, v) for p in PUMPS for v in points]):
         tag = f"{pump}{label(volts)}"
         control += [f"let excess_{tag}_a = {meter}", f"print excess_{tag}_a"]
         control += [f"let sink_{tag}_a = {sink_current(pump, volts)}", f"print sink_{tag}_a"]
@@ -145,9 +154,6 @@ def deck_text(header, cells, drivers, vdd, trim=True, seed=None):
             control += [f"let force_{value}_{pump}_a = i(Vm_{instance(pump, 0.9)})", f"print force_{value}_{pump}_a"]
         control.append(f"alter V{force} dc=0")
 
-    # coincident pulses, charge over whole cycles
-    control.append(f"tran {TIME_STEP_PS}p {stop_ns}n 0 {TIME_STEP_PS}p")
-    control.append(f"wrdata charge.txt {' '.join(meters)}")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -364,8 +370,8 @@ def settled_charge(cycles):
     """Charge a cycle once the loops inside the pump have settled.
 
     The last three cycles are extrapolated as a geometric series, because the
-    dump follower settles over tens of cycles. The larger in magnitude of the
-    last cycle and the extrapolated value is returned.
+    replica loop is still settling after the first pulses. The larger in
+    magnitude of the last cycle and the extrapolated value is returned.
     """
     cycles = numpy.asarray(cycles, dtype=float)
     if cycles.size < 3:
@@ -382,38 +388,221 @@ def settled_charge(cycles):
     return float(estimate if abs(estimate) > abs(last) else last), float(last)
 
 
-def kit_drivers(run_dir, cells_path):
-    """Kit inverters for the drivers, unless the leaf netlist already holds them."""
-    text = pathlib.Path(cells_path).read_text()
-    missing = [name for name in DRIVERS if not re.search(rf"^\.subckt\s+{name}\s", text, re.MULTILINE | re.IGNORECASE)]
-    if not missing:
+def clock_source(name, delay_ns):
+    """A 50 % clock with real edges, its first rising edge at delay_ns."""
+    high = PERIOD_NS / 2 - CLOCK_EDGE_NS
+    return (f"V{name} src_{name} 0 pulse(0 {{vdd}} {delay_ns:.4f}n {CLOCK_EDGE_NS}n {CLOCK_EDGE_NS}n "
+            f"{high:.4f}n {PERIOD_NS}n)")
+
+
+def stepped_clock(name, skews_ps, cycles):
+    """A clock that lags the reference by each skew in turn, for cycles periods each."""
+    points = ["0 0"]
+    for index, skew in enumerate(skews_ps):
+        for cycle in range(cycles):
+            rise = FIRST_EDGE_NS + (index * cycles + cycle) * PERIOD_NS + skew * 1e-3
+            fall = rise + PERIOD_NS / 2
+            points += [f"{rise:.4f}n 0", f"{rise + CLOCK_EDGE_NS:.4f}n {{vdd}}",
+                       f"{fall:.4f}n {{vdd}}", f"{fall + CLOCK_EDGE_NS:.4f}n 0"]
+    return f"V{name} src_{name} 0 pwl({' '.join(points)})"
+
+
+def offset_deck_text(header, cells, extra, skews, seed=None, cycles=OFFSET_CYCLES, name="offset"):
+    """Both pumps on the transistor pfd, with div lagging ref by a skew that steps every few cycles.
+
+    skews maps each held vi to its list of skews in ps, all of one length. Each
+    vi has one bias cell, pfd and pump pair, so that a mismatch sample meets
+    every skew, and the pfd outputs cross into the pumps as at the top level.
+    """
+    counts = {len(values) for values in skews.values()}
+    if len(counts) != 1:
+        raise ValueError("every vi needs the same number of skews")
+    stop_ns = FIRST_EDGE_NS - WINDOW_LEAD_NS + counts.pop() * cycles * PERIOD_NS + 0.1
+    lines = ["* Pump net charge behind the transistor pfd", f".include {header}", f".include {cells}"]
+    if seed is not None:
+        lines.append(f".options seed={int(seed)}")
+    if extra:
+        lines.append(f".include {extra}")
+    lines += ["", "* supplies, enable after the operating point",
+              "Vdd vdd 0 {vdd}",
+              "Ven en 0 {vdd}",
+              f"Vpfd_en pfd_en 0 pwl(0 0 {ENABLE_NS}n 0 {ENABLE_NS + 0.05}n {{vdd}})",
+              "Vhold_p hold_p 0 {vdd/2}",
+              *[f"Vt{bit} t{bit} 0 dc {{vdd}}" if (MID_CODE >> bit) & 1 else f"Vt{bit} t{bit} 0 dc 0"
+                for bit in range(4)],
+              "", "* reference clock", clock_source("ref", FIRST_EDGE_NS), ""]
+    meters = []
+    for volts, values in skews.items():
+        tag = label(volts)
+        lines += [f"* vi {volts} V, div after ref by " + " ".join(f"{skew:+.2f}" for skew in values) + " ps",
+                  f"Vhold{tag} hold{tag} 0 dc {volts}",
+                  stepped_clock(f"div{tag}", values, cycles)]
+
+        # buffer each clock through two kit inverters
+        for clock, source in (("ref", "src_ref"), ("div", f"src_div{tag}")):
+            lines += [
+                f"R{clock}{tag} {source} in_{clock}{tag} {CLOCK_SOURCE_OHM}",
+                f"X{clock}a{tag} in_{clock}{tag} 0 0 vdd vdd mid_{clock}{tag} sky130_fd_sc_hd__inv_1",
+                f"X{clock}b{tag} mid_{clock}{tag} 0 0 vdd vdd {clock}{tag} sky130_fd_sc_hd__inv_2",
+            ]
+        lines += [
+            f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias",
+            f"Xpfd{tag} ref{tag} div{tag} pfd_en up{tag} upb{tag} dn{tag} dnb{tag} lu{tag} ld{tag} vdd 0 pfd",
+            f"Xcpp{tag} dn{tag} dnb{tag} up{tag} upb{tag} vp{tag} 0 0 t0 t1 t2 t3 ibp{tag} vdd 0 cp",
+            f"Xcpi{tag} dn{tag} dnb{tag} up{tag} upb{tag} vi{tag} 0 0 t0 t1 t2 t3 ibi{tag} vdd 0 cp",
+            f"Vmp{tag} vp{tag} hold_p 0",
+            f"Vmi{tag} vi{tag} hold{tag} 0",
+            "",
+        ]
+        meters += [f"i(Vmi{tag})", f"i(Vmp{tag})"]
+    control = [".option method=trap", ".control",
+               f"tran {OFFSET_STEP_PS}p {stop_ns:.4f}n 0 {OFFSET_STEP_PS}p",
+               f"wrdata {name}.txt {' '.join(meters)}",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def zero_crossing(skews, charges):
+    """Skew at which the net charge is zero.
+
+    The secant runs through the closest pair of neighbouring skews whose charges
+    change sign, or through the two smallest charges when no pair brackets zero.
+    """
+    skews = numpy.asarray(skews, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if skews.size < 2 or skews.shape != charges.shape:
+        raise ValueError("need at least two skews with one charge each")
+    if not (numpy.all(numpy.isfinite(skews)) and numpy.all(numpy.isfinite(charges))):
+        raise ValueError("a skew or charge is not a number")
+    order = numpy.argsort(skews, kind="stable")
+    brackets = [(order[index], order[index + 1]) for index in range(skews.size - 1)
+                if charges[order[index]] * charges[order[index + 1]] <= 0]
+    if brackets:
+        first, second = min(brackets, key=lambda pair: skews[pair[1]] - skews[pair[0]])
+    else:
+        first, second = numpy.argsort(numpy.abs(charges), kind="stable")[:2]
+    if skews[first] == skews[second]:
+        raise ValueError("two charges at the same skew")
+    slope = (charges[second] - charges[first]) / (skews[second] - skews[first])
+    if slope >= 0:
+        raise ValueError("net charge does not fall as div lags further")
+    return float(skews[first] - charges[first] / slope), float(slope)
+
+
+def offset_charges(run_dir, skews, name="offset", cycles=OFFSET_CYCLES):
+    """Settled net charge a cycle of each pump at each skew of the offset deck.
+
+    The cycles are counted from WINDOW_LEAD_NS before each ref edge, and the
+    first cycle after each step is left out.
+    """
+    time, waves = sweep_columns(spice.read_table(pathlib.Path(run_dir) / f"{name}.txt"), 2 * len(skews))
+    start = (FIRST_EDGE_NS - WINDOW_LEAD_NS) * 1e-9
+    charges = {}
+    for index, (volts, values) in enumerate(skews.items()):
+        # the ammeter current flows from the pump into the hold source
+        entry = [cycle_charges(time - start, wave, PERIOD_NS * 1e-9, len(values) * cycles)
+                 for wave in waves[2 * index: 2 * index + 2]]
+        for position, _ in enumerate(values):
+            span = slice(position * cycles + 1, (position + 1) * cycles)
+            charges[(volts, position)] = tuple(settled_charge(cycle[span])[0] for cycle in entry)
+    return charges
+
+
+def covered(skews, root):
+    """True when the root lies within the measured skews, or at most REFINE_HALF_SPAN_PS beyond them."""
+    return min(skews) - REFINE_HALF_SPAN_PS <= root <= max(skews) + REFINE_HALF_SPAN_PS
+
+
+def find_offsets(run_dir, header, cells, extra, seed=None):
+    """Skew of zero integral-pump charge at each vi, by secant rounds until the skews cover every root."""
+    skews = {volts: list(FIRST_SKEWS_PS) for volts in VI_POINTS_V}
+    history = {volts: ([], []) for volts in VI_POINTS_V}
+    proportional = {}
+    roots = {}
+    for round_index in range(OFFSET_ROUNDS):
+        name = f"offset{round_index}"
+        print(f"pump: offset round {round_index}, skews "
+              + ", ".join(f"{volts} V: {values[0]:+.1f}/{values[1]:+.1f} ps" for volts, values in skews.items()),
+              flush=True)
+        log, seconds = spice.run(offset_deck_text(header, cells, extra, skews, seed, name=name), run_dir, name)
+        print(f"pump: offset round {round_index} done in {seconds:.1f} s", flush=True)
+        charges = offset_charges(run_dir, skews, name)
+        for volts, values in skews.items():
+            for position, skew in enumerate(values):
+                integral, prop = charges[(volts, position)]
+                history[volts][0].append(skew)
+                history[volts][1].append(integral)
+                proportional[(volts, skew)] = prop
+            roots[volts], _ = zero_crossing(*history[volts])
+        if all(covered(history[volts][0], roots[volts]) for volts in VI_POINTS_V):
+            return roots, history, proportional
+
+        # every vi stays in the deck, in the same order, so a mismatch draw stays with its instances
+        skews = {volts: [roots[volts] - REFINE_HALF_SPAN_PS, roots[volts] + REFINE_HALF_SPAN_PS]
+                 for volts in VI_POINTS_V}
+    raise spice.SimulationError(f"no zero of the net charge within the skews after {OFFSET_ROUNDS} rounds")
+
+
+def evaluate_offsets(roots, history, proportional):
+    result = {}
+    for volts in VI_POINTS_V:
+        result[f"ii_static_error_{label(volts)}_ps"] = roots[volts]
+        skews, charges = history[volts]
+        nearest = int(numpy.argmin(numpy.abs(numpy.asarray(skews) - roots[volts])))
+        result[f"ii_residual_{label(volts)}_fc"] = charges[nearest] * 1e15
+        result[f"ip_charge_{label(volts)}_fc"] = proportional[(volts, skews[nearest])] * 1e15
+    result["static_error_ps"] = abs(worst_magnitude([roots[volts] for volts in VI_POINTS_V]))
+    return result
+
+
+def defined(text):
+    return {name.lower() for name in netlist.SUBCKT.findall(text)}
+
+
+def extra_cells(run_dir, cells_path):
+    """Bench cells and kit inverters that the leaf netlist lacks, as one include (or None)."""
+    have = defined(pathlib.Path(cells_path).read_text())
+    leaves = [name for name in CELLS if name not in have]
+    text = ""
+    if leaves:
+        print(f"pump: leaf netlist lacks {', '.join(leaves)}, taking them from cells/", file=sys.stderr, flush=True)
+        text = "\n".join(netlist.CELLS.joinpath(f"{name}.spice").read_text() for name in leaves)
+    kit = {name for name in netlist.referenced(text) | set(DRIVERS) if name.startswith("sky130_fd_sc_hd__")}
+    kit -= have
+    text += netlist.kit_subckts(sorted(kit)) if kit else ""
+    if not text:
         return None
-    path = pathlib.Path(run_dir) / "drivers.spice"
-    path.write_text(netlist.kit_subckts(missing))
+    path = pathlib.Path(run_dir) / "extra_cells.spice"
+    path.write_text(text)
     return path
 
 
 def measure(corner, seed=None):
     if seed is None:
-        seed = os.environ.get("SIGNOFF_SEED")
+        # signoff sets SIGNOFF_SEED empty on its nominal runs
+        seed = os.environ.get("SIGNOFF_SEED") or None
     run_dir = spice.run_folder(f"pump/{corner}" + (f"_seed{seed}" if seed is not None else ""))
     if os.environ.get("SIGNOFF_HEADER"):
         header = spice.header(run_dir, corner)
     else:
         header = spice.header(run_dir, corner, mismatch=seed is not None)
     cells = netlist.bench_netlist(CELLS, run_dir)
-    drivers = kit_drivers(run_dir, cells)
+    extra = extra_cells(run_dir, cells)
     vdd = corners.corner(corner)["vdd"]
     if os.environ.get("SIGNOFF_HEADER"):
         match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.MULTILINE)
         if match:
             vdd = float(match.group(1))
-    print(f"pump: corner {corner}, vdd {vdd} V, seed {seed}, running ngspice", flush=True)
-    trim = seed is None
-    log, seconds = spice.run(deck_text(header, cells, drivers, vdd, trim, seed), run_dir, "pump")
-    print(f"pump: simulation done in {seconds:.1f} s", flush=True)
-    result = evaluate(run_dir, log, trim)
-    if trim:
+    print(f"pump: corner {corner}, vdd {vdd} V, seed {seed}", flush=True)
+    nominal = seed is None
+    result = {}
+
+    # currents, trim and forcing, then the replica loop and the filter
+    if nominal:
+        print("pump: currents, trim and forcing", flush=True)
+        log, seconds = spice.run(deck_text(header, cells, extra, vdd, True, seed, POINTS_V), run_dir, "pump")
+        print(f"pump: done in {seconds:.1f} s", flush=True)
+        result.update(evaluate(run_dir, log, True, POINTS_V))
         print("pump: replica loop gain", flush=True)
         open_cell = pathlib.Path(run_dir) / "cp_open.spice"
         open_cell.write_text(broken_loop_cell(pathlib.Path(cells).read_text()))
@@ -423,6 +612,12 @@ def measure(corner, seed=None):
         print("pump: loop filter", flush=True)
         log, seconds = spice.run(filter_deck_text(header, cells), run_dir, "filter")
         result.update(evaluate_filter(run_dir, log, vdd))
+
+    # static phase error behind the pfd
+    roots, history, proportional = find_offsets(run_dir, header, cells, extra, seed)
+    for volts in VI_POINTS_V:
+        print(f"pump: vi {volts} V, zero net charge with div {roots[volts]:+.1f} ps after ref", flush=True)
+    result.update(evaluate_offsets(roots, history, proportional))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
     return result
@@ -463,7 +658,7 @@ def evaluate_filter(run_dir, log, vdd):
     return result
 
 
-def evaluate(run_dir, log, trim):
+def evaluate(run_dir, log, trim, points=POINTS_V):
     """Figures of one finished run."""
     found = spice.figures(log)
     result = {}
@@ -473,12 +668,13 @@ def evaluate(run_dir, log, trim):
     currents = {}
     for pump in PUMPS:
         prefix = "ip" if pump == "p" else "ii"
-        for volts in POINTS_V:
+        for volts in points:
             tag = f"{pump}{label(volts)}"
             down = required(found, f"sink_{tag}_a")
             up = down + required(found, f"excess_{tag}_a")
             currents[tag] = (up, down, required(found, f"ref_{tag}_a"))
             mismatches.append(mismatch_pct([up], [down]))
+            result[f"{prefix}_dn_{label(volts)}_ua"] = down * 1e6
             result[f"{prefix}_mismatch_{label(volts)}_pct"] = 100.0 * (up - down) / (0.5 * (up + down))
             if volts == 0.9:
                 result[f"{prefix}_up_ua"] = up * 1e6
@@ -500,23 +696,6 @@ def evaluate(run_dir, log, trim):
         prefix = "ip" if pump == "p" else "ii"
         result[f"{prefix}_force_up_ua"] = required(found, f"force_up_{pump}_a") * 1e6
         result[f"{prefix}_force_dn_ua"] = -required(found, f"force_dn_{pump}_a") * 1e6
-
-    # static phase error from the net charge of coincident pulses
-    tags = [(pump, volts) for pump in PUMPS for volts in POINTS_V]
-    time, waves = sweep_columns(spice.read_table(run_dir / "charge.txt"), len(tags))
-    errors = {}
-    for (pump, volts), wave in zip(tags, waves):
-        prefix = "ip" if pump == "p" else "ii"
-        tag = f"{pump}{label(volts)}"
-        cycles = cycle_charges(time, wave, PERIOD_NS * 1e-9, SETTLE_CYCLES + MEASURE_CYCLES)
-        charge, last = settled_charge(cycles)
-        up, down, _ = currents[tag]
-        errors[tag] = static_error_ps(charge, 0.5 * (up + down), 1)
-        result[f"{prefix}_error_{label(volts)}_ps"] = errors[tag]
-        result[f"{prefix}_last_cycle_{label(volts)}_ps"] = static_error_ps(last, 0.5 * (up + down), 1)
-        result[f"{prefix}_charge_{label(volts)}_fc"] = charge * 1e15
-    result["static_error_ps"] = abs(worst_magnitude([errors[f"i{label(volts)}"] for volts in ERROR_POINTS_V]))
-    result["ip_static_error_ps"] = abs(worst_magnitude([errors[f"p{label(volts)}"] for volts in ERROR_POINTS_V]))
 
     return result
 

@@ -29,30 +29,31 @@ XM15 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Cw2 g3 vss 10f $ wire estimate, sink gate line
 
 * replica branch
-XM16 rn g3 vss vss sky130_fd_pr__nfet_01v8 w=48.85 l=1 nf=8 ad=7.969 as=7.969 pd=57.57 ps=57.57 $ replica sink, copy of XM20
-XM17 vrep vdd rn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on copy of the dn gate
-XM36 vrep vss rn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on copy of the dn gate
+XM16 rn g3 vss vss sky130_fd_pr__nfet_01v8 w=49.6 l=1 nf=8 ad=8.091 as=8.091 pd=58.41 ps=58.41 $ replica sink, copy of XM20
+XM17 vrep vdd rn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of the dn gate
+XM36 vrep vss rn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on copy of the dn gate
 XM18 rp vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ replica source, copy of XM25
-XM19 vrep vdd rp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on copy of the up gate
-XM37 vrep vss rp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on copy of the up gate
+XM19 vrep vdd rp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of the up gate
+XM37 vrep vss rp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on copy of the up gate
 Xamp vrep out vpg ibias vdd vss opamp $ holds vrep at out, so source equals sink at the present out voltage; runs at 0.15 of its nominal current in the integral pump
-XC1 vpg vrep sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF Miller cap, splits the vpg and vrep poles
+XC1 vpg vrep sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF Miller cap, splits the vpg and vrep poles
 Cw3 vrep vss 5f $ wire estimate
 Cw4 vpg vss 10f $ wire estimate, source gate line
 
 * main sink, steered between out and vrep
-XM20 sn g3 vss vss sky130_fd_pr__nfet_01v8 w=48.85 l=1 nf=8 ad=7.969 as=7.969 pd=57.57 ps=57.57 $ 1.05 of the full XM11 and XM12 diode, set from the trim run so code 9 gives I(ibias)
-XM21 out dn sn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn gate, low-threshold so it is strong at mid-rail
-XM22 out dnb sn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn gate, same pair as the up gate
-XM23 vrep dnb sn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump gate
-XM24 vrep dn sn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump gate
+* The switches are kept small, because their channel charge, not their resistance, sets the static phase error of the integral pump.
+XM20 sn g3 vss vss sky130_fd_pr__nfet_01v8 w=49.6 l=1 nf=8 ad=8.091 as=8.091 pd=58.41 ps=58.41 $ 1.07 of the full XM11 and XM12 diode, set from the trim run so code 9 gives I(ibias) through the small switches
+XM21 out dn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dn gate, minimum low-threshold nfet, since its channel charge sets the offset at low vi
+XM22 out dnb sn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dn gate, short standard pfet with a fifth of the channel charge of a 4/0.35 low-threshold one
+XM23 vrep dnb sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dump gate
+XM24 vrep dn sn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump gate
 
 * main source, steered between out and vrep
 XM25 sp vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ source, wide so it stays saturated near 1.5 V
-XM26 out up sp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ up gate, low-threshold so it is strong at mid-rail
-XM27 out upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up gate
-XM28 vrep upb sp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dump gate
-XM29 vrep up sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump gate
+XM26 out up sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ up gate, same pair as the dn gate
+XM27 out upb sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up gate
+XM28 vrep upb sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dump gate
+XM29 vrep up sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump gate
 Cw5 out vss 5f $ wire estimate
 
 * forcing at one eighth

@@ -26,8 +26,8 @@ XM15 mirror vbpc fa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XM16 out vbpc fb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet cascode
 XM17 mirror vbnc ga vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet cascode
 XM18 out vbnc gb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nfet cascode
-XM19 ga mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-voltage cascode mirror, short so its gate pole stays above the replica loop crossing
-XM20 gb mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-voltage cascode mirror, short so its gate pole stays above the replica loop crossing
+XM19 ga mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-voltage cascode mirror, 32 um2 for offset, its gate pole sets the Miller cap of the pump
+XM20 gb mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-voltage cascode mirror, 32 um2 for offset, its gate pole sets the Miller cap of the pump
 Cw1 out vss 2f $ wire estimate
 Cw2 vbp vss 2f $ wire estimate
 .ends opamp

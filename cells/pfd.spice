@@ -2,7 +2,6 @@
 .subckt pfd ref div en up upb dn dnb lk_up lk_dn vdd vss
 
 * detector flip-flops, D tied high
-* Kit cells carry no inline comment, because netlist.referenced would read its last word as the cell name.
 Xup_ff ref vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 Xdn_ff div vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 Cw1 qup vss 2f $ wire estimate

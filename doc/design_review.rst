@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases by hand at the worst corner and reported only
-faults they could show. A second reading of the plan added cases 9 to 14. The table gives each failing
+faults they could show. A second reading of the plan added cases 9 to 14. Cases 15 to 18 were found
+later in simulation and changed the plan, so they are entered here the same way. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -74,7 +75,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - A divider edge that comes early resets the PFD before the sampling point 0.6 ns after the
        reference edge, so a loop with a 0.8 ns static error keeps lock asserted.
      - high
-     - The pfd samples up 0.6 ns after each reference edge and dn 0.6 ns after each divider edge.
+     - The pfd samples up after each reference edge and dn after each divider edge. The sample is taken
+       about 0.6 ns after the output rises (1.0 ns after the input edge at tt), because 0.6 ns after the
+       input edge a locked loop's output is still inside its reset pulse.
      - pfd bench with the divider 1 ns early and 1 ns late. The logic's cases are not covered yet.
    * - 10
      - Nothing idles the PFD during calibration, so the proportional pump drives vp toward a rail during
@@ -109,3 +112,33 @@ the entry says so and the item stands in ``signoff/pending``.
      - The bias bench measures start-up at every corner. The sequencer's wait is to be set from the slowest
        result and included in the model's lock time.
      - Bias bench (``benches/bias.py``) for start-up. The model's lock time is not covered yet.
+   * - 15
+     - A pfet_01v8 varactor with its n-well on vdd inverts only when its gate falls about 0.85 V below the
+       control node, so vp must pass 1.1 V before it tunes, and Kp at vcm is 64 MHz/V.
+     - high
+     - The varactors are pfet_01v8_lvt, the low-threshold flavour of the same thin-oxide device, which
+       gives about 290 MHz/V at vcm. AC-coupled gates cannot help, because the gate to n-well pair must
+       stay within 1.95 V. This departs from the device the specification names and is listed.
+     - ``vco`` bench (``kp_mhz_per_v``, ``ki_mhz_per_v``) at tt, ss and ff.
+   * - 16
+     - At its voltage limit the tail-less pair clips each side near 0 V and rings about 1.25 V above the
+       tap, because the varactors hold more charge near the bottom of the swing. The drain then sees
+       2.20 V at ff, and a narrower pair does not start in band 7 at ss.
+     - high
+     - The tap is fed from the 0.90 V rail through an 18 ohm kit poly resistor decoupled by 3.6 pF of MIM.
+       The drop grows with the pair's current, which is largest at ff, and it enters the oscillator
+       analysis as part of the series drop of the tank's DC level.
+     - ``vco`` bench (``vpeak_v``) at tt, ss and ff.
+   * - 17
+     - The divider and buffer take the tank through coupling capacitors onto gates biased high, so their
+       gates follow the tank's tall upper swing to 2.1 to 2.25 V.
+     - high
+     - Smaller coupling capacitors against the gate capacitance pass about 0.75 of the swing onto gates
+       biased at 0.48 vdd, and the latch loads hang from a lightly filtered node below vdd.
+     - ``vco`` bench (``vpeak_v`` over the core and its loads) and the divider bench's stress run.
+   * - 18
+     - The whole transistor loop at tt settles to about +110 ps with div lagging, against +47 ps with the
+       oscillator and divider as the fitted model, so the transistor oscillator adds an offset on vi.
+     - high
+     - Open. The cause is not isolated yet.
+     - ``whole`` bench at tt (``lock_error_ps``). Listed in ``signoff/pending``.

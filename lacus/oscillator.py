@@ -13,6 +13,15 @@ TAP = {"tt": 0.900, "ss": 0.855, "ff": 0.945}
 PAIR_LENGTH = 0.15
 BORDER_FRACTION = 0.1
 STRESS_LIMIT = 1.95
+PAIR_WIDTH = 48.0
+COIL_HALF = 1.07e-9
+
+# Measured tank peak over A0 plus the first harmonic, band 0 at ff with the tap on the rail.
+# The clipped bottom half makes the top of the swing taller than the sinusoid of the equations.
+PEAK_FACTOR = 1.16
+
+# res_generic_po feed against its value at ff, from ngspice operating points at each corner
+FEED_SPREAD = {"ff": 1.0, "tt": 1.21, "ss": 1.54}
 
 # K0 fit for SKY130 nfet_01v8 at L = 0.15 um, refitted from ngspice points at tt
 XI = 1.1361
@@ -35,9 +44,12 @@ def parallel_inductance(inductance, quality):
     return inductance * (1 + 1 / quality**2)
 
 
-def dc_level(tap, resistance, a0):
-    """A0 = Vtap - R a0."""
-    return tap - resistance * a0
+def dc_level(tap, resistance, a0, feed=0.0):
+    """A0 = Vtap - (R + 2 R_feed) a0.
+
+    Each coil half carries one device's a0, and the tap feed carries both.
+    """
+    return tap - (resistance + 2 * feed) * a0
 
 
 def first_harmonic_cosine(a0_level, vt):
@@ -100,22 +112,84 @@ def regime(x, a0_level, vt, r_eq, fraction=BORDER_FRACTION):
     return "voltage" if second_part(x, r_eq) <= fraction * first_part(a0_level, vt) else "current"
 
 
-def operating_point(x, vt, inductance, tap, omega=2 * math.pi * FREQUENCY, quality=COIL_Q, iterations=20):
-    """Amplitude, DC level and DC current, with A0 solved against the coil's series drop.
+def operating_point(x, vt, inductance, tap, omega=2 * math.pi * FREQUENCY, quality=COIL_Q, iterations=60,
+                    feed=0.0):
+    """Amplitude, DC level and DC current, with A0 solved against the coil's and the feed's series drop.
 
     The coil's R is the one that gives Q at the design frequency, and R_eq is taken at omega.
+    a0 is found by bisection, because the drop through a large feed makes plain iteration oscillate.
     """
     resistance = coil_series_resistance(inductance, 2 * math.pi * FREQUENCY, quality)
     r_eq = parallel_resistance(resistance, omega * inductance / resistance)
-    a0 = 0.0
-    for _ in range(iterations):
-        level = dc_level(tap, resistance, a0)
+
+    def balance(current):
+        level = dc_level(tap, resistance, current, feed)
         a1 = first_harmonic_cosine(level, vt)
         b1 = first_harmonic_sine(level, vt, x, r_eq)
-        a0 = max(dc_current(x, level, vt, a1, b1), 0.0)
-    level = dc_level(tap, resistance, a0)
+        return max(dc_current(x, level, vt, a1, b1), 0.0) - current, level, a1, b1
+
+    # bracket the fixed point between no current and the current that empties the tap
+    low, high = 0.0, tap / (resistance + 2 * feed)
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        if balance(middle)[0] > 0:
+            low = middle
+        else:
+            high = middle
+    a0 = (low + high) / 2
+    _, level, a1, b1 = balance(a0)
     return {"A0": level, "A1": a1, "B1": b1, "amplitude": amplitude(a1, b1), "a0": a0,
-            "power": 2 * a0 * tap, "R": resistance, "R_eq": r_eq}
+            "power": 2 * a0 * tap, "R": resistance, "R_eq": r_eq, "feed": feed}
+
+
+def peak_estimate(point, factor=PEAK_FACTOR):
+    """Tank peak from A0 and the first harmonic, scaled by the measured waveform factor."""
+    return factor * (point["A0"] + point["amplitude"])
+
+
+def feed_for_peak(x, vt, inductance, tap, limit=STRESS_LIMIT, factor=PEAK_FACTOR, largest=200.0):
+    """Smallest tap feed resistance that brings the estimated tank peak down to limit, by bisection."""
+    if peak_estimate(operating_point(x, vt, inductance, tap), factor) <= limit:
+        return 0.0
+    if peak_estimate(operating_point(x, vt, inductance, tap, feed=largest), factor) > limit:
+        raise ValueError(f"no feed up to {largest:g} ohm brings the peak to {limit:g} V")
+    low, high = 0.0, largest
+    for _ in range(50):
+        middle = (low + high) / 2
+        if peak_estimate(operating_point(x, vt, inductance, tap, feed=middle), factor) > limit:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def startup_gain(table, width, inductance, tap, feed=0.0, quality=COIL_Q):
+    """Small-signal loop gain gm R_eq of the pair at rest, with A0 lowered by the rest current.
+
+    The pair rests with gate and drain at A0, so only the diagonal of the gm/ID table is used.
+    R_eq holds the coil loss alone; the bank switches and varactors add loss in the real tank.
+    """
+    vgs, vds, current, gm = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    diagonal = np.abs(vgs - vds) < 1e-6
+    order = np.argsort(vgs[diagonal])
+    levels, currents, gains = vgs[diagonal][order], current[diagonal][order], gm[diagonal][order]
+    if len(levels) < 3:
+        raise ValueError("the gm/ID table has no diagonal")
+    resistance = coil_series_resistance(inductance, 2 * math.pi * FREQUENCY, quality)
+    r_eq = parallel_resistance(resistance, quality)
+
+    # solve A0 = Vtap - (R + 2 R_feed) Id(A0)
+    low, high = 0.0, tap
+    for _ in range(60):
+        middle = (low + high) / 2
+        drop = (resistance + 2 * feed) * width * np.interp(middle, levels, currents)
+        if tap - drop > middle:
+            low = middle
+        else:
+            high = middle
+    level = (low + high) / 2
+    return {"A0": level, "current": 2 * width * float(np.interp(level, levels, currents)),
+            "gain": width * float(np.interp(level, levels, gains)) * r_eq}
 
 
 def k0(width, inductance, capacitance, xi=XI, exponent=K0_EXPONENT):
@@ -283,12 +357,38 @@ def refit(corner="tt", widths=(30, 48, 75), capacitances=(1.2e-12, 1.8e-12), ind
     return xi, exponent, worst_frequency, worst_amplitude
 
 
+def size_feed(width=PAIR_WIDTH, inductance=COIL_HALF, limit=STRESS_LIMIT):
+    """Feed that puts the estimated ff peak at the limit, and the pair it leaves at every corner."""
+    from lacus import gmid
+
+    tables = {}
+    for corner in ("ff", "tt", "ss"):
+        print(f"reading gm/ID table at {corner}", flush=True)
+        tables[corner] = gmid.load_table(corner)
+    k, vt = gmid.triode_fit(tables["ff"])
+    feed = feed_for_peak(width * k / PAIR_LENGTH, vt, inductance, TAP["ff"], limit)
+    print(f"feed = {feed:.2f} ohm at ff brings the estimated ff peak to {limit:.2f} V "
+          f"({width:g} um pair, {inductance * 1e9:.2f} nH coil half)")
+    for corner, table in tables.items():
+        k, vt = gmid.triode_fit(table)
+        x = width * k / PAIR_LENGTH
+        for value in (0.0, feed * FEED_SPREAD[corner]):
+            point = operating_point(x, vt, inductance, TAP[corner], feed=value)
+            rest = startup_gain(table, width, inductance, TAP[corner], value)
+            print(f"{corner}, feed {value:5.2f} ohm: A0 = {point['A0']:.3f} V, amplitude = {point['amplitude']:.3f} V, "
+                  f"peak = {peak_estimate(point):.3f} V, power = {point['power'] * 1e3:.2f} mW, "
+                  f"rest A0 = {rest['A0']:.3f} V, rest gm R_eq = {rest['gain']:.2f}")
+    return 0
+
+
 def main(argv=None):
     from lacus import gmid
 
     parser = argparse.ArgumentParser(description="Size the oscillator pair and coil at the regime border")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--refit", action="store_true", help="refit xi from ngspice points")
+    parser.add_argument("--feed", action="store_true",
+                        help="size the tap feed at ff and check the built pair at every corner")
     args = parser.parse_args(argv)
 
     if args.refit:
@@ -302,6 +402,9 @@ def main(argv=None):
         print(f"amplitude_error_pct = {amplitude_error:.3f}")
         print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
         return 0
+
+    if args.feed:
+        return size_feed()
 
     print(f"reading gm/ID table at {args.corner}", flush=True)
     try:

@@ -9,7 +9,9 @@ from lacus import corners
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-FATAL = ("error", "singular matrix", "timestep too small", "aborted", "fatal")
+FATAL_START = ("error", "fatal")
+FATAL_ANYWHERE = ("singular matrix", "timestep too small", "simulation(s) aborted", "simulation aborted")
+FATAL = FATAL_START + FATAL_ANYWHERE
 
 
 class SimulationError(RuntimeError):
@@ -36,6 +38,16 @@ def header(run_dir, corner, **overrides):
     return path
 
 
+def fatal(line):
+    """True for an ngspice log line that voids the run."""
+    lowered = line.strip().lower()
+    if lowered.startswith("warning"):
+        return False
+    if lowered.startswith(FATAL_START):
+        return True
+    return any(phrase in lowered for phrase in FATAL_ANYWHERE)
+
+
 def run(deck_text, run_dir, name="deck", timeout=None):
     """Run one deck in batch mode and return its log; fail on any ngspice error."""
     run_dir = pathlib.Path(run_dir)
@@ -51,10 +63,7 @@ def run(deck_text, run_dir, name="deck", timeout=None):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}")
     for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("warning"):
-            continue
-        if any(word in lowered for word in FATAL) and "no error" not in lowered:
+        if fatal(line):
             raise SimulationError(f"{deck}: {line.strip()}")
     seconds = time.time() - began
     return log, seconds

@@ -188,3 +188,109 @@ def test_measure_from_the_oscillator_reports_its_frequency():
     result = bench.measure(table, FREQUENCY, VDD)
     assert result["tank_ghz"] == pytest.approx(4.0, rel=1e-3)
     assert "cin_ff" not in result
+
+
+CELL = """* test cell
+.subckt pairbox a b out vdd vss
+XM1 out a mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 $ input
+XM2 mid b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 $ tail
+XR1 vdd out vss sky130_fd_pr__res_high_po_1p41 l=2.7 $ load
+.ends pairbox
+"""
+
+
+def test_cell_fets_reads_only_the_transistors():
+    print("transistors of a small cell")
+    fets = bench.cell_fets(CELL, "pairbox")
+    assert fets == [("XM1", ["out", "a", "mid", "vss"]), ("XM2", ["mid", "b", "vss", "vss"])]
+
+
+def test_cell_fets_rejects_a_missing_or_empty_cell():
+    with pytest.raises(ValueError):
+        bench.cell_fets(CELL, "other")
+    with pytest.raises(ValueError):
+        bench.cell_fets(".subckt empty a vss\nR1 a vss 1k\n.ends empty\n", "empty")
+
+
+def test_terminal_pairs_map_ports_and_drop_shorted_terminals():
+    print("terminal pairs with ports on bench nets")
+    fets = bench.cell_fets(CELL, "pairbox")
+    pairs = bench.terminal_pairs(fets, "xbox", {"a": "tp", "b": "vbn", "out": "op", "vdd": "vdd", "vss": "vss"})
+    assert pairs[("tp", "vss")] == "xbox.XM1"
+    assert pairs[("op", "xbox.mid")] == "xbox.XM1"
+    assert ("vss", "vss") not in pairs
+    # XM1 gives six pairs, XM2 two new ones (its source and bulk are both on vss)
+    assert len(pairs) == 8
+    assert pairs[("vbn", "vss")] == "xbox.XM2"
+
+
+def test_worst_pair_in_either_order():
+    print("worst terminal pair, large value first and last")
+    for order in ((("a", "b"), 1.2), (("c", "d"), 1.9)), ((("c", "d"), 1.9), (("a", "b"), 1.2)):
+        peak, pair = bench.worst_pair(dict(order))
+        assert (peak, pair) == (1.9, ("c", "d"))
+    with pytest.raises(ValueError):
+        bench.worst_pair({})
+
+
+def test_extremes_take_the_larger_magnitude_and_need_every_value():
+    print("stress extremes from a log")
+    log = "hi0 = 1.500000e+00\nlo0 = -2.000000e-01\nhi1 = 3.000000e-01\nlo1 = -1.960000e+00\n"
+    assert bench.extremes(log, 2) == [pytest.approx(1.5), pytest.approx(1.96)]
+    with pytest.raises(bench.spice.SimulationError):
+        bench.extremes(log.replace("lo1", "xx1"), 2)
+
+
+def test_control_pwl_steps_one_control_at_a_time():
+    print("control steps of the stress run")
+    vp = bench.control_pwl("vp")
+    vi = bench.control_pwl("vi")
+    values = [field for field in vp[4:-1].split() if field.startswith("{")]
+    assert values[0] == "{vdd*0.5}"
+    assert "{vdd*0}" in values and "{vdd*1}" in values
+    assert vp.index("{vdd*0}") < vp.index("{vdd*1}")
+    held = [field for field in vi[4:-1].split() if field.startswith("{")]
+    assert held[:5] == ["{vdd*0.5}"] * 5
+    assert "{vdd*0}" in held and "{vdd*1}" in held
+
+
+def test_measure_counts_from_the_launching_edges_when_div_sits_on_a_tank_edge():
+    print("div edges half a picosecond either side of a tank rising edge")
+    table = chain_table()
+    time = table["time"]
+    rises = 1.0e-9 + 8e-9 * numpy.arange(5) + 0.5e-12 * (-1.0) ** numpy.arange(5)
+    div = numpy.zeros_like(time)
+    for rise in rises:
+        div[(time >= rise) & (time < rise + 4e-9)] = VDD
+    table["div"] = div
+    assert bench.counts_between(bench.crossings(time, table["tank"], 0.0), rises[1:]) != [32, 32, 32]
+    result = bench.measure(table, FREQUENCY, VDD)
+    assert result["ratio_min"] == 32 and result["ratio_max"] == 32
+
+
+def test_run_deck_retries_only_a_singular_operating_point(monkeypatch, tmp_path):
+    print("operating-point retry")
+    deck = f"* deck\n{bench.OPERATING_POINT}\n.end\n"
+    calls = []
+
+    def fake_run(text, run_dir, name):
+        calls.append(text)
+        if len(calls) == 1 and failure:
+            raise bench.spice.SimulationError(failure)
+        return "log", 1.0
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    failure = None
+    assert bench.run_deck(deck, tmp_path, "deck") == ("log", 1.0)
+    assert calls == ["* deck\n.end\n"]
+
+    calls.clear()
+    failure = "deck.sp: Warning: singular matrix:  check node x.gp"
+    bench.run_deck(deck, tmp_path, "deck")
+    assert calls == ["* deck\n.end\n", deck]
+
+    calls.clear()
+    failure = "deck.sp: Error: timestep too small"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_deck(deck, tmp_path, "deck")
+    assert len(calls) == 1

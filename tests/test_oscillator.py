@@ -134,3 +134,65 @@ def test_capacitance_for_target_frequency():
     capacitance = osc.capacitance_for(4e9, 0.89e-9, 48, 0.9, 0.85)
     assert osc.frequency(0.89e-9, capacitance, 48, 0.9, 0.85) == pytest.approx(4e9, rel=1e-6)
     assert osc.capacitance_for(2e9, 0.89e-9, 48, 0.9, 0.85) > 3.5 * capacitance
+
+
+def test_dc_level_with_feed():
+    print("A0 less the coil drop and the feed drop of both devices")
+    # 0.9 - (2.24 + 2 * 10) * 3e-3 = 0.83328 V
+    assert osc.dc_level(0.9, 2.24, 3e-3, feed=10) == pytest.approx(0.83328)
+    assert osc.dc_level(0.9, 2.24, 3e-3, feed=10) < osc.dc_level(0.9, 2.24, 3e-3)
+
+
+def test_operating_point_with_feed_balances_the_drop():
+    print("operating point with a 20 ohm feed")
+    x = 0.05
+    plain = osc.operating_point(x, 0.5, 1e-9, 0.9)
+    fed = osc.operating_point(x, 0.5, 1e-9, 0.9, feed=20)
+    assert fed["A0"] == pytest.approx(0.9 - (fed["R"] + 40) * fed["a0"], rel=1e-9)
+    assert fed["a0"] == pytest.approx(osc.dc_current(x, fed["A0"], 0.5, fed["A1"], fed["B1"]), rel=1e-6)
+    assert fed["A0"] < plain["A0"] - 0.05
+    assert fed["a0"] < plain["a0"]
+    assert fed["amplitude"] < plain["amplitude"]
+
+
+def test_feed_for_peak():
+    print("feed that brings the estimated peak to a limit")
+    x = 0.05
+    plain = osc.peak_estimate(osc.operating_point(x, 0.5, 1e-9, 0.9))
+    limit = plain - 0.2
+    feed = osc.feed_for_peak(x, 0.5, 1e-9, 0.9, limit=limit)
+    assert feed > 5
+    assert osc.peak_estimate(osc.operating_point(x, 0.5, 1e-9, 0.9, feed=feed)) == pytest.approx(limit, abs=1e-6)
+    assert osc.feed_for_peak(x, 0.5, 1e-9, 0.9, limit=plain + 0.01) == 0.0
+    with pytest.raises(ValueError):
+        osc.feed_for_peak(x, 0.5, 1e-9, 0.9, limit=0.1)
+
+
+def _square_law_table(step=0.001):
+    """id = 1e-4 (v - 0.4)^2 per um on the diagonal, with off-diagonal rows that must be ignored."""
+    import numpy as np
+
+    levels = np.arange(0, 1.0 + step / 2, step)
+    on = np.clip(levels - 0.4, 0, None)
+    diagonal = np.column_stack([levels, levels, 1e-4 * on**2, 2e-4 * on, 0 * levels, 0 * levels])
+    skewed = np.column_stack([levels, levels + 0.3, 1e-2 + 0 * levels, 1e-2 + 0 * levels, 0 * levels, 0 * levels])
+    return np.vstack([skewed, diagonal])
+
+
+def test_startup_gain_known_case():
+    print("rest point of a square-law pair behind a 50 ohm feed")
+    # R = 2.5133 ohm, R_eq = 253.84 ohm; u = A0 - 0.4 solves 0.102513 u^2 + u - 0.5 = 0, u = 0.476706
+    # A0 = 0.876706 V, gm = 10 * 2e-4 * u = 0.953412 mS, gain = 0.242015
+    rest = osc.startup_gain(_square_law_table(), 10, 1e-9, 0.9, feed=50)
+    assert rest["A0"] == pytest.approx(0.876706, abs=2e-5)
+    assert rest["gain"] == pytest.approx(0.242015, rel=1e-3)
+    assert rest["current"] == pytest.approx(2 * 10 * 1e-4 * 0.476706**2, rel=1e-3)
+    assert osc.startup_gain(_square_law_table(), 10, 1e-9, 0.9)["gain"] > rest["gain"]
+
+
+def test_startup_gain_needs_a_diagonal():
+    print("gm/ID table without a diagonal")
+    table = _square_law_table()
+    table = table[abs(table[:, 0] - table[:, 1]) > 1e-3]
+    with pytest.raises(ValueError):
+        osc.startup_gain(table, 10, 1e-9, 0.9)

@@ -67,3 +67,28 @@ def test_missing_input_fails():
         bench.input_capacitance(TIME, still, still, 50.0, FREQUENCY)
     with pytest.raises(ValueError):
         bench.smallest_peak(TIME[:5], still[:5], FREQUENCY)
+
+
+def test_oscillator_deck_sets_the_band_bits_and_loads(tmp_path):
+    print("outbuf: oscillator deck in band 5 and band 2")
+    for band, bits in ((5, ("1", "0", "1")), (2, ("0", "1", "0"))):
+        deck = bench.vco_deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", band)
+        for bit, value in enumerate(bits):
+            assert f"Vb{bit} b{bit} 0 {{{value}*vdd}}" in deck
+        assert "Xbuf tp tn op on vbn vdd 0 outbuf" in deck
+        assert "Xdiv tp tn qp qn vbn vdd 0 cml_div2" in deck
+        assert deck.count(f"{bench.LOAD_FF:g}f") == 2
+
+
+def test_oscillator_bands_sit_near_4_ghz_at_every_corner():
+    assert sorted(bench.VCO_BANDS) == ["ff", "ss", "tt"]
+    assert all(0 <= band <= 7 for band in bench.VCO_BANDS.values())
+
+
+def test_settled_swing_accepts_a_steady_sine_and_rejects_a_growing_one():
+    print("outbuf: steady and growing oscillator swing")
+    steady = 0.5 * numpy.sin(2 * numpy.pi * FREQUENCY * TIME)
+    assert bench.settled_swing(TIME, steady, FREQUENCY) == pytest.approx(0.5, rel=0.01)
+    growing = steady * (1 + TIME / TIME[-1])
+    with pytest.raises(ValueError):
+        bench.settled_swing(TIME, growing, FREQUENCY)

@@ -58,3 +58,11 @@ def test_empty_table_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(spice.SimulationError):
         spice.read_table(path)
+
+
+def test_error_lines_void_a_run():
+    assert spice.fatal("Error: unknown subckt: x1 inv")
+    assert spice.fatal("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not spice.fatal("Circuit: pump static phase error bench")
+    assert not spice.fatal("Warning: redefinition of .subckt inv, ignored")
+    assert not spice.fatal("Warning: singular matrix: check node xdiv.xcml1.gn")

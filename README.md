@@ -1,0 +1,91 @@
+# LACUS
+
+LACUS is a 4.0 GHz LC clock generator for the forwarded clock of a die-to-die link on SKY130. It
+multiplies a 125 MHz reference by 32 in an integer-N charge-pump PLL with two control paths. The
+proportional path has its own pump, a resistor to a quiet common-mode node and its own varactor, and the
+integral path has its own pump, a small capacitor and its own varactor, so no large loop-filter
+capacitor is needed. The oscillator is a tail-less NMOS cross-coupled pair on a centre-tapped coil fed
+from a dedicated 0.90 V rail. Its pair and coil are sized with the cross-coupled LC-tank oscillator
+analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, at the border
+between current-limited and voltage-limited operation.
+
+```
+ ref 125 MHz ──►┌─────┐ up/dn (crossed) ┌──────┐ vp ┌──────────────────────────┐ tp/tn ┌────────┐ 4 GHz
+                │ pfd │────────────────►│ cp P │───►│ vco_core + coil          │──────►│ outbuf │──► 200 fF/side
+            ┌──►└─────┘                 ┌──────┐ vi │  pair, bank b[2:0],      │       └────────┘
+            │      └───────────────────►│ cp I │───►│  varactors P and I       │
+            │                           └──────┘    │  tap fed from vosc       │
+            │   lf: Rp, Cp to vcm on vp; Ci on vi   └────────────┬─────────────┘
+            │                                    ┌───────────────▼─────────────┐
+            └──────────── div 125 MHz ◄──────────│ cml_div2 cml_div2 cml2cmos  │
+                                                 │ gate tspc_div2 x3           │
+   bias: constant-gm cell, vbn and the pump     └──────────────────────────────┘
+   references
+```
+
+Frequency falls as vp or vi rises, so a reference that leads must lower both control nodes. The top
+level therefore drives the pumps' dn inputs from the pfd's up output and their up inputs from its dn
+output.
+
+## Results
+
+Every figure below comes from the transistor schematics with junction areas and estimated wire
+loads. No block is drawn yet, so no figure is from an extracted layout, and the z-domain model is not
+built yet. Each figure names the bench that made it. Bench runs are `signoff sim signoff/lacus.toml
+BENCH --corner C` or the bench script itself with `--corner C`.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.650 | 3.471 | 3.813 | `vco` bench, schematic |
+| Highest frequency, same window | at least 4.10 GHz | 4.355 | 4.201 | 4.478 | `vco` bench, schematic |
+| Smallest overlap of adjacent bands | at least 30% of a step | 120 | 139 | 115 | `vco` bench, schematic |
+| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.925 | `vco` bench, schematic |
+| Static phase error of the integral pump, no mismatch | at most 40 ps | see below | | | `pump` bench, schematic |
+| Settled phase error, whole transistor loop | at most 40 ps | see below | | | `whole` bench, schematic |
+| Power of both rails in lock | at most 36 mW | see below | | | `whole` bench, schematic |
+
+The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
+jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
+flow are not built yet. They stand in `signoff/pending` with their reasons.
+
+The tuning curves of every band at tt are in `doc/plots/tuning_tt.png`, and the lock transient of the
+whole transistor loop at tt is in `doc/plots/lock_tt.png`.
+
+## Using it
+
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list, which is not a sign-off.
+
+To set up and run the whole transistor loop at the default corner (tt):
+
+    python3 -m pip install -r requirements.txt && make loop
+
+To pass the tests (pytest, then `signoff run` on each configuration in `signoff/`):
+
+    make test
+
+Other targets are `make vco CORNER=ss` for the oscillator bench at one corner and `make tables` for
+the gm/ID tables. The targets `vco-fit`, `model`, `layout`, `extract` and `datasheet` are not built yet
+and exit with a message saying so.
+
+## Blocks
+
+| Block | File | What it is |
+|---|---|---|
+| vco_core | `cells/vco_core.spice` | tail-less nfet_01v8 pair, 3-bit cap_mim_m3_1 bank with nfet switches, inversion-mode pfet varactors with n-wells on vdd |
+| coil | `cells/coil.spice` | pi model, Q = 10 at 4 GHz, never drawn |
+| cml_div2 | `cells/cml_div2.spice` | CML divide-by-two, clocked from the tank through coupling capacitors |
+| cml2cmos | `cells/cml2cmos.spice` | 1 GHz CML to rail-to-rail |
+| tspc_div2 | `cells/tspc_div2.spice` | TSPC divide-by-two, rising edge, reset to 0 |
+| pfd | `cells/pfd.spice` | tristate detector of kit flip-flops with an enable and two lock samplers |
+| opamp | `cells/opamp.spice` | complementary-input folded cascode for the pumps' replica loops |
+| cp | `cells/cp.spice` | replica-biased pump with a geometric 4-bit trim and forcing at one eighth |
+| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vss, vcm divider, vi preset switch |
+| bias | `cells/bias.spice` | constant-gm cell with start-up, vbn and the two pump references |
+| outbuf | `cells/outbuf.spice` | CML buffer into 200 fF per side |
+
+The parents `cells/vco.spice` (core, coil and the tap feed), `cells/divider.spice` and
+`cells/lacus.spice` are included by the benches. Design failures met on the way, with their causes
+and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
