@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import netlist, spice  # noqa: E402
 
-TARGETS_UA = {"ibias_p": 67.0, "ibias_i": 10.0, "vbn": 20.0}
+TARGETS_UA = {"ibias_p": 67.0, "ibias_i": 67.0, "vbn": 20.0}
 CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 STOP_NS = 3000.0
 SETTLE_BAND = 0.01

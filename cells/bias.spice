@@ -18,7 +18,7 @@ Cw2 vbn vss 40f $ wire estimate, vbn runs to every CML stage
 
 * pump reference outputs
 XM7 ibias_p vpb vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=2 nf=14 ad=8.2 as=8.2 pd=60.9 ps=60.9 $ 6.6 units, 67 uA with the output at 0.85 V
-XM8 ibias_i vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 1 unit, 10 uA
+XM8 ibias_i vpb vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=2 nf=14 ad=8.2 as=8.2 pd=60.9 ps=60.9 $ as XM7, 67 uA, so the integral pump's charge errors are small against its current
 Cw3 ibias_p vss 10f $ wire estimate to the proportional pump
 Cw4 ibias_i vss 10f $ wire estimate to the integral pump
 

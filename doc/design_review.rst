@@ -30,7 +30,8 @@ the entry says so and the item stands in ``signoff/pending``.
        lies at 4.6 MHz, above the 4 MHz limit at every corner.
      - high
      - Ip = 67 uA and Ii = 10 uA at the nominal trim code, with Rp, Cp and Ci kept. The crossover is
-       2.0 MHz and the -3 dB point 2.8 MHz.
+       2.0 MHz and the -3 dB point 2.8 MHz. Case 18 later raised Ii to 67 uA and Ci to 10.7 pF, which
+       keeps Ii/Ci.
      - Not covered yet. The ``model`` bench is not built.
    * - 3
      - A count of divided cycles resolves 31 MHz in a 128-cycle window, the forced swing at ss left the
@@ -140,5 +141,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - The whole transistor loop at tt settles to about +110 ps with div lagging, against +47 ps with the
        oscillator and divider as the fitted model, so the transistor oscillator adds an offset on vi.
      - high
-     - Open. The cause is not isolated yet.
-     - ``whole`` bench at tt (``lock_error_ps``). Listed in ``signoff/pending``.
+     - The integral pump runs at 67 uA and Ci is 10.7 pF, which keeps Ii/Ci and the loop's dynamics and
+       makes every charge error of the pump 6.7 times smaller in time. The oscillator's own current on vi
+       is not explained yet.
+     - ``whole`` bench at tt (``lock_error_ps``).

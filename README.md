@@ -40,9 +40,14 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Highest frequency, same window | at least 4.10 GHz | 4.355 | 4.201 | 4.478 | `vco` bench, schematic |
 | Smallest overlap of adjacent bands | at least 30% of a step | 120 | 139 | 115 | `vco` bench, schematic |
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.925 | `vco` bench, schematic |
-| Static phase error of the integral pump, no mismatch | at most 40 ps | see below | | | `pump` bench, schematic |
-| Settled phase error, whole transistor loop | at most 40 ps | see below | | | `whole` bench, schematic |
-| Power of both rails in lock | at most 36 mW | see below | | | `whole` bench, schematic |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 9.9 | | | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples at tt | at most 40 ps | 44.8 (1 of 10 over) | | | `pump` bench, schematic |
+| Settled phase error, whole transistor loop | at most 40 ps | 4.5 | | | `whole` bench, schematic |
+| Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, schematic |
+
+The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
+and a 300 ps phase error. It comes within 40 ps after 0.24 us and settles to 4.5 ps, in 12.0 CPU
+minutes at 5.2 ms a time step (`benches/loop.py whole --corner tt`).
 
 The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
 jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
