@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Bias cell testbench"""
-import argparse
-import os
 import pathlib
 import sys
 
@@ -10,10 +8,9 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import netlist, spice  # noqa: E402
+from lacus import bench, netlist, spice  # noqa: E402
 
 TARGETS_UA = {"ibias_p": 67.0, "ibias_i": 67.0, "vbn": 20.0}
-CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 STOP_NS = 3000.0
 SETTLE_BAND = 0.01
 
@@ -145,28 +142,8 @@ def spice_vdd(header_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", help="tt, ss or ff (default $SIGNOFF_CORNER, else all three)")
-    parser.add_argument("--crossings", action="store_true", help="also run ss at -40 C and ff at 125 C, 1.71 V")
-    args = parser.parse_args()
-    given = os.environ.get("SIGNOFF_CORNER")
-    chosen = args.corner or ([given] if given else ["tt", "ss", "ff"])
-    runs = [(corner, None, None, corner) for corner in chosen]
-    if args.crossings:
-        runs += [(corner, temp, vdd, label) for label, (corner, temp, vdd) in CROSSINGS.items()]
-    failed = False
-    for corner, temp, vdd, label in runs:
-        print(f"bias: running {label}", flush=True)
-        try:
-            result = measure(corner, temp, vdd, label)
-        except (spice.SimulationError, ValueError) as error:
-            print(f"bias: {label} failed: {error}", flush=True)
-            failed = True
-            continue
-        prefix = "" if len(runs) == 1 else f"{label}."
-        for name, value in result.items():
-            print(f"{prefix}{name} = {value:.4g}")
-    return 1 if failed else 0
+    args = bench.corner_parser(__doc__).parse_args()
+    return 0 if bench.run_corners("bias", measure, args, (spice.SimulationError, ValueError)) else 1
 
 
 if __name__ == "__main__":

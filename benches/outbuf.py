@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Output buffer testbench"""
-import argparse
-import os
 import pathlib
 import sys
 
@@ -10,7 +8,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import netlist, spice  # noqa: E402
+from lacus import bench, netlist, spice  # noqa: E402
 
 FREQUENCIES_GHZ = [3.9, 4.0, 4.1]
 TANK_DC_V = "{vosc}"
@@ -28,7 +26,6 @@ VCO_STOP_NS = 40.0
 VCO_SETTLED = 0.03
 VCO_RANGE_GHZ = (3.9, 4.1)
 SWING_MIN_MV = 300.0
-CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 
 
 def deck_text(header, cells):
@@ -276,31 +273,14 @@ def measure_vco(corner, band):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", help="tt, ss or ff (default $SIGNOFF_CORNER, else all three)")
-    parser.add_argument("--crossings", action="store_true", help="also run ss at -40 C and ff at 125 C, 1.71 V")
+    parser = bench.corner_parser(__doc__)
     parser.add_argument("--vco", action="store_true", help="drive the buffer from the oscillator near 4 GHz")
     parser.add_argument("--runs", default="outbuf", help="run folder under build/runs")
     args = parser.parse_args()
     global RUNS
     RUNS = args.runs
-    given = os.environ.get("SIGNOFF_CORNER")
-    chosen = args.corner or ([given] if given else ["tt", "ss", "ff"])
-    runs = [(corner, None, None, corner) for corner in chosen]
-    if args.crossings:
-        runs += [(corner, temp, vdd, label) for label, (corner, temp, vdd) in CROSSINGS.items()]
-    failed = False
-    for corner, temp, vdd, label in runs:
-        print(f"outbuf: running {label}", flush=True)
-        try:
-            result = measure(corner, temp, vdd, label)
-        except (spice.SimulationError, ValueError) as error:
-            print(f"outbuf: {label} failed: {error}", flush=True)
-            failed = True
-            continue
-        prefix = "" if len(runs) == 1 else f"{label}."
-        for name, value in result.items():
-            print(f"{prefix}{name} = {value:.4g}")
+    failed = not bench.run_corners("outbuf", measure, args, (spice.SimulationError, ValueError))
+    chosen = bench.chosen_corners(args)
 
     # the oscillator itself in the band nearest 4 GHz
     for corner in chosen if args.vco else []:

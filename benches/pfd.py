@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Phase-frequency detector testbench"""
-import argparse
 import os
 import pathlib
 import re
@@ -11,7 +10,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import netlist, spice  # noqa: E402
+from lacus import bench, netlist, spice  # noqa: E402
 
 PERIOD_NS = 8.0
 EDGE_NS = 0.04
@@ -316,32 +315,11 @@ def measure(corner, temp=None, vdd=None, label=None, cell_text=None):
     return result
 
 
-CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", help="tt, ss or ff (default $SIGNOFF_CORNER, else all three)")
-    parser.add_argument("--crossings", action="store_true", help="also run ss at -40 C and ff at 125 C, 1.71 V")
-    args = parser.parse_args()
-    given = os.environ.get("SIGNOFF_CORNER")
-    chosen = args.corner or ([given] if given else ["tt", "ss", "ff"])
-    runs = [(corner, None, None, corner) for corner in chosen]
-    if args.crossings:
-        runs += [(corner, temp, vdd, label) for label, (corner, temp, vdd) in CROSSINGS.items()]
-    failed = False
-    for corner, temp, vdd, label in runs:
-        print(f"pfd: running {label}", flush=True)
-        try:
-            result = measure(corner, temp, vdd, label)
-        except (spice.SimulationError, ValueError) as error:
-            print(f"pfd: {label} failed: {error}", flush=True)
-            failed = True
-            continue
-        prefix = "" if len(runs) == 1 else f"{label}."
-        for name, value in result.items():
-            print(f"{prefix}{name} = {value:.4g}")
-    return 1 if failed else 0
+    args = bench.corner_parser(__doc__).parse_args()
+    return 0 if bench.run_corners("pfd", measure, args, (spice.SimulationError, ValueError)) else 1
 
 
 if __name__ == "__main__":

@@ -36,25 +36,31 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.650 | 3.471 | 3.813 | `vco` bench, schematic |
-| Highest frequency, same window | at least 4.10 GHz | 4.355 | 4.201 | 4.478 | `vco` bench, schematic |
+| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.650 | 3.470 | 3.812 | `vco` bench, schematic |
+| Highest frequency, same window | at least 4.10 GHz | 4.353 | 4.200 | 4.476 | `vco` bench, schematic |
 | Smallest overlap of adjacent bands | at least 30% of a step | 120 | 139 | 115 | `vco` bench, schematic |
-| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.925 | `vco` bench, schematic |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 9.9 | | | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples at tt | at most 40 ps | 44.8 (1 of 10 over) | | | `pump` bench, schematic |
-| Settled phase error, whole transistor loop | at most 40 ps | 4.5 | | | `whole` bench, schematic |
-| Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, schematic |
+| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.924 | `vco` bench, schematic |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 9.9 | 10.6 | 5.3 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 10.7 to 44.8, 1 over | | | `pump` bench, schematic |
+| Settled phase error, whole transistor loop | at most 40 ps | 2.7 | | | `whole` bench, schematic |
+| Power of both rails in lock | at most 36 mW | 15.2 | | | `whole` bench, schematic |
+
+The oscillator's gains at vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at
+tt, ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to
+77 MHz. All figures in the table are those of `signoff run signoff/lacus.toml` on this revision.
 
 The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
-and a 300 ps phase error. It comes within 40 ps after 0.24 us and settles to 4.5 ps, in 12.0 CPU
-minutes at 5.2 ms a time step (`benches/loop.py whole --corner tt`).
+and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.26 us and settled to 2.7 ps,
+in 11.5 CPU minutes at 4.8 ms a time step (`whole` bench, `benches/loop.py whole --corner tt`).
 
 The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
 jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
 flow are not built yet. They stand in `signoff/pending` with their reasons.
 
-The tuning curves of every band at tt are in `doc/plots/tuning_tt.png`, and the lock transient of the
-whole transistor loop at tt is in `doc/plots/lock_tt.png`.
+The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, from the `vco` bench of the sign-off run
+by `benches/plot_tuning.py`) and the lock transient of the whole transistor loop at tt
+(`doc/plots/lock_tt.png`, from the `whole` bench of the sign-off run by `benches/plot_lock.py`) are the
+project's two plots.
 
 ## Using it
 
