@@ -28,8 +28,8 @@ ENABLE_LEAD = 1e-9
 POLL_SECONDS = 0.2
 POLL_LIMIT = 200000
 
-# preset codes, band 4 and mid trim 9 on both pumps
-PRESET_BAND = 4
+# preset codes, band 3 and mid trim 9 on both pumps
+PRESET_BAND = 3
 BAND = PRESET_BAND
 TRIM = 9
 INTEGRAL_TRIM = TRIM
@@ -448,6 +448,14 @@ def run_chunks(text, run_dir, name, chunks, check):
                 if check(vectors):
                     ended = True
                     break
+
+            # The last chunk is written before ngspice prints its statistics and quits, so a run
+            # that was not stopped early is left to finish rather than killed.
+            if not ended:
+                for _ in range(POLL_LIMIT):
+                    if process.poll() is not None:
+                        break
+                    time.sleep(POLL_SECONDS)
         finally:
             # ngspice takes SIGTERM as an interrupt and carries on, so it is killed
             if process.poll() is None:

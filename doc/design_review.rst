@@ -58,7 +58,8 @@ the entry says so and the item stands in ``signoff/pending``.
        down currents part and the static phase error exceeds 40 ps.
      - medium
      - Complementary input pairs covering 0.3 to 1.5 V at every corner.
-     - ``pump`` bench at vi = 0.3, 0.9 and 1.5 V at tt, ss and ff.
+     - ``pump`` bench at tt, ss and ff: up and down currents against the output from 0.3 to 1.5 V, and
+       the static phase error at vi = 0.6, 0.9, 1.2 and 1.5 V.
    * - 7
      - At ff and 125 C the poly resistor is 0.68 of typical, and with Ki at twice its average the phase
        margin fell to 52.8 degrees.

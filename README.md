@@ -5,9 +5,12 @@ multiplies a 125 MHz reference by 32 in an integer-N charge-pump PLL with two co
 proportional path has its own pump, a resistor to a quiet common-mode node and its own varactor, and the
 integral path has its own pump, a small capacitor and its own varactor, so no large loop-filter
 capacitor is needed. The oscillator is a tail-less NMOS cross-coupled pair on a centre-tapped coil fed
-from a dedicated 0.90 V rail. Its pair and coil are sized with the cross-coupled LC-tank oscillator
-analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, at the border
-between current-limited and voltage-limited operation.
+from a dedicated 0.90 V rail through a small feed resistor. The cross-coupled LC-tank oscillator
+analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, places the design at
+the border between current-limited and voltage-limited operation and gives the coil (1.07 nH a half, Q
+= 10) and a 75 um pair at 6 mW. ngspice already finds a 48 um pair at its voltage limit at tt, and that
+width still starts in band 7 at ss, so the core uses 48 um. The feed resistor enters the analysis as part
+of the series drop that sets the tank's DC level, and it holds the tank's peak within 1.95 V at ff.
 
 ```
  ref 125 MHz ──►┌─────┐ up/dn (crossed) ┌──────┐ vp ┌──────────────────────────┐ tp/tn ┌────────┐ 4 GHz
