@@ -54,7 +54,7 @@ tt, ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band,
 
 The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
 and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.26 us and settled to 2.7 ps,
-in 11.5 CPU minutes at 4.8 ms a time step (`whole` bench, `benches/loop.py whole --corner tt`).
+in 11.5 to 11.8 CPU minutes over two sign-off runs (`whole` bench, `benches/loop.py whole --corner tt`).
 
 The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
 jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
