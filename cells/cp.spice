@@ -35,7 +35,7 @@ XM36 vrep vss rn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XM18 rp vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ replica source, copy of XM25
 XM19 vrep vdd rp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of the up gate
 XM37 vrep vss rp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on copy of the up gate
-Xamp vrep out vpg ibias vdd vss opamp $ holds vrep at out, so source equals sink at the present out voltage; runs at 0.15 of its nominal current in the integral pump
+Xamp vrep out vpg ibias vdd vss opamp $ holds vrep at out, so source equals sink at the present out voltage; both pumps take 67 uA, so it runs at its nominal bias in each
 XC1 vpg vrep sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF Miller cap, splits the vpg and vrep poles
 Cw3 vrep vss 5f $ wire estimate
 Cw4 vpg vss 10f $ wire estimate, source gate line
