@@ -52,18 +52,14 @@ BLOCKS = {
     "lf": (["lf"], None),
 }
 
-# run lengths and steps per mode
+# run lengths and steps per mode: each run stops once settled, or after a fixed count of
+# reference cycles, so a run covers the same span on any machine
 MODES = {
-    "behavioural": {"blocks": [], "max_step": 10e-12, "stop": 6e-6, "chunk": 400e-9, "minutes": 10},
-    "settle": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 10e-12, "stop": 6e-6, "chunk": 250e-9,
-               "minutes": 20},
-    "whole": {"blocks": list(BLOCKS), "max_step": 5e-12, "stop": 4e-6, "chunk": 100e-9, "minutes": 50},
+    "behavioural": {"blocks": [], "max_step": 10e-12, "cycles": 750, "chunk": 400e-9},
+    "settle": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 10e-12, "cycles": 160, "chunk": 100e-9},
+    "whole": {"blocks": list(BLOCKS), "max_step": 5e-12, "cycles": 125, "chunk": 50e-9},
 }
-
-# CPU shares of the whole bench, which must finish within 60 minutes
-SETTLE_MINUTES = 10
 STEADY_SPAN = 3e-12
-WHOLE_MINUTES = 55
 
 PROGRESS = sys.stderr
 SNAPSHOT = {}
@@ -305,27 +301,24 @@ class Loop:
             found["tank_hz"] = (crossings.size - 1) / (crossings[-1] - crossings[0])
         return found
 
-    def closed(self, vi_start=None, minutes=None):
+    def closed(self, vi_start=None):
         """Pilot, then the closed loop until it has settled; return its figures and records."""
         settings = MODES[self.mode]
-        minutes = settings["minutes"] if minutes is None else minutes
         vi_start = self.vdd / 2 if vi_start is None else vi_start
         say(f"{self.mode} at {self.corner}: transistor blocks {self.real or 'none'}, "
             f"behavioural {self.stand_ins or 'none'}")
 
-        # pilot run sizes the main run and finds the divider's phase
+        # pilot run finds the divider's phase and the cost of a step
         began = child_cpu()
         found = self.pilot(vi_start)
         say(f"pilot: {found['steps']} steps in 20 ns, {found['step_ms']:.3f} ms a step, "
             f"divider edge at {found['div_edge'] * 1e9:.3f} ns")
         ref_delay = found["div_edge"] - PHASE_STEP - REF_EDGE / 2
-        budget = minutes * 60 - found["cpu"]
-        affordable = budget / (found["step_ms"] * 1e-3 * found["steps"] / PILOT_STOP)
-        stop = min(settings["stop"], ref_delay + affordable)
-        if stop < ref_delay + 20 * REF_PERIOD:
-            raise spice.SimulationError(f"CPU budget allows only {stop * 1e6:.2f} us")
+        stop = ref_delay + settings["cycles"] * REF_PERIOD
         stops = list(numpy.arange(ref_delay + settings["chunk"], stop - REF_PERIOD, settings["chunk"]))
-        say(f"main run: up to {stop * 1e6:.2f} us, checked every {settings['chunk'] * 1e9:.0f} ns")
+        estimate = found["step_ms"] * 1e-3 * found["steps"] / PILOT_STOP * stop / 60
+        say(f"main run: up to {stop * 1e6:.2f} us ({settings['cycles']} reference cycles, about "
+            f"{estimate:.0f} CPU minutes at the pilot's rate), checked every {settings['chunk'] * 1e9:.0f} ns")
 
         # closed loop, stopped once settled
         text = self.deck("main", ref_delay, stop, vi_start, stops)
@@ -516,7 +509,7 @@ class LockWatch:
         """True at the second check in a row that finds the error steady outside the limit.
 
         Such a loop is locked in frequency with a static error beyond the limit and will not
-        settle, so the run is ended rather than left to use its whole CPU budget.
+        settle, so the run is ended rather than left to run its whole count of cycles.
         """
         mean = None
         if settled_now(vectors, self.vdd, self.first_ref, steady=True):
@@ -733,14 +726,14 @@ def main():
             # a short settling run of its own gives the starting vi
             settle = Loop("settle", arguments.corner, arguments.stand_in, fit=fit, label=f"{label}_settle",
                           models=arguments.model, confirm=0, steady=True)
-            settle = settle.closed(vi_start, SETTLE_MINUTES)
+            settle = settle.closed(vi_start)
             if not settle["ended"]:
                 raise spice.SimulationError("the settling run for the starting vi did not settle")
             start = start_value(settle["vi_lock"], shifts)
             say(f"settling run: vi {settle['vi_lock']:.4f} V after {settle['settle_us']:.2f} us, "
                 f"started from {start:.4f} V")
             loop = whole
-            result = loop.closed(start, WHOLE_MINUTES - child_cpu() / 60)
+            result = loop.closed(start)
             result["step_ms"] = first_step_ms
         else:
             loop = Loop(arguments.mode, arguments.corner, arguments.stand_in, fit=fit, label=label,
