@@ -45,16 +45,19 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.924 | `vco` bench, schematic |
 | Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 9.9 | 10.6 | 5.3 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 10.7 to 44.8, 1 over | | | `pump` bench, schematic |
-| Settled phase error, whole transistor loop | at most 40 ps | 2.7 | | | `whole` bench, schematic |
+| Settled phase error, whole transistor loop | at most 40 ps | 3.5 | | | `whole` bench, schematic |
 | Power of both rails in lock | at most 36 mW | 15.2 | | | `whole` bench, schematic |
 
 The oscillator's gains at vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at
 tt, ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to
-77 MHz. All figures in the table are those of `signoff run signoff/lacus.toml` on this revision.
+77 MHz. All figures in the table are those of `signoff run signoff/lacus.toml`, run by `.ci/run` on a clean clone of
+revision 73f462e held to two cores (the later revisions change only documents).
 
 The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
-and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.26 us and settled to 2.7 ps,
-in 11.5 to 11.8 CPU minutes over two sign-off runs (`whole` bench, `benches/loop.py whole --corner tt`).
+and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.25 us and settled to 3.5 ps
+(largest error over the last ten reference cycles of a 0.40 us run) in 21.1 CPU minutes, on two cores
+shared with the other benches (`whole` bench, `benches/loop.py whole --corner tt`). The run ends once
+settled or after 125 reference cycles, whichever comes first.
 
 The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
 jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
