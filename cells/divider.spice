@@ -2,9 +2,9 @@
 .subckt divider ckp ckn div q0 q1 gate rstb vbn vdd vss
 
 * CML stages, 4 GHz to 1 GHz
-Xcml1 ckp ckn c2p c2n vbn vdd vss cml_div2
-Xcml2 c2p c2n c1p c1n vbn vdd vss cml_div2
-Xconv c1p c1n ck1 vbn vdd vss cml2cmos
+Xcml1 ckp ckn c2p c2n vbn vdd vss cml_div2 $ first CML stage, 4 GHz to 2 GHz, the only stage on the tank
+Xcml2 c2p c2n c1p c1n vbn vdd vss cml_div2 $ second CML stage, 2 GHz to 1 GHz, same cell as Xcml1
+Xconv c1p c1n ck1 vbn vdd vss cml2cmos $ 1 GHz CML to rail-to-rail for the gate and the TSPC chain
 Cw1 c2p vss 4f $ wire estimate, first to second stage
 Cw2 c2n vss 4f $ wire estimate, first to second stage
 Cw3 c1p vss 3f $ wire estimate

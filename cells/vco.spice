@@ -1,7 +1,7 @@
 * LC oscillator
 .subckt vco tp tn vp vi b0 b1 b2 vosc vdd vss
-Xcore tp tn vp vi b0 b1 b2 vdd vss vco_core
-Xcoil tp tn ct vss coil
+Xcore tp tn vp vi b0 b1 b2 vdd vss vco_core $ pair, varactors and band bank
+Xcoil tp tn ct vss coil $ centre-tapped coil model, fed at ct
 
 * tap feed
 * The pair's DC current through the feed lowers the tank DC level, and most at the fast corner

@@ -71,10 +71,11 @@ the entry says so and the item stands in ``signoff/pending``.
        which does not fit beside the other runs.
      - medium
      - The whole run is its own bench with a 60-minute allowance, starts near lock from its own short
-       settling run and saves few vectors. A 20 ns pilot measures the time per step (about 10 ms, 200
-       steps a nanosecond); from it the run was sized at design time to stop once settled or after 125
-       reference cycles, about 33 CPU minutes at most. The count, not CPU time, ends the run, so it covers
-       the same span on any machine.
+       settling run and saves few vectors. A 20 ns pilot measures the time per step (5.5 ms alone on one
+       core, 11.9 ms on two cores shared with the other benches, 200 steps a nanosecond); from it the run
+       was sized to stop once settled or after 125 reference cycles, for which the bench printed 19 and
+       40 CPU minutes at those rates. The count, not CPU time, ends the run, so it covers the same span on
+       any machine.
      - ``whole`` bench at tt, which prints ``step_ms`` and ``cpu_minutes``.
    * - 9
      - A divider edge that comes early resets the PFD before the sampling point 0.6 ns after the

@@ -8,8 +8,9 @@ capacitor is needed. The oscillator is a tail-less NMOS cross-coupled pair on a 
 from a dedicated 0.90 V rail through a small feed resistor. The cross-coupled LC-tank oscillator
 analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, places the design at
 the border between current-limited and voltage-limited operation and gives the coil (1.07 nH a half, Q
-= 10) and a 75 um pair at 6 mW. ngspice already finds a 48 um pair at its voltage limit at tt, and that
-width still starts in band 7 at ss, so the core uses 48 um. The feed resistor enters the analysis as part
+= 10) and a 75 um pair at 6 mW (analysis, `python3 -m lacus.oscillator`, tt). ngspice already finds a
+48 um pair at its voltage limit at tt, and that width still starts in band 7 at ss (`benches/vco.py` at
+tt and ss, schematic; the design notes on start-up at ss and stress at ff), so the core uses 48 um. The feed resistor enters the analysis as part
 of the series drop that sets the tank's DC level, and it holds the tank's peak within 1.95 V at ff.
 
 ```
@@ -48,10 +49,11 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Settled phase error, whole transistor loop | at most 40 ps | 3.5 | | | `whole` bench, schematic |
 | Power of both rails in lock | at most 36 mW | 15.2 | | | `whole` bench, schematic |
 
-The oscillator's gains at vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at
-tt, ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to
-77 MHz. All figures in the table are those of `signoff run signoff/lacus.toml`, run by `.ci/run` on a clean clone of
-revision 73f462e held to two cores (the later revisions change only documents).
+All figures in the table, and those below it, are those of `signoff run signoff/lacus.toml`, run by
+`.ci/run` on a clean clone of revision 73f462e held to two cores (the later revisions change only
+documents and comments), on the schematic netlists. In that run's `vco` bench the oscillator's gains at
+vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at tt, ss and ff, with one sign
+of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to 77 MHz.
 
 The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
 and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.25 us and settled to 3.5 ps

@@ -18,8 +18,9 @@ slower machine could also time it out.
 **Fix.** Every closed run now stops once settled or after a fixed count of reference cycles (whole
 125, settling run 160, behavioural run 750), so it covers the same span on any machine. The pilot still
 measures the time per step, and the bench prints its estimate of the CPU minutes of the longest run;
-the count of 125 cycles was chosen from that estimate (about 10 ms a step, 200 steps a nanosecond,
-about 33 CPU minutes for 1 us) to stay within the bench's 60-minute allowance. The whole run is
+the count of 125 cycles (1 us) was chosen from that estimate to stay within the bench's 60-minute
+allowance: the bench printed 19 CPU minutes for it at 5.5 ms a step alone on one core, and 40 at 11.9 ms
+a step on two cores shared with the other benches (the two runs named below and in the README). The whole run is
 checked every 50 ns instead of every 100 ns, so it ends sooner after it settles. The pump bench's
 time-out is 20 minutes.
 
