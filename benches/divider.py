@@ -173,7 +173,7 @@ def split_parent(draft=None):
     path = pathlib.Path(draft) / "divider.spice" if draft else netlist.parent("divider")
     text = path.read_text()
     text = re.sub(r"^(\.subckt\s+)divider(\s.*)$", r"\1divider_split\2 vddcml", text, flags=re.M)
-    text = re.sub(r"^(X\S+ .*) vdd vss cml_div2$", r"\1 vddcml vss cml_div2", text, flags=re.M)
+    text = re.sub(r"^(X\S+ .*?) vdd vss cml_div2(\s+\$.*)?$", r"\1 vddcml vss cml_div2\2", text, flags=re.M)
     text = text.replace(".ends divider", ".ends divider_split")
     if text.count("vddcml vss cml_div2") != 2:
         raise RuntimeError("divider parent does not hold exactly two cml_div2 on vdd")
