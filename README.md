@@ -50,8 +50,10 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Power of both rails in lock | at most 36 mW | 15.2 | | | `whole` bench, schematic |
 
 All figures in the table, and those below it, are those of `signoff run signoff/lacus.toml`, run by
-`.ci/run` on a clean clone of revision 73f462e held to two cores (the later revisions change only
-documents and comments), on the schematic netlists. In that run's `vco` bench the oscillator's gains at
+`.ci/run` on a clean clone of revision 73f462e held to two cores (the later revisions change
+documents, comments and a divider-bench helper that the sign-off run does not call), on the schematic
+netlists. A later `.ci/run` on a clean clone of 0e6e1a4, on all eight cores, printed the same eight
+figures; its whole bench took 17.9 CPU minutes. In that run's `vco` bench the oscillator's gains at
 vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at tt, ss and ff, with one sign
 of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to 77 MHz.
 
