@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Bias cell testbench"""
 import pathlib
+import resource
+import shutil
 import sys
 
 import numpy
@@ -8,25 +10,14 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import bench, netlist, spice  # noqa: E402
+from lacus import bench, corners, netlist, spice  # noqa: E402
 
-TARGETS_UA = {"ibias_p": 67.0, "ibias_i": 67.0, "vbn": 20.0}
+DECK = ROOT / "benches" / "bias.sp"
+STARTUP_DECK = ROOT / "benches" / "bias_startup.sp"
+TEMPERATURES = {-40: "m40", 27: "27", 125: "125"}
 STOP_NS = 3000.0
 SETTLE_BAND = 0.01
-
-# Four copies of the cell: slow supply ramp, fast supply ramp, enable step, held off.
-# Each pump reference is loaded by a copy of the pump's own diode nfet. vbn is loaded by one mirror
-# as wide as every l=1 tail on it (outbuf 260 um, two cml_div2 320 um, cml2cmos 12 um).
-CASES = {
-    "slow": ("PWL(0 0 1u {vdd})", "vdd_slow"),
-    "fast": ("PWL(0 0 10n {vdd})", "vdd_fast"),
-    "enable": ("DC {vdd}", "PWL(0 0 1u 0 1.03u {vdd})"),
-    "off": ("DC {vdd}", "0"),
-}
 REFERENCE_NS = {"slow": 1000.0, "fast": 10.0, "enable": 1000.0}
-
-DIODE = "sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14"
-TAIL = "sky130_fd_pr__nfet_01v8 w=592 l=1 nf=148 ad=86.4 as=86.4 pd=639 ps=639"
 
 
 def drain(instance):
@@ -34,41 +25,22 @@ def drain(instance):
     return f"@m.{instance.lower()}.msky130_fd_pr__nfet_01v8[id]"
 
 
-def deck_text(header, cells):
-    lines = ["* Bias start-up and currents", f".include {header}", f".include {cells}", ""]
-    for case, (supply, enable) in CASES.items():
-        rail = f"vdd_{case}"
-        lines += [
-            f"* {case}",
-            f"V{case} {rail} 0 {supply}",
-            f"Ven_{case} en_{case} 0 {enable}" if enable != f"vdd_{case}" else f"Ren_{case} en_{case} {rail} 1k",
-            f"Xbias_{case} en_{case} ip_{case} ii_{case} vbn_{case} {rail} 0 bias",
-            f"Xload_p_{case} ip_{case} ip_{case} 0 0 {DIODE}",
-            f"Xload_i_{case} ii_{case} ii_{case} 0 0 {DIODE}",
-            f"Vtail_{case} tail_{case} 0 {supply}",
-            f"Xtail_{case} tail_{case} vbn_{case} 0 0 {TAIL}",
-            "",
-        ]
-    saves = []
-    for case in CASES:
-        saves += [drain(f"Xload_p_{case}"), drain(f"Xload_i_{case}"), drain(f"Xtail_{case}")]
-        saves += [drain(f"Xbias_{case}.XM6")]
-        saves += [f"v(vbn_{case})", f"i(V{case})"]
-    lines += [
-        ".save " + " ".join(saves),
-        ".option method=trap",
-        f".tran 0.2n {STOP_NS}n 0 1n",
-        ".control",
-        "run",
-        f"wrdata bias_tran.txt {' '.join(saves)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", saves
+# Columns of each wrdata file, in the order the deck writes them
+SIGNALS = [
+    drain("xload_p_slow"), drain("xload_i_slow"), drain("xtail_slow"), drain("xbias_slow.xm6"),
+    "v(vbn_slow)", "i(Vslow)",
+    drain("xload_p_fast"), drain("xload_i_fast"), drain("xtail_fast"),
+    drain("xload_p_enable"), drain("xload_i_enable"), drain("xtail_enable"),
+    "v(vbn_off)", "i(Voff)",
+]
+OUTPUTS = {
+    case: [drain(f"xload_p_{case}"), drain(f"xload_i_{case}"), drain(f"xtail_{case}")]
+    for case in REFERENCE_NS
+}
 
 
-def settle_time(time, values, start, band=SETTLE_BAND, tail_fraction=0.05):
-    """Time after start until values stay within band of their final value."""
+def settle_time(time, values, start, band=SETTLE_BAND, tail_fraction=0.05, absolute=None):
+    """Time after start until values stay within band of their final value, or within absolute of it."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if time.size < 10 or time.size != values.size:
@@ -79,7 +51,8 @@ def settle_time(time, values, start, band=SETTLE_BAND, tail_fraction=0.05):
     final = float(numpy.mean(values[tail]))
     if final == 0.0:
         raise ValueError("final value is zero, nothing settled")
-    outside = numpy.abs(values - final) > band * abs(final)
+    tolerance = band * abs(final) if absolute is None else absolute
+    outside = numpy.abs(values - final) > tolerance
     if not numpy.any(outside):
         return 0.0, final
     last = int(numpy.nonzero(outside)[0][-1])
@@ -95,55 +68,165 @@ def columns(rows, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
-def measure(corner, temp=None, vdd=None, label=None):
-    label = label or corner
-    run_dir = spice.run_folder(f"bias/{label}")
-    overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
-    header = spice.header(run_dir, corner, **overrides)
-    cells = netlist.bench_netlist(["bias"], run_dir)
-    deck, saves = deck_text(header, cells)
-    log, seconds = spice.run(deck, run_dir, "startup")
-    time, waves = columns(spice.read_table(run_dir / "bias_tran.txt"), len(saves))
-    wave = dict(zip(saves, waves))
-    time_ns = time * 1e9
-    supply = vdd if vdd is not None else spice_vdd(header)
+# Columns of the start-up deck, the power-on copy first, and the tolerance of each
+STARTUP_COPIES = ("power", "enable")
+STARTUP_SIGNALS = {
+    "ibias_p": (drain("xcpp_{copy}.xm1"), None),
+    "ibias_i": (drain("xcpi_{copy}.xm1"), None),
+    "vbn": (drain("xtail_{copy}"), None),
+    "vcm": ("v(vcm_{copy})", 5e-3),
+    "vi": ("v(vi_{copy})", 5e-3),
+    "vp": ("v(vp_{copy})", 5e-3),
+}
+ENABLE_NS = 100.0
+STARTUP_STOP_NS = 2000.0
 
-    # currents at the end of the slow ramp case
-    result = {}
+
+def spread_pct(values):
+    """End-to-end spread of currents over temperature, in percent of the 27 C value."""
+    if set(values) != set(TEMPERATURES):
+        raise ValueError(f"expected currents at {sorted(TEMPERATURES)} C, got {sorted(values)}")
+    currents = numpy.array(list(values.values()), dtype=float)
+    if not numpy.all(numpy.isfinite(currents)) or values[27] <= 0.0:
+        raise ValueError("pump reference current missing or not positive")
+    return 100.0 * float(currents.max() - currents.min()) / values[27]
+
+
+def one_temperature(time_ns, wave, supply):
+    """Figures of one transient: settled currents of the slow ramp case, start-up, and the held-off copy."""
     end = time_ns > STOP_NS - 100
-    result["ibias_p_ua"] = 1e6 * float(numpy.mean(wave[drain("Xload_p_slow")][end]))
-    result["ibias_i_ua"] = 1e6 * float(numpy.mean(wave[drain("Xload_i_slow")][end]))
-    result["vbn_ua"] = 1e6 * float(numpy.mean(wave[drain("Xbias_slow.XM6")][end]))
-    result["tail_ma"] = 1e3 * float(numpy.mean(wave[drain("Xtail_slow")][end]))
-    result["vbn_v"] = float(numpy.mean(wave["v(vbn_slow)"][end]))
-    supply_current = -float(numpy.mean(wave["i(Vslow)"][end]))
-    result["power_mw"] = 1e3 * supply_current * supply
+    result = {
+        "ibias_p_ua": 1e6 * float(numpy.mean(wave[drain("xload_p_slow")][end])),
+        "ibias_i_ua": 1e6 * float(numpy.mean(wave[drain("xload_i_slow")][end])),
+        "vbn_ua": 1e6 * float(numpy.mean(wave[drain("xbias_slow.xm6")][end])),
+        "tail_ma": 1e3 * float(numpy.mean(wave[drain("xtail_slow")][end])),
+        "vbn_v": float(numpy.mean(wave["v(vbn_slow)"][end])),
+        "power_mw": -1e3 * supply * float(numpy.mean(wave["i(Vslow)"][end])),
+        "off_current_na": 1e9 * float(numpy.max(numpy.abs(wave["i(Voff)"][end]))),
+        "off_vbn_mv": 1e3 * float(numpy.max(numpy.abs(wave["v(vbn_off)"][end]))),
+    }
 
-    # start-up to 1 % of every output
+    # time start-up to 1 % of every output
     for case, start in REFERENCE_NS.items():
         worst = 0.0
-        for signal in (drain(f"Xload_p_{case}"), drain(f"Xload_i_{case}"), drain(f"Xtail_{case}")):
-            settle, _ = settle_time(time_ns, wave[signal], start)
-            worst = max(worst, settle)
+        for signal in OUTPUTS[case]:
+            worst = max(worst, settle_time(time_ns, wave[signal], start)[0])
         result[f"startup_{case}_ns"] = worst
-
-    # disabled copy
-    result["off_current_na"] = 1e9 * float(numpy.max(numpy.abs(wave["i(Voff)"][end])))
-    result["off_vbn_mv"] = 1e3 * float(numpy.max(numpy.abs(wave["v(vbn_off)"][end])))
-    result["wall_s"] = seconds
     return result
 
 
-def spice_vdd(header_path):
-    for line in pathlib.Path(header_path).read_text().splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise spice.SimulationError(f"no vdd in {header_path}")
+def place(source, target):
+    """Copy a header or netlist to the names the deck includes, unless it is already there."""
+    if pathlib.Path(source).resolve() != pathlib.Path(target).resolve():
+        shutil.copyfile(source, target)
+
+
+def clear(run_dir, pattern):
+    """Remove the data files of an earlier run, so a failed one cannot be read as new."""
+    for path in pathlib.Path(run_dir).glob(pattern):
+        path.unlink()
+
+
+def measure(corner, temp=None, vdd=None, label=None):
+    label = label or corner
+    entry = corners.corner(corner)
+    temp = entry["temp"] if temp is None else temp
+    supply = entry["vdd"] if vdd is None else vdd
+    run_dir = spice.run_folder(f"bias/{label}")
+    overrides = {"vdd": vdd} if vdd is not None else {}
+    place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
+    place(netlist.bench_netlist(["bias"], run_dir), run_dir / "cells.spice")
+    clear(run_dir, "bias_*.txt")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log, _ = spice.run(DECK.read_text(), run_dir, "bias")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # measure each temperature
+    runs = {}
+    for celsius in TEMPERATURES:
+        if f"bias_run_done_{celsius} = 1" not in log:
+            raise spice.SimulationError(f"bias run at {celsius} C did not finish")
+        time, waves = columns(spice.read_table(run_dir / f"bias_{celsius}.txt"), len(SIGNALS))
+        runs[celsius] = one_temperature(time * 1e9, dict(zip(SIGNALS, waves)), supply)
+    if temp not in runs:
+        raise ValueError(f"no run at {temp} C; the deck covers {sorted(runs)} C")
+
+    # report the corner's own temperature, then the spread and the worst
+    result = {name: value for name, value in runs[temp].items() if not name.startswith(("startup", "off"))}
+    for output in ("ibias_p", "ibias_i"):
+        for celsius, suffix in TEMPERATURES.items():
+            result[f"{output}_{suffix}_ua"] = runs[celsius][f"{output}_ua"]
+        result[f"{output}_spread_pct"] = spread_pct({celsius: runs[celsius][f"{output}_ua"] for celsius in runs})
+    result["vbn_max_ua"] = max(run["vbn_ua"] for run in runs.values())
+    result["power_max_mw"] = max(run["power_mw"] for run in runs.values())
+    for case in REFERENCE_NS:
+        result[f"startup_{case}_ns"] = max(run[f"startup_{case}_ns"] for run in runs.values())
+    result["off_current_na"] = max(run["off_current_na"] for run in runs.values())
+    result["off_vbn_mv"] = max(run["off_vbn_mv"] for run in runs.values())
+    result["cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return result
+
+
+def startup_times(time_ns, wave):
+    """Time from bias_en to each output of each copy settling, ns."""
+    if time_ns[-1] < STARTUP_STOP_NS - 1.0:
+        raise ValueError(f"start-up run ends at {time_ns[-1]:.0f} ns")
+    times = {}
+    for copy in STARTUP_COPIES:
+        for name, (signal, absolute) in STARTUP_SIGNALS.items():
+            times[f"{copy}.{name}"] = settle_time(time_ns, wave[signal.format(copy=copy)], ENABLE_NS,
+                                                  absolute=absolute)[0]
+    return times
+
+
+def measure_startup(corner, temp=None, vdd=None, label=None):
+    label = label or corner
+    entry = corners.corner(corner)
+    temp = entry["temp"] if temp is None else temp
+    run_dir = spice.run_folder(f"bias_startup/{label}")
+    overrides = {"vdd": vdd} if vdd is not None else {}
+    place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
+    place(netlist.bench_netlist(["bias", "lf", "cp", "opamp"], run_dir), run_dir / "cells.spice")
+    clear(run_dir, "startup_*.txt")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log, _ = spice.run(STARTUP_DECK.read_text(), run_dir, "startup")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # time every output at each temperature
+    signals = [signal.format(copy=copy) for copy in STARTUP_COPIES for signal, _ in STARTUP_SIGNALS.values()]
+    result = {}
+    worst = {}
+    for celsius, suffix in TEMPERATURES.items():
+        if f"startup_run_done_{celsius} = 1" not in log:
+            raise spice.SimulationError(f"start-up run at {celsius} C did not finish")
+        time, waves = columns(spice.read_table(run_dir / f"startup_{celsius}.txt"), len(signals))
+        wave = dict(zip(signals, waves))
+        times = startup_times(time * 1e9, wave)
+        slowest = max(times, key=times.get)
+        print(f"bias start-up: {celsius} C, slowest {slowest} at {times[slowest]:.0f} ns", flush=True)
+        result[f"startup_{suffix}_ns"] = max(times.values())
+        result[f"startup_bias_{suffix}_ns"] = max(times[f"enable.{name}"] for name in ("ibias_p", "ibias_i", "vbn"))
+        result[f"vcm_{suffix}_v"] = float(wave["v(vcm_power)"][-1])
+        for name, value in times.items():
+            worst[name] = max(worst.get(name, 0.0), value)
+    if temp not in TEMPERATURES:
+        raise ValueError(f"no run at {temp} C; the deck covers {sorted(TEMPERATURES)} C")
+
+    # report the corner's own temperature, then the worst of the three
+    result["startup_ns"] = result[f"startup_{TEMPERATURES[temp]}_ns"]
+    result["startup_max_ns"] = max(result[f"startup_{suffix}_ns"] for suffix in TEMPERATURES.values())
+    for name in ("vcm", "vi", "vp"):
+        result[f"startup_{name}_max_ns"] = max(worst[f"{copy}.{name}"] for copy in STARTUP_COPIES)
+    result["cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return result
 
 
 def main():
-    args = bench.corner_parser(__doc__).parse_args()
-    return 0 if bench.run_corners("bias", measure, args, (spice.SimulationError, ValueError)) else 1
+    parser = bench.corner_parser(__doc__)
+    parser.add_argument("--startup", action="store_true", help="time bias, vcm and the vi preset together")
+    args = parser.parse_args()
+    name, measure_function = ("bias_startup", measure_startup) if args.startup else ("bias", measure)
+    return 0 if bench.run_corners(name, measure_function, args, (spice.SimulationError, ValueError)) else 1
 
 
 if __name__ == "__main__":

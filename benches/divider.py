@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import netlist, spice  # noqa: E402
 
-LEAVES = ["cml_div2", "cml2cmos", "tspc_div2", "bias"]
+LEAVES = ["cml_div2", "cml2cmos", "tspc_div2", "clock_gate", "bias"]
 RATIO = 32
 TANK_DC = "{vosc}"
 TANK_PEAK = 0.8
@@ -195,7 +195,7 @@ def vco_drive(band, vp="{vdd/2}", vi="{vdd/2}"):
              "Vaux vddaux 0 {vdd}", "Vosc vosc 0 {vosc}", f"Vvp vp 0 {vp}", f"Vvi vi 0 {vi}"]
     lines += [f"Vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
     lines += ["Ikick 0 ckp PULSE(0 4m 50p 20p 20p 100p 1) $ start-up kick",
-              "Xvco ckp ckn vp vi b0 b1 b2 vosc vddaux vss vco",
+              "Xvco ckp ckn ct vp vi b0 b1 b2 vosc vddaux vss vco",
               "Xbuf ckp ckn op on vbn vddaux vss outbuf",
               "XCo1 op vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF buffer load",
               "XCo2 on vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF buffer load"]

@@ -2,23 +2,27 @@
 .subckt bias en ibias_p ibias_i vbn vdd vss
 
 * beta multiplier core
-XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x diode, long so that R is 27 kohm at 10 uA
+* The core resistor is an n-diffusion and an isolated p-well resistor in series. Their mix rises
+* about as fast as the mobility falls, so the pump references hold within 10% from -40 to 125 C.
+XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1x diode, long for a low gm at 15 uA
 XM2 vpb vn ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45 $ 4x, four fingers of the 1x device
-XR1 ns vss vss sky130_fd_pr__res_xhigh_po_0p69 l=8.1 $ sets 10 uA a branch at tt
-XM3 vn vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 10 uA unit, wide for headroom at 1.71 V
-XM4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ 10 uA unit, mirror diode
+XR1 ns nr vss sky130_fd_pr__res_generic_nd w=0.5 l=50 $ 11.6 kohm, the shallow part of the slope
+XR2 nr vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=6.5 $ 10.5 kohm, the steep part, deep n-well on vdd
+XM3 vn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ 15 uA unit, lvt and wide for headroom above XM1's 1.3 V gate at 1.71 V
+XM4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ mirror diode, lvt so that XM2 keeps 0.33 V above its saturation voltage
 XC1 vpb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the mirror gates to vdd
 Cw1 vpb vss 10f $ wire estimate, mirror gate line
+Cw5 ns vss 5f $ wire estimate, core resistor pair
 
 * vbn reference diode
-XM5 vbn vpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ 2 units, 20 uA
+XM5 vbn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.4 l=2 nf=6 ad=3.45 as=3.45 pd=25.8 ps=25.8 $ 1.3 units, 20 uA
 XM6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode that every l=1 tail mirrors
 XC2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against kickback from the CML tails
 Cw2 vbn vss 40f $ wire estimate, vbn runs to every CML stage
 
 * pump reference outputs
-XM7 ibias_p vpb vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=2 nf=14 ad=8.2 as=8.2 pd=60.9 ps=60.9 $ 6.6 units, 67 uA with the output at 0.85 V
-XM8 ibias_i vpb vdd vdd sky130_fd_pr__pfet_01v8 w=52.8 l=2 nf=14 ad=8.2 as=8.2 pd=60.9 ps=60.9 $ as XM7, 67 uA, so the integral pump's charge errors are small against its current
+XM7 ibias_p vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=2 nf=20 ad=10.66 as=10.66 pd=79.6 ps=79.6 $ 4.4 units, 67 uA with the output at 0.85 V
+XM8 ibias_i vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=2 nf=20 ad=10.66 as=10.66 pd=79.6 ps=79.6 $ as XM7, 67 uA, so the integral pump's charge errors are small against its current
 Cw3 ibias_p vss 10f $ wire estimate to the proportional pump
 Cw4 ibias_i vss 10f $ wire estimate to the integral pump
 

@@ -8,7 +8,7 @@ CELLS = ROOT / "cells"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LEAF_CELLS = [
-    "vco_core", "coil", "cml_div2", "cml2cmos", "tspc_div2", "pfd",
+    "vco_core", "coil", "cml_div2", "cml2cmos", "clock_gate", "tspc_div2", "pfd",
     "opamp", "cp", "lf", "bias", "outbuf",
 ]
 
