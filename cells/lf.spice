@@ -1,5 +1,5 @@
 * Dual-path loop filter
-.subckt lf vp vi vcm preset_i vdd vss
+.subckt lf vp vi vcm ct preset_i preset_lo preset_hi vdd vss
 
 * proportional path
 XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=6.36 $ Rp 20 kohm, pole at 20 MHz with Cp
@@ -7,34 +7,64 @@ XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ Cp 0.40 pF
 Cw1 vp vss 5f $ wire estimate, vp to the varactors
 
 * integral path
-* Ci is 6.7 times the plan's 1.6 pF because the integral pump runs at 67 uA, which keeps the
-* integral gain and moves the pump's charge errors 6.7 times further below its current.
-XC2a vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
-XC2b vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
-XC2c vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
-XC2d vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
-XC2e vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
-XC2f vi vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all
+* Ci returns to vcm, so vi rides on the replica's temperature slope and the integral pump only
+* has to carry the residual of the band search.
+XC2a vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all, sized with the 67 uA integral pump
+XC2b vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2c vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2d vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2e vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2f vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 Cw2 vi vss 5f $ wire estimate, vi to the varactors
 
-* common-mode reference
-* The divider is 3 kohm a side because the preset shares Ci's charge with vcm's 6 pF, and the
-* 1.5 kohm Thevenin recovers from that in about 0.1 us.
-XR2a vdd vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ 12 kohm, four in parallel for 3 kohm
-XR2b vdd vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR2a
-XR2c vdd vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR2a
-XR2d vdd vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR2a
-XR3a vcm vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ matches XR2a for vdd/2
-XR3b vcm vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR3a
-XR3c vcm vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR3a
-XR3d vcm vss vss sky130_fd_pr__res_xhigh_po_0p69 l=3.82 $ as XR3a
-XC3 vcm vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, split across the rails so vcm tracks vdd/2; 15x Cp keeps vcm kicks small
-XC4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, tau 9 ns with XC3
-Cw3 vcm vss 5f $ wire estimate
+* tank level from the coil tap
+XR2 ct ctf vss sky130_fd_pr__res_xhigh_po_0p35 l=3.6 $ 26 kohm, with XR3 passes 0.88 of the tap level
+XR3 ctf vss vss sky130_fd_pr__res_xhigh_po_0p35 l=26.6 $ 196 kohm, draws 4 uA from the tap
+XC3 ctf vss sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ 1.8 pF, 40 ns with the divider, filters the tap's 8 GHz ripple and settles well inside the start-up wait
+Cw3 ctf vss 5f $ wire estimate
 
-* vi preset switch
-XM1 vi preset_i vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm with the pfet, Ci settles in about 50 ns
-XM2 vi preset_b vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for balanced on-resistance
-XM3 preset_b preset_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XM4 preset_b preset_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+* varactor replica
+* vcm is the source of an lvt pfet follower with its n-well on vdd, the varactor's own device and
+* length, so vcm moves with the varactor's threshold over process, supply and temperature. The
+* divider ratio and the follower's current density put vcm about 0.3 V below the varactor's
+* steepest point, where Kp is about 92% of its peak.
+XM1 vss ctf vcm vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=44.22 as=44.22 pd=322.7 ps=322.7 $ 0.5 uA/um at tt, where its source-gate voltage falls about 1.4 mV/K, close to the slope of the varactor's 92% point
+XM2 vcm pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93 $ follower current, about 100 uA at ss and -40 C to 250 uA at ff and 125 C, carries the proportional pump's 67 uA
+XM3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ one tenth of XM2
+XR4 pb vss vss sky130_fd_pr__res_xhigh_po_0p69 l=11 $ 34 kohm, sets the mirror reference near 16 uA
+XC4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF, holds vcm against the pumps' pulses through Rp and Ci
+XC5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as XC4
+Cw4 vcm vss 5f $ wire estimate
+Cw5 pb vss 2f $ wire estimate
+
+* vi preset to vcm
+XM4 vi preset_i vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, because vcm reaches 1.26 V on a 1.71 V supply and a standard pair then barely conducts
+XM5 vi preset_ib vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ lvt at its shortest length, four times XM4 for balanced on-resistance
+XM6 preset_ib preset_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XM7 preset_ib preset_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+Cw8 preset_ib vss 1f $ wire estimate
+
+* end-of-range ladder
+* The ladder is switched on only while preset_lo or preset_hi is high, so it draws no static
+* current and can still be stiff enough to move Ci by a volt within the preset's settling time.
+XM8 nor1 preset_lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor, twice the minimum for two in series
+XM9 ends_b preset_hi nor1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XM8
+XM10 ends_b preset_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
+XM11 ends_b preset_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
+XM12 ltop ends_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ ladder switch, its drop small beside the 11 kohm ladder
+XR5 ltop hi vss sky130_fd_pr__res_high_po_0p69 l=2.44 $ 1.7 kohm, top level 0.83 vdd
+XR6 hi lo vss sky130_fd_pr__res_high_po_0p69 l=14.5 $ 7.3 kohm
+XR7 lo vss vss sky130_fd_pr__res_high_po_0p69 l=2.76 $ 1.8 kohm, bottom level 0.17 vdd
+Cw6 hi vss 2f $ wire estimate
+Cw7 lo vss 2f $ wire estimate
+Cw9 ends_b vss 1f $ wire estimate
+Cw10 ltop vss 2f $ wire estimate
+
+* end-of-range switches
+XM13 vi preset_lo lo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 0.3 V with its gate at vdd
+XM14 vi preset_hib hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ passes 1.5 V, wide for the weak drive at ss and -40 C
+XM15 vi preset_hi hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps XM14 while vi is still low
+XM16 preset_hib preset_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XM17 preset_hib preset_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+Cw11 preset_hib vss 1f $ wire estimate
 .ends lf

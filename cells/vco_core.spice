@@ -1,18 +1,18 @@
 * LC oscillator core
-.subckt vco_core tp tn vp vi b0 b1 b2 vdd vss
+.subckt vco_core tp tn ct vp vi b0 b1 b2 vosc vdd vss
 
 * cross-coupled pair
 XM1 tp tn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=7.395 as=7.395 pd=55.93 ps=55.93 $ below the 75 um border width of the sizing, already at the voltage limit in ngspice, and 34 um fails to start in band 7 at ss
 XM2 tn tp vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=7.395 as=7.395 pd=55.93 ps=55.93 $ pair of XM1
 
 * proportional varactors
-* The low-threshold pfet is used because pfet_01v8 with its n-well on vdd only inverts for
-* vp above about 1.1 V and gives 64 MHz/V at vcm.
-XM3 vp tp vp vdd sky130_fd_pr__pfet_01v8_lvt w=189 l=0.35 nf=40 ad=28.09 as=28.09 pd=205.61 ps=205.61 $ Kp about 300 MHz/V at vcm in the middle bands, on the tank level that the tap feed sets
-XM4 vp tn vp vdd sky130_fd_pr__pfet_01v8_lvt w=189 l=0.35 nf=40 ad=28.09 as=28.09 pd=205.61 ps=205.61 $ pair of XM3
+* The low-threshold pfet is used because pfet_01v8 with its n-well on vdd still steepens at
+* 1.7 V, so a vcm 0.3 V below its steepest point would lie above the pumps' range.
+XM3 vp tp vp vdd sky130_fd_pr__pfet_01v8_lvt w=122.85 l=0.35 nf=26 ad=18.5 as=18.5 pd=135.4 ps=135.4 $ Kp about 300 MHz/V at the replica's vcm in the middle bands
+XM4 vp tn vp vdd sky130_fd_pr__pfet_01v8_lvt w=122.85 l=0.35 nf=26 ad=18.5 as=18.5 pd=135.4 ps=135.4 $ pair of XM3
 
 * integral varactors
-XM5 vi tp vi vdd sky130_fd_pr__pfet_01v8_lvt w=103 l=0.35 nf=24 ad=15.557 as=15.557 pd=114.54 ps=114.54 $ half of XM3 for Ki about 150 MHz/V
+XM5 vi tp vi vdd sky130_fd_pr__pfet_01v8_lvt w=103 l=0.35 nf=24 ad=15.557 as=15.557 pd=114.54 ps=114.54 $ Ki averages about 150 MHz/V over vi from 0.3 to 1.5 V
 XM6 vi tn vi vdd sky130_fd_pr__pfet_01v8_lvt w=103 l=0.35 nf=24 ad=15.557 as=15.557 pd=114.54 ps=114.54 $ pair of XM5
 
 * band bit 0
@@ -56,8 +56,16 @@ XR6 x2n tn vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 Cw3 x2p x2n 4f $ wire estimate
 
 * fixed tank capacitance
-XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pF, puts band 4 at vcm near 4.0 GHz at tt
+XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.71 pF, centres the range at tt on 4.0 GHz
 XC16 tn vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ pair of XC15
 Cw4 tp vss 10f $ wire estimate
 Cw5 tn vss 10f $ wire estimate
+
+* tap feed
+* The pair's DC current through the feed lowers the tank DC level, and most at the fast corner
+* where the current is largest, which keeps the tank peak within the thin-oxide limit there.
+XR7 vosc ct sky130_fd_pr__res_generic_po w=10 l=4.6 $ 18 ohm at ff, the feed that the oscillator sizing puts at a 1.95 V peak there
+XC17 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with XC18 about 5 ohm at the 8 GHz common-mode current of the tap
+XC18 ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ pair of XC17
+Cw6 ct vss 5f $ wire estimate
 .ends vco_core

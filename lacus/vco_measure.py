@@ -123,6 +123,18 @@ def gains(table, band_count, control, window, vcm):
     return float(smallest), float(np.mean(at_centre))
 
 
+def gain_at(table, band_count, control, vcm, half):
+    """|f(vcm - half) - f(vcm + half)| / (2 half), averaged over the bands (Hz/V)."""
+    if half <= 0:
+        raise MeasurementError("half step must be positive")
+    values = []
+    for band in range(band_count):
+        points = _curve(table, band, control)
+        span = _interpolate(points, vcm - half) - _interpolate(points, vcm + half)
+        values.append(abs(span) / (2 * half))
+    return float(np.mean(values))
+
+
 def mean_gain(table, band_count, control, window):
     """|f(window low) - f(window high)| / window width, averaged over the bands (Hz/V)."""
     values = []

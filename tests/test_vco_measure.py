@@ -121,6 +121,32 @@ def test_mean_gain_over_window():
     assert measure.mean_gain(table, 2, "vp", WINDOW) == pytest.approx(300e6)
 
 
+def test_gain_at_vcm_of_linear_bands():
+    print("gain at vcm of bands with 300 and 200 MHz/V")
+    table = linear_table([4.3e9], 300e6, 150e6) + [
+        (1, c, v, 4.2e9 - g * (v - VCM)) for c, g in (("vp", 200e6), ("vi", 100e6)) for v in VOLTAGES]
+    assert measure.gain_at(table, 2, "vp", VCM, 0.1) == pytest.approx(250e6)
+    assert measure.gain_at(table, 2, "vi", VCM, 0.1) == pytest.approx(125e6)
+
+
+def test_gain_at_follows_vcm_on_a_curved_band():
+    print("gain of a quadratic band at two values of vcm")
+    table = [(0, c, v, 4.3e9 - 100e6 * v * v) for c in ("vp", "vi") for v in np.linspace(0, 1.8, 19)]
+    assert measure.gain_at(table, 1, "vp", 0.5, 0.1) == pytest.approx(100e6, rel=1e-6)
+    assert measure.gain_at(table, 1, "vp", 1.2, 0.1) == pytest.approx(240e6, rel=1e-6)
+
+
+def test_gain_at_fails_on_bad_input():
+    print("gain at vcm with a missing band, a zero step and vcm off the sweep")
+    table = linear_table([4.3e9], 300e6, 150e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_at(table, 2, "vp", VCM, 0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_at(table, 1, "vp", VCM, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.gain_at(table, 1, "vp", 1.75, 0.1)
+
+
 def test_peak_stress_in_either_order():
     print("peak stress over two pairs, both orders")
     low = (np.array([0.0, 1.0]), np.array([0.0, 0.0]))
@@ -148,7 +174,7 @@ def load_bench():
     return module
 
 
-CORE = """.subckt vco_core tp tn vp vi b0 b1 b2 vdd vss
+CORE = """.subckt vco_core tp tn ct vp vi b0 b1 b2 vosc vdd vss
 XM1 tp tn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 $ pair
 XM3 vp tp vp vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=48 $ varactor
 XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ not a transistor
@@ -174,3 +200,52 @@ def test_stress_pairs_fail_without_devices():
         bench.device_nodes("vco_core", CORE.replace("vco_core", "other"))
     with pytest.raises(ValueError):
         bench.device_nodes("vco_core", ".subckt vco_core tp tn\nR1 tp tn 1k\n.ends vco_core\n")
+
+
+def test_sweep_steps_about_vcm():
+    print("sweep points about a vcm of 1.12 V")
+    bench = load_bench()
+    segments = bench.sweep_segments(1.8, 1.12)
+    assert segments[0] == ("vp", None)
+    for control in ("vp", "vi"):
+        values = [target for name, target in segments[1:] if name == control]
+        assert None not in values
+        assert 1.02 == pytest.approx(min(values, key=lambda value: abs(value - 1.02)))
+        assert 1.22 == pytest.approx(min(values, key=lambda value: abs(value - 1.22)))
+        assert min(values) == 0.0 and max(values) == pytest.approx(1.8)
+        assert 1.2 not in values and 0.9 in values
+        upward = values[:values.index(max(values)) + 1]
+        assert upward == sorted(upward) and upward[0] > 1.12
+
+
+def test_controls_hold_the_other_one_at_vcm():
+    print("control waveforms of vp and vi about vcm")
+    bench = load_bench()
+    segments = [("vp", None), ("vp", 1.5), ("vi", 0.3), ("vi", None)]
+    vp = [float(value) for value in bench.pwl(segments, "vp", 1.1).split()[1::2]]
+    vi = [float(value) for value in bench.pwl(segments, "vi", 1.1).split()[1::2]]
+    assert vp == pytest.approx([1.1, 1.1, 1.5, 1.5, 1.1, 1.1, 1.1])
+    assert vi == pytest.approx([1.1, 1.1, 1.1, 1.1, 0.3, 0.3, 1.1])
+
+
+def test_filter_deck_sets_the_tap_level():
+    print("filter operating point deck at a 0.79 V tap")
+    bench = load_bench()
+    text = bench.filter_deck_text("header.spice", "cells.spice", 0.79)
+    assert "Vtap ct 0 0.79000" in text
+    assert "Xlf vp vi vcm ct preset off off vdd 0 lf" in text
+    assert "print v(vcm)" in text
+
+
+def test_vcm_fails_without_a_filter_figure(monkeypatch, tmp_path):
+    print("vcm from a filter run that printed nothing")
+    bench = load_bench()
+    time = np.arange(0, 8e-9, 1e-12)
+    rows = np.column_stack([time, np.sin(2 * np.pi * 4e9 * time), time, np.full_like(time, 0.79)]).tolist()
+    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("no figures here\n", 0.0))
+    monkeypatch.setattr(bench.spice, "read_table", lambda path: rows)
+    monkeypatch.setattr(bench.netlist, "parent", lambda name: tmp_path / "vco.spice")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.measure_vcm(tmp_path, "header.spice", "cells.spice", [], 1.8)
+    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("v(vcm) = 1.1234\n", 0.0))
+    assert bench.measure_vcm(tmp_path, "header.spice", "cells.spice", [], 1.8) == pytest.approx((1.1234, 0.79))
