@@ -208,7 +208,7 @@ def vco_deck_text(header, cells, band):
     lines += [f"Vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
     lines += [
         "Ikick 0 tp PULSE(0 4m 50p 20p 20p 100p 1) $ start-up kick",
-        "Xvco tp tn vp vi b0 b1 b2 vosc vdd 0 vco",
+        "Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco",
         "Xbias vdd bias_p bias_i vbn vdd 0 bias",
         "Xbias_p_load bias_p bias_p 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",
         "Xbias_i_load bias_i bias_i 0 0 sky130_fd_pr__nfet_01v8 w=6.7 l=1 nf=1 ad=1.94 as=1.94 pd=14 ps=14",

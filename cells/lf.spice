@@ -2,8 +2,8 @@
 .subckt lf vp vi vcm ct preset_i preset_lo preset_hi vdd vss
 
 * proportional path
-XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=6.36 $ Rp 20 kohm, pole at 20 MHz with Cp
-XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ Cp 0.40 pF
+XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=6.36 $ Rp 20 kohm, with the vp node sets the proportional pole
+XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ Cp 0.10 pF, small because the pumps and varactors already put about 1.1 pF on vp
 Cw1 vp vss 5f $ wire estimate, vp to the varactors
 
 * integral path
