@@ -2,19 +2,22 @@
 .subckt lf vp vi vcm ct preset_i preset_lo preset_hi vdd vss
 
 * proportional path
-XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=6.36 $ Rp 20 kohm, with the vp node sets the proportional pole
+XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=4.1 $ Rp 12.9 kohm, puts the typical die near trim code 9 with the pumps' pulse gain
 XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ Cp 0.10 pF, small because the pumps and varactors already put about 1.1 pF on vp
 Cw1 vp vss 5f $ wire estimate, vp to the varactors
 
 * integral path
 * Ci returns to vcm, so vi rides on the replica's temperature slope and the integral pump only
 * has to carry the residual of the band search.
-XC2a vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one sixth of Ci, 10.7 pF in all, sized with the 67 uA integral pump
+XC2a vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ one ninth of Ci, 16.0 pF in all, holds the integral gain with Ki near 250 MHz/V at vcm
 XC2b vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 XC2c vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 XC2d vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 XC2e vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 XC2f vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2g vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2h vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
+XC2i vi vcm sky130_fd_pr__cap_mim_m3_1 w=29.75 l=29.75 $ as XC2a
 Cw2 vi vss 5f $ wire estimate, vi to the varactors
 
 * tank level from the coil tap
