@@ -1,0 +1,607 @@
+# Loop model against known loops and hand-worked values
+import dataclasses
+import json
+import math
+
+import pytest
+
+from lacus import model, model_blocks, model_loop
+from lacus.model import Blocks, ModelError, nominal_blocks
+
+PERIOD = 8e-9
+CASES = model.TRIM_TABLE.parent.parent / "tests" / "cases"
+NOMINAL_TABLE = [0, 96, 89, 83, 77, 72, 66, 62, 57, 53, 50, 46, 43, 40, 37, 34]
+
+
+@pytest.fixture(autouse=True)
+def nominal_table(monkeypatch):
+    """Give every known loop the nominal thresholds, whatever set the generated table is centred on."""
+    monkeypatch.setattr(model, "read_trim_table", lambda: list(NOMINAL_TABLE))
+    monkeypatch.setattr(model_loop, "read_trim_table", lambda: list(NOMINAL_TABLE))
+
+
+def controls(**settings):
+    values = dict(bias_en=1, preset_i=0, preset_lo=0, preset_hi=0, pfd_en=0, force_up=0, force_dn=0,
+                  gate=1, div_rstb=0, band=4, trim_p=9, trim_i=9)
+    values.update(settings)
+    return values
+
+
+def scaled(blocks, **factors):
+    """Copy of blocks with each named list or value multiplied by a factor."""
+    table = dataclasses.asdict(blocks)
+    for name, factor in factors.items():
+        value = table[name]
+        if isinstance(value, list) and value and isinstance(value[0], list):
+            table[name] = [[x * factor for x in row] for row in value]
+        elif isinstance(value, list):
+            table[name] = [x * factor for x in value]
+        else:
+            table[name] = value * factor
+    return Blocks(**table)
+
+
+def test_constants_from_package():
+    print("constants of the logic's package")
+    values = model.constants()
+    assert values["TARGET_EDGES"] == 8 * values["SEARCH_WINDOW"]
+    assert set(values) == set(model_blocks.CONSTANT_NAMES)
+
+
+def test_constants_fail_when_missing(tmp_path):
+    print("package without LOCK_BAD, and no package")
+    with pytest.raises(ModelError, match="LOCK_BAD"):
+        model.constants(CASES / "model_pkg_incomplete.sv")
+    with pytest.raises(ModelError, match="not found"):
+        model.constants(tmp_path / "lacus_pkg.sv")
+
+
+def test_blocks_json_round_trip():
+    print("Blocks to JSON and back")
+    blocks = nominal_blocks()
+    again = Blocks.from_json(blocks.to_json())
+    assert again == blocks
+    table = json.loads(blocks.to_json())
+    table["_generated"] = "by a test"
+    assert Blocks.from_json(json.dumps(table)) == blocks
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.pop("ci"),
+    lambda t: t.update(rp="20k"),
+    lambda t: t.update(cp=float("nan")),
+    lambda t: t.update(f_vp=t["f_vp"][:7]),
+    lambda t: t.update(f_vi=[row[:-1] for row in t["f_vi"]]),
+    lambda t: t.update(tune_vi=t["tune_vi"][::-1]),
+    lambda t: t.update(ip_up=t["ip_up"][:15]),
+    lambda t: t.update(ii_dn_v=[-x for x in t["ii_dn_v"]]),
+    lambda t: t.update(vcm=2.5),
+    lambda t: t.update(kp=3e8),
+    lambda t: t.update(vdd=True),
+    lambda t: t.pop("pulse_gain_p"),
+    lambda t: t.update(pulse_gain_i=0.0),
+])
+def test_blocks_garbled_fail(change):
+    print("garbled Blocks JSON")
+    table = json.loads(nominal_blocks().to_json())
+    change(table)
+    with pytest.raises(ModelError):
+        Blocks.from_json(json.dumps(table))
+
+
+def test_blocks_unreadable_fail(tmp_path):
+    print("unreadable Blocks files")
+    for text in ("", "{", "[1, 2]", "null"):
+        with pytest.raises(ModelError):
+            Blocks.from_json(text)
+    with pytest.raises(ModelError, match="not found"):
+        Blocks.load(tmp_path / "blocks_tt.json")
+
+
+def test_curve_through_points():
+    print("monotone cubic through points and along its end slopes")
+    curve = model_blocks.Curve([0.0, 1.0, 2.0, 4.0], [0.0, 1.0, 4.0, 16.0])
+    for x, y in ((0.0, 0.0), (1.0, 1.0), (2.0, 4.0), (4.0, 16.0)):
+        assert curve.value(x) == pytest.approx(y)
+    values = [curve.value(0.05 * k) for k in range(81)]
+    assert all(b >= a for a, b in zip(values, values[1:]))
+    line = model_blocks.Curve([0.0, 0.5, 1.0], [1.0, 2.0, 3.0])
+    assert line.slope(0.3) == pytest.approx(2.0)
+    assert line.value(1.5) == pytest.approx(4.0)
+    assert line.value(-0.5) == pytest.approx(0.0)
+    assert line.value(-3.0) == pytest.approx(-1.0)
+    assert line.slope(2.5) == 0.0
+    with pytest.raises(ModelError):
+        model_blocks.Curve([0.0, 0.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def test_frequency_and_gains_at_vcm():
+    print("frequency and gains of the nominal Blocks at vcm")
+    blocks = nominal_blocks()
+    for band in (0, 4, 7):
+        assert model.frequency(blocks, band, 0.9, 0.9) == pytest.approx(4.30e9 - 80e6 * band, rel=1e-9)
+        assert model.kp(blocks, band, 0.9, 0.9) == pytest.approx(300e6, rel=1e-6)
+        assert model.ki(blocks, band, 0.9, 0.9) == pytest.approx(150e6, rel=1e-6)
+    doubled = nominal_blocks(gain_p=600e6)
+    assert model.kp(doubled, 4, 0.9, 0.9) == pytest.approx(600e6, rel=1e-6)
+
+
+def test_frequency_falls_and_paths_add():
+    print("frequency falls with vp and vi, capacitances add")
+    blocks = nominal_blocks()
+    assert model.frequency(blocks, 3, 1.0, 0.9) < model.frequency(blocks, 3, 0.9, 0.9)
+    assert model.frequency(blocks, 3, 0.9, 1.2) < model.frequency(blocks, 3, 0.9, 0.9)
+    assert model.frequency(blocks, 4, 0.9, 0.9) < model.frequency(blocks, 3, 0.9, 0.9)
+
+    # 1/f^2 at (1.1, 1.5) = 1/f_vp(1.1)^2 + 1/f_vi(1.5)^2 - 1/f_c^2 from the band's own points
+    f_c = blocks.f_vp[2][1]
+    expected = (1 / blocks.f_vp[2][2]**2 + 1 / blocks.f_vi[2][4]**2 - 1 / f_c**2)**-0.5
+    assert model.frequency(blocks, 2, 1.1, 1.5) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.frequency(blocks, 8, 0.9, 0.9)
+
+
+def test_pump_current_and_balance():
+    print("pump current by code and voltage, balanced range")
+    blocks = nominal_blocks()
+    assert model.pump_current(blocks, "p", "up", 9, 0.9) == pytest.approx(67e-6)
+    assert model.pump_current(blocks, "i", "dn", 10, 0.9) == pytest.approx(67e-6 * 1.076)
+    assert model.pump_current(blocks, "p", "up", 9, 1.6) == pytest.approx(0.7 * 67e-6)
+
+    # Up falls to 0.7 at 1.6 V: excess over 5% is -0.05 at 1.5 V and 0.3/0.85 - 0.05 at 1.6 V
+    low, high = model.balanced_range(blocks, "i")
+    edge = 1.5 + 0.1 * 0.05 / (0.3 / 0.85)
+    assert high == pytest.approx(edge, abs=1e-6)
+    assert low == pytest.approx(1.8 - edge, abs=1e-6)
+    with pytest.raises(ModelError):
+        model.pump_current(blocks, "p", "up", 16, 0.9)
+
+
+def test_interpolated_blocks():
+    print("Blocks halfway between two temperatures")
+    cold, hot = nominal_blocks(temp=-40), scaled(nominal_blocks(temp=125), ip_up=2.0, vcm=1.1)
+    middle = model.interpolate_blocks({-40: cold, 125: hot}, 42.5)
+    assert middle.ip_up[9] == pytest.approx(1.5 * 67e-6)
+    assert middle.vcm == pytest.approx(0.9 * 1.05)
+    assert middle.temp == 42.5
+    with pytest.raises(ModelError):
+        model.interpolate_blocks({-40: cold, 125: hot}, 130)
+    with pytest.raises(ModelError):
+        model.interpolate_blocks({}, 27)
+
+
+def test_interpolation_across_different_points():
+    print("Blocks between sets swept at different vi points")
+    # The nominal curves are linear in 1/f^2, so resampling onto the union of points is exact
+    cold = nominal_blocks(temp=-40)
+    table = dataclasses.asdict(nominal_blocks(temp=125))
+    keep = [0, 2, 4]
+    table.update(tune_vi=[table["tune_vi"][k] for k in keep], f_vi=[[row[k] for k in keep] for row in table["f_vi"]])
+    hot = Blocks(**table)
+    middle = model.interpolate_blocks({-40: cold, 125: hot}, 42.5)
+    assert middle.tune_vi == cold.tune_vi
+    assert model.frequency(middle, 3, 0.9, 1.2) == pytest.approx(model.frequency(cold, 3, 0.9, 1.2), rel=1e-6)
+
+
+def test_first_order_loop():
+    print("first-order loop: -3 dB point and crossover")
+    # gp = 0.1: 2 sin(wT/2) = 0.1 gives 1.99027 MHz; |z - 0.9|^2 = 0.02 gives cos wT = 1.79/1.8, 2.09802 MHz
+    figures = model.loop_figures(0.1, 0.0, 0.0, PERIOD)
+    assert figures["crossover_hz"] == pytest.approx(1.99027e6, rel=1e-4)
+    assert figures["bandwidth_hz"] == pytest.approx(2.09802e6, rel=1e-4)
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.asin(0.05)), abs=1e-3)
+
+    # Far below the reference both equal gp / (2 pi T)
+    figures = model.loop_figures(0.02, 0.0, 0.0, PERIOD)
+    expected = 0.02 / (2 * math.pi * PERIOD)
+    assert figures["crossover_hz"] == pytest.approx(expected, rel=0.02)
+    assert figures["bandwidth_hz"] == pytest.approx(expected, rel=0.02)
+
+
+def second_order(crossover):
+    """Kp = wc sqrt(3)/2 and Ki = wc^2/2 give 60 degrees, zeta = sqrt(6)/4 and w3dB = 1.3721 wc."""
+    omega = 2 * math.pi * crossover
+    return model.loop_figures(omega * math.sqrt(3) / 2 * PERIOD, omega**2 / 2 * PERIOD, 0.0, PERIOD)
+
+
+def test_second_order_loop():
+    print("second-order loop with 60 degrees of margin")
+    figures = second_order(0.2e6)
+    assert figures["phase_margin_deg"] == pytest.approx(60, rel=0.02)
+    assert figures["crossover_hz"] == pytest.approx(0.2e6, rel=0.02)
+    assert figures["bandwidth_hz"] == pytest.approx(1.3721 * 0.2e6, rel=0.02)
+
+
+def test_sampling_delay_in_margin():
+    print("half-period sampling delay at a 2 MHz crossover")
+    # Without sampling the same loop has 60 degrees; e^(-sT/2) takes 2.9 degrees at 2 MHz
+    figures = second_order(2e6)
+    assert 56.5 < figures["phase_margin_deg"] < 59.0
+
+
+@pytest.mark.parametrize("arguments", [
+    (float("nan"), 0.0, 0.0, PERIOD), (-0.1, 0.0, 0.0, PERIOD), (0.0, 0.0, 0.0, PERIOD),
+    (0.1, 0.0, 1.0, PERIOD), (0.1, 0.0, 0.0, 0.0), ("0.1", 0.0, 0.0, PERIOD), (1e-9, 0.0, 0.0, PERIOD)])
+def test_loop_figures_refuse_bad_loops(arguments):
+    print("loop figures of garbled or gainless loops")
+    with pytest.raises(ModelError):
+        model.loop_figures(*arguments)
+
+
+def test_small_signal_known_crossover():
+    print("crossover of the nominal loop and of twice its Kp")
+    # fc = Kp Ip Rp / (2 pi N) = 300e6 * 67e-6 * 20e3 / (2 pi 32) = 2.00 MHz
+    nominal = model.small_signal(nominal_blocks(), 4, 9, 0.9, 0.9)
+    assert nominal["crossover_hz"] == pytest.approx(2.0e6, rel=0.04)
+    assert 1.2 < nominal["bandwidth_hz"] / nominal["crossover_hz"] < 1.5
+    doubled = model.small_signal(nominal_blocks(gain_p=600e6), 4, 9, 0.9, 0.9)
+    assert doubled["crossover_hz"] == pytest.approx(4.0e6, rel=0.06)
+    lower_trim = model.small_signal(nominal_blocks(), 4, 0, 0.9, 0.9)
+    assert lower_trim["crossover_hz"] == pytest.approx(nominal["crossover_hz"] / 1.076**9, rel=0.05)
+
+
+def test_pulse_gain_scales_the_loop():
+    print("pulse gain of 2 against twice the pump current")
+    doubled_pulse = model.small_signal(nominal_blocks(pulse_gain=2.0), 4, 9, 0.9, 0.9)
+    doubled_pump = model.small_signal(nominal_blocks(pump=134e-6), 4, 9, 0.9, 0.9)
+    assert doubled_pulse["crossover_hz"] == pytest.approx(doubled_pump["crossover_hz"], rel=1e-9)
+    assert doubled_pulse["crossover_hz"] == pytest.approx(4.0e6, rel=0.06)
+
+    # The gain count is DC, so the pulse gain leaves it alone
+    assert model.calibrate(nominal_blocks(pulse_gain=2.0), 4.0e9)["count_difference"] == pytest.approx(
+        model.calibrate(nominal_blocks(), 4.0e9)["count_difference"])
+
+
+def test_small_signal_pole_costs_margin():
+    print("Cp ten times larger costs phase margin")
+    blocks = nominal_blocks()
+    nominal = model.small_signal(blocks, 4, 9, 0.9, 0.9)
+    large = model.small_signal(scaled(blocks, cp=10.0), 4, 9, 0.9, 0.9)
+    assert nominal["phase_margin_deg"] > 70
+    assert large["phase_margin_deg"] < 55
+
+
+def test_trim_table():
+    print("trim thresholds and codes")
+    consts = model.constants()
+    # D_nom = 300e6 * 2 * 8.375e-6 * 20e3 / 4 * 256 * 8e-9 = 51.46 counts
+    assert model_blocks.nominal_count_difference(consts) == pytest.approx(51.456, rel=1e-4)
+    table = model.nominal_trim_table(consts)
+    assert table == NOMINAL_TABLE
+    assert table[9] == round(51.456 * 1.076**0.5)
+    assert model.trim_code(51.5, table) == 9
+    assert model.trim_code(51.5 * 1.3, table) == 5
+    assert model.trim_code(51.5 / 1.3, table) == 13
+    assert model.trim_code(500, table) == 0
+    assert model.trim_code(0, table) == 15
+
+
+def test_centred_trim_table():
+    print("trim thresholds centred on a bandwidth")
+    # Centred on the nominal loop's own bandwidth at code 9, the table is the geometric one
+    blocks = nominal_blocks()
+    own = model.small_signal(blocks, 4, 9, 0.9, model.vi_for(blocks, 4, 4.0e9))["bandwidth_hz"]
+    centred = model.centred_trim_table(blocks, bandwidth_hz=own)
+    assert all(abs(a - b) <= 1 for a, b in zip(centred, NOMINAL_TABLE))
+
+    # A wider target needs more gain at every code, so every threshold rises
+    wider = model.centred_trim_table(blocks, bandwidth_hz=1.2 * own)
+    assert all(b > a for a, b in zip(centred[1:], wider[1:]))
+    assert model.trim_code(51.5, wider) > 9
+
+
+def test_trim_table_file_matches_generator():
+    print("generated trim table against its generator and its input")
+    text = model.TRIM_TABLE.read_text()
+    source = model.TRIM_BLOCKS.relative_to(model.ROOT)
+    assert f"--trim-table from {source}" in text.splitlines()[0]
+    assert model_blocks.read_trim_table() == model.centred_trim_table(Blocks.load(model.TRIM_BLOCKS))
+
+
+def test_trim_table_file_garbled(tmp_path):
+    print("trim table files with a wrong form")
+    good = model.trim_table_text(list(range(16)), "a test", 2.83e6, 4.0e9)
+    path = tmp_path / "table.svh"
+    path.write_text(good)
+    assert model_blocks.read_trim_table(path) == list(range(16))
+    for text in (good.replace("8'd3,", ""), good.replace("8'd3", "8'dx"), "// nothing\n",
+                 good.replace("8'd3", "8'd300")):
+        path.write_text(text)
+        with pytest.raises(ModelError):
+            model_blocks.read_trim_table(path)
+    with pytest.raises(ModelError):
+        model_blocks.read_trim_table(tmp_path / "missing.svh")
+
+
+def test_calibration_picks_band_and_trim():
+    print("band and trim the calibration picks")
+    # Band 4 sits at 3.98 GHz (509.4 counts) and band 3 at 4.06 GHz (519.7), so band 4 is nearer
+    picked = model.calibrate(nominal_blocks(), 4.0e9)
+    assert picked["band"] == 4 and not picked["cal_fail"]
+    assert picked["count_difference"] == pytest.approx(51.5, abs=1.0)
+    assert picked["trim"] == 9
+    strong = model.calibrate(nominal_blocks(pump=67e-6 * 1.3), 4.0e9)
+    assert strong["trim"] == 5
+    assert model.calibrate(nominal_blocks(), 3.90e9)["band"] == 5
+
+
+def test_calibration_fails_outside_bands():
+    print("cal_fail too slow, too fast and just inside")
+    assert model.calibrate(nominal_blocks(top=3.70e9), 4.0e9)["cal_fail"]
+    assert model.calibrate(nominal_blocks(top=5.00e9), 4.0e9)["cal_fail"]
+    inside = model.calibrate(nominal_blocks(top=3.95e9), 4.0e9)
+    assert not inside["cal_fail"] and inside["band"] == 0
+
+
+def test_after_trim_restores_bandwidth():
+    print("bandwidth after trim, nominal and with 1.3 times the pump")
+    nominal = model.after_trim(nominal_blocks())
+    assert 2.4 < nominal["bandwidth_min_mhz"] <= nominal["bandwidth_max_mhz"] < 3.0
+    assert nominal["phase_margin_deg"] > 65
+    assert all(detail["vi_inside"] for detail in nominal["targets"])
+    strong = model.after_trim(nominal_blocks(pump=67e-6 * 1.3))
+    assert strong["bandwidth_max_mhz"] == pytest.approx(nominal["bandwidth_max_mhz"], rel=0.08)
+    raised = model.after_trim(nominal_blocks(), trim_error=0.08)
+    assert raised["bandwidth_max_mhz"] > nominal["bandwidth_max_mhz"]
+
+
+def test_after_trim_worst_in_both_orders():
+    print("worst bandwidth and margin whatever the order of targets")
+    forward = model.after_trim(nominal_blocks(), targets=(3.90e9, 4.00e9, 4.10e9))
+    backward = model.after_trim(nominal_blocks(), targets=(4.10e9, 4.00e9, 3.90e9))
+    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        assert forward[name] == pytest.approx(backward[name])
+    widths = [d["bandwidth_hz"] / 1e6 for d in forward["targets"]]
+    assert forward["bandwidth_min_mhz"] == min(widths) < max(widths) == forward["bandwidth_max_mhz"]
+
+
+def test_trim_spread_with_quantisation():
+    print("trim over 20 window phases at 0.6, 1 and 1.6 times the gain")
+    # 1.6 times the gain reads D near 82, between T[3] = 83 and T[4] = 77, so trim 2 or 3
+    result = model.trim_spread(nominal_blocks())
+    by_gain = {}
+    for case in result["cases"]:
+        by_gain.setdefault(case["gain"], set()).add((case["trim"], case["count_difference"]))
+    assert {trim for trim, _ in by_gain[1.0]} == {9}
+    assert {trim for trim, _ in by_gain[1.6]} <= {2, 3}
+    assert {trim for trim, _ in by_gain[0.6]} == {15}
+    assert all(len(pairs) >= 2 for pairs in by_gain.values())
+    assert 5 < result["trim_error_max_pct"] < 8
+    assert result["bandwidth_min_mhz"] < result["bandwidth_max_mhz"]
+
+
+def test_margin_sweep_spans_its_cases():
+    print("sweep of Ki and loop gain after trim")
+    result = model.margin_sweep(nominal_blocks())
+    assert len(result["cases"]) == 9
+    low = model.after_trim(nominal_blocks(), trim_error=-0.15, ki_scale=0.5)
+    high = model.after_trim(nominal_blocks(), trim_error=0.15, ki_scale=2.0)
+    assert result["bandwidth_min_mhz"] <= low["bandwidth_min_mhz"]
+    assert result["bandwidth_max_mhz"] >= high["bandwidth_max_mhz"]
+    assert result["bandwidth_max_mhz"] > 1.1 * model.after_trim(nominal_blocks())["bandwidth_max_mhz"]
+    assert result["phase_margin_deg"] == min(case["phase_margin_deg"] for case in result["cases"])
+
+
+def test_after_trim_fails_when_calibration_fails():
+    print("after_trim with no band at the target")
+    with pytest.raises(ModelError, match="calibration fails"):
+        model.after_trim(nominal_blocks(top=3.70e9))
+
+
+def test_drift_both_ways():
+    print("drift between a nominal end and an end with 1.25 times Kp")
+    cold = nominal_blocks(temp=-40)
+    hot = nominal_blocks(temp=125, gain_p=375e6)
+    forward = model.drift(cold, hot)
+    backward = model.drift(hot, cold)
+    for name in ("drift_bandwidth_min_mhz", "drift_bandwidth_max_mhz", "drift_phase_margin_deg"):
+        assert forward[name] == pytest.approx(backward[name])
+    same = model.drift(cold, nominal_blocks(temp=125))
+    assert forward["drift_bandwidth_max_mhz"] > 1.15 * same["drift_bandwidth_max_mhz"]
+    assert forward["drift_bandwidth_min_mhz"] < same["drift_bandwidth_min_mhz"]
+
+    # Check the gain at 0.92 and 1.08 around the picked trim
+    scales = {case["gain_scale"] for case in same["cases"]}
+    assert scales == {0.92, 1.0, 1.08}
+    assert {case["vi"] for case in same["cases"]} >= {0.3, 1.5}
+
+
+def run_count(loop, window, band=7):
+    """Reset, window and drain periods; returns the decoded count and the edges the gate passed."""
+    loop.step(controls(band=band, gate=1, div_rstb=0))
+    start = loop.time
+    n_div = 0
+    for _ in range(window):
+        n_div += len(loop.step(controls(band=band, gate=0, div_rstb=1)).div_edges)
+    for _ in range(2):
+        sample = loop.step(controls(band=band, gate=1, div_rstb=1))
+        n_div += len(sample.div_edges)
+    return 8 * n_div - (4 * sample.div + 2 * sample.q1 + sample.q0), sample, start
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.3, 0.55, 0.8])
+def test_count_decode(phase):
+    print(f"TSPC decode against the edges applied, start phase {phase}")
+    blocks = nominal_blocks()
+    f = model.frequency(blocks, 7, 0.9, 0.9)
+    seen = set()
+    for window in range(1, 17):
+        loop = model.Loop(blocks, rng_seed=None, start_phase=phase)
+        first = (4 - loop.tank_phase) / f
+        count, sample, start = run_count(loop, window)
+        opens, closes = start + 3e-9, start + window * PERIOD + 3e-9
+        applied = sum(1 for k in range(1000) if opens <= first + 4 * k / f < closes)
+        assert count == applied
+        seen.add(4 * sample.div + 2 * sample.q1 + sample.q0)
+    assert len(seen) >= 6
+
+
+def locked_loop(phase_error):
+    blocks = nominal_blocks()
+    vi = model.vi_for(blocks, 4, 4.0e9)
+    loop = model.Loop(blocks)
+    loop.set_state(0.9, vi, phase_error, band=4)
+    return loop
+
+
+@pytest.mark.parametrize("error", [300e-12, -300e-12])
+def test_loop_corrects_phase_error(error):
+    print(f"correction of a {error * 1e12:+.0f} ps phase step")
+    loop = locked_loop(error)
+    first = loop.step(controls(pfd_en=1, gate=0, div_rstb=1))
+
+    # An early div edge lies before the first period, which reports the edge after it
+    blocks = nominal_blocks()
+    expected = model.step_response(blocks, 4, 9, 0.9, model.vi_for(blocks, 4, 4.0e9), error, 2)
+    assert first.phase_error_s == pytest.approx(expected[0 if error > 0 else 1], abs=5e-12)
+
+    # A late divider pulls vp down to speed up, an early one pushes it up
+    assert math.copysign(1, 0.9 - first.vp) == math.copysign(1, error)
+    errors = [loop.step(controls(pfd_en=1, gate=0, div_rstb=1)).phase_error_s for _ in range(120)]
+    assert abs(errors[5]) < 0.8 * abs(error)
+    assert abs(errors[-1]) < 0.05 * abs(error)
+
+    # About 11% overshoot for 73 degrees of margin with the zero at 0.37 MHz
+    overshoot = max(-e / error for e in errors)
+    assert 0.05 < overshoot < 0.2
+
+
+@pytest.mark.parametrize("error", [50e-12, 300e-12, -300e-12])
+def test_loop_follows_linear_part(error):
+    print(f"large-signal loop against the linear step response, {error * 1e12:+.0f} ps")
+    blocks = nominal_blocks()
+    vi = model.vi_for(blocks, 4, 4.0e9)
+    linear = model.step_response(blocks, 4, 9, 0.9, vi, error, 81)
+    loop = locked_loop(error)
+    stepped = [loop.step(controls(pfd_en=1, gate=0, div_rstb=1)).phase_error_s for _ in range(80)]
+
+    # An early div edge lies before the first period, which reports the edge after it
+    linear = linear[1:] if error < 0 else linear[:-1]
+
+    # A period whose div edge slips across the reference edge holds none
+    pairs = [(a, b) for a, b in zip(linear, stepped) if not math.isnan(b)]
+    assert len(pairs) >= 78
+    assert max(abs(a - b) for a, b in pairs) < 0.03 * abs(error)
+    assert linear[10] == pytest.approx(stepped[10], abs=0.03 * abs(error))
+
+
+@pytest.mark.parametrize("error, up, down", [(0.5e-9, 1, 0), (0.1e-9, 0, 0), (-0.5e-9, 0, 1), (-0.1e-9, 0, 0)])
+def test_lock_samplers(error, up, down):
+    print(f"lock samples at {error * 1e12:+.0f} ps")
+    sample = locked_loop(error).step(controls(pfd_en=1, gate=0, div_rstb=1))
+    assert (sample.lk_up, sample.lk_dn) == (up, down)
+
+
+def test_loop_refuses_bad_controls():
+    print("controls missing or out of range")
+    loop = model.Loop(nominal_blocks())
+    broken = controls()
+    broken.pop("gate")
+    for bad in (broken, controls(band=8), controls(trim_p=-1), controls(preset_i=1, preset_hi=1), [1, 2]):
+        with pytest.raises(ModelError):
+            loop.step(bad)
+
+
+def test_cold_start_nominal():
+    print("cold start of the nominal loop over four seeds")
+    results = [model.cold_start(nominal_blocks(), seed) for seed in range(4)]
+    for result in results:
+        assert result["locked"] and not result["cal_fail"]
+        assert result["band"] == 4 and result["trim"] == 9
+        assert 7.0 < result["lock_time_us"] < 10.0
+        assert result["counts"][4] in (509, 510) and result["counts"][3] in (519, 520)
+    assert len({r["lock_time_us"] for r in results}) > 1
+
+    # The first reference and div edges after closure pair up, so vp stays near vcm
+    trace = results[0]["trace"]
+    close = next(k for k, record in enumerate(trace) if record["state"] == "CLOSE")
+    assert max(abs(record["vp"] - 0.9) for record in trace[close + 1:close + 6]) < 0.3
+
+
+@pytest.mark.parametrize("top", [3.70e9, 5.00e9])
+def test_cold_start_cal_fail(top):
+    print(f"cold start with band 0 at {top / 1e9:.2f} GHz")
+    result, loop, controller = model.run_cold_start(nominal_blocks(top=top), seed=1)
+    assert result["cal_fail"] and result["lock_time_us"] is None
+    assert result["band"] == (0 if top < 4e9 else 7)
+    controls_now = controller.controls
+    for _ in range(20):
+        controls_now = controller.step(loop.step(controls_now))
+        assert controls_now["pfd_en"] == 0 and controls_now["cal_fail"] == 1
+
+
+def edge_blocks(band, counts):
+    """Nominal Blocks whose end band at its preset end sits counts of a search window off 4.0 GHz."""
+    level = 0.3 if band == 0 else 1.5
+    goal = 4.0e9 * (1 + counts / 512)
+    low, high = 3.0e9, 5.0e9
+    for _ in range(60):
+        top = (low + high) / 2
+        if model.frequency(nominal_blocks(top=top), band, 0.9, level) > goal:
+            high = top
+        else:
+            low = top
+    return nominal_blocks(top=(low + high) / 2)
+
+
+@pytest.mark.parametrize("band, counts, fails", [
+    (0, 1.5, False), (0, -1.5, True), (7, -1.5, False), (7, 1.5, True)])
+def test_cold_start_at_band_edges(band, counts, fails):
+    print(f"band {band} at its preset end {counts:+} counts from the target")
+    result = model.cold_start(edge_blocks(band, counts), seed=3)
+    assert result["band"] == band
+    assert result["cal_fail"] == fails
+    assert result["locked"] != fails
+
+
+def test_lock_drops_and_search_restarts():
+    print("a 2 ns phase step after lock")
+    result, loop, controller = model.run_cold_start(nominal_blocks(), seed=2)
+    assert result["locked"]
+    loop.set_state(loop.vp, loop.vi, 2e-9)
+    states = []
+    controls_now = controller.controls
+    for _ in range(12):
+        controls_now = controller.step(loop.step(controls_now))
+        states.append(controls_now["state"])
+    assert "SEARCH" in states and not controller.lock
+
+
+def test_controller_overrides():
+    print("overrides with skip_cal close the loop after one start period")
+    controller = model.Controller(band_override=3, trim_override=11, skip_cal=True)
+    loop = model.Loop(nominal_blocks())
+    assert controller.controls["state"] == "START"
+    states = []
+    controls_now = controller.controls
+    for _ in range(3):
+        controls_now = controller.step(loop.step(controls_now))
+        states.append((controls_now["state"], controls_now["band"], controls_now["trim_p"]))
+    assert states == [("CLOSE", 3, 11), ("TRACK", 3, 11), ("TRACK", 3, 11)]
+
+
+def ramp_set(drift_top):
+    return {-40: nominal_blocks(temp=-40, top=4.30e9 + drift_top, vcm=0.93),
+            27: nominal_blocks(),
+            125: nominal_blocks(temp=125, top=4.30e9 - drift_top, vcm=0.86, pump=70e-6)}
+
+
+def test_temperature_ramp_holds():
+    print("temperature ramp with 40 MHz of drift each way")
+    result = model.temperature_ramp(ramp_set(40e6), start=-40, max_jump_hz=8e6, cycles_per_step=60)
+    assert result["held"] == 1 and not result["lock_dropped"]
+    assert result["worst_mismatch_pct"] <= 5
+    assert result["vi_range"][0] < 0.5 and result["vi_range"][1] > 1.0
+
+
+@pytest.mark.parametrize("start", [-40, 125])
+def test_temperature_ramp_leaves_balance(start):
+    print(f"temperature ramp from {start} C that drives vi out of the pumps' balance")
+    # From -40 C band 2 runs 4.02 GHz and then 4.26 GHz at 125 C, where 4.0 GHz needs vi near 2.6 V.
+    # From 125 C band 5 runs 4.02 GHz and then 3.78 GHz at -40 C, where vi would need about -0.5 V.
+    result = model.temperature_ramp(ramp_set(-120e6), start=start, max_jump_hz=8e6, cycles_per_step=60)
+    assert result["band"] == (2 if start == -40 else 5)
+    assert result["held"] == 0
+    assert result["worst_mismatch_pct"] > 5
+    with pytest.raises(ModelError):
+        model.temperature_ramp(ramp_set(40e6), start=27)
