@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import corners, netlist, spice  # noqa: E402
 
+DECKS = pathlib.Path(__file__).resolve().parent
 CELLS = ["bias", "opamp", "cp", "lf", "pfd"]
 DRIVERS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 PUMPS = {"p": "ibias_p", "i": "ibias_i"}
@@ -42,6 +43,14 @@ OFFSET_STEP_PS = 25.0
 FIRST_SKEWS_PS = (0.0, 30.0)
 REFINE_HALF_SPAN_PS = 5.0
 OFFSET_ROUNDS = 3
+
+# compliance at the lowest supply, over temperature
+COMPLIANCE_VDD = 1.71
+TEMPERATURES = (-40, 27, 125)
+SWEEP_V = (0.3, 1.7, 0.05)
+BALANCE_PCT = 5.0
+TEMPERATURE_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*?)_(-?\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+FORCED_NAMES = ("vcm", "forced_up", "forced_dn", "force_up", "force_dn")
 
 # DC levels of the drive sources in each state (up, upb, dn, dnb)
 STATES = {"both": (1, 0, 1, 0), "idle": (0, 1, 0, 1)}
@@ -162,17 +171,26 @@ def filter_deck_text(header, cells):
     """Loop filter values, vcm start-up and the vi preset."""
     lines = [
         "* Loop filter values and settling", f".include {header}", f".include {cells}", "",
-        "* values with vcm held",
+        "* supplies",
         "Vdd vdd 0 {vdd}",
+        "Vosc vosc 0 {vosc}",
+        "",
+        "* tank tap at its level in oscillation",
+        "Vtap tapfeed 0 {0.88*vosc}",
+        "XRt tapfeed ct sky130_fd_pr__res_generic_po w=10 l=4.6 $ tap feed of the oscillator",
+        "XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator",
+        "Cw1 ct 0 10f $ wire estimate",
+        "",
+        "* values with vcm held",
         "Vcm cm 0 {vdd/2}",
         "Vp vp cm dc 0.2 ac 1",
-        "Vi vi 0 dc 0.9 ac 1",
-        "Xvalues vp vi cm 0 vdd 0 lf",
+        "Vi vi cm dc 0 ac 1",
+        "Xvalues vp vi cm ct 0 0 0 vdd 0 lf",
         "",
         "* vcm from a supply ramp, then the preset of vi from 0.3 V",
         "Vramp vdd_ramp 0 pwl(0 0 10n {vdd})",
         f"Vpreset preset 0 pwl(0 0 {PRESET_NS}n 0 {PRESET_NS + 0.04}n {{vdd}})",
-        "Xsettle vp_settle vi_settle vcm_settle preset vdd_ramp 0 lf",
+        "Xsettle vp_settle vi_settle vcm_settle ct preset 0 0 vdd_ramp 0 lf",
         ".ic v(vi_settle)=0.3",
         "",
         ".option method=trap",
@@ -198,7 +216,7 @@ def broken_loop_cell(netlist_text):
     if not match:
         raise spice.SimulationError("no cp subcircuit in the netlist")
     text = match.group(0)
-    amplifier = re.compile(r"^(Xamp )vrep( out vpg ibias vdd vss opamp)", re.MULTILINE)
+    amplifier = re.compile(r"^(Xamp )vrep( \S+ vpg ibias vdd vss opamp)", re.MULTILINE)
     if not amplifier.search(text):
         raise spice.SimulationError("replica amplifier not found in cp")
     text = amplifier.sub(r"\1vrep_in\2\nLbreak vrep vrep_in 1e9\nCbreak vrep_in inject 1", text)
@@ -466,7 +484,8 @@ def zero_crossing(skews, charges):
     """Skew at which the net charge is zero.
 
     The secant runs through the closest pair of neighbouring skews whose charges
-    change sign, or through the two smallest charges when no pair brackets zero.
+    change sign with the charge falling, or through the two smallest charges when
+    no such pair brackets zero.
     """
     skews = numpy.asarray(skews, dtype=float)
     charges = numpy.asarray(charges, dtype=float)
@@ -475,8 +494,10 @@ def zero_crossing(skews, charges):
     if not (numpy.all(numpy.isfinite(skews)) and numpy.all(numpy.isfinite(charges))):
         raise ValueError("a skew or charge is not a number")
     order = numpy.argsort(skews, kind="stable")
+    # skip a crossing where the charge rises, since the loop cannot rest there
     brackets = [(order[index], order[index + 1]) for index in range(skews.size - 1)
-                if charges[order[index]] * charges[order[index + 1]] <= 0]
+                if charges[order[index]] * charges[order[index + 1]] <= 0
+                and charges[order[index + 1]] < charges[order[index]]]
     if brackets:
         first, second = min(brackets, key=lambda pair: skews[pair[1]] - skews[pair[0]])
     else:
@@ -599,10 +620,15 @@ def measure(corner, seed=None):
 
     # currents, trim and forcing, then the replica loop and the filter
     if nominal:
-        print("pump: currents, trim and forcing", flush=True)
-        log, seconds = spice.run(deck_text(header, cells, extra, vdd, True, seed, POINTS_V), run_dir, "pump")
+        print("pump: currents and forcing", flush=True)
+        log, seconds = spice.run(deck_text(header, cells, extra, vdd, False, seed, POINTS_V), run_dir, "pump")
         print(f"pump: done in {seconds:.1f} s", flush=True)
-        result.update(evaluate(run_dir, log, True, POINTS_V))
+
+        # step the trim on one held point, since every operating point of the full deck costs five pumps
+        print("pump: trim codes at 0.9 V", flush=True)
+        trim_log, seconds = spice.run(deck_text(header, cells, extra, vdd, True, seed, [0.9]), run_dir, "trim")
+        print(f"pump: done in {seconds:.1f} s", flush=True)
+        result.update(evaluate(run_dir, log + trim_log, True, POINTS_V))
         print("pump: replica loop gain", flush=True)
         open_cell = pathlib.Path(run_dir) / "cp_open.spice"
         open_cell.write_text(broken_loop_cell(pathlib.Path(cells).read_text()))
@@ -618,9 +644,159 @@ def measure(corner, seed=None):
     for volts in VI_POINTS_V:
         print(f"pump: vi {volts} V, zero net charge with div {roots[volts]:+.1f} ps after ref", flush=True)
     result.update(evaluate_offsets(roots, history, proportional))
+
+    # measure compliance and forced points on the lowest supply
+    if nominal:
+        result.update(compliance(corner, cells, extra))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = usage.ru_utime + usage.ru_stime
+    result["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     return result
+
+
+def temperature_label(celsius):
+    return f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
+
+
+def temperature_figures(log, names, temperatures=TEMPERATURES):
+    """Figures printed as name_T = value, one of each name at each temperature."""
+    found = {}
+    for line in log.splitlines():
+        match = TEMPERATURE_FIGURE.match(line)
+        if match:
+            found[(match.group(1), int(match.group(2)))] = float(match.group(3))
+    table = {}
+    for name in names:
+        for celsius in temperatures:
+            if (name, celsius) not in found:
+                raise spice.SimulationError(f"figure {name} at {celsius} C missing from the log")
+            table[(name, celsius)] = found[(name, celsius)]
+    return table
+
+
+def check_sweep(volts, up, down):
+    volts = numpy.asarray(volts, dtype=float)
+    up = numpy.asarray(up, dtype=float)
+    down = numpy.asarray(down, dtype=float)
+    if volts.size < 2 or not (volts.shape == up.shape == down.shape):
+        raise ValueError("sweep is empty or its columns differ in length")
+    if not (numpy.all(numpy.isfinite(volts)) and numpy.all(numpy.isfinite(up)) and numpy.all(numpy.isfinite(down))):
+        raise ValueError("sweep holds non-finite values")
+    if numpy.any(numpy.diff(volts) <= 0):
+        raise ValueError("sweep voltages do not rise")
+    return volts, up, down
+
+
+def mismatch_at(volts, up, down, point):
+    """Signed up/dn mismatch at one output voltage, interpolated, in percent of the mean."""
+    volts, up, down = check_sweep(volts, up, down)
+    if not volts[0] <= point <= volts[-1]:
+        raise ValueError(f"{point:.3f} V lies outside the sweep")
+    up_a = numpy.interp(point, volts, up)
+    down_a = numpy.interp(point, volts, down)
+    mean = 0.5 * (up_a + down_a)
+    if mean <= 0:
+        raise ValueError(f"pump current is zero or of the wrong sign at {point:.3f} V")
+    return float(100.0 * (up_a - down_a) / mean)
+
+
+def balanced_range(volts, up, down, center, tolerance_pct=BALANCE_PCT):
+    """Lowest and highest output voltage of the stretch around center where up and dn agree within tolerance.
+
+    The excess |up - dn| - tolerance x mean is interpolated linearly, so an edge
+    falls between two sweep points, and a sweep end that is still balanced is
+    returned as that end.
+    """
+    volts, up, down = check_sweep(volts, up, down)
+    if not volts[0] <= center <= volts[-1]:
+        raise ValueError(f"center {center:.3f} V lies outside the sweep")
+    excess = numpy.abs(up - down) - tolerance_pct / 100.0 * 0.5 * (up + down)
+    at_center = float(numpy.interp(center, volts, excess))
+    if at_center > 0:
+        raise ValueError(f"up and dn differ by more than {tolerance_pct:g}% at {center:.3f} V")
+
+    def edge(order):
+        previous_v, previous_excess = center, at_center
+        for index in order:
+            if excess[index] > 0:
+                fraction = previous_excess / (previous_excess - excess[index])
+                return float(previous_v + fraction * (volts[index] - previous_v))
+            previous_v, previous_excess = volts[index], excess[index]
+        return float(previous_v)
+
+    above = [index for index in range(volts.size) if volts[index] > center]
+    below = [index for index in reversed(range(volts.size)) if volts[index] < center]
+    return edge(below), edge(above)
+
+
+def read_sweep(path, points):
+    volts, columns = sweep_columns(spice.read_table(path), 4)
+    if volts.size != points:
+        raise spice.SimulationError(f"{path} holds {volts.size} points, expected {points}")
+    return volts, columns
+
+
+def evaluate_compliance(run_dir, forced_log, temperatures=TEMPERATURES, points=None):
+    """R12 figures from the sweeps and the forced-point log of one run folder."""
+    if points is None:
+        start, stop, step = SWEEP_V
+        points = int(round((stop - start) / step)) + 1
+    forced = temperature_figures(forced_log, FORCED_NAMES, temperatures)
+    result = {}
+    tops, bottoms, margins, forced_mismatches = [], [], [], []
+    for celsius in temperatures:
+        tag = temperature_label(celsius)
+        volts, (up_p, down_p, up_i, down_i) = read_sweep(pathlib.Path(run_dir) / f"compliance_{celsius}.txt", points)
+        vcm = forced[("vcm", celsius)]
+        high, low = forced[("forced_up", celsius)], forced[("forced_dn", celsius)]
+        result[f"vcm_{tag}_v"] = vcm
+        result[f"forced_up_{tag}_v"] = high
+        result[f"forced_dn_{tag}_v"] = low
+        result[f"force_up_{tag}_ua"] = forced[("force_up", celsius)] * 1e6
+        result[f"force_dn_{tag}_ua"] = forced[("force_dn", celsius)] * 1e6
+        for prefix, up, down in (("ip", up_p, down_p), ("ii", up_i, down_i)):
+            bottom, top = balanced_range(volts, up, down, vcm)
+            result[f"{prefix}_balanced_bottom_{tag}_v"] = bottom
+            result[f"{prefix}_balanced_top_{tag}_v"] = top
+            result[f"{prefix}_up_vcm_{tag}_ua"] = float(numpy.interp(vcm, volts, up)) * 1e6
+            result[f"{prefix}_dn_vcm_{tag}_ua"] = float(numpy.interp(vcm, volts, down)) * 1e6
+            tops.append(top)
+            bottoms.append(bottom)
+            margins += [top - high, low - bottom]
+            for side, point in (("up", high), ("dn", low)):
+                value = mismatch_at(volts, up, down, point)
+                result[f"{prefix}_mismatch_forced_{side}_{tag}_pct"] = value
+                forced_mismatches.append(value)
+    result["balanced_top_v"] = min(tops)
+    result["balanced_bottom_v"] = max(bottoms)
+    result["forced_top_v"] = max(result[f"forced_up_{temperature_label(c)}_v"] for c in temperatures)
+    result["forced_bottom_v"] = min(result[f"forced_dn_{temperature_label(c)}_v"] for c in temperatures)
+    result["forced_margin_v"] = min(margins)
+    result["forced_mismatch_pct"] = abs(worst_magnitude(forced_mismatches))
+    return result
+
+
+def compliance(corner, cells, extra):
+    """Pump currents across the output and the forced points, on the lowest supply at three temperatures."""
+    run_dir = spice.run_folder(f"pump/{corner}/compliance")
+    (run_dir / "header.spice").write_text(corners.header_text(corner, vdd=COMPLIANCE_VDD))
+    text = pathlib.Path(cells).read_text()
+    if extra:
+        text += "\n" + pathlib.Path(extra).read_text()
+    (run_dir / "cells.spice").write_text(text)
+
+    # clear old sweeps so that a failed run cannot leave them behind
+    for celsius in TEMPERATURES:
+        (run_dir / f"compliance_{celsius}.txt").unlink(missing_ok=True)
+
+    print(f"pump: compliance at {COMPLIANCE_VDD} V over " + ", ".join(f"{c} C" for c in TEMPERATURES), flush=True)
+    log, seconds = spice.run((DECKS / "pump_compliance.sp").read_text(), run_dir, "pump_compliance")
+    done = temperature_figures(log, ["sweep_done"])
+    if not all(value == 1 for value in done.values()):
+        raise spice.SimulationError("a compliance sweep did not finish")
+    print(f"pump: compliance sweeps done in {seconds:.1f} s", flush=True)
+    forced_log, seconds = spice.run((DECKS / "pump_forced.sp").read_text(), run_dir, "pump_forced")
+    print(f"pump: forced points done in {seconds:.1f} s", flush=True)
+    return evaluate_compliance(run_dir, forced_log)
 
 
 def evaluate_loop(run_dir, vectors):
@@ -650,11 +826,16 @@ def evaluate_filter(run_dir, log, vdd):
         "ci_pf": required(found, "ci_f") * 1e12,
     }
     time, (vcm, vi, supply) = sweep_columns(spice.read_table(pathlib.Path(run_dir) / "filter.txt"), 3)
-    half = 0.5 * vdd
+
+    # settle vcm to its level just before the preset, then vi onto vcm
     before = time < PRESET_NS * 1e-9
-    result["vcm_settle_ns"] = settle_time(time[before], vcm[before], half, 0.0, SETTLE_BAND * half) * 1e9
-    step = abs(half - 0.3)
-    result["preset_settle_ns"] = settle_time(time, vi, half, PRESET_NS * 1e-9, SETTLE_BAND * step) * 1e9
+    if numpy.count_nonzero(before) < 10 or numpy.count_nonzero(~before) < 10:
+        raise ValueError("filter run does not span the preset")
+    level = float(vcm[before][-1])
+    result["vcm_v"] = level
+    result["vcm_settle_ns"] = settle_time(time[before], vcm[before], level, 0.0, SETTLE_BAND * level) * 1e9
+    step = abs(level - 0.3)
+    result["preset_settle_ns"] = settle_time(time, vi - vcm, 0.0, PRESET_NS * 1e-9, SETTLE_BAND * step) * 1e9
     return result
 
 

@@ -29,39 +29,59 @@ XM15 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Cw2 g3 vss 10f $ wire estimate, sink gate line
 
 * replica branch
-XM16 rn g3 vss vss sky130_fd_pr__nfet_01v8 w=49.6 l=1 nf=8 ad=8.091 as=8.091 pd=58.41 ps=58.41 $ replica sink, copy of XM20
+XM16 rnk g3 vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=8 ad=8.483 as=8.483 pd=61.11 ps=61.11 $ replica sink, copy of XM20
 XM17 vrep vdd rn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of the dn gate
 XM36 vrep vss rn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on copy of the dn gate
-XM18 rp vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ replica source, copy of XM25
+XM18 rk vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ replica source, copy of XM25
 XM19 vrep vdd rp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always-on copy of the up gate
 XM37 vrep vss rp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ always-on copy of the up gate
-Xamp vrep out vpg ibias vdd vss opamp $ holds vrep at out, so source equals sink at the present out voltage; both pumps take 67 uA, so it runs at its nominal bias in each
+XR1 out sense vss sky130_fd_pr__res_xhigh_po_0p69 l=300 $ about 0.87 Mohm, keeps the op-amp's input pairs off the output, which then carries 0.02 to 0.06 pF instead of 0.7 to 0.95 pF
+Cw8 sense vss 5f $ wire estimate
+Xamp vrep sense vpg ibias vdd vss opamp $ holds vrep at out, so source equals sink at the present out voltage; both pumps take 67 uA, so it runs at its nominal bias in each
 XC1 vpg vrep sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF Miller cap, splits the vpg and vrep poles
 Cw3 vrep vss 5f $ wire estimate
 Cw4 vpg vss 10f $ wire estimate, source gate line
 
+* cascode gate bias
+* The cascodes keep the wide source and sink drains off the switched nodes, so the replica
+* op-amp's offset moves only the small cascode drains at each pulse.
+XM42 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ I(ibias)/8, wider than 1/8 of XM1 to make up its narrow-width loss
+XM43 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ diode wide enough that the source keeps about 0.2 V at mid-range
+XM44 vcn fg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I(ibias)/8, half of XM38
+XM45 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode that leaves the sink about 0.3 V
+Cw6 vcp vdd 5f $ wire estimate
+Cw7 vcn vss 5f $ wire estimate
+
+* replica cascodes
+XM46 rp vcp rk vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45 $ copy of XM48
+XM47 rn vcn rnk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XM49
+
+* main cascodes
+XM48 sp vcp sk vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45 $ source cascode, 0.4 of the source's drain capacitance; 16 um lowered the balanced top at ss to 1.52 V
+XM49 sn vcn nk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink cascode, about a tenth of the sink's drain capacitance
+
 * main sink, steered between out and vrep
 * The switches are kept small, because their channel charge, not their resistance, sets the static phase error of the integral pump.
-XM20 sn g3 vss vss sky130_fd_pr__nfet_01v8 w=49.6 l=1 nf=8 ad=8.091 as=8.091 pd=58.41 ps=58.41 $ 1.07 of the full XM11 and XM12 diode, set from the trim run so code 9 gives I(ibias) through the small switches
+XM20 nk g3 vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=8 ad=8.483 as=8.483 pd=61.11 ps=61.11 $ 1.12 of the full XM11 and XM12 diode, set from the trim run so code 9 gives I(ibias) with its drain held near 0.3 V by XM49
 XM21 out dn sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dn gate, minimum low-threshold nfet, since its channel charge sets the offset at low vi
 XM22 out dnb sn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dn gate, short standard pfet with a fifth of the channel charge of a 4/0.35 low-threshold one
 XM23 vrep dnb sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dump gate
 XM24 vrep dn sn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump gate
 
 * main source, steered between out and vrep
-XM25 sp vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ source, wide so it stays saturated near 1.5 V
+XM25 sk vpg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ source, wide so it stays saturated near 1.5 V
 XM26 out up sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ up gate, same pair as the dn gate
 XM27 out upb sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up gate
 XM28 vrep upb sp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dump gate
 XM29 vrep up sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dump gate
 Cw5 out vss 5f $ wire estimate
 
-* forcing at one eighth
-XM30 fn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=1 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ I(ibias)/8, wider than 1/8 of XM1 to make up its narrow-width loss
+* forcing at one quarter
+XM30 fn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ I(ibias)/4, wider than 1/4 of XM1 to make up its narrow-width loss
 XM31 out force_dn fn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ force_dn switch
-XM32 fg ibias vss vss sky130_fd_pr__nfet_01v8 w=1.013 l=1 ad=0.2938 as=0.2938 pd=2.606 ps=2.606 $ I(ibias)/8, wider than 1/8 of XM1 to make up its narrow-width loss
-XM33 fg fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet diode
-XM38 fp fg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 output
+XM32 fg ibias vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ I(ibias)/4, wider than 1/4 of XM1 to make up its narrow-width loss
+XM33 fg fg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ pfet diode, wide so that XM38 keeps its current at a forced point near 1.45 V
+XM38 fp fg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 1:1 output
 XM39 out force_upb fp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ force_up switch
 XM40 force_upb force_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XM41 force_upb force_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter

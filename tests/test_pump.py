@@ -1,5 +1,6 @@
 # Charge pump bench measurements
 import pathlib
+import re
 import sys
 
 import numpy
@@ -224,7 +225,7 @@ def test_loop_break_opens_only_the_replica_amplifier():
     cell = pathlib.Path(__file__).resolve().parent.parent / "cells" / "cp.spice"
     text = pump.broken_loop_cell(cell.read_text())
     assert text.startswith(".subckt cp_open ") and text.rstrip().endswith(".ends cp_open")
-    assert "Xamp vrep_in out vpg" in text and "Lbreak vrep vrep_in" in text
+    assert re.search(r"^Xamp vrep_in \S+ vpg ", text, re.MULTILINE) and "Lbreak vrep vrep_in" in text
     assert text.splitlines()[0].endswith(" inject")
     with pytest.raises(pump.spice.SimulationError):
         pump.broken_loop_cell("* nothing here\n")
@@ -380,3 +381,168 @@ def test_offset_rounds_stop_when_no_root_is_covered(monkeypatch, tmp_path):
     monkeypatch.setattr(pump, "zero_crossing", lambda skews, charges: (1e6 + max(skews), -1.0))
     with pytest.raises(pump.spice.SimulationError):
         pump.find_offsets(tmp_path, "h", "c", None)
+
+
+KNEE_OFFSET_V = 0.05 / 1.025
+HIGH_KNEE_OFFSET_V = (0.05 + 0.025 * 0.01 - 0.01) / 1.025
+
+
+def flat_sweep(top=1.45, bottom=0.45):
+    """Up steady at 60 uA, dn falling off 10 % a 0.1 V above top and below bottom."""
+    volts = numpy.round(numpy.arange(0.3, 1.7001, 0.05), 4)
+    up = numpy.full(volts.size, 60e-6)
+    down = up * (1.0 - numpy.clip(volts - top, 0.0, None) - numpy.clip(bottom - volts, 0.0, None))
+    return volts, up, down
+
+
+def test_balanced_range_of_a_known_fall_off():
+    volts, up, down = flat_sweep()
+    print("dn falls 1 %/10 mV past each knee, so 5 % of the mean is reached 0.05/1.025 V beyond it")
+    bottom, top = pump.balanced_range(volts, up, down, 0.9)
+    assert top == pytest.approx(1.45 + KNEE_OFFSET_V, abs=1e-6)
+    assert bottom == pytest.approx(0.45 - KNEE_OFFSET_V, abs=1e-6)
+    print("swapping up and dn gives the same range")
+    assert pump.balanced_range(volts, down, up, 0.9) == pytest.approx((bottom, top))
+    print("a tighter tolerance narrows it")
+    assert pump.balanced_range(volts, up, down, 0.9, tolerance_pct=2.0)[1] < top
+
+
+def test_balanced_range_keeps_a_balanced_sweep_end_and_starts_between_points():
+    volts, up, down = flat_sweep(top=2.0, bottom=0.0)
+    assert pump.balanced_range(volts, up, down, 1.37) == pytest.approx((0.3, 1.7))
+    volts, up, down = flat_sweep(top=1.40)
+    bottom, top = pump.balanced_range(volts, up, down, 1.43)
+    assert top == pytest.approx(1.40 + KNEE_OFFSET_V, abs=1e-6)
+
+
+def test_balanced_range_stops_at_the_first_unbalanced_point_above():
+    volts, up, down = flat_sweep()
+    down = down.copy()
+    down[numpy.isclose(volts, 1.2)] *= 0.5
+    print("a bad point at 1.2 V ends the range below 1.2 V")
+    assert 1.15 < pump.balanced_range(volts, up, down, 0.9)[1] < 1.2
+
+
+def test_balanced_range_rejects_an_unbalanced_center_or_garbled_sweep():
+    volts, up, down = flat_sweep()
+    with pytest.raises(ValueError):
+        pump.balanced_range(volts, up, down, 1.65)
+    with pytest.raises(ValueError):
+        pump.balanced_range(volts, up, down, 1.9)
+    with pytest.raises(ValueError):
+        pump.balanced_range(volts[::-1], up, down, 0.9)
+    with pytest.raises(ValueError):
+        pump.balanced_range(volts, up[:-1], down, 0.9)
+    bad = up.copy()
+    bad[3] = numpy.nan
+    with pytest.raises(ValueError):
+        pump.balanced_range(volts, bad, down, 0.9)
+
+
+def test_mismatch_at_interpolates_with_sign():
+    volts = numpy.array([1.0, 1.1])
+    up = numpy.array([60e-6, 60e-6])
+    down = numpy.array([60e-6, 50e-6])
+    print("halfway, dn is 55 uA against 60 uA up")
+    assert pump.mismatch_at(volts, up, down, 1.05) == pytest.approx(100 * 5 / 57.5)
+    assert pump.mismatch_at(volts, down, up, 1.05) == pytest.approx(-100 * 5 / 57.5)
+    with pytest.raises(ValueError):
+        pump.mismatch_at(volts, up, down, 1.2)
+    with pytest.raises(ValueError):
+        pump.mismatch_at(volts, -up, -down, 1.05)
+
+
+def test_temperature_figures_need_every_name_at_every_temperature():
+    log = "vcm_-40 = 1.1\nvcm_27 = 1.2\nforced_up_125 = 1.4\nvcm_125 = 1.25e+00\nnoise line\n"
+    table = pump.temperature_figures(log, ["vcm"])
+    assert table[("vcm", -40)] == 1.1 and table[("vcm", 125)] == 1.25
+    assert pump.temperature_figures(log, ["forced_up"], (125,))[("forced_up", 125)] == 1.4
+    with pytest.raises(pump.spice.SimulationError):
+        pump.temperature_figures(log, ["forced_up"])
+    assert pump.temperature_label(-40) == "m40" and pump.temperature_label(125) == "125"
+
+
+def write_compliance(folder, temperatures, shifts):
+    """Sweeps whose balanced top is 1.45 V plus a shift at each temperature, integral pump 1 % high."""
+    lines = []
+    for celsius, shift in zip(temperatures, shifts):
+        volts, up, down = flat_sweep(top=1.45 + shift)
+        rows = numpy.column_stack([volts, up, volts, down, volts, up * 1.01, volts, down])
+        numpy.savetxt(folder / f"compliance_{celsius}.txt", rows)
+        lines += [f"vcm_{celsius} = 1.2", f"forced_up_{celsius} = {1.35 + shift}", f"forced_dn_{celsius} = 1.05",
+                  f"force_up_{celsius} = 8e-6", f"force_dn_{celsius} = 8.2e-6"]
+    return "\n".join(lines) + "\n"
+
+
+def test_compliance_figures_take_the_worst_temperature_in_either_order(tmp_path):
+    temperatures = (-40, 27, 125)
+    for shifts in ((0.0, 0.05, -0.05), (-0.05, 0.05, 0.0)):
+        log = write_compliance(tmp_path, temperatures, shifts)
+        result = pump.evaluate_compliance(tmp_path, log, temperatures)
+        print(shifts, result["balanced_top_v"], result["forced_margin_v"])
+        print("the integral pump, 1 % high, reaches 5 % first")
+        assert result["balanced_top_v"] == pytest.approx(1.40 + HIGH_KNEE_OFFSET_V, abs=1e-6)
+        assert result["ip_balanced_top_m40_v"] == pytest.approx(1.45 + shifts[0] + KNEE_OFFSET_V, abs=1e-6)
+        assert result["forced_top_v"] == pytest.approx(1.40)
+        assert result["forced_margin_v"] == pytest.approx(0.10 + HIGH_KNEE_OFFSET_V, abs=1e-6)
+        assert result["forced_mismatch_pct"] == pytest.approx(100 * 0.01 / 1.005, rel=1e-3)
+        assert result["force_dn_27_ua"] == pytest.approx(8.2)
+
+
+def test_compliance_fails_on_a_missing_or_short_sweep(tmp_path):
+    temperatures = (-40, 27, 125)
+    log = write_compliance(tmp_path, temperatures, (0.0, 0.0, 0.0))
+    with pytest.raises(pump.spice.SimulationError):
+        pump.evaluate_compliance(tmp_path, log.replace("vcm_27", "vcm_28"), temperatures)
+    rows = numpy.loadtxt(tmp_path / "compliance_27.txt")
+    numpy.savetxt(tmp_path / "compliance_27.txt", rows[:-3])
+    with pytest.raises(pump.spice.SimulationError):
+        pump.evaluate_compliance(tmp_path, log, temperatures)
+    (tmp_path / "compliance_27.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        pump.evaluate_compliance(tmp_path, log, temperatures)
+
+
+def test_compliance_decks_sweep_the_lowest_supply_over_temperature():
+    deck = (pump.DECKS / "pump_compliance.sp").read_text()
+    forced = (pump.DECKS / "pump_forced.sp").read_text()
+    start, stop, step = pump.SWEEP_V
+    assert f"dc Vhold {start:g} {stop:g} {step:g}" in deck
+    assert step <= 0.05 and start <= 0.7 and stop >= 1.55
+    for text in (deck, forced):
+        assert text.startswith("* ") and "Vdd vdd 0 {vdd}" in text
+        assert "foreach celsius " + " ".join(str(c) for c in pump.TEMPERATURES) in text
+    assert "Xcp_up off on off on pump_up on off" in forced
+    assert "Xcp_dn off on off on pump_dn off on" in forced
+    assert pump.COMPLIANCE_VDD == 1.71
+
+
+def test_filter_settling_follows_vcm_wherever_it_sits(tmp_path):
+    preset = pump.PRESET_NS * 1e-9
+    time = numpy.linspace(0.0, 2 * preset, 4001)
+    for level in (0.9, 1.3):
+        vcm = level * (1.0 - numpy.exp(-time / 20e-9))
+        vi = numpy.where(time < preset, 0.3, vcm + (0.3 - level) * numpy.exp(-(time - preset) / 40e-9))
+        rows = numpy.column_stack([time, vcm, time, vi, time, numpy.full_like(time, 1.8)])
+        numpy.savetxt(tmp_path / "filter.txt", rows)
+        log = "rp_ohm = 20000\ncp_f = 4e-13\nci_f = 1.07e-11\n"
+        result = pump.evaluate_filter(tmp_path, log, 1.8)
+        print(f"vcm {level} V: settles in {result['vcm_settle_ns']:.1f} ns, preset in {result['preset_settle_ns']:.1f} ns")
+        assert result["vcm_v"] == pytest.approx(level, rel=1e-6)
+        assert result["vcm_settle_ns"] == pytest.approx(20 * numpy.log(100), rel=0.02)
+        assert result["preset_settle_ns"] == pytest.approx(40 * numpy.log(100), rel=0.02)
+    with pytest.raises(pump.spice.SimulationError):
+        pump.evaluate_filter(tmp_path, "rp_ohm = 20000\n", 1.8)
+    numpy.savetxt(tmp_path / "filter.txt", rows[time < preset])
+    with pytest.raises(ValueError):
+        pump.evaluate_filter(tmp_path, log, 1.8)
+
+
+def test_zero_crossing_skips_a_rising_crossing_in_either_order():
+    print("charges of the ff run at 1.5 V: a rising crossing between -2.9 and 0 ps, a falling one after 0 ps")
+    skews = [0.0, 30.0, -2.9, 7.1]
+    charges = [0.2580e-15, -3.4712e-15, -0.1196e-15, -0.5438e-15]
+    root, slope = pump.zero_crossing(skews, charges)
+    assert root == pytest.approx(7.1 * 0.2580 / (0.2580 + 0.5438), abs=1e-6)
+    assert slope < 0
+    assert pump.zero_crossing(skews[::-1], charges[::-1])[0] == pytest.approx(root)
