@@ -1,0 +1,314 @@
+// Calibration and loop sequencer
+
+`timescale 1ns / 1ps
+
+module ctrl_sequencer
+  import lacus_pkg::*;
+(
+  input  logic                        clk,
+  input  logic                        rst_n,
+  input  logic                        restart,
+  input  logic                        band_ovr_en,
+  input  logic [2:0]                  band_ovr,
+  input  logic                        trim_ovr_en,
+  input  logic [3:0]                  trim_ovr,
+  input  logic                        skip_cal,
+  input  logic                        count_done,
+  input  logic [EDGE_BITS-1:0]        edges,
+  input  logic [3:0]                  trim_code,
+  input  logic                        lost,
+  output ctrl_state_t                 state,
+  output logic [2:0]                  band,
+  output logic [3:0]                  trim,
+  output logic                        bias_en,
+  output logic                        preset_i,
+  output logic                        preset_lo,
+  output logic                        preset_hi,
+  output logic                        pfd_en,
+  output logic                        force_up,
+  output logic                        force_dn,
+  output logic                        cal_fail,
+  output logic                        count_start,
+  output logic                        count_long,
+  output logic [SETTLE_BITS-1:0]      count_settle,
+  output logic                        close_chain,
+  output logic                        abort_chain,
+  output logic signed [EDGE_BITS:0]   difference
+);
+
+  localparam int TIMER_BITS = $clog2(STARTUP_CYCLES + 1);
+
+  ctrl_state_t           state_next;
+  logic [TIMER_BITS-1:0] timer, timer_next;
+  logic [2:0]            best, best_next;
+  logic [1:0]            bit_index, bit_index_next;
+  logic [EDGE_BITS-1:0]  count_fast, count_fast_next;
+  logic [EDGE_BITS-1:0]  count_slow, count_slow_next;
+  logic [EDGE_BITS-1:0]  count_up, count_up_next;
+  logic [2:0]            band_next;
+  logic [3:0]            trim_next;
+  logic                  bias_en_next;
+  logic                  preset_hold, preset_hold_next;
+  logic                  preset_lo_next, preset_hi_next;
+  logic                  pfd_en_next;
+  logic                  force_up_next, force_dn_next;
+  logic                  cal_fail_next;
+
+  logic                  at_target;
+  logic [2:0]            best_new;
+  logic [EDGE_BITS-1:0]  count_fast_new;
+  logic [EDGE_BITS-1:0]  count_slow_new;
+  logic                  go_calibrate, go_search, go_gain, go_close;
+
+  // Keep the faster band when it is at least as near the target
+  function automatic logic keep_faster(input logic [EDGE_BITS-1:0] fast, input logic [EDGE_BITS-1:0] slow);
+    int distance_fast;
+    int distance_slow;
+    distance_fast = int'(fast) - TARGET_EDGES;
+    distance_slow = int'(slow) - TARGET_EDGES;
+    if (distance_fast < 0) distance_fast = -distance_fast;
+    if (distance_slow < 0) distance_slow = -distance_slow;
+    return distance_fast <= distance_slow;
+  endfunction
+
+  // Judge the band just counted
+  // Bands at or above the target keep their bit, because a fast band needs more capacitance.
+  assign at_target = (int'(edges) >= TARGET_EDGES);
+  assign best_new = at_target ? band : best;
+  assign count_fast_new = at_target ? edges : count_fast;
+  assign count_slow_new = at_target ? count_slow : edges;
+
+  assign difference = $signed({1'b0, edges}) - $signed({1'b0, count_up});
+
+  always_comb begin
+    state_next = state;
+    timer_next = timer;
+    best_next = best;
+    bit_index_next = bit_index;
+    count_fast_next = count_fast;
+    count_slow_next = count_slow;
+    count_up_next = count_up;
+    band_next = band;
+    trim_next = trim;
+    bias_en_next = bias_en;
+    preset_hold_next = preset_hold;
+    preset_lo_next = preset_lo;
+    preset_hi_next = preset_hi;
+    pfd_en_next = pfd_en;
+    force_up_next = force_up;
+    force_dn_next = force_dn;
+    cal_fail_next = cal_fail;
+
+    count_start = 1'b0;
+    count_long = 1'b0;
+    count_settle = '0;
+    close_chain = 1'b0;
+    abort_chain = 1'b0;
+    go_calibrate = 1'b0;
+    go_search = 1'b0;
+    go_gain = 1'b0;
+    go_close = 1'b0;
+
+    // Restart from the control register
+    if (restart) begin
+      state_next = START;
+      timer_next = TIMER_BITS'(STARTUP_CYCLES - 1);
+      trim_next = 4'(TRIM_MID);
+      preset_hold_next = 1'b1;
+      preset_lo_next = 1'b0;
+      preset_hi_next = 1'b0;
+      pfd_en_next = 1'b0;
+      force_up_next = 1'b0;
+      force_dn_next = 1'b0;
+      cal_fail_next = 1'b0;
+      abort_chain = 1'b1;
+    end else begin
+      case (state)
+        // Wait for bias, vcm and the vi preset
+        START: begin
+          bias_en_next = 1'b1;
+          if (skip_cal && band_ovr_en && trim_ovr_en) go_close = 1'b1;
+          else if (timer == 0) go_calibrate = 1'b1;
+          else timer_next = timer - 1'b1;
+        end
+
+        // Step the binary search
+        SEARCH: begin
+          if (count_done) begin
+            best_next = best_new;
+            count_fast_next = count_fast_new;
+            count_slow_next = count_slow_new;
+            if (bit_index != 0) begin
+              bit_index_next = bit_index - 1'b1;
+              band_next = best_new | (3'd1 << (bit_index - 1'b1));
+              count_start = 1'b1;
+            end else if (best_new == 3'd7) begin
+              state_next = END_BAND;
+              band_next = 3'd7;
+              preset_hi_next = 1'b1;
+              count_start = 1'b1;
+              count_settle = SETTLE_BITS'(PRESET_SETTLE);
+            end else if (best_new == 3'd0) begin
+              state_next = NEAREST;
+              band_next = 3'd0;
+              count_start = 1'b1;
+            end else begin
+              band_next = keep_faster(count_fast_new, count_slow_new) ? best_new : best_new + 1'b1;
+              go_gain = 1'b1;
+            end
+          end
+        end
+
+        // Count band 0 and pick the nearer of bands 0 and 1
+        NEAREST: begin
+          if (count_done) begin
+            if (at_target) begin
+              count_fast_next = edges;
+              band_next = keep_faster(edges, count_slow) ? 3'd0 : 3'd1;
+              go_gain = 1'b1;
+            end else begin
+              state_next = END_BAND;
+              preset_lo_next = 1'b1;
+              count_start = 1'b1;
+              count_settle = SETTLE_BITS'(PRESET_SETTLE);
+            end
+          end
+        end
+
+        // Count an end band with vi preset at the end of its range
+        END_BAND: begin
+          if (count_done) begin
+            preset_lo_next = 1'b0;
+            preset_hi_next = 1'b0;
+            if (preset_hi ? at_target : !at_target) begin
+              state_next = FAIL;
+              cal_fail_next = 1'b1;
+            end else begin
+              go_gain = 1'b1;
+            end
+          end
+        end
+
+        // Count with the proportional pump forced up, then down
+        GAIN_UP: begin
+          if (count_done) begin
+            count_up_next = edges;
+            state_next = GAIN_DOWN;
+            force_up_next = 1'b0;
+            force_dn_next = 1'b1;
+            count_start = 1'b1;
+            count_long = 1'b1;
+            count_settle = SETTLE_BITS'(FORCE_SETTLE);
+          end
+        end
+
+        // Take the trim code of the down count less the up count
+        GAIN_DOWN: begin
+          if (count_done) begin
+            force_dn_next = 1'b0;
+            trim_next = trim_code;
+            go_close = 1'b1;
+          end
+        end
+
+        // Release the chain and track
+        CLOSE: state_next = TRACK;
+
+        // Recalibrate on loss of lock
+        TRACK: begin
+          if (lost) begin
+            pfd_en_next = 1'b0;
+            preset_hold_next = 1'b1;
+            go_calibrate = 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    // Skip what the overrides replace
+    if (go_calibrate) begin
+      if (band_ovr_en) go_gain = 1'b1;
+      else go_search = 1'b1;
+    end
+    if (go_gain && trim_ovr_en) begin
+      go_gain = 1'b0;
+      go_close = 1'b1;
+    end
+
+    // Enter the next step
+    if (go_search) begin
+      state_next = SEARCH;
+      best_next = 3'd0;
+      bit_index_next = 2'd2;
+      band_next = 3'd4;
+      count_start = 1'b1;
+    end
+    if (go_gain) begin
+      state_next = GAIN_UP;
+      trim_next = 4'(TRIM_MID);
+      force_up_next = 1'b1;
+      count_start = 1'b1;
+      count_long = 1'b1;
+      count_settle = SETTLE_BITS'(FORCE_SETTLE);
+    end
+    // Enable the pfd already while the chain is held, so that it sees the first
+    // reference edge after release together with the first div edge.
+    if (go_close) begin
+      state_next = CLOSE;
+      preset_hold_next = 1'b0;
+      pfd_en_next = 1'b1;
+      close_chain = 1'b1;
+    end
+
+    // Apply the overrides
+    if (band_ovr_en) band_next = band_ovr;
+    if (trim_ovr_en) trim_next = trim_ovr;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      // Load one more than a restart does, because the restart edge itself is a
+      // START period while the reset release falls between edges.
+      state <= START;
+      timer <= TIMER_BITS'(STARTUP_CYCLES);
+      best <= '0;
+      bit_index <= 2'd2;
+      count_fast <= '0;
+      count_slow <= '0;
+      count_up <= '0;
+      band <= '0;
+      trim <= 4'(TRIM_MID);
+      bias_en <= 1'b0;
+      preset_hold <= 1'b1;
+      preset_i <= 1'b1;
+      preset_lo <= 1'b0;
+      preset_hi <= 1'b0;
+      pfd_en <= 1'b0;
+      force_up <= 1'b0;
+      force_dn <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= timer_next;
+      best <= best_next;
+      bit_index <= bit_index_next;
+      count_fast <= count_fast_next;
+      count_slow <= count_slow_next;
+      count_up <= count_up_next;
+      band <= band_next;
+      trim <= trim_next;
+      bias_en <= bias_en_next;
+      preset_hold <= preset_hold_next;
+      preset_i <= preset_hold_next && !preset_lo_next && !preset_hi_next;
+      preset_lo <= preset_lo_next;
+      preset_hi <= preset_hi_next;
+      pfd_en <= pfd_en_next;
+      force_up <= force_up_next;
+      force_dn <= force_dn_next;
+      cal_fail <= cal_fail_next;
+    end
+  end
+
+endmodule
