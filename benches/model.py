@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lacus import blocks, corners, model, spice, vco_measure  # noqa: E402
+
+TEMPERATURES = blocks.TEMPERATURES
+SEED = 0
+COLD_START_CYCLES = 4000
+
+
+def temperature_label(temp):
+    return f"minus{-temp:g}c" if temp < 0 else f"{temp:g}c"
+
+
+def block_figures(measured, consts):
+    """Figures of one Blocks: filter, gains at vcm per band, pump currents and forcing."""
+    mid = consts["TRIM_MID"]
+    vcm = measured.vcm
+    figures = {"vcm_v": vcm, "rp_kohm": measured.rp / 1e3, "cp_pf": measured.cp * 1e12,
+               "ci_pf": measured.ci * 1e12, "vi_low_v": measured.vi_low, "vi_high_v": measured.vi_high}
+
+    # add the oscillator gains at vcm
+    for band in range(model.BANDS):
+        figures[f"kp_b{band}_mhz_per_v"] = model.kp(measured, band, vcm, vcm) / 1e6
+    for band in range(model.BANDS):
+        figures[f"ki_b{band}_mhz_per_v"] = model.ki(measured, band, vcm, vcm) / 1e6
+    figures["f_b0_ghz"] = model.frequency(measured, 0, vcm, vcm) / 1e9
+    figures["f_b7_ghz"] = model.frequency(measured, model.BANDS - 1, vcm, vcm) / 1e9
+
+    # add the pump currents at the middle code and the trim steps
+    figures["ip_mid_ua"] = (measured.ip_up[mid] + measured.ip_dn[mid]) / 2 * 1e6
+    figures["ii_mid_ua"] = (measured.ii_up[mid] + measured.ii_dn[mid]) / 2 * 1e6
+    steps = []
+    for name in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
+        currents = np.asarray(getattr(measured, name))
+        steps += list(currents[1:] / currents[:-1])
+    figures["trim_step_min"] = min(steps)
+    figures["trim_step_max"] = max(steps)
+    figures["trim_span"] = measured.ip_dn[-1] / measured.ip_dn[0]
+    figures["pulse_gain_p"] = measured.pulse_gain_p
+    figures["pulse_gain_i"] = measured.pulse_gain_i
+    figures["force_up_ua"] = measured.force_up * 1e6
+    figures["force_dn_ua"] = measured.force_dn * 1e6
+    figures["kp_ip_rp_b3_mhz"] = model.kp(measured, 3, vcm, vcm) * figures["ip_mid_ua"] * 1e-6 * measured.rp / 1e6
+    return figures
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block parameters in ngspice and the loop model's rows")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
+    parser.add_argument("--write-blocks", help="write the corner's Blocks as JSON to this path")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    corner = args.corner
+    entry = corners.corner(corner)
+    consts = model.constants()
+    own = float(entry["temp"])
+    temps = [own] + [temp for temp in TEMPERATURES if temp != own]
+    print(f"model bench: corner {corner}, temperatures {', '.join(f'{temp:g}' for temp in temps)} C", flush=True)
+
+    # measure the blocks at each temperature
+    measured, side = {}, {}
+    for temp in temps:
+        given = None if temp == own else temp
+        measured[temp], side[temp] = blocks.measure_corner(corner, temp=given, jobs=args.jobs,
+                                                           run_name=f"model/{corner}/{temperature_label(temp)}")
+        print(f"model bench: blocks at {temp:g} C measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
+    at_corner = measured[own]
+    if args.write_blocks:
+        path = pathlib.Path(args.write_blocks)
+        path.write_text(blocks.generated_json(at_corner, args.write_blocks))
+        print(f"model bench: wrote {path}", flush=True)
+
+    # print the block figures, then a summary at the other temperatures
+    print_figures(block_figures(at_corner, consts))
+    print_figures(side[own])
+    for temp in temps[1:]:
+        figures = block_figures(measured[temp], consts)
+        summary = {name: figures[name] for name in ("vcm_v", "kp_b3_mhz_per_v", "ki_b3_mhz_per_v", "ip_mid_ua",
+                                                    "ii_mid_ua", "kp_ip_rp_b3_mhz")}
+        print_figures(summary, prefix=f"{temperature_label(temp)}.")
+    gains = [block_figures(measured[temp], consts)["kp_ip_rp_b3_mhz"] for temp in temps]
+    print(f"kp_ip_rp_spread_pct = {100 * (max(gains) / min(gains) - 1):.4g}", flush=True)
+
+    # evaluate the loop after trim
+    print("model bench: loop after trim", flush=True)
+    trimmed = model.after_trim(at_corner)
+    for detail in trimmed["targets"]:
+        print(f"model bench: {detail['target_hz'] / 1e9:.2f} GHz in band {detail['band']}, trim {detail['trim']}, "
+              f"vi {detail['vi']:.3f} V, {detail['bandwidth_hz'] / 1e6:.3f} MHz, "
+              f"{detail['phase_margin_deg']:.1f} deg", flush=True)
+    print_figures({name: trimmed[name] for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg")})
+
+    # start the loop from reset
+    started = model.cold_start(at_corner, seed=SEED, max_cycles=COLD_START_CYCLES)
+    print(f"model bench: cold start in band {started['band']}, trim {started['trim']}, cal_fail {started['cal_fail']}",
+          flush=True)
+    lock_time = started["lock_time_us"]
+    if lock_time is None:
+        # A loop that never locks is printed at the run length, so the row fails with a figure.
+        lock_time = COLD_START_CYCLES / model.REFERENCE * 1e6
+        print(f"model bench: no lock within {COLD_START_CYCLES} reference cycles", flush=True)
+    print(f"lock_time_us = {lock_time:.6g}", flush=True)
+
+    # evaluate the drift between the ends of the range
+    cold, hot = measured[min(TEMPERATURES)], measured[max(TEMPERATURES)]
+    print("model bench: drift between -40 and 125 C", flush=True)
+    drifted = model.drift(cold, hot)
+    print_figures({name: drifted[name] for name in ("drift_bandwidth_min_mhz", "drift_bandwidth_max_mhz",
+                                                     "drift_phase_margin_deg")})
+    held = []
+    for start in (min(TEMPERATURES), max(TEMPERATURES)):
+        ramp = model.temperature_ramp({temp: measured[temp] for temp in TEMPERATURES}, start=start, seed=SEED)
+        print(f"model bench: ramp from {start:g} C, held {ramp['held']}, lock dropped {ramp['lock_dropped']}, "
+              f"worst mismatch {ramp['worst_mismatch_pct']:.2f}%, vp {ramp['vp_range']}, vi {ramp['vi_range']}",
+              flush=True)
+        held.append(ramp["held"])
+    print(f"drift_lock_held = {int(all(held))}", flush=True)
+    print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, blocks.MeasurementError, vco_measure.MeasurementError, model.ModelError,
+            FileNotFoundError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,464 @@
+"""Block parameters from ngspice"""
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+
+import numpy as np
+
+from lacus import corners, model, netlist, spice, vco_measure
+
+DECKS = corners.ROOT / "benches"
+TEMPERATURES = (-40.0, 27.0, 125.0)
+BANDS = 8
+CODES = 16
+VP_OFFSETS = (0.2, -0.2)
+VI_POINTS = (1.5, 1.2, 0.9, 0.6, 0.3)
+VI_CLEARANCE = 0.02
+TIMING = {"tstart": 8e-9, "tramp": 0.3e-9, "tseg": 3.6e-9}
+WINDOW = 2.4e-9
+PILOT_BAND = 3
+PILOT_GUESS = 1.2
+PILOTS = 2
+NODE_TIMING = {"tstep_p": 5e-9, "tstep_i": 12e-9, "twindow": 19e-9, "points": 25}
+NODE_STEP = {"vp": 6e-6, "vi": 10e-6}
+PULSE_SKEWS = (100e-12, 200e-12, 340e-12, -100e-12, -200e-12, -340e-12)
+PULSE_RANGE = (0.5, 2.0)
+STEP_SPAN = 2.5e-9
+SMOOTHING = 0.5e-9
+SETTLED = 2e-3
+PUMP_CELLS = ["bias", "opamp", "cp", "pfd"]
+FILTER_CELLS = ["lf"]
+TUNING_CELLS = ["vco_core", "coil", "cml_div2", "outbuf", "bias", "lf"]
+BLOCK_CELLS = sorted(set(PUMP_CELLS + FILTER_CELLS + TUNING_CELLS))
+PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# deck templates
+
+def deck_text(name, header, cells, values=None):
+    """A deck of benches/ with its includes and the given .param values filled in.
+
+    header.spice and cells.spice become the given paths, and any other bare include names a
+    parent in cells/. A value for a parameter that the deck does not declare fails.
+    """
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise FileNotFoundError(f"deck {path} not found")
+    values = dict(values or {})
+    unused = set(values)
+    lines = []
+    for line in path.read_text().splitlines():
+        include = INCLUDE.match(line)
+        parameter = PARAMETER.match(line)
+        if include:
+            target = include.group(1)
+            if target == "header.spice":
+                line = f".include {header}"
+            elif target == "cells.spice":
+                line = f".include {cells}"
+            else:
+                line = f".include {netlist.parent(pathlib.Path(target).stem)}"
+        elif parameter:
+            pairs = []
+            for key, value in ASSIGNMENT.findall(parameter.group(1)):
+                if key in values:
+                    value = f"{values[key]:.6g}"
+                    unused.discard(key)
+                pairs.append(f"{key}={value}")
+            line = ".param " + " ".join(pairs)
+        lines.append(line)
+    if unused:
+        raise MeasurementError(f"deck {name} has no parameter {sorted(unused)}")
+    return "\n".join(lines) + "\n"
+
+
+# readers
+
+def _finite(*arrays):
+    converted = [np.asarray(array, dtype=float) for array in arrays]
+    shape = converted[0].shape
+    if any(array.shape != shape or array.ndim != 1 for array in converted):
+        raise MeasurementError("inputs must be 1-D arrays of equal length")
+    if not all(np.all(np.isfinite(array)) for array in converted):
+        raise MeasurementError("input holds a value that is not finite")
+    return converted
+
+
+def resistance(volts, amps, linearity=0.01):
+    """Resistance from an I-V sweep, as the inverse slope of a straight-line fit."""
+    volts, amps = _finite(volts, amps)
+    if volts.size < 3:
+        raise MeasurementError("a resistance needs at least three sweep points")
+    slope, offset = np.polyfit(volts, amps, 1)
+    if slope <= 0:
+        raise MeasurementError("current does not rise with voltage")
+    misfit = np.max(np.abs(amps - (slope * volts + offset)))
+    if misfit > linearity * slope * np.ptp(volts):
+        raise MeasurementError("sweep is not linear enough for one resistance")
+    return float(1 / slope)
+
+
+def capacitance(frequency, susceptance, linearity=0.02):
+    """Capacitance from the imaginary part of an admittance, fitted as 2 pi f C through zero."""
+    frequency, susceptance = _finite(frequency, susceptance)
+    if frequency.size < 2 or np.any(frequency <= 0):
+        raise MeasurementError("a capacitance needs at least two positive frequencies")
+    omega = 2 * math.pi * frequency
+    value = float(np.dot(omega, susceptance) / np.dot(omega, omega))
+    if value <= 0:
+        raise MeasurementError("admittance is not capacitive")
+    if np.max(np.abs(susceptance / (omega * value) - 1)) > linearity:
+        raise MeasurementError("susceptance does not follow one capacitance")
+    return value
+
+
+def segment_frequency(time, wave, end, window=WINDOW, settled=SETTLED):
+    """Oscillation frequency over the window ending at end; fails if the two halves differ."""
+    begin, middle = end - window, end - window / 2
+    try:
+        first = vco_measure.period(time, wave, begin, cycles_min=2, end=middle)
+        second = vco_measure.period(time, wave, middle, cycles_min=2, end=end)
+        whole = vco_measure.period(time, wave, begin, cycles_min=6, end=end)
+    except vco_measure.MeasurementError as error:
+        raise MeasurementError(str(error)) from error
+    if abs(first - second) > settled * whole:
+        raise MeasurementError(f"frequency still moving at {end * 1e9:.2f} ns")
+    return 1 / whole
+
+
+def echoed(log, prefix, count):
+    """Values prefix_0 .. prefix_{count-1} printed by a deck; a missing one fails."""
+    found = spice.figures(log)
+    names = [f"{prefix}_{index}" for index in range(count)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"log lacks {missing[:3]}")
+    values = [found[name] for name in names]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{prefix} holds a value that is not finite")
+    return values
+
+
+def sweep_table(path, columns):
+    """x and the given number of y columns of a wrdata file."""
+    rows = np.asarray(spice.read_table(path), dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 * columns:
+        raise MeasurementError(f"{path} has {rows.shape} values, expected {2 * columns} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return rows[:, 0], [rows[:, 2 * index + 1] for index in range(columns)]
+
+
+def with_centre(points, vcm, centre):
+    """Sorted (vi, f) points with the centre point added, unless a grid point lies within VI_CLEARANCE of vcm."""
+    points = list(points)
+    if all(abs(volts - vcm) > VI_CLEARANCE for volts, _ in points):
+        points.append((vcm, centre))
+    return sorted(points)
+
+
+# measurements
+
+def tank_level(time, level, end, window=WINDOW):
+    """Mean of a waveform over the window ending at end, by the trapezoid rule."""
+    time, level = _finite(time, level)
+    inside = (time >= end - window) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError(f"fewer than ten samples in the window ending at {end * 1e9:.2f} ns")
+    span = time[inside]
+    return float(np.trapezoid(level[inside], span) / (span[-1] - span[0]))
+
+
+def vcm_at(table, tank):
+    """vcm of the filter at a tank level, from its sweep against the tank level."""
+    tank_points, vcm_points = _finite(*table)
+    if tank_points.size < 2 or not np.all(np.diff(tank_points) > 0):
+        raise MeasurementError("vcm table needs two or more rising tank levels")
+    if not tank_points[0] <= tank <= tank_points[-1]:
+        raise MeasurementError(f"tank level {tank:.3f} V lies outside the vcm table")
+    return float(np.interp(tank, tank_points, vcm_points))
+
+
+def smoothed(time, values, width, grid_step):
+    """Values on a uniform grid, with two passes of a box filter of the given width.
+
+    Two passes leave well under 1% of a ripple whose period is a few times shorter than width.
+    """
+    time, values = _finite(time, values)
+    grid = np.arange(time[0], time[-1], grid_step)
+    uniform = np.interp(grid, time, values)
+    taps = max(1, int(round(width / grid_step)))
+    kernel = np.ones(taps) / taps
+    filtered = np.convolve(np.convolve(uniform, kernel, mode="same"), kernel, mode="same")
+    return grid, uniform, filtered
+
+
+def step_capacitance(time, difference, amps, step_time, span=STEP_SPAN, width=SMOOTHING, grid_step=2e-12):
+    """Capacitance of a node from the jump in its slope where a current step starts.
+
+    The slope is taken just before and just after the step from quadratic fits of the smoothed
+    waveform, each extrapolated to the step. Any resistive or leakage current is continuous at the
+    step, so the jump in slope is the step current over the node capacitance.
+    """
+    time, difference = _finite(time, difference)
+    guard = width + 2 * grid_step
+    if amps == 0:
+        raise MeasurementError("the step current must be nonzero")
+    if not (time[0] <= step_time - guard - span - width and step_time + guard + span + width <= time[-1]):
+        raise MeasurementError("the record must hold the fit spans on both sides of the step")
+    grid, _, filtered = smoothed(time, difference, width, grid_step)
+    slopes = []
+    for begin, end in ((step_time - guard - span, step_time - guard), (step_time + guard, step_time + guard + span)):
+        inside = (grid >= begin) & (grid <= end)
+        coefficients = np.polyfit(grid[inside] - step_time, filtered[inside], 2)
+        slopes.append(coefficients[1])
+    jump = slopes[1] - slopes[0]
+    if jump * amps <= 0:
+        raise MeasurementError("the node does not charge in the direction of the step current")
+    return float(amps / jump)
+
+
+def measure_filter(run_dir, header, cells, tank):
+    """Filter values at a tank level, the vcm table against the tank level and the filtered tank level.
+
+    Cp and Ci here are the filter's own capacitors, measured with vcm held.
+    """
+    log, _ = spice.run(deck_text("model_filter", header, cells, {"vct": tank}), run_dir, "filter")
+    found = spice.figures(log)
+    for name in ("vcm", "ctf", "vi_low", "vi_high"):
+        if name not in found:
+            raise MeasurementError(f"filter run printed no {name}")
+    tank_points, (vcm_points,) = sweep_table(pathlib.Path(run_dir) / "filter_vcm.txt", 1)
+    volts, (current,) = sweep_table(pathlib.Path(run_dir) / "filter_dc.txt", 1)
+    frequency, (_, cp_imag, _, ci_imag) = sweep_table(pathlib.Path(run_dir) / "filter_ac.txt", 4)
+    values = {"vcm": found["vcm"], "rp": resistance(volts, current), "cp": capacitance(frequency, cp_imag),
+              "ci": capacitance(frequency, ci_imag), "vi_low": found["vi_low"], "vi_high": found["vi_high"]}
+    return values, (tank_points, vcm_points), found["ctf"]
+
+
+def measure_node(run_dir, header, cells, filtered_tank, mid_code):
+    """Whole capacitance of the vp and vi nodes, with the oscillator running and the pumps idle."""
+    values = {"band": PILOT_BAND, "ctf": filtered_tank, "mid": mid_code, "ivp": NODE_STEP["vp"],
+              "ivi": NODE_STEP["vi"], "tstart": TIMING["tstart"], **NODE_TIMING}
+    spice.run(deck_text("model_node", header, cells, values), run_dir, "node")
+    rows = np.asarray(spice.read_table(pathlib.Path(run_dir) / "node.txt"), dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 6:
+        raise MeasurementError("node run did not write vp, vi and vcm")
+    time = rows[:, 0]
+    start = TIMING["tstart"]
+    return {"cp": step_capacitance(time, rows[:, 1], NODE_STEP["vp"], start + NODE_TIMING["tstep_p"]),
+            "ci": step_capacitance(time, rows[:, 3], NODE_STEP["vi"], start + NODE_TIMING["tstep_i"])}
+
+
+def pulse_gain(found, path, up, dn, skews=PULSE_SKEWS):
+    """Mean over the skews of the charge a cycle over the DC current times the skew.
+
+    A positive skew puts the divider ahead, so the pump sources its up current, and a negative
+    one sinks its dn current.
+    """
+    ratios = []
+    for index, skew in enumerate(skews):
+        key = f"charge_{path}_{index}"
+        if key not in found:
+            raise MeasurementError(f"pulse run printed no {key}")
+        ratios.append(found[key] / ((up if skew > 0 else dn) * skew))
+    if not all(PULSE_RANGE[0] < ratio < PULSE_RANGE[1] for ratio in ratios):
+        raise MeasurementError(f"pulse ratios of pump {path} out of range: {[round(r, 3) for r in ratios]}")
+    return float(np.mean(ratios))
+
+
+def measure_pulse_gains(run_dir, header, cells, vcm, mid_code):
+    """Charge of each pump through the transistor pfd, read against the pumps' DC currents later."""
+    bits = {f"t{bit}": (mid_code >> bit) & 1 for bit in range(4)}
+    log, _ = spice.run(deck_text("pulse_gain", header, cells, {"vp": vcm, "vi": vcm, **bits}), run_dir, "pulse")
+    return spice.figures(log)
+
+
+def pump_tables(log, volts, down, net):
+    """Pump currents from the pump run: up is the net current with both paths on plus dn alone."""
+    result = {}
+    for pump in ("ip", "ii"):
+        codes_down = echoed(log, f"{pump}_dn", CODES)
+        codes_net = echoed(log, f"{pump}_net", CODES)
+        result[f"{pump}_up"] = [first + second for first, second in zip(codes_net, codes_down)]
+        result[f"{pump}_dn"] = codes_down
+    for index, pump in enumerate(("ip", "ii")):
+        result[f"{pump}_up_v"] = (np.asarray(net[index]) + np.asarray(down[index])).tolist()
+        result[f"{pump}_dn_v"] = np.asarray(down[index], dtype=float).tolist()
+    result["iv_volts"] = np.asarray(volts, dtype=float).tolist()
+    found = spice.figures(log)
+    for name in ("force_up", "force_dn"):
+        if name not in found:
+            raise MeasurementError(f"pump run printed no {name}")
+        result[name] = found[name]
+    for name, values in result.items():
+        if name != "iv_volts" and np.any(np.asarray(values) <= 0):
+            raise MeasurementError(f"{name} holds a current at or below zero")
+    return result
+
+
+def measure_pumps(run_dir, header, cells, vcm, mid_code):
+    """Currents of both pumps at every code at vcm, across the output at mid_code, and the forcing."""
+    values = {"vout": vcm, "mid": mid_code}
+    log, _ = spice.run(deck_text("model_pump", header, cells, values), run_dir, "pump")
+    volts, down = sweep_table(pathlib.Path(run_dir) / "pump_dn.txt", 2)
+    volts_net, net = sweep_table(pathlib.Path(run_dir) / "pump_net.txt", 2)
+    if volts.shape != volts_net.shape or np.any(np.abs(volts - volts_net) > 1e-9):
+        raise MeasurementError("pump sweeps disagree on their output voltages")
+    return pump_tables(log, volts, down, net)
+
+
+def band_values(vcm):
+    """Deck parameters of one band run: the vp steps about vcm and the vi grid from the top."""
+    values = {"vcm": vcm, "vp_high": vcm + VP_OFFSETS[0], "vp_low": vcm + VP_OFFSETS[1]}
+    descending = sorted(VI_POINTS, reverse=True)
+    values.update({f"vi{index + 1}": volts for index, volts in enumerate(descending)})
+    return values, descending
+
+
+def segment_ends():
+    """End time of every segment of the tuning deck, start-up first."""
+    start, step = TIMING["tstart"], TIMING["tseg"]
+    return [start + index * step for index in range(8)]
+
+
+def read_band(path, vcm, descending, segments=True):
+    """Frequencies of one band run from its wrdata file, and the mean tank level at start-up."""
+    rows = np.asarray(spice.read_table(path), dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise MeasurementError(f"{path} does not hold the wave and the tank level")
+    time, wave, tank = rows[:, 0], rows[:, 1], rows[:, 3]
+    level = tank_level(time, tank, TIMING["tstart"])
+    if not segments:
+        return segment_frequency(time, wave, TIMING["tstart"]), level
+    return read_band_wave(time, wave, vcm, descending), level
+
+
+def read_band_wave(time, wave, vcm, descending):
+    """(vp points, f_vp, vi points, f_vi) of one band run, each sorted by voltage."""
+    frequencies = [segment_frequency(time, wave, end) for end in segment_ends()]
+    centre, high, low = frequencies[:3]
+    vp = [(vcm + VP_OFFSETS[1], low), (vcm, centre), (vcm + VP_OFFSETS[0], high)]
+    vi = with_centre(zip(descending, frequencies[3:]), vcm, centre)
+    return [v for v, _ in vp], [f for _, f in vp], [v for v, _ in vi], [f for _, f in vi]
+
+
+def pilot_tank_level(run_name, header, cells, vcm):
+    """Mean tank level of the pilot band at start-up, with vp and vi at vcm."""
+    values, descending = band_values(vcm)
+    pilot_dir = spice.run_folder(f"{run_name}/pilot")
+    text = deck_text("model_tuning", header, cells, dict(values, band=PILOT_BAND, segments=0, **TIMING))
+    spice.run(text, pilot_dir, "tuning")
+    _, level = read_band(pilot_dir / "tuning.txt", vcm, descending, segments=False)
+    return level
+
+
+def measure_tuning(run_name, header, cells, vcm, jobs=2):
+    """Frequency of every band at the vp and vi points, and each band's tank level."""
+    values, descending = band_values(vcm)
+    tasks = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for band in range(BANDS):
+            band_dir = spice.run_folder(f"{run_name}/band{band}")
+            text = deck_text("model_tuning", header, cells, dict(values, band=band, **TIMING))
+            tasks[band] = (band_dir, pool.submit(spice.run, text, band_dir, "tuning"))
+        results, levels = {}, []
+        for band, (band_dir, task) in tasks.items():
+            task.result()
+            results[band], level = read_band(band_dir / "tuning.txt", vcm, descending)
+            levels.append(level)
+    tune_vp, tune_vi = results[0][0], results[0][2]
+    return {"tune_vp": tune_vp, "tune_vi": tune_vi,
+            "f_vp": [results[band][1] for band in range(BANDS)],
+            "f_vi": [results[band][3] for band in range(BANDS)]}, levels
+
+
+def header_for(run_dir, corner, temp, vdd):
+    """The corner header, or one of the corner's process at another temperature or supply."""
+    entry = corners.corner(corner)
+    overrides = {}
+    if temp is not None and temp != entry["temp"]:
+        overrides["temp"] = temp
+    if vdd is not None and vdd != entry["vdd"]:
+        overrides["vdd"] = vdd
+    return spice.header(run_dir, corner, **overrides)
+
+
+def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print):
+    """Blocks of one corner at one temperature and supply, with the side figures of the runs.
+
+    vcm follows the tank level through the filter's replica, so a short pilot of the middle band
+    finds the tank level first. The pilot is run twice, the second time at the vcm of the first.
+    """
+    label = corner + (f"_{temp:g}C" if temp is not None else "") + (f"_{vdd:g}V" if vdd is not None else "")
+    run_name = run_name or f"model/{label}"
+    run_dir = spice.run_folder(run_name)
+    header = header_for(run_dir, corner, temp, vdd)
+    entry = corners.corner(corner)
+    run_temp = float(entry["temp"] if temp is None else temp)
+    run_vdd = float(entry["vdd"] if vdd is None else vdd)
+    cells = netlist.bench_netlist(BLOCK_CELLS, run_dir)
+    mid_code = model.constants()["TRIM_MID"]
+
+    # find the tank level and vcm
+    vcm = PILOT_GUESS
+    for number in range(PILOTS):
+        level = pilot_tank_level(run_name, header, cells, vcm)
+        filter_values, table, filtered_tank = measure_filter(run_dir, header, cells, level)
+        vcm = filter_values["vcm"]
+        log(f"blocks {label}: pilot {number + 1}, tank level {level:.4f} V, vcm {vcm:.4f} V", flush=True)
+
+    # measure the pumps, their pulse gains and the node capacitances side by side
+    log(f"blocks {label}: pumps, pulse gains and node capacitances", flush=True)
+    node_dir = spice.run_folder(f"{run_name}/node")
+    pulse_dir = spice.run_folder(f"{run_name}/pulse")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        pump_task = pool.submit(measure_pumps, run_dir, header, cells, vcm, mid_code)
+        node_task = pool.submit(measure_node, node_dir, header, cells, filtered_tank, mid_code)
+        pulse_task = pool.submit(measure_pulse_gains, pulse_dir, header, cells, vcm, mid_code)
+        pumps, node, charges = pump_task.result(), node_task.result(), pulse_task.result()
+    gains = {f"pulse_gain_{path}": pulse_gain(charges, path, pumps[f"{name}_up"][mid_code], pumps[f"{name}_dn"][mid_code])
+             for path, name in (("p", "ip"), ("i", "ii"))}
+
+    # sweep every band
+    log(f"blocks {label}: oscillator, {BANDS} bands", flush=True)
+    tuning, levels = measure_tuning(run_name, header, cells, vcm, jobs)
+    band_vcm = [vcm_at(table, level) for level in levels]
+
+    own = {"cp_filter_pf": 1e12 * filter_values["cp"], "ci_filter_pf": 1e12 * filter_values["ci"]}
+    filter_values.update(node)
+    fields = dict(corner=corner, temp=run_temp, vdd=run_vdd, **filter_values, **pumps, **tuning, **gains)
+    side = {**own, "vcm_band_low_mv": 1e3 * (min(band_vcm) - vcm), "vcm_band_high_mv": 1e3 * (max(band_vcm) - vcm),
+            "tank_level_v": level}
+    measured = model.Blocks(**fields)
+    (run_dir / "blocks.json").write_text(measured.to_json())
+    return measured, side
+
+
+def measure_blocks(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print):
+    """Blocks of one corner at one temperature and supply, measured on the cells in ngspice."""
+    measured, _ = measure_corner(corner, temp, vdd, run_name, jobs, log)
+    return measured
+
+
+def generated_json(measured, path):
+    """Blocks JSON whose first key names the command that writes it."""
+    command = f"python3 benches/model.py --corner {measured.corner} --write-blocks {path}"
+    table = {"_generated": f"Generated by {command} from ngspice runs of the cells; do not edit."}
+    table.update(json.loads(measured.to_json()))
+    return json.dumps(table, indent=1) + "\n"
+
+
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
