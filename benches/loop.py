@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop testbenches"""
 import argparse
-import csv
+import dataclasses
 import os
 import pathlib
 import re
@@ -16,17 +16,22 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import corners, measure, netlist, spice  # noqa: E402
+from lacus import blocks as block_runs  # noqa: E402
+from lacus import corners, measure, model, netlist, spice  # noqa: E402
 
 BEHAVIOURAL = ROOT / "cells" / "behavioural"
+LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
+RTL = ROOT / "rtl"
 REF_PERIOD = 8e-9
 PHASE_STEP = 300e-12
 REF_EDGE = 100e-12
+DIV_EDGE = 100e-12
 PILOT_STOP = 20e-9
 FIRST_EDGE_AFTER = 12e-9
 ENABLE_LEAD = 1e-9
 POLL_SECONDS = 0.2
 POLL_LIMIT = 200000
+RATIO = 32
 
 # preset codes, band 3 and mid trim 9 on both pumps
 PRESET_BAND = 3
@@ -35,30 +40,49 @@ TRIM = 9
 INTEGRAL_TRIM = TRIM
 BAND_STEP_GHZ = 0.08
 
-# open-loop pilots for the oscillator fit
-VI_MID = 0.9
-CAL_VI = (0.6, 0.9, 1.2)
+# open-loop pilots for the oscillator fit, about vcm
+CAL_OFFSETS = (-0.3, 0.0, 0.3)
 VI_WINDOW = (0.3, 1.5)
 TARGET_GHZ = 4.0
+
+# logic of the settling run
+# Bit positions of the CONTROL register as the logic's register map gives them.
+CONTROL_FIELDS = {"band_ovr_en": (1, 1), "band_ovr": (2, 3), "trim_ovr_en": (5, 1), "trim_ovr": (6, 4),
+                  "skip_cal": (10, 1)}
+FIRST_REF = 0.25e-9
+RESET_RELEASE_PS = 100
+LOGIC_DELAY = 300e-12
+LOGIC_EDGE = 80e-12
+LOGIC_PILOT_CYCLES = 4
+
+# The divider leads in the settling run. The logic raises pfd_en about 0.35 ns after the closing
+# reference edge, and a divider edge 300 ps after that reference edge would race the enable.
+HYBRID_STEP = -PHASE_STEP
 
 # transistor netlists behind each block of the top level
 BLOCKS = {
     "bias": (["bias"], None),
     "vco": (["vco_core", "coil"], "vco"),
     "outbuf": (["outbuf"], None),
-    "divider": (["cml_div2", "cml2cmos", "tspc_div2"], "divider"),
+    "divider": (["cml_div2", "cml2cmos", "tspc_div2", "clock_gate"], "divider"),
     "pfd": (["pfd"], None),
     "cp": (["cp", "opamp"], None),
     "lf": (["lf"], None),
 }
+OPTIONAL_LEAVES = {"clock_gate"}
 
 # run lengths and steps per mode: each run stops once settled, or after a fixed count of
 # reference cycles, so a run covers the same span on any machine
 MODES = {
-    "behavioural": {"blocks": [], "max_step": 10e-12, "cycles": 750, "chunk": 400e-9},
-    "settle": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 10e-12, "cycles": 160, "chunk": 100e-9},
+    "settle": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 20e-12, "cycles": 160, "chunk": 100e-9},
+    "hybrid": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 25e-12, "cycles": 200, "chunk": 80e-9},
     "whole": {"blocks": list(BLOCKS), "max_step": 5e-12, "cycles": 125, "chunk": 50e-9},
 }
+TEN_CYCLES = 10
+FORCED_OFFSET = 67e-6 / 4 * 12.9e3
+VCM_GUESS = 0.65
+KICK = 0.01
+PULSE_SKEWS = (100e-12, 200e-12, 340e-12, -100e-12, -200e-12, -340e-12)
 STEADY_SPAN = 3e-12
 
 PROGRESS = sys.stderr
@@ -77,9 +101,15 @@ def level(bit):
     return "vdd" if bit else "0"
 
 
+def leaves_of(block):
+    leaves, parent = BLOCKS[block]
+    present = [leaf for leaf in leaves if leaf not in OPTIONAL_LEAVES or leaf in snapshot()]
+    return present, parent
+
+
 def landed(block):
     """True when every netlist behind a block is in cells/."""
-    leaves, parent = BLOCKS[block]
+    leaves, parent = leaves_of(block)
     names = leaves + ([parent] if parent else [])
     return all((netlist.CELLS / f"{name}.spice").exists() for name in names)
 
@@ -93,22 +123,49 @@ def choose_blocks(wanted, stand_in, models=()):
     return [block for block in wanted if block not in stand_ins], stand_ins
 
 
-def cell_text(name):
-    """Netlist text of a cell or parent, read once with every other so that a run sees one set."""
+def snapshot():
+    """Netlist texts of every cell and parent, read once so that a run sees one set."""
     if not SNAPSHOT:
         for leaves, parent in BLOCKS.values():
             for each in leaves + ([parent] if parent else []) + ["lacus"]:
                 path = netlist.CELLS / f"{each}.spice"
                 if path.exists():
                     SNAPSHOT[each] = path.read_text()
-    if name not in SNAPSHOT:
+    return SNAPSHOT
+
+
+def cell_text(name):
+    """Netlist text of a cell or parent from the snapshot."""
+    if name not in snapshot():
         raise FileNotFoundError(f"cell {name} has no netlist in {netlist.CELLS}")
     return SNAPSHOT[name]
 
 
-def leaf_netlist(blocks, run_dir, complete):
+def ports(name):
+    """Port names of a cell, from its .subckt line."""
+    text = re.sub(r"\n\+", " ", cell_text(name))
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise spice.SimulationError(f"cell {name} has no .subckt line")
+    names = []
+    for field in match.group(1).split():
+        if field.lower() == "params:" or "=" in field:
+            break
+        names.append(field)
+    return names
+
+
+def instance(label, name, nets):
+    """Instance line of a cell, its ports connected by name."""
+    unknown = [port for port in ports(name) if port not in nets]
+    if unknown:
+        raise spice.SimulationError(f"cell {name} has ports the bench does not know: {', '.join(unknown)}")
+    return f"{label} {' '.join(nets[port] for port in ports(name))} {name}"
+
+
+def leaf_netlist(blocks, run_dir, complete, name="cells"):
     """Leaf netlist of the real blocks with the kit cells they use."""
-    names = [leaf for block in blocks for leaf in BLOCKS[block][0]]
+    names = [leaf for block in blocks for leaf in leaves_of(block)[0]]
     if not names:
         return None
     if complete and os.environ.get("SIGNOFF_NETLIST"):
@@ -117,7 +174,7 @@ def leaf_netlist(blocks, run_dir, complete):
     bare = re.sub(r"\s\$\s.*$", "", text, flags=re.MULTILINE)
     defined = set(netlist.SUBCKT.findall(text))
     extra = netlist.kit_subckts(netlist.referenced(bare) - defined)
-    path = pathlib.Path(run_dir) / "cells.spice"
+    path = pathlib.Path(run_dir) / f"{name}.spice"
     path.write_text(text + extra)
     return path
 
@@ -141,58 +198,133 @@ def includes(real, stand_ins, run_dir, complete, fit):
             lines.append(f".include {parent_netlist(parent, run_dir)}")
     for block in stand_ins:
         lines.append(f".include {BEHAVIOURAL / (block + '.spice')}")
-    lines.append(f".include {fit}")
+    if fit:
+        lines.append(f".include {fit}")
     return lines
 
 
-def stimulus(ref_delay):
+def stimulus(ref_delay, enable=True):
     """Supplies, reference and pfd enable; no reference edge when ref_delay is None."""
     lines = [
         "Vvdd vdd 0 {vdd}",
         "Vvosc vosc 0 {vosc}",
     ]
     if ref_delay is None:
-        lines += ["Vref refsource 0 0", "Vpfd_en ensource 0 0"]
+        lines.append("Vref refsource 0 0")
     else:
-        enable = ref_delay - ENABLE_LEAD
-        lines += [
-            f"Vref refsource 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})",
-            f"Vpfd_en ensource 0 PULSE(0 {{vdd}} {enable:.6e} 100p 100p 1 2)",
-        ]
-    lines += [
-        "Rref refsource ref 50",
-        "Cref ref 0 5f $ logic clock input estimate",
-        "Rpfd_en ensource pfd_en 100",
-    ]
+        lines.append(f"Vref refsource 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+                     f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})")
+    lines += ["Rref refsource ref 50", "Cref ref 0 5f $ logic clock input estimate"]
+    if enable:
+        if ref_delay is None:
+            lines.append("Vpfd_en ensource 0 0")
+        else:
+            lines.append(f"Vpfd_en ensource 0 PULSE(0 {{vdd}} {ref_delay - ENABLE_LEAD:.6e} 100p 100p 1 2)")
+        lines.append("Rpfd_en ensource pfd_en 100")
     return lines
 
 
-def core_lines():
-    """The loop of the behavioural and settling runs, with the oscillator and divider model."""
+def filter_nets(preset_i="0", tap="ct"):
+    """Nets of the lf ports in the loop decks; the end-of-range presets are open."""
+    return {"vp": "vp", "vi": "vi", "vcm": "vcm", "preset_i": preset_i, "preset_lo": "0", "preset_hi": "0",
+            "ct": tap, "tap": tap, "vosc": "vosc", "vdd": "vdd", "vss": "0"}
+
+
+def slow_nodes():
+    """Internal nodes of the filter that settle slowly from the operating point: the tap level's filter."""
+    return [node for node in ("ctf",) if re.search(rf"\s{node}\s", cell_text("lf"))]
+
+
+def locked_start(loop):
+    """vcm and the filter's slow nodes of a behavioural deck, for a transistor loop started in lock."""
+    loop.operating_point()
+    return dict(loop.slow, vcm=loop.vcm)
+
+
+def tap_lines(tap_level):
+    """Tank DC level for a filter that takes its reference from the coil tap."""
+    if not {"ct", "tap"} & set(ports("lf")):
+        return []
+    return [f"Xtap ct 0 tap_dc level={tap_level:.5f}"]
+
+
+def core_lines(phase, tap_level):
+    """Oscillator and divider model, pfd, pumps, filter and bias with the codes tied."""
     bands = " ".join(level(bit) for bit in code_bits(BAND, 3))
     trim = " ".join(level(bit) for bit in code_bits(TRIM, 4))
     integral_trim = " ".join(level(bit) for bit in code_bits(INTEGRAL_TRIM, 4))
     return [
         "Xbias vdd ibias_p ibias_i vbn vdd 0 bias",
-        f"Xosc vp vi {bands} div vdd 0 osc_div",
+        f"Xosc vp vi {bands} div vdd 0 osc_div phase={phase:.6f} edge={DIV_EDGE:.3e}",
+        *tap_lines(tap_level),
         "Cw1 div 0 4f $ divider output to the pfd",
         "Xpfd ref div pfd_en up upb dn dnb lk_up lk_dn vdd 0 pfd",
         f"Xcpp dn dnb up upb vp 0 0 {trim} ibias_p vdd 0 cp",
         f"Xcpi dn dnb up upb vi 0 0 {integral_trim} ibias_i vdd 0 cp",
-        "Xlf vp vi vcm 0 vdd 0 lf",
+        instance("Xlf", "lf", filter_nets()),
         "Clk_up lk_up 0 5f $ logic input estimate",
         "Clk_dn lk_dn 0 5f $ logic input estimate",
     ]
+
+
+LOGIC_OUTPUTS = ["bias_en", "preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn", "gate",
+                 "div_rstb", "b2", "b1", "b0", "tp3", "tp2", "tp1", "tp0", "ti3", "ti2", "ti1", "ti0", "lock",
+                 "cal_fail"]
+LOGIC_DRIVEN = ["preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn", "b2", "b1", "b0",
+                "tp3", "tp2", "tp1", "tp0", "ti3", "ti2", "ti1", "ti0", "lock", "bias_en"]
+
+
+def hybrid_lines(phase, tap_level, vvp):
+    """Settling run: oscillator and divider model, transistor pfd, pumps, filter and bias, lacus_ctrl."""
+    nets = filter_nets(preset_i="preset_i")
+    nets.update(preset_lo="preset_lo", preset_hi="preset_hi")
+    lines = [
+        "* The bias is enabled from the operating point, because the run starts with everything settled.",
+        "Xbias vdd ibias_p ibias_i vbn vdd 0 bias",
+        f"Xosc vp vi b0 b1 b2 div vdd 0 osc_div phase={phase:.6f} edge={DIV_EDGE:.3e}",
+        *tap_lines(tap_level),
+        "Cw1 div 0 4f $ divider output to the pfd and the logic",
+        "Xpfd ref div pfd_en up upb dn dnb lk_up lk_dn vdd 0 pfd",
+        "Xcpp dn dnb up upb vp force_up force_dn tp0 tp1 tp2 tp3 ibias_p vdd 0 cp",
+        "Xcpi dn dnb up upb vi 0 0 ti0 ti1 ti2 ti3 ibias_i vdd 0 cp",
+        instance("Xlf", "lf", nets),
+        "Clk_up lk_up 0 5f $ logic input estimate",
+        "Clk_dn lk_dn 0 5f $ logic input estimate",
+        "",
+        "* lacus_ctrl through Icarus, TSPC bits held low",
+        "Asense [ref div 0 0 lk_up lk_dn] [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] logic_in",
+        f"Alogic [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] [{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] logic",
+        f"Adrive [{' '.join(name + '_d' for name in LOGIC_DRIVEN)}] [{' '.join(name + '_s' for name in LOGIC_DRIVEN)}] "
+        "logic_out",
+    ]
+    for name in LOGIC_DRIVEN:
+        lines.append(f"R{name} {name}_s {name} 200 $ logic output resistance")
+    lines += [
+        "Clock lock 0 5f $ status input estimate",
+        "Cbias_en bias_en 0 5f $ status input estimate",
+        "Cpreset_lo preset_lo 0 5f $ wire estimate",
+        "Cpreset_hi preset_hi 0 5f $ wire estimate",
+        ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={LOGIC_DELAY:.3e}",
+        f".model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e})",
+    ]
+    return lines
 
 
 def whole_lines(force_up):
     """The top level with its codes tied, loaded by the logic and 200 fF a side."""
     bands = " ".join(level(bit) for bit in code_bits(BAND, 3))
     trim = " ".join(level(bit) for bit in code_bits(TRIM, 4))
+    nets = {"ref": "ref", "op": "op", "on": "on", "div": "div", "lk_up": "lk_up", "lk_dn": "lk_dn", "q0": "q0",
+            "q1": "q1", "fup": level(force_up), "fdn": "0", "pfd_en": "pfd_en", "preset_i": "0", "preset_lo": "0",
+            "preset_hi": "0", "gate": "0", "rstb": "vdd", "en": "vdd", "vdd": "vdd", "vosc": "vosc", "vss": "0"}
+    for index, bit in enumerate(code_bits(BAND, 3)):
+        nets[f"b{index}"] = level(bit)
+    for index, bit in enumerate(code_bits(TRIM, 4)):
+        nets[f"tp{index}"] = level(bit)
+        nets[f"ti{index}"] = level(bit)
     return [
-        f"Xpll ref op on div lk_up lk_dn q0 q1 {bands} {trim} {trim} {level(force_up)} 0 pfd_en 0 0 vdd vdd "
-        "vdd vosc 0 lacus",
+        instance("Xpll", "lacus", nets),
         "Cop op 0 200f",
         "Con on 0 200f",
         "Clk_up lk_up 0 5f $ logic input estimate",
@@ -201,6 +333,35 @@ def whole_lines(force_up):
         "Cq1 q1 0 5f $ logic input estimate",
         "Cdiv div 0 5f $ logic counter input estimate",
     ]
+
+
+def control_word(band, trim):
+    """CONTROL with both overrides and skip_cal."""
+    values = {"band_ovr_en": 1, "band_ovr": band, "trim_ovr_en": 1, "trim_ovr": trim, "skip_cal": 1}
+    word = 0
+    for name, value in values.items():
+        position, width = CONTROL_FIELDS[name]
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"{name} = {value} does not fit {width} bits")
+        word |= value << position
+    return word
+
+
+def compile_logic(run_dir, band, trim):
+    """lacus_ctrl and the bench wrapper compiled for Icarus, with the CONTROL word to write."""
+    sources = sorted(RTL.glob("*.sv"))
+    package = RTL / "lacus_pkg.sv"
+    if package not in sources or not (RTL / "lacus_ctrl.sv").exists():
+        raise spice.SimulationError(f"the logic is not in {RTL}")
+    sources = [package] + [source for source in sources if source != package]
+    output = pathlib.Path(run_dir) / "logic.vvp"
+    command = ["iverilog", "-g2012", "-I", str(RTL), "-s", "loop_logic", "-o", str(output),
+               "-P", f"loop_logic.CONTROL={control_word(band, trim)}",
+               "-P", f"loop_logic.RELEASE_PS={RESET_RELEASE_PS}", str(LOGIC_WRAPPER)] + [str(s) for s in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
+    return output
 
 
 class Loop:
@@ -220,41 +381,106 @@ class Loop:
         if mode != "whole":
             self.stand_ins = [block for block in ("bias", "pfd", "cp", "lf") if block not in self.real]
         self.run_dir = spice.run_folder(f"loop/{label or mode}_{corner}")
-        self.fit = fit or BEHAVIOURAL / "osc_fit.spice"
+        self.fit = fit
+        self.phase = 0.5
+        self.tap_level = self.vosc
+        self.vvp = None
+        self.vcm = None
+        self.slow = {}
+        self.locked_start = None
         prefix = "xpll." if mode == "whole" else ""
         self.vectors = {
             "ref": "v(ref)", "div": "v(div)", "vp": f"v({prefix}vp)", "vi": f"v({prefix}vi)",
             "vdd": "i(vvdd)", "vosc": "i(vvosc)", "vcm": f"v({prefix}vcm)",
         }
+        if mode == "hybrid":
+            self.vectors.update(lock="v(lock)", pfd_en="v(pfd_en)", preset_i="v(preset_i)")
 
-    def deck(self, name, ref_delay, stop, vi_start, stops, force_up=False, tank=False):
-        """Deck text for one run, stopping at each of stops to write its vectors."""
+    def circuit(self, ref_delay, force_up=False):
+        """Deck lines up to the initial conditions."""
         complete = not self.stand_ins
         header = spice.header(self.run_dir, self.corner)
         lines = [f"* LACUS {self.mode} loop, corner {self.corner}", f".include {header}"]
-        lines += includes(self.real, self.stand_ins, self.run_dir, complete, self.fit)
+        lines += includes(self.real, self.stand_ins, self.run_dir, complete, self.fit if self.mode != "whole" else None)
         if self.mode == "whole":
             lines.append(f".include {parent_netlist('lacus', self.run_dir)}")
             lines += stimulus(ref_delay) + whole_lines(force_up)
         else:
             lines.append(f".include {BEHAVIOURAL / 'osc_div.spice'}")
-            lines += stimulus(ref_delay) + core_lines()
+            if self.mode == "hybrid":
+                lines += stimulus(ref_delay, enable=False) + hybrid_lines(self.phase, self.tap_level, self.vvp)
+            else:
+                lines += stimulus(ref_delay) + core_lines(self.phase, self.tap_level)
+        return lines
 
-        # start state: vi given, vp at common mode, tank kicked apart
+    def operating_point(self):
+        """vcm and vp of the plain operating point, where the initial solution takes them from."""
+        if self.vcm is not None:
+            return self.vcm
+        # The kit resistors admit a second solution with vcm near -7 V, so the solver starts near the
+        # replica's level.
+        lines = self.circuit(None)
+        guess = VCM_GUESS * self.vdd
+        lines.append(".nodeset " + " ".join(f"{self.vectors[key]}={guess:.4f}" for key in ("vcm", "vp", "vi")))
+        lines += [".control", "op", f"let vcm_op = {self.vectors['vcm']}", f"let vp_op = {self.vectors['vp']}",
+                  'echo "vcm_op = $&vcm_op"', 'echo "vp_op = $&vp_op"']
+        prefix = "xpll.xlf." if self.mode == "whole" else "xlf."
+        for node in slow_nodes():
+            lines += [f"let {node}_op = v({prefix}{node})", f'echo "{node}_op = $&{node}_op"']
+        lines += [".endc", ".end"]
+        log, _ = spice.run("\n".join(lines) + "\n", self.run_dir, "op")
+        found = spice.figures(log)
+        if "vcm_op" not in found or "vp_op" not in found:
+            raise spice.SimulationError("the operating point printed no vcm or vp")
+        self.vcm = found["vcm_op"]
+        self.slow = {}
+        for node in slow_nodes():
+            if f"{node}_op" not in found:
+                raise spice.SimulationError(f"the operating point printed no {node}")
+            self.slow[node] = found[f"{node}_op"]
+        if not 0.2 < self.vcm < self.vdd - 0.2:
+            raise spice.SimulationError(f"vcm sits at {self.vcm:.3f} V in the operating point")
+        say(f"{self.mode} at {self.corner}: operating point vcm {self.vcm:.4f} V, vp {found['vp_op']:.4f} V")
+        return self.vcm
+
+    def start_vcm(self):
+        return self.locked_start["vcm"] if self.locked_start else self.operating_point()
+
+    def deck(self, name, ref_delay, stop, vi_start, stops, force_up=False, tank=False, vp_offset=0.0):
+        """Deck text for one run, stopping at each of stops to write its vectors."""
+        vcm = self.operating_point()
+        lines = self.circuit(ref_delay, force_up)
+
+        # start state: vi given, vp and vcm at the operating point, tank kicked apart
         # vcm and vp are held as well, because with vi alone held the initial solution can land
         # on a second operating point of the kit resistors with vcm near -10 V.
-        initial = [f"{self.vectors['vi']}={vi_start:.5f}", f"{self.vectors['vcm']}={{vdd/2}}",
-                   f"{self.vectors['vp']}={{vdd/2}}"]
+        # A loop started in lock takes vcm and the filter's slow nodes from the settling run, because
+        # the tap level in oscillation differs from the operating point's and its filter takes
+        # tens of nanoseconds to follow.
+        if self.locked_start:
+            vcm = self.locked_start["vcm"]
+        initial = [f"{self.vectors['vi']}={vi_start:.5f}", f"{self.vectors['vcm']}={vcm:.5f}",
+                   f"{self.vectors['vp']}={vcm + vp_offset:.5f}"]
+        prefix = "xpll.xlf." if self.mode == "whole" else "xlf."
+        for node, value in (self.locked_start or {}).items():
+            if node != "vcm":
+                initial.append(f"v({prefix}{node})={value:.5f}")
+        # A kick of 10 mV is enough to start the tank.
         if self.mode == "whole":
-            initial += ["v(xpll.tp)={vosc+0.05}", "v(xpll.tn)={vosc-0.05}"]
+            initial += [f"v(xpll.tp)={{vosc+{KICK}}}", f"v(xpll.tn)={{vosc-{KICK}}}"]
         lines.append(".ic " + " ".join(initial))
-        lines.append(".option method=trap")
+
+        # A 1 Tohm shunt on every node lets gmin stepping find the held start at ff and -40 C,
+        # where the CML stages' coupled gate nodes otherwise leave the matrix singular.
+        lines.append(".option method=trap rshunt=1e12")
 
         # stop at each chunk boundary, write the vectors and mark the file complete
         # A stop condition stays true once met, so each one is deleted before the next is set.
         saved = " ".join(self.vectors.values())
         if tank:
             saved += " v(xpll.tp) v(xpll.tn)"
+            if "ct" in ports("lf"):
+                saved += " v(xpll.ct)"
         control = [".control", "set filetype=binary", f"save {saved}"]
         if stops:
             control.append(f"stop when time > {stops[0]:.6e}")
@@ -273,26 +499,27 @@ class Loop:
     def pilot(self, vi_start, name="pilot", force_up=False):
         """First 20 ns with the reference held low: divider edge, step cost, tank frequency."""
         tank = self.mode == "whole"
-        text = self.deck(name, None, PILOT_STOP, vi_start, [], force_up=force_up, tank=tank)
+
+        # A forced pilot starts vp where the forcing current holds it through Rp, because vp
+        # would take several of its time constants to get there from vcm.
+        offset = FORCED_OFFSET if force_up else 0.0
+        text = self.deck(name, None, PILOT_STOP, vi_start, [], force_up=force_up, tank=tank, vp_offset=offset)
         before = child_cpu()
         vectors, _, log = run_chunks(text, self.run_dir, name, 1, lambda vectors: False)
         cpu = child_cpu() - before
-        check_start(vectors, self.vdd, self.vectors, name)
-        stats = dict(re.findall(r"^(Transient analysis time|Transient timepoints)\s*=\s*([-+.\deE]+)", log,
-                                re.MULTILINE))
-        if "Transient timepoints" not in stats:
-            raise spice.SimulationError(f"{name} run printed no step count")
-        steps = int(float(stats["Transient timepoints"]))
-        tran_seconds = float(stats.get("Transient analysis time", cpu))
+        check_start(vectors, self.vdd, self.vectors, name, self.start_vcm())
+        steps, step_ms = step_cost(log, name, cpu)
         axis = vectors["time"]
         div = measure.rising_edges(axis, vectors["v(div)"], self.vdd / 2)
         later = div[div > FIRST_EDGE_AFTER]
         if later.size == 0:
             raise spice.SimulationError(f"no divider edge after {FIRST_EDGE_AFTER * 1e9:.0f} ns in the {name} run")
-        found = {"div_edge": float(later[0]), "steps": steps, "step_ms": 1e3 * tran_seconds / steps, "cpu": cpu}
+        found = {"div_edge": float(later[0]), "steps": steps, "step_ms": step_ms, "cpu": cpu, "vi_start": vi_start}
         window = axis >= FIRST_EDGE_AFTER
-        found["vp"] = float(numpy.mean(vectors[self.vectors["vp"]][window]))
-        found["vi"] = float(numpy.mean(vectors[self.vectors["vi"]][window]))
+        for key in ("vp", "vi", "vcm"):
+            found[key] = float(numpy.mean(vectors[self.vectors[key]][window]))
+        if "v(xpll.ct)" in vectors:
+            found["tap"] = float(numpy.mean(vectors["v(xpll.ct)"][window]))
         if tank:
             crossings = measure.rising_edges(axis, vectors["v(xpll.tp)"] - vectors["v(xpll.tn)"], 0.0)
             crossings = crossings[crossings > FIRST_EDGE_AFTER]
@@ -301,52 +528,54 @@ class Loop:
             found["tank_hz"] = (crossings.size - 1) / (crossings[-1] - crossings[0])
         return found
 
-    def closed(self, vi_start=None):
+    def closed(self, vi_start=None, ref_delay=None):
         """Pilot, then the closed loop until it has settled; return its figures and records."""
         settings = MODES[self.mode]
-        vi_start = self.vdd / 2 if vi_start is None else vi_start
+        vi_start = self.operating_point() if vi_start is None else vi_start
         say(f"{self.mode} at {self.corner}: transistor blocks {self.real or 'none'}, "
             f"behavioural {self.stand_ins or 'none'}")
 
         # pilot run finds the divider's phase and the cost of a step
         began = child_cpu()
-        found = self.pilot(vi_start)
-        say(f"pilot: {found['steps']} steps in 20 ns, {found['step_ms']:.3f} ms a step, "
-            f"divider edge at {found['div_edge'] * 1e9:.3f} ns")
-        ref_delay = found["div_edge"] - PHASE_STEP - REF_EDGE / 2
+        if ref_delay is None:
+            found = self.pilot(vi_start)
+            say(f"pilot: {found['steps']} steps in 20 ns, {found['step_ms']:.3f} ms a step, "
+                f"divider edge at {found['div_edge'] * 1e9:.3f} ns")
+            ref_delay = found["div_edge"] - PHASE_STEP - REF_EDGE / 2
         stop = ref_delay + settings["cycles"] * REF_PERIOD
         stops = list(numpy.arange(ref_delay + settings["chunk"], stop - REF_PERIOD, settings["chunk"]))
-        estimate = found["step_ms"] * 1e-3 * found["steps"] / PILOT_STOP * stop / 60
-        say(f"main run: up to {stop * 1e6:.2f} us ({settings['cycles']} reference cycles, about "
-            f"{estimate:.0f} CPU minutes at the pilot's rate), checked every {settings['chunk'] * 1e9:.0f} ns")
+        say(f"main run: up to {stop * 1e6:.2f} us ({settings['cycles']} reference cycles), "
+            f"checked every {settings['chunk'] * 1e9:.0f} ns")
 
         # closed loop, stopped once settled
         text = self.deck("main", ref_delay, stop, vi_start, stops)
         watch = LockWatch(self.vdd, ref_delay, self.confirm, self.steady)
-        vectors, _, _ = run_chunks(text, self.run_dir, "main", len(stops) + 1, watch)
+        vectors, _, log = run_chunks(text, self.run_dir, "main", len(stops) + 1, watch)
         cpu = child_cpu() - began
-        check_start(vectors, self.vdd, self.vectors, "main")
+        check_start(vectors, self.vdd, self.vectors, "main", self.start_vcm())
+        return self.figures(vectors, watch, ref_delay, cpu, log)
+
+    def figures(self, vectors, watch, first_ref, cpu, log):
+        """Phase errors, settling, power and the controls in lock of a closed run."""
         ended = watch.reached is not None
         if ended:
-            say(f"settled at the check after {(watch.reached - ref_delay) * 1e6:.2f} us, "
+            say(f"settled at the check after {(watch.reached - first_ref) * 1e6:.2f} us, "
                 f"then ran {watch.extra} more checks")
-
-        # figures from the PFD inputs and the rails
         ref, edges, errors = lock_state(vectors, self.vdd)
-        keep = edges >= ref_delay - REF_PERIOD / 4
+        keep = edges >= first_ref - REF_PERIOD / 4
         edges, errors = edges[keep], errors[keep]
+        _, step_ms = step_cost(log, "main", cpu)
         result = {
-            "ended": ended, "step_ms": found["step_ms"], "cpu_minutes": cpu / 60, "first_ref": ref_delay,
+            "ended": ended, "cpu_minutes": cpu / 60, "first_ref": first_ref, "step_ms": step_ms,
             "edges": edges, "errors": errors, "vectors": vectors, "first_error_ps": float(errors[0] * 1e12),
-            "stop_us": float(vectors["time"][-1] - ref_delay) * 1e6,
+            "stop_us": float(vectors["time"][-1] - first_ref) * 1e6,
         }
         if not ended:
             if watch.steady_mean is not None:
                 result["steady_error_ps"] = watch.steady_mean * 1e12
                 say(f"steady at {watch.steady_mean * 1e12:.1f} ps, outside the lock limit, run stopped")
             say(f"not settled by {vectors['time'][-1] * 1e6:.2f} us")
-            if self.mode == "whole":
-                self.last_cycles(result, ref, edges, errors, vectors)
+            self.last_cycles(result, ref, edges, errors, vectors)
             return result
         result["lock_error_ps"] = measure.lock_error(errors) * 1e12
         settle = measure.settle_time(edges, errors)
@@ -357,8 +586,9 @@ class Loop:
         elif settle is None or not measure.settled(errors):
             say(f"lock lost again by {vectors['time'][-1] * 1e6:.2f} us")
             result["ended"] = False
+            self.last_cycles(result, ref, edges, errors, vectors)
             return result
-        result["settle_us"] = (settle - ref_delay) * 1e6
+        result["settle_us"] = (settle - first_ref) * 1e6
         start, end = measure.whole_cycles(ref, settle)
         supplies = [(self.vdd, -vectors[self.vectors["vdd"]]), (self.vosc, -vectors[self.vectors["vosc"]])]
         result["power_mw"] = measure.average_power(vectors["time"], supplies, start, end) * 1e3
@@ -368,11 +598,14 @@ class Loop:
         return result
 
     def last_cycles(self, result, ref, edges, errors, vectors):
-        """Error and power over the last ten reference cycles of a run that did not settle."""
+        """Error, power and controls over the last ten reference cycles of a run that did not settle."""
         result["lock_error_ps"] = measure.lock_error(errors) * 1e12
         start, end = measure.whole_cycles(ref, float(edges[-measure.LOCK_CYCLES - 1]))
         supplies = [(self.vdd, -vectors[self.vectors["vdd"]]), (self.vosc, -vectors[self.vectors["vosc"]])]
         result["power_mw"] = measure.average_power(vectors["time"], supplies, start, end) * 1e3
+        lock = (vectors["time"] >= start) & (vectors["time"] <= end)
+        result["vi_lock"] = float(numpy.mean(vectors[self.vectors["vi"]][lock]))
+        result["vp_lock"] = float(numpy.mean(vectors[self.vectors["vp"]][lock]))
         say(f"last ten cycles: largest error {result['lock_error_ps']:.1f} ps, power {result['power_mw']:.2f} mW")
 
     def save_record(self, result):
@@ -382,20 +615,39 @@ class Loop:
         so the controls are kept as 1 ns means.
         """
         vectors = result["vectors"]
-        axis = vectors["time"]
-        grid = numpy.arange(axis[0], axis[-1], 5e-12)
-        per_bin = 200
-        bins = grid.size // per_bin
-        controls = {}
-        for key in ("vp", "vi"):
-            fine = numpy.interp(grid, axis, vectors[self.vectors[key]])
-            controls[key] = fine[:bins * per_bin].reshape(bins, per_bin).mean(axis=1)
-        centres = grid[:bins * per_bin].reshape(bins, per_bin).mean(axis=1)
+        controls = {key: mean_trace(vectors["time"], vectors[self.vectors[key]]) for key in ("vp", "vi")}
+        centres = mean_trace(vectors["time"], vectors["time"])
         numpy.savez_compressed(
             self.run_dir / "lock.npz",
             edges=result["edges"] - result["first_ref"], errors=result["errors"],
             time=centres - result["first_ref"], vp=controls["vp"], vi=controls["vi"],
         )
+
+
+def mean_trace(axis, values, width=1e-9, step=5e-12):
+    """Means of values over consecutive windows of width on a uniform grid."""
+    grid = numpy.arange(axis[0], axis[-1], step)
+    per_bin = int(round(width / step))
+    bins = grid.size // per_bin
+    fine = numpy.interp(grid, axis, values)
+    return fine[:bins * per_bin].reshape(bins, per_bin).mean(axis=1)
+
+
+def window_mean(axis, values, start, end):
+    """Mean of values over [start, end] on a uniform 1 ps grid."""
+    grid = numpy.arange(start, end, 1e-12)
+    if grid.size < 2 or start < axis[0] or end > axis[-1]:
+        raise measure.MeasurementError(f"no record over {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return float(numpy.mean(numpy.interp(grid, axis, values)))
+
+
+def step_cost(log, name, cpu):
+    stats = dict(re.findall(r"^(Transient analysis time|Transient timepoints)\s*=\s*([-+.\deE]+)", log,
+                            re.MULTILINE))
+    if "Transient timepoints" not in stats:
+        raise spice.SimulationError(f"{name} run printed no step count")
+    steps = int(float(stats["Transient timepoints"]))
+    return steps, 1e3 * float(stats.get("Transient analysis time", cpu)) / steps
 
 
 def check_log(log, deck_path):
@@ -412,7 +664,7 @@ def child_cpu():
 def run_chunks(text, run_dir, name, chunks, check):
     """Run a deck that writes its vectors at each chunk; stop it once check is satisfied.
 
-    Returns the vectors of the last chunk read and whether check ended the run.
+    Returns the vectors of the last chunk read, whether check ended the run, and the log.
     """
     run_dir = pathlib.Path(run_dir)
     for old in list(run_dir.glob(f"{name}_*.raw")) + list(run_dir.glob(f"{name}_*.done")):
@@ -460,26 +712,28 @@ def run_chunks(text, run_dir, name, chunks, check):
         raise spice.SimulationError(f"ngspice exited {process.returncode} on {deck_path}")
     if vectors is None:
         raise spice.SimulationError(f"{deck_path} wrote no vectors")
+    if ended and "Transient timepoints" not in log_text:
+        log_text += f"\nTransient timepoints = {vectors['time'].size}\n"
     return vectors, ended, log_text
 
 
-def check_start(vectors, vdd, names, deck_name):
-    """Fail on an operating point with the filter nodes outside the rails."""
+def check_start(vectors, vdd, names, deck_name, vcm):
+    """Fail on a start with the filter nodes outside the rails or vcm away from its operating point."""
     for key in ("vcm", "vp", "vi"):
         value = float(vectors[names[key]][0])
         if not -0.1 < value < vdd + 0.1:
             raise spice.SimulationError(f"{deck_name}: {key} starts at {value:.3f} V, outside the rails")
-    vcm = float(vectors[names["vcm"]][0])
-    if abs(vcm - vdd / 2) > 0.1 * vdd:
-        raise spice.SimulationError(f"{deck_name}: vcm starts at {vcm:.3f} V instead of half the supply")
+    start = float(vectors[names["vcm"]][0])
+    if abs(start - vcm) > 0.05:
+        raise spice.SimulationError(f"{deck_name}: vcm starts at {start:.3f} V against {vcm:.3f} V at the "
+                                    "operating point")
 
 
 def lock_state(vectors, vdd):
-    """Reference edges, phase errors and settle time of one record."""
-    names = {"ref": "v(ref)", "div": "v(div)"}
+    """Reference edges and phase errors of one record."""
     time_axis = vectors["time"]
-    ref = measure.rising_edges(time_axis, vectors[names["ref"]], vdd / 2)
-    div = measure.rising_edges(time_axis, vectors[names["div"]], vdd / 2)
+    ref = measure.rising_edges(time_axis, vectors["v(ref)"], vdd / 2)
+    div = measure.rising_edges(time_axis, vectors["v(div)"], vdd / 2)
     edges, errors = measure.phase_errors(ref, div, REF_PERIOD)
     return ref, edges, errors
 
@@ -487,11 +741,12 @@ def lock_state(vectors, vdd):
 class LockWatch:
     """Chunk check: true once the loop has settled and run confirm more chunks."""
 
-    def __init__(self, vdd, first_ref, confirm, steady=False):
+    def __init__(self, vdd, first_ref, confirm, steady=False, flag=None):
         self.vdd = vdd
         self.first_ref = first_ref
         self.confirm = confirm
         self.steady = steady
+        self.flag = flag
         self.reached = None
         self.extra = 0
         self.steady_mean = None
@@ -499,11 +754,14 @@ class LockWatch:
     def __call__(self, vectors):
         if self.reached is not None:
             self.extra += 1
-        elif settled_now(vectors, self.vdd, self.first_ref, self.steady):
+        elif settled_now(vectors, self.vdd, self.first_ref, self.steady) and self.flagged(vectors):
             self.reached = float(vectors["time"][-1])
         elif self.stuck(vectors):
             return True
         return self.reached is not None and self.extra >= self.confirm
+
+    def flagged(self, vectors):
+        return self.flag is None or float(vectors[self.flag][-1]) > self.vdd / 2
 
     def stuck(self, vectors):
         """True at the second check in a row that finds the error steady outside the limit.
@@ -515,6 +773,8 @@ class LockWatch:
         if settled_now(vectors, self.vdd, self.first_ref, steady=True):
             _, edges, errors = lock_state(vectors, self.vdd)
             mean = float(numpy.mean(errors[-measure.LOCK_CYCLES:]))
+            if abs(mean) <= measure.LOCK_LIMIT:
+                mean = None
         previous, self.steady_mean = self.steady_mean, mean
         return mean is not None and previous is not None and abs(mean - previous) < STEADY_SPAN
 
@@ -534,127 +794,115 @@ def settled_now(vectors, vdd, first_ref, steady=False):
     return measure.settled(errors)
 
 
-def fit_text(corner, points, forced):
-    """Oscillator model of the preset band from open-loop pilots of the whole deck."""
-    vp0 = float(numpy.mean([point["vp"] for point in points]))
-    offsets = numpy.array([point["vi"] - VI_MID for point in points])
-    frequency = numpy.array([point["tank_hz"] for point in points]) / 1e9
-    c2, c1, c0 = numpy.polyfit(offsets, frequency, 2)
-    x = forced["vi"] - VI_MID
-    unforced = c0 + c1 * x + c2 * x * x
-    if abs(forced["vp"] - vp0) < 0.02:
-        raise spice.SimulationError("forcing the proportional pump did not move vp")
-    kp = (unforced - forced["tank_hz"] / 1e9) / (forced["vp"] - vp0)
-    vi = f"min(max(v(vi,vss), 0.2), 1.6) - {VI_MID}"
-    # vi that gives the target with vp at its pilot level
-    roots = numpy.roots([c2, c1, c0 - TARGET_GHZ]) if abs(c2) > 1e-9 else numpy.array([(TARGET_GHZ - c0) / c1])
-    roots = [float(root.real) + VI_MID for root in numpy.atleast_1d(roots) if abs(root.imag) < 1e-12]
-    inside = [root for root in roots if VI_WINDOW[0] <= root <= VI_WINDOW[1]]
-    if not inside:
-        raise spice.SimulationError(f"band {BAND} does not reach {TARGET_GHZ} GHz with vi in {VI_WINDOW} V")
-    target_vi = min(inside, key=lambda root: abs(root - VI_MID))
-    return "\n".join([
-        f"* Oscillator frequency fitted at {corner}",
-        ".subckt osc_fit vp vi b0 b1 b2 freq vdd vss",
-        "Bcode code vss V = u(v(b0,vss) - v(vdd,vss)/2) + 2*u(v(b1,vss) - v(vdd,vss)/2) "
-        "+ 4*u(v(b2,vss) - v(vdd,vss)/2)",
-        "Rcode code vss 1meg",
-        f"Bfreq freq vss V = {c0:.6f} + {c1:.6f}*({vi}) + {c2:.6f}*({vi})^2 - {kp:.6f}*(v(vp,vss) - {vp0:.5f})"
-        f" - {BAND_STEP_GHZ}*(v(code,vss) - {BAND})",
-        "Rfreq freq vss 1meg",
-        ".ends osc_fit",
-    ]) + "\n", {"f0_ghz": c0, "ki_mhz_per_v": 1e3 * c1, "kp_mhz_per_v": 1e3 * kp, "vi": target_vi}
+class Fit:
+    """Frequency of the preset band from open-loop pilots: quadratic in vi, linear in vp.
 
-
-def table_fit_text(path, corner):
-    """Oscillator model of every band from the vco bench's tuning table.
-
-    Capacitances add, so the vp and vi sweeps of a band are combined as
-    1/f^2 = 1/f_vp^2 + 1/f_vi^2 - 1/f_centre^2.
+    The three pilots at their own vi and the one with vp forced up give four equations for the
+    four coefficients, each pilot at the vp and vi it measured.
     """
-    sweeps = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            key = (int(row["band"]), row["control"])
-            sweeps.setdefault(key, []).append((float(row["voltage_v"]), float(row["frequency_ghz"])))
-    bands = sorted({band for band, _ in sweeps})
-    if not bands or any((band, control) not in sweeps for band in bands for control in ("vp", "vi")):
-        raise spice.SimulationError(f"{path} lacks a vp or vi sweep")
-    vcm = corners.corner(corner)["vdd"] / 2
-    terms = []
-    for band in bands:
-        curves = {}
-        for control in ("vp", "vi"):
-            points = sorted(set(sweeps[(band, control)]))
-            if len(points) < 3:
-                raise spice.SimulationError(f"{path}: band {band} has too few {control} points")
-            curves[control] = ", ".join(f"{volts:.4f}, {1 / ghz ** 2:.6f}" for volts, ghz in points)
-        centre = [ghz for volts, ghz in sweeps[(band, "vp")] if abs(volts - vcm) < 1e-3]
-        if not centre:
-            raise spice.SimulationError(f"{path}: band {band} has no point at vcm")
-        terms.append((band, f"1/sqrt(pwl(v(vp,vss), {curves['vp']}) + pwl(v(vi,vss), {curves['vi']}) "
-                            f"- {1 / centre[0] ** 2:.6f})"))
-    expression = terms[-1][1]
-    for band, term in reversed(terms[:-1]):
-        expression = f"(v(code,vss) < {band + 0.5} ? {term} : {expression})"
-    return "\n".join([
-        f"* Oscillator frequency from the tuning table at {corner}",
-        ".subckt osc_fit vp vi b0 b1 b2 freq vdd vss",
-        "Bcode code vss V = u(v(b0,vss) - v(vdd,vss)/2) + 2*u(v(b1,vss) - v(vdd,vss)/2) "
-        "+ 4*u(v(b2,vss) - v(vdd,vss)/2)",
-        "Rcode code vss 1meg",
-        f"Bfreq freq vss V = {expression}",
-        "Rfreq freq vss 1meg",
-        ".ends osc_fit",
-    ]) + "\n"
+
+    def __init__(self, points, forced):
+        self.vcm = float(numpy.mean([point["vcm"] for point in points]))
+        self.vp0 = float(numpy.mean([point["vp"] for point in points]))
+        everything = list(points) + [forced]
+        if max(point["vp"] for point in everything) - min(point["vp"] for point in everything) < 0.02:
+            raise spice.SimulationError("forcing the proportional pump did not move vp")
+        rows = [[1.0, point["vi"] - self.vcm, (point["vi"] - self.vcm) ** 2, -(point["vp"] - self.vp0)]
+                for point in everything]
+        ghz = [point["tank_hz"] / 1e9 for point in everything]
+        self.c0, self.c1, self.c2, self.kp = (float(c) for c in numpy.linalg.solve(numpy.array(rows), ghz))
+        self.tap = float(numpy.mean([point["tap"] for point in points])) if "tap" in points[0] else None
+
+    def ghz(self, vp, vi, band=None):
+        x = min(max(vi, 0.2), 1.6) - self.vcm
+        shift = 0.0 if band is None else -BAND_STEP_GHZ * (band - BAND)
+        return self.c0 + self.c1 * x + self.c2 * x * x - self.kp * (vp - self.vp0) + shift
+
+    def vi_for(self, target_ghz, vp):
+        """vi that gives the target at the given vp, nearest vcm inside the window."""
+        wanted = target_ghz + self.kp * (vp - self.vp0)
+        if abs(self.c2) > 1e-9:
+            roots = numpy.roots([self.c2, self.c1, self.c0 - wanted])
+        else:
+            roots = numpy.array([(wanted - self.c0) / self.c1])
+        roots = [float(root.real) + self.vcm for root in numpy.atleast_1d(roots) if abs(root.imag) < 1e-12]
+        inside = [root for root in roots if VI_WINDOW[0] <= root <= VI_WINDOW[1]]
+        if not inside:
+            raise spice.SimulationError(f"band {BAND} does not reach {target_ghz} GHz with vi in {VI_WINDOW} V")
+        return min(inside, key=lambda root: abs(root - self.vcm))
+
+    def text(self, corner):
+        vi = f"(min(max(v(vi,vss), 0.2), 1.6) - {self.vcm:.5f})"
+        return "\n".join([
+            f"* Oscillator frequency fitted at {corner}",
+            ".subckt osc_fit vp vi b0 b1 b2 freq vdd vss",
+            "Bcode code vss V = u(v(b0,vss) - v(vdd,vss)/2) + 2*u(v(b1,vss) - v(vdd,vss)/2) "
+            "+ 4*u(v(b2,vss) - v(vdd,vss)/2)",
+            "Rcode code vss 1meg",
+            f"Bfreq freq vss V = {self.c0:.6f} + {self.c1:.6f}*{vi} + {self.c2:.6f}*{vi}^2 "
+            f"- {self.kp:.6f}*(v(vp,vss) - {self.vp0:.5f}) - {BAND_STEP_GHZ}*(v(code,vss) - {BAND})",
+            "Rfreq freq vss 1meg",
+            ".ends osc_fit",
+        ]) + "\n"
 
 
 def choose_band(loop):
-    """Lowest-frequency band that still reaches the target at mid vi, from open-loop pilots.
-
-    The integral varactors barely tune below vi = 0.6 V, so a band that reaches the target only
-    below mid vi locks where Ki is near zero and leaves a static phase error. The band is taken
-    so that the loop locks with vi above the middle instead.
-    """
+    """Band nearest the target with vi at vcm, from open-loop pilots, as the band search picks it."""
     global BAND
+    vcm = loop.operating_point()
     measured = {}
-    for _ in range(5):
-        point = loop.pilot(VI_MID, name=f"band{BAND}")
+    for _ in range(8):
+        point = loop.pilot(vcm, name=f"band{BAND}")
         measured[BAND] = point
         ghz = point["tank_hz"] / 1e9
         say(f"band {BAND}: {ghz:.4f} GHz at vi {point['vi']:.3f} V")
-        if ghz < TARGET_GHZ:
-            if BAND == 0:
-                break
-            BAND -= 1
-            if BAND in measured:
-                return measured[BAND]
-            continue
-        lower = BAND + 1
-        if lower > 7 or lower in measured or ghz - BAND_STEP_GHZ < TARGET_GHZ:
-            return point
-        BAND = lower
-    raise spice.SimulationError(f"no band reaches {TARGET_GHZ} GHz at vi {VI_MID} V")
+        if abs(ghz - TARGET_GHZ) <= BAND_STEP_GHZ / 2:
+            break
+        neighbour = BAND + (1 if ghz > TARGET_GHZ else -1)
+        if neighbour in measured or not 0 <= neighbour <= 7:
+            break
+        BAND = neighbour
+    BAND = min(measured, key=lambda band: abs(measured[band]["tank_hz"] / 1e9 - TARGET_GHZ))
+    return measured[BAND]
 
 
 def calibrate(loop):
-    """Open-loop pilots at three vi and with vp forced up; return the fitted model file."""
+    """Open-loop pilots at three vi and with vp forced up, started from the tank level in oscillation."""
     middle = choose_band(loop)
+
+    # the filter's state at the tank level of the band pilot
+    level = middle.get("tap", loop.vosc)
+    label = loop.run_dir.name.rsplit("_", 1)[0]
+    resting = Loop("settle", loop.corner, fit=BEHAVIOURAL / "osc_fit.spice", label=f"{label}_rest")
+    resting.tap_level = level
+    loop.locked_start = locked_start(resting)
+    vcm = loop.locked_start["vcm"]
+    say(f"tap at {level:.4f} V in oscillation, vcm {vcm:.4f} V; the pilots start from there")
+
+    # The band pilot started from the operating point serves as the middle point of the fit, since
+    # the fit takes the vp and vi that each pilot measured, but it is left out of vi's start-up fall.
     points = []
-    for index, vi in enumerate(CAL_VI):
-        point = middle if vi == VI_MID else loop.pilot(vi, name=f"cal{index}")
+    for index, offset in enumerate(CAL_OFFSETS):
+        vi = min(max(vcm + offset, VI_WINDOW[0]), VI_WINDOW[1])
+        point = middle if offset == 0 else loop.pilot(vi, name=f"cal{index}")
         say(f"open loop at vi {point['vi']:.3f} V, vp {point['vp']:.3f} V: {point['tank_hz'] / 1e9:.4f} GHz, "
             f"{point['step_ms']:.3f} ms a step")
         points.append(point)
-    forced = loop.pilot(VI_MID, name="cal_forced", force_up=True)
+    forced = loop.pilot(vcm, name="cal_forced", force_up=True)
     say(f"open loop forced up, vp {forced['vp']:.3f} V: {forced['tank_hz'] / 1e9:.4f} GHz")
-    text, gains = fit_text(loop.corner, points, forced)
-    say(f"fit: {gains['f0_ghz']:.4f} GHz at vi {VI_MID} V, Ki {gains['ki_mhz_per_v']:.0f} MHz/V, "
-        f"Kp {gains['kp_mhz_per_v']:.0f} MHz/V, {TARGET_GHZ} GHz at vi {gains['vi']:.3f} V")
+    fit = Fit(points, forced)
+    fit.tap = level
+    say(f"fit in band {BAND}: {fit.c0:.4f} GHz at vi {fit.vcm:.3f} V, Ki {-1e3 * fit.c1:.0f} MHz/V there, "
+        f"Kp {1e3 * fit.kp:.0f} MHz/V, {TARGET_GHZ} GHz at vi {fit.vi_for(TARGET_GHZ, vcm):.3f} V with vp at vcm")
     path = loop.run_dir / "osc_fit.spice"
-    path.write_text(text)
-    shifts = numpy.polyfit(CAL_VI, [point["vi"] - vi for point, vi in zip(points, CAL_VI)], 2)
-    return path, gains["vi"], points[0]["step_ms"], shifts
+    path.write_text(fit.text(loop.corner))
+    locked = [point for point in points if point is not middle]
+    starts = [point["vi_start"] for point in locked]
+    shifts = numpy.polyfit(starts, [point["vi"] - start for point, start in zip(locked, starts)], 1)
+    say(f"vi falls {1e3 * (locked[0]['vi_start'] - locked[0]['vi']):.1f} and "
+        f"{1e3 * (locked[-1]['vi_start'] - locked[-1]['vi']):.1f} mV as the tank starts; "
+        f"{child_cpu() / 60:.2f} CPU minutes so far")
+    return {"fit": fit, "path": path, "shifts": shifts, "points": points}
 
 
 def start_value(target, shifts):
@@ -669,11 +917,344 @@ def start_value(target, shifts):
     return start
 
 
+def divided_phase(first_edge, period):
+    """Start phase of the divider model whose first rising edge falls at first_edge."""
+    return float((1 - first_edge / period) % 1.0)
+
+
+def hybrid_run(corner, calibration, vi_start):
+    """Settling run with lacus_ctrl through d_cosim; its phase step is placed by a short pilot."""
+    fit = calibration["fit"]
+    loop = Loop("hybrid", corner, fit=calibration["path"], label="hybrid")
+    loop.tap_level = fit.tap if fit.tap is not None else loop.vosc
+    loop.vvp = compile_logic(loop.run_dir, BAND, TRIM).name
+    period = RATIO / (TARGET_GHZ * 1e9)
+    loop.phase = divided_phase(FIRST_REF + HYBRID_STEP, period)
+    say(f"hybrid at {corner}: logic compiled, CONTROL {control_word(BAND, TRIM):#06x}, vi from {vi_start:.4f} V")
+
+    # pilot to the first enabled reference edge
+    began = child_cpu()
+    stop = FIRST_REF + LOGIC_PILOT_CYCLES * REF_PERIOD
+    text = loop.deck("pilot", FIRST_REF - REF_EDGE / 2, stop, vi_start, [])
+    vectors, _, _ = run_chunks(text, loop.run_dir, "pilot", 1, lambda vectors: False)
+    first, error = first_enabled(vectors, loop.vdd)
+    loop.phase = (loop.phase + (error - HYBRID_STEP) / period) % 1.0
+    say(f"pilot: pfd enabled at the reference edge of {first * 1e9:.2f} ns with {error * 1e12:.0f} ps, "
+        f"divider phase moved to {loop.phase:.4f}")
+
+    # closed loop until settled with lock asserted, or the count of cycles
+    settings = MODES["hybrid"]
+    stop = FIRST_REF + settings["cycles"] * REF_PERIOD
+    stops = list(numpy.arange(FIRST_REF + settings["chunk"], stop - REF_PERIOD, settings["chunk"]))
+    say(f"hybrid run: up to {stop * 1e6:.2f} us ({settings['cycles']} reference cycles), "
+        f"checked every {settings['chunk'] * 1e9:.0f} ns")
+    text = loop.deck("main", FIRST_REF - REF_EDGE / 2, stop, vi_start, stops)
+    watch = LockWatch(loop.vdd, first, 0, flag="v(lock)")
+    vectors, _, log = run_chunks(text, loop.run_dir, "main", len(stops) + 1, watch)
+    check_start(vectors, loop.vdd, loop.vectors, "main", loop.start_vcm())
+    first, _ = first_enabled(vectors, loop.vdd)
+    result = loop.figures(vectors, watch, first, child_cpu() - began, log)
+    result["lock_flag"] = int(float(vectors["v(lock)"][-1]) > loop.vdd / 2)
+    result["state"] = start_state(vectors, loop.vectors, first)
+    loop.save_record(result)
+    return loop, result
+
+
+def first_enabled(vectors, vdd):
+    """First reference edge after the logic enables the pfd, and the phase error there."""
+    axis = vectors["time"]
+    enabled = measure.rising_edges(axis, vectors["v(pfd_en)"], vdd / 2)
+    if enabled.size == 0:
+        raise spice.SimulationError("the logic never enabled the pfd")
+    ref, edges, errors = lock_state(vectors, vdd)
+    after = numpy.nonzero(edges > enabled[0])[0]
+    if after.size == 0:
+        raise spice.SimulationError("no reference edge after the pfd was enabled")
+    return float(edges[after[0]]), float(errors[after[0]])
+
+
+def start_state(vectors, names, first):
+    """vp, vi and vcm as 1 ns means just before the first enabled reference edge."""
+    axis = vectors["time"]
+    return {key: window_mean(axis, vectors[names[key]], first - 1e-9, first) for key in ("vp", "vi", "vcm")}
+
+
+def node_values(corner, run_dir, vp, vi, tank):
+    """Rp, and the capacitance of vp and of vi with the filter and both idle pumps on them.
+
+    The pump's output adds about 1 pF to each node, which moves the proportional pole well
+    below the filter's own, so the model is given the node capacitances rather than Cp and Ci.
+    """
+    header = spice.header(run_dir, corner)
+    cells = leaf_netlist(["bias", "cp", "lf"], run_dir, complete=True, name="pump_cells")
+    trim = " ".join(level(bit) for bit in code_bits(TRIM, 4))
+    integral_trim = " ".join(level(bit) for bit in code_bits(INTEGRAL_TRIM, 4))
+    lines = [
+        f"* Loop filter nodes with the pumps, corner {corner}", f".include {header}", f".include {cells}",
+        f".include {BEHAVIOURAL / 'osc_div.spice'}",
+        "Vvdd vdd 0 {vdd}",
+        "Vvosc vosc 0 {vosc}",
+        "Xbias vdd ibias_p ibias_i vbn vdd 0 bias",
+        f"Xcpp 0 vdd 0 vdd vp 0 0 {trim} ibias_p vdd 0 cp",
+        f"Xcpi 0 vdd 0 vdd vi 0 0 {integral_trim} ibias_i vdd 0 cp",
+        instance("Xlf", "lf", filter_nets()),
+        *tap_lines(tank),
+        f"Vp vp 0 dc {vp:.5f} ac 1",
+        f"Vi vi 0 dc {vi:.5f} ac 0",
+        ".control",
+        "ac lin 3 0.1e6 2.1e6",
+        "let yp = -i(vp)",
+        "let rp_node = 1/real(yp[0])",
+        "let cp_node = imag(yp[2])/(2*pi*frequency[2])",
+        'echo "rp_node = $&rp_node"',
+        'echo "cp_node = $&cp_node"',
+        "alter @vp[acmag] = 0",
+        "alter @vi[acmag] = 1",
+        "ac lin 3 0.1e6 2.1e6",
+        "let yi = -i(vi)",
+        "let ci_node = imag(yi[2])/(2*pi*frequency[2])",
+        'echo "ci_node = $&ci_node"',
+        ".endc",
+        ".end",
+    ]
+    log, _ = spice.run("\n".join(lines) + "\n", run_dir, "nodes")
+    found = spice.figures(log)
+    values = {}
+    for name in ("rp", "cp", "ci"):
+        value = found.get(f"{name}_node")
+        if value is None or not value > 0:
+            raise spice.SimulationError(f"the node run gave no positive {name}")
+        values[name] = value
+    return values
+
+
+def pulse_gains(corner, run_dir, blocks, state):
+    """Charge a cycle of each pump through the pfd over its DC current times the skew.
+
+    The deck holds both outputs at the run's vp and vi and runs skews of 100 to 340 ps of both
+    signs. The pfd widens a skew and a short pulse carries more than the DC current, so the
+    mean ratio is the gain of the pfd and that pump. A lead and a lag differ by a fixed charge
+    a cycle, which sets the static phase error and has no place in the gain.
+    """
+    header = spice.header(run_dir, corner)
+    cells = leaf_netlist(["bias", "pfd", "cp"], run_dir, complete=True, name="pulse_cells")
+    values = {"vp": state["vp"], "vi": state["vi"]}
+    values.update({f"t{bit}": value for bit, value in enumerate(code_bits(TRIM, 4))})
+    if INTEGRAL_TRIM != TRIM:
+        raise spice.SimulationError("the pulse deck takes one trim code for both pumps")
+    log, _ = spice.run(block_runs.deck_text("pulse_gain", header, cells, values), run_dir, "pulse_gain")
+    found = spice.figures(log)
+    gains = {}
+    for path, name, volts in (("p", "ip", state["vp"]), ("i", "ii", state["vi"])):
+        ratios = []
+        for index, skew in enumerate(PULSE_SKEWS):
+            key = f"charge_{path}_{index}"
+            if key not in found:
+                raise spice.SimulationError(f"the pulse deck printed no {key}")
+            direction = "up" if skew > 0 else "dn"
+            current = model.pump_current(blocks, path, direction, TRIM, volts)
+            ratios.append(found[key] / (current * skew))
+        if not all(0.5 < ratio < 2 for ratio in ratios):
+            raise measure.MeasurementError(f"pulse ratios of the {name} pump out of range: {ratios}")
+        gains[name] = float(numpy.mean(ratios))
+        say(f"pulse ratios of the {name} pump: " + ", ".join(f"{ratio:.3f}" for ratio in ratios))
+    return gains
+
+
+def comparison_blocks(corner, run_dir, fit, state, tank):
+    """Blocks for the model: nodes and pumps measured here, the preset band from the fit.
+
+    Only the preset band is measured. The other bands are the fit shifted by whole band steps,
+    so that the Blocks are complete, and the model runs in the preset band alone. The
+    end-of-range preset levels are not used by a run in lock and stand at the ends of the window.
+    """
+    vcm = state["vcm"]
+    nodes = node_values(corner, run_dir, state["vp"], state["vi"], tank)
+    header = spice.header(run_dir, corner)
+    cells = leaf_netlist(["bias", "cp", "lf"], run_dir, complete=True, name="pump_cells")
+    pumps = block_runs.measure_pumps(run_dir, header, cells, vcm, model.constants()["TRIM_MID"])
+    entry = corners.corner(corner)
+    tune_vp = list(vcm + numpy.linspace(-0.3, 0.3, 13))
+    grid = numpy.linspace(VI_WINDOW[0], VI_WINDOW[1], 25)
+    tune_vi = sorted([float(v) for v in grid if abs(v - vcm) > 0.01] + [vcm])
+    f_vp = [[fit.ghz(vp, vcm, band) * 1e9 for vp in tune_vp] for band in range(8)]
+    f_vi = [[fit.ghz(vcm, vi, band) * 1e9 for vi in tune_vi] for band in range(8)]
+    fields = dict(nodes, **pumps)
+    fields.update(corner=corner, temp=float(entry["temp"]), vdd=float(entry["vdd"]), vcm=vcm, tune_vp=tune_vp,
+                  tune_vi=tune_vi, f_vp=f_vp, f_vi=f_vi, vi_low=VI_WINDOW[0], vi_high=VI_WINDOW[1])
+    carries_gain = "pulse_gain_p" in {field.name for field in dataclasses.fields(model.Blocks)}
+    if carries_gain:
+        fields.update(pulse_gain_p=1.0, pulse_gain_i=1.0)
+    measured = model.Blocks(**fields)
+
+    # charge of a pulse against the DC currents
+    # A model without the gain keys gets the pump currents scaled by the gains instead.
+    gains = pulse_gains(corner, run_dir, measured, state)
+    if carries_gain:
+        fields.update(pulse_gain_p=gains["ip"], pulse_gain_i=gains["ii"])
+    else:
+        for path, gain in gains.items():
+            for name in (f"{path}_up", f"{path}_dn", f"{path}_up_v", f"{path}_dn_v"):
+                fields[name] = [current * gain for current in fields[name]]
+    return model.Blocks(**fields), gains
+
+
+def measured_current(blocks, name, gains):
+    """DC current of a pump at the trim code, before any scaling by its pulse gain."""
+    current = getattr(blocks, f"{name}_dn")[TRIM]
+    return current if hasattr(blocks, "pulse_gain_p") else current / gains[name]
+
+
+def model_errors(blocks, state, first_error, cycles):
+    """Phase errors of lacus.model's Loop run from the same state, at its first cycles reference edges.
+
+    The model's divider edges are paired with the nearest reference edge, as in a transistor
+    record, because a leading divider edge falls in the period before its reference edge.
+    """
+    loop = model.Loop(blocks, rng_seed=None)
+    loop.set_state(state["vp"], state["vi"], first_error, band=BAND)
+    controls = dict(bias_en=1, preset_i=0, preset_lo=0, preset_hi=0, pfd_en=1, force_up=0, force_dn=0, gate=0,
+                    div_rstb=1, band=BAND, trim_p=TRIM, trim_i=INTEGRAL_TRIM)
+    divider = [first_error] if first_error < 0 else []
+    for index in range(cycles + 1):
+        sample = loop.step(controls)
+        divider += [index * REF_PERIOD + edge for edge in sample.div_edges]
+    reference = numpy.arange(cycles) * REF_PERIOD
+    edges, errors = measure.phase_errors(reference, numpy.array(divider), REF_PERIOD)
+    if edges.size != cycles or edges[0] != 0:
+        raise measure.MeasurementError(f"the model paired {edges.size} of {cycles} reference edges")
+    return errors
+
+
+def compare_model(corner, run_dir, fit, result, label):
+    """Largest difference of the model's phase-step response from a run's, in percent of the step."""
+    state = result["state"]
+    measured = result["errors"]
+    tank = fit.tap if fit.tap is not None else corners.corner(corner)["params"]["vosc"]
+    blocks, gains = comparison_blocks(corner, run_dir, fit, state, tank)
+    modelled = model_errors(blocks, state, float(measured[0]), measured.size)
+    difference = measure.step_response_difference(measured, modelled)
+    numpy.savez_compressed(run_dir / "model_step.npz", cycles=numpy.arange(measured.size), measured=measured,
+                           modelled=modelled, label=label, corner=corner, vp=state["vp"], vi=state["vi"],
+                           vcm=state["vcm"], band=BAND, gain_p=gains["ip"], gain_i=gains["ii"])
+    (run_dir / "model_blocks.json").write_text(blocks.to_json())
+    say(f"model against the {label} run over {measured.size} cycles: {difference:.1f}% of the "
+        f"{measured[0] * 1e12:.0f} ps step (Rp {blocks.rp / 1e3:.1f} kohm, vp {blocks.cp * 1e12:.3f} pF, "
+        f"vi {blocks.ci * 1e12:.2f} pF, pulse gains {gains['ip']:.3f} and {gains['ii']:.3f} on "
+        f"Ip {measured_current(blocks, 'ip', gains) * 1e6:.1f} uA and Ii {measured_current(blocks, 'ii', gains) * 1e6:.1f} uA)")
+    return difference
+
+
+def ten_cycle_run(whole, calibration, vi_lock):
+    """Ten reference cycles of the whole transistor loop, started in lock with the phase step."""
+    start = start_value(vi_lock, calibration["shifts"])
+    div_edge = whole.pilot(start, name="ten_pilot")["div_edge"]
+    ref_delay = div_edge - PHASE_STEP - REF_EDGE / 2
+    stop = ref_delay + TEN_CYCLES * REF_PERIOD + 2e-9
+    say(f"ten cycles on transistors from vi {start:.4f} V, first reference edge at {ref_delay * 1e9:.2f} ns")
+    text = whole.deck("ten", ref_delay, stop, start, [], tank=True)
+    vectors, _, _ = run_chunks(text, whole.run_dir, "ten", 1, lambda vectors: False)
+    check_start(vectors, whole.vdd, whole.vectors, "ten", whole.start_vcm())
+    axis = vectors["time"]
+    ref, edges, errors = lock_state(vectors, whole.vdd)
+    keep = edges >= ref_delay
+    edges, errors = edges[keep][:TEN_CYCLES + 1], errors[keep][:TEN_CYCLES + 1]
+    if edges.size < TEN_CYCLES + 1:
+        raise spice.SimulationError(f"the ten-cycle run holds {edges.size} paired reference edges")
+
+    # count tank cycles in each divided cycle
+    tank = measure.rising_edges(axis, vectors["v(xpll.tp)"] - vectors["v(xpll.tn)"], 0.0)
+    div = measure.rising_edges(axis, vectors["v(div)"], whole.vdd / 2)
+    div = div[div >= edges[0] + errors[0] - REF_PERIOD / 4]
+    ratio = measure.cycles_per_period(tank, div, RATIO, TEN_CYCLES)
+
+    # direction of both controls and of the error
+    before = edges[0] - 2e-9
+    vp_start = window_mean(axis, vectors[whole.vectors["vp"]], before, edges[0])
+    vi_start = window_mean(axis, vectors[whole.vectors["vi"]], before, edges[0])
+    vp_offset = window_mean(axis, vectors[whole.vectors["vp"]], edges[0], edges[-1]) - vp_start
+    vi_change = window_mean(axis, vectors[whole.vectors["vi"]], edges[-1] - 2e-9, edges[-1]) - vi_start
+    sign = measure.correction_sign(errors, vp_offset, vi_change)
+    say(f"ten cycles: error {errors[0] * 1e12:.0f} ps to {errors[-1] * 1e12:.0f} ps, vp {vp_offset * 1e3:+.1f} mV "
+        f"on average, vi {vi_change * 1e3:+.2f} mV, {ratio} tank cycles in the odd divided cycle")
+    numpy.savez_compressed(whole.run_dir / "ten.npz", edges=edges - edges[0], errors=errors,
+                           vp_offset=vp_offset, vi_change=vi_change, ratio=ratio)
+    return {"ten_cycle_ratio": ratio, "ten_cycle_sign": sign}
+
+
 def report(result, figures):
     for name, key in figures:
         if key not in result:
             raise spice.SimulationError(f"{name} could not be measured")
-        print(f"{name} = {result[key]:.6g}")
+        print(f"{name} = {result[key]:.6g}", flush=True)
+
+
+def loop_bench(arguments):
+    """Fit, settling run with the logic, model comparison and ten cycles on transistors."""
+    whole = Loop("whole", arguments.corner, arguments.stand_in, label="loop_open", models=arguments.model)
+    calibration = calibrate(whole)
+    fit = calibration["fit"]
+    vi_start = fit.vi_for(TARGET_GHZ, whole.start_vcm()) if arguments.vi is None else arguments.vi
+
+    # settling run with the logic
+    hybrid, result = hybrid_run(arguments.corner, calibration, vi_start)
+    figures = {"hybrid_lock_error_ps": result["lock_error_ps"], "hybrid_lock_flag": result["lock_flag"]}
+    if "settle_us" in result:
+        figures["hybrid_settle_us"] = result["settle_us"]
+    say(f"hybrid run: {result['stop_us']:.2f} us, first error {result['first_error_ps']:.0f} ps, "
+        f"largest of the last ten {result['lock_error_ps']:.1f} ps, lock flag {result['lock_flag']}, "
+        f"{child_cpu() / 60:.2f} CPU minutes so far")
+
+    # model from the same state
+    figures["model_vs_hybrid_pct"] = compare_model(arguments.corner, hybrid.run_dir, fit, result, "hybrid")
+
+    # ten cycles on transistors
+    figures.update(ten_cycle_run(whole, calibration, result["vi_lock"]))
+    figures["band"] = BAND
+    figures["cpu_minutes"] = child_cpu() / 60
+    for name in ("hybrid_lock_error_ps", "hybrid_lock_flag", "model_vs_hybrid_pct", "ten_cycle_ratio",
+                 "ten_cycle_sign", "hybrid_settle_us", "band", "cpu_minutes"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}", flush=True)
+    return 0
+
+
+def whole_bench(arguments):
+    """Whole transistor loop from a settling run's vi, with the model against it."""
+    whole = Loop("whole", arguments.corner, arguments.stand_in, label="whole", models=arguments.model,
+                 confirm=arguments.confirm)
+    calibration = calibrate(whole)
+    fit = calibration["fit"]
+    vi_start = fit.vi_for(TARGET_GHZ, whole.start_vcm()) if arguments.vi is None else arguments.vi
+
+    # a short settling run of its own gives the starting vi
+    settle = Loop("settle", arguments.corner, arguments.stand_in, fit=calibration["path"], label="whole_settle",
+                  confirm=0, steady=True)
+    settle.tap_level = fit.tap if fit.tap is not None else settle.vosc
+    period = RATIO / (TARGET_GHZ * 1e9)
+    settle.phase = divided_phase(PILOT_STOP / 2, period)
+    settled = settle.closed(vi_start)
+    if not settled["ended"]:
+        raise spice.SimulationError("the settling run for the starting vi did not settle")
+    start = start_value(settled["vi_lock"], calibration["shifts"])
+    say(f"settling run: vi {settled['vi_lock']:.4f} V after {settled['settle_us']:.2f} us, started from {start:.4f} V")
+
+    result = whole.closed(start)
+    result["state"] = start_state(result["vectors"], whole.vectors, result["first_ref"])
+    whole.save_record(result)
+    result["model_error_pct"] = compare_model(arguments.corner, whole.run_dir, fit, result, "whole")
+    result["cpu_minutes"] = child_cpu() / 60
+    say(f"first phase error {result['first_error_ps']:.1f} ps, run {result['stop_us']:.2f} us")
+    if not result["ended"]:
+        # A run that ends outside the limit is a measured miss: its last ten cycles are printed.
+        say("no lock within the run; the figures are those of its last ten reference cycles")
+    print(f"locked = {int(result['ended'])}")
+    names = [("lock_error_ps", "lock_error_ps"), ("power_mw", "power_mw"), ("model_error_pct", "model_error_pct"),
+             ("step_ms", "step_ms"), ("cpu_minutes", "cpu_minutes")]
+    if result["ended"]:
+        names.append(("settle_us", "settle_us"))
+    report(result, names)
+    return 0
 
 
 def stop_on_terminate(number, frame):
@@ -683,89 +1264,28 @@ def stop_on_terminate(number, frame):
 def main():
     signal.signal(signal.SIGTERM, stop_on_terminate)
     parser = argparse.ArgumentParser(description="closed-loop testbenches")
-    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("mode", choices=["loop", "whole"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stand-in", action="store_true",
                         help="use behavioural models for blocks not yet in cells/")
     parser.add_argument("--model", action="append", default=[], choices=sorted(BLOCKS),
                         help="use the behavioural model of a block even when it is in cells/")
     parser.add_argument("--confirm", type=int, default=1,
-                        help="checks run after the loop first settles, before the run is stopped")
-    parser.add_argument("--vi", type=float, help="starting vi of a behavioural or settling run")
-    parser.add_argument("--band", type=int, default=PRESET_BAND, help="preset band code")
-    parser.add_argument("--integral-trim", type=int, default=TRIM,
-                        help="integral pump trim code of a behavioural or settling run")
-    parser.add_argument("--fit", help="oscillator model file for the behavioural and settling runs")
-    parser.add_argument("--table", help="tuning table of the vco bench for the behavioural and settling runs")
+                        help="checks run after the whole loop first settles, before the run is stopped")
+    parser.add_argument("--vi", type=float, help="starting vi of the settling run")
+    parser.add_argument("--band", type=int, default=PRESET_BAND, help="band of the first pilot")
     arguments = parser.parse_args()
-    global BAND, INTEGRAL_TRIM
+    global BAND
     BAND = arguments.band
-    INTEGRAL_TRIM = arguments.integral_trim
 
     try:
-        fit = pathlib.Path(arguments.fit).resolve() if arguments.fit else None
-        table = arguments.table
-        if arguments.mode == "behavioural" and not (fit or table):
-            found = corners.ROOT / "build" / "runs" / "vco" / arguments.corner / "tuning.csv"
-            table = str(found) if found.exists() else None
-        if table:
-            fit = spice.run_folder(f"loop/{arguments.mode}_{arguments.corner}") / "osc_fit.spice"
-            fit.write_text(table_fit_text(table, arguments.corner))
-            say(f"oscillator model from {table}")
-        label = "_".join([arguments.mode] + sorted(arguments.model))
-        vi_start = arguments.vi
-
-        # open-loop pilots of the transistor oscillator and divider fit the settling run's model
-        if arguments.mode == "whole" or (arguments.mode == "settle" and fit is None):
-            whole = Loop("whole", arguments.corner, arguments.stand_in, label=label if arguments.mode == "whole" else f"{label}_open",
-                         models=arguments.model, confirm=arguments.confirm)
-            fit, vi_guess, first_step_ms, shifts = calibrate(whole)
-            vi_start = vi_guess if vi_start is None else vi_start
-
-        if arguments.mode == "whole":
-            # a short settling run of its own gives the starting vi
-            settle = Loop("settle", arguments.corner, arguments.stand_in, fit=fit, label=f"{label}_settle",
-                          models=arguments.model, confirm=0, steady=True)
-            settle = settle.closed(vi_start)
-            if not settle["ended"]:
-                raise spice.SimulationError("the settling run for the starting vi did not settle")
-            start = start_value(settle["vi_lock"], shifts)
-            say(f"settling run: vi {settle['vi_lock']:.4f} V after {settle['settle_us']:.2f} us, "
-                f"started from {start:.4f} V")
-            loop = whole
-            result = loop.closed(start)
-            result["step_ms"] = first_step_ms
-        else:
-            loop = Loop(arguments.mode, arguments.corner, arguments.stand_in, fit=fit, label=label,
-                        models=arguments.model, confirm=arguments.confirm)
-            result = loop.closed(vi_start)
-        loop.save_record(result)
-        result["cpu_minutes"] = child_cpu() / 60
-        say(f"first phase error {result['first_error_ps']:.1f} ps, run {result['stop_us']:.2f} us")
-        if arguments.mode == "whole" and not result["ended"]:
-            # A run that ends outside the limit is a measured miss: its last ten cycles are printed.
-            say("no lock within the run; the figures are those of its last ten reference cycles")
-            print("locked = 0")
-            report(result, [("lock_error_ps", "lock_error_ps"), ("power_mw", "power_mw"), ("step_ms", "step_ms"),
-                            ("cpu_minutes", "cpu_minutes")])
-            return 0
-        if not result["ended"]:
-            say(f"CPU {result['cpu_minutes']:.2f} minutes")
-            raise spice.SimulationError("no lock within the run")
-        if arguments.mode == "whole":
-            print("locked = 1")
-            report(result, [("lock_error_ps", "lock_error_ps"), ("power_mw", "power_mw"), ("step_ms", "step_ms"),
-                            ("cpu_minutes", "cpu_minutes"), ("settle_us", "settle_us")])
-        elif arguments.mode == "settle":
-            report(result, [("hybrid_lock_error_ps", "lock_error_ps"), ("settle_us", "settle_us"),
-                            ("cpu_minutes", "cpu_minutes")])
-        else:
-            report(result, [("lock_error_ps", "lock_error_ps"), ("settle_us", "settle_us"),
-                            ("cpu_minutes", "cpu_minutes")])
-    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError) as error:
+        if arguments.mode == "loop":
+            return loop_bench(arguments)
+        return whole_bench(arguments)
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError, block_runs.MeasurementError,
+            FileNotFoundError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 * LACUS clock generator top level
-.subckt lacus ref op on div lk_up lk_dn q0 q1 b0 b1 b2 tp0 tp1 tp2 tp3 ti0 ti1 ti2 ti3 fup fdn pfd_en preset_i gate rstb en vdd vosc vss
+.subckt lacus ref op on div lk_up lk_dn q0 q1 b0 b1 b2 tp0 tp1 tp2 tp3 ti0 ti1 ti2 ti3 fup fdn pfd_en preset_i
++ preset_lo preset_hi gate rstb en vdd vosc vss
 
 * bias and oscillator
 Xbias en ibias_p ibias_i vbn vdd vss bias $ references of both pumps and the CML tail bias
-Xvco tp tn vp vi b0 b1 b2 vosc vdd vss vco $ core, coil and tap feed on the vosc rail
+Xvco tp tn ct vp vi b0 b1 b2 vosc vdd vss vco $ core, coil and tap feed on the vosc rail, tap out to the filter
 Cw1 tp vss 3f $ tank lines to buffer and divider
 Cw2 tn vss 3f $ tank lines to buffer and divider
 
@@ -26,5 +27,6 @@ Cw8 vp vss 3f $ proportional pump to filter and varactor
 Cw9 vi vss 3f $ integral pump to filter and varactor
 
 * loop filter
-Xlf vp vi vcm preset_i vdd vss lf $ Rp and Cp to vcm, Ci on vi, with the vi preset
+Xlf vp vi vcm ct preset_i preset_lo preset_hi vdd vss lf $ Rp and Cp to vcm, Ci to vcm, vcm from the tap level, vi presets
+Cw10 ct vss 5f $ tap to the filter's level divider
 .ends lacus

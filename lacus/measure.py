@@ -165,3 +165,65 @@ def read_raw(path):
         raise MeasurementError(f"{path} holds {len(body)} bytes of data, expected {expected}")
     table = np.frombuffer(body[:expected], dtype="<f8").reshape(points, len(names))
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def _finite_series(values, name, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if values.size < least:
+        raise MeasurementError(f"{name} needs at least {least} values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return values
+
+
+def step_response_difference(measured, modelled, step=None):
+    """Largest |modelled - measured| phase error, in percent of the step.
+
+    Both series hold one error a reference cycle from the same first enabled edge. The step
+    is the first measured error unless given.
+    """
+    measured = _finite_series(measured, "measured errors", 2)
+    modelled = _finite_series(modelled, "modelled errors", 2)
+    if measured.size != modelled.size:
+        raise MeasurementError(f"{measured.size} measured cycles against {modelled.size} modelled")
+    step = float(measured[0]) if step is None else float(step)
+    if not math.isfinite(step) or abs(step) < 1e-15:
+        raise MeasurementError(f"the phase step must be finite and non-zero, got {step}")
+    return float(100 * np.max(np.abs(modelled - measured)) / abs(step))
+
+
+def cycles_per_period(fast_edges, slow_edges, expected, periods=LOCK_CYCLES):
+    """Count of fast edges in each of the first periods slow periods; return the count farthest from expected.
+
+    A period runs from one slow edge up to, not including, the next.
+    """
+    fast_edges = _finite_series(fast_edges, "fast edges", 2)
+    slow_edges = _finite_series(slow_edges, "slow edges", periods + 1)
+    if np.any(np.diff(fast_edges) <= 0) or np.any(np.diff(slow_edges) <= 0):
+        raise MeasurementError("edge times must increase")
+    bounds = slow_edges[:periods + 1]
+    if fast_edges[0] >= bounds[0] or fast_edges[-1] < bounds[-1]:
+        raise MeasurementError("the fast edges do not cover every period")
+    counts = np.diff(np.searchsorted(fast_edges, bounds, side="left"))
+    return int(counts[np.argmax(np.abs(counts - expected))])
+
+
+def correction_sign(errors, vp_offset, vi_change):
+    """1 when both controls move to cut the phase error and the error shrinks, else 0.
+
+    errors are successive div minus ref errors from the first enabled edge. Frequency falls as
+    vp or vi rises, so a lagging divider (positive error) needs both controls to fall. vp_offset
+    is the mean of vp less its start over the run, vi_change is vi's change over the run.
+    """
+    errors = _finite_series(errors, "phase errors", 2)
+    for name, value in (("vp offset", vp_offset), ("vi change", vi_change)):
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    if abs(errors[0]) < 1e-15:
+        raise MeasurementError("the run starts with no phase error")
+    wanted = -np.sign(errors[0])
+    right_way = np.sign(vp_offset) == wanted and np.sign(vi_change) == wanted
+    shrinks = abs(errors[-1]) < abs(errors[0])
+    return int(bool(right_way and shrinks))

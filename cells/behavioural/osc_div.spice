@@ -18,3 +18,10 @@ Bhy vss y I = (time < 1e-12 ? 1 : 0)*(sin(6.2831853*{phase}) - v(y,vss))
 Bout drive vss V = v(vdd,vss)/2*(1 + tanh({steep}*v(y,vss)))
 Rout drive div {rout}
 .ends osc_div
+
+* Tank DC level at the coil tap
+.subckt tap_dc ct vss params: level=0.8 rout=20
+Bct drive vss V = {level}
+Rct drive ct {rout}
+Cct ct vss 3.6p
+.ends tap_dc

@@ -1,0 +1,96 @@
+// Logic of the settling run
+
+`timescale 1ns / 1ps
+
+module loop_logic #(
+  parameter logic [15:0] CONTROL = 16'h0000,
+  parameter int RELEASE_PS = 500
+) (
+  input  logic [5:0]  sense,
+  output logic [21:0] drive
+);
+
+  logic        ref_clk;
+  logic        div_clk;
+  logic        q0;
+  logic        q1;
+  logic        lk_up;
+  logic        lk_dn;
+  logic        rst_n;
+  logic        reg_sel;
+  logic        reg_we;
+  logic [1:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic [15:0] reg_rdata;
+  logic        bias_en;
+  logic        preset_i;
+  logic        preset_lo;
+  logic        preset_hi;
+  logic        pfd_en;
+  logic        force_up;
+  logic        force_dn;
+  logic        gate;
+  logic        div_rstb;
+  logic [2:0]  band;
+  logic [3:0]  trim_p;
+  logic [3:0]  trim_i;
+  logic        lock;
+  logic        cal_fail;
+
+  // Split the sensed nodes
+  // ngspice maps the first node of a vector port to its highest bit.
+  assign {ref_clk, div_clk, q0, q1, lk_up, lk_dn} = sense;
+  assign drive = {bias_en, preset_i, preset_lo, preset_hi, pfd_en, force_up, force_dn, gate, div_rstb,
+                  band, trim_p, trim_i, lock, cal_fail};
+
+  lacus_ctrl ctrl (
+    .ref_clk  (ref_clk),
+    .rst_n    (rst_n),
+    .div_clk  (div_clk),
+    .q0       (q0),
+    .q1       (q1),
+    .lk_up    (lk_up),
+    .lk_dn    (lk_dn),
+    .bias_en  (bias_en),
+    .preset_i (preset_i),
+    .preset_lo(preset_lo),
+    .preset_hi(preset_hi),
+    .pfd_en   (pfd_en),
+    .force_up (force_up),
+    .force_dn (force_dn),
+    .gate     (gate),
+    .div_rstb (div_rstb),
+    .band     (band),
+    .trim_p   (trim_p),
+    .trim_i   (trim_i),
+    .lock     (lock),
+    .cal_fail (cal_fail),
+    .reg_sel  (reg_sel),
+    .reg_we   (reg_we),
+    .reg_addr (reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata)
+  );
+
+  // Release reset and write CONTROL once
+  // The write is set up before the first reference edge and held for one cycle, so the
+  // override codes and skip_cal are taken on that edge.
+  initial begin
+    rst_n = 1'b0;
+    reg_sel = 1'b0;
+    reg_we = 1'b0;
+    reg_addr = 2'd0;
+    reg_wdata = 16'd0;
+    #(RELEASE_PS * 1ps);
+    rst_n = 1'b1;
+    reg_sel = 1'b1;
+    reg_we = 1'b1;
+    reg_wdata = CONTROL;
+    @(posedge ref_clk);
+    @(negedge ref_clk);
+    reg_sel = 1'b0;
+    reg_we = 1'b0;
+    reg_wdata = 16'd0;
+  end
+
+endmodule
