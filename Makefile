@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all loop vco vco-fit model layout extract datasheet plots tables test pytest signoff clean
+.PHONY: all loop vco vco-fit model logic layout extract datasheet plots tables test pytest signoff clean
 
 all: tables
 
@@ -18,11 +18,17 @@ loop:
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 
+model: logic
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
+
 plots:
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) benches/plot_lock.py
 
-vco-fit model layout extract datasheet:
+vco-fit layout extract datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

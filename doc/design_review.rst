@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases by hand at the worst corner and reported only
 faults they could show. A second reading of the plan added cases 9 to 14. Cases 15 to 18 were found
-later in simulation and changed the plan, so they are entered here the same way. The table gives each failing
+later in simulation and changed the plan, so they are entered here the same way. Cases 19 to 25 come
+from a review of the first locked loop, read from its netlists, benches and sign-off report with the
+pump, bias and resistors re-simulated over temperature. Cases 26 and 27 were found while the model
+and the logic were built. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -32,27 +35,34 @@ the entry says so and the item stands in ``signoff/pending``.
      - Ip = 67 uA and Ii = 10 uA at the nominal trim code, with Rp, Cp and Ci kept. The crossover is
        2.0 MHz and the -3 dB point 2.8 MHz. Case 18 later raised Ii to 67 uA and Ci to 10.7 pF, which
        keeps Ii/Ci.
-     - Not covered yet. The ``model`` bench is not built.
+     - ``model`` bench at tt, ss and ff (``bandwidth_min_mhz``, ``bandwidth_max_mhz``, the -3 dB
+       point), and the model's pytest on a first-order loop, whose -3 dB point equals its crossover,
+       and a second-order loop of known phase margin.
    * - 3
      - A count of divided cycles resolves 31 MHz in a 128-cycle window, the forced swing at ss left the
        pump's compliance, and a binary trim steps by 10 to 13 % near the codes ss needs.
      - high
      - The TSPC chain is gated and read with the divided count, forcing is at one eighth of the nominal
        current, and the trim is geometric at 1.076 per code.
-     - The trim steps are measured by the ``pump`` bench. The gain count is not covered yet (no logic).
+     - The trim steps are measured by the ``pump`` bench. The gain count runs in lacus_ctrl and in the
+       model, whose ``trim_spread`` sweeps 20 window phases at 0.6 and 1.6 times the gain; the logic
+       bench checks the RTL's trim against the model's in every case.
    * - 4
      - A frequency-count lock detector reads 31 or 32 on a loop that slips cycles with vi on a rail, so
        lock never drops.
      - high
      - Phase-based detection from two kit flip-flops in the pfd that sample up and dn.
-     - pfd bench (``benches/pfd.py``). The logic's lock cases are not covered yet.
+     - pfd bench (``benches/pfd.py``), and the logic bench's cases of a loop held 60 MHz off, a 2 ns
+       phase step after lock and normal lock; the settling run's ``hybrid_lock_flag``.
    * - 5
      - With coarse counts a three-step search can end more than vi can reach from mid-range, and band 0
        is never counted, so cal_fail is decided wrongly at the ends.
      - high
      - Counts at 1 GHz resolution, a fourth count keeping the nearer band, and one more count with vi
        preset to the end of its range when the search ends at band 0 or 7.
-     - Not covered yet. The logic is not built.
+     - Logic bench cases with no band bracketing the target (too slow and too fast) and with the
+       target within one count of a band boundary. The cases just inside and outside band 0 and 7 and
+       the ss case with the MIM high are not run yet.
    * - 6
      - A single-type op-amp input pair is cut off at some vi in the window, so the integral pump's up and
        down currents part and the static phase error exceeds 40 ps.
@@ -65,7 +75,8 @@ the entry says so and the item stands in ``signoff/pending``.
        margin fell to 52.8 degrees.
      - medium
      - The loop values of case 2 keep 55 degrees there.
-     - Not covered yet. The crossing sweep of the model is not built.
+     - Not covered yet. The model's ``margin_sweep`` exists, but no parameter set has been measured at
+       the crossings.
    * - 8
      - The whole transistor loop at tt needs about 1.4 us of 4 GHz at 50 steps a cycle, 20 to 35 minutes,
        which does not fit beside the other runs.
@@ -84,14 +95,15 @@ the entry says so and the item stands in ``signoff/pending``.
      - The pfd samples up after each reference edge and dn after each divider edge. The sample is taken
        about 0.6 ns after the output rises (1.0 ns after the input edge at tt), because 0.6 ns after the
        input edge a locked loop's output is still inside its reset pulse.
-     - pfd bench with the divider 1 ns early and 1 ns late. The logic's cases are not covered yet.
+     - pfd bench with the divider 1 ns early and 1 ns late, and the logic bench's case of the divider
+       1 ns early in lock (lock drops and calibration restarts).
    * - 10
      - Nothing idles the PFD during calibration, so the proportional pump drives vp toward a rail during
        the band search and swamps the forcing current of the gain count.
      - high
      - The pfd has an enable that holds up and dn low, driven by the logic and released at loop closure.
      - pfd bench (enable low holds both outputs low). A band count and a gain count on transistors are
-       not covered yet.
+       not run yet.
    * - 11
      - Range and overlap measured with vp and vi swept from rail to rail include tuning that the locked
        loop cannot use, so they pass falsely.
@@ -105,19 +117,22 @@ the entry says so and the item stands in ``signoff/pending``.
      - high
      - The TSPC stages' active edge, reset state and decoding are stated in the divider and checked
        against the transistor chain for eight consecutive input counts.
-     - Divider bench (``benches/divider.py``). The logic's decode is not covered yet.
+     - Divider bench (``benches/divider.py --count``), and the logic bench's case with the TSPC bits
+       from the model at all eight phases of the divided clock.
    * - 13
      - The trim is set once at cold start, and warming from 27 to 125 C raises the loop gain about 1.5
        times, so the bandwidth leaves its limit while the loop stays locked.
      - medium
-     - Open. Either the pump current's temperature slope is compensated or the trim is updated in lock.
-     - Not covered yet. Listed in ``signoff/pending``.
+     - The pump current's slope is compensated in the bias and Kp's by vcm from a varactor replica
+       (cases 19, 22 and 23).
+     - ``model`` bench drift rows (see case 19).
    * - 14
      - The lock-time budget leaves out the analog start-up of bias, vcm and pumps, which no bench measures.
      - medium
      - The bias bench measures start-up at every corner. The sequencer's wait is to be set from the slowest
        result and included in the model's lock time.
-     - Bias bench (``benches/bias.py``) for start-up. The model's lock time is not covered yet.
+     - Bias bench for start-up, the start-up deck of bias, vcm and vi together (case 25), and the
+       model's ``lock_time_us``, which counts the sequencer's wait.
    * - 15
      - A pfet_01v8 varactor with its n-well on vdd inverts only when its gate falls about 0.85 V below the
        control node, so vp must pass 1.1 V before it tunes, and Kp at vcm is 64 MHz/V.
@@ -150,3 +165,82 @@ the entry says so and the item stands in ``signoff/pending``.
        makes every charge error of the pump 6.7 times smaller in time. The oscillator's own current on vi
        is not explained yet.
      - ``whole`` bench at tt (``lock_error_ps``).
+   * - 19
+     - The constant-gm pump current on its flat xhigh_po resistor is 48, 67 and 87 uA at -40, 27 and
+       125 C at tt, and Kp at vcm rises from 117 to 297 MHz/V between -40 and 125 C at ss. A loop trimmed
+       at cold start and warmed in lock runs at three to four times its bandwidth.
+     - high
+     - The constant-gm core sits on an n-diffusion and isolated p-well resistor pair that rises with
+       temperature, vcm follows a replica of the varactor, and Ci returns to vcm (cases 22 and 23). The
+       pump reference now moves 4.7, 8.0 and 9.2% end to end at tt, ss and ff, and Kp at vcm 5 to 9%.
+     - ``model`` bench drift rows (``drift_bandwidth_min_mhz``, ``drift_bandwidth_max_mhz``,
+       ``drift_phase_margin_deg``), with every block parameter measured at -40 and 125 C; ``bias`` bench
+       (``ibias_p_spread_pct``).
+   * - 20
+     - The tap feed sat in the vco parent and a synchroniser of about 40 transistors in the divider
+       parent, so those devices had no bench or layout key of their own.
+     - medium
+     - Parents hold only leaf instances and wire estimates. The tap feed is inside vco_core, and the
+       synchroniser and clock gate form the leaf clock_gate.
+     - ``clock_gate`` bench at tt, ss and ff (cut pulses, shortest gated pulses, gate latency), and the
+       leaf list of the sign-off configuration.
+   * - 21
+     - The TSPC output rises on input edges 1, 9 and 17, so a decode of 8 n_div + (8 - state) mod 8
+       over-reads by 8 in 7 of 8 phases and sends the search a band low.
+     - high
+     - lacus_ctrl and the model decode edges = 8 n_div - (4 div + 2 q1 + q0), and a search count of 64
+       cycles resolves 7.8 MHz at the oscillator.
+     - Divider bench's eight-count check on transistors, and the logic bench's case that drives the RTL
+       with TSPC bits from the model at all eight phases. The count on transistors through lacus_ctrl
+       is not run yet.
+   * - 22
+     - The lvt varactor is steepest at 1.3 to 1.7 V, above the pumps' balanced range on a 1.71 V supply,
+       so a vcm at the peak puts the gain count's forced points where the pump currents part.
+     - high
+     - vcm comes from an lvt pfet follower of the coil tap's level, about 0.3 V below the varactor's
+       steepest point, at most 1.263 V (ss, -40 C). The forcing is one quarter of the trimmed current
+       into Rp of 12.9 kohm (case 27), which keeps the forced points near 1.45 V or below.
+     - ``pump`` bench at vcm and across the forced swing at 1.71 V from -40 to 125 C; the ``lf`` bench
+       (vcm at -40, 27 and 125 C); the model reads the measured pump currents at the forced points.
+   * - 23
+     - With Ci to vss and a fixed preset, vi must travel about 0.23 V over temperature on top of the
+       search's residual, leaves the pumps' balanced range and slips.
+     - high
+     - Ci returns to vcm and the preset sets vi to vcm, so vi rides on the replica's slope.
+     - ``model`` bench ``drift_lock_held``: the locked large-signal loop along a ramp from -40 to 125 C
+       and back, and from 125 C, with vp and vi held where the pumps' currents agree within 5%.
+   * - 24
+     - A drift allowance of 25% added to the trim error and Ki across the lock window spans more than the
+       2 to 4 MHz window.
+     - high
+     - Trim error within 8% with quantisation, drift of Kp Ip Rp within 11% end to end at a fixed trim.
+     - ``model`` bench drift rows, evaluated with the trim at both edges of its error and Ki at both ends
+       of the lock window.
+   * - 25
+     - The vi preset shares Ci's charge with vcm, and a slow vcm buffer would still be recovering when
+       the search counts.
+     - medium
+     - vcm is driven by the replica follower at low impedance and the preset closes from reset. The
+       start-up deck shows vp as the slowest node, 1.41 us at ss and -40 C, because the idle
+       proportional pump pushes it while its replica loop starts, so the sequencer waits 250 reference
+       cycles (2.0 us).
+     - ``bias_startup`` bench (``startup_ns``) at every corner, with ss at -40 and 125 C, and the
+       model's ``lock_time_us``, which includes the wait.
+   * - 26
+     - With pfd_en raised one cycle after the divider's restart, the pfd missed the first reference edge
+       and the released divider's first edge set dn for most of a period, so the loop slipped a cycle
+       after closure.
+     - medium
+     - lacus_ctrl raises pfd_en in the restart cycle itself, so the first reference and divider edges
+       pair up.
+     - The logic bench's normal lock cases and the model's cold start.
+   * - 27
+     - The vp node holds 1.4 to 1.8 pF, not Cp's 0.40 pF, a pfd pulse delivers 1.27 times the DC current
+       times the skew, and Ki at vcm is 250 MHz/V, so the phase margin fell to 50 to 54 degrees and the
+       typical die trimmed to code 3 of 0 to 15.
+     - high
+     - Cp 0.10 pF, the pump's op-amp senses its output through a series resistor, Rp 12.9 kohm with the
+       forcing at one quarter, Ci 16.0 pF, and the model takes the node capacitances and pulse gains
+       from its own decks.
+     - ``model`` bench (``phase_margin_deg``, ``cp_pf``, ``pulse_gain_p``), and the model's
+       ``trim_spread``.
