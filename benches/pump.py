@@ -883,7 +883,7 @@ def evaluate(run_dir, log, trim, points=POINTS_V):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, help="mismatch sample, as SIGNOFF_SEED gives it")
     args = parser.parse_args()
     try:

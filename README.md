@@ -17,67 +17,117 @@ of the series drop that sets the tank's DC level, and it holds the tank's peak w
  ref 125 MHz ──►┌─────┐ up/dn (crossed) ┌──────┐ vp ┌──────────────────────────┐ tp/tn ┌────────┐ 4 GHz
                 │ pfd │────────────────►│ cp P │───►│ vco_core + coil          │──────►│ outbuf │──► 200 fF/side
             ┌──►└─────┘                 ┌──────┐ vi │  pair, bank b[2:0],      │       └────────┘
-            │      └───────────────────►│ cp I │───►│  varactors P and I       │
-            │                           └──────┘    │  tap fed from vosc       │
-            │   lf: Rp, Cp to vcm on vp; Ci on vi   └────────────┬─────────────┘
-            │                                    ┌───────────────▼─────────────┐
+            │      └───────────────────►│ cp I │───►│  varactors P and I,      │
+            │                           └──────┘    │  tap feed from vosc      │
+            │   lf: Rp, Cp and Ci to vcm,           └──────┬─────────────┬─────┘
+            │   vcm from a varactor replica on ct ◄────────┘ ct          │
+            │                                    ┌─────────────────────▼───────┐
             └──────────── div 125 MHz ◄──────────│ cml_div2 cml_div2 cml2cmos  │
-                                                 │ gate tspc_div2 x3           │
-   bias: constant-gm cell, vbn and the pump     └──────────────────────────────┘
-   references
+                                                 │ clock_gate tspc_div2 x3     │
+   bias: constant-gm cell, vbn and the pump     └──────────────┬──────────────┘
+   references                                                   │ div q1 q0
+   lacus_ctrl (ref_clk): start-up, band search, gain count, trim, lock, registers
 ```
 
 Frequency falls as vp or vi rises, so a reference that leads must lower both control nodes. The top
 level therefore drives the pumps' dn inputs from the pfd's up output and their up inputs from its dn
 output.
 
+The filter's common mode vcm is the source of an lvt pfet follower whose gate sits at 0.88 of the coil
+tap's level. It is the varactor's own device, so vcm follows the varactor's threshold over process,
+supply and temperature and sits about 0.3 V below its steepest point, where Kp is about 92% of its
+peak. Ci returns to vcm, and vi is preset to vcm, so vi rides on the same slope and the integral pump
+only carries the residual of the band search. The constant-gm bias sits on an n-diffusion and
+isolated p-well resistor pair, whose rise with temperature cancels most of the mobility's fall.
+
+After reset, lacus_ctrl waits for bias, vcm and vi, finds the band by a binary search of 1 GHz edge
+counts, measures the loop gain by forcing the proportional pump up and then down, picks the pump trim
+from a table, closes the loop on a reference edge and watches lock through the pfd's samplers. Its
+ports, registers and sequence are in `doc/logic.md`, and the loop model that mirrors it is described
+in `doc/model.md`.
+
 ## Results
 
 Every figure below comes from the transistor schematics with junction areas and estimated wire
-loads. No block is drawn yet, so no figure is from an extracted layout, and the z-domain model is not
-built yet. Each figure names the bench that made it. Bench runs are `signoff sim signoff/lacus.toml
-BENCH --corner C` or the bench script itself with `--corner C`.
+loads, or from the z-domain model with parameters that the `model` bench measures on those
+schematics at the same corner. No block is drawn yet, so no figure is from an extracted layout.
+Unless a line says otherwise, the figures are those of `signoff run signoff/lacus.toml` run by
+`.ci/run` on a clean clone of revision 847fc76 on eight cores. Bench runs are `signoff sim
+signoff/lacus.toml BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.650 | 3.470 | 3.812 | `vco` bench, schematic |
-| Highest frequency, same window | at least 4.10 GHz | 4.353 | 4.200 | 4.476 | `vco` bench, schematic |
-| Smallest overlap of adjacent bands | at least 30% of a step | 120 | 139 | 115 | `vco` bench, schematic |
-| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.838 | 1.750 | 1.924 | `vco` bench, schematic |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 9.9 | 10.6 | 5.3 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 10.7 to 44.8, 1 over | | | `pump` bench, schematic |
-| Settled phase error, whole transistor loop | at most 40 ps | 3.5 | | | `whole` bench, schematic |
-| Power of both rails in lock | at most 36 mW | 15.2 | | | `whole` bench, schematic |
+| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.654 | 3.480 | 3.817 | `vco` bench, schematic |
+| Highest frequency, same window | at least 4.10 GHz | 4.366 | 4.228 | 4.486 | `vco` bench, schematic |
+| Smallest overlap of adjacent bands | at least 30% of a step | 122 | 140 | 116 | `vco` bench, schematic |
+| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.839 | 1.751 | 1.925 | `vco` bench, schematic |
+| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.68 to 2.85 | 2.71 to 2.93 | 2.82 to 2.94 | `model` bench, model |
+| Phase margin after trim | at least 55 deg | 66.3 | 68.8 | 63.4 | `model` bench, model |
+| Lock from cold start | at most 10 us | 8.74 | 8.89 | 8.50 | `model` bench, model |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 1.74 to 3.56 | 1.86 to 3.36 | 1.61 to 3.88 | `model` bench, model, **unmet** |
+| Phase margin, same | at least 55 deg | 61.7 | 64.9 | 55.9 | `model` bench, model |
+| Lock held along a ramp from -40 to 125 C and back | 1 | 1 | 1 | 1 | `model` bench, model |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 14.3 | 9.3 | 15.2 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 15.5 to 56.9 in 9 samples, 1 over, 1 not finished | | | `pump` bench, schematic, **unmet** |
+| Settled phase error, settling run with lacus_ctrl | at most 40 ps | 5.6 | 14.5 | 5.9 | `loop` bench, schematic with the oscillator and divider fitted |
+| Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
+| Model against the settling run, phase-step response | at most 20% | 8.2 | 10.2 | 8.5 | `loop` bench, model and schematic |
+| Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, schematic |
+| Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, schematic |
+| Settled phase error, whole transistor loop | at most 40 ps | 29.1 | | | `whole` bench, schematic |
+| Power of both rails in lock | at most 36 mW | 14.9 | | | `whole` bench, schematic |
+| Model against the whole transistor loop | at most 20% | 13.6 | | | `whole` bench, model and schematic |
+| Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench, RTL in Icarus around the model |
 
-All figures in the table, and those below it, are those of `signoff run signoff/lacus.toml`, run by
-`.ci/run` on a clean clone of revision 73f462e held to two cores (the later revisions change
-documents, comments and a divider-bench helper that the sign-off run does not call), on the schematic
-netlists. A later `.ci/run` on a clean clone of 0e6e1a4, on all eight cores, printed the same eight
-figures; its whole bench took 17.9 CPU minutes. In that run's `vco` bench the oscillator's gains at
-vcm are 291, 297 and 301 MHz/V for vp and 163, 166 and 168 MHz/V for vi at tt, ss and ff, with one sign
-of df/dv over the rail-to-rail sweep in every band, and band steps of 72 to 77 MHz.
+Two rows are unmet and stand in `signoff/pending` with their reasons. The drift of Kp Ip Rp in band 3
+over -40 to 125 C is 16.1, 13.8 and 26.2% at tt, ss and ff against the 11% that the bandwidth window
+leaves for it, so a loop trimmed at one end of the range runs below 2 MHz at the other. One of ten
+mismatch samples of the cascode pump gives 56.9 ps of static phase error, and sample 2 did not finish:
+the second deck of its offset search ran for the bench's whole 20 minutes.
 
-The whole loop at tt starts from band 3 and trim code 9, with vi from a short settling run of its own
-and a 300 ps phase error. In the sign-off run it came within 40 ps after 0.25 us and settled to 3.5 ps
-(largest error over the last ten reference cycles of a 0.40 us run) in 21.1 CPU minutes, on two cores
-shared with the other benches (`whole` bench, `benches/loop.py whole --corner tt`). The run ends once
-settled or after 125 reference cycles, whichever comes first.
+The model's parameters at each corner are measured by the `model` bench: vcm 1.125, 1.020 and
+1.198 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.60, 0.59 and 0.62 pF (of which the filter's
+Cp is 0.10, 0.12 and 0.09 pF), the whole vi node 17.5, 19.5 and 15.5 pF, the proportional pump at
+trim code 9 67.2, 52.4 and 77.2 uA, and a pulse gain of 1.27 to 1.28, the charge that the transistor
+pfd and pumps deliver in a cycle over the DC current times the skew. In the `vco` bench the
+oscillator's gains at vcm are 296, 303 and 288 MHz/V for vp and 249, 256 and 242 MHz/V for vi at tt,
+ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band and band steps of 71 to
+77 MHz. Kp at vcm moves by 5 to 9% from -40 to 125 C at each corner (`benches/vco.py --corner C
+--temp T`), where it moved 2.5 times with vcm at half the supply.
 
-The rows of the model (bandwidth, phase margin, lock time), the fit of the oscillator equations, the
-jitter estimate, the reference spur, the settling and ten-cycle runs at every corner, the logic and its
-flow are not built yet. They stand in `signoff/pending` with their reasons.
+The `loop` bench fits a behavioural oscillator and divider to open-loop pilots of the whole transistor
+deck at the corner, then runs the transistor pfd, pumps, filter and bias with lacus_ctrl in Icarus
+through ngspice's d_cosim, started from preset codes with the divider 300 ps ahead. The same bench
+runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
+starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
+at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
+settled to 29.1 ps, the largest error over the last ten reference cycles, in 13.2 CPU minutes. The
+first loop had settled to 3.5 ps on the first-cut blocks. The repaired blocks leave a static error of
+about -29 ps (divider ahead), which the pump bench's 14.3 ps with the pfd and pumps alone does not
+explain, and which is not traced yet.
 
-The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, from the `vco` bench of the sign-off run
-by `benches/plot_tuning.py`) and the lock transient of the whole transistor loop at tt
-(`doc/plots/lock_tt.png`, from the `whole` bench of the sign-off run by `benches/plot_lock.py`) are the
-project's two plots.
+The block benches that no row reads were run by hand on the final cells: the pump references over
+temperature (`benches/bias.py`) move 4.7, 8.0 and 9.2% end to end at tt, ss and ff; the start-up deck
+of bias, vcm and vi (`benches/bias.py --startup`) settles in 1.41 us at ss and -40 C on the pump of
+its run, which is why lacus_ctrl waits 2.0 us; the filter (`benches/lf.py`) keeps vcm between 0.96
+and 1.26 V over every corner and temperature; the clock gate (`benches/clock_gate.py`) cuts no pulse
+at tt, ss or ff. The pump bench's compliance run (`benches/pump.py --corner C`) keeps both forced
+points of the gain count at or below 1.434 V, at least 0.17 V inside the range where the pumps'
+currents agree on a 1.71 V supply.
+
+The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, by `benches/plot_tuning.py` from
+a run of `benches/vco.py --corner tt`), the lock transient of the whole transistor loop at tt
+(`doc/plots/lock_tt.png`, by `benches/plot_lock.py`) and the model against that run
+(`doc/plots/model_step_tt.png`, by `benches/plot_model.py`) are the project's plots. The two loop
+plots come from a run of `benches/loop.py whole --corner tt` on the same cells as the sign-off run,
+which printed the same 29.1 ps, 14.9 mW and 13.6%.
 
 ## Using it
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3.11 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list, which is not a sign-off.
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Icarus Verilog, Python 3.11 with the
+packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, which is not a sign-off.
 
 To set up and run the whole transistor loop at the default corner (tt):
 
@@ -87,26 +137,33 @@ To pass the tests (pytest, then `signoff run` on each configuration in `signoff/
 
     make test
 
-Other targets are `make vco CORNER=ss` for the oscillator bench at one corner and `make tables` for
-the gm/ID tables. The targets `vco-fit`, `model`, `layout`, `extract` and `datasheet` are not built yet
-and exit with a message saying so.
+Other targets are `make vco CORNER=ss` for the oscillator bench at one corner, `make model
+CORNER=ss` for the logic bench and then the model bench at one corner, `make logic` for the logic
+bench alone and `make tables` for the gm/ID tables. The default trim table in
+`rtl/lacus_trim_table.svh` is generated from `tests/cases/blocks_tt.json` by `python3 -m lacus.model
+--trim-table`, and the three parameter sets in `tests/cases/` by `python3 benches/model.py --corner C
+--write-blocks tests/cases/blocks_C.json`. The targets `vco-fit`, `layout`, `extract` and `datasheet`
+are not built yet and exit with a message saying so.
 
 ## Blocks
 
 | Block | File | What it is |
 |---|---|---|
-| vco_core | `cells/vco_core.spice` | tail-less nfet_01v8 pair, 3-bit cap_mim_m3_1 bank with nfet switches, inversion-mode pfet varactors with n-wells on vdd |
+| vco_core | `cells/vco_core.spice` | tail-less nfet_01v8 pair, 3-bit cap_mim_m3_1 bank with nfet switches, inversion-mode pfet_01v8_lvt varactors with n-wells on vdd, tap feed from vosc |
 | coil | `cells/coil.spice` | pi model, Q = 10 at 4 GHz, never drawn |
 | cml_div2 | `cells/cml_div2.spice` | CML divide-by-two, clocked from the tank through coupling capacitors |
 | cml2cmos | `cells/cml2cmos.spice` | 1 GHz CML to rail-to-rail |
+| clock_gate | `cells/clock_gate.spice` | synchroniser and latch-based gate of the TSPC chain's 1 GHz clock |
 | tspc_div2 | `cells/tspc_div2.spice` | TSPC divide-by-two, rising edge, reset to 0 |
 | pfd | `cells/pfd.spice` | tristate detector of kit flip-flops with an enable and two lock samplers |
 | opamp | `cells/opamp.spice` | complementary-input folded cascode for the pumps' replica loops |
-| cp | `cells/cp.spice` | replica-biased pump with a geometric 4-bit trim and forcing at one eighth |
-| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vss, vcm divider, vi preset switch |
-| bias | `cells/bias.spice` | constant-gm cell with start-up, vbn and the two pump references |
+| cp | `cells/cp.spice` | replica-biased cascode pump with a geometric 4-bit trim, forcing at one quarter, op-amp sensing through a series resistor |
+| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet follower of the coil tap's level, vi presets to vcm and to each end of its range |
+| bias | `cells/bias.spice` | constant-gm cell on an n-diffusion and p-well resistor pair with start-up, vbn and the two pump references |
 | outbuf | `cells/outbuf.spice` | CML buffer into 200 fF per side |
+| lacus_ctrl | `rtl/lacus_ctrl.sv` and `rtl/ctrl_*.sv` | calibration and lock logic on ref_clk, synthesisable SystemVerilog |
 
-The parents `cells/vco.spice` (core, coil and the tap feed), `cells/divider.spice` and
-`cells/lacus.spice` are included by the benches. Design failures met on the way, with their causes
-and fixes, are in `doc/notes/`. The review of the plan is in `doc/design_review.rst`.
+The parents `cells/vco.spice` (core and coil), `cells/divider.spice` and `cells/lacus.spice` are
+included by the benches and hold only leaf instances and wire estimates. Design failures met on the
+way, with their causes and fixes, are in `doc/notes/`. The review of the plan is in
+`doc/design_review.rst`.

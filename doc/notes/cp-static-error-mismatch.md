@@ -18,3 +18,11 @@ The source of the spread is not yet found. With up and dn both on, the DC mismat
 The cascode costs headroom at the top of the range. On a 1.71 V supply at ss and 125 C, the top of the balanced range fell from 1.591 to 1.557 V on the earlier bias, and a 16 um cascode gave only 1.522 V, so the cascode is 24 um wide (pump compliance deck at ss, run folder build/runs/pump_cascode/comp).
 
 The cell was changed after both sets, with forcing at one quarter and a resistor in front of the op-amp's sensing input. Neither changes the held-output offset deck at DC, but the added resistor changes the order of the mismatch draws, and the ten samples have not been run on that cell.
+
+## Sign-off run of the final pump
+
+With the forcing at one quarter and the op-amp sensing through its series resistor, the ten samples
+of the sign-off run at tt (revision 847fc76) gave 56.9 ps in sample 1 and 15.5 to 32.8 ps in eight
+others. Sample 2 did not finish. The first deck of its offset search took 112 s, and the second ran for
+the rest of the bench's 20 minutes without writing its log, so the search was cut by the time-out.
+Neither the 56.9 ps nor the stall has been traced yet.
