@@ -678,4 +678,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
+    sys.exit(status)

@@ -69,6 +69,12 @@ def run(deck_text, run_dir, name="deck", timeout=None):
     return log, seconds
 
 
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
+
+
 def figures(log):
     """Every 'name = number' line of a log."""
     found = {}
