@@ -223,7 +223,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - vcm is driven by the replica follower at low impedance and the preset closes from reset. The
        start-up deck shows vp as the slowest node, 1.41 us at ss and -40 C, because the idle
        proportional pump pushes it while its replica loop starts, so the sequencer waits 250 reference
-       cycles (2.0 us).
+       cycles (2.0 us). With the pump's op-amp sensing through its series resistor (case 27) vp settles
+       in 1.04 us there.
      - ``bias_startup`` bench (``startup_ns``) at every corner, with ss at -40 and 125 C, and the
        model's ``lock_time_us``, which includes the wait.
    * - 26

@@ -108,8 +108,8 @@ explain, and which is not traced yet.
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
 temperature (`benches/bias.py`) move 4.7, 8.0 and 9.2% end to end at tt, ss and ff; the start-up deck
-of bias, vcm and vi (`benches/bias.py --startup`) settles in 1.41 us at ss and -40 C on the pump of
-its run, which is why lacus_ctrl waits 2.0 us; the filter (`benches/lf.py`) keeps vcm between 0.96
+of bias, vcm and vi (`benches/bias.py --startup`) settles in 1.41 us at ss and -40 C with the pump before
+its sensing resistor and in 1.04 us with it, and lacus_ctrl waits 2.0 us; the filter (`benches/lf.py`) keeps vcm between 0.96
 and 1.26 V over every corner and temperature; the clock gate (`benches/clock_gate.py`) cuts no pulse
 at tt, ss or ff. The pump bench's compliance run (`benches/pump.py --corner C`) keeps both forced
 points of the gain count at or below 1.434 V, at least 0.17 V inside the range where the pumps'
