@@ -16,7 +16,7 @@ Cw5 ck1 vss 2f $ wire estimate, converter to the clock gate
 Cw6 ckg vss 2f $ wire estimate, clock gate to the first TSPC stage
 
 * TSPC stages, 1 GHz to 125 MHz
-Xtspc1 ckg q0 rstb vdd vss tspc_div2
-Xtspc2 q0 q1 rstb vdd vss tspc_div2
-Xtspc3 q1 div rstb vdd vss tspc_div2
+Xtspc1 ckg q0 rstb vdd vss tspc_div2 $ first TSPC stage on the gated 1 GHz clock, its q0 read by the logic
+Xtspc2 q0 q1 rstb vdd vss tspc_div2 $ second stage, its q1 read by the logic
+Xtspc3 q1 div rstb vdd vss tspc_div2 $ third stage, the 125 MHz div to the pfd and the logic counter
 .ends divider
