@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all loop vco vco-fit model logic layout extract datasheet plots tables test pytest signoff clean
+.PHONY: all loop calibrate vco vco-fit model logic layout extract datasheet plots tables test pytest signoff clean
 
 all: tables
 
@@ -17,6 +17,10 @@ loop:
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+# band and gain counts on the transistor top level through lacus_ctrl, at tt (about 3 CPU hours)
+calibrate:
+	$(PYTHON) benches/calibrate.py
 
 model: logic
 	$(PYTHON) benches/model.py --corner $(CORNER)

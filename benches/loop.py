@@ -347,8 +347,12 @@ def control_word(band, trim):
     return word
 
 
-def compile_logic(run_dir, band, trim):
-    """lacus_ctrl and the bench wrapper compiled for Icarus, with the CONTROL word to write."""
+def compile_logic(run_dir, band, trim, control=None):
+    """lacus_ctrl and the bench wrapper compiled for Icarus, with the CONTROL word to write.
+
+    The word is both overrides with skip_cal, unless control gives another.
+    """
+    control = control_word(band, trim) if control is None else control
     sources = sorted(RTL.glob("*.sv"))
     package = RTL / "lacus_pkg.sv"
     if package not in sources or not (RTL / "lacus_ctrl.sv").exists():
@@ -356,7 +360,7 @@ def compile_logic(run_dir, band, trim):
     sources = [package] + [source for source in sources if source != package]
     output = pathlib.Path(run_dir) / "logic.vvp"
     command = ["iverilog", "-g2012", "-I", str(RTL), "-s", "loop_logic", "-o", str(output),
-               "-P", f"loop_logic.CONTROL={control_word(band, trim)}",
+               "-P", f"loop_logic.CONTROL={control}",
                "-P", f"loop_logic.RELEASE_PS={RESET_RELEASE_PS}", str(LOGIC_WRAPPER)] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -93,4 +93,16 @@ module loop_logic #(
     reg_wdata = 16'd0;
   end
 
+  // Report each finished count and each state change in the simulator's log
+  // At a reference edge the flops have not yet taken their new values, so the line shows the count
+  // and the decision of the window that ends on that edge.
+  always @(posedge ref_clk) begin
+    if (ctrl.count_done)
+      $display("lacus_ctrl: count_done at %0.3f ns state %0d band %0d edges %0d difference %0d trim_code %0d",
+               $realtime, ctrl.state, ctrl.band, ctrl.edges, ctrl.difference, ctrl.trim_code);
+  end
+
+  always @(ctrl.state)
+    $display("lacus_ctrl: state %0d at %0.3f ns band %0d trim %0d", ctrl.state, $realtime, ctrl.band, ctrl.trim);
+
 endmodule

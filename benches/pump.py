@@ -473,7 +473,10 @@ def offset_deck_text(header, cells, extra, skews, seed=None, cycles=OFFSET_CYCLE
             "",
         ]
         meters += [f"i(Vmi{tag})", f"i(Vmp{tag})"]
-    control = [".option method=trap", ".control",
+    # Gear integration: with trapezoidal steps one mismatch sample at tt held its step near 6 ps with
+    # repeated Newton failures after a divider edge and did not finish in 20 minutes (note on the
+    # stalled offset deck).
+    control = [".option method=gear", ".control",
                f"tran {OFFSET_STEP_PS}p {stop_ns:.4f}n 0 {OFFSET_STEP_PS}p",
                f"wrdata {name}.txt {' '.join(meters)}",
                ".endc", ".end"]

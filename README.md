@@ -101,10 +101,11 @@ through ngspice's d_cosim, started from preset codes with the divider 300 ps ahe
 runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
 starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
 at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
-settled to 29.1 ps, the largest error over the last ten reference cycles, in 13.2 CPU minutes. The
-first loop had settled to 3.5 ps on the first-cut blocks. The repaired blocks leave a static error of
-about -29 ps (divider ahead), which the pump bench's 14.3 ps with the pfd and pumps alone does not
-explain, and which is not traced yet.
+printed 29.1 ps, the largest error over the last ten reference cycles, in 13.2 CPU minutes. That
+figure is not a static error: the run stops one check after the error first stays inside 40 ps, and
+on the repaired blocks that falls at the bottom of the step's undershoot (-29.1 ps, turning back at
+-28.5 ps), where the first-cut loop, slower, had decayed to 3.5 ps (note on the whole loop's error
+figure). The settled error with the lock flag held is the settling run's, 5.6 ps at tt.
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
 temperature (`benches/bias.py`) move 4.7, 8.0 and 9.2% end to end at tt, ss and ff; the start-up deck
