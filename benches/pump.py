@@ -473,10 +473,11 @@ def offset_deck_text(header, cells, extra, skews, seed=None, cycles=OFFSET_CYCLE
             "",
         ]
         meters += [f"i(Vmi{tag})", f"i(Vmp{tag})"]
-    # Gear integration: with trapezoidal steps one mismatch sample at tt held its step near 6 ps with
-    # repeated Newton failures after a divider edge and did not finish in 20 minutes (note on the
+    # Trapezoidal steps with xmu = 0.4, which damps the point-to-point ringing of plain trapezoidal
+    # steps: plain, one mismatch sample at tt rang in the pfd's delay cells after a divider edge and
+    # did not finish in 20 minutes, and Gear's method took 14 minutes for one deck at ss (note on the
     # stalled offset deck).
-    control = [".option method=gear", ".control",
+    control = [".option method=trap xmu=0.4", ".control",
                f"tran {OFFSET_STEP_PS}p {stop_ns:.4f}n 0 {OFFSET_STEP_PS}p",
                f"wrdata {name}.txt {' '.join(meters)}",
                ".endc", ".end"]

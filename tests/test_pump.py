@@ -289,8 +289,8 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps():
     assert "Vhold1p5 hold1p5 0 dc 1.5" in deck and "Vhold_p hold_p 0 {vdd/2}" in deck
     assert deck.count(" sky130_fd_sc_hd__inv_1") == 4 and deck.count(" bias\n") == 2
     assert ".options seed=3" in deck and ".include extra.spice" in deck
-    print("the offset deck integrates with gear, where trapezoidal steps stalled one mismatch sample")
-    assert "1.8" not in deck and ".option method=gear" in deck
+    print("the offset deck damps trapezoidal ringing, which stalled one mismatch sample")
+    assert "1.8" not in deck and ".option method=trap xmu=0.4" in deck
     assert "wrdata offset.txt i(Vmi0p6) i(Vmp0p6) i(Vmi1p5) i(Vmp1p5)" in deck
     with pytest.raises(ValueError):
         pump.offset_deck_text("h", "c", None, {0.6: [0.0, 30.0], 0.9: [0.0]})
