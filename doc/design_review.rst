@@ -102,8 +102,10 @@ the entry says so and the item stands in ``signoff/pending``.
        the band search and swamps the forcing current of the gain count.
      - high
      - The pfd has an enable that holds up and dn low, driven by the logic and released at loop closure.
-     - pfd bench (enable low holds both outputs low). A band count and a gain count on transistors are
-       not run yet.
+     - pfd bench (enable low holds both outputs low), and the gain count on the transistor top level at
+       tt with lacus_ctrl through d_cosim (``benches/calibrate.py gain``, run once outside CI): with the
+       pfd held idle by en the forced points sit at 1.344 and 0.908 V, the counts are 2026 and 2094
+       against the model's 2022.2 and 2087.1, and the trim code is 11 as in the model.
    * - 11
      - Range and overlap measured with vp and vi swept from rail to rail include tuning that the locked
        loop cannot use, so they pass falsely.
@@ -191,8 +193,10 @@ the entry says so and the item stands in ``signoff/pending``.
      - lacus_ctrl and the model decode edges = 8 n_div - (4 div + 2 q1 + q0), and a search count of 64
        cycles resolves 7.8 MHz at the oscillator.
      - Divider bench's eight-count check on transistors, and the logic bench's case that drives the RTL
-       with TSPC bits from the model at all eight phases. The count on transistors through lacus_ctrl
-       is not run yet.
+       with TSPC bits from the model at all eight phases. On the whole transistor top level at tt
+       (``benches/calibrate.py``, run once outside CI) the eight-count check decodes 0 to 9 single
+       edges without error through all eight states, and the first band count through lacus_ctrl reads
+       506 edges, equal to the gated edges in the waveform and to their decode (model 504.0).
    * - 22
      - The lvt varactor is steepest at 1.3 to 1.7 V, above the pumps' balanced range on a 1.71 V supply,
        so a vcm at the peak puts the gain count's forced points where the pump currents part.

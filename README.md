@@ -52,7 +52,7 @@ Every figure below comes from the transistor schematics with junction areas and 
 loads, or from the z-domain model with parameters that the `model` bench measures on those
 schematics at the same corner. No block is drawn yet, so no figure is from an extracted layout.
 Unless a line says otherwise, the figures are those of `signoff run signoff/lacus.toml` run by
-`.ci/run` on a clean clone of revision 847fc76 on eight cores. Bench runs are `signoff sim
+`.ci/run` on a clean clone of revision 0eab76a on eight cores. Bench runs are `signoff sim
 signoff/lacus.toml BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
@@ -67,8 +67,8 @@ signoff/lacus.toml BENCH --corner C` or the bench script itself with `--corner C
 | Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 1.74 to 3.56 | 1.86 to 3.36 | 1.61 to 3.88 | `model` bench, model, **unmet** |
 | Phase margin, same | at least 55 deg | 61.7 | 64.9 | 55.9 | `model` bench, model |
 | Lock held along a ramp from -40 to 125 C and back | 1 | 1 | 1 | 1 | `model` bench, model |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 14.3 | 9.3 | 15.2 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 15.5 to 56.9 in 9 samples, 1 over, 1 not finished | | | `pump` bench, schematic, **unmet** |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.9 | 11.6 | 16.7 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 12.5 to 60.3, 1 over | | | `pump` bench, schematic, **unmet** |
 | Settled phase error, settling run with lacus_ctrl | at most 40 ps | 5.6 | 14.5 | 5.9 | `loop` bench, schematic with the oscillator and divider fitted |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
 | Model against the settling run, phase-step response | at most 20% | 8.2 | 10.2 | 8.5 | `loop` bench, model and schematic |
@@ -82,8 +82,10 @@ signoff/lacus.toml BENCH --corner C` or the bench script itself with `--corner C
 Two rows are unmet and stand in `signoff/pending` with their reasons. The drift of Kp Ip Rp in band 3
 over -40 to 125 C is 16.1, 13.8 and 26.2% at tt, ss and ff against the 11% that the bandwidth window
 leaves for it, so a loop trimmed at one end of the range runs below 2 MHz at the other. One of ten
-mismatch samples of the cascode pump gives 56.9 ps of static phase error, and sample 2 did not finish:
-the second deck of its offset search ran for the bench's whole 20 minutes.
+mismatch samples of the cascode pump gives 60.3 ps of static phase error, set at vi 1.5 V; the other
+nine give 12.5 to 34.8 ps. The offset decks now integrate with damped trapezoidal steps, because with
+plain ones sample 2 stalled for 20 minutes (note on the stalled offset deck); the method alone moves
+a zero-charge skew by up to 7 ps.
 
 The model's parameters at each corner are measured by the `model` bench: vcm 1.125, 1.020 and
 1.198 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.60, 0.59 and 0.62 pF (of which the filter's
@@ -101,11 +103,30 @@ through ngspice's d_cosim, started from preset codes with the divider 300 ps ahe
 runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
 starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
 at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
-printed 29.1 ps, the largest error over the last ten reference cycles, in 13.2 CPU minutes. That
+printed 29.1 ps, the largest error over the last ten reference cycles, in 14.4 CPU minutes. That
 figure is not a static error: the run stops one check after the error first stays inside 40 ps, and
 on the repaired blocks that falls at the bottom of the step's undershoot (-29.1 ps, turning back at
 -28.5 ps), where the first-cut loop, slower, had decayed to 3.5 ps (note on the whole loop's error
 figure). The settled error with the lock flag held is the settling run's, 5.6 ps at tt.
+
+The calibration counts were run once on the whole transistor top level at tt, outside CI, with
+lacus_ctrl in Icarus through d_cosim (`make calibrate`, that is `benches/calibrate.py` of revision
+2da9135, whose cells are those of 0eab76a; 2.5, 31.0 and 143.3 CPU minutes for its three runs).
+Each run starts with the bias on and vi at vcm from the operating point, since the start-up is
+measured by the bias bench, and the reference runs at 1 GHz through the first 240 edges of the
+logic's start-up wait; every count window runs at 125 MHz.
+
+| Count at tt | lacus_ctrl | Gated 1 GHz edges in the waveform | Decoded from q0, q1, div | Model |
+|---|---|---|---|---|
+| Eight-count check, the gate opened for one edge at a time, 0 to 9 edges | | 9 single edges, all eight states | 0 decode errors | |
+| First band count of the search, band 4, 64 cycles | 506 | 506 | 506 | 504.0 |
+| Gain count, band 3, proportional pump forced up, 256 cycles | 2026 | 2026 | 2026 | 2022.2 |
+| Gain count, forced down | 2094 | 2094 | 2094 | 2087.1 |
+| Count difference D and trim code | 68, code 11 | | | 64.8, code 11 |
+
+Band 4 runs at 3.951 GHz with vp and vi at vcm, below the target, so the logic and the model both
+clear its bit. The forced points sit at 1.344 and 0.908 V against the model's 1.342 and 0.911 V, and
+the transistor D is 4.9% above the model's, inside the trim's 8% error budget.
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
 temperature (`benches/bias.py`) move 4.7, 8.0 and 9.2% end to end at tt, ss and ff; the start-up deck
@@ -140,7 +161,9 @@ To pass the tests (pytest, then `signoff run` on each configuration in `signoff/
 
 Other targets are `make vco CORNER=ss` for the oscillator bench at one corner, `make model
 CORNER=ss` for the logic bench and then the model bench at one corner, `make logic` for the logic
-bench alone and `make tables` for the gm/ID tables. The default trim table in
+bench alone, `make calibrate` for the calibration counts on the transistor top level at tt (about
+three CPU hours, its three runs one after another) and `make tables` for the gm/ID tables. The
+default trim table in
 `rtl/lacus_trim_table.svh` is generated from `tests/cases/blocks_tt.json` by `python3 -m lacus.model
 --trim-table`, and the three parameter sets in `tests/cases/` by `python3 benches/model.py --corner C
 --write-blocks tests/cases/blocks_C.json`. The targets `vco-fit`, `layout`, `extract` and `datasheet`
