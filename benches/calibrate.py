@@ -124,16 +124,7 @@ class Top:
         full = {"ref": "ref", "op": "op", "on": "on", "div": "div", "lk_up": "lk_up", "lk_dn": "lk_dn",
                 "q0": "q0", "q1": "q1", "en": "vdd", "vdd": "vdd", "vosc": "vosc", "vss": "0"}
         full.update(nets)
-        return [
-            bench.instance("Xpll", "lacus", full),
-            "Cop op 0 200f",
-            "Con on 0 200f",
-            "Clk_up lk_up 0 5f $ logic input estimate",
-            "Clk_dn lk_dn 0 5f $ logic input estimate",
-            "Cq0 q0 0 5f $ logic input estimate",
-            "Cq1 q1 0 5f $ logic input estimate",
-            "Cdiv div 0 5f $ logic counter input estimate",
-        ]
+        return [bench.instance("Xpll", "lacus", full)] + bench.top_loads()
 
     def tail(self, name, stop, stops):
         """Start state, options and the control block writing the saved vectors at each stop."""
@@ -210,7 +201,10 @@ class Record:
 
 
 def run(top, name, lines, stop):
-    """Run a deck in chunks and keep its record in the run folder; with --reuse, read that record."""
+    """Run a deck, which writes its vectors once at the end, and keep its record in the run folder.
+
+    With --reuse, the record of an earlier run is read instead.
+    """
     saved = top.run_dir / f"{name}_record.npz"
     log_path = top.run_dir / f"{name}.log"
     record = Record(top.vdd)

@@ -323,8 +323,12 @@ def whole_lines(force_up):
     for index, bit in enumerate(code_bits(TRIM, 4)):
         nets[f"tp{index}"] = level(bit)
         nets[f"ti{index}"] = level(bit)
+    return [instance("Xpll", "lacus", nets)] + top_loads()
+
+
+def top_loads():
+    """Loads of the top level's outputs: 200 fF a side on the forwarded clock, the logic's inputs."""
     return [
-        instance("Xpll", "lacus", nets),
         "Cop op 0 200f",
         "Con on 0 200f",
         "Clk_up lk_up 0 5f $ logic input estimate",

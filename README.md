@@ -109,7 +109,7 @@ on the repaired blocks that falls at the bottom of the step's undershoot (-29.1 
 -28.5 ps), where the first-cut loop, slower, had decayed to 3.5 ps (note on the whole loop's error
 figure). The settled error with the lock flag held is the settling run's, 5.6 ps at tt.
 
-The calibration counts were run once on the whole transistor top level at tt, outside CI, with
+The calibration counts were run once on the whole transistor top level (schematic) at tt, outside CI, with
 lacus_ctrl in Icarus through d_cosim (`make calibrate`, that is `benches/calibrate.py` of revision
 2da9135, whose cells are those of 0eab76a; 2.5, 31.0 and 143.3 CPU minutes for its three runs).
 Each run starts with the bias on and vi at vcm from the operating point, since the start-up is
