@@ -2,12 +2,13 @@
 
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all loop calibrate vco vco-fit model logic layout extract datasheet plots tables test pytest signoff clean
+.PHONY: all loop calibrate vco core vco-fit model logic layout extract layout-plot datasheet plots tables test pytest signoff clean
 
-all: tables
+all: tables extract
 
 tables:
 	$(PYTHON) -m lacus.gmid
@@ -17,6 +18,9 @@ loop:
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+core:
+	$(PYTHON) benches/core.py --corner $(CORNER)
 
 # band and gain counts on the transistor top level through lacus_ctrl, at tt (about 3 CPU hours)
 calibrate:
@@ -32,14 +36,29 @@ plots:
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) benches/plot_lock.py
 
-vco-fit layout extract datasheet:
+# drawn oscillator core, its extracted netlist and its plot
+layout:
+	$(PYTHON) layout/vco_core.py
+
+extract: layout
+	signoff extract signoff/vco_core.toml
+	$(PYTHON) layout/merge.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# oscillator equations refitted to ngspice at tt
+vco-fit:
+	$(PYTHON) benches/fit.py --corner tt
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -21,10 +21,10 @@ Ren_enable en_src_enable en_enable 1k
 Cw2 en_enable 0 5f $ wire estimate
 
 * power-on copy
-* The tap sits at 0.88 of vosc while the oscillator runs, so a divided vosc behind the tap feed
+* The tap sits at 0.87 of vosc while the oscillator runs, so a divided vosc behind the tap feed
 * stands in for the running tank.
-Vtap_power tapfeed_power 0 PWL(0 0 100n {0.88*vosc})
-XRt_power tapfeed_power ct_power sky130_fd_pr__res_generic_po w=10 l=4.6 $ tap feed of the oscillator
+Vtap_power tapfeed_power 0 PWL(0 0 100n {0.87*vosc})
+XRt_power tapfeed_power ct_power sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator
 XCt_power ct_power 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Rpre_power vdd_power preset_power 1k
 Rlo_power 0 preset_lo_power 1k
@@ -41,8 +41,8 @@ Vtail_power tail_power 0 PWL(0 0 100n {vdd})
 Xtail_power tail_power vbn_power 0 0 sky130_fd_pr__nfet_01v8 w=592 l=1 nf=148 ad=86.4 as=86.4 pd=639 ps=639
 
 * enable copy
-Vtap_enable tapfeed_enable 0 DC {0.88*vosc}
-XRt_enable tapfeed_enable ct_enable sky130_fd_pr__res_generic_po w=10 l=4.6 $ tap feed of the oscillator
+Vtap_enable tapfeed_enable 0 DC {0.87*vosc}
+XRt_enable tapfeed_enable ct_enable sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator
 XCt_enable ct_enable 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Rpre_enable vdd_enable preset_enable 1k
 Rlo_enable 0 preset_lo_enable 1k

@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 Vosc vosc 0 {vosc}
 
 * tank tap at its level in oscillation
-* The tap sits at 0.88 of vosc while the oscillator runs at every corner (vco bench), so a
+* The tap sits at 0.87 of vosc while the oscillator runs at every corner (vco bench), so a
 * divided vosc behind the tap feed stands in for the running tank.
-Vtap tapfeed 0 {0.88*vosc}
-XRt tapfeed ct sky130_fd_pr__res_generic_po w=10 l=4.6 $ tap feed of the oscillator
+Vtap tapfeed 0 {0.87*vosc}
+XRt tapfeed ct sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator
 XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Cw1 ct 0 10f $ wire estimate, tap to the filter
 

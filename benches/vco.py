@@ -13,47 +13,96 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import corners, netlist, spice, vco_measure  # noqa: E402
+from lacus import bench, corners, netlist, spice, vco_measure  # noqa: E402
 
+DECK = ROOT / "benches" / "vco.sp"
 BANDS = 8
 WINDOW = (0.3, 1.5)
 FRACTIONS = (0, 1 / 6, 1 / 3, 1 / 2, 2 / 3, 5 / 6, 1)
 GAIN_STEP = 0.1
 CROWDED = 0.06
-START = 8e-9
 SETTLE = 1.5e-9
-WINDOW_TIME = 2.5e-9
 RAMP = 0.5e-9
-STEP = 1 / (4.5e9 * 50)
-LOADS = ("cml_div2", "outbuf")
-KIT_FET = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)", re.IGNORECASE)
+KIT_FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)", re.IGNORECASE)
 
-# Instances whose devices count for stress, with the bench nets on their ports
-INSTANCES = {
-    "vco_core": ("xvco.xcore", {"tp": "tp", "tn": "tn", "ct": "ct", "vp": "vp", "vi": "vi", "b0": "b0", "b1": "b1",
-                                "b2": "b2", "vosc": "vosc", "vdd": "vdd", "vss": "0"}),
-    "cml_div2": ("xdiv", {"ckp": "tp", "ckn": "tn", "qp": "qp", "qn": "qn", "vbn": "vbn", "vdd": "vdd", "vss": "0"}),
-    "outbuf": ("xbuf", {"ip": "tp", "in": "tn", "op": "op", "on": "on", "vbn": "vbn", "vdd": "vdd", "vss": "0"}),
-}
+# Times of the deck's start-up and power measure, seconds
+START = 8e-9
+WINDOW_TIME = 2.5e-9
+
+# Instances whose transistors count for stress, with the cell each one is
+STRESSED = {"xvco.xcore": "vco_core", "xdiv": "cml_div2", "xbuf": "outbuf"}
 
 
-def real_loads():
-    """Load cells that exist; the others are replaced by their input capacitance estimate."""
-    return [name for name in LOADS if (netlist.CELLS / f"{name}.spice").exists()]
+def logical_lines(text):
+    """Netlist lines without comments, with '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = netlist.strip_comment(raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
-def device_nodes(cell, text):
+def subcircuit(text, name):
+    """(ports, body lines) of one subcircuit of a netlist."""
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            for end, inner in enumerate(lines[index + 1:], start=index + 1):
+                if inner.split()[0].lower() == ".ends":
+                    return ports, lines[index + 1:end]
+            raise ValueError(f"subcircuit {name} has no .ends")
+    raise ValueError(f"subcircuit {name} not found")
+
+
+def calls(lines):
+    """{instance: (nodes, cell)} of the subcircuit calls among netlist lines."""
+    found = {}
+    for line in lines:
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) > 2 and fields[0][0] in "xX":
+            found[fields[0].lower()] = ([node.lower() for node in fields[1:-1]], fields[-1].lower())
+    return found
+
+
+def stressed_nets(deck, parent):
+    """{instance path: (cell, bench nets on its ports)} of the stressed instances in the deck."""
+    top = calls(logical_lines(deck))
+    ports, body = subcircuit(parent, "vco")
+    if "xvco" not in top or len(top["xvco"][0]) != len(ports):
+        raise ValueError("deck has no oscillator call that fits the parent's ports")
+    outer = dict(zip(ports, top["xvco"][0]))
+    inner = {f"xvco.{name}": ([outer.get(node, f"xvco.{node}") for node in nodes], cell)
+             for name, (nodes, cell) in calls(body).items()}
+    found = {}
+    for path, cell in STRESSED.items():
+        nodes, called = inner.get(path) or top.get(path) or (None, None)
+        if called != cell:
+            raise ValueError(f"deck has no {cell} at {path}")
+        found[path] = (cell, nodes)
+    return found
+
+
+def device_nodes(cell, text, prefix, nets):
     """(device, d, g, s, b) of every kit transistor in a cell, in bench node names."""
-    prefix, ports = INSTANCES[cell]
-    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise ValueError(f"subcircuit {cell} not found")
+    ports, body = subcircuit(text, cell)
+    if len(ports) != len(nets):
+        raise ValueError(f"{cell} has {len(ports)} ports, its call {len(nets)} nets")
+    outer = dict(zip(ports, nets))
     devices = []
-    for line in body.group(0).splitlines():
+    for line in body:
         match = KIT_FET.match(line)
         if not match:
             continue
-        nodes = [ports.get(node, f"{prefix}.{node}") for node in match.group(2, 3, 4, 5)]
+        nodes = [outer.get(node.lower(), f"{prefix}.{node.lower()}") for node in match.group(2, 3, 4, 5)]
         devices.append((f"{prefix}.{match.group(1)}", *nodes))
     if not devices:
         raise ValueError(f"no kit transistors found in {cell}")
@@ -81,58 +130,33 @@ def probe(pair):
     return f"v({first})-v({second})"
 
 
-def saved_nodes(pairs):
-    nodes = {"tp", "tn", "ct"} | {node for pair in pairs for node in pair}
-    nodes.discard("0")
-    return " ".join(f"v({node})" for node in sorted(nodes)) + " i(Vosc)"
-
-
-def deck_text(header, cells, band, loads, pairs, segments, vcm):
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    lines = [f"* Oscillator band {band}", f".include {header}", f".include {cells}",
-             f".include {netlist.parent('vco')}", ".option method=trap", ""]
-
-    # supplies and controls
-    lines += ["Vdd vdd 0 {vdd}", "Vosc vosc 0 {vosc}"]
-    lines += [f"Vb{bit} b{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)]
-    lines += ["Ikick 0 tp pulse(0 4m 50p 20p 20p 100p 1) $ start-up kick", ""]
-
-    # oscillator
-    lines += ["Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco", ""]
-
-    # loads
-    if "cml_div2" in loads:
-        lines += ["Xdiv tp tn qp qn vbn vdd 0 cml_div2",
-                  "Xdiv2 qp qn q2p q2n vbn vdd 0 cml_div2 $ second stage as the first one's load",
-                  "Cq1 qp 0 4f $ wire estimate, first to second stage", "Cq2 qn 0 4f $ wire estimate, first to second stage",
-                  "Cq3 q2p 0 10f $ converter input and wire estimate", "Cq4 q2n 0 10f $ converter input and wire estimate"]
-    else:
-        lines += ["Cdiv1 tp 0 15f $ first divider clock input estimate", "Cdiv2 tn 0 15f $ first divider clock input estimate"]
-    if "outbuf" in loads:
-        lines += ["Xbuf tp tn op on vbn vdd 0 outbuf",
-                  "XCo1 op 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF output load",
-                  "XCo2 on 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF output load"]
-    else:
-        lines += ["Cbuf1 tp 0 25f $ output buffer input estimate", "Cbuf2 tn 0 25f $ output buffer input estimate"]
-    if loads:
-        lines += ["Xbias vdd ibp ibi vbn vdd 0 bias",
-                  "XMp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump diode",
-                  "XMi ibi ibi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump diode"]
-    lines += [f".save {saved_nodes(pairs)}", ""]
-
-    # control steps, one transient a band
-    lines += [f"Vvp vp 0 pwl({pwl(segments, 'vp', vcm)})", f"Vvi vi 0 pwl({pwl(segments, 'vi', vcm)})", ""]
-    stop = segment_start(len(segments))
-    control = [".control", f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}", "wrdata wave.dat v(tp)-v(tn) v(ct)"]
-    control += [f"meas tran power avg i(Vosc) from={START - WINDOW_TIME:.4g} to={START:.4g}", "print power"]
+def probes_text(pairs):
+    """Included deck part that saves the probed nodes and prints each pair's extremes."""
+    lines = ["* Stress probes"]
+    if not pairs:
+        return "\n".join(lines) + "\n"
+    nodes = sorted({node for pair in pairs for node in pair} - {"0"})
+    lines += [".save " + " ".join(f"v({node})" for node in nodes), ".control"]
     for number, pair in enumerate(pairs):
-        control += [f"let d{number} = {probe(pair)}",
-                    f"meas tran hi{number} max d{number} from={START / 2:.4g} to={stop:.4g}",
-                    f"meas tran lo{number} min d{number} from={START / 2:.4g} to={stop:.4g}"]
-    if pairs:
-        control += ["print " + " ".join(f"hi{number} lo{number}" for number in range(len(pairs)))]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        lines += [f"let d{number} = {probe(pair)}",
+                  f"meas tran hi{number} max d{number} from={START / 2:.4g}",
+                  f"meas tran lo{number} min d{number} from={START / 2:.4g}"]
+    lines += ["print " + " ".join(f"hi{number} lo{number}" for number in range(len(pairs))), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def with_params(deck, **values):
+    """Deck text with new values for parameters of its .param lines."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*\s{re.escape(name)}=)\S+", re.IGNORECASE | re.MULTILINE)
+        deck, count = pattern.subn(lambda match: f"{match.group(1)}{value:g}", deck)
+        if count != 1:
+            raise ValueError(f"deck sets .param {name} {count} times, expected once")
+    return deck
+
+
+def band_params(band, stop):
+    return {f"bit{bit}": (band >> bit) & 1 for bit in range(3)} | {"stop": stop}
 
 
 def filter_deck_text(header, cells, tap):
@@ -173,14 +197,34 @@ def measure_window(index):
     return end - WINDOW_TIME, end
 
 
-def pwl(segments, control, vcm):
-    """PWL text for one control: vcm except while its own segments hold it."""
-    points = [(0.0, vcm)]
+def run_length(segments):
+    return segment_start(len(segments))
+
+
+def control_rows(segments, vcm, stop):
+    """(time, vp, vi) corners of the control steps; each control rests at vcm outside its own segments.
+
+    The last row lies a ramp past stop, because the file source drops to 0 V after its last row.
+    """
+    rows = [(0.0, vcm, vcm)]
     for index, (name, target) in enumerate(segments[1:], start=1):
-        value = target if name == control and target is not None else vcm
+        value = vcm if target is None else target
         begin = segment_start(index)
-        points += [(begin, points[-1][1]), (begin + RAMP, value)]
-    return " ".join(f"{time:.4g} {value:.5f}" for time, value in points)
+        rows += [(begin, *rows[-1][1:]), (begin + RAMP, value if name == "vp" else vcm, value if name == "vi" else vcm)]
+    return rows + [(max(stop, rows[-1][0]) + RAMP, *rows[-1][1:])]
+
+
+def write_controls(run_dir, rows):
+    lines = ["# time vp vi"] + [f"{time:.6g} {vp:.5f} {vi:.5f}" for time, vp, vi in rows]
+    (pathlib.Path(run_dir) / "controls.txt").write_text("\n".join(lines) + "\n")
+
+
+def read_wave(run_dir, name):
+    """(time, tp - tn, ct) of the last run."""
+    data = np.array(spice.read_table(pathlib.Path(run_dir) / "wave.dat"))
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise spice.SimulationError(f"{name} wave file has {data.shape} values, expected 4 columns")
+    return data[:, 0], data[:, 1], data[:, 3]
 
 
 def parse_log(log, pair_count):
@@ -195,55 +239,75 @@ def parse_log(log, pair_count):
     return values
 
 
-def measure_vcm(run_dir, header, cells, loads, vdd, band=BANDS // 2):
+def tap_level(run_dir, deck, vdd, band=BANDS // 2):
+    """Mean tap level at the end of the start-up in a middle band, with vp and vi at vdd/2."""
+    write_controls(run_dir, control_rows([("vp", None)], vdd / 2, START))
+    spice.run(with_params(deck, **band_params(band, START)), run_dir, "tap")
+    time, _, tap = read_wave(run_dir, "tap")
+    begin, end = measure_window(0)
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise spice.SimulationError("tap run holds no points at the end of its start-up")
+    return float(np.mean(tap[inside]))
+
+
+def filter_vcm(run_dir, header, cells, tap):
+    """vcm of the filter's operating point with its tap input at tap volts."""
+    log, _ = spice.run(filter_deck_text(header, cells, tap), run_dir, "filter")
+    found = re.search(r"^v\(vcm\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise spice.SimulationError("filter run printed no v(vcm)")
+    return float(found.group(1))
+
+
+def measure_vcm(run_dir, deck, header, cells, vdd):
     """(vcm, tap level): the filter's vcm on the tap level of the oscillator running in a middle band.
 
     The filter's tank input settles over tens of nanoseconds, longer than a band run, so vcm is
     taken from the filter's operating point at the tap level that the running tank sets.
     """
-    segments = [("vp", None)]
-    spice.run(deck_text(header, cells, band, loads, [], segments, vdd / 2), run_dir, "tap")
-    data = np.array(spice.read_table(pathlib.Path(run_dir) / "wave.dat"))
-    if data.shape[1] < 4:
-        raise spice.SimulationError(f"tap wave file has {data.shape[1]} columns, expected 4")
-    begin, end = measure_window(0)
-    inside = (data[:, 0] >= begin) & (data[:, 0] <= end)
-    tap = float(np.mean(data[inside, 3]))
-    log, _ = spice.run(filter_deck_text(header, cells, tap), run_dir, "filter")
-    found = re.search(r"^v\(vcm\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not found:
-        raise spice.SimulationError("filter run printed no v(vcm)")
-    return float(found.group(1)), tap
+    tap = tap_level(run_dir, deck, vdd)
+    return filter_vcm(run_dir, header, cells, tap), tap
 
 
-def measure_band(band, run_dir, header, cells, loads, pairs, vdd, vosc, vcm):
+def frequency(time, difference, begin, end, label):
+    """Frequency over a window, failing when its two halves differ by more than 0.2%."""
+    middle = (begin + end) / 2
+    first = vco_measure.period(time, difference, begin, cycles_min=3, end=middle)
+    second = vco_measure.period(time, difference, middle, cycles_min=3, end=end)
+    if abs(first - second) > 2e-3 * second:
+        raise vco_measure.MeasurementError(f"{label} still settling")
+    return 1 / vco_measure.period(time, difference, begin, cycles_min=7, end=end)
+
+
+def measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm):
     """Tuning rows (band, control, volts, Hz), stress, core power and mean tap level of one band."""
     segments = sweep_segments(vdd, vcm)
-    deck = deck_text(header, cells, band, loads, pairs, segments, vcm)
-    log, _ = spice.run(deck, run_dir, f"band{band}")
-    data = np.array(spice.read_table(pathlib.Path(run_dir) / "wave.dat"))
-    if data.shape[1] < 4:
-        raise spice.SimulationError(f"band {band} wave file has {data.shape[1]} columns, expected 4")
-    time, difference, tap = data[:, 0], data[:, 1], data[:, 3]
+    stop = run_length(segments)
+    write_controls(run_dir, control_rows(segments, vcm, stop))
+    log, _ = spice.run(with_params(deck, **band_params(band, stop)), run_dir, f"band{band}")
+    time, difference, tap = read_wave(run_dir, f"band {band}")
     rows = []
     for index, (name, target) in enumerate(segments):
-        begin, end = measure_window(index)
-        middle = (begin + end) / 2
-        first = vco_measure.period(time, difference, begin, cycles_min=3, end=middle)
-        second = vco_measure.period(time, difference, middle, cycles_min=3, end=end)
-        if abs(first - second) > 2e-3 * second:
-            raise vco_measure.MeasurementError(f"band {band} {name} step {index} still settling")
-        frequency = 1 / vco_measure.period(time, difference, begin, cycles_min=7, end=end)
+        value = frequency(time, difference, *measure_window(index), f"band {band} {name} step {index}")
         voltage = vcm if target is None else target
-        rows.append((band, name, voltage, frequency))
+        rows.append((band, name, voltage, value))
         if index == 0:
-            rows.append((band, "vi", voltage, frequency))
+            rows.append((band, "vi", voltage, value))
     values = parse_log(log, len(pairs))
     power = -values["power"] * vosc
     if power <= 0:
         raise vco_measure.MeasurementError(f"band {band} has no core power")
     stress = {pair: max(abs(values[f"hi{number}"]), abs(values[f"lo{number}"])) for number, pair in enumerate(pairs)}
     return rows, stress, power, float(np.mean(tap[time >= START / 2]))
+
+
+def stage(run_dir, header, cells):
+    """Copy the corner header, the leaf cells and the oscillator parent beside the deck."""
+    run_dir = pathlib.Path(run_dir)
+    for source, name in ((header, "header.spice"), (cells, "cells.spice"), (netlist.parent("vco"), "vco.spice")):
+        if pathlib.Path(source).resolve() != (run_dir / name).resolve():
+            (run_dir / name).write_text(pathlib.Path(source).read_text())
 
 
 def main(argv=None):
@@ -262,29 +326,32 @@ def main(argv=None):
     if args.cells:
         netlist.CELLS = args.cells.resolve()
 
-    # build the netlist and its stress pairs
+    # stage the deck's includes
     overrides = {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd), ("vosc", args.vosc))
                  if value is not None}
     label = corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
     run_dir = spice.run_folder(f"vco/{label}")
     header = spice.header(run_dir, corner, **overrides)
-    loads = real_loads()
-    names = ["vco_core", "coil", "lf"] + loads + (["bias"] if loads else [])
-    cells = netlist.bench_netlist(names, run_dir)
-    cell_text = pathlib.Path(cells).read_text()
+    cells = netlist.bench_netlist(["vco_core", "coil", "lf", "cml_div2", "outbuf", "bias"], run_dir)
+    stage(run_dir, header, cells)
+    deck = DECK.read_text()
+
+    # find the stress pairs
+    cell_text = (run_dir / "cells.spice").read_text()
     devices = []
-    for cell in ["vco_core"] + loads:
-        devices += device_nodes(cell, cell_text)
+    for path, (cell, nets) in stressed_nets(deck, (run_dir / "vco.spice").read_text()).items():
+        devices += device_nodes(cell, cell_text, path, nets)
     pairs = stress_pairs(devices)
-    print(f"vco bench at {label}: loads {', '.join(loads) or 'estimated'}, "
-          f"{len(devices)} devices, {len(pairs)} terminal pairs", flush=True)
+    print(f"vco bench at {label}: {len(devices)} devices, {len(pairs)} terminal pairs", flush=True)
 
     # find vcm, then sweep every band about it
-    vcm, tap = measure_vcm(run_dir, header, cells, loads, vdd)
+    (run_dir / "probes.spice").write_text(probes_text({}))
+    vcm, tap = measure_vcm(run_dir, deck, "header.spice", "cells.spice", vdd)
     print(f"vcm {vcm:.4f} V from the filter on a tap level of {tap:.4f} V in band {BANDS // 2}", flush=True)
+    (run_dir / "probes.spice").write_text(probes_text(pairs))
     table, stress, powers, taps = [], {}, [], []
     for band in range(args.bands):
-        rows, band_stress, power, band_tap = measure_band(band, run_dir, header, cells, loads, pairs, vdd, vosc, vcm)
+        rows, band_stress, power, band_tap = measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm)
         table += rows
         powers.append(power)
         taps.append(band_tap)
@@ -294,11 +361,11 @@ def main(argv=None):
         print(f"band {band}: {centre / 1e9:.4f} GHz at vcm, tap {band_tap:.4f} V, {power * 1e3:.2f} mW", flush=True)
 
     # write the table
-    with open(pathlib.Path(run_dir) / "tuning.csv", "w", newline="") as handle:
+    with open(run_dir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "control", "voltage_v", "frequency_ghz"])
-        for band, control, voltage, frequency in table:
-            writer.writerow([band, control, f"{voltage:.4f}", f"{frequency / 1e9:.6f}"])
+        for band, control, voltage, value in table:
+            writer.writerow([band, control, f"{voltage:.4f}", f"{value / 1e9:.6f}"])
 
     # report the figures
     low, high = vco_measure.usable_range(table, args.bands, WINDOW)
@@ -321,14 +388,10 @@ def main(argv=None):
         "band_step_mhz": step / 1e6, "vpeak_core_v": core, "tap_spread_mv": (max(taps) - min(taps)) * 1e3,
         "power_mw": max(powers) * 1e3, "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, vco_measure.MeasurementError, FileNotFoundError, ValueError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    errors = (spice.SimulationError, vco_measure.MeasurementError, FileNotFoundError, ValueError)
+    sys.exit(bench.exit_code(main, "vco", errors))

@@ -7,7 +7,8 @@ faults they could show. A second reading of the plan added cases 9 to 14. Cases 
 later in simulation and changed the plan, so they are entered here the same way. Cases 19 to 25 come
 from a review of the first locked loop, read from its netlists, benches and sign-off report with the
 pump, bias and resistors re-simulated over temperature. Cases 26 and 27 were found while the model
-and the logic were built. The table gives each failing
+and the logic were built. Cases 28 and 29 were raised by the first review for the drawn core and are
+settled on its extracted netlist, where case 30 was found. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -148,7 +149,8 @@ the entry says so and the item stands in ``signoff/pending``.
        tap, because the varactors hold more charge near the bottom of the swing. The drain then sees
        2.20 V at ff, and a narrower pair does not start in band 7 at ss.
      - high
-     - The tap is fed from the 0.90 V rail through an 18 ohm kit poly resistor decoupled by 3.6 pF of MIM.
+     - The tap is fed from the 0.90 V rail through a kit poly resistor decoupled by 3.6 pF of MIM, 22 ohm
+       at ff since case 29 (18 ohm before).
        The drop grows with the pair's current, which is largest at ff, and it enters the oscillator
        analysis as part of the series drop of the tank's DC level.
      - ``vco`` bench (``vpeak_v``) at tt, ss and ff.
@@ -249,3 +251,30 @@ the entry says so and the item stands in ``signoff/pending``.
        from its own decks.
      - ``model`` bench (``phase_margin_deg``, ``cp_pf``, ``pulse_gain_p``), and the model's
        ``trim_spread``.
+   * - 28
+     - At ss the highest frequency was 4.228 GHz against 4.10 GHz on the schematic, and the wiring of a
+       drawn core was expected to lower it by 1.7 to 3%, below the range.
+     - medium
+     - The core is drawn and extracted, and every bench simulates the extracted netlist. The wiring
+       lowered band 4 at tt by 4.8%, so the fixed MIM capacitors went from 0.71 to 0.57 pF a side, which
+       leaves the range as far above 4.10 GHz at ss as below 3.90 GHz at ff (note on the range and
+       stress of the extracted core).
+     - ``vco`` bench (``fmin_ghz``, ``fmax_ghz``, ``overlap_pct``) at tt, ss and ff, and the ``core``
+       bench of the drawn core's own configuration (``range_margin_mhz``), both on the extracted core.
+   * - 29
+     - The peak across a thin-oxide pair at ff was 1.924 V against 1.95 V on the schematic, and the
+       extracted tank's swing could move either way.
+     - medium
+     - The extracted core, re-centred, peaked at 1.943 V at ff on the pair's drain. The tap feed went
+       from 18 to 22 ohm at ff, which lowers the tank's DC level most where the pair draws the most
+       current, and the peak at ff is 1.925 V.
+     - ``vco`` bench (``vpeak_v``) at ff on the extracted core.
+   * - 30
+     - The extracted core put about 0.07 pF more on the vp node (0.69 pF at ff), and with the trim set at
+       one end of -40 to 125 C the phase margin at ff read 54.6 deg at the other.
+     - medium
+     - Cp of the filter went from 0.10 to 0.035 pF, which returns the node to 0.60 pF at ff. The margin
+       still reads 54.0 deg at ff with the final trim table, so the row stays in ``signoff/pending``
+       beside the bandwidth row with the same cause (note on the proportional node on the extracted
+       core).
+     - ``model`` bench (``drift_phase_margin_deg``, ``cp_pf``) at tt, ss and ff on the extracted core.

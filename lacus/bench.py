@@ -1,6 +1,7 @@
 """Corner runs of the block benches."""
 import argparse
 import os
+import sys
 
 CROSSINGS = {"ss_cold": ("ss", -40.0, 1.71), "ff_hot": ("ff", 125.0, 1.71)}
 
@@ -35,3 +36,18 @@ def run_corners(name, measure, arguments, errors):
         for key, value in result.items():
             print(f"{prefix}{key} = {value:.4g}")
     return not failed
+
+
+def report(figures):
+    """Print each figure as 'name = value' for the sign-off to judge."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def exit_code(main, name, errors):
+    """Run a bench's main and turn an expected failure into a message and exit code 1."""
+    try:
+        return main()
+    except errors as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1

@@ -5,6 +5,8 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
+EXTRACTED = ROOT / "build" / "merged"
+DRAWN = {"vco_core"}
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LEAF_CELLS = [
@@ -55,11 +57,21 @@ def referenced(text):
     return names
 
 
+def cell_path(name):
+    """Netlist of a leaf: the extracted one, fingers merged, for a drawn block, unless another folder stands in for cells/."""
+    if name in DRAWN and CELLS == ROOT / "cells":
+        path = EXTRACTED / f"{name}.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"{name} is drawn and has no extracted netlist at {path}; run make extract")
+        return path
+    return CELLS / f"{name}.spice"
+
+
 def cells_text(names):
     """Leaf cells by name, with the kit standard cells they use."""
     parts = []
     for name in names:
-        path = CELLS / f"{name}.spice"
+        path = cell_path(name)
         if not path.exists():
             raise FileNotFoundError(f"cell {name} has no netlist at {path}")
         parts.append(path.read_text())

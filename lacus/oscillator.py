@@ -1,6 +1,5 @@
 """Cross-coupled LC-tank oscillator sizing."""
 import argparse
-import itertools
 import math
 import sys
 
@@ -23,9 +22,9 @@ PEAK_FACTOR = 1.16
 # res_generic_po feed against its value at ff, from ngspice operating points at each corner
 FEED_SPREAD = {"ff": 1.0, "tt": 1.21, "ss": 1.54}
 
-# K0 fit for SKY130 nfet_01v8 at L = 0.15 um, refitted from ngspice points at tt
-XI = 1.1361
-K0_EXPONENT = 0.0834
+# K0 fit for SKY130 nfet_01v8 at L = 0.15 um, from the fit bench at tt
+XI = 1.1154
+K0_EXPONENT = 0.0807
 
 
 def coil_series_resistance(inductance, omega, quality=COIL_Q):
@@ -110,6 +109,43 @@ def border_x(a0_level, vt, r_eq, fraction=BORDER_FRACTION):
 def regime(x, a0_level, vt, r_eq, fraction=BORDER_FRACTION):
     """'voltage' past the border, else 'current'."""
     return "voltage" if second_part(x, r_eq) <= fraction * first_part(a0_level, vt) else "current"
+
+
+def part_ratios(widths, amplitudes):
+    """Second part of B1 over the first, read from a measured amplitude against width.
+
+    The amplitude is read as B1 = F - S/W, with the first part F and the second part S/W, since the
+    second part falls as 1/x. Each pair of neighbouring widths gives its own F and S, and the ratio
+    is taken at their geometric middle. Returns (middles, ratios).
+    """
+    widths = np.asarray(widths, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if widths.shape != amplitudes.shape or len(widths) < 3:
+        raise ValueError("need at least three widths with one amplitude each")
+    if not np.all(np.diff(widths) > 0) or widths[0] <= 0 or not np.all(np.isfinite(amplitudes)):
+        raise ValueError("widths must rise from above zero and amplitudes must be finite")
+    second = np.diff(amplitudes) / (1 / widths[:-1] - 1 / widths[1:])
+    first = amplitudes[:-1] + second / widths[:-1]
+    middles = np.sqrt(widths[:-1] * widths[1:])
+    return middles, second / (first * middles)
+
+
+def measured_border(widths, amplitudes, fraction=BORDER_FRACTION):
+    """Smallest width at which a measured amplitude against width reaches the regime border.
+
+    The border is where the ratio of part_ratios first falls to the fraction, interpolated as a
+    power of W, which is exact for the B1 form.
+    """
+    middles, ratios = part_ratios(widths, amplitudes)
+    if ratios[0] <= fraction:
+        raise ValueError(f"already past the border at {middles[0]:.1f} um, the sweep must start narrower")
+    for index in range(1, len(ratios)):
+        if ratios[index] <= fraction:
+            if ratios[index] <= 0:
+                raise ValueError(f"amplitude falls with width near {middles[index]:.1f} um")
+            step = math.log(ratios[index - 1] / fraction) / math.log(ratios[index - 1] / ratios[index])
+            return float(middles[index - 1] * (middles[index] / middles[index - 1]) ** step)
+    raise ValueError(f"the border lies beyond {middles[-1]:.1f} um, the sweep must go wider")
 
 
 def operating_point(x, vt, inductance, tap, omega=2 * math.pi * FREQUENCY, quality=COIL_Q, iterations=60,
@@ -230,15 +266,44 @@ def k0_from_measurement(measured_frequency, inductance, capacitance, level, k1, 
     return level - k1 * math.sin(omega * tau)
 
 
-def fit_xi(points):
-    """Least-squares xi and exponent of ln K0 = ln xi + p ln(C/(L W)) over points of (K0, W um, L H, C F)."""
+def k0_sensitivity(inductance, capacitance, level, k1, k0_value, quality=COIL_Q):
+    """d ln f / d ln K0 of the frequency equation, 2 K0 f / (omega K1 cos(omega tau))."""
+    omega = free_running_omega(inductance, capacitance, quality)
+    tau = conduction_time(omega, level, k0_value, k1)
+    cosine = math.cos(omega * tau)
+    if cosine <= 0:
+        raise ValueError(f"K0 = {k0_value:.3f} V sits on the edge of the swing {level:.3f} +- {k1:.3f} V")
+    return 2 * k0_value / ((2 * math.pi + 2 * omega * tau) * k1 * cosine)
+
+
+def fit_xi(points, weights=None):
+    """Least-squares xi and exponent of ln K0 = ln xi + p ln(C/(L W)) over points of (K0, W um, L H, C F).
+
+    Each residual in ln K0 is scaled by its weight. With the weights from k0_sensitivity the fit
+    is, to first order, a least-squares fit of ln f, so that points with a small swing, where f moves
+    most with K0, are held tightest.
+    """
     measured = np.array([k for k, _, _, _ in points])
     if len(points) < 3 or not np.all(np.isfinite(measured)) or np.any(measured <= 0):
         raise ValueError("need at least three positive K0 points")
+    weights = np.ones(len(points)) if weights is None else np.asarray(weights, dtype=float)
+    if weights.shape != measured.shape or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise ValueError("need one positive weight a point")
     ratio = np.log([(c * 1e12) / ((l * 1e9) * w) for _, w, l, c in points])
-    basis = np.column_stack([np.ones_like(ratio), ratio])
-    (log_xi, exponent), *_ = np.linalg.lstsq(basis, np.log(measured), rcond=None)
+    basis = np.column_stack([np.ones_like(ratio), ratio]) * weights[:, None]
+    (log_xi, exponent), *_ = np.linalg.lstsq(basis, np.log(measured) * weights, rcond=None)
     return float(math.exp(log_xi)), float(exponent)
+
+
+def worst_error(pairs):
+    """Largest |model / measured - 1| in % over (model, measured) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no points to compare")
+    for model, measured in pairs:
+        if not (math.isfinite(model) and math.isfinite(measured)) or measured <= 0:
+            raise ValueError(f"cannot compare {model!r} with {measured!r}")
+    return max(100 * abs(model / measured - 1) for model, measured in pairs)
 
 
 def capacitance_for(target, inductance, width, level, k1, xi=XI, exponent=K0_EXPONENT):
@@ -253,6 +318,17 @@ def capacitance_for(target, inductance, width, level, k1, xi=XI, exponent=K0_EXP
     return math.sqrt(low * high)
 
 
+def border_point(vt, inductance, tap, fraction=BORDER_FRACTION, omega=2 * math.pi * FREQUENCY, rounds=8):
+    """x at the regime border and its operating point, with A0 taken from the point itself."""
+    r_eq = parallel_resistance(coil_series_resistance(inductance, omega), COIL_Q)
+    level = tap
+    for _ in range(rounds):
+        x = border_x(level, vt, r_eq, fraction)
+        point = operating_point(x, vt, inductance, tap, omega)
+        level = point["A0"]
+    return x, point
+
+
 def pick_border_design(k, vt, tap, power_budget=POWER_BUDGET, amplitude_min=0.7,
                        stress_tap=None, fraction=BORDER_FRACTION, length=PAIR_LENGTH,
                        inductances=None, omega=2 * math.pi * FREQUENCY):
@@ -263,13 +339,7 @@ def pick_border_design(k, vt, tap, power_budget=POWER_BUDGET, amplitude_min=0.7,
     """
     inductances = np.arange(0.10e-9, 3.0e-9, 0.005e-9) if inductances is None else inductances
     for inductance in inductances:
-        resistance = coil_series_resistance(inductance, omega)
-        r_eq = parallel_resistance(resistance, COIL_Q)
-        level = tap
-        for _ in range(8):
-            x = border_x(level, vt, r_eq, fraction)
-            point = operating_point(x, vt, inductance, tap, omega)
-            level = point["A0"]
+        x, point = border_point(vt, inductance, tap, fraction, omega)
         if point["power"] > power_budget or point["amplitude"] < amplitude_min:
             continue
         if stress_tap is not None and stress_tap + point["amplitude"] > STRESS_LIMIT:
@@ -278,83 +348,6 @@ def pick_border_design(k, vt, tap, power_budget=POWER_BUDGET, amplitude_min=0.7,
         capacitance = 1 / (omega**2 * parallel_inductance(inductance, COIL_Q))
         return dict(point, x=x, width=width, inductance=inductance, capacitance=capacitance)
     raise ValueError("no inductance meets the power budget and amplitude at the border")
-
-
-def point_deck(header_path, width, inductance, capacitance, quality=COIL_Q):
-    """Pair, coil halves and a tank capacitor alone, for the equation fit."""
-    fingers = max(1, int(round(width / 3)))
-    area = round(0.29 * width * (fingers + 1) / (2 * fingers), 3)
-    perimeter = round((fingers + 1) * (width / fingers + 0.29), 2)
-    geometry = f"w={width} l={PAIR_LENGTH} nf={fingers} ad={area} as={area} pd={perimeter} ps={perimeter}"
-    resistance = coil_series_resistance(inductance, 2 * math.pi * FREQUENCY, quality)
-    step = 1 / (6e9 * 50)
-    return f"""* oscillator equation point
-.include {header_path}
-.option method=trap
-XM1 tp tn 0 0 sky130_fd_pr__nfet_01v8 {geometry}
-XM2 tn tp 0 0 sky130_fd_pr__nfet_01v8 {geometry}
-L1 tp xp {inductance:.6g}
-R1 xp ct {resistance:.6g}
-L2 tn xn {inductance:.6g}
-R2 xn ct {resistance:.6g}
-C1 tp 0 {capacitance:.6g} $ swept tank capacitance
-C2 tn 0 {capacitance:.6g} $ swept tank capacitance
-Vtap ct 0 {{vosc}}
-Ikick 0 tp pulse(0 4m 50p 20p 20p 100p 1)
-.control
-tran {step:.4g} 20n 0 {step:.4g}
-wrdata point.dat v(tp)-v(tn) v(tp) i(Vtap)
-.endc
-.end
-"""
-
-
-def simulate_point(corner, width, inductance, capacitance, run_dir):
-    """Measured frequency, first-harmonic amplitude and DC current of each device."""
-    from lacus import spice, vco_measure
-
-    header_path = spice.header(run_dir, corner)
-    spice.run(point_deck(header_path, width, inductance, capacitance), run_dir, "point")
-    data = np.array(spice.read_table(run_dir / "point.dat"))
-    time, difference, node, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    period = vco_measure.period(time, difference, 10e-9)
-    settled = time >= 10e-9
-    return {"frequency": 1 / period, "amplitude": vco_measure.first_harmonic(time, node, 10e-9, period),
-            "a0": -np.mean(current[settled]) / 2}
-
-
-def refit(corner="tt", widths=(30, 48, 75), capacitances=(1.2e-12, 1.8e-12), inductances=(0.8e-9, 1.07e-9)):
-    """Refit xi from ngspice points and report the equations' errors."""
-    from lacus import gmid, spice
-
-    print(f"sweeping the pair device at {corner}", flush=True)
-    gmid.make_table(corner)
-    k, vt = gmid.triode_fit(gmid.load_table(corner))
-    pair_per_um = gmid.pair_capacitance_per_um(corner, TAP[corner])
-    run_dir = spice.run_folder(f"vco/fit_{corner}")
-    points = []
-    for inductance, width, capacitance in itertools.product(inductances, widths, capacitances):
-        print(f"simulating L = {inductance * 1e9:.2f} nH, W = {width} um, C = {capacitance * 1e12:.2f} pF",
-              flush=True)
-        measured = simulate_point(corner, width, inductance, capacitance, run_dir)
-        total = capacitance + pair_per_um * width
-        omega = free_running_omega(inductance, total)
-        model = operating_point(width * k / PAIR_LENGTH, vt, inductance, TAP[corner], omega)
-        value = k0_from_measurement(measured["frequency"], inductance, total, model["A0"], measured["amplitude"])
-        points.append((value, width, inductance, total, measured, model))
-    xi, exponent = fit_xi([point[:4] for point in points])
-    worst_frequency, worst_amplitude = 0.0, 0.0
-    for value, width, inductance_value, total, measured, model in points:
-        predicted = frequency(inductance_value, total, width, model["A0"], model["amplitude"], xi, exponent)
-        frequency_error = 100 * abs(predicted / measured["frequency"] - 1)
-        amplitude_error = 100 * abs(model["amplitude"] / measured["amplitude"] - 1)
-        worst_frequency = max(worst_frequency, frequency_error)
-        worst_amplitude = max(worst_amplitude, amplitude_error)
-        print(f"L = {inductance_value * 1e9:.2f} nH, W = {width} um, C = {total * 1e12:.3f} pF: f {measured['frequency'] / 1e9:.4f} GHz "
-              f"(model {predicted / 1e9:.4f}), amplitude {measured['amplitude']:.3f} V "
-              f"(model {model['amplitude']:.3f}), a0 {measured['a0'] * 1e3:.2f} mA (model {model['a0'] * 1e3:.2f}), "
-              f"K0 {value:.3f} V")
-    return xi, exponent, worst_frequency, worst_amplitude
 
 
 def size_feed(width=PAIR_WIDTH, inductance=COIL_HALF, limit=STRESS_LIMIT):
@@ -386,22 +379,9 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Size the oscillator pair and coil at the regime border")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--refit", action="store_true", help="refit xi from ngspice points")
     parser.add_argument("--feed", action="store_true",
                         help="size the tap feed at ff and check the built pair at every corner")
     args = parser.parse_args(argv)
-
-    if args.refit:
-        import resource
-
-        xi, exponent, frequency_error, amplitude_error = refit(args.corner)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"xi = {xi:.4f}")
-        print(f"k0_exponent = {exponent:.4f}")
-        print(f"frequency_error_pct = {frequency_error:.3f}")
-        print(f"amplitude_error_pct = {amplitude_error:.3f}")
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
-        return 0
 
     if args.feed:
         return size_feed()

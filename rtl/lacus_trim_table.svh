@@ -3,4 +3,4 @@
 // closed-loop bandwidth of 2.83 MHz at 4.00 GHz.
 // Entry k sits in bits 8k+7 to 8k. The trim code is the number of entries 1 to 15 above
 // the count difference, and entry 0 is unused.
-localparam logic [127:0] TRIM_TABLE_DEFAULT = {8'd52, 8'd56, 8'd60, 8'd64, 8'd69, 8'd74, 8'd80, 8'd86, 8'd93, 8'd100, 8'd108, 8'd116, 8'd124, 8'd134, 8'd144, 8'd0};
+localparam logic [127:0] TRIM_TABLE_DEFAULT = {8'd52, 8'd56, 8'd60, 8'd65, 8'd69, 8'd75, 8'd80, 8'd87, 8'd93, 8'd100, 8'd108, 8'd116, 8'd125, 8'd134, 8'd144, 8'd0};

@@ -196,3 +196,90 @@ def test_startup_gain_needs_a_diagonal():
     table = table[abs(table[:, 0] - table[:, 1]) > 1e-3]
     with pytest.raises(ValueError):
         osc.startup_gain(table, 10, 1e-9, 0.9)
+
+
+def test_xi_fit_three_points_by_hand():
+    print("xi and exponent through three points off a straight line")
+    # C/(L W) = 0.01, 0.02, 0.04 pF/(nH um), equally spaced in ln by ln 2, K0 = 0.80, 0.84, 0.90 V
+    # p = (ln 0.90 - ln 0.80) / (2 ln 2) = 0.1177831 / 1.3862944 = 0.0849625
+    # mean ln K0 = -0.1676192 at ln 0.02 = -3.9120230
+    # ln xi = -0.1676192 + 0.0849625 * 3.9120230 = 0.1647561, xi = exp(0.1647561) = 1.179106
+    points = [(0.80, 100, 1e-9, 1e-12), (0.84, 50, 1e-9, 1e-12), (0.90, 25, 1e-9, 1e-12)]
+    xi, exponent = osc.fit_xi(points)
+    assert exponent == pytest.approx(0.0849625, rel=1e-5)
+    assert xi == pytest.approx(1.179106, rel=1e-5)
+
+
+def test_xi_fit_weighted_by_hand():
+    print("xi and exponent with the widest pair weighted twice")
+    # u = -1, 0, 1 steps of ln 2 about ln 0.02; squared weights 1, 1, 4
+    # S0 = 6, S1 = 3, S2 = 5, Sy = -0.818939, Suy = -0.198298, det = 21
+    # slope per step = (6 * -0.198298 - 3 * -0.818939) / 21 = 0.0603347, p = 0.0603347 / ln 2 = 0.087045
+    # ln K0 at u = 0 is (-0.818939 - 3 * 0.0603347) / 6 = -0.166657
+    # ln xi = -0.166657 + 0.087045 * 3.912023 = 0.173865, xi = 1.18989
+    points = [(0.80, 100, 1e-9, 1e-12), (0.84, 50, 1e-9, 1e-12), (0.90, 25, 1e-9, 1e-12)]
+    xi, exponent = osc.fit_xi(points, weights=[1, 1, 2])
+    assert exponent == pytest.approx(0.087045, rel=1e-4)
+    assert xi == pytest.approx(1.18989, rel=1e-5)
+    with pytest.raises(ValueError):
+        osc.fit_xi(points, weights=[1, 0, 2])
+    with pytest.raises(ValueError):
+        osc.fit_xi(points, weights=[1, 1])
+
+
+def test_k0_sensitivity():
+    print("d ln f / d ln K0 with K0 at A0")
+    # tau = 0, so the sensitivity is 2 K0 / (2 pi K1) = 1.8 / (2 pi 0.6) = 0.477465
+    assert osc.k0_sensitivity(1e-9, 1.5e-12, 0.9, 0.6, 0.9) == pytest.approx(0.477465, rel=1e-5)
+    # (A0 - K0) / K1 = 0.5, omega tau = pi / 6
+    # 2 * 0.6 / ((2 pi + pi / 3) * 0.6 * cos(pi / 6)) = 1.2 / (7.330383 * 0.519615) = 0.315045
+    assert osc.k0_sensitivity(1e-9, 1.5e-12, 0.9, 0.6, 0.6) == pytest.approx(0.315045, rel=1e-5)
+
+
+def test_worst_error():
+    print("worst of three model and measured pairs")
+    # |0.95 / 1 - 1| = 5%, |1.1 / 1 - 1| = 10%, |0.87 / 0.9 - 1| = 3.33%
+    assert osc.worst_error([(0.95, 1.0), (1.1, 1.0), (0.87, 0.9)]) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        osc.worst_error([])
+    with pytest.raises(ValueError):
+        osc.worst_error([(0.95, 0.0)])
+    with pytest.raises(ValueError):
+        osc.worst_error([(float("nan"), 1.0)])
+
+
+def test_part_ratios_and_border_from_a_table():
+    print("border read from a made-up amplitude table")
+    # 20-40 um: S = 0.2 / (1/20 - 1/40) = 8, F = 0.5 + 8/20 = 0.9, ratio 8 / (0.9 * 28.284) = 0.314270
+    # 40-80 um: S = 0.1 / 0.0125 = 8, F = 0.9, ratio 8 / (0.9 * 56.569) = 0.157135
+    # 80-160 um: S = 0.04 / 0.00625 = 6.4, F = 0.88, ratio 6.4 / (0.88 * 113.137) = 0.064282
+    # ln(0.157135 / 0.1) / ln(0.157135 / 0.064282) = 0.451905 / 0.893810 = 0.505593
+    # border = 56.569 * 2^0.505593 = 80.312 um
+    middles, ratios = osc.part_ratios([20, 40, 80, 160], [0.50, 0.70, 0.80, 0.84])
+    assert middles == pytest.approx([28.2843, 56.5685, 113.137], rel=1e-5)
+    assert ratios == pytest.approx([0.314270, 0.157135, 0.064282], rel=1e-4)
+    assert osc.measured_border([20, 40, 80, 160], [0.50, 0.70, 0.80, 0.84]) == pytest.approx(80.312, rel=1e-4)
+
+
+def test_border_exact_for_the_b1_form():
+    print("border of B1 = 1 - 10/W")
+    # S/W = 0.1 F at W = 10 / 0.1 = 100 um
+    widths = [25, 50, 100, 200, 400]
+    assert osc.measured_border(widths, [1 - 10 / w for w in widths]) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_border_outside_the_sweep_fails():
+    print("border below and beyond the swept widths")
+    with pytest.raises(ValueError):
+        osc.measured_border([200, 400, 800], [1 - 10 / w for w in (200, 400, 800)])
+    with pytest.raises(ValueError):
+        osc.measured_border([10, 20, 40], [1 - 10 / w for w in (10, 20, 40)])
+    with pytest.raises(ValueError):
+        osc.measured_border([20, 40], [0.5, 0.7])
+
+
+def test_border_point_sits_on_the_border():
+    print("equations' border pair on a 1.07 nH coil")
+    x, point = osc.border_point(0.5, 1.07e-9, 0.9)
+    assert point["A0"] == pytest.approx(osc.dc_level(0.9, point["R"], point["a0"]), rel=1e-9)
+    assert osc.second_part(x, point["R_eq"]) == pytest.approx(0.1 * osc.first_part(point["A0"], 0.5), rel=1e-3)

@@ -1,9 +1,12 @@
 # Oscillator measurements on known signals and tables
+import pathlib
+
 import numpy as np
 import pytest
 
 from lacus import vco_measure as measure
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 VCM = 0.9
 WINDOW = (0.3, 1.5)
 VOLTAGES = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
@@ -165,10 +168,8 @@ def test_peak_stress_fails_on_bad_pairs():
 
 def load_bench():
     import importlib.util
-    import pathlib
 
-    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "vco.py"
-    spec = importlib.util.spec_from_file_location("vco_bench", path)
+    spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -181,11 +182,25 @@ XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ not a transistor
 .ends vco_core
 """
 
+# Extracted form: renumbered devices, joined net names, continuation lines
+EXTRACTED = """* extracted core
+.subckt vco_core TP TN ct vp vi b0 b1 b2
++ vosc vdd VSS
+X0 TP TN VSS VSS sky130_fd_pr__nfet_01v8 ad=7.395 pd=55.93 as=7.395 ps=55.93 w=48 l=0.15
+X1 x1_n b1
++ VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15
+C0 TP VSS 1.2f
+C1 x1_n VSS 0.4f
+.ends
+"""
+
+CORE_NETS = ["tp", "tn", "ct", "vp", "vi", "b0", "b1", "b2", "vosc", "vdd", "0"]
+
 
 def test_stress_pairs_map_ports_and_internal_nodes():
     print("terminal pairs of a pair device and a varactor")
     bench = load_bench()
-    devices = bench.device_nodes("vco_core", CORE)
+    devices = bench.device_nodes("vco_core", CORE, "xvco.xcore", CORE_NETS)
     assert devices == [("xvco.xcore.XM1", "tp", "tn", "0", "0"), ("xvco.xcore.XM3", "vp", "tp", "vp", "vdd")]
     pairs = bench.stress_pairs(devices)
     assert set(pairs) == {("tn", "tp"), ("0", "tp"), ("0", "tn"), ("tp", "vp"), ("vdd", "vp"), ("tp", "vdd")}
@@ -193,13 +208,69 @@ def test_stress_pairs_map_ports_and_internal_nodes():
     assert bench.probe(("tp", "vp")) == "v(tp)-v(vp)"
 
 
+def test_stress_pairs_of_an_extracted_core():
+    print("terminal pairs of an extracted core with continuation lines")
+    bench = load_bench()
+    devices = bench.device_nodes("vco_core", EXTRACTED, "xvco.xcore", CORE_NETS)
+    assert devices == [("xvco.xcore.X0", "tp", "tn", "0", "0"), ("xvco.xcore.X1", "xvco.xcore.x1_n", "b1", "0", "0")]
+    assert ("0", "xvco.xcore.x1_n") in bench.stress_pairs(devices)
+
+
 def test_stress_pairs_fail_without_devices():
-    print("terminal pairs of a missing or empty cell")
+    print("terminal pairs of a missing, empty or misconnected cell")
     bench = load_bench()
     with pytest.raises(ValueError):
-        bench.device_nodes("vco_core", CORE.replace("vco_core", "other"))
+        bench.device_nodes("vco_core", CORE.replace("vco_core", "other"), "xvco.xcore", CORE_NETS)
     with pytest.raises(ValueError):
-        bench.device_nodes("vco_core", ".subckt vco_core tp tn\nR1 tp tn 1k\n.ends vco_core\n")
+        bench.device_nodes("vco_core", ".subckt vco_core tp tn\nR1 tp tn 1k\n.ends vco_core\n", "x", ["tp", "tn"])
+    with pytest.raises(ValueError):
+        bench.device_nodes("vco_core", CORE, "xvco.xcore", CORE_NETS[:-1])
+    with pytest.raises(ValueError):
+        bench.subcircuit(".subckt vco_core tp tn\nXM1 tp tn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "vco_core")
+
+
+def test_deck_names_the_stressed_instances():
+    print("stressed instances and their nets, read from the deck and the parent")
+    bench = load_bench()
+    parent = (ROOT / "cells" / "vco.spice").read_text()
+    found = bench.stressed_nets(bench.DECK.read_text(), parent)
+    assert found["xvco.xcore"] == ("vco_core", CORE_NETS)
+    assert found["xdiv"] == ("cml_div2", ["tp", "tn", "qp", "qn", "vbn", "vdd", "0"])
+    assert found["xbuf"] == ("outbuf", ["tp", "tn", "op", "on", "vbn", "vdd", "0"])
+    with pytest.raises(ValueError):
+        bench.stressed_nets(bench.DECK.read_text().replace("Xbuf ", "Xbuffer "), parent)
+
+
+def test_probes_save_their_nodes_and_print_extremes():
+    print("probe file of two pairs, and of none")
+    bench = load_bench()
+    text = bench.probes_text({("tn", "tp"): "xvco.xcore.XM1", ("0", "xvco.xcore.x0p"): "xvco.xcore.XM7"})
+    assert ".save v(tn) v(tp) v(xvco.xcore.x0p)" in text
+    assert "let d1 = v(xvco.xcore.x0p)" in text
+    assert "meas tran lo0 min d0 from=4e-09" in text
+    assert "print hi0 lo0 hi1 lo1" in text
+    assert text.count(".control") == text.count(".endc") == 1
+    assert ".control" not in bench.probes_text({})
+
+
+def test_params_replace_the_deck_defaults():
+    print("band bits and run length set in the deck's .param line")
+    bench = load_bench()
+    deck = bench.with_params(bench.DECK.read_text(), **bench.band_params(6, 80e-9))
+    assert ".param bit0=0 bit1=1 bit2=1 stop=8e-08" in deck
+    assert ".csparam stop={stop}" in deck
+    with pytest.raises(ValueError):
+        bench.with_params(deck, band=3)
+
+
+def test_deck_reads_its_controls_and_probes():
+    print("deck holds the supplies, controls file, probes and trapezoidal steps")
+    text = (ROOT / "benches" / "vco.sp").read_text()
+    assert text.startswith("* ")
+    for line in ("Vdd vdd 0 {vdd}", "Vosc vosc 0 {vosc}", "Vb2 b2 0 {bit2*vdd}", ".include probes.spice",
+                 "Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco", "Xdiv2 qp qn q2p q2n vbn vdd 0 cml_div2",
+                 'file="controls.txt"', "method=trap", "set xtrtol=7", "tran 4.444p $&stop 0 4.444p"):
+        assert line in text
 
 
 def test_sweep_steps_about_vcm():
@@ -219,13 +290,25 @@ def test_sweep_steps_about_vcm():
 
 
 def test_controls_hold_the_other_one_at_vcm():
-    print("control waveforms of vp and vi about vcm")
+    print("control rows of vp and vi about vcm, reaching past the end of the run")
     bench = load_bench()
     segments = [("vp", None), ("vp", 1.5), ("vi", 0.3), ("vi", None)]
-    vp = [float(value) for value in bench.pwl(segments, "vp", 1.1).split()[1::2]]
-    vi = [float(value) for value in bench.pwl(segments, "vi", 1.1).split()[1::2]]
-    assert vp == pytest.approx([1.1, 1.1, 1.5, 1.5, 1.1, 1.1, 1.1])
-    assert vi == pytest.approx([1.1, 1.1, 1.1, 1.1, 0.3, 0.3, 1.1])
+    stop = bench.run_length(segments)
+    rows = bench.control_rows(segments, 1.1, stop)
+    times = [row[0] for row in rows]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert times[-1] > stop
+    assert [row[1] for row in rows] == pytest.approx([1.1, 1.1, 1.5, 1.5, 1.1, 1.1, 1.1, 1.1])
+    assert [row[2] for row in rows] == pytest.approx([1.1, 1.1, 1.1, 1.1, 0.3, 0.3, 1.1, 1.1])
+
+
+def test_controls_file_lines(tmp_path):
+    print("controls file of a start-up alone")
+    bench = load_bench()
+    bench.write_controls(tmp_path, bench.control_rows([("vp", None)], 0.9, 8e-9))
+    lines = (tmp_path / "controls.txt").read_text().splitlines()
+    assert lines[0].startswith("#")
+    assert lines[1:] == ["0 0.90000 0.90000", "8.5e-09 0.90000 0.90000"]
 
 
 def test_filter_deck_sets_the_tap_level():
@@ -242,10 +325,25 @@ def test_vcm_fails_without_a_filter_figure(monkeypatch, tmp_path):
     bench = load_bench()
     time = np.arange(0, 8e-9, 1e-12)
     rows = np.column_stack([time, np.sin(2 * np.pi * 4e9 * time), time, np.full_like(time, 0.79)]).tolist()
-    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("no figures here\n", 0.0))
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return "no figures here\n", 0.0
+
+    monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "read_table", lambda path: rows)
-    monkeypatch.setattr(bench.netlist, "parent", lambda name: tmp_path / "vco.spice")
+    deck = bench.DECK.read_text()
     with pytest.raises(bench.spice.SimulationError):
-        bench.measure_vcm(tmp_path, "header.spice", "cells.spice", [], 1.8)
+        bench.measure_vcm(tmp_path, deck, "header.spice", "cells.spice", 1.8)
+    assert ".param bit0=0 bit1=0 bit2=1 stop=8e-09" in decks[0]
     monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("v(vcm) = 1.1234\n", 0.0))
-    assert bench.measure_vcm(tmp_path, "header.spice", "cells.spice", [], 1.8) == pytest.approx((1.1234, 0.79))
+    assert bench.measure_vcm(tmp_path, deck, "header.spice", "cells.spice", 1.8) == pytest.approx((1.1234, 0.79))
+
+
+def test_band_run_fails_on_a_missing_probe():
+    print("band run whose log lacks a stress extreme")
+    bench = load_bench()
+    assert bench.parse_log("power = -4e-3\nhi0 = 1.2\nlo0 = -0.1\n", 1) == {"power": -4e-3, "hi0": 1.2, "lo0": -0.1}
+    with pytest.raises(bench.spice.SimulationError):
+        bench.parse_log("power = -4e-3\nhi0 = 1.2\n", 1)

@@ -8,10 +8,13 @@ capacitor is needed. The oscillator is a tail-less NMOS cross-coupled pair on a 
 from a dedicated 0.90 V rail through a small feed resistor. The cross-coupled LC-tank oscillator
 analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, places the design at
 the border between current-limited and voltage-limited operation and gives the coil (1.07 nH a half, Q
-= 10) and a 75 um pair at 6 mW (analysis, `python3 -m lacus.oscillator`, tt). ngspice already finds a
-48 um pair at its voltage limit at tt, and that width still starts in band 7 at ss (`benches/vco.py` at
-tt and ss, schematic; the design notes on start-up at ss and stress at ff), so the core uses 48 um. The feed resistor enters the analysis as part
-of the series drop that sets the tank's DC level, and it holds the tank's peak within 1.95 V at ff.
+= 10) and a 75 um pair at 6 mW (analysis, `python3 -m lacus.oscillator`, tt). The core uses 48 um,
+below that border, because 34 um did not start in band 7 at ss and wider pairs draw more current
+for a swing that the feed must then hold down at ff (the design notes on start-up at ss and stress
+at ff). The `fit` bench sweeps pair width and half-coil inductance in ngspice, refits the analysis's
+K0 to SKY130 and finds the border itself near 200 um, where the swing still grows by 15% from 48 to
+96 um. The feed resistor enters the analysis as part of the series drop that sets the tank's DC
+level, and it holds the tank's peak within 1.95 V at ff.
 
 ```
  ref 125 MHz ──►┌─────┐ up/dn (crossed) ┌──────┐ vp ┌──────────────────────────┐ tp/tn ┌────────┐ 4 GHz
@@ -159,21 +162,41 @@ To pass the tests (pytest, then `signoff run` on each configuration in `signoff/
 
     make test
 
-Other targets are `make vco CORNER=ss` for the oscillator bench at one corner, `make model
-CORNER=ss` for the logic bench and then the model bench at one corner, `make logic` for the logic
-bench alone, `make calibrate` for the calibration counts on the transistor top level at tt (about
-three CPU hours, its three runs one after another) and `make tables` for the gm/ID tables. The
-default trim table in
-`rtl/lacus_trim_table.svh` is generated from `tests/cases/blocks_tt.json` by `python3 -m lacus.model
---trim-table`, and the three parameter sets in `tests/cases/` by `python3 benches/model.py --corner C
---write-blocks tests/cases/blocks_C.json`. The targets `vco-fit`, `layout`, `extract` and `datasheet`
-are not built yet and exit with a message saying so.
+Other targets are `make vco CORNER=ss` for the oscillator bench at one corner, `make core
+CORNER=ss` for the drawn core's range bench, `make model CORNER=ss` for the logic bench and then
+the model bench at one corner, `make logic` for the logic bench alone, `make vco-fit` for the fit of
+the oscillator equations at tt, `make calibrate` for the calibration counts on the transistor top
+level at tt (about three CPU hours, its three runs one after another) and `make tables` for the
+gm/ID tables. The default trim table in `rtl/lacus_trim_table.svh` is generated from
+`tests/cases/blocks_tt.json` by `python3 -m lacus.model --trim-table`, and the three parameter sets
+in `tests/cases/` by `python3 benches/model.py --corner C --write-blocks tests/cases/blocks_C.json`.
+The target `datasheet` is not built yet and exits with a message saying so.
+
+## Layout
+
+Only the oscillator core is drawn. `make layout` runs `layout/vco_core.py`, one gdstk script, and
+writes `build/gds/vco_core.gds` (61 x 131 um). From the bottom up it holds the cross-coupled pair in
+A B B A groups of eight fingers under its two tank buses, the integral and proportional varactor
+rows in one n-well in the same A B B A order, the three bank bits (switches in the middle, MIM units
+and pull-up resistors on each side), the fixed tank capacitors and the tap decoupling with the feed
+resistor from vosc above them. Each tank node runs up a metal 4 spine beside its column of MIM units.
+The coil stays outside as its pi model, and every port is labelled on metal in the top cell.
+
+`make extract` runs `signoff extract signoff/vco_core.toml`, which writes Magic's capacitance
+extraction to `build/extracted/vco_core.spice`, and then `layout/merge.py`, which merges each set of
+parallel fingers into one device of nf fingers with their widths, areas and perimeters summed on
+each net, into `build/merged/vco_core.spice`. Both configurations name that netlist as the core's
+extracted one, so every bench and the whole loop simulate it. signoff holds it to the schematic and
+to Magic's capacitance. Merged, the vco bench (`benches/vco.py --corner tt` on each netlist) takes
+2.9 CPU minutes instead of 6.7, and its figures move by 0.14% or less in frequency and 1.2% in gain
+(note on the extracted core's CPU time). `make layout-plot` draws `doc/plots/vco_core_layout.png`
+with KLayout (`$PYTHON_EXE` must have the klayout module).
 
 ## Blocks
 
 | Block | File | What it is |
 |---|---|---|
-| vco_core | `cells/vco_core.spice` | tail-less nfet_01v8 pair, 3-bit cap_mim_m3_1 bank with nfet switches, inversion-mode pfet_01v8_lvt varactors with n-wells on vdd, tap feed from vosc |
+| vco_core | `cells/vco_core.spice`, drawn by `layout/vco_core.py` | tail-less nfet_01v8 pair, 3-bit cap_mim_m3_1 bank with nfet switches, inversion-mode pfet_01v8_lvt varactors with n-wells on vdd, tap feed from vosc |
 | coil | `cells/coil.spice` | pi model, Q = 10 at 4 GHz, never drawn |
 | cml_div2 | `cells/cml_div2.spice` | CML divide-by-two, clocked from the tank through coupling capacitors |
 | cml2cmos | `cells/cml2cmos.spice` | 1 GHz CML to rail-to-rail |
