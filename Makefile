@@ -41,7 +41,7 @@ layout:
 	$(PYTHON) layout/vco_core.py
 
 extract: layout
-	signoff extract signoff/vco_core.toml
+	signoff extract -D merged="" signoff/vco_core.toml
 	$(PYTHON) layout/merge.py
 
 layout-plot: layout

@@ -182,8 +182,9 @@ and pull-up resistors on each side), the fixed tank capacitors and the tap decou
 resistor from vosc above them. Each tank node runs up a metal 4 spine beside its column of MIM units.
 The coil stays outside as its pi model, and every port is labelled on metal in the top cell.
 
-`make extract` runs `signoff extract signoff/vco_core.toml`, which writes Magic's capacitance
-extraction to `build/extracted/vco_core.spice`, and then `layout/merge.py`, which merges each set of
+`make extract` runs `signoff extract -D merged="" signoff/vco_core.toml`, which writes Magic's
+capacitance extraction to `build/extracted/vco_core.spice` (the empty `merged` lets it run before the
+merged netlist exists), and then `layout/merge.py`, which merges each set of
 parallel fingers into one device of nf fingers with their widths, areas and perimeters summed on
 each net, into `build/merged/vco_core.spice`. Both configurations name that netlist as the core's
 extracted one, so every bench and the whole loop simulate it. signoff holds it to the schematic and
