@@ -246,7 +246,7 @@ the entry says so and the item stands in ``signoff/pending``.
        times the skew, and Ki at vcm is 250 MHz/V, so the phase margin fell to 50 to 54 degrees and the
        typical die trimmed to code 3 of 0 to 15.
      - high
-     - Cp 0.10 pF, the pump's op-amp senses its output through a series resistor, Rp 12.9 kohm with the
+     - Cp 0.10 pF (0.035 pF since case 30), the pump's op-amp senses its output through a series resistor, Rp 12.9 kohm with the
        forcing at one quarter, Ci 16.0 pF, and the model takes the node capacitances and pulse gains
        from its own decks.
      - ``model`` bench (``phase_margin_deg``, ``cp_pf``, ``pulse_gain_p``), and the model's
@@ -273,8 +273,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - The extracted core put about 0.07 pF more on the vp node (0.69 pF at ff), and with the trim set at
        one end of -40 to 125 C the phase margin at ff read 54.6 deg at the other.
      - medium
-     - Cp of the filter went from 0.10 to 0.035 pF, which returns the node to 0.60 pF at ff. The margin
-       still reads 54.0 deg at ff with the final trim table, so the row stays in ``signoff/pending``
-       beside the bandwidth row with the same cause (note on the proportional node on the extracted
-       core).
-     - ``model`` bench (``drift_phase_margin_deg``, ``cp_pf``) at tt, ss and ff on the extracted core.
+     - Cp of the filter went from 0.10 to 0.035 pF, which returns the node to 0.60 pF at ff and the
+       margin to 55.25 deg. The settling run's fitted oscillator carries no varactor capacitance, so its
+       model agreement at ss rose to 22.1% and that row stands in ``signoff/pending`` (note on the
+       proportional node on the extracted core).
+     - ``model`` bench (``drift_phase_margin_deg``, ``cp_pf``) and ``loop`` bench (``model_vs_hybrid_pct``) at
+       tt, ss and ff on the extracted core.

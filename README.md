@@ -51,54 +51,68 @@ in `doc/model.md`.
 
 ## Results
 
-Every figure below comes from the transistor schematics with junction areas and estimated wire
-loads, or from the z-domain model with parameters that the `model` bench measures on those
-schematics at the same corner. No block is drawn yet, so no figure is from an extracted layout.
-Unless a line says otherwise, the figures are those of `signoff run signoff/lacus.toml` run by
-`.ci/run` on a clean clone of revision 0eab76a on eight cores. Bench runs are `signoff sim
-signoff/lacus.toml BENCH --corner C` or the bench script itself with `--corner C`.
+The oscillator core is simulated as extracted from its layout (Magic's capacitance extraction,
+parallel fingers merged), and every other block from its transistor schematic with junction areas
+and estimated wire loads. Model rows use parameters that the `model` bench measures on those
+netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision b8f3ae2 on eight cores, and the
+rows marked extracted come from the extracted core. Bench runs are `signoff sim signoff/lacus.toml
+BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.654 | 3.480 | 3.817 | `vco` bench, schematic |
-| Highest frequency, same window | at least 4.10 GHz | 4.366 | 4.228 | 4.486 | `vco` bench, schematic |
-| Smallest overlap of adjacent bands | at least 30% of a step | 122 | 140 | 116 | `vco` bench, schematic |
-| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.839 | 1.751 | 1.925 | `vco` bench, schematic |
-| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.68 to 2.85 | 2.71 to 2.93 | 2.82 to 2.94 | `model` bench, model |
-| Phase margin after trim | at least 55 deg | 66.3 | 68.8 | 63.4 | `model` bench, model |
-| Lock from cold start | at most 10 us | 8.74 | 8.89 | 8.50 | `model` bench, model |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 1.74 to 3.56 | 1.86 to 3.36 | 1.61 to 3.88 | `model` bench, model, **unmet** |
-| Phase margin, same | at least 55 deg | 61.7 | 64.9 | 55.9 | `model` bench, model |
-| Lock held along a ramp from -40 to 125 C and back | 1 | 1 | 1 | 1 | `model` bench, model |
+| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.669 | 3.510 | 3.817 | `vco` bench, extracted core |
+| Highest frequency, same window | at least 4.10 GHz | 4.361 | 4.245 | 4.455 | `vco` bench, extracted core |
+| Smallest overlap of adjacent bands | at least 30% of a step | 145 | 164 | 139 | `vco` bench, extracted core |
+| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
+| Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml`) |
+| First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
+| Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
+| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.80 to 2.88 | 2.74 to 2.82 | 2.76 to 2.96 | `model` bench, model on the extracted core |
+| Phase margin after trim | at least 55 deg | 66.1 | 69.4 | 63.4 | `model` bench, model on the extracted core |
+| Lock from cold start | at most 10 us | 8.78 | 8.42 | 8.50 | `model` bench, model on the extracted core |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 1.80 to 3.47 | 1.90 to 3.39 | 1.52 to 3.85 | `model` bench, model on the extracted core, **unmet** |
+| Phase margin, same | at least 55 deg | 61.3 | 65.2 | 55.3 | `model` bench, model on the extracted core |
+| Lock held along a ramp from -40 to 125 C and back | 1 | 1 | 1 | 1 | `model` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.9 | 11.6 | 16.7 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 12.5 to 60.3, 1 over | | | `pump` bench, schematic, **unmet** |
-| Settled phase error, settling run with lacus_ctrl | at most 40 ps | 5.6 | 14.5 | 5.9 | `loop` bench, schematic with the oscillator and divider fitted |
+| Settled phase error, settling run with lacus_ctrl | at most 40 ps | 2.9 | 8.7 | 9.1 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 8.2 | 10.2 | 8.5 | `loop` bench, model and schematic |
-| Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, schematic |
-| Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, schematic |
-| Settled phase error, whole transistor loop | at most 40 ps | 29.1 | | | `whole` bench, schematic |
-| Power of both rails in lock | at most 36 mW | 14.9 | | | `whole` bench, schematic |
-| Model against the whole transistor loop | at most 20% | 13.6 | | | `whole` bench, model and schematic |
+| Model against the settling run, phase-step response | at most 20% | 19.2 | 22.1 | 12.9 | `loop` bench, model and fitted run, **unmet** |
+| Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
+| Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core |
+| Settled phase error, whole transistor loop | at most 40 ps | 26.5 | | | `whole` bench, extracted core |
+| Power of both rails in lock | at most 36 mW | 14.7 | | | `whole` bench, extracted core |
+| Model against the whole transistor loop | at most 20% | 14.8 | | | `whole` bench, model and extracted core |
 | Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench, RTL in Icarus around the model |
 
-Two rows are unmet and stand in `signoff/pending` with their reasons. The drift of Kp Ip Rp in band 3
-over -40 to 125 C is 16.1, 13.8 and 26.2% at tt, ss and ff against the 11% that the bandwidth window
-leaves for it, so a loop trimmed at one end of the range runs below 2 MHz at the other. One of ten
-mismatch samples of the cascode pump gives 60.3 ps of static phase error, set at vi 1.5 V; the other
-nine give 12.5 to 34.8 ps. The offset decks now integrate with damped trapezoidal steps, because with
-plain ones sample 2 stalled for 20 minutes (note on the stalled offset deck); the method alone moves
-a zero-charge skew by up to 7 ps.
+The drawn core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
+schematic in LVS (`signoff run signoff/vco_core.toml`, which also catches its planted missing via).
+Its extraction holds 614 fF of wiring capacitance, about 55 fF from each tank node to ground, 17 fF
+between the tank nodes and 10 to 14 fF to vdd. The wiring lowered band 4 at tt by 4.8%, so the fixed
+MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 to 22 ohm at ff to keep
+the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
+is from a run of `signoff run signoff/vco_core.toml` on the files of b8f3ae2.
 
-The model's parameters at each corner are measured by the `model` bench: vcm 1.125, 1.020 and
-1.198 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.60, 0.59 and 0.62 pF (of which the filter's
-Cp is 0.10, 0.12 and 0.09 pF), the whole vi node 17.5, 19.5 and 15.5 pF, the proportional pump at
-trim code 9 67.2, 52.4 and 77.2 uA, and a pulse gain of 1.27 to 1.28, the charge that the transistor
-pfd and pumps deliver in a cycle over the DC current times the skew. In the `vco` bench the
-oscillator's gains at vcm are 296, 303 and 288 MHz/V for vp and 249, 256 and 242 MHz/V for vi at tt,
-ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band and band steps of 71 to
-77 MHz. Kp at vcm moves by 5 to 9% from -40 to 125 C at each corner (`benches/vco.py --corner C
---temp T`), where it moved 2.5 times with vcm at half the supply.
+Three rows are unmet and stand in `signoff/pending` with their reasons. The drift of Kp Ip Rp in
+band 3 over -40 to 125 C is 15.9, 13.3 and 26.3% at tt, ss and ff against the 11% that the bandwidth
+window leaves for it, so a loop trimmed at one end of the range runs below 2 MHz at the other. One of
+ten mismatch samples of the cascode pump gives 60.3 ps of static phase error, set at vi 1.5 V; the
+other nine give 12.5 to 34.8 ps. The model against the settling run missed at ss after Cp went from
+0.10 to 0.035 pF to hold the phase margin at ff on the extracted core: the settling run's fitted
+oscillator puts no varactor capacitance on vp, so that run's vp node is only 0.08 to 0.09 pF (note on
+the proportional node on the extracted core). The whole transistor loop, which has the varactors,
+agrees within 14.8%.
+
+The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
+1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.60 pF (of which the filter's
+Cp is 0.040, 0.045 and 0.034 pF), the whole vi node 17.7, 19.7 and 15.9 pF, the proportional pump at
+trim code 9 67.2, 52.3 and 77.2 uA, and a pulse gain of 1.27 to 1.28, the charge that the transistor
+pfd and pumps deliver in a cycle over the DC current times the skew. In the `vco` bench the extracted
+oscillator's gains at vcm are 303, 314 and 291 MHz/V for vp and 255, 266 and 245 MHz/V for vi at tt,
+ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band and band steps of 66 to
+74 MHz. Kp at vcm moved by 5 to 9% from -40 to 125 C at each corner on the schematic core
+(`benches/vco.py --corner C --temp T`, before the core was drawn).
 
 The `loop` bench fits a behavioural oscillator and divider to open-loop pilots of the whole transistor
 deck at the corner, then runs the transistor pfd, pumps, filter and bias with lacus_ctrl in Icarus
@@ -106,13 +120,14 @@ through ngspice's d_cosim, started from preset codes with the divider 300 ps ahe
 runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
 starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
 at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
-printed 29.1 ps, the largest error over the last ten reference cycles, in 14.4 CPU minutes. That
-figure is not a static error: the run stops one check after the error first stays inside 40 ps, and
-on the repaired blocks that falls at the bottom of the step's undershoot (-29.1 ps, turning back at
--28.5 ps), where the first-cut loop, slower, had decayed to 3.5 ps (note on the whole loop's error
-figure). The settled error with the lock flag held is the settling run's, 5.6 ps at tt.
+printed 26.5 ps, the largest error over the last ten reference cycles, in 13.5 CPU minutes. As on
+the schematic, that figure is taken where the run stops, one check after the error first stays
+inside 40 ps, so it is not a static error (note on the whole loop's error figure). The settled error with the lock flag held is the settling run's, 2.9 ps
+at tt.
 
-The calibration counts were run once on the whole transistor top level (schematic) at tt, outside CI, with
+The calibration counts were run once on the whole transistor top level at tt, outside CI, before the
+oscillator core was drawn, so they are figures of the schematic core with its 0.71 pF fixed capacitors
+and have not been rerun on the extracted one. They were run with
 lacus_ctrl in Icarus through d_cosim (`make calibrate`, that is `benches/calibrate.py` of revision
 2da9135, whose cells are those of 0eab76a; 2.5, 31.0 and 143.3 CPU minutes for its three runs).
 Each run starts with the bias on and vi at vcm from the operating point, since the start-up is
@@ -141,11 +156,11 @@ points of the gain count at or below 1.434 V, at least 0.17 V inside the range w
 currents agree on a 1.71 V supply.
 
 The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, by `benches/plot_tuning.py` from
-a run of `benches/vco.py --corner tt`), the lock transient of the whole transistor loop at tt
-(`doc/plots/lock_tt.png`, by `benches/plot_lock.py`) and the model against that run
-(`doc/plots/model_step_tt.png`, by `benches/plot_model.py`) are the project's plots. The two loop
-plots come from a run of `benches/loop.py whole --corner tt` on the same cells as the sign-off run,
-which printed the same 29.1 ps, 14.9 mW and 13.6%.
+the `tuning.csv` of the sign-off run's vco bench at tt), the lock transient of the whole transistor
+loop at tt (`doc/plots/lock_tt.png`, by `benches/plot_lock.py`), the model against that run
+(`doc/plots/model_step_tt.png`, by `benches/plot_model.py`), both from the records of the sign-off
+run's whole bench, and the layout of the core (`doc/plots/vco_core_layout.png`) are the project's
+plots.
 
 ## Using it
 
