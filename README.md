@@ -104,6 +104,13 @@ oscillator puts no varactor capacitance on vp, so that run's vp node is only 0.0
 the proportional node on the extracted core). The whole transistor loop, which has the varactors,
 agrees within 14.8%.
 
+The sign-off's CPU time, summed over benches, corners and planted faults, was 167.9 minutes in the
+CI run of b8f3ae2 and 196.5 minutes in the CI run of 845f508, whose benches are the same and whose
+machine was more heavily loaded. The project's budget is 180 minutes so that CI fits 120 minutes on
+two cores, so it is not held with margin, and it stands in `signoff/pending`. The pump bench's
+offset search (two rounds in every run) and the Cp fault, which reruns the model bench at three
+corners, are the largest shares.
+
 The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
 1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.60 pF (of which the filter's
 Cp is 0.040, 0.045 and 0.034 pF), the whole vi node 17.7, 19.7 and 15.9 pF, the proportional pump at
