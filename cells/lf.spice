@@ -3,7 +3,7 @@
 
 * proportional path
 XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=4.1 $ Rp 12.9 kohm, puts the typical die near trim code 9 with the pumps' pulse gain
-XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ Cp 0.035 pF, small because the varactors, the pump switches and the drawn core's wiring already put about 0.65 pF on vp
+XC1 vp vcm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ Cp 0.035 pF, small because the varactors, the pump switches and the drawn core's wiring already put about 0.55 to 0.6 pF on vp
 Cw1 vp vss 5f $ wire estimate, vp to the varactors
 
 * integral path

@@ -18,7 +18,7 @@ XM6 vi tn vi vdd sky130_fd_pr__pfet_01v8_lvt w=102.96 l=0.35 nf=24 ad=15.557 as=
 * band bit 0
 * An off switch leaves its plates at the tank DC level through the resistors, so that they
 * swing between the rails instead of forward-biasing the drain junctions.
-XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ 74 fF unit, a band step of 65 to 74 MHz on the extracted core
+XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ 74 fF unit, a band step of 66 to 74 MHz on the extracted core
 XC2 tn x0n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ pair of XC1
 XM7 x0p b0 x0n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ branch Q about 30 with the unit
 XM8 x0p b0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ grounds the plate when on, wide enough that the 2f common-mode ripple leaves its drain no more than 35 mV below ground
@@ -53,7 +53,7 @@ XR5 x2p tp vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 XR6 x2n tn vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 
 * fixed tank capacitance
-XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ 0.57 pF, leaves the extracted core's range as far above 4.10 GHz at ss as below 3.90 GHz at ff
+XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ 0.57 pF, re-centres the extracted core's range to 145 MHz above 4.10 GHz at ss and 83 MHz below 3.90 GHz at ff
 XC16 tn vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ pair of XC15
 
 * tap feed

@@ -257,8 +257,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The core is drawn and extracted, and every bench simulates the extracted netlist. The wiring
        lowered band 4 at tt by 4.8%, so the fixed MIM capacitors went from 0.71 to 0.57 pF a side, which
-       leaves the range as far above 4.10 GHz at ss as below 3.90 GHz at ff (note on the range and
-       stress of the extracted core).
+       leaves 145 MHz above 4.10 GHz at ss and 83 MHz below 3.90 GHz at ff in the sign-off run of
+       b8f3ae2 (note on the range and stress of the extracted core).
      - ``vco`` bench (``fmin_ghz``, ``fmax_ghz``, ``overlap_pct``) at tt, ss and ff, and the ``core``
        bench of the drawn core's own configuration (``range_margin_mhz``), both on the extracted core.
    * - 29
@@ -267,7 +267,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The extracted core, re-centred, peaked at 1.943 V at ff on the pair's drain. The tap feed went
        from 18 to 22 ohm at ff, which lowers the tank's DC level most where the pair draws the most
-       current, and the peak at ff is 1.925 V.
+       current, and the peak at ff is 1.924 V in the sign-off run of b8f3ae2.
      - ``vco`` bench (``vpeak_v``) at ff on the extracted core.
    * - 30
      - The extracted core put about 0.07 pF more on the vp node (0.69 pF at ff), and with the trim set at
