@@ -105,8 +105,8 @@ the proportional node on the extracted core). The whole transistor loop, which h
 agrees within 14.8%.
 
 The sign-off's CPU time, summed over benches, corners and planted faults, was 167.9 minutes in the
-CI run of b8f3ae2 and 196.5 minutes in the CI run of 845f508, whose benches are the same and whose
-machine was more heavily loaded. The project's budget is 180 minutes so that CI fits 120 minutes on
+CI run of b8f3ae2, 196.5 minutes in the CI run of 845f508 and 179.8 minutes in the CI run of 71df9cb,
+whose benches are the same and whose machine load differed. The project's budget is 180 minutes so that CI fits 120 minutes on
 two cores, so it is not held with margin, and it stands in `signoff/pending`. The pump bench's
 offset search (two rounds in every run) and the Cp fault, which reruns the model bench at three
 corners, are the largest shares.
