@@ -85,6 +85,14 @@ KICK = 0.01
 PULSE_SKEWS = (100e-12, 200e-12, 340e-12, -100e-12, -200e-12, -340e-12)
 STEADY_SPAN = 3e-12
 
+# varactor load of the fitted oscillator, steps after the tank has settled
+VARACTOR_STEP = 20e-3
+VARACTOR_TIMES = {"vp": 10e-9, "vi": 14e-9, "stop": 18e-9}
+VARACTOR_WINDOW = 2.2e-9
+VARACTOR_CYCLES = 6
+VARACTOR_STEP_TOLERANCE = 0.1
+VARACTOR_SPREAD = 0.1
+
 PROGRESS = sys.stderr
 SNAPSHOT = {}
 
@@ -820,6 +828,8 @@ class Fit:
         ghz = [point["tank_hz"] / 1e9 for point in everything]
         self.c0, self.c1, self.c2, self.kp = (float(c) for c in numpy.linalg.solve(numpy.array(rows), ghz))
         self.tap = float(numpy.mean([point["tap"] for point in points])) if "tap" in points[0] else None
+        self.loads = None
+        self.load_point = None
 
     def ghz(self, vp, vi, band=None):
         x = min(max(vi, 0.2), 1.6) - self.vcm
@@ -840,10 +850,16 @@ class Fit:
         return min(inside, key=lambda root: abs(root - self.vcm))
 
     def text(self, corner):
+        if self.loads is None:
+            raise spice.SimulationError("the fitted oscillator has no varactor load on vp and vi")
         vi = f"(min(max(v(vi,vss), 0.2), 1.6) - {self.vcm:.5f})"
+        band, vp_level, vi_level = self.load_point
+        source = f"loop_varactor deck at {corner}, band {band}, vp {vp_level:.4f} V, vi {vi_level:.4f} V"
         return "\n".join([
             f"* Oscillator frequency fitted at {corner}",
             ".subckt osc_fit vp vi b0 b1 b2 freq vdd vss",
+            f"Cvp vp vss {self.loads['vp']:.6e} $ varactor load on vp, {source}",
+            f"Cvi vi vss {self.loads['vi']:.6e} $ varactor load on vi, {source}",
             "Bcode code vss V = u(v(b0,vss) - v(vdd,vss)/2) + 2*u(v(b1,vss) - v(vdd,vss)/2) "
             "+ 4*u(v(b2,vss) - v(vdd,vss)/2)",
             "Rcode code vss 1meg",
@@ -900,8 +916,13 @@ def calibrate(loop):
     say(f"open loop forced up, vp {forced['vp']:.3f} V: {forced['tank_hz'] / 1e9:.4f} GHz")
     fit = Fit(points, forced)
     fit.tap = level
+    vi_target = fit.vi_for(TARGET_GHZ, vcm)
     say(f"fit in band {BAND}: {fit.c0:.4f} GHz at vi {fit.vcm:.3f} V, Ki {-1e3 * fit.c1:.0f} MHz/V there, "
-        f"Kp {1e3 * fit.kp:.0f} MHz/V, {TARGET_GHZ} GHz at vi {fit.vi_for(TARGET_GHZ, vcm):.3f} V with vp at vcm")
+        f"Kp {1e3 * fit.kp:.0f} MHz/V, {TARGET_GHZ} GHz at vi {vi_target:.3f} V with vp at vcm")
+
+    # varactor load at the point the settling run starts from
+    fit.loads = varactor_loads(loop.corner, loop.run_dir, BAND, vcm, vi_target)
+    fit.load_point = (BAND, vcm, vi_target)
     path = loop.run_dir / "osc_fit.spice"
     path.write_text(fit.text(loop.corner))
     locked = [point for point in points if point is not middle]
@@ -1036,6 +1057,109 @@ def node_values(corner, run_dir, vp, vi, tank):
     return values
 
 
+def cycle_means(time, values, bounds):
+    """Mean of values over each interval between consecutive bounds, from its running integral."""
+    running = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at = numpy.interp(bounds, time, running)
+    return numpy.diff(at) / numpy.diff(bounds)
+
+
+def cycle_capacitance(time, tank, volts, into, step, before, after):
+    """Capacitance of a node from the charge its source delivers over a step, in whole tank cycles.
+
+    before and after are the windows either side of the step. Each is cut to whole cycles between
+    rising crossings of the tank, where the charge and the node voltage are averaged, because the
+    varactors move charge at twice the tank frequency that is many times the step's. The cycle means
+    of both windows are fitted with one straight line and a step, so that a steady leakage current
+    does not enter the step.
+    """
+    time, tank, volts, into = (numpy.asarray(values, dtype=float) for values in (time, tank, volts, into))
+    if not all(values.ndim == 1 and values.size == time.size for values in (tank, volts, into)) or time.size < 2:
+        raise measure.MeasurementError("the record must hold four series of one length")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (time, tank, volts, into)):
+        raise measure.MeasurementError("the record holds a value that is not finite")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise measure.MeasurementError("the record's time must rise")
+    if step == 0:
+        raise measure.MeasurementError("the voltage step must be nonzero")
+    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (into[1:] + into[:-1]) / 2)))
+    crossings = measure.rising_edges(time, tank, 0.0)
+
+    # whole cycles in each window
+    centres, charges, levels, after_step = [], [], [], []
+    for side, (start, end) in enumerate((before, after)):
+        if start < time[0] or end > time[-1]:
+            raise measure.MeasurementError(f"the record does not cover {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+        bounds = crossings[(crossings >= start) & (crossings <= end)]
+        if bounds.size < VARACTOR_CYCLES + 1:
+            raise measure.MeasurementError(f"{max(bounds.size - 1, 0)} whole tank cycles in "
+                                           f"{start * 1e9:.2f} to {end * 1e9:.2f} ns")
+        centres.append((bounds[1:] + bounds[:-1]) / 2)
+        charges.append(cycle_means(time, charge, bounds))
+        levels.append(cycle_means(time, volts, bounds))
+        after_step.append(numpy.full(bounds.size - 1, float(side)))
+
+    # one line and a step through both windows
+    centres = numpy.concatenate(centres)
+    rows = numpy.column_stack([numpy.ones(centres.size), centres - centres[0], numpy.concatenate(after_step)])
+    fitted = {}
+    for name, values in (("charge", charges), ("level", levels)):
+        values = numpy.concatenate(values)
+        coefficients = numpy.linalg.lstsq(rows, values, rcond=None)[0]
+        fitted[name] = (float(coefficients[2]), values - rows @ coefficients)
+    delivered, residual = fitted["charge"]
+    moved = fitted["level"][0]
+
+    # a settled node and a step of the commanded size
+    if abs(moved - step) > VARACTOR_STEP_TOLERANCE * abs(step):
+        raise measure.MeasurementError(f"the node moved {moved * 1e3:.2f} mV for a step of {step * 1e3:.2f} mV")
+    if numpy.ptp(residual) > VARACTOR_SPREAD * abs(delivered):
+        raise measure.MeasurementError(f"the cycle charges stray {numpy.ptp(residual) * 1e15:.2f} fC from a line "
+                                       f"against {delivered * 1e15:.2f} fC delivered, so the node has not settled")
+    capacitance = delivered / moved
+    if not capacitance > 0:
+        raise measure.MeasurementError(f"the node takes {delivered * 1e15:.2f} fC for {moved * 1e3:.2f} mV")
+    return capacitance
+
+
+def read_varactor_record(path):
+    """Time, tank, vp, vi and the currents into vp and vi of the varactor deck."""
+    rows = numpy.asarray(spice.read_table(path), dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 6 or rows.shape[0] < 100:
+        raise measure.MeasurementError(f"{path} does not hold the six columns of the varactor run")
+    return dict(zip(("time", "tank", "vp", "vi", "into_vp", "into_vi"), rows.T))
+
+
+def varactor_loads(corner, run_dir, band, vp, vi):
+    """Cycle-averaged capacitance of the running oscillator on vp and on vi at their operating levels."""
+    # The oscillator is stepped alone rather than taken as the model bench's whole node less the
+    # filter and pumps, because vi's 0.5 pF would then be the difference of two figures near 17 pF,
+    # and because that deck holds vp and vi at vcm, not at the levels of the settling run.
+    header = spice.header(run_dir, corner)
+    cells = leaf_netlist(["vco", "divider", "outbuf", "bias"], run_dir, complete=True, name="varactor_cells")
+    values = {"band": band, "vp": vp, "vi": vi, "dvp": VARACTOR_STEP, "dvi": VARACTOR_STEP,
+              "tstep_p": VARACTOR_TIMES["vp"], "tstep_i": VARACTOR_TIMES["vi"], "stop": VARACTOR_TIMES["stop"]}
+    record_path = pathlib.Path(run_dir) / "varactor.txt"
+    record_path.unlink(missing_ok=True)
+    spice.run(block_runs.deck_text("loop_varactor", header, cells, values), run_dir, "varactor")
+    record = read_varactor_record(record_path)
+
+    # windows either side of each step, clear of the edge
+    vp_step, vi_step, stop = VARACTOR_TIMES["vp"], VARACTOR_TIMES["vi"], VARACTOR_TIMES["stop"]
+    windows = {
+        "vp": ((vp_step - VARACTOR_WINDOW, vp_step), (vi_step - VARACTOR_WINDOW, vi_step)),
+        "vi": ((vi_step - VARACTOR_WINDOW, vi_step), (stop - VARACTOR_WINDOW, stop)),
+    }
+    loads = {}
+    for node in ("vp", "vi"):
+        before, after = windows[node]
+        loads[node] = cycle_capacitance(record["time"], record["tank"], record[node], record[f"into_{node}"],
+                                        VARACTOR_STEP, before, after)
+    say(f"varactor load at vp {vp:.4f} V and vi {vi:.4f} V in band {band}: {loads['vp'] * 1e12:.3f} pF on vp, "
+        f"{loads['vi'] * 1e12:.3f} pF on vi")
+    return loads
+
+
 def pulse_gains(corner, run_dir, blocks, state):
     """Charge a cycle of each pump through the pfd over its DC current times the skew.
 
@@ -1069,15 +1193,20 @@ def pulse_gains(corner, run_dir, blocks, state):
     return gains
 
 
-def comparison_blocks(corner, run_dir, fit, state, tank):
+def comparison_blocks(corner, run_dir, fit, state, tank, loads=None):
     """Blocks for the model: nodes and pumps measured here, the preset band from the fit.
 
     Only the preset band is measured. The other bands are the fit shifted by whole band steps,
     so that the Blocks are complete, and the model runs in the preset band alone. The
     end-of-range preset levels are not used by a run in lock and stand at the ends of the window.
+    loads, the varactors' capacitance on vp and vi, are added to the filter and pump nodes, since
+    the fitted oscillator and the transistor core both carry them.
     """
     vcm = state["vcm"]
     nodes = node_values(corner, run_dir, state["vp"], state["vi"], tank)
+    if loads is not None:
+        nodes["cp"] += loads["vp"]
+        nodes["ci"] += loads["vi"]
     header = spice.header(run_dir, corner)
     cells = leaf_netlist(["bias", "cp", "lf"], run_dir, complete=True, name="pump_cells")
     pumps = block_runs.measure_pumps(run_dir, header, cells, vcm, model.constants()["TRIM_MID"])
@@ -1134,14 +1263,21 @@ def model_errors(blocks, state, first_error, cycles):
     return errors
 
 
-def compare_model(corner, run_dir, fit, result, label):
+def compare_model(corner, run_dir, fit, result, label, loads=None):
     """Largest difference of the model's phase-step response from a run's, in percent of the step."""
     state = result["state"]
     measured = result["errors"]
     tank = fit.tap if fit.tap is not None else corners.corner(corner)["params"]["vosc"]
-    blocks, gains = comparison_blocks(corner, run_dir, fit, state, tank)
+    blocks, gains = comparison_blocks(corner, run_dir, fit, state, tank, loads)
     modelled = model_errors(blocks, state, float(measured[0]), measured.size)
     difference = measure.step_response_difference(measured, modelled)
+
+    # the same model without the varactor load, for the record only
+    if loads is not None:
+        bare = dataclasses.replace(blocks, cp=blocks.cp - loads["vp"], ci=blocks.ci - loads["vi"])
+        without = measure.step_response_difference(measured, model_errors(bare, state, float(measured[0]),
+                                                                          measured.size))
+        say(f"the model without the varactor load on its nodes differs by {without:.1f}% of the step")
     numpy.savez_compressed(run_dir / "model_step.npz", cycles=numpy.arange(measured.size), measured=measured,
                            modelled=modelled, label=label, corner=corner, vp=state["vp"], vi=state["vi"],
                            vcm=state["vcm"], band=BAND, gain_p=gains["ip"], gain_i=gains["ii"])
@@ -1214,14 +1350,17 @@ def loop_bench(arguments):
         f"{child_cpu() / 60:.2f} CPU minutes so far")
 
     # model from the same state
-    figures["model_vs_hybrid_pct"] = compare_model(arguments.corner, hybrid.run_dir, fit, result, "hybrid")
+    figures["model_vs_hybrid_pct"] = compare_model(arguments.corner, hybrid.run_dir, fit, result, "hybrid",
+                                                   loads=fit.loads)
 
     # ten cycles on transistors
     figures.update(ten_cycle_run(whole, calibration, result["vi_lock"]))
     figures["band"] = BAND
+    figures["varactor_vp_pf"] = fit.loads["vp"] * 1e12
+    figures["varactor_vi_pf"] = fit.loads["vi"] * 1e12
     figures["cpu_minutes"] = child_cpu() / 60
     for name in ("hybrid_lock_error_ps", "hybrid_lock_flag", "model_vs_hybrid_pct", "ten_cycle_ratio",
-                 "ten_cycle_sign", "hybrid_settle_us", "band", "cpu_minutes"):
+                 "ten_cycle_sign", "hybrid_settle_us", "band", "varactor_vp_pf", "varactor_vi_pf", "cpu_minutes"):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}", flush=True)
     return 0
@@ -1250,7 +1389,8 @@ def whole_bench(arguments):
     result = whole.closed(start)
     result["state"] = start_state(result["vectors"], whole.vectors, result["first_ref"])
     whole.save_record(result)
-    result["model_error_pct"] = compare_model(arguments.corner, whole.run_dir, fit, result, "whole")
+    result["model_error_pct"] = compare_model(arguments.corner, whole.run_dir, fit, result, "whole",
+                                              loads=fit.loads)
     result["cpu_minutes"] = child_cpu() / 60
     say(f"first phase error {result['first_error_ps']:.1f} ps, run {result['stop_us']:.2f} us")
     if not result["ended"]:

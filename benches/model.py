@@ -12,13 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import blocks, corners, model, spice, vco_measure  # noqa: E402
 
-TEMPERATURES = blocks.TEMPERATURES
 SEED = 0
 COLD_START_CYCLES = 4000
-
-
-def temperature_label(temp):
-    return f"minus{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
 def block_figures(measured, consts):
@@ -68,33 +63,17 @@ def main(argv=None):
     corner = args.corner
     entry = corners.corner(corner)
     consts = model.constants()
-    own = float(entry["temp"])
-    temps = [own] + [temp for temp in TEMPERATURES if temp != own]
-    print(f"model bench: corner {corner}, temperatures {', '.join(f'{temp:g}' for temp in temps)} C", flush=True)
+    print(f"model bench: corner {corner} at {float(entry['temp']):g} C", flush=True)
 
-    # measure the blocks at each temperature
-    measured, side = {}, {}
-    for temp in temps:
-        given = None if temp == own else temp
-        measured[temp], side[temp] = blocks.measure_corner(corner, temp=given, jobs=args.jobs,
-                                                           run_name=f"model/{corner}/{temperature_label(temp)}")
-        print(f"model bench: blocks at {temp:g} C measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
-    at_corner = measured[own]
+    # measure the blocks at the corner
+    at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{corner}")
+    print(f"model bench: blocks measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
     if args.write_blocks:
         path = pathlib.Path(args.write_blocks)
         path.write_text(blocks.generated_json(at_corner, args.write_blocks))
         print(f"model bench: wrote {path}", flush=True)
-
-    # print the block figures, then a summary at the other temperatures
     print_figures(block_figures(at_corner, consts))
-    print_figures(side[own])
-    for temp in temps[1:]:
-        figures = block_figures(measured[temp], consts)
-        summary = {name: figures[name] for name in ("vcm_v", "kp_b3_mhz_per_v", "ki_b3_mhz_per_v", "ip_mid_ua",
-                                                    "ii_mid_ua", "kp_ip_rp_b3_mhz")}
-        print_figures(summary, prefix=f"{temperature_label(temp)}.")
-    gains = [block_figures(measured[temp], consts)["kp_ip_rp_b3_mhz"] for temp in temps]
-    print(f"kp_ip_rp_spread_pct = {100 * (max(gains) / min(gains) - 1):.4g}", flush=True)
+    print_figures(side)
 
     # evaluate the loop after trim
     print("model bench: loop after trim", flush=True)
@@ -115,21 +94,6 @@ def main(argv=None):
         lock_time = COLD_START_CYCLES / model.REFERENCE * 1e6
         print(f"model bench: no lock within {COLD_START_CYCLES} reference cycles", flush=True)
     print(f"lock_time_us = {lock_time:.6g}", flush=True)
-
-    # evaluate the drift between the ends of the range
-    cold, hot = measured[min(TEMPERATURES)], measured[max(TEMPERATURES)]
-    print("model bench: drift between -40 and 125 C", flush=True)
-    drifted = model.drift(cold, hot)
-    print_figures({name: drifted[name] for name in ("drift_bandwidth_min_mhz", "drift_bandwidth_max_mhz",
-                                                     "drift_phase_margin_deg")})
-    held = []
-    for start in (min(TEMPERATURES), max(TEMPERATURES)):
-        ramp = model.temperature_ramp({temp: measured[temp] for temp in TEMPERATURES}, start=start, seed=SEED)
-        print(f"model bench: ramp from {start:g} C, held {ramp['held']}, lock dropped {ramp['lock_dropped']}, "
-              f"worst mismatch {ramp['worst_mismatch_pct']:.2f}%, vp {ramp['vp_range']}, vi {ramp['vi_range']}",
-              flush=True)
-        held.append(ramp["held"])
-    print(f"drift_lock_held = {int(all(held))}", flush=True)
     print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
     return 0
 

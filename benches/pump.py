@@ -12,7 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import corners, netlist, spice  # noqa: E402
+from lacus import blocks, corners, netlist, spice  # noqa: E402
 
 DECKS = pathlib.Path(__file__).resolve().parent
 CELLS = ["bias", "opamp", "cp", "lf", "pfd"]
@@ -33,16 +33,17 @@ SIGNALS = ["up", "upb", "dn", "dnb"]
 
 # closed-loop offset: ref and div edges into the pfd, pumps crossed as in the top level
 VI_POINTS_V = [0.6, 0.9, 1.2, 1.5]
-CLOCK_EDGE_NS = 0.05
-CLOCK_SOURCE_OHM = 100
-ENABLE_NS = 0.5
 FIRST_EDGE_NS = 1.5
 WINDOW_LEAD_NS = 1.0
 OFFSET_CYCLES = 4
-OFFSET_STEP_PS = 25.0
-FIRST_SKEWS_PS = (0.0, 30.0)
-REFINE_HALF_SPAN_PS = 5.0
-OFFSET_ROUNDS = 3
+# The middle skew is 0 ps because div leading ref by 10 to 21 ps has stalled the deck, plain
+# trapezoidal steps at tt and damped ones at ss (notes on the stalled offset deck).
+OFFSET_SKEWS_PS = (-60.0, 0.0, 30.0)
+REACH_PS = 5.0
+
+# Swept over -90 to +60 ps at tt and ff, the charge at 0 ps lay up to 5.2 ps of skew off the chord
+# of the outer skews, a residual of 3.7% of the span. 5% passes that and fails a point 7 ps off.
+RESIDUAL_SHARE = 0.05
 
 # compliance at the lowest supply, over temperature
 COMPLIANCE_VDD = 1.71
@@ -406,177 +407,115 @@ def settled_charge(cycles):
     return float(estimate if abs(estimate) > abs(last) else last), float(last)
 
 
-def clock_source(name, delay_ns):
-    """A 50 % clock with real edges, its first rising edge at delay_ns."""
-    high = PERIOD_NS / 2 - CLOCK_EDGE_NS
-    return (f"V{name} src_{name} 0 pulse(0 {{vdd}} {delay_ns:.4f}n {CLOCK_EDGE_NS}n {CLOCK_EDGE_NS}n "
-            f"{high:.4f}n {PERIOD_NS}n)")
-
-
-def stepped_clock(name, skews_ps, cycles):
-    """A clock that lags the reference by each skew in turn, for cycles periods each."""
-    points = ["0 0"]
-    for index, skew in enumerate(skews_ps):
-        for cycle in range(cycles):
-            rise = FIRST_EDGE_NS + (index * cycles + cycle) * PERIOD_NS + skew * 1e-3
-            fall = rise + PERIOD_NS / 2
-            points += [f"{rise:.4f}n 0", f"{rise + CLOCK_EDGE_NS:.4f}n {{vdd}}",
-                       f"{fall:.4f}n {{vdd}}", f"{fall + CLOCK_EDGE_NS:.4f}n 0"]
-    return f"V{name} src_{name} 0 pwl({' '.join(points)})"
-
-
-def offset_deck_text(header, cells, extra, skews, seed=None, cycles=OFFSET_CYCLES, name="offset"):
-    """Both pumps on the transistor pfd, with div lagging ref by a skew that steps every few cycles.
-
-    skews maps each held vi to its list of skews in ps, all of one length. Each
-    vi has one bias cell, pfd and pump pair, so that a mismatch sample meets
-    every skew, and the pfd outputs cross into the pumps as at the top level.
-    """
-    counts = {len(values) for values in skews.values()}
-    if len(counts) != 1:
-        raise ValueError("every vi needs the same number of skews")
-    stop_ns = FIRST_EDGE_NS - WINDOW_LEAD_NS + counts.pop() * cycles * PERIOD_NS + 0.1
-    lines = ["* Pump net charge behind the transistor pfd", f".include {header}", f".include {cells}"]
+def offset_deck(header, cells, seed=None, skews=OFFSET_SKEWS_PS, cycles=OFFSET_CYCLES):
+    """The offset deck with its skews and timing filled in, and the mismatch seed of a sample."""
+    if len(skews) != 3:
+        raise ValueError(f"the offset deck steps through three skews, not {len(skews)}")
+    values = {name: skew * 1e-12 for name, skew in zip(("skew_a", "skew_b", "skew_c"), skews)}
+    values.update(cycles=cycles, period=PERIOD_NS * 1e-9, first=FIRST_EDGE_NS * 1e-9, lead=WINDOW_LEAD_NS * 1e-9)
+    lines = blocks.deck_text("pump_offset", header, cells, values).splitlines()
     if seed is not None:
-        lines.append(f".options seed={int(seed)}")
-    if extra:
-        lines.append(f".include {extra}")
-    lines += ["", "* supplies, enable after the operating point",
-              "Vdd vdd 0 {vdd}",
-              "Ven en 0 {vdd}",
-              f"Vpfd_en pfd_en 0 pwl(0 0 {ENABLE_NS}n 0 {ENABLE_NS + 0.05}n {{vdd}})",
-              "Vhold_p hold_p 0 {vdd/2}",
-              *[f"Vt{bit} t{bit} 0 dc {{vdd}}" if (MID_CODE >> bit) & 1 else f"Vt{bit} t{bit} 0 dc 0"
-                for bit in range(4)],
-              "", "* reference clock", clock_source("ref", FIRST_EDGE_NS), ""]
-    meters = []
-    for volts, values in skews.items():
-        tag = label(volts)
-        lines += [f"* vi {volts} V, div after ref by " + " ".join(f"{skew:+.2f}" for skew in values) + " ps",
-                  f"Vhold{tag} hold{tag} 0 dc {volts}",
-                  stepped_clock(f"div{tag}", values, cycles)]
-
-        # buffer each clock through two kit inverters
-        for clock, source in (("ref", "src_ref"), ("div", f"src_div{tag}")):
-            lines += [
-                f"R{clock}{tag} {source} in_{clock}{tag} {CLOCK_SOURCE_OHM}",
-                f"X{clock}a{tag} in_{clock}{tag} 0 0 vdd vdd mid_{clock}{tag} sky130_fd_sc_hd__inv_1",
-                f"X{clock}b{tag} mid_{clock}{tag} 0 0 vdd vdd {clock}{tag} sky130_fd_sc_hd__inv_2",
-            ]
-        lines += [
-            f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias",
-            f"Xpfd{tag} ref{tag} div{tag} pfd_en up{tag} upb{tag} dn{tag} dnb{tag} lu{tag} ld{tag} vdd 0 pfd",
-            f"Xcpp{tag} dn{tag} dnb{tag} up{tag} upb{tag} vp{tag} 0 0 t0 t1 t2 t3 ibp{tag} vdd 0 cp",
-            f"Xcpi{tag} dn{tag} dnb{tag} up{tag} upb{tag} vi{tag} 0 0 t0 t1 t2 t3 ibi{tag} vdd 0 cp",
-            f"Vmp{tag} vp{tag} hold_p 0",
-            f"Vmi{tag} vi{tag} hold{tag} 0",
-            "",
-        ]
-        meters += [f"i(Vmi{tag})", f"i(Vmp{tag})"]
-    # Trapezoidal steps with xmu = 0.4, which damps the point-to-point ringing of plain trapezoidal
-    # steps: plain, one mismatch sample at tt rang in the pfd's delay cells after a divider edge and
-    # did not finish in 20 minutes, and Gear's method took 14 minutes for one deck at ss (note on the
-    # stalled offset deck).
-    control = [".option method=trap xmu=0.4", ".control",
-               f"tran {OFFSET_STEP_PS}p {stop_ns:.4f}n 0 {OFFSET_STEP_PS}p",
-               f"wrdata {name}.txt {' '.join(meters)}",
-               ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
+        lines.insert(lines.index(f".include {cells}") + 1, f".options seed={int(seed)}")
+    return "\n".join(lines) + "\n"
 
 
-def zero_crossing(skews, charges):
-    """Skew at which the net charge is zero.
-
-    The secant runs through the closest pair of neighbouring skews whose charges
-    change sign with the charge falling, or through the two smallest charges when
-    no such pair brackets zero.
-    """
-    skews = numpy.asarray(skews, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    if skews.size < 2 or skews.shape != charges.shape:
-        raise ValueError("need at least two skews with one charge each")
-    if not (numpy.all(numpy.isfinite(skews)) and numpy.all(numpy.isfinite(charges))):
-        raise ValueError("a skew or charge is not a number")
-    order = numpy.argsort(skews, kind="stable")
-    # skip a crossing where the charge rises, since the loop cannot rest there
-    brackets = [(order[index], order[index + 1]) for index in range(skews.size - 1)
-                if charges[order[index]] * charges[order[index + 1]] <= 0
-                and charges[order[index + 1]] < charges[order[index]]]
-    if brackets:
-        first, second = min(brackets, key=lambda pair: skews[pair[1]] - skews[pair[0]])
-    else:
-        first, second = numpy.argsort(numpy.abs(charges), kind="stable")[:2]
-    if skews[first] == skews[second]:
-        raise ValueError("two charges at the same skew")
-    slope = (charges[second] - charges[first]) / (skews[second] - skews[first])
-    if slope >= 0:
-        raise ValueError("net charge does not fall as div lags further")
-    return float(skews[first] - charges[first] / slope), float(slope)
-
-
-def offset_charges(run_dir, skews, name="offset", cycles=OFFSET_CYCLES):
-    """Settled net charge a cycle of each pump at each skew of the offset deck.
+def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_CYCLES):
+    """Settled net charge a cycle of the integral and proportional pump at each vi and skew.
 
     The cycles are counted from WINDOW_LEAD_NS before each ref edge, and the
     first cycle after each step is left out.
     """
-    time, waves = sweep_columns(spice.read_table(pathlib.Path(run_dir) / f"{name}.txt"), 2 * len(skews))
-    start = (FIRST_EDGE_NS - WINDOW_LEAD_NS) * 1e-9
-    charges = {}
-    for index, (volts, values) in enumerate(skews.items()):
-        # the ammeter current flows from the pump into the hold source
-        entry = [cycle_charges(time - start, wave, PERIOD_NS * 1e-9, len(values) * cycles)
-                 for wave in waves[2 * index: 2 * index + 2]]
-        for position, _ in enumerate(values):
-            span = slice(position * cycles + 1, (position + 1) * cycles)
-            charges[(volts, position)] = tuple(settled_charge(cycle[span])[0] for cycle in entry)
+    path = pathlib.Path(run_dir) / f"{name}.txt"
+    try:
+        time, waves = sweep_columns(spice.read_table(path), 2 * len(VI_POINTS_V))
+        start = (FIRST_EDGE_NS - WINDOW_LEAD_NS) * 1e-9
+        charges = {}
+        for index, volts in enumerate(VI_POINTS_V):
+            # the ammeter current flows from the pump into the hold source
+            entry = [cycle_charges(time - start, wave, PERIOD_NS * 1e-9, len(skews) * cycles)
+                     for wave in waves[2 * index: 2 * index + 2]]
+            for position, _ in enumerate(skews):
+                span = slice(position * cycles + 1, (position + 1) * cycles)
+                charges[(volts, position)] = tuple(settled_charge(cycle[span])[0] for cycle in entry)
+    except (ValueError, spice.SimulationError) as error:
+        raise spice.SimulationError(f"offset record {path}: {error}") from error
     return charges
 
 
-def covered(skews, root):
-    """True when the root lies within the measured skews, or at most REFINE_HALF_SPAN_PS beyond them."""
-    return min(skews) - REFINE_HALF_SPAN_PS <= root <= max(skews) + REFINE_HALF_SPAN_PS
+def line_zero(skews, charges, reach=REACH_PS, share=RESIDUAL_SHARE):
+    """Least-squares line of charge against skew, and the skew where it crosses zero.
+
+    Returns the zero, slope, intercept and worst residual. The line must fall as
+    div lags further, cross zero within reach of the skews and fit every point
+    within share of the charge span that it covers.
+    """
+    skews = numpy.asarray(skews, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 3:
+        raise ValueError(f"need three or more skews with one charge each, got {skews.size} and {charges.size}")
+    if not (numpy.all(numpy.isfinite(skews)) and numpy.all(numpy.isfinite(charges))):
+        raise ValueError("a skew or charge is not a number")
+    if numpy.ptp(skews) <= 0:
+        raise ValueError("the skews do not differ")
+
+    # fit the line
+    slope, intercept = numpy.polyfit(skews, charges, 1)
+    if slope >= 0:
+        raise ValueError(f"net charge does not fall as div lags further (slope {slope:.3g} C/ps)")
+    residual = float(numpy.max(numpy.abs(charges - (slope * skews + intercept))))
+
+    # check the zero and the fit
+    root = -intercept / slope
+    if not skews.min() - reach <= root <= skews.max() + reach:
+        raise ValueError(f"zero at {root:+.1f} ps lies more than {reach:g} ps outside the skews "
+                         f"{skews.min():+.1f} to {skews.max():+.1f} ps")
+    span = abs(slope) * numpy.ptp(skews)
+    if residual > share * span:
+        raise ValueError(f"worst residual {residual:.3g} C is {100 * residual / span:.1f}% of the charge span, "
+                         f"above {100 * share:g}%")
+    return float(root), float(slope), float(intercept), residual
 
 
 def find_offsets(run_dir, header, cells, extra, seed=None):
-    """Skew of zero integral-pump charge at each vi, by secant rounds until the skews cover every root."""
-    skews = {volts: list(FIRST_SKEWS_PS) for volts in VI_POINTS_V}
-    history = {volts: ([], []) for volts in VI_POINTS_V}
-    proportional = {}
-    roots = {}
-    for round_index in range(OFFSET_ROUNDS):
-        name = f"offset{round_index}"
-        print(f"pump: offset round {round_index}, skews "
-              + ", ".join(f"{volts} V: {values[0]:+.1f}/{values[1]:+.1f} ps" for volts, values in skews.items()),
-              flush=True)
-        log, seconds = spice.run(offset_deck_text(header, cells, extra, skews, seed, name=name), run_dir, name)
-        print(f"pump: offset round {round_index} done in {seconds:.1f} s", flush=True)
-        charges = offset_charges(run_dir, skews, name)
-        for volts, values in skews.items():
-            for position, skew in enumerate(values):
-                integral, prop = charges[(volts, position)]
-                history[volts][0].append(skew)
-                history[volts][1].append(integral)
-                proportional[(volts, skew)] = prop
-            roots[volts], _ = zero_crossing(*history[volts])
-        if all(covered(history[volts][0], roots[volts]) for volts in VI_POINTS_V):
-            return roots, history, proportional
+    """Skew of zero integral-pump charge at each vi, from one deck at the three skews."""
+    deck_cells = pathlib.Path(run_dir) / "offset_cells.spice"
+    deck_cells.write_text(f".include {cells}\n" + (f".include {extra}\n" if extra else ""))
 
-        # every vi stays in the deck, in the same order, so a mismatch draw stays with its instances
-        skews = {volts: [roots[volts] - REFINE_HALF_SPAN_PS, roots[volts] + REFINE_HALF_SPAN_PS]
-                 for volts in VI_POINTS_V}
-    raise spice.SimulationError(f"no zero of the net charge within the skews after {OFFSET_ROUNDS} rounds")
+    # clear the old record so that a failed run cannot leave it behind
+    (pathlib.Path(run_dir) / "offset.txt").unlink(missing_ok=True)
+    print("pump: offset deck, div after ref by " + ", ".join(f"{skew:+.0f}" for skew in OFFSET_SKEWS_PS) + " ps",
+          flush=True)
+    _, seconds = spice.run(offset_deck(header, deck_cells, seed), run_dir, "offset")
+    print(f"pump: offset deck done in {seconds:.1f} s", flush=True)
+    charges = offset_charges(run_dir)
+
+    # fit each vi and take the proportional charge on its own line at the zero
+    fits = {}
+    for volts in VI_POINTS_V:
+        integral = [charges[(volts, position)][0] for position in range(len(OFFSET_SKEWS_PS))]
+        proportional = [charges[(volts, position)][1] for position in range(len(OFFSET_SKEWS_PS))]
+        try:
+            root, slope, intercept, residual = line_zero(OFFSET_SKEWS_PS, integral)
+        except ValueError as error:
+            raise ValueError(f"static error at vi {volts} V: {error}") from error
+        line = numpy.polyfit(OFFSET_SKEWS_PS, proportional, 1)
+        fits[volts] = {"root": root, "slope": slope, "intercept": intercept, "residual": residual,
+                       "proportional": float(numpy.polyval(line, root))}
+        print(f"pump: vi {volts} V, slope {slope * 1e15:+.4f} fC/ps, intercept {intercept * 1e15:+.4f} fC, "
+              f"worst residual {residual * 1e15:.4f} fC, zero with div {root:+.1f} ps after ref", flush=True)
+    return fits
 
 
-def evaluate_offsets(roots, history, proportional):
+def evaluate_offsets(fits):
     result = {}
     for volts in VI_POINTS_V:
-        result[f"ii_static_error_{label(volts)}_ps"] = roots[volts]
-        skews, charges = history[volts]
-        nearest = int(numpy.argmin(numpy.abs(numpy.asarray(skews) - roots[volts])))
-        result[f"ii_residual_{label(volts)}_fc"] = charges[nearest] * 1e15
-        result[f"ip_charge_{label(volts)}_fc"] = proportional[(volts, skews[nearest])] * 1e15
-    result["static_error_ps"] = abs(worst_magnitude([roots[volts] for volts in VI_POINTS_V]))
+        fit = fits[volts]
+        result[f"ii_static_error_{label(volts)}_ps"] = fit["root"]
+        result[f"ii_slope_{label(volts)}_ua"] = -fit["slope"] * 1e12 * 1e6
+        result[f"ii_residual_{label(volts)}_fc"] = fit["residual"] * 1e15
+        result[f"ip_charge_{label(volts)}_fc"] = fit["proportional"] * 1e15
+    result["static_error_ps"] = abs(worst_magnitude([fits[volts]["root"] for volts in VI_POINTS_V]))
     return result
 
 
@@ -644,10 +583,7 @@ def measure(corner, seed=None):
         result.update(evaluate_filter(run_dir, log, vdd))
 
     # static phase error behind the pfd
-    roots, history, proportional = find_offsets(run_dir, header, cells, extra, seed)
-    for volts in VI_POINTS_V:
-        print(f"pump: vi {volts} V, zero net charge with div {roots[volts]:+.1f} ps after ref", flush=True)
-    result.update(evaluate_offsets(roots, history, proportional))
+    result.update(evaluate_offsets(find_offsets(run_dir, header, cells, extra, seed)))
 
     # measure compliance and forced points on the lowest supply
     if nominal:

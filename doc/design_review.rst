@@ -8,7 +8,8 @@ later in simulation and changed the plan, so they are entered here the same way.
 from a review of the first locked loop, read from its netlists, benches and sign-off report with the
 pump, bias and resistors re-simulated over temperature. Cases 26 and 27 were found while the model
 and the logic were built. Cases 28 and 29 were raised by the first review for the drawn core and are
-settled on its extracted netlist, where case 30 was found. The table gives each failing
+settled on its extracted netlist, where case 30 was found. Cases 31 and 32 come from the review of
+the calibrated loop and the drawn core. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -275,7 +276,31 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - Cp of the filter went from 0.10 to 0.035 pF, which returns the node to 0.60 pF at ff and the
        margin to 55.25 deg. The settling run's fitted oscillator carries no varactor capacitance, so its
-       model agreement at ss rose to 22.1% and that row stands in ``signoff/pending`` (note on the
+       model agreement at ss rose to 22.1% until case 32 gave it the varactors' load (note on the
        proportional node on the extracted core).
      - ``model`` bench (``drift_phase_margin_deg``, ``cp_pf``) and ``loop`` bench (``model_vs_hybrid_pct``) at
        tt, ss and ff on the extracted core.
+   * - 31
+     - Three CI runs of the sign-off summed 167.9, 179.8 and 196.5 CPU minutes against the 180 that fit
+       CI's 120 minutes on two cores, before the jitter, spur and flow benches are added. Every pump run
+       took two rounds of its offset search, and the Cp fault reran the model bench with its
+       measurements at -40, 27 and 125 C at three corners.
+     - medium
+     - The pump bench finds each zero from one plain deck at -60, 0 and +30 ps and a line fit, and
+       refuses a fit that rises, misses the skews or bends (note on the line fit of the offset). A
+       mismatch sample takes 1.5 to 1.9 CPU minutes against 3.1 to 4.6. The model bench measures the
+       blocks at its corner alone, 2.8 CPU minutes at tt against about 12, so the Cp fault reruns a short
+       bench; the temperature measurements go to the drift bench, which is not built yet.
+     - CPU minutes of the sign-off, printed by ``signoff run`` in CI, summed over benches, corners and
+       faults.
+   * - 32
+     - The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
+       at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,
+       and the model against the run read 22.1% of the step at ss.
+     - medium
+     - The loop bench measures the running oscillator's load on vp and vi at its corner by a 20 mV step
+       on each, 0.50 to 0.58 pF, and the fitted oscillator carries it. The model compared with the
+       settling run and with the whole loop gets the same load on its nodes (note on the varactor load
+       of the fitted oscillator).
+     - ``loop`` bench (``model_vs_hybrid_pct``, ``varactor_vp_pf``, ``varactor_vi_pf``) at tt, ss and ff,
+       ``whole`` bench (``model_error_pct``) at tt.

@@ -181,3 +181,99 @@ def test_divider_phase_places_the_first_edge():
 
     print("an edge before time zero wraps into the period")
     assert loop.divided_phase(-0.05e-9, PERIOD) == pytest.approx(0.05 / 8)
+
+
+def varactor_record(capacitance, step=20e-3, leak=-0.1e-6, stop=18e-9, frequency=4.03e9):
+    time = np.arange(0, stop, 2e-12)
+    tank = np.sin(2 * np.pi * frequency * time)
+    level = 1.1 - step / 2 + step * np.clip((time - 10e-9) / 20e-12, 0, 1)
+    ripple = np.sin(4 * np.pi * frequency * time + 0.3)
+    charge = capacitance * level + 70e-15 * ripple + leak * time
+    return time, tank, level + 0.1 * ripple, np.gradient(charge, time)
+
+
+BEFORE = (7.8e-9, 10e-9)
+AFTER = (11.8e-9, 14e-9)
+
+
+def test_cycle_capacitance_known_answer():
+    loop = bench()
+    for capacitance in (0.54e-12, 0.27e-12):
+        print(f"a {capacitance * 1e12:.2f} pF node under ripple and leakage")
+        record = varactor_record(capacitance)
+        found = loop.cycle_capacitance(*record, 20e-3, BEFORE, AFTER)
+        assert found == pytest.approx(capacitance, rel=0.01)
+
+    print("a falling step gives the same capacitance")
+    record = varactor_record(0.54e-12, step=-20e-3)
+    assert loop.cycle_capacitance(*record, -20e-3, BEFORE, AFTER) == pytest.approx(0.54e-12, rel=0.01)
+
+
+def test_cycle_capacitance_catches_a_swapped_sign_or_step():
+    loop = bench()
+    time, tank, volts, into = varactor_record(0.54e-12)
+    print("current of the wrong sign")
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, tank, volts, -into, 20e-3, BEFORE, AFTER)
+
+    print("a node that moved half the commanded step")
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, tank, volts, into, 40e-3, BEFORE, AFTER)
+
+    print("a node still settling in its window")
+    settling = into - 4e-15 / 1e-9 * np.exp(-np.clip(time - BEFORE[0], 0, None) / 1e-9) * (time > BEFORE[0])
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, tank, volts, settling, 20e-3, BEFORE, AFTER)
+
+
+def test_cycle_capacitance_bad_records_must_raise():
+    loop = bench()
+    print("a record cut short, one with a NaN, and one with no tank")
+    time, tank, volts, into = varactor_record(0.54e-12, stop=13e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, tank, volts, into, 20e-3, BEFORE, AFTER)
+    time, tank, volts, into = varactor_record(0.54e-12)
+    into[5000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, tank, volts, into, 20e-3, BEFORE, AFTER)
+    with pytest.raises(measure.MeasurementError):
+        loop.cycle_capacitance(time, np.zeros_like(time) - 1, volts, np.gradient(volts, time), 20e-3, BEFORE, AFTER)
+
+
+def test_varactor_record_missing_or_garbled_must_raise(tmp_path):
+    loop = bench()
+    print("no record, a record of four columns and one with text in it")
+    with pytest.raises(FileNotFoundError):
+        loop.read_varactor_record(tmp_path / "varactor.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(f"{index}e-12 1 2 3" for index in range(200)) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        loop.read_varactor_record(garbled)
+    garbled.write_text("\n".join(f"{index}e-12 1 2 3 4 x" for index in range(200)) + "\n")
+    with pytest.raises(ValueError):
+        loop.read_varactor_record(garbled)
+
+
+def fitted_oscillator(loop):
+    points = [{"vcm": 1.1, "vp": 1.1, "vi": vi, "tank_hz": hz} for vi, hz in ((0.8, 4.1e9), (1.1, 4.0e9),
+                                                                              (1.4, 3.92e9))]
+    forced = {"vcm": 1.1, "vp": 1.3, "vi": 1.1, "tank_hz": 3.94e9}
+    return loop.Fit(points, forced)
+
+
+def test_fitted_oscillator_carries_both_varactor_loads():
+    loop = bench()
+    fit = fitted_oscillator(loop)
+    print("a fit with no measured load must not be written")
+    with pytest.raises(loop.spice.SimulationError):
+        fit.text("tt")
+
+    print("both capacitors sit inside the subcircuit with their values and source")
+    fit.loads = {"vp": 0.541e-12, "vi": 0.453e-12}
+    fit.load_point = (3, 1.1, 1.05)
+    text = fit.text("tt")
+    body = text.split(".subckt osc_fit")[1].split(".ends osc_fit")[0]
+    lines = {line.split()[0]: line.split() for line in body.splitlines() if line.strip()}
+    assert lines["Cvp"][1:3] == ["vp", "vss"] and float(lines["Cvp"][3]) == pytest.approx(0.541e-12)
+    assert lines["Cvi"][1:3] == ["vi", "vss"] and float(lines["Cvi"][3]) == pytest.approx(0.453e-12)
+    assert "tt" in " ".join(lines["Cvp"][4:]) and "band 3" in " ".join(lines["Cvi"][4:])

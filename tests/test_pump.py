@@ -231,123 +231,193 @@ def test_loop_break_opens_only_the_replica_amplifier():
         pump.broken_loop_cell("* nothing here\n")
 
 
-def test_zero_crossing_of_a_known_line_in_both_orders():
-    slope = -0.012e-15
-    skews = [0.0, 30.0]
-    charges = [0.3e-15 + slope * skew for skew in skews]
-    print("0.3 fC at zero skew and 12 nA of slope cross at 25 ps")
-    root, fitted = pump.zero_crossing(skews, charges)
-    assert root == pytest.approx(25.0)
-    assert fitted == pytest.approx(slope)
-    assert pump.zero_crossing(skews[::-1], charges[::-1])[0] == pytest.approx(25.0)
-    print("a lagging root comes out negative")
-    charges = [-0.12e-15 + slope * skew for skew in skews]
-    assert pump.zero_crossing(skews, charges)[0] == pytest.approx(-10.0)
+SLOPE = -12e-6 * 1e-12
 
 
-def test_zero_crossing_uses_the_closest_bracket():
-    skews = [0.0, 30.0, 120.0, 22.0, 28.0]
-    charges = [0.3e-15, -0.06e-15, -5e-15, 0.036e-15, -0.036e-15]
-    assert pump.zero_crossing(skews, charges)[0] == pytest.approx(25.0)
-    print("a bracket wins over two small charges on one side")
-    skews = [0.0, 30.0, -10.9, -0.9]
-    charges = [-0.0822e-15, -0.5e-15, 0.127e-15, -0.0591e-15]
-    root = pump.zero_crossing(skews, charges)[0]
-    assert root == pytest.approx(-10.9 + 0.127 / 0.0186, abs=0.01)
-    assert pump.zero_crossing(skews[::-1], charges[::-1])[0] == pytest.approx(root)
-    print("without a bracket the two smallest charges extrapolate")
-    assert pump.zero_crossing([0.0, 30.0, 60.0], [0.6e-15, 0.3e-15, 0.2e-15])[0] == pytest.approx(120.0)
+def test_line_zero_finds_a_known_root_in_both_orders():
+    skews = list(pump.OFFSET_SKEWS_PS)
+    for root in (25.0, -40.0):
+        charges = [SLOPE * (skew - root) for skew in skews]
+        print(f"12 uA of slope through zero at {root:+.0f} ps")
+        found, slope, intercept, residual = pump.line_zero(skews, charges)
+        assert found == pytest.approx(root, abs=1e-9)
+        assert slope == pytest.approx(SLOPE, rel=1e-9)
+        assert intercept == pytest.approx(-SLOPE * root, rel=1e-9)
+        assert residual == pytest.approx(0.0, abs=1e-24)
+        assert pump.line_zero(skews[::-1], charges[::-1])[0] == pytest.approx(root, abs=1e-9)
 
 
-def test_zero_crossing_rejects_a_wrong_sign_or_garbled_input():
+def test_line_zero_residual_of_a_bent_middle_point():
+    skews = [-60.0, -15.0, 30.0]
+    charges = [SLOPE * (skew - 10.0) for skew in skews]
+    bend = 0.01 * abs(SLOPE) * 90.0
+    charges[1] -= bend
+    print("a middle point low by 1 % of the span leaves two thirds of it as the worst residual")
+    root, _, _, residual = pump.line_zero(skews, charges)
+    assert residual == pytest.approx(2 * bend / 3, rel=1e-6)
+    assert root == pytest.approx(10.0 - bend / 3 / abs(SLOPE), rel=1e-6)
+    assert pump.line_zero(skews[::-1], charges[::-1])[3] == pytest.approx(residual)
+    charges[1] -= 2 * pump.RESIDUAL_SHARE * abs(SLOPE) * 90.0
+    with pytest.raises(ValueError, match="residual"):
+        pump.line_zero(skews, charges)
+
+
+def test_line_zero_rejects_a_rising_line_or_a_far_zero():
+    skews = list(pump.OFFSET_SKEWS_PS)
+    with pytest.raises(ValueError, match="does not fall"):
+        pump.line_zero(skews, [-SLOPE * (skew - 10.0) for skew in skews])
+    print("a zero just past the last skew passes, one far beyond it fails")
+    assert pump.line_zero(skews, [SLOPE * (skew - 33.0) for skew in skews])[0] == pytest.approx(33.0)
+    for root in (30.0 + 2 * pump.REACH_PS, -60.0 - 2 * pump.REACH_PS, 500.0):
+        with pytest.raises(ValueError, match="outside"):
+            pump.line_zero(skews, [SLOPE * (skew - root) for skew in skews])
+        with pytest.raises(ValueError, match="outside"):
+            pump.line_zero(skews[::-1], [SLOPE * (skew - root) for skew in skews[::-1]])
+
+
+def test_line_zero_rejects_garbled_input():
+    skews = list(pump.OFFSET_SKEWS_PS)
+    charges = [SLOPE * (skew - 10.0) for skew in skews]
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            pump.line_zero(skews, [charges[0], bad, charges[2]])
+        with pytest.raises(ValueError):
+            pump.line_zero([skews[0], bad, skews[2]], charges)
     with pytest.raises(ValueError):
-        pump.zero_crossing([0.0, 30.0], [-0.1e-15, 0.2e-15])
+        pump.line_zero(skews[:2], charges[:2])
     with pytest.raises(ValueError):
-        pump.zero_crossing([0.0], [0.1e-15])
+        pump.line_zero(skews, charges[:2])
     with pytest.raises(ValueError):
-        pump.zero_crossing([0.0, 30.0], [0.1e-15])
-    with pytest.raises(ValueError):
-        pump.zero_crossing([0.0, 30.0], [0.1e-15, float("nan")])
-    with pytest.raises(ValueError):
-        pump.zero_crossing([10.0, 10.0], [0.1e-15, 0.2e-15])
+        pump.line_zero([0.0, 0.0, 0.0], charges)
 
 
-def test_covered_accepts_a_short_extrapolation_only():
-    assert pump.covered([0.0, 30.0], 12.0)
-    assert pump.covered([0.0, 30.0], -pump.REFINE_HALF_SPAN_PS)
-    assert not pump.covered([0.0, 30.0], -2 * pump.REFINE_HALF_SPAN_PS)
-    assert not pump.covered([30.0, 0.0], 30.0 + 2 * pump.REFINE_HALF_SPAN_PS)
+def write_record(folder, integral, proportional, cycles=pump.OFFSET_CYCLES, name="offset", settle=0.0):
+    """An offset record whose pumps carry the given charges a cycle at each vi and skew.
 
-
-def test_offset_deck_crosses_the_pfd_into_both_pumps():
-    skews = {0.6: [0.0, 30.0], 1.5: [-12.5, 7.5]}
-    deck = pump.offset_deck_text("header.spice", "cells.spice", "extra.spice", skews, seed=3)
-    print("pfd up drives the pumps' dn pins, pfd dn their up pins")
-    assert "Xpfd0p6 ref0p6 div0p6 pfd_en up0p6 upb0p6 dn0p6 dnb0p6" in deck
-    assert "Xcpi0p6 dn0p6 dnb0p6 up0p6 upb0p6 vi0p6 0 0 t0 t1 t2 t3 ibi0p6 vdd 0 cp" in deck
-    assert "Xcpp1p5 dn1p5 dnb1p5 up1p5 upb1p5 vp1p5 0 0 t0 t1 t2 t3 ibp1p5 vdd 0 cp" in deck
-    assert "Vhold1p5 hold1p5 0 dc 1.5" in deck and "Vhold_p hold_p 0 {vdd/2}" in deck
-    assert deck.count(" sky130_fd_sc_hd__inv_1") == 4 and deck.count(" bias\n") == 2
-    assert ".options seed=3" in deck and ".include extra.spice" in deck
-    print("the offset deck damps trapezoidal ringing, which stalled one mismatch sample")
-    assert "1.8" not in deck and ".option method=trap xmu=0.4" in deck
-    assert "wrdata offset.txt i(Vmi0p6) i(Vmp0p6) i(Vmi1p5) i(Vmp1p5)" in deck
-    with pytest.raises(ValueError):
-        pump.offset_deck_text("h", "c", None, {0.6: [0.0, 30.0], 0.9: [0.0]})
-
-
-def test_stepped_clock_lags_by_each_skew_in_turn():
-    text = pump.stepped_clock("div", [0.0, 30.0], 2)
-    values = [float(field.rstrip("n")) for field in text.split("pwl(")[1].rstrip(")").split()[0::2]]
-    rises = values[1::4]
-    print("rising edges", rises)
-    first, period = pump.FIRST_EDGE_NS, pump.PERIOD_NS
-    expected = [first, first + period, first + 2 * period + 0.030, first + 3 * period + 0.030]
-    assert rises == pytest.approx(expected, abs=1e-4)
-    assert numpy.all(numpy.diff(values) > 0)
-    lead = pump.stepped_clock("div", [-12.5], 1)
-    assert f"{first - 0.0125:.4f}n 0" in lead
-
-
-def test_offset_charges_of_a_known_table(tmp_path):
-    skews = {0.9: [0.0, 30.0]}
+    Each charge is a 0.3 ns pulse after the ref edge. The first cycle after each
+    step carries settle more, which the reader must leave out.
+    """
     period = pump.PERIOD_NS * 1e-9
-    cycles = pump.OFFSET_CYCLES
-    stop = (pump.FIRST_EDGE_NS - pump.WINDOW_LEAD_NS) * 1e-9 + 2 * cycles * period + 0.1e-9
-    time = numpy.linspace(0.0, stop, 20001)
+    start = (pump.FIRST_EDGE_NS - pump.WINDOW_LEAD_NS) * 1e-9
+    count = len(pump.OFFSET_SKEWS_PS) * cycles
+    time = numpy.linspace(0.0, start + count * period + 0.1e-9, 40001)
+    cycle = numpy.floor((time - start) / period).astype(int).clip(0, count - 1)
     phase = (time - pump.FIRST_EDGE_NS * 1e-9) % period
-    pulse = (phase > 0.1e-9) & (phase < 0.4e-9)
-    second = time > (pump.FIRST_EDGE_NS - pump.WINDOW_LEAD_NS) * 1e-9 + cycles * period
-    integral = numpy.where(second, -0.5e-9, 1e-9) * pulse
-    proportional = numpy.where(second, 0.0, -2e-9) * pulse
-    rows = numpy.column_stack([time, integral, time, proportional])
-    numpy.savetxt(tmp_path / "offset.txt", rows)
-    charges = pump.offset_charges(tmp_path, skews)
-    print("charges", charges)
-    assert charges[(0.9, 0)][0] == pytest.approx(0.3e-18, rel=0.02)
-    assert charges[(0.9, 0)][1] == pytest.approx(-0.6e-18, rel=0.02)
-    assert charges[(0.9, 1)][0] == pytest.approx(-0.15e-18, rel=0.02)
-    assert charges[(0.9, 1)][1] == pytest.approx(0.0, abs=1e-24)
-    numpy.savetxt(tmp_path / "offset.txt", rows[:, :3])
+    pulse = (phase > 0.1e-9) & (phase < 0.4e-9) & (time > start)
+    columns = []
+    for volts in pump.VI_POINTS_V:
+        for table in (integral, proportional):
+            charge = numpy.asarray(table[volts])[cycle // cycles] + settle * (cycle % cycles == 0)
+            columns += [time, charge / 0.3e-9 * pulse]
+    rows = numpy.column_stack(columns)
+    numpy.savetxt(folder / f"{name}.txt", rows)
+    return rows
+
+
+def test_offset_charges_of_a_known_record(tmp_path):
+    integral = {volts: [0.5e-15 + 0.1e-15 * index, 0.1e-15, -0.4e-15] for index, volts in enumerate(pump.VI_POINTS_V)}
+    proportional = {volts: [-0.2e-15, 0.0, 0.3e-15] for volts in pump.VI_POINTS_V}
+    write_record(tmp_path, integral, proportional, settle=1e-15)
+    charges = pump.offset_charges(tmp_path)
+    print("charges at 1.5 V", [charges[(1.5, position)] for position in range(3)])
+    for volts in pump.VI_POINTS_V:
+        for position in range(3):
+            assert charges[(volts, position)][0] == pytest.approx(integral[volts][position], rel=0.01, abs=1e-19)
+            assert charges[(volts, position)][1] == pytest.approx(proportional[volts][position], rel=0.01, abs=1e-19)
+
+
+def test_offset_charges_fail_on_a_garbled_truncated_or_missing_record(tmp_path):
+    table = {volts: [0.5e-15, 0.1e-15, -0.4e-15] for volts in pump.VI_POINTS_V}
+    rows = write_record(tmp_path, table, table)
+    print("a record cut short of the last cycle")
+    numpy.savetxt(tmp_path / "offset.txt", rows[: len(rows) * 9 // 10])
+    with pytest.raises(pump.spice.SimulationError, match="offset record"):
+        pump.offset_charges(tmp_path)
+    print("a record missing a column")
+    numpy.savetxt(tmp_path / "offset.txt", rows[:, :-1])
     with pytest.raises(pump.spice.SimulationError):
-        pump.offset_charges(tmp_path, skews)
-    numpy.savetxt(tmp_path / "offset.txt", rows[: len(time) // 2])
-    with pytest.raises(ValueError):
-        pump.offset_charges(tmp_path, skews)
+        pump.offset_charges(tmp_path)
+    print("a record with a word in it, then with a short row")
+    numpy.savetxt(tmp_path / "offset.txt", rows)
+    lines = (tmp_path / "offset.txt").read_text().splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[3], "garbled", 1)
+    (tmp_path / "offset.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(pump.spice.SimulationError):
+        pump.offset_charges(tmp_path)
+    lines[100] = " ".join(lines[100].split()[:5])
+    (tmp_path / "offset.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(pump.spice.SimulationError):
+        pump.offset_charges(tmp_path)
+    (tmp_path / "offset.txt").write_text("")
+    with pytest.raises(pump.spice.SimulationError):
+        pump.offset_charges(tmp_path)
+    (tmp_path / "offset.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        pump.offset_charges(tmp_path, skews, "missing")
+        pump.offset_charges(tmp_path)
 
 
-def test_static_error_is_the_worst_root_with_its_sign_printed():
-    history = {volts: ([0.0, 30.0], [0.1e-15, -0.2e-15]) for volts in pump.VI_POINTS_V}
-    proportional = {(volts, skew): 0.0 for volts in pump.VI_POINTS_V for skew in (0.0, 30.0)}
+def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
+    deck = pump.offset_deck("header.spice", "cells.spice", seed=3)
+    lines = deck.splitlines()
+    print("pfd up drives the pumps' dn pins, pfd dn their up pins")
+    for volts in pump.VI_POINTS_V:
+        tag = pump.label(volts)
+        assert f"Xpfd{tag} ref{tag} div{tag} pfd_en up{tag} upb{tag} dn{tag} dnb{tag}" in deck
+        assert f"Xcpi{tag} dn{tag} dnb{tag} up{tag} upb{tag} vi{tag} 0 0 t0 t1 t2 t3 ibi{tag} vdd 0 cp" in deck
+        assert f"Xcpp{tag} dn{tag} dnb{tag} up{tag} upb{tag} vp{tag} 0 0 t0 t1 t2 t3 ibp{tag} vdd 0 cp" in deck
+        assert f"Vhold{tag} hold{tag} 0 dc {volts}" in deck and f"Rdiv{tag} src_div in_div{tag} 100" in deck
+    assert deck.count(" sky130_fd_sc_hd__inv_1") == 2 * len(pump.VI_POINTS_V)
+    assert deck.count(" bias\n") == len(pump.VI_POINTS_V)
+    meters = " ".join(f"i(Vmi{pump.label(volts)}) i(Vmp{pump.label(volts)})" for volts in pump.VI_POINTS_V)
+    assert f"wrdata offset.txt {meters}" in deck
+    print("the seed follows the cells, the skews are filled in seconds")
+    assert lines[1:4] == [".include header.spice", ".include cells.spice", ".options seed=3"]
+    assert ".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=4 period=8e-09 first=1.5e-09 lead=1e-09" in lines
+    assert ".options seed" not in pump.offset_deck("header.spice", "cells.spice")
+    print("each divider source carries its own cycles, the third starts two runs of cycles late")
+    assert "{first + 2*cycles*period + skew_c} {edge} {edge} {high} {period} {cycles})" in deck
+    assert "1.8" not in deck and ".option method=trap xmu=0.4" in deck
+    with pytest.raises(ValueError):
+        pump.offset_deck("header.spice", "cells.spice", skews=(-60.0, 30.0))
+
+
+def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path):
+    skews = numpy.asarray(pump.OFFSET_SKEWS_PS)
+    roots = dict(zip(pump.VI_POINTS_V, [3.0, -21.0, 12.0, 20.0]))
+    integral = {volts: SLOPE * (skews - root) for volts, root in roots.items()}
+    proportional = {volts: 2 * SLOPE * (skews - roots[volts] - 5.0) for volts in pump.VI_POINTS_V}
+
+    def run(text, run_dir, name="deck", timeout=None):
+        assert ".include " in text and name == "offset"
+        write_record(pathlib.Path(run_dir), integral, proportional)
+        return "", 0.0
+    monkeypatch.setattr(pump.spice, "run", run)
+    fits = pump.find_offsets(tmp_path, "header.spice", "cells.spice", None, seed=1)
+    for volts, root in roots.items():
+        print(f"vi {volts} V: zero {fits[volts]['root']:+.2f} ps against {root:+.0f} ps")
+        assert fits[volts]["root"] == pytest.approx(root, abs=0.3)
+        assert fits[volts]["proportional"] == pytest.approx(-2 * SLOPE * 5.0, rel=0.03)
+    result = pump.evaluate_offsets(fits)
+    assert result["static_error_ps"] == pytest.approx(21.0, abs=0.3)
+    assert result["ii_static_error_0p9_ps"] == pytest.approx(-21.0, abs=0.3)
+    assert result["ii_slope_1p2_ua"] == pytest.approx(12.0, rel=0.02)
+
+    print("a rising line at 1.2 V fails and names its vi")
+    integral[1.2] = -integral[1.2]
+    with pytest.raises(ValueError, match="vi 1.2 V"):
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice", None)
+
+
+def test_static_error_is_the_worst_root_in_either_order():
     for order in (1, -1):
-        roots = dict(zip(pump.VI_POINTS_V, [3.0, -21.0, 12.0, 20.0][::order]))
-        result = pump.evaluate_offsets(roots, history, proportional)
+        values = [3.0, -21.0, 12.0, 20.0][::order]
+        fits = {volts: {"root": root, "slope": SLOPE, "residual": 0.0, "proportional": 0.0}
+                for volts, root in zip(pump.VI_POINTS_V, values)}
+        result = pump.evaluate_offsets(fits)
         assert result["static_error_ps"] == pytest.approx(21.0)
         assert min(result[f"ii_static_error_{pump.label(volts)}_ps"] for volts in pump.VI_POINTS_V) == -21.0
     with pytest.raises(KeyError):
-        pump.evaluate_offsets({0.6: 1.0}, history, proportional)
+        pump.evaluate_offsets({0.6: fits[0.6]})
 
 
 def test_extra_cells_add_only_what_the_netlist_lacks(tmp_path):
@@ -369,19 +439,6 @@ def test_bench_exits_non_zero_when_a_figure_is_missing(monkeypatch):
     monkeypatch.setattr(pump, "measure", failing)
     monkeypatch.setattr(sys, "argv", ["pump.py", "--corner", "tt"])
     assert pump.main() == 1
-
-
-def test_offset_rounds_stop_when_no_root_is_covered(monkeypatch, tmp_path):
-    print("a charge that never falls far enough must fail after the last round")
-    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: ("", 0.0))
-
-    def charges(run_dir, skews, name="offset"):
-        return {(volts, index): (0.5e-15 - 1e-19 * skew, 0.0)
-                for volts, values in skews.items() for index, skew in enumerate(values)}
-    monkeypatch.setattr(pump, "offset_charges", charges)
-    monkeypatch.setattr(pump, "zero_crossing", lambda skews, charges: (1e6 + max(skews), -1.0))
-    with pytest.raises(pump.spice.SimulationError):
-        pump.find_offsets(tmp_path, "h", "c", None)
 
 
 KNEE_OFFSET_V = 0.05 / 1.025
@@ -537,13 +594,3 @@ def test_filter_settling_follows_vcm_wherever_it_sits(tmp_path):
     numpy.savetxt(tmp_path / "filter.txt", rows[time < preset])
     with pytest.raises(ValueError):
         pump.evaluate_filter(tmp_path, log, 1.8)
-
-
-def test_zero_crossing_skips_a_rising_crossing_in_either_order():
-    print("charges of the ff run at 1.5 V: a rising crossing between -2.9 and 0 ps, a falling one after 0 ps")
-    skews = [0.0, 30.0, -2.9, 7.1]
-    charges = [0.2580e-15, -3.4712e-15, -0.1196e-15, -0.5438e-15]
-    root, slope = pump.zero_crossing(skews, charges)
-    assert root == pytest.approx(7.1 * 0.2580 / (0.2580 + 0.5438), abs=1e-6)
-    assert slope < 0
-    assert pump.zero_crossing(skews[::-1], charges[::-1])[0] == pytest.approx(root)

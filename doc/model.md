@@ -4,7 +4,7 @@ The loop model is the Python package `lacus.model`. Its linear part gives the cl
 
 ## Parameters
 
-The model bench measures every parameter on the transistor cells at the corner's process and supply, at the corner's own temperature and at −40, 27 and 125 °C. `Blocks.to_json()` and `Blocks.from_json()` carry a set as JSON, and a missing, unknown or garbled key stops the model. A key that begins with an underscore may name the generator of the file.
+The model bench measures every parameter on the transistor cells at the corner's process, supply and temperature. `Blocks.to_json()` and `Blocks.from_json()` carry a set as JSON, and a missing, unknown or garbled key stops the model. A key that begins with an underscore may name the generator of the file.
 
 | Field | Unit | Measured on |
 |---|---|---|
@@ -91,6 +91,8 @@ A count therefore reads 8·n_div − (4·div + 2·q1 + q0) 1 GHz edges, the deco
 `Controller` mirrors lacus_ctrl period by period: the start-up wait, the band search, the end-band count, the gain count, loop closure and the lock detector, with two synchroniser stages on the lock samples and one read period after each count's drain. `cold_start(blocks, seed)` runs both from reset and returns the lock time, band, trim and cal_fail. The lock time is None when lock does not assert within the run, and you must treat that as a failure.
 
 ## Temperature
+
+The model bench measures the blocks at its corner's own temperature only, so that the Cp fault reruns a short bench. No bench calls `drift()` or `temperature_ramp()` at present. The specification's drift rows read a drift bench of their own, which is not built yet and stands in `signoff/pending`.
 
 `interpolate_blocks()` gives the Blocks at any temperature by linear interpolation between the measured sets. `Loop.set_blocks()` swaps the set in a running loop and keeps vp and vi where they sit against vcm, as Cp and Ci hold their charge against a moving vcm.
 
