@@ -55,7 +55,7 @@ The oscillator core is simulated as extracted from its layout (Magic's capacitan
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision b8f3ae2 on eight cores, and the
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision d2e21eb on eight cores, and the
 rows marked extracted come from the extracted core. Bench runs are `signoff sim signoff/lacus.toml
 BENCH --corner C` or the bench script itself with `--corner C`.
 
@@ -71,19 +71,20 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.80 to 2.88 | 2.74 to 2.82 | 2.76 to 2.96 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.1 | 69.4 | 63.4 | `model` bench, model on the extracted core |
 | Lock from cold start | at most 10 us | 8.78 | 8.42 | 8.50 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 1.80 to 3.47 | 1.90 to 3.39 | 1.52 to 3.85 | `model` bench, model on the extracted core, **unmet** |
-| Phase margin, same | at least 55 deg | 61.3 | 65.2 | 55.3 | `model` bench, model on the extracted core |
-| Lock held along a ramp from -40 to 125 C and back | 1 | 1 | 1 | 1 | `model` bench, model on the extracted core |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.9 | 11.6 | 16.7 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 12.5 to 60.3, 1 over | | | `pump` bench, schematic, **unmet** |
-| Settled phase error, settling run with lacus_ctrl | at most 40 ps | 2.9 | 8.7 | 9.1 | `loop` bench, oscillator and divider fitted to the extracted core |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | not measured | | | `drift` bench, not built, **pending** |
+| Phase margin, same | at least 55 deg | not measured | | | `drift` bench, not built, **pending** |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | not measured | | | `drift` bench, not built, **pending** |
+| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | not measured | | | `drift` bench, not built, **pending** |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.2 | 16.0 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 14.7 to 60.7, 1 over | | | `pump` bench, schematic, **unmet** |
+| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 26.6 | 11.8 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 19.2 | 22.1 | 12.9 | `loop` bench, model and fitted run, **unmet** |
+| Model against the settling run, phase-step response | at most 20% | 2.7 | 5.1 | 5.4 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
 | Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core |
-| Settled phase error, whole transistor loop | at most 40 ps | 26.5 | | | `whole` bench, extracted core |
+| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 27.8 | | | `whole` bench, extracted core |
 | Power of both rails in lock | at most 36 mW | 14.7 | | | `whole` bench, extracted core |
-| Model against the whole transistor loop | at most 20% | 14.8 | | | `whole` bench, model and extracted core |
+| Model against the whole transistor loop | at most 20% | 15.2 | | | `whole` bench, model and extracted core |
 | Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench, RTL in Icarus around the model |
 
 The drawn core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
@@ -92,24 +93,27 @@ Its extraction holds 614 fF of wiring capacitance, about 55 fF from each tank no
 between the tank nodes and 10 to 14 fF to vdd. The wiring lowered band 4 at tt by 4.8%, so the fixed
 MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 to 22 ohm at ff to keep
 the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
-is from a run of `signoff run signoff/vco_core.toml` on the files of b8f3ae2.
+is from `signoff run signoff/vco_core.toml` in the same CI run.
 
-Three rows are unmet and stand in `signoff/pending` with their reasons. The drift of Kp Ip Rp in
-band 3 over -40 to 125 C is 15.9, 13.3 and 26.3% at tt, ss and ff against the 11% that the bandwidth
-window leaves for it, so a loop trimmed at one end of the range runs below 2 MHz at the other. One of
-ten mismatch samples of the cascode pump gives 60.3 ps of static phase error, set at vi 1.5 V; the
-other nine give 12.5 to 34.8 ps. The model against the settling run missed at ss after Cp went from
-0.10 to 0.035 pF to hold the phase margin at ff on the extracted core: the settling run's fitted
-oscillator puts no varactor capacitance on vp, so that run's vp node is only 0.08 to 0.09 pF (note on
-the proportional node on the extracted core). The whole transistor loop, which has the varactors,
-agrees within 14.8%.
+One measured row is unmet, and the rows whose benches are not built are not measured. Each stands
+in `signoff/pending` with its reason. One of ten mismatch samples gives 60.7 ps of static phase
+error and the other nine 14.7 to 37.6 ps. That sample's miss lies in the pfd of its instance at vi
+1.5 V, not in the pump: a probe of that instance in the review of the calibrated loop found its dn
+path about 55 ps slower than its up path. The pfd's output paths are still to be sized for
+matching. The four drift rows and the calibration-range row read a `drift` bench, which measures the
+blocks at -40, 27 and 125 C with the kit's temperature coefficient on xhigh_po (ngspice drops it) and
+holds vi to the window of a vi monitor. Neither the bench nor the monitor is built yet. The last
+reading, by the model bench of b8f3ae2 with xhigh_po flat over temperature, gave 1.80 to 3.47, 1.90
+to 3.39 and 1.52 to 3.85 MHz and at least 61.3, 65.2 and 55.3 deg at tt, ss and ff, and held lock
+along the ramp. The jitter, spur and flow rows are not built either.
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 167.9 minutes in the
-CI run of b8f3ae2, 196.5 minutes in the CI run of 845f508 and 179.8 minutes in the CI run of 71df9cb,
-whose benches are the same and whose machine load differed. The project's budget is 180 minutes so that CI fits 120 minutes on
-two cores, so it is not held with margin, and it stands in `signoff/pending`. The pump bench's
-offset search (two rounds in every run) and the Cp fault, which reruns the model bench at three
-corners, are the largest shares.
+The sign-off's CPU time, summed over benches, corners and planted faults, was 94.6 minutes in the CI
+run of d2e21eb (77.9 in the benches, 16.3 in the faults, 0.4 for the drawn core), against the
+project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same CI run took 21.6
+minutes of wall time on eight cores. Before, the sum was 167.9 to 196.5 minutes. The pump bench now
+finds each zero of the net charge from one offset deck at three skews with a line fit (note on the
+line fit of the offset), and the model bench measures the blocks at its corner's own temperature
+alone, so the Cp fault reruns a bench of under 3 CPU minutes a corner.
 
 The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
 1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.60 pF (of which the filter's
@@ -127,10 +131,14 @@ through ngspice's d_cosim, started from preset codes with the divider 300 ps ahe
 runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
 starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
 at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
-printed 26.5 ps, the largest error over the last ten reference cycles, in 13.5 CPU minutes. As on
+printed 27.8 ps, the largest error over the last ten reference cycles, in 11.8 CPU minutes. As on
 the schematic, that figure is taken where the run stops, one check after the error first stays
-inside 40 ps, so it is not a static error (note on the whole loop's error figure). The settled error with the lock flag held is the settling run's, 2.9 ps
-at tt.
+inside 40 ps, so it is not a static error (note on the whole loop's error figure). The settling
+run stops at its first check with the lock flag held. There its error at tt and ss still shrinks by
+0.3 to 0.5 ps a cycle, so its 12.4 and 26.6 ps are also the tail of the step response. The fitted
+oscillator of the settling run carries the varactors' load on vp and vi, 0.54 and 0.53 pF at tt,
+which the bench measures on the running oscillator at its corner, and the model compared with either
+loop gets the same load (note on the varactor load of the fitted oscillator).
 
 The calibration counts were run once on the whole transistor top level at tt, outside CI, before the
 oscillator core was drawn, so they are figures of the schematic core with its 0.71 pF fixed capacitors
