@@ -289,10 +289,10 @@ the entry says so and the item stands in ``signoff/pending``.
      - The pump bench finds each zero from one plain deck at -60, 0 and +30 ps and a line fit, and
        refuses a fit that rises, misses the skews or bends (note on the line fit of the offset). A
        mismatch sample takes 1.5 to 1.9 CPU minutes against 3.1 to 4.6. The model bench measures the
-       blocks at its corner alone, 2.8 CPU minutes at tt against about 12, so the Cp fault reruns a short
+       blocks at its corner alone, 2.6 to 2.9 CPU minutes a corner against about 12, so the Cp fault reruns a short
        bench; the temperature measurements go to the drift bench, which is not built yet.
-     - CPU minutes of the sign-off, printed by ``signoff run`` in CI, summed over benches, corners and
-       faults.
+     - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
+       d2e21eb against 180.
    * - 32
      - The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
        at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,

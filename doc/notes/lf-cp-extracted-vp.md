@@ -16,5 +16,6 @@ keeps the bandwidth row at the other end unmet, and one trim step moves the band
 The settling run of the `loop` bench pays for the smaller Cp. Its fitted oscillator has no varactor
 capacitance on vp, so that run's vp node fell from about 0.15 to 0.08 to 0.09 pF, and the model
 against it rose to 19.2, 22.1 and 12.9% of the step at tt, ss and ff against the 20% of the
-specification. The row stands in `signoff/pending` until the fitted oscillator carries the
-varactors' capacitance on vp and vi.
+specification. The fitted oscillator now carries the varactors' load on vp and vi, measured by the
+bench at its corner, and the row reads 2.7, 5.1 and 5.4% in the CI run of d2e21eb (note on the
+varactor load of the fitted oscillator).
