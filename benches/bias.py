@@ -10,7 +10,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import bench, corners, netlist, spice  # noqa: E402
+from lacus import bench, corners, kit_resistor, netlist, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "bias.sp"
 STARTUP_DECK = ROOT / "benches" / "bias_startup.sp"
@@ -32,6 +32,7 @@ SIGNALS = [
     drain("xload_p_fast"), drain("xload_i_fast"), drain("xtail_fast"),
     drain("xload_p_enable"), drain("xload_i_enable"), drain("xtail_enable"),
     "v(vbn_off)", "i(Voff)",
+    "v(vp_filter)", "v(vcm_filter)", "@itest[current]",
 ]
 OUTPUTS = {
     case: [drain(f"xload_p_{case}"), drain(f"xload_i_{case}"), drain(f"xtail_{case}")]
@@ -83,13 +84,13 @@ STARTUP_STOP_NS = 2000.0
 
 
 def spread_pct(values):
-    """End-to-end spread of currents over temperature, in percent of the 27 C value."""
+    """End-to-end spread of a figure over temperature, in percent of its 27 C value."""
     if set(values) != set(TEMPERATURES):
-        raise ValueError(f"expected currents at {sorted(TEMPERATURES)} C, got {sorted(values)}")
-    currents = numpy.array(list(values.values()), dtype=float)
-    if not numpy.all(numpy.isfinite(currents)) or values[27] <= 0.0:
-        raise ValueError("pump reference current missing or not positive")
-    return 100.0 * float(currents.max() - currents.min()) / values[27]
+        raise ValueError(f"expected values at {sorted(TEMPERATURES)} C, got {sorted(values)}")
+    figures = numpy.array(list(values.values()), dtype=float)
+    if not numpy.all(numpy.isfinite(figures)) or numpy.any(figures <= 0.0):
+        raise ValueError("figure missing or not positive")
+    return 100.0 * float(figures.max() - figures.min()) / values[27]
 
 
 def one_temperature(time_ns, wave, supply):
@@ -104,6 +105,7 @@ def one_temperature(time_ns, wave, supply):
         "power_mw": -1e3 * supply * float(numpy.mean(wave["i(Vslow)"][end])),
         "off_current_na": 1e9 * float(numpy.max(numpy.abs(wave["i(Voff)"][end]))),
         "off_vbn_mv": 1e3 * float(numpy.max(numpy.abs(wave["v(vbn_off)"][end]))),
+        "rp_ohm": resistance(wave["v(vp_filter)"][end] - wave["v(vcm_filter)"][end], wave["@itest[current]"][end]),
     }
 
     # time start-up to 1 % of every output
@@ -113,6 +115,44 @@ def one_temperature(time_ns, wave, supply):
             worst = max(worst, settle_time(time_ns, wave[signal], start)[0])
         result[f"startup_{case}_ns"] = worst
     return result
+
+
+def resistance(volts, amps):
+    """Rp from the drop across it and the test current pushed into vp; a reversed drop fails."""
+    volts = float(numpy.mean(volts))
+    amps = float(numpy.mean(amps))
+    if not numpy.isfinite(volts) or not numpy.isfinite(amps) or amps <= 0.0:
+        raise ValueError(f"no test current through Rp ({amps:g} A)")
+    if volts <= 0.0:
+        raise ValueError(f"vp sits {volts:g} V from vcm, not above it")
+    return volts / amps
+
+
+def reference_figures(runs, tag=""):
+    """Ip Rp, Ii and Rp at each temperature of one resistor reading, with the spreads of Ip Rp and Ii."""
+    if set(runs) != set(TEMPERATURES):
+        raise ValueError(f"expected runs at {sorted(TEMPERATURES)} C, got {sorted(runs)}")
+    figures = {}
+    products = {celsius: 1e-6 * run["ibias_p_ua"] * run["rp_ohm"] for celsius, run in runs.items()}
+    for celsius, suffix in TEMPERATURES.items():
+        figures[f"ip{tag}_{suffix}_ua"] = runs[celsius]["ibias_p_ua"]
+        figures[f"rp{tag}_{suffix}_kohm"] = runs[celsius]["rp_ohm"] / 1e3
+        figures[f"ip_rp{tag}_{suffix}_v"] = products[celsius]
+        figures[f"ii{tag}_{suffix}_ua"] = runs[celsius]["ibias_i_ua"]
+    figures[f"ip_rp{tag}_spread_pct"] = spread_pct(products)
+    figures[f"ii{tag}_spread_pct"] = spread_pct({celsius: run["ibias_i_ua"] for celsius, run in runs.items()})
+    return figures
+
+
+def reading_gap_pct(simulated, kit):
+    """Largest departure of Ip Rp with the kit's coefficients from Ip Rp as simulated, in percent."""
+    gaps = []
+    for suffix in TEMPERATURES.values():
+        plain = simulated[f"ip_rp_{suffix}_v"]
+        if not plain > 0.0:
+            raise ValueError(f"Ip Rp at {suffix} is {plain!r}")
+        gaps.append(100.0 * abs(kit[f"ip_rp_kit_{suffix}_v"] / plain - 1.0))
+    return max(gaps)
 
 
 def place(source, target):
@@ -127,36 +167,55 @@ def clear(run_dir, pattern):
         path.unlink()
 
 
+def run_deck(run_dir, supply):
+    """One transient a temperature, each read into the figures of one_temperature."""
+    clear(run_dir, "bias_*.txt")
+    log, _ = spice.run(DECK.read_text(), run_dir, "bias")
+    runs = {}
+    for celsius in TEMPERATURES:
+        if f"bias_run_done_{celsius} = 1" not in log:
+            raise spice.SimulationError(f"bias run in {run_dir} at {celsius} C did not finish")
+        time, waves = columns(spice.read_table(run_dir / f"bias_{celsius}.txt"), len(SIGNALS))
+        runs[celsius] = one_temperature(time * 1e9, dict(zip(SIGNALS, waves)), supply)
+    return runs
+
+
 def measure(corner, temp=None, vdd=None, label=None):
     label = label or corner
     entry = corners.corner(corner)
     temp = entry["temp"] if temp is None else temp
     supply = entry["vdd"] if vdd is None else vdd
-    run_dir = spice.run_folder(f"bias/{label}")
+    if temp not in TEMPERATURES:
+        raise ValueError(f"no run at {temp} C; the deck covers {sorted(TEMPERATURES)} C")
     overrides = {"vdd": vdd} if vdd is not None else {}
-    place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
-    place(netlist.bench_netlist(["bias"], run_dir), run_dir / "cells.spice")
-    clear(run_dir, "bias_*.txt")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log, _ = spice.run(DECK.read_text(), run_dir, "bias")
+
+    # run the cells as simulated
+    run_dir = spice.run_folder(f"bias/{label}")
+    place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
+    place(netlist.bench_netlist(["bias", "lf"], run_dir), run_dir / "cells.spice")
+    print(f"bias: {label}, xhigh_po as simulated", flush=True)
+    runs = run_deck(run_dir, supply)
+
+    # run them again with xhigh_po on the copy that carries the kit's coefficients
+    kit_dir = spice.run_folder(f"bias/{label}/kit")
+    place(spice.header(kit_dir, corner, **overrides), kit_dir / "header.spice")
+    cells, includes = kit_resistor.point_at_copy((run_dir / "cells.spice").read_text())
+    if not includes:
+        raise ValueError("the netlist holds no xhigh_po to read with the kit's coefficients")
+    (kit_dir / "cells.spice").write_text(cells + "".join(f"\n.include {path}\n" for path in includes))
+    print(f"bias: {label}, xhigh_po with the kit's temperature coefficients", flush=True)
+    kit_runs = run_deck(kit_dir, supply)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # measure each temperature
-    runs = {}
-    for celsius in TEMPERATURES:
-        if f"bias_run_done_{celsius} = 1" not in log:
-            raise spice.SimulationError(f"bias run at {celsius} C did not finish")
-        time, waves = columns(spice.read_table(run_dir / f"bias_{celsius}.txt"), len(SIGNALS))
-        runs[celsius] = one_temperature(time * 1e9, dict(zip(SIGNALS, waves)), supply)
-    if temp not in runs:
-        raise ValueError(f"no run at {temp} C; the deck covers {sorted(runs)} C")
-
-    # report the corner's own temperature, then the spread and the worst
-    result = {name: value for name, value in runs[temp].items() if not name.startswith(("startup", "off"))}
-    for output in ("ibias_p", "ibias_i"):
-        for celsius, suffix in TEMPERATURES.items():
-            result[f"{output}_{suffix}_ua"] = runs[celsius][f"{output}_ua"]
-        result[f"{output}_spread_pct"] = spread_pct({celsius: runs[celsius][f"{output}_ua"] for celsius in runs})
+    # report the corner's own temperature, then both readings, the spread and the worst
+    result = {name: value for name, value in runs[temp].items()
+              if not name.startswith(("startup", "off", "rp"))}
+    simulated = reference_figures(runs)
+    kit = reference_figures(kit_runs, "_kit")
+    result.update(simulated)
+    result.update(kit)
+    result["ip_rp_reading_gap_pct"] = reading_gap_pct(simulated, kit)
     result["vbn_max_ua"] = max(run["vbn_ua"] for run in runs.values())
     result["power_max_mw"] = max(run["power_mw"] for run in runs.values())
     for case in REFERENCE_NS:

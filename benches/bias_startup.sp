@@ -27,14 +27,12 @@ Vtap_power tapfeed_power 0 PWL(0 0 100n {0.87*vosc})
 XRt_power tapfeed_power ct_power sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator
 XCt_power ct_power 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Rpre_power vdd_power preset_power 1k
-Rlo_power 0 preset_lo_power 1k
-Rhi_power 0 preset_hi_power 1k
 Rlow_power 0 low_power 1k
 Rhigh_power vdd_power high_power 1k
 Xbias_power en_power ibp_power ibi_power vbn_power vdd_power 0 bias
 Xcpp_power low_power high_power low_power high_power vp_power low_power low_power high_power low_power low_power high_power ibp_power vdd_power 0 cp
 Xcpi_power low_power high_power low_power high_power vi_power 0 0 high_power low_power low_power high_power ibi_power vdd_power 0 cp
-Xlf_power vp_power vi_power vcm_power ct_power preset_power preset_lo_power preset_hi_power vdd_power 0 lf
+Xlf_power vp_power vi_power vcm_power ct_power preset_power vdd_power 0 lf
 XCvp_power vp_power 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi_power vi_power 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 Vtail_power tail_power 0 PWL(0 0 100n {vdd})
@@ -45,14 +43,12 @@ Vtap_enable tapfeed_enable 0 DC {0.87*vosc}
 XRt_enable tapfeed_enable ct_enable sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator
 XCt_enable ct_enable 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Rpre_enable vdd_enable preset_enable 1k
-Rlo_enable 0 preset_lo_enable 1k
-Rhi_enable 0 preset_hi_enable 1k
 Rlow_enable 0 low_enable 1k
 Rhigh_enable vdd_enable high_enable 1k
 Xbias_enable en_enable ibp_enable ibi_enable vbn_enable vdd_enable 0 bias
 Xcpp_enable low_enable high_enable low_enable high_enable vp_enable low_enable low_enable high_enable low_enable low_enable high_enable ibp_enable vdd_enable 0 cp
 Xcpi_enable low_enable high_enable low_enable high_enable vi_enable 0 0 high_enable low_enable low_enable high_enable ibi_enable vdd_enable 0 cp
-Xlf_enable vp_enable vi_enable vcm_enable ct_enable preset_enable preset_lo_enable preset_hi_enable vdd_enable 0 lf
+Xlf_enable vp_enable vi_enable vcm_enable ct_enable preset_enable vdd_enable 0 lf
 XCvp_enable vp_enable 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi_enable vi_enable 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 Vtail_enable tail_enable 0 DC {vdd}

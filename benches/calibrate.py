@@ -65,15 +65,15 @@ REUSE = False
 
 LOGIC_OUTPUTS = bench.LOGIC_OUTPUTS
 # logic output to top-level pin
-PINS = {"bias_en": None, "preset_i": "preset_i", "preset_lo": "preset_lo", "preset_hi": "preset_hi",
-        "pfd_en": "pfd_en", "force_up": "fup", "force_dn": "fdn", "gate": "gate", "div_rstb": "rstb",
+PINS = {"bias_en": None, "preset_i": "preset_i", "pfd_en": "pfd_en", "force_up": "fup", "force_dn": "fdn",
+        "gate": "gate", "div_rstb": "rstb",
         "b2": "b2", "b1": "b1", "b0": "b0", "tp3": "tp3", "tp2": "tp2", "tp1": "tp1", "tp0": "tp0",
         "ti3": "ti3", "ti2": "ti2", "ti1": "ti1", "ti0": "ti0", "lock": None, "cal_fail": None}
 SAVED = ["v(ref)", "v(div)", "v(q0)", "v(q1)", "v(gate)", "v(rstb)", "v(xpll.xdiv.ckg)", "v(xpll.xdiv.ck1)",
          "v(xpll.vp)", "v(xpll.vi)", "v(xpll.vcm)", "v(fup)", "v(fdn)"]
-COUNT_LINE = re.compile(r"lacus_ctrl: count_done at ([\d.]+) ns state (\d+) band (\d+) edges (\d+) "
+COUNT_LINE = re.compile(r"lacus_ctrl: count_done at ([\d.]+) ns state (\w+) band (\d+) edges (\d+) "
                         r"difference (-?\d+) trim_code (\d+)")
-STATE_LINE = re.compile(r"lacus_ctrl: state (\d+) at ([\d.]+) ns band (\d+) trim (\d+)")
+STATE_LINE = re.compile(r"lacus_ctrl: state (\w+) at ([\d.]+) ns band (\d+) trim (\d+)")
 
 
 def say(text):
@@ -122,7 +122,8 @@ class Top:
     def pll(self, nets):
         """Top-level instance, loaded like the whole bench."""
         full = {"ref": "ref", "op": "op", "on": "on", "div": "div", "lk_up": "lk_up", "lk_dn": "lk_dn",
-                "q0": "q0", "q1": "q1", "en": "vdd", "vdd": "vdd", "vosc": "vosc", "vss": "0"}
+                "q0": "q0", "q1": "q1", "vi_low": "vi_low", "vi_high": "vi_high", "en": "vdd", "vdd": "vdd",
+                "vosc": "vosc", "vss": "0"}
         full.update(nets)
         return [bench.instance("Xpll", "lacus", full)] + bench.top_loads()
 
@@ -231,8 +232,7 @@ def steps_run():
     """Open the gate for one 1 GHz edge at a time and read the TSPC state after each."""
     top = Top("calibrate_steps")
     band = 3
-    nets = {"fup": "0", "fdn": "0", "pfd_en": "0", "preset_i": "vdd", "preset_lo": "0", "preset_hi": "0",
-            "gate": "gate", "rstb": "rstb"}
+    nets = {"fup": "0", "fdn": "0", "pfd_en": "0", "preset_i": "vdd", "gate": "gate", "rstb": "rstb"}
     for index, bit in enumerate(bench.code_bits(band, 3)):
         nets[f"b{index}"] = bench.level(bit)
     for index, bit in enumerate(bench.code_bits(bench.TRIM, 4)):
@@ -306,8 +306,9 @@ def counted_run(label, control, cycles):
     lines += [
         "",
         "* lacus_ctrl through Icarus",
-        "Asense [ref div q0 q1 lk_up lk_dn] [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] logic_in",
-        f"Alogic [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] [{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] logic",
+        f"Asense [{' '.join(bench.LOGIC_INPUTS)}] [{' '.join(name + '_d' for name in bench.LOGIC_INPUTS)}] logic_in",
+        f"Alogic [{' '.join(name + '_d' for name in bench.LOGIC_INPUTS)}] "
+        f"[{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] logic",
         f"Adrive [{' '.join(name + '_d' for name in driven)}] [{' '.join(PINS[name] + '_s' for name in driven)}] "
         "logic_out",
     ]
@@ -324,10 +325,10 @@ def counted_run(label, control, cycles):
         f"run to {stop * 1e6:.3f} us")
     lines += top.tail(label, stop, [])
     record, log = run(top, label, lines, stop)
-    counts = [dict(time=float(m.group(1)) * 1e-9, state=int(m.group(2)), band=int(m.group(3)),
+    counts = [dict(time=float(m.group(1)) * 1e-9, state=m.group(2), band=int(m.group(3)),
                    edges=int(m.group(4)), difference=int(m.group(5)), trim_code=int(m.group(6)))
               for m in COUNT_LINE.finditer(log)]
-    states = [(int(m.group(1)), float(m.group(2))) for m in STATE_LINE.finditer(log)]
+    states = [(m.group(1), float(m.group(2))) for m in STATE_LINE.finditer(log)]
     if not states:
         raise spice.SimulationError(f"{label}: the logic printed no state; is its monitor in the wrapper?")
     say(f"{label}: states " + ", ".join(f"{state} at {moment:.1f} ns" for state, moment in states))
@@ -388,8 +389,8 @@ def gain_run(blocks):
     fields = bench.CONTROL_FIELDS
     control = (1 << fields["band_ovr_en"][0]) | (band << fields["band_ovr"][0])
     top, record, counts = counted_run("gain", control, START_REST + 2 * GAIN_COUNT + 3)
-    gain_counts = [count for count in counts if count["state"] in (4, 5)]
-    if [count["state"] for count in gain_counts] != [4, 5]:
+    gain_counts = [count for count in counts if count["state"] in ("GAIN_UP", "GAIN_DOWN")]
+    if [count["state"] for count in gain_counts] != ["GAIN_UP", "GAIN_DOWN"]:
         raise spice.SimulationError(f"gain: the logic finished counts in states {[c['state'] for c in counts]}")
     up, down = gain_counts
     truths = [window_truth(record, count["time"]) for count in gain_counts]

@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -49,6 +50,19 @@ def measure_band(band, run_dir, deck, vcm):
     return points
 
 
+def filter_vcm(run_dir, header, cells, tap):
+    """vcm of the filter's operating point with its tap input at tap volts."""
+    lines = ["* Loop filter vcm at the tank level", f".include {header}", f".include {cells}", "",
+             "Vdd vdd 0 {vdd}", f"Vtap ct 0 {tap:.5f}", "Vpreset preset 0 {vdd}",
+             "Xlf vp vi vcm ct preset vdd 0 lf", "",
+             ".control", "op", "print v(vcm)", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", run_dir, "filter")
+    found = re.search(r"^v\(vcm\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise spice.SimulationError("filter run printed no v(vcm)")
+    return float(found.group(1))
+
+
 def stage(run_dir, header, cells):
     """Copy the corner header, the core netlist and the project's own cells beside the deck."""
     run_dir = pathlib.Path(run_dir)
@@ -79,7 +93,7 @@ def main(argv=None):
 
     # find vcm as the tuning bench does
     tap = oscillator.tap_level(run_dir, deck, vdd)
-    vcm = oscillator.filter_vcm(run_dir, "header.spice", "lf.spice", tap)
+    vcm = filter_vcm(run_dir, "header.spice", "lf.spice", tap)
     print(f"vcm {vcm:.4f} V from the filter on a tap level of {tap:.4f} V in band {oscillator.BANDS // 2}", flush=True)
 
     # step vi in the end bands

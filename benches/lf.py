@@ -16,15 +16,11 @@ from lacus import corners, netlist, spice  # noqa: E402
 DECK = ROOT / "benches" / "lf.sp"
 TEMPERATURES = {-40: "cold", 27: "room", 125: "hot"}
 TOLERANCE = 5e-3
-PRESET_SETTLE = 128e-9
-PRESET_LONG = 256e-9
+PULLED = 0.3
 
 # Events of the deck's preset sequence, seconds
-RETURN_FROM_LOW = 300e-9
-TO_LOW = 700e-9
-BACK_FROM_LOW = 1100e-9
-TO_HIGH = 1500e-9
-BACK_FROM_HIGH = 1900e-9
+RETURN = 300e-9
+SETTLED = 700e-9
 PULL = 2300e-9
 PUSH = 2500e-9
 LOAD_END = 2700e-9
@@ -60,34 +56,21 @@ def settle_time(time, error, tolerance, start, end):
     return float(window_time[outside[-1] + 1] - start)
 
 
-def value_at(time, signal, moment):
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= moment <= time[-1]:
-        raise MeasurementError(f"{moment:g} s is outside the run")
-    return float(np.interp(moment, time, signal))
-
-
 def measure_run(time, vcm, vi, supply):
     """Figures of one temperature run of the deck."""
     time, vcm, vi = (np.asarray(values, dtype=float) for values in (time, vcm, vi))
-    centre = level_before(time, vcm, TO_LOW)
-    low = level_before(time, vi, BACK_FROM_LOW)
-    high = level_before(time, vi, BACK_FROM_HIGH)
+    centre = level_before(time, vcm, SETTLED)
+    start = level_before(time, vi, RETURN)
+    if start > centre - PULLED:
+        raise MeasurementError(f"vi at {start:.3f} V was not pulled {PULLED} V below vcm before the preset")
     figures = {
         "vcm_v": centre,
-        "preset_settle_ns": 1e9 * settle_time(time, vi - vcm, TOLERANCE, RETURN_FROM_LOW, TO_LOW),
-        "vi_low_v": low,
-        "vi_high_v": high,
-        "low_error_mv": 1e3 * abs(value_at(time, vi, TO_LOW + PRESET_SETTLE) - low),
-        "high_error_mv": 1e3 * abs(value_at(time, vi, TO_HIGH + PRESET_SETTLE) - high),
-        "low_error_long_mv": 1e3 * abs(value_at(time, vi, TO_LOW + PRESET_LONG) - low),
-        "high_error_long_mv": 1e3 * abs(value_at(time, vi, TO_HIGH + PRESET_LONG) - high),
+        "vi_start_v": start,
+        "preset_settle_ns": 1e9 * settle_time(time, vi - vcm, TOLERANCE, RETURN, SETTLED),
         "vcm_pull_mv": 1e3 * (centre - level_before(time, vcm, PUSH)),
         "vcm_push_mv": 1e3 * (level_before(time, vcm, LOAD_END) - centre),
-        "supply_ua": -1e6 * level_before(time, supply, TO_LOW),
+        "supply_ua": -1e6 * level_before(time, supply, SETTLED),
     }
-    if not low < centre < high:
-        raise MeasurementError(f"levels out of order: {low:.3f}, {centre:.3f}, {high:.3f} V")
     return figures
 
 
@@ -99,7 +82,7 @@ def read_run(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop filter presets, vcm and load steps over temperature")
+    parser = argparse.ArgumentParser(description="Loop filter preset, vcm and load steps over temperature")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--vdd", type=float, help="logic supply of a crossing, V")
     parser.add_argument("--vosc", type=float, help="tap supply of a crossing, V")
@@ -117,7 +100,7 @@ def main(argv=None):
     cells = netlist.bench_netlist(["lf"], run_dir)
     if pathlib.Path(cells) != run_dir / "cells.spice":
         (run_dir / "cells.spice").write_text(pathlib.Path(cells).read_text())
-    print(f"lf bench at {label}: presets and load steps at {', '.join(map(str, TEMPERATURES))} C", flush=True)
+    print(f"lf bench at {label}: preset and load steps at {', '.join(map(str, TEMPERATURES))} C", flush=True)
 
     # run the deck, one transient a temperature
     log, _ = spice.run(DECK.read_text(), run_dir, "lf")
@@ -137,9 +120,6 @@ def main(argv=None):
     summary = {
         "vcm_min_v": min(worst["vcm_v"]), "vcm_max_v": max(worst["vcm_v"]),
         "preset_settle_ns": max(worst["preset_settle_ns"]),
-        "vi_low_v": max(worst["vi_low_v"]), "vi_high_v": min(worst["vi_high_v"]),
-        "end_error_mv": max(worst["low_error_mv"] + worst["high_error_mv"]),
-        "end_error_long_mv": max(worst["low_error_long_mv"] + worst["high_error_long_mv"]),
         "vcm_load_mv": max(worst["vcm_pull_mv"] + worst["vcm_push_mv"]),
         "supply_ua": max(worst["supply_ua"]),
         "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,

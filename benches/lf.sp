@@ -1,4 +1,4 @@
-* Loop filter presets, vcm and its load steps
+* Loop filter preset, vcm and its load steps
 .include header.spice
 .include cells.spice
 
@@ -15,19 +15,14 @@ XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator
 Cw1 ct 0 10f $ wire estimate, tap to the filter
 
 * preset sequence from the logic, 100 ps edges through 1 kohm
-* vi starts at the bottom level, returns to vcm, then goes to each end of its range and back.
-Vpi pisrc 0 pwl(0 0 300n 0 300.1n {vdd} 700n {vdd} 700.1n 0 1100n 0 1100.1n {vdd} 1500n {vdd} 1500.1n 0 1900n 0 1900.1n {vdd})
-Vlo losrc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 700n 0 700.1n {vdd} 1100n {vdd} 1100.1n 0)
-Vhi hisrc 0 pwl(0 0 1500n 0 1500.1n {vdd} 1900n {vdd} 1900.1n 0)
+* The preset holds vi at vcm, lets go while the integral pump pulls vi 0.7 V down, then returns it.
+Vpi pisrc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 300n 0 300.1n {vdd})
 Rpi pisrc pi 1k
-Rlo losrc plo 1k
-Rhi hisrc phi 1k
 Cw2 pi 0 5f $ wire estimate
-Cw3 plo 0 5f $ wire estimate
-Cw4 phi 0 5f $ wire estimate
+Ivi 0 vi pwl(0 0 120n 0 121n -67u 280n -67u 281n 0)
 
 * filter with the varactors' capacitance on vp and vi
-Xlf vp vi vcm ct pi plo phi vdd 0 lf
+Xlf vp vi vcm ct pi vdd 0 lf
 XCvp vp 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi vi 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 

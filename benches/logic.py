@@ -12,8 +12,8 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
-RTL = ["lacus_pkg", "ctrl_sync", "ctrl_counter", "ctrl_window", "ctrl_trim", "ctrl_lock", "ctrl_regs",
-       "ctrl_sequencer", "lacus_ctrl"]
+RTL = ["lacus_pkg", "ctrl_sync", "ctrl_counter", "ctrl_window", "ctrl_trim", "ctrl_lock", "ctrl_vi_window",
+       "ctrl_regs", "ctrl_sequencer", "lacus_ctrl"]
 TRIM_TABLE = ROOT / "rtl" / "lacus_trim_table.svh"
 MODULES = ["test_lacus_ctrl", "test_reset"]
 CORNERS = ("tt", "ss", "ff")
@@ -134,7 +134,7 @@ def main():
         results = simulate(folder, arguments.blocks, chosen)
         cases = [case for path in results for case in parse_junit(path)]
         summary = summarise(cases, parse_checks(folder / "checks.jsonl"))
-    except (ResultError, SystemExit, OSError) as error:
+    except (ResultError, SystemExit, OSError, RuntimeError) as error:
         print(f"logic: the simulation did not run to its end: {error}", flush=True)
         return 1
 

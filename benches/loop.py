@@ -68,6 +68,7 @@ BLOCKS = {
     "pfd": (["pfd"], None),
     "cp": (["cp", "opamp"], None),
     "lf": (["lf"], None),
+    "viwin": (["viwin"], None),
 }
 OPTIONAL_LEAVES = {"clock_gate"}
 
@@ -75,7 +76,7 @@ OPTIONAL_LEAVES = {"clock_gate"}
 # reference cycles, so a run covers the same span on any machine
 MODES = {
     "settle": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 20e-12, "cycles": 160, "chunk": 100e-9},
-    "hybrid": {"blocks": ["bias", "pfd", "cp", "lf"], "max_step": 25e-12, "cycles": 200, "chunk": 80e-9},
+    "hybrid": {"blocks": ["bias", "pfd", "cp", "lf", "viwin"], "max_step": 25e-12, "cycles": 200, "chunk": 80e-9},
     "whole": {"blocks": list(BLOCKS), "max_step": 5e-12, "cycles": 125, "chunk": 50e-9},
 }
 TEN_CYCLES = 10
@@ -233,9 +234,15 @@ def stimulus(ref_delay, enable=True):
 
 
 def filter_nets(preset_i="0", tap="ct"):
-    """Nets of the lf ports in the loop decks; the end-of-range presets are open."""
-    return {"vp": "vp", "vi": "vi", "vcm": "vcm", "preset_i": preset_i, "preset_lo": "0", "preset_hi": "0",
-            "ct": tap, "tap": tap, "vosc": "vosc", "vdd": "vdd", "vss": "0"}
+    """Nets of the lf ports in the loop decks."""
+    return {"vp": "vp", "vi": "vi", "vcm": "vcm", "preset_i": preset_i, "ct": tap, "tap": tap, "vosc": "vosc",
+            "vdd": "vdd", "vss": "0"}
+
+
+def window_nets():
+    """Nets of the viwin ports in the settling run: on the deck's vi, outputs to the logic."""
+    return {"vi": "vi", "vi_low": "vi_low", "vi_high": "vi_high", "vcm": "vcm", "vbn": "vbn", "vdd": "vdd",
+            "vss": "0"}
 
 
 def slow_nodes():
@@ -275,17 +282,17 @@ def core_lines(phase, tap_level):
     ]
 
 
-LOGIC_OUTPUTS = ["bias_en", "preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn", "gate",
-                 "div_rstb", "b2", "b1", "b0", "tp3", "tp2", "tp1", "tp0", "ti3", "ti2", "ti1", "ti0", "lock",
-                 "cal_fail"]
-LOGIC_DRIVEN = ["preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn", "b2", "b1", "b0",
-                "tp3", "tp2", "tp1", "tp0", "ti3", "ti2", "ti1", "ti0", "lock", "bias_en"]
+LOGIC_OUTPUTS = ["bias_en", "preset_i", "pfd_en", "force_up", "force_dn", "gate", "div_rstb", "b2", "b1", "b0",
+                 "tp3", "tp2", "tp1", "tp0", "ti3", "ti2", "ti1", "ti0", "lock", "cal_fail"]
+LOGIC_INPUTS = ["ref", "div", "q0", "q1", "lk_up", "lk_dn", "vi_low", "vi_high"]
+LOGIC_SENSED = ["ref", "div", "0", "0", "lk_up", "lk_dn", "vi_low", "vi_high"]
+LOGIC_DRIVEN = ["preset_i", "pfd_en", "force_up", "force_dn", "b2", "b1", "b0", "tp3", "tp2", "tp1", "tp0",
+                "ti3", "ti2", "ti1", "ti0", "lock", "bias_en"]
 
 
 def hybrid_lines(phase, tap_level, vvp):
     """Settling run: oscillator and divider model, transistor pfd, pumps, filter and bias, lacus_ctrl."""
     nets = filter_nets(preset_i="preset_i")
-    nets.update(preset_lo="preset_lo", preset_hi="preset_hi")
     lines = [
         "* The bias is enabled from the operating point, because the run starts with everything settled.",
         "Xbias vdd ibias_p ibias_i vbn vdd 0 bias",
@@ -296,12 +303,16 @@ def hybrid_lines(phase, tap_level, vvp):
         "Xcpp dn dnb up upb vp force_up force_dn tp0 tp1 tp2 tp3 ibias_p vdd 0 cp",
         "Xcpi dn dnb up upb vi 0 0 ti0 ti1 ti2 ti3 ibias_i vdd 0 cp",
         instance("Xlf", "lf", nets),
+        instance("Xwin", "viwin", window_nets()),
         "Clk_up lk_up 0 5f $ logic input estimate",
         "Clk_dn lk_dn 0 5f $ logic input estimate",
+        "Cvi_low vi_low 0 5f $ logic input estimate",
+        "Cvi_high vi_high 0 5f $ logic input estimate",
         "",
         "* lacus_ctrl through Icarus, TSPC bits held low",
-        "Asense [ref div 0 0 lk_up lk_dn] [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] logic_in",
-        f"Alogic [ref_d div_d q0_d q1_d lk_up_d lk_dn_d] [{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] logic",
+        f"Asense [{' '.join(LOGIC_SENSED)}] [{' '.join(name + '_d' for name in LOGIC_INPUTS)}] logic_in",
+        f"Alogic [{' '.join(name + '_d' for name in LOGIC_INPUTS)}] "
+        f"[{' '.join(name + '_d' for name in LOGIC_OUTPUTS)}] logic",
         f"Adrive [{' '.join(name + '_d' for name in LOGIC_DRIVEN)}] [{' '.join(name + '_s' for name in LOGIC_DRIVEN)}] "
         "logic_out",
     ]
@@ -310,8 +321,6 @@ def hybrid_lines(phase, tap_level, vvp):
     lines += [
         "Clock lock 0 5f $ status input estimate",
         "Cbias_en bias_en 0 5f $ status input estimate",
-        "Cpreset_lo preset_lo 0 5f $ wire estimate",
-        "Cpreset_hi preset_hi 0 5f $ wire estimate",
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={LOGIC_DELAY:.3e}",
         f".model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e})",
@@ -324,8 +333,8 @@ def whole_lines(force_up):
     bands = " ".join(level(bit) for bit in code_bits(BAND, 3))
     trim = " ".join(level(bit) for bit in code_bits(TRIM, 4))
     nets = {"ref": "ref", "op": "op", "on": "on", "div": "div", "lk_up": "lk_up", "lk_dn": "lk_dn", "q0": "q0",
-            "q1": "q1", "fup": level(force_up), "fdn": "0", "pfd_en": "pfd_en", "preset_i": "0", "preset_lo": "0",
-            "preset_hi": "0", "gate": "0", "rstb": "vdd", "en": "vdd", "vdd": "vdd", "vosc": "vosc", "vss": "0"}
+            "q1": "q1", "fup": level(force_up), "fdn": "0", "pfd_en": "pfd_en", "preset_i": "0", "vi_low": "vi_low",
+            "vi_high": "vi_high", "gate": "0", "rstb": "vdd", "en": "vdd", "vdd": "vdd", "vosc": "vosc", "vss": "0"}
     for index, bit in enumerate(code_bits(BAND, 3)):
         nets[f"b{index}"] = level(bit)
     for index, bit in enumerate(code_bits(TRIM, 4)):
@@ -344,6 +353,8 @@ def top_loads():
         "Cq0 q0 0 5f $ logic input estimate",
         "Cq1 q1 0 5f $ logic input estimate",
         "Cdiv div 0 5f $ logic counter input estimate",
+        "Cvi_low vi_low 0 5f $ logic input estimate",
+        "Cvi_high vi_high 0 5f $ logic input estimate",
     ]
 
 
@@ -434,9 +445,12 @@ class Loop:
         if self.vcm is not None:
             return self.vcm
         # The kit resistors admit a second solution with vcm near -7 V, so the solver starts near the
-        # replica's level.
+        # replica's level. The first direct Newton step throws the bias cell's Rx string to about
+        # 1e155 V, where the kit's xhigh_po expression overflows and ngspice prints an error, so the
+        # solver goes to gmin stepping at once.
         lines = self.circuit(None)
         guess = VCM_GUESS * self.vdd
+        lines.append(".option noopiter")
         lines.append(".nodeset " + " ".join(f"{self.vectors[key]}={guess:.4f}" for key in ("vcm", "vp", "vi")))
         lines += [".control", "op", f"let vcm_op = {self.vectors['vcm']}", f"let vp_op = {self.vectors['vp']}",
                   'echo "vcm_op = $&vcm_op"', 'echo "vp_op = $&vp_op"']
@@ -487,8 +501,9 @@ class Loop:
         lines.append(".ic " + " ".join(initial))
 
         # A 1 Tohm shunt on every node lets gmin stepping find the held start at ff and -40 C,
-        # where the CML stages' coupled gate nodes otherwise leave the matrix singular.
-        lines.append(".option method=trap rshunt=1e12")
+        # where the CML stages' coupled gate nodes otherwise leave the matrix singular. The direct
+        # Newton step is skipped for the reason given at the operating point.
+        lines.append(".option method=trap rshunt=1e12 noopiter")
 
         # stop at each chunk boundary, write the vectors and mark the file complete
         # A stop condition stays true once met, so each one is deleted before the next is set.
@@ -1197,8 +1212,9 @@ def comparison_blocks(corner, run_dir, fit, state, tank, loads=None):
     """Blocks for the model: nodes and pumps measured here, the preset band from the fit.
 
     Only the preset band is measured. The other bands are the fit shifted by whole band steps,
-    so that the Blocks are complete, and the model runs in the preset band alone. The
-    end-of-range preset levels are not used by a run in lock and stand at the ends of the window.
+    so that the Blocks are complete, and the model runs in the preset band alone. The window
+    monitor's trips are not used by this run, which has no controller, and stand at the ends of the
+    fit's vi range.
     loads, the varactors' capacitance on vp and vi, are added to the filter and pump nodes, since
     the fitted oscillator and the transistor core both carry them.
     """
@@ -1250,8 +1266,8 @@ def model_errors(blocks, state, first_error, cycles):
     """
     loop = model.Loop(blocks, rng_seed=None)
     loop.set_state(state["vp"], state["vi"], first_error, band=BAND)
-    controls = dict(bias_en=1, preset_i=0, preset_lo=0, preset_hi=0, pfd_en=1, force_up=0, force_dn=0, gate=0,
-                    div_rstb=1, band=BAND, trim_p=TRIM, trim_i=INTEGRAL_TRIM)
+    controls = dict(bias_en=1, preset_i=0, pfd_en=1, force_up=0, force_dn=0, gate=0, div_rstb=1, band=BAND,
+                    trim_p=TRIM, trim_i=INTEGRAL_TRIM)
     divider = [first_error] if first_error < 0 else []
     for index in range(cycles + 1):
         sample = loop.step(controls)
@@ -1416,7 +1432,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--stand-in", action="store_true",
                         help="use behavioural models for blocks not yet in cells/")
-    parser.add_argument("--model", action="append", default=[], choices=sorted(BLOCKS),
+    parser.add_argument("--model", action="append", default=[],
+                        choices=sorted(block for block in BLOCKS if (BEHAVIOURAL / f"{block}.spice").exists()),
                         help="use the behavioural model of a block even when it is in cells/")
     parser.add_argument("--confirm", type=int, default=1,
                         help="checks run after the whole loop first settles, before the run is stopped")

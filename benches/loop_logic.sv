@@ -6,8 +6,8 @@ module loop_logic #(
   parameter logic [15:0] CONTROL = 16'h0000,
   parameter int RELEASE_PS = 500
 ) (
-  input  logic [5:0]  sense,
-  output logic [21:0] drive
+  input  logic [7:0]  sense,
+  output logic [19:0] drive
 );
 
   logic        ref_clk;
@@ -16,6 +16,8 @@ module loop_logic #(
   logic        q1;
   logic        lk_up;
   logic        lk_dn;
+  logic        vi_low;
+  logic        vi_high;
   logic        rst_n;
   logic        reg_sel;
   logic        reg_we;
@@ -24,8 +26,6 @@ module loop_logic #(
   logic [15:0] reg_rdata;
   logic        bias_en;
   logic        preset_i;
-  logic        preset_lo;
-  logic        preset_hi;
   logic        pfd_en;
   logic        force_up;
   logic        force_dn;
@@ -39,9 +39,9 @@ module loop_logic #(
 
   // Split the sensed nodes
   // ngspice maps the first node of a vector port to its highest bit.
-  assign {ref_clk, div_clk, q0, q1, lk_up, lk_dn} = sense;
-  assign drive = {bias_en, preset_i, preset_lo, preset_hi, pfd_en, force_up, force_dn, gate, div_rstb,
-                  band, trim_p, trim_i, lock, cal_fail};
+  assign {ref_clk, div_clk, q0, q1, lk_up, lk_dn, vi_low, vi_high} = sense;
+  assign drive = {bias_en, preset_i, pfd_en, force_up, force_dn, gate, div_rstb, band, trim_p, trim_i, lock,
+                  cal_fail};
 
   lacus_ctrl ctrl (
     .ref_clk  (ref_clk),
@@ -51,10 +51,10 @@ module loop_logic #(
     .q1       (q1),
     .lk_up    (lk_up),
     .lk_dn    (lk_dn),
+    .vi_low   (vi_low),
+    .vi_high  (vi_high),
     .bias_en  (bias_en),
     .preset_i (preset_i),
-    .preset_lo(preset_lo),
-    .preset_hi(preset_hi),
     .pfd_en   (pfd_en),
     .force_up (force_up),
     .force_dn (force_dn),
@@ -98,11 +98,12 @@ module loop_logic #(
   // and the decision of the window that ends on that edge.
   always @(posedge ref_clk) begin
     if (ctrl.count_done)
-      $display("lacus_ctrl: count_done at %0.3f ns state %0d band %0d edges %0d difference %0d trim_code %0d",
-               $realtime, ctrl.state, ctrl.band, ctrl.edges, ctrl.difference, ctrl.trim_code);
+      $display("lacus_ctrl: count_done at %0.3f ns state %s band %0d edges %0d difference %0d trim_code %0d",
+               $realtime, ctrl.sequencer.state.name(), ctrl.band, ctrl.edges, ctrl.difference, ctrl.trim_code);
   end
 
   always @(ctrl.state)
-    $display("lacus_ctrl: state %0d at %0.3f ns band %0d trim %0d", ctrl.state, $realtime, ctrl.band, ctrl.trim);
+    $display("lacus_ctrl: state %s at %0.3f ns band %0d trim %0d window %0d", ctrl.sequencer.state.name(), $realtime,
+             ctrl.band, ctrl.trim, ctrl.window_flag);
 
 endmodule

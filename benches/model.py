@@ -14,6 +14,7 @@ from lacus import blocks, corners, model, spice, vco_measure  # noqa: E402
 
 SEED = 0
 COLD_START_CYCLES = 4000
+END_TARGETS = (3.90e9, 4.10e9)
 
 
 def block_figures(measured, consts):
@@ -84,15 +85,23 @@ def main(argv=None):
               f"{detail['phase_margin_deg']:.1f} deg", flush=True)
     print_figures({name: trimmed[name] for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg")})
 
-    # start the loop from reset
+    # start the loop from reset at the middle and both ends of the range
     started = model.cold_start(at_corner, seed=SEED, max_cycles=COLD_START_CYCLES)
-    print(f"model bench: cold start in band {started['band']}, trim {started['trim']}, cal_fail {started['cal_fail']}",
-          flush=True)
-    lock_time = started["lock_time_us"]
-    if lock_time is None:
+    print(f"model bench: cold start at 4.00 GHz in band {started['band']}, trim {started['trim']}, "
+          f"cal_fail {started['cal_fail']}", flush=True)
+    ends = model.lock_paths(at_corner, targets=END_TARGETS, seed=SEED, max_cycles=COLD_START_CYCLES)
+    times = [started["lock_time_us"]]
+    for run in ends["runs"]:
+        path = " ".join(f"{state}@{cycle}" for state, cycle in run["path"])
+        print(f"model bench: cold start at {run['target_hz'] / 1e9:.2f} GHz in band {run['band']}, trim {run['trim']}, "
+              f"cal_fail {run['cal_fail']}, lock {run['lock_time_us']} us, path {path}", flush=True)
+        times.append(run["lock_time_us"])
+    if None in times:
         # A loop that never locks is printed at the run length, so the row fails with a figure.
         lock_time = COLD_START_CYCLES / model.REFERENCE * 1e6
-        print(f"model bench: no lock within {COLD_START_CYCLES} reference cycles", flush=True)
+        print(f"model bench: a cold start did not lock within {COLD_START_CYCLES} reference cycles", flush=True)
+    else:
+        lock_time = max(times)
     print(f"lock_time_us = {lock_time:.6g}", flush=True)
     print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
     return 0

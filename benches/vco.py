@@ -13,11 +13,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import bench, corners, netlist, spice, vco_measure  # noqa: E402
+from lacus import bench, blocks, corners, netlist, spice, vco_measure  # noqa: E402
 
 DECK = ROOT / "benches" / "vco.sp"
 BANDS = 8
-WINDOW = (0.3, 1.5)
+VP_WINDOW = (0.3, 1.5)
+CELLS = ["vco_core", "coil", "lf", "viwin", "cml_div2", "outbuf", "bias"]
 FRACTIONS = (0, 1 / 6, 1 / 3, 1 / 2, 2 / 3, 5 / 6, 1)
 GAIN_STEP = 0.1
 CROWDED = 0.06
@@ -159,30 +160,21 @@ def band_params(band, stop):
     return {f"bit{bit}": (band >> bit) & 1 for bit in range(3)} | {"stop": stop}
 
 
-def filter_deck_text(header, cells, tap):
-    """Operating point of the loop filter with its tap input at the running tank's level."""
-    lines = ["* Loop filter vcm at the tank level", f".include {header}", f".include {cells}", "",
-             "Vdd vdd 0 {vdd}", f"Vtap ct 0 {tap:.5f}", "Vpreset preset 0 {vdd}", "Voff off 0 0",
-             "Xlf vp vi vcm ct preset off off vdd 0 lf", "",
-             ".control", "op", "print v(vcm)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sweep_segments(vdd, vcm):
+def sweep_segments(vdd, vcm, window=()):
     """(control, target volts or None for vcm) held in turn; the first one starts the oscillator at vcm.
 
     Each control steps up from vcm and then down, over the rail-to-rail points and two points
-    GAIN_STEP either side of vcm. A rail-to-rail point closer than CROWDED to another is dropped.
-    The first segment stands for both controls at vcm.
+    GAIN_STEP either side of vcm, and vi also over the window's ends. A rail-to-rail point closer
+    than CROWDED to another is dropped. The first segment stands for both controls at vcm.
     """
-    near = [vcm - GAIN_STEP, vcm + GAIN_STEP]
-    fixed = [vdd * fraction for fraction in FRACTIONS]
-    fixed = [value for value in fixed if all(abs(value - other) >= CROWDED for other in near + [vcm])]
-    targets = sorted(fixed + near)
-    upward = [value for value in targets if value > vcm]
-    downward = sorted((value for value in targets if value < vcm), reverse=True)
     segments = [("vp", None)]
-    for control in ("vp", "vi"):
+    for control, extra in (("vp", []), ("vi", list(window))):
+        near = [vcm - GAIN_STEP, vcm + GAIN_STEP] + extra
+        fixed = [vdd * fraction for fraction in FRACTIONS]
+        fixed = [value for value in fixed if all(abs(value - other) >= CROWDED for other in near + [vcm])]
+        targets = sorted(fixed + near)
+        upward = [value for value in targets if value > vcm]
+        downward = sorted((value for value in targets if value < vcm), reverse=True)
         segments += [(control, value) for value in upward + downward]
     return segments
 
@@ -251,23 +243,18 @@ def tap_level(run_dir, deck, vdd, band=BANDS // 2):
     return float(np.mean(tap[inside]))
 
 
-def filter_vcm(run_dir, header, cells, tap):
-    """vcm of the filter's operating point with its tap input at tap volts."""
-    log, _ = spice.run(filter_deck_text(header, cells, tap), run_dir, "filter")
-    found = re.search(r"^v\(vcm\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not found:
-        raise spice.SimulationError("filter run printed no v(vcm)")
-    return float(found.group(1))
+def filter_window(run_dir, deck, header, cells, vdd):
+    """(vcm, window, tap level): the filter's vcm and the monitor's exit trips on the running tank's tap level.
 
-
-def measure_vcm(run_dir, deck, header, cells, vdd):
-    """(vcm, tap level): the filter's vcm on the tap level of the oscillator running in a middle band.
-
-    The filter's tank input settles over tens of nanoseconds, longer than a band run, so vcm is
-    taken from the filter's operating point at the tap level that the running tank sets.
+    The filter's tank input settles over tens of nanoseconds, longer than a band run, so vcm and
+    the trips are taken from the filter deck at the tap level that the running tank sets.
     """
     tap = tap_level(run_dir, deck, vdd)
-    return filter_vcm(run_dir, header, cells, tap), tap
+    try:
+        values, _, _ = blocks.measure_filter(run_dir, header, cells, tap)
+    except blocks.MeasurementError as error:
+        raise vco_measure.MeasurementError(str(error)) from error
+    return values["vcm"], (values["vi_low"], values["vi_high"]), tap
 
 
 def frequency(time, difference, begin, end, label):
@@ -280,9 +267,9 @@ def frequency(time, difference, begin, end, label):
     return 1 / vco_measure.period(time, difference, begin, cycles_min=7, end=end)
 
 
-def measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm):
+def measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm, window):
     """Tuning rows (band, control, volts, Hz), stress, core power and mean tap level of one band."""
-    segments = sweep_segments(vdd, vcm)
+    segments = sweep_segments(vdd, vcm, window)
     stop = run_length(segments)
     write_controls(run_dir, control_rows(segments, vcm, stop))
     log, _ = spice.run(with_params(deck, **band_params(band, stop)), run_dir, f"band{band}")
@@ -332,7 +319,7 @@ def main(argv=None):
     label = corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
     run_dir = spice.run_folder(f"vco/{label}")
     header = spice.header(run_dir, corner, **overrides)
-    cells = netlist.bench_netlist(["vco_core", "coil", "lf", "cml_div2", "outbuf", "bias"], run_dir)
+    cells = netlist.bench_netlist(CELLS, run_dir)
     stage(run_dir, header, cells)
     deck = DECK.read_text()
 
@@ -344,14 +331,15 @@ def main(argv=None):
     pairs = stress_pairs(devices)
     print(f"vco bench at {label}: {len(devices)} devices, {len(pairs)} terminal pairs", flush=True)
 
-    # find vcm, then sweep every band about it
+    # find vcm and the window, then sweep every band about vcm
     (run_dir / "probes.spice").write_text(probes_text({}))
-    vcm, tap = measure_vcm(run_dir, deck, "header.spice", "cells.spice", vdd)
-    print(f"vcm {vcm:.4f} V from the filter on a tap level of {tap:.4f} V in band {BANDS // 2}", flush=True)
+    vcm, window, tap = filter_window(run_dir, deck, "header.spice", "cells.spice", vdd)
+    print(f"vcm {vcm:.4f} V and window {window[0]:.4f} to {window[1]:.4f} V from the filter and monitor "
+          f"on a tap level of {tap:.4f} V in band {BANDS // 2}", flush=True)
     (run_dir / "probes.spice").write_text(probes_text(pairs))
     table, stress, powers, taps = [], {}, [], []
     for band in range(args.bands):
-        rows, band_stress, power, band_tap = measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm)
+        rows, band_stress, power, band_tap = measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm, window)
         table += rows
         powers.append(power)
         taps.append(band_tap)
@@ -368,10 +356,10 @@ def main(argv=None):
             writer.writerow([band, control, f"{voltage:.4f}", f"{value / 1e9:.6f}"])
 
     # report the figures
-    low, high = vco_measure.usable_range(table, args.bands, WINDOW)
-    overlap, step = vco_measure.band_overlap(table, args.bands, WINDOW, vcm)
-    kp_min, _ = vco_measure.gains(table, args.bands, "vp", WINDOW, vcm)
-    ki_min, _ = vco_measure.gains(table, args.bands, "vi", WINDOW, vcm)
+    low, high = vco_measure.usable_range(table, args.bands, window)
+    overlap, step = vco_measure.band_overlap(table, args.bands, window, vcm)
+    kp_min, _ = vco_measure.gains(table, args.bands, "vp", VP_WINDOW, vcm)
+    ki_min, _ = vco_measure.gains(table, args.bands, "vi", window, vcm)
     kp = vco_measure.gain_at(table, args.bands, "vp", vcm, GAIN_STEP)
     ki = vco_measure.gain_at(table, args.bands, "vi", vcm, GAIN_STEP)
     peak, where = vco_measure.peak_stress({f"{pairs[pair]} {pair[0]}-{pair[1]}": ([value], [0.0])
@@ -382,9 +370,10 @@ def main(argv=None):
     figures = {
         "fmin_ghz": low / 1e9, "fmax_ghz": high / 1e9, "overlap_pct": overlap, "vpeak_v": peak,
         "slope_sign": vco_measure.slope_sign(table, args.bands), "vcm_v": vcm,
+        "window_low_v": window[0], "window_high_v": window[1],
         "kp_min_mhz_per_v": kp_min / 1e6, "ki_min_mhz_per_v": ki_min / 1e6,
         "kp_mhz_per_v": kp / 1e6, "ki_mhz_per_v": ki / 1e6,
-        "ki_mean_mhz_per_v": vco_measure.mean_gain(table, args.bands, "vi", WINDOW) / 1e6,
+        "ki_mean_mhz_per_v": vco_measure.mean_gain(table, args.bands, "vi", window) / 1e6,
         "band_step_mhz": step / 1e6, "vpeak_core_v": core, "tap_spread_mv": (max(taps) - min(taps)) * 1e3,
         "power_mw": max(powers) * 1e3, "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
     }

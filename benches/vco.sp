@@ -46,7 +46,10 @@ Acontrols %v([vp vi]) controls
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
 .save v(tp) v(tn) v(ct) i(Vosc)
-.option method=trap
+
+* The first Newton pass from zero can overflow in the bias cell's string of voltage-dependent kit
+* resistors at ff, so the operating point starts with gmin stepping.
+.option method=trap noopiter
 
 * about 50 steps a cycle at 4.5 GHz
 * An A device lowers trtol from 7 to 1 for the whole circuit, and xtrtol keeps the default.

@@ -1,6 +1,6 @@
 * LACUS clock generator top level
 .subckt lacus ref op on div lk_up lk_dn q0 q1 b0 b1 b2 tp0 tp1 tp2 tp3 ti0 ti1 ti2 ti3 fup fdn pfd_en preset_i
-+ preset_lo preset_hi gate rstb en vdd vosc vss
++ vi_low vi_high gate rstb en vdd vosc vss
 
 * bias and oscillator
 Xbias en ibias_p ibias_i vbn vdd vss bias $ references of both pumps and the CML tail bias
@@ -27,6 +27,10 @@ Cw8 vp vss 3f $ proportional pump to filter and varactor
 Cw9 vi vss 3f $ integral pump to filter and varactor
 
 * loop filter
-Xlf vp vi vcm ct preset_i preset_lo preset_hi vdd vss lf $ Rp and Cp to vcm, Ci to vcm, vcm from the tap level, vi presets
+Xlf vp vi vcm ct preset_i vdd vss lf $ Rp and Cp to vcm, Ci to vcm, vcm from the tap level, vi preset
 Cw10 ct vss 5f $ tap to the filter's level divider
+
+* integral window monitor
+Xwin vi vi_low vi_high vcm vbn vdd vss viwin $ threshold string through vcm, outputs to the controller's synchronisers
+Cw11 vcm vss 4f $ filter to the monitor's string
 .ends lacus

@@ -1,5 +1,5 @@
 * Dual-path loop filter
-.subckt lf vp vi vcm ct preset_i preset_lo preset_hi vdd vss
+.subckt lf vp vi vcm ct preset_i vdd vss
 
 * proportional path
 XR1 vp vcm vss sky130_fd_pr__res_xhigh_po_0p69 l=4.1 $ Rp 12.9 kohm, puts the typical die near trim code 9 with the pumps' pulse gain
@@ -46,28 +46,4 @@ XM5 vi preset_ib vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=
 XM6 preset_ib preset_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XM7 preset_ib preset_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 Cw8 preset_ib vss 1f $ wire estimate
-
-* end-of-range ladder
-* The ladder is switched on only while preset_lo or preset_hi is high, so it draws no static
-* current and can still be stiff enough to move Ci by a volt within the preset's settling time.
-XM8 nor1 preset_lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor, twice the minimum for two in series
-XM9 ends_b preset_hi nor1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XM8
-XM10 ends_b preset_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
-XM11 ends_b preset_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nor
-XM12 ltop ends_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ ladder switch, its drop small beside the 11 kohm ladder
-XR5 ltop hi vss sky130_fd_pr__res_high_po_0p69 l=2.44 $ 1.7 kohm, top level 0.83 vdd
-XR6 hi lo vss sky130_fd_pr__res_high_po_0p69 l=14.5 $ 7.3 kohm
-XR7 lo vss vss sky130_fd_pr__res_high_po_0p69 l=2.76 $ 1.8 kohm, bottom level 0.17 vdd
-Cw6 hi vss 2f $ wire estimate
-Cw7 lo vss 2f $ wire estimate
-Cw9 ends_b vss 1f $ wire estimate
-Cw10 ltop vss 2f $ wire estimate
-
-* end-of-range switches
-XM13 vi preset_lo lo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 0.3 V with its gate at vdd
-XM14 vi preset_hib hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ passes 1.5 V, wide for the weak drive at ss and -40 C
-XM15 vi preset_hi hi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps XM14 while vi is still low
-XM16 preset_hib preset_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XM17 preset_hib preset_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
-Cw11 preset_hib vss 1f $ wire estimate
 .ends lf

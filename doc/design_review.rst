@@ -8,8 +8,10 @@ later in simulation and changed the plan, so they are entered here the same way.
 from a review of the first locked loop, read from its netlists, benches and sign-off report with the
 pump, bias and resistors re-simulated over temperature. Cases 26 and 27 were found while the model
 and the logic were built. Cases 28 and 29 were raised by the first review for the drawn core and are
-settled on its extracted netlist, where case 30 was found. Cases 31 and 32 come from the review of
-the calibrated loop and the drawn core. The table gives each failing
+settled on its extracted netlist, where case 30 was found. Cases 31 to 35 come from the review of
+the calibrated loop and the drawn core, and cases 36 to 39 from a second reading of the fixes it
+proposed, which changed them before they were built. Each of these gives the review's own label
+(R18 to R28) in its first line. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -281,7 +283,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - ``model`` bench (``drift_phase_margin_deg``, ``cp_pf``) and ``loop`` bench (``model_vs_hybrid_pct``) at
        tt, ss and ff on the extracted core.
    * - 31
-     - Three CI runs of the sign-off summed 167.9, 179.8 and 196.5 CPU minutes against the 180 that fit
+     - (R21) Three CI runs of the sign-off summed 167.9, 179.8 and 196.5 CPU minutes against the 180 that fit
        CI's 120 minutes on two cores, before the jitter, spur and flow benches are added. Every pump run
        took two rounds of its offset search, and the Cp fault reran the model bench with its
        measurements at -40, 27 and 125 C at three corners.
@@ -294,7 +296,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
        d2e21eb against 180.
    * - 32
-     - The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
+     - (R22) The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
        at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,
        and the model against the run read 22.1% of the step at ss.
      - medium
@@ -304,3 +306,71 @@ the entry says so and the item stands in ``signoff/pending``.
        of the fitted oscillator).
      - ``loop`` bench (``model_vs_hybrid_pct``, ``varactor_vp_pf``, ``varactor_vi_pf``) at tt, ss and ff,
        ``whole`` bench (``model_error_pct``) at tt.
+   * - 33
+     - (R18) bandwidth_drift_low read 1.52 MHz at ff for 3.90 GHz in band 7 with vi at 0.3 V, where the
+       integral varactor has not inverted and Ki is near 0, so the loop there is type 1. No calibrated
+       loop reaches that point, but nothing in the design kept vi away from it.
+     - high
+     - A vi window monitor (``viwin``), two comparators with hysteresis on vi that lacus_ctrl samples
+       on ref_clk. Leaving the window after lock sets STATUS bit 13, drops lock and recalibrates. The
+       drift rows take Ki at both ends of the window.
+     - ``logic`` bench cases ``window_low_after_lock`` and ``window_high_after_lock``; ``drift`` bench at
+       tt, ss and ff (``bandwidth_min_mhz``, ``window_low_margin_v``, ``window_high_margin_v``);
+       thresholds in the drift bench's filter deck at -40, 27 and 125 C.
+   * - 34
+     - (R19) ngspice does not apply tc1 and tc2 to the xhigh_po body, which the kit writes as an
+       expression, so Rp read flat over temperature in every bench while the kit's model has it fall by
+       about a third from -40 to 125 C. With the coefficient the drift rows read up to 4.12 MHz at tt
+       and 4.17 MHz at ss.
+     - high
+     - The proportional pump's reference is vz/Rx, Rx four xhigh_po segments of Rp's width and length
+       placed beside Rp, so Ip Rp is a ratio of like resistors. vz is an nfet diode's gate voltage at
+       the constant-gm current, which falls 3 to 7% from -40 to 125 C against Kp's rise. A bench-side
+       copy of xhigh_po carries the kit's tc1 and tc2 (note on the resistor-ratio reference).
+     - ``bias`` bench at tt, ss and ff (Ip Rp in both readings, ``ip_rp_reading_gap_pct``); ``drift``
+       bench rows in the kit's reading.
+   * - 35
+     - (R23) The range rows read vi anywhere in 0.3 to 1.5 V, a span the loop cannot use. At ss, 1.71 V
+       and -40 C with low passives the vco bench's fmin was 3.879 GHz while the model's calibration set
+       cal_fail at 3.90 GHz.
+     - high
+     - The vco bench reads fmin, fmax and the overlap with vi between the monitor's exit thresholds
+       measured at its corner. The drift bench counts the targets from 3.90 to 4.10 GHz that fail to
+       calibrate at -40, 27 and 125 C.
+     - ``vco`` bench at tt, ss and ff (``fmin_ghz``, ``fmax_ghz``, ``overlap_pct``, ``window_low_v``,
+       ``window_high_v``); ``drift`` bench (``calibration_misses``).
+   * - 36
+     - (R25) V/Rx on the integral pump as well would make Ii follow Rx's coefficient against a flat MIM
+       Ci, 0.72 of its trimmed value cold against 0.92, and bandwidth_drift_low 1.96 to 2.07 MHz at the
+       window's lower edge.
+     - high
+     - V/Rx feeds the proportional pump only, the integral pump keeps the constant-gm reference, and
+       the trim centres the bandwidth at 3.0 MHz.
+     - ``bias`` bench (``ii_*`` at -40, 27 and 125 C); ``drift`` bench at tt, ss and ff.
+   * - 37
+     - (R26) A window of vcm plus or minus a fixed step ran to 1.55 V at one end of the range, above the
+       1.413 V end preset, so the end-band count and the monitor disagreed, and at ss and 125 C a
+       target could lock, trip the monitor and recalibrate into the same band for ever.
+     - high
+     - The end presets are removed with the end-band count, and both thresholds come from one string of
+       like xhigh_po resistors from vdd through vcm to vss: the bottom at 0.80 of vcm, where Ki keeps
+       at least 0.40 of its vcm value, the top at vcm plus half of vdd less vcm (note on the window
+       thresholds). A window exit toward the target before lock sets cal_fail and opens the loop.
+     - ``logic`` bench cases ``fail_too_slow`` and ``fail_too_fast`` (cal_fail from the monitor, loop
+       left open); ``drift`` bench (``calibration_misses``).
+   * - 38
+     - (R27) The end-band count cost 117 reference cycles, and the band-0 path 186, so the model's lock
+       time reached 10.09 us at 4.10 GHz.
+     - medium
+     - No end-band count. A search that ends in band 0 or 7 goes on to the gain count and closes the
+       loop there, and the monitor decides cal_fail.
+     - ``model`` bench at tt, ss and ff, cold starts at 3.90, 4.00 and 4.10 GHz printing each path
+       (``lock_time_us``).
+   * - 39
+     - (R28) Running the drift bench in both resistor readings would have added 24 CPU minutes and put
+       the sign-off at 175 to 183 CPU minutes against 180.
+     - medium
+     - The drift bench reads its rows in the kit's reading only. The as-simulated reading stays in the
+       bias bench, which no row reads, and the monitor's thresholds are measured in the drift bench's
+       filter deck.
+     - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI.

@@ -29,8 +29,11 @@ PULSE_RANGE = (0.5, 2.0)
 STEP_SPAN = 2.5e-9
 SMOOTHING = 0.5e-9
 SETTLED = 2e-3
+TRIPS = ("vi_low", "vi_low_release", "vi_high_release", "vi_high")
+LOGIC_MARGIN = 0.1
+TRIP_BAND = 5e-3
 PUMP_CELLS = ["bias", "opamp", "cp", "pfd"]
-FILTER_CELLS = ["lf"]
+FILTER_CELLS = ["lf", "viwin", "bias"]
 TUNING_CELLS = ["vco_core", "coil", "cml_div2", "outbuf", "bias", "lf"]
 BLOCK_CELLS = sorted(set(PUMP_CELLS + FILTER_CELLS + TUNING_CELLS))
 PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
@@ -227,21 +230,70 @@ def step_capacitance(time, difference, amps, step_time, span=STEP_SPAN, width=SM
     return float(amps / jump)
 
 
+def window_trips(found):
+    """The monitor's four trips from a filter log, failing unless they rise in window order."""
+    missing = [name for name in TRIPS if name not in found]
+    if missing:
+        raise MeasurementError(f"filter run printed no {missing}")
+    trips = [found[name] for name in TRIPS]
+    if not all(math.isfinite(value) for value in trips):
+        raise MeasurementError("a window trip is not finite")
+    if not all(first < second for first, second in zip(trips, trips[1:])):
+        raise MeasurementError("window trips out of order: " + ", ".join(f"{n} {v:.4f}" for n, v in zip(TRIPS, trips)))
+    return dict(zip(TRIPS, trips))
+
+
+def logic_levels(vi, output, supply, expected, trips):
+    """Check that a monitor output is a clean logic level along the vi ramp.
+
+    expected gives the level (True for high) at every sample. Every sample must lie within
+    LOGIC_MARGIN of supply of its rail, except those within TRIP_BAND of one of the output's trips,
+    where the output is switching.
+    """
+    vi, output = _finite(vi, output)
+    expected = np.asarray(expected, dtype=bool)
+    if expected.shape != output.shape or output.size < 10:
+        raise MeasurementError("window record is too short or does not match its levels")
+    if not np.any(expected) or np.all(expected):
+        raise MeasurementError("output never switches along the ramp")
+    wrong = np.where(expected, output < (1 - LOGIC_MARGIN) * supply, output > LOGIC_MARGIN * supply)
+    switching = np.any([np.abs(vi - trip) < TRIP_BAND for trip in trips], axis=0)
+    bad = wrong & ~switching
+    if np.any(bad):
+        raise MeasurementError(f"output at {output[np.argmax(bad)]:.3f} V, off its rail, at vi {vi[np.argmax(bad)]:.3f} V")
+
+
+def check_window(path, trips, supply):
+    """Both outputs along the ramp of vi up to its peak and back, against the trips."""
+    rows = np.asarray(spice.read_table(path), dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 6:
+        raise MeasurementError(f"{path} does not hold vi and both outputs")
+    vi, low, high = rows[:, 1], rows[:, 3], rows[:, 5]
+    rising = np.arange(vi.size) <= int(np.argmax(vi))
+    expect_low = np.where(rising, vi < trips["vi_low_release"], vi < trips["vi_low"])
+    expect_high = np.where(rising, vi > trips["vi_high"], vi > trips["vi_high_release"])
+    logic_levels(vi, low, supply, expect_low, (trips["vi_low"], trips["vi_low_release"]))
+    logic_levels(vi, high, supply, expect_high, (trips["vi_high"], trips["vi_high_release"]))
+
+
 def measure_filter(run_dir, header, cells, tank):
     """Filter values at a tank level, the vcm table against the tank level and the filtered tank level.
 
-    Cp and Ci here are the filter's own capacitors, measured with vcm held.
+    Cp and Ci here are the filter's own capacitors, measured with vcm held. The window's trips are
+    read along a slow ramp of vi with the monitor on the free filter's vcm.
     """
     log, _ = spice.run(deck_text("model_filter", header, cells, {"vct": tank}), run_dir, "filter")
     found = spice.figures(log)
-    for name in ("vcm", "ctf", "vi_low", "vi_high"):
+    for name in ("vcm", "ctf", "supply"):
         if name not in found:
             raise MeasurementError(f"filter run printed no {name}")
+    trips = window_trips(found)
+    check_window(pathlib.Path(run_dir) / "filter_window.txt", trips, found["supply"])
     tank_points, (vcm_points,) = sweep_table(pathlib.Path(run_dir) / "filter_vcm.txt", 1)
     volts, (current,) = sweep_table(pathlib.Path(run_dir) / "filter_dc.txt", 1)
     frequency, (_, cp_imag, _, ci_imag) = sweep_table(pathlib.Path(run_dir) / "filter_ac.txt", 4)
     values = {"vcm": found["vcm"], "rp": resistance(volts, current), "cp": capacitance(frequency, cp_imag),
-              "ci": capacitance(frequency, ci_imag), "vi_low": found["vi_low"], "vi_high": found["vi_high"]}
+              "ci": capacitance(frequency, ci_imag), **trips}
     return values, (tank_points, vcm_points), found["ctf"]
 
 
@@ -393,11 +445,12 @@ def header_for(run_dir, corner, temp, vdd):
     return spice.header(run_dir, corner, **overrides)
 
 
-def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print):
+def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None):
     """Blocks of one corner at one temperature and supply, with the side figures of the runs.
 
     vcm follows the tank level through the filter's replica, so a short pilot of the middle band
     finds the tank level first. The pilot is run twice, the second time at the vcm of the first.
+    transform, if given, maps the cells netlist text to the text that every run includes.
     """
     label = corner + (f"_{temp:g}C" if temp is not None else "") + (f"_{vdd:g}V" if vdd is not None else "")
     run_name = run_name or f"model/{label}"
@@ -407,6 +460,10 @@ def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print
     run_temp = float(entry["temp"] if temp is None else temp)
     run_vdd = float(entry["vdd"] if vdd is None else vdd)
     cells = netlist.bench_netlist(BLOCK_CELLS, run_dir)
+    if transform is not None:
+        text = transform(pathlib.Path(cells).read_text())
+        cells = run_dir / "cells.spice"
+        cells.write_text(text)
     mid_code = model.constants()["TRIM_MID"]
 
     # find the tank level and vcm

@@ -33,12 +33,14 @@ def pdk_path():
     return path
 
 
-def header_text(name, temp=None, vdd=None, vosc=None, mismatch=False):
+def header_text(name, temp=None, vdd=None, vosc=None, mismatch=False, passives=None):
     entry = corner(name)
     models = pdk_path()
     process = entry["process"]
-    res = entry.get("res")
-    cap = entry.get("cap")
+    res = entry.get("res") if passives is None else passives
+    cap = entry.get("cap") if passives is None else passives
+    if res not in RES_PARAMETERS or cap not in RES_PARAMETERS:
+        raise KeyError(f"passives must be high, low or None, not {passives!r}")
     temp = entry["temp"] if temp is None else temp
     vdd = entry["vdd"] if vdd is None else vdd
     vosc = entry["params"]["vosc"] if vosc is None else vosc

@@ -16,8 +16,9 @@ from lacus.model_loop import Controller, Loop, Sample, cold_start, run_cold_star
 
 REFERENCE = 125e6
 TARGETS = (3.90e9, 4.00e9, 4.10e9)
+CALIBRATION_TARGETS = tuple(3.90e9 + 10e6 * k for k in range(21))
 TRIM_BLOCKS = TRIM_TABLE.parent.parent / "tests" / "cases" / "blocks_tt.json"
-TRIM_BANDWIDTH = 2.83e6
+TRIM_BANDWIDTH = 3.0e6
 TRIM_ERROR = 0.08
 FREQUENCY_LOW = 1e3
 
@@ -156,7 +157,12 @@ def vi_for(blocks, band, target, vp=None):
 
 
 def calibrate(blocks, target, consts=None, table=None):
-    """Band, count difference and trim the calibration picks for target, from unquantised counts."""
+    """Band, count difference and trim the calibration picks for target, from unquantised counts.
+
+    toward names the window end that vi moves to from vcm to reach the target. In an end band
+    cal_fail is set when the target lies beyond that end, as the window monitor then trips
+    before lock.
+    """
     consts = constants() if consts is None else consts
     table = read_trim_table() if table is None else table
     reference_hz = target / DIVIDE
@@ -177,22 +183,25 @@ def calibrate(blocks, target, consts=None, table=None):
             band = trial
     if band == 0 and 0 not in counts:
         counts[0] = count(0)
-    cal_fail = False
-    if band == BANDS - 1:
-        cal_fail = count(band, vi=blocks.vi_high) >= goal
-    elif band == 0 and counts[0] < goal:
-        cal_fail = count(band, vi=blocks.vi_low) < goal
-    elif abs(counts[band] - goal) > abs(counts[band + 1] - goal):
+    if band < BANDS - 1 and counts[band] >= goal and abs(counts[band] - goal) > abs(counts[band + 1] - goal):
         band += 1
+    toward = "high" if counts[band] >= goal else "low"
+
+    # Judge an end band at the window end toward the target
+    cal_fail = False
+    if band == BANDS - 1 and toward == "high":
+        cal_fail = count(band, vi=blocks.vi_high) > goal
+    elif band == 0 and toward == "low":
+        cal_fail = count(band, vi=blocks.vi_low) < goal
     if cal_fail:
-        return dict(band=band, cal_fail=True, counts=counts, count_difference=None, trim=None)
+        return dict(band=band, cal_fail=True, toward=toward, counts=counts, count_difference=None, trim=None)
 
     # Count with the proportional pump forced up and down
     window = consts["GAIN_WINDOW"]
     count_up = count(band, window=window, vp=forced_vp(blocks, "up"))
     count_down = count(band, window=window, vp=forced_vp(blocks, "dn"))
     difference = count_down - count_up
-    return dict(band=band, cal_fail=False, counts=counts, count_difference=difference,
+    return dict(band=band, cal_fail=False, toward=toward, counts=counts, count_difference=difference,
                 trim=trim_code(difference, table))
 
 
@@ -325,41 +334,50 @@ def centred_trim_table(blocks, target=4.0e9, bandwidth_hz=TRIM_BANDWIDTH, consts
 
 
 def lock_window(blocks):
-    """vi range where the loop can sit: the measured vi points inside the integral pump's balance."""
-    low, high = balanced_range(blocks, "i")
-    return max(low, blocks.tune_vi[0]), min(high, blocks.tune_vi[-1])
+    """vi range the window monitor allows, between its exit trips."""
+    return blocks.vi_low, blocks.vi_high
 
 
 def drift(blocks_cold, blocks_hot, targets=TARGETS, trim_error=TRIM_ERROR, consts=None, table=None):
     """Trim at one end of the temperature range, evaluate at the other, both ways.
 
-    Each case takes the trim the count picks with its gain scaled by 1 - trim_error, 1 and
-    1 + trim_error, and vi at the target and at both ends of the lock window.
+    Each case keeps the band and trim picked at the trimming end and takes the pump gain at
+    1 - trim_error and 1 + trim_error, with vi at both ends of the evaluated window and where the
+    band reaches the target. A target that fails calibration at the trimming end, or that its
+    band does not reach inside the evaluated window, is a miss and is counted, and a missed
+    target is still read at both window ends when it has a band.
     """
-    cases, missed = [], []
+    cases, misses = [], []
     for trimmed, evaluated in ((blocks_cold, blocks_hot), (blocks_hot, blocks_cold)):
-        window = lock_window(evaluated)
+        low, high = lock_window(evaluated)
         for target in targets:
+            where = dict(trim_temp=trimmed.temp, temp=evaluated.temp, target_hz=target)
             picked = calibrate(trimmed, target, consts, table)
             if picked["cal_fail"]:
-                raise ModelError(f"calibration fails at {target / 1e9:.3f} GHz, {trimmed.temp:g} C")
+                misses.append(dict(where, reason=f"calibration fails at {trimmed.temp:g} C"))
+                continue
             band = picked["band"]
             at_target = vi_for(evaluated, band, target)
-            if at_target is None:
-                missed.append((evaluated.temp, target))
-            points = [v for v in (window[0], at_target, window[1]) if v is not None]
-            for vi in points:
-                for scale in (1 - trim_error, 1.0, 1 + trim_error):
+            points = [("low", low), ("high", high)]
+            if at_target is not None and low <= at_target <= high:
+                points.insert(1, ("target", at_target))
+            else:
+                misses.append(dict(where, reason=f"band {band} does not reach the target inside the window"))
+            for point, vi in points:
+                for scale in (1 - trim_error, 1 + trim_error):
                     figures = small_signal(evaluated, band, picked["trim"], evaluated.vcm, vi, target / DIVIDE,
                                            gain_scale=scale)
-                    cases.append(dict(trim_temp=trimmed.temp, temp=evaluated.temp, target_hz=target, band=band,
-                                      trim=picked["trim"], vi=vi, gain_scale=scale,
-                                      reaches_target=at_target is not None, **figures))
-    return dict(drift_bandwidth_min_mhz=min(case["bandwidth_hz"] for case in cases) / 1e6,
-                drift_bandwidth_max_mhz=max(case["bandwidth_hz"] for case in cases) / 1e6,
-                drift_phase_margin_deg=min(case["phase_margin_deg"] for case in cases),
-                targets_missed=len(missed),
-                cases=cases)
+                    cases.append(dict(where, band=band, trim=picked["trim"], vi=vi, vi_point=point,
+                                      gain_scale=scale, **figures))
+    if not cases:
+        raise ModelError("drift: no target calibrates at either end of the range")
+    worst = {"bandwidth_min_mhz": min(cases, key=lambda case: case["bandwidth_hz"]),
+             "bandwidth_max_mhz": max(cases, key=lambda case: case["bandwidth_hz"]),
+             "phase_margin_deg": min(cases, key=lambda case: case["phase_margin_deg"])}
+    return dict(bandwidth_min_mhz=worst["bandwidth_min_mhz"]["bandwidth_hz"] / 1e6,
+                bandwidth_max_mhz=worst["bandwidth_max_mhz"]["bandwidth_hz"] / 1e6,
+                phase_margin_deg=worst["phase_margin_deg"]["phase_margin_deg"],
+                targets_missed=len(misses), misses=misses, worst=worst, cases=cases)
 
 
 def ramp_schedule(blocks_by_temp, start, end, band, vp, vi, max_jump_hz, max_steps):
@@ -383,8 +401,9 @@ def temperature_ramp(blocks_by_temp, start=-40, seed=0, target_hz=4.0e9, max_jum
     The temperature moves in steps that shift the frequency by at most max_jump_hz, each held
     cycles_per_step reference cycles, so the loop tracks a slow ramp as the die would. The ramp
     starts settle_cycles after lock, and the worst phase error is taken over the ramp alone.
-    held is 1 when lock never drops and the pumps' up and down currents at vp and vi agree
-    within tolerance at every cycle.
+    held is 1 when lock never drops and, at every cycle from lock on, the pumps' up and down
+    currents at vp and vi agree within tolerance and vi lies between the window's exit trips.
+    The window margins are the closest approach of vi to each trip over the same cycles.
     """
     temps = sorted(blocks_by_temp)
     if len(temps) < 2 or start not in (temps[0], temps[-1]):
@@ -394,50 +413,150 @@ def temperature_ramp(blocks_by_temp, start=-40, seed=0, target_hz=4.0e9, max_jum
     end = temps[-1] if start == temps[0] else temps[0]
     result, loop, controller = run_cold_start(blocks_by_temp[start], seed, target_hz / DIVIDE, consts=consts,
                                               table=table, trace=False)
-    summary = dict(held=0, lock_time_us=result["lock_time_us"], band=result["band"], trim=result["trim"],
-                   cal_fail=result["cal_fail"], lock_dropped=False, worst_mismatch_pct=math.nan,
-                   worst_phase_error_ps=math.nan, vp_range=None, vi_range=None, steps=0, cycles=0, end_temp=end)
+    summary = dict(held=0, start=start, end_temp=end, target_hz=target_hz, lock_time_us=result["lock_time_us"],
+                   band=result["band"], trim=result["trim"], cal_fail=result["cal_fail"], lock_dropped=False,
+                   window=False, worst_mismatch_pct=math.nan, worst_phase_error_ps=math.nan,
+                   window_low_margin_v=math.nan, window_high_margin_v=math.nan, vp_range=None, vi_range=None,
+                   steps=0, cycles=0)
     if not result["locked"]:
         return summary
-
-    # Let acquisition finish at the start temperature
-    controls = controller.controls
-    for _ in range(settle_cycles):
-        controls = controller.step(loop.step(controls))
-        summary["cycles"] += 1
-        if not controller.lock:
-            summary["lock_dropped"] = True
-            return summary
-
-    # Ramp out and back in steps
-    outward = ramp_schedule(blocks_by_temp, start, end, result["band"], loop.vp, loop.vi, max_jump_hz, max_steps)
-    schedule = outward + outward[::-1][1:] + [float(start)]
-    worst_mismatch = worst_error = 0.0
+    worst = dict(mismatch=0.0, error=0.0, low=math.inf, high=math.inf)
     vp_seen, vi_seen = [], []
-    for temp in schedule:
-        blocks = interpolate_blocks(blocks_by_temp, temp)
-        loop.set_blocks(blocks)
-        summary["steps"] += 1
-        for _ in range(cycles_per_step):
+    controls = controller.controls
+
+    def run(blocks, cycles, ramping):
+        nonlocal controls
+        for _ in range(cycles):
             sample = loop.step(controls)
             controls = controller.step(sample)
             summary["cycles"] += 1
-            worst_mismatch = max(worst_mismatch, pump_mismatch(blocks, "p", sample.vp),
-                                 pump_mismatch(blocks, "i", sample.vi))
-            if not math.isnan(sample.phase_error_s):
-                worst_error = max(worst_error, abs(sample.phase_error_s))
+            worst["mismatch"] = max(worst["mismatch"], pump_mismatch(blocks, "p", sample.vp),
+                                    pump_mismatch(blocks, "i", sample.vi))
+            worst["low"] = min(worst["low"], sample.vi - blocks.vi_low)
+            worst["high"] = min(worst["high"], blocks.vi_high - sample.vi)
+            if ramping and not math.isnan(sample.phase_error_s):
+                worst["error"] = max(worst["error"], abs(sample.phase_error_s))
             vp_seen.append(sample.vp)
             vi_seen.append(sample.vi)
             if not controller.lock:
                 summary["lock_dropped"] = True
+                return False
+        return True
+
+    # Let acquisition finish at the start temperature, then ramp out and back in steps
+    going = run(blocks_by_temp[start], settle_cycles, False)
+    if going:
+        outward = ramp_schedule(blocks_by_temp, start, end, result["band"], loop.vp, loop.vi, max_jump_hz,
+                                max_steps)
+        for temp in outward + outward[::-1][1:] + [float(start)]:
+            blocks = interpolate_blocks(blocks_by_temp, temp)
+            loop.set_blocks(blocks)
+            summary["steps"] += 1
+            if not run(blocks, cycles_per_step, True):
                 break
-        if summary["lock_dropped"]:
-            break
-    summary.update(worst_mismatch_pct=100 * worst_mismatch, worst_phase_error_ps=float(1e12 * worst_error),
+
+    summary.update(window=controller.window, worst_mismatch_pct=100 * worst["mismatch"],
+                   worst_phase_error_ps=float(1e12 * worst["error"]) if summary["steps"] else math.nan,
+                   window_low_margin_v=float(worst["low"]), window_high_margin_v=float(worst["high"]),
                    vp_range=(float(min(vp_seen)), float(max(vp_seen))),
                    vi_range=(float(min(vi_seen)), float(max(vi_seen))))
-    summary["held"] = int(not summary["lock_dropped"] and worst_mismatch <= tolerance)
+    summary["held"] = int(not summary["lock_dropped"] and worst["mismatch"] <= tolerance
+                          and worst["low"] >= 0 and worst["high"] >= 0)
     return summary
+
+
+def lock_drift(blocks_by_temp, targets, seed=0, **options):
+    """Temperature ramps from each end of the range and back, at each target.
+
+    held is 1 only when every run holds. The window margins are the closest approach over all
+    runs, and NaN when a run never locked and so has none.
+    """
+    if not targets:
+        raise ModelError("lock_drift needs one or more targets")
+    temps = sorted(blocks_by_temp)
+    if len(temps) < 2:
+        raise ModelError("lock_drift needs Blocks at two or more temperatures")
+    runs = []
+    for target in targets:
+        for start in (temps[0], temps[-1]):
+            print(f"lock_drift: {target / 1e9:.2f} GHz from {start:g} C", flush=True)
+            runs.append(temperature_ramp(blocks_by_temp, start, seed, target_hz=target, **options))
+    margins = {}
+    for name in ("window_low_margin_v", "window_high_margin_v"):
+        values = [run[name] for run in runs]
+        margins[name] = math.nan if any(math.isnan(value) for value in values) else min(values)
+    return dict(held=int(all(run["held"] for run in runs)), **margins, runs=runs)
+
+
+def largest_residual_target(blocks, targets=CALIBRATION_TARGETS, consts=None, table=None):
+    """Target whose band, at vi = vcm, lies furthest from it after the search. Targets that fail
+    calibration are left out."""
+    residuals = []
+    for target in targets:
+        picked = calibrate(blocks, target, consts, table)
+        if not picked["cal_fail"]:
+            residuals.append((abs(frequency(blocks, picked["band"], blocks.vcm, blocks.vcm) - target), target))
+    if not residuals:
+        raise ModelError(f"no target calibrates at {blocks.corner}, {blocks.temp:g} C")
+    return max(residuals, key=lambda pair: pair[0])[1]
+
+
+def calibration_misses(blocks_by_temp, targets=CALIBRATION_TARGETS, seed=0, hold_cycles=300, max_cycles=4000,
+                       consts=None, table=None):
+    """Targets that the Controller fails to calibrate at each temperature's Blocks.
+
+    Each target is a cold start at its own reference rate. It is a miss when it ends in cal_fail,
+    does not lock within max_cycles, or within hold_cycles after lock drops lock, trips the window
+    monitor or leaves vi outside the window.
+    """
+    if not blocks_by_temp or not targets:
+        raise ModelError("calibration_misses needs Blocks and targets")
+    consts = constants() if consts is None else consts
+    misses, runs = [], []
+    for temp in sorted(blocks_by_temp):
+        blocks = blocks_by_temp[temp]
+        print(f"calibration_misses: {len(targets)} targets at {temp:g} C", flush=True)
+        for target in targets:
+            result, loop, controller = run_cold_start(blocks, seed, target / DIVIDE, max_cycles, consts, table,
+                                                      trace=False)
+            reason = None
+            if result["cal_fail"]:
+                reason = f"cal_fail in band {result['band']}"
+            elif not result["locked"]:
+                reason = f"no lock within {max_cycles} cycles"
+            else:
+                controls = controller.controls
+                for _ in range(hold_cycles):
+                    controls = controller.step(loop.step(controls))
+                    if not controller.lock:
+                        break
+                low, high = lock_window(blocks)
+                if controller.window:
+                    reason = f"vi left the window after lock in band {result['band']}"
+                elif not controller.lock:
+                    reason = f"lock dropped in band {result['band']}"
+                elif not low <= loop.vi <= high:
+                    reason = f"vi {loop.vi:.3f} V outside the window in band {result['band']}"
+            runs.append(dict(temp=temp, target_hz=target, band=result["band"], trim=result["trim"],
+                             lock_time_us=result["lock_time_us"], vi=loop.vi, reason=reason))
+            if reason is not None:
+                misses.append(dict(temp=temp, target_hz=target, reason=reason))
+    return dict(count=len(misses), misses=misses, runs=runs)
+
+
+def lock_paths(blocks, targets=(3.90e9, 4.10e9), seed=0, max_cycles=4000, consts=None, table=None):
+    """Cold start at each target: lock time, band and the states entered. The worst lock time is
+    infinite when a run does not lock."""
+    if not targets:
+        raise ModelError("lock_paths needs one or more targets")
+    runs = []
+    for target in targets:
+        result = cold_start(blocks, seed, target / DIVIDE, max_cycles, consts, table)
+        runs.append(dict(target_hz=target, lock_time_us=result["lock_time_us"], band=result["band"],
+                         trim=result["trim"], cal_fail=result["cal_fail"], path=result["path"]))
+    times = [run["lock_time_us"] for run in runs]
+    worst = math.inf if None in times else max(times)
+    return dict(lock_time_max_us=worst, runs=runs)
 
 
 def main(argv=None):

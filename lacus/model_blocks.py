@@ -19,8 +19,8 @@ CODES = 16
 TRIM_STEP = 1.076
 
 CONSTANT_NAMES = (
-    "STARTUP_CYCLES", "SEARCH_WINDOW", "GAIN_WINDOW", "FORCE_SETTLE", "PRESET_SETTLE",
-    "COUNT_RESET", "COUNT_DRAIN", "TARGET_EDGES", "TRIM_MID", "LOCK_CLEAN", "LOCK_BAD",
+    "STARTUP_CYCLES", "SEARCH_WINDOW", "GAIN_WINDOW", "FORCE_SETTLE", "COUNT_RESET", "COUNT_DRAIN",
+    "TARGET_EDGES", "TRIM_MID", "LOCK_CLEAN", "LOCK_BAD", "WINDOW_BAD",
 )
 
 # Nominal loop of the loop budget
@@ -175,6 +175,8 @@ class Blocks:
     vi_high: float
     pulse_gain_p: float
     pulse_gain_i: float
+    vi_low_release: float = None
+    vi_high_release: float = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -185,6 +187,15 @@ class Blocks:
         for name in ("rp", "cp", "ci", "vdd", "pulse_gain_p", "pulse_gain_i"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
+
+        # Check the window monitor's trips, each re-entry inside its exit
+        for name in ("vi_low_release", "vi_high_release"):
+            if getattr(self, name) is not None:
+                setattr(self, name, _number(name, getattr(self, name)))
+        low_release, high_release = self.window_release
+        if not self.vi_low <= low_release < high_release <= self.vi_high:
+            raise ModelError(f"window trips out of order: exit {self.vi_low:g} and {self.vi_high:g} V, "
+                             f"re-entry {low_release:g} and {high_release:g} V")
 
         # Check the tuning curves, one a band
         for control in ("vp", "vi"):
@@ -228,7 +239,8 @@ class Blocks:
         if not isinstance(table, dict):
             raise ModelError("Blocks JSON must be an object")
         names = [field.name for field in dataclasses.fields(cls)]
-        missing = [name for name in names if name not in table]
+        optional = [field.name for field in dataclasses.fields(cls) if field.default is not dataclasses.MISSING]
+        missing = [name for name in names if name not in table and name not in optional]
         if missing:
             raise ModelError(f"Blocks JSON lacks {', '.join(missing)}")
 
@@ -236,7 +248,7 @@ class Blocks:
         unknown = [key for key in table if key not in names and not key.startswith("_")]
         if unknown:
             raise ModelError(f"Blocks JSON holds unknown keys {', '.join(unknown)}")
-        return cls(**{name: table[name] for name in names})
+        return cls(**{name: table[name] for name in names if name in table})
 
     @classmethod
     def load(cls, path):
@@ -244,6 +256,12 @@ class Blocks:
         if not path.is_file():
             raise ModelError(f"{path} not found")
         return cls.from_json(path.read_text())
+
+    @property
+    def window_release(self):
+        """Re-entry trips of the bottom and top comparators, the exit trips where none were measured."""
+        return (self.vi_low if self.vi_low_release is None else self.vi_low_release,
+                self.vi_high if self.vi_high_release is None else self.vi_high_release)
 
     @functools.cached_property
     def tuning(self):
@@ -376,6 +394,8 @@ def interpolate_blocks(blocks_by_temp, temp):
     low, high = dataclasses.asdict(blocks_by_temp[lower]), dataclasses.asdict(blocks_by_temp[upper])
 
     def blend(name, a, b):
+        if a is None and b is None:
+            return None
         if isinstance(a, list):
             if not isinstance(b, list) or len(a) != len(b):
                 raise ModelError(f"{name} differs in length between {lower} and {upper} C")
@@ -399,15 +419,23 @@ def interpolate_blocks(blocks_by_temp, temp):
                 table[name] = np.interp(grid, table["iv_volts"], table[name]).tolist()
             table["iv_volts"] = grid
 
+    # A release trip that only one set measured blends against the other's exit trip
+    for name, exit_name in (("vi_low_release", "vi_low"), ("vi_high_release", "vi_high")):
+        if (low[name] is None) != (high[name] is None):
+            for table in (low, high):
+                table[name] = table[exit_name] if table[name] is None else table[name]
+
     values = {name: (low[name] if name == "corner" else blend(name, low[name], high[name])) for name in low}
     values["temp"] = float(temp)
     return Blocks(**values)
 
 
 def nominal_blocks(vcm=0.9, temp=27.0, corner="nominal", gain_p=NOMINAL_KP, gain_i=NOMINAL_KI,
-                   pump=NOMINAL_PUMP, top=4.30e9, band_step=80e6, pulse_gain=1.0):
+                   pump=NOMINAL_PUMP, top=4.30e9, band_step=80e6, pulse_gain=1.0, window=(0.3, 1.5),
+                   release=(None, None)):
     """Synthetic Blocks of the loop budget: Kp 300 and Ki 150 MHz/V at vcm, 67 uA at code 9,
-    bands 80 MHz apart from 4.30 GHz at band 0, pumps balanced from 0.3 to 1.5 V."""
+    bands 80 MHz apart from 4.30 GHz at band 0, pumps balanced from 0.3 to 1.5 V, and the
+    window monitor tripping at the ends of the vi points unless told otherwise."""
     tune_vp = [vcm - 0.2, vcm, vcm + 0.2]
     tune_vi = [0.3, 0.6, 0.9, 1.2, 1.5]
     f_vp, f_vi = [], []
@@ -430,7 +458,8 @@ def nominal_blocks(vcm=0.9, temp=27.0, corner="nominal", gain_p=NOMINAL_KP, gain
         iv_volts=volts, ip_up_v=[pump * level for level in up], ip_dn_v=[pump * level for level in down],
         ii_up_v=[pump * level for level in up], ii_dn_v=[pump * level for level in down],
         force_up=pump * FORCE_FRACTION, force_dn=pump * FORCE_FRACTION,
-        vi_low=0.3, vi_high=1.5, pulse_gain_p=pulse_gain, pulse_gain_i=pulse_gain)
+        vi_low=window[0], vi_high=window[1], pulse_gain_p=pulse_gain, pulse_gain_i=pulse_gain,
+        vi_low_release=release[0], vi_high_release=release[1])
 
 
 def nominal_count_difference(consts):

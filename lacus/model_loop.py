@@ -8,8 +8,8 @@ import numpy as np
 from lacus.model_blocks import (
     BANDS, ModelError, constants, frequency, pump_current, pump_shape, read_trim_table, trim_code)
 
-CONTROL_NAMES = ("bias_en", "preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn",
-                 "gate", "div_rstb", "band", "trim_p", "trim_i")
+CONTROL_NAMES = ("bias_en", "preset_i", "pfd_en", "force_up", "force_dn", "gate", "div_rstb", "band",
+                 "trim_p", "trim_i")
 REFERENCE = 125e6
 
 # Divider and pfd timing
@@ -19,6 +19,10 @@ PFD_RESET = 0.34e-9
 LOCK_SAMPLE = 0.6e-9
 SYNC_STAGES = 2
 
+# Exits that count toward cal_fail before lock with a band override, which leaves no count to
+# tell the target's side
+OVERRIDE_TOWARD = "both"
+
 # Integration steps
 STEP_PUMPING = 50e-12
 STEP_IDLE = 1e-9
@@ -27,9 +31,9 @@ EDGE_TOLERANCE = 1e-7
 
 @dataclasses.dataclass
 class Sample:
-    """What the logic sees of one period: div edge times after the reference edge, the TSPC bits
-    and lock samples at its end. phase_error_s is NaN when the pfd is idle or no div edge fell
-    in the period."""
+    """What the logic sees of one period: div edge times after the reference edge, the TSPC bits,
+    lock samples and window comparators at its end. phase_error_s is NaN when the pfd is idle or
+    no div edge fell in the period."""
     div_edges: list
     div: int
     q1: int
@@ -40,6 +44,8 @@ class Sample:
     vi: float
     phase_error_s: float
     frequency_hz: float
+    vi_low: int
+    vi_high: int
 
 
 def _controls(controls):
@@ -59,8 +65,6 @@ def _controls(controls):
         if not 0 <= value <= limit:
             raise ModelError(f"control {name} = {value} is outside 0 to {limit}")
         values[name] = int(value)
-    if values["preset_lo"] + values["preset_hi"] + values["preset_i"] > 1:
-        raise ModelError("only one vi preset may be closed at a time")
     return values
 
 
@@ -82,6 +86,8 @@ class Loop:
         self.tank_phase = TANK_CYCLES_PER_EDGE * ((offset + start_phase) % 1.0)
 
         self.vp = self.vi = blocks.vcm
+        self.vi_low = self.vi_high = 0
+        self._compare(self.vi)
         self.count_state = 0
         self.gate = 1
         self.gate_next = None
@@ -140,6 +146,19 @@ class Loop:
             self.vi += into_i * length / blocks.ci
         self.tank_phase = min(self.tank_phase, TANK_CYCLES_PER_EDGE - 2 * EDGE_TOLERANCE)
 
+    def _compare(self, vi):
+        """Window comparators: each trips on leaving the window and releases at its re-entry trip."""
+        blocks = self.blocks
+        low_release, high_release = blocks.window_release
+        if vi < blocks.vi_low:
+            self.vi_low = 1
+        elif vi > low_release:
+            self.vi_low = 0
+        if vi > blocks.vi_high:
+            self.vi_high = 1
+        elif vi < high_release:
+            self.vi_high = 0
+
     def _frequency(self, vp, vi):
         return frequency(self.blocks, self.settings["band"], vp, vi)
 
@@ -171,14 +190,7 @@ class Loop:
         return into_p, into_i
 
     def _preset(self):
-        settings, blocks = self.settings, self.blocks
-        if settings["preset_i"]:
-            return blocks.vcm
-        if settings["preset_lo"]:
-            return blocks.vi_low
-        if settings["preset_hi"]:
-            return blocks.vi_high
-        return None
+        return self.blocks.vcm if self.settings["preset_i"] else None
 
     def _reference_edge(self, t):
         if not self.up:
@@ -267,6 +279,7 @@ class Loop:
             settle = blocks.vcm + into_p * blocks.rp
             vp = min(max(settle + (vp - settle) * math.exp(-dt / tau), 0.0), blocks.vdd)
             vi = preset if preset is not None else min(max(vi + into_i * dt / blocks.ci, 0.0), blocks.vdd)
+            self._compare(vi)
             f_next = self._frequency(vp, vi)
             advance = (f_now + f_next) / 2 * dt
             self.tank_phase += advance
@@ -295,7 +308,7 @@ class Loop:
         state = self.count_state
         return Sample(div_edges=div_edges, div=state >> 2 & 1, q1=state >> 1 & 1, q0=state & 1,
                       lk_up=self.lk_up, lk_dn=self.lk_dn, vp=vp, vi=vi, phase_error_s=phase_error,
-                      frequency_hz=phase_total / period)
+                      frequency_hz=phase_total / period, vi_low=self.vi_low, vi_high=self.vi_high)
 
 
 class Controller:
@@ -314,38 +327,46 @@ class Controller:
         self.trim = self.consts["TRIM_MID"]
         self.lock = False
         self.cal_fail = False
+        self.window = False
+        self.toward = None
         self.counts = {}
-        self.end_count = None
         self.count_difference = None
         self.lock_cycle = None
         self.restarts = 0
         self.cycle = 0
         self.sample = None
         self.bad = False
+        self.outside = (False, False)
         self._lock_line = collections.deque([False] * SYNC_STAGES)
+        self._window_line = collections.deque([(False, False)] * SYNC_STAGES)
         self._sequence = self._run()
         self.controls = next(self._sequence)
+        self.path = [(self.controls["state"], 0)]
 
     @staticmethod
     def reset_controls(consts=None):
         """Outputs while rst_n is low."""
         middle = (constants() if consts is None else consts)["TRIM_MID"]
-        return dict(bias_en=0, preset_i=1, preset_lo=0, preset_hi=0, pfd_en=0, force_up=0, force_dn=0,
-                    gate=1, div_rstb=0, band=0, trim_p=middle, trim_i=middle, lock=0, cal_fail=0, state="RESET")
+        return dict(bias_en=0, preset_i=1, pfd_en=0, force_up=0, force_dn=0, gate=1, div_rstb=0, band=0,
+                    trim_p=middle, trim_i=middle, lock=0, cal_fail=0, state="RESET")
 
     def step(self, sample):
         self.cycle += 1
         self.sample = sample
 
-        # Delay the lock samples through two flip-flops
+        # Delay the lock samples and the window comparators through two flip-flops
         self._lock_line.append(bool(sample.lk_up or sample.lk_dn))
         self.bad = self._lock_line.popleft()
+        self._window_line.append((bool(sample.vi_low), bool(sample.vi_high)))
+        self.outside = self._window_line.popleft()
         self.controls = self._sequence.send(sample)
+        if self.controls["state"] != self.path[-1][0]:
+            self.path.append((self.controls["state"], self.cycle))
         return self.controls
 
     def _out(self, state, **settings):
-        controls = dict(bias_en=1, preset_i=1, preset_lo=0, preset_hi=0, pfd_en=0, force_up=0, force_dn=0,
-                        gate=1, div_rstb=0, band=self.band, trim_p=self.trim, trim_i=self.trim)
+        controls = dict(bias_en=1, preset_i=1, pfd_en=0, force_up=0, force_dn=0, gate=1, div_rstb=0,
+                        band=self.band, trim_p=self.trim, trim_i=self.trim)
         controls.update(settings)
         controls.update(lock=int(self.lock), cal_fail=int(self.cal_fail), state=state)
         return controls
@@ -371,11 +392,11 @@ class Controller:
     def _choose_band(self):
         if self.band_override is not None:
             self.band = self.band_override
+            self.toward = OVERRIDE_TOWARD
             return
         consts = self.consts
         goal = consts["TARGET_EDGES"]
         self.counts = {}
-        self.end_count = None
 
         # Search the bands with vi held at vcm
         chosen = 0
@@ -388,17 +409,14 @@ class Controller:
             self.band = 0
             self.counts[0] = yield from self._count("NEAREST", consts["SEARCH_WINDOW"])
 
-        # Decide cal_fail at an end band with vi preset toward the target
-        if chosen == BANDS - 1 or (chosen == 0 and self.counts[0] < goal):
-            preset = "preset_hi" if chosen == BANDS - 1 else "preset_lo"
-            self.band = chosen
-            for _ in range(consts["PRESET_SETTLE"]):
-                yield self._out("END_BAND", preset_i=0, **{preset: 1})
-            self.end_count = yield from self._count("END_BAND", consts["SEARCH_WINDOW"], preset_i=0, **{preset: 1})
-            self.cal_fail = (self.end_count >= goal) if chosen == BANDS - 1 else (self.end_count < goal)
-        elif abs(self.counts[chosen] - goal) > abs(self.counts[chosen + 1] - goal):
-            chosen += 1
+        # Keep the nearer band of the bracket
+        if chosen < BANDS - 1 and self.counts[chosen] >= goal:
+            if abs(self.counts[chosen] - goal) > abs(self.counts[chosen + 1] - goal):
+                chosen += 1
         self.band = chosen
+
+        # A fast band needs vi to rise toward the target, a slow one to fall
+        self.toward = "high" if self.counts[chosen] >= goal else "low"
 
     def _choose_trim(self):
         if self.trim_override is not None:
@@ -414,19 +432,36 @@ class Controller:
         self.count_difference = counts["force_dn"] - counts["force_up"]
         self.trim = trim_code(self.count_difference, self.table)
 
+    def _toward_target(self):
+        low, high = self.outside
+        return {"low": low, "high": high, "both": low or high}[self.toward]
+
     def _track(self):
         consts = self.consts
         yield self._out("CLOSE", preset_i=0, gate=0, div_rstb=0, pfd_en=1)
-        clean = bad_run = 0
+        clean = bad_run = outside_run = 0
         while True:
             yield self._out("TRACK", preset_i=0, gate=0, div_rstb=1, pfd_en=1)
             if not self.lock:
+                # Fail when vi leaves the window toward the target before lock
+                outside_run = outside_run + 1 if self._toward_target() else 0
+                if outside_run >= consts["WINDOW_BAD"]:
+                    self.cal_fail = True
+                    return
                 clean = 0 if self.bad else clean + 1
                 if clean >= consts["LOCK_CLEAN"]:
                     self.lock = True
+                    outside_run = 0
                     if self.lock_cycle is None:
                         self.lock_cycle = self.cycle
             else:
+                # Drop lock and recalibrate when vi leaves the window after lock
+                outside_run = outside_run + 1 if any(self.outside) else 0
+                if outside_run >= consts["WINDOW_BAD"]:
+                    self.window = True
+                    self.lock = False
+                    self.restarts += 1
+                    return
                 bad_run = bad_run + 1 if self.bad else 0
                 if bad_run >= consts["LOCK_BAD"]:
                     self.lock = False
@@ -435,22 +470,25 @@ class Controller:
 
     def restart(self):
         """A restart written to the control register: back to START with the full wait."""
-        self.lock = self.cal_fail = False
+        self.lock = self.cal_fail = self.window = False
+        self.trim = self.consts["TRIM_MID"]
         self._sequence = self._run(wait=True)
         self.controls = next(self._sequence)
+        self.path.append((self.controls["state"], self.cycle))
         return self.controls
 
     def _run(self, wait=False):
         quick = self.skip_cal and self.band_override is not None and self.trim_override is not None
         for _ in range(self.consts["STARTUP_CYCLES"] if wait or not quick else 1):
             yield self._out("START")
-        while True:
+        while not self.cal_fail:
             yield from self._choose_band()
-            if self.cal_fail:
-                while True:
-                    yield self._out("FAIL")
             yield from self._choose_trim()
             yield from self._track()
+
+        # Hold the loop open with vi at vcm until a restart
+        while True:
+            yield self._out("FAIL")
 
 
 def run_cold_start(blocks, seed=0, reference_hz=REFERENCE, max_cycles=4000, consts=None, table=None,
@@ -468,18 +506,20 @@ def run_cold_start(blocks, seed=0, reference_hz=REFERENCE, max_cycles=4000, cons
             records.append(dict(cycle=controller.cycle, state=controls["state"], band=controls["band"],
                                 trim=controls["trim_p"], vp=sample.vp, vi=sample.vi,
                                 phase_error_s=sample.phase_error_s, frequency_hz=sample.frequency_hz,
-                                lock=controls["lock"]))
+                                lock=controls["lock"], vi_low=sample.vi_low, vi_high=sample.vi_high))
         if controller.lock or controller.cal_fail:
             break
     locked = controller.lock_cycle is not None
     result = dict(lock_time_us=controller.lock_cycle * loop.period * 1e6 if locked else None,
                   locked=locked, band=controller.band, trim=controller.trim, cal_fail=controller.cal_fail,
-                  count_difference=controller.count_difference, counts=dict(controller.counts),
-                  cycles=controller.cycle, trace=records)
+                  window=controller.window, count_difference=controller.count_difference,
+                  counts=dict(controller.counts), cycles=controller.cycle, path=list(controller.path),
+                  trace=records)
     return result, loop, controller
 
 
 def cold_start(blocks, seed=0, reference_hz=REFERENCE, max_cycles=4000, consts=None, table=None):
-    """Lock time from reset in us (None when lock does not assert within max_cycles), band, trim, cal_fail."""
+    """Lock time from reset in us (None when lock does not assert within max_cycles), band, trim,
+    cal_fail, the window flag and the states entered with their entry cycles."""
     result, _, _ = run_cold_start(blocks, seed, reference_hz, max_cycles, consts, table)
     return result

@@ -11,7 +11,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LEAF_CELLS = [
     "vco_core", "coil", "cml_div2", "cml2cmos", "clock_gate", "tspc_div2", "pfd",
-    "opamp", "cp", "lf", "bias", "outbuf",
+    "opamp", "cp", "lf", "viwin", "bias", "outbuf",
 ]
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)

@@ -7,7 +7,9 @@ import time
 
 from lacus import corners
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# Every operating point starts from gmin stepping, because the first direct Newton step can throw
+# the bias cell's xhigh_po string far off the rails, where the kit's resistor expression overflows.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\noption noopiter\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FATAL_START = ("error", "fatal")
 FATAL_ANYWHERE = ("singular matrix", "timestep too small", "simulation(s) aborted", "simulation aborted")

@@ -11,7 +11,8 @@ module ctrl_lock
   input  logic lk_up,
   input  logic lk_dn,
   output logic lock,
-  output logic lost
+  output logic lost,
+  output logic acquired
 );
 
   localparam int CLEAN_BITS = $clog2(LOCK_CLEAN + 1);
@@ -35,6 +36,7 @@ module ctrl_lock
 
   assign bad = up_sync | down_sync;
   assign lost = enable && lock && bad && (bad_run == BAD_BITS'(LOCK_BAD - 1));
+  assign acquired = enable && !lock && !bad && (clean_run == CLEAN_BITS'(LOCK_CLEAN - 1));
 
   // Count clean and bad cycles in a row
   always_ff @(posedge clk or negedge rst_n) begin
@@ -59,7 +61,7 @@ module ctrl_lock
     end else begin
       bad_run <= '0;
       if (!lock) begin
-        if (clean_run == CLEAN_BITS'(LOCK_CLEAN - 1)) lock <= 1'b1;
+        if (acquired) lock <= 1'b1;
         else clean_run <= clean_run + 1'b1;
       end
     end

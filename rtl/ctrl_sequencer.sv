@@ -17,17 +17,20 @@ module ctrl_sequencer
   input  logic [EDGE_BITS-1:0]        edges,
   input  logic [3:0]                  trim_code,
   input  logic                        lost,
+  input  logic                        lock,
+  input  logic                        leave,
   output ctrl_state_t                 state,
   output logic [2:0]                  band,
   output logic [3:0]                  trim,
   output logic                        bias_en,
   output logic                        preset_i,
-  output logic                        preset_lo,
-  output logic                        preset_hi,
   output logic                        pfd_en,
   output logic                        force_up,
   output logic                        force_dn,
   output logic                        cal_fail,
+  output logic                        window_flag,
+  output logic                        toward_low,
+  output logic                        toward_high,
   output logic                        count_start,
   output logic                        count_long,
   output logic [SETTLE_BITS-1:0]      count_settle,
@@ -49,15 +52,17 @@ module ctrl_sequencer
   logic [3:0]            trim_next;
   logic                  bias_en_next;
   logic                  preset_hold, preset_hold_next;
-  logic                  preset_lo_next, preset_hi_next;
   logic                  pfd_en_next;
   logic                  force_up_next, force_dn_next;
   logic                  cal_fail_next;
+  logic                  window_flag_next;
+  logic                  toward_low_next, toward_high_next;
 
   logic                  at_target;
   logic [2:0]            best_new;
   logic [EDGE_BITS-1:0]  count_fast_new;
   logic [EDGE_BITS-1:0]  count_slow_new;
+  logic                  keep;
   logic                  go_calibrate, go_search, go_gain, go_close;
 
   // Keep the faster band when it is at least as near the target
@@ -92,12 +97,14 @@ module ctrl_sequencer
     trim_next = trim;
     bias_en_next = bias_en;
     preset_hold_next = preset_hold;
-    preset_lo_next = preset_lo;
-    preset_hi_next = preset_hi;
     pfd_en_next = pfd_en;
     force_up_next = force_up;
     force_dn_next = force_dn;
     cal_fail_next = cal_fail;
+    window_flag_next = window_flag;
+    toward_low_next = toward_low;
+    toward_high_next = toward_high;
+    keep = 1'b0;
 
     count_start = 1'b0;
     count_long = 1'b0;
@@ -115,12 +122,13 @@ module ctrl_sequencer
       timer_next = TIMER_BITS'(STARTUP_CYCLES - 1);
       trim_next = 4'(TRIM_MID);
       preset_hold_next = 1'b1;
-      preset_lo_next = 1'b0;
-      preset_hi_next = 1'b0;
       pfd_en_next = 1'b0;
       force_up_next = 1'b0;
       force_dn_next = 1'b0;
       cal_fail_next = 1'b0;
+      window_flag_next = 1'b0;
+      toward_low_next = 1'b1;
+      toward_high_next = 1'b1;
       abort_chain = 1'b1;
     end else begin
       case (state)
@@ -142,50 +150,29 @@ module ctrl_sequencer
               bit_index_next = bit_index - 1'b1;
               band_next = best_new | (3'd1 << (bit_index - 1'b1));
               count_start = 1'b1;
-            end else if (best_new == 3'd7) begin
-              state_next = END_BAND;
-              band_next = 3'd7;
-              preset_hi_next = 1'b1;
-              count_start = 1'b1;
-              count_settle = SETTLE_BITS'(PRESET_SETTLE);
             end else if (best_new == 3'd0) begin
               state_next = NEAREST;
               band_next = 3'd0;
               count_start = 1'b1;
             end else begin
-              band_next = keep_faster(count_fast_new, count_slow_new) ? best_new : best_new + 1'b1;
+              keep = (best_new == 3'd7) || keep_faster(count_fast_new, count_slow_new);
+              band_next = keep ? best_new : best_new + 1'b1;
+              toward_low_next = !keep;
+              toward_high_next = keep;
               go_gain = 1'b1;
             end
           end
         end
 
         // Count band 0 and pick the nearer of bands 0 and 1
+        // A band 0 below the target is kept as well, and the window monitor decides cal_fail.
         NEAREST: begin
           if (count_done) begin
-            if (at_target) begin
-              count_fast_next = edges;
-              band_next = keep_faster(edges, count_slow) ? 3'd0 : 3'd1;
-              go_gain = 1'b1;
-            end else begin
-              state_next = END_BAND;
-              preset_lo_next = 1'b1;
-              count_start = 1'b1;
-              count_settle = SETTLE_BITS'(PRESET_SETTLE);
-            end
-          end
-        end
-
-        // Count an end band with vi preset at the end of its range
-        END_BAND: begin
-          if (count_done) begin
-            preset_lo_next = 1'b0;
-            preset_hi_next = 1'b0;
-            if (preset_hi ? at_target : !at_target) begin
-              state_next = FAIL;
-              cal_fail_next = 1'b1;
-            end else begin
-              go_gain = 1'b1;
-            end
+            keep = at_target && keep_faster(edges, count_slow);
+            band_next = (at_target && !keep) ? 3'd1 : 3'd0;
+            toward_low_next = !keep;
+            toward_high_next = keep;
+            go_gain = 1'b1;
           end
         end
 
@@ -214,11 +201,20 @@ module ctrl_sequencer
         // Release the chain and track
         CLOSE: state_next = TRACK;
 
-        // Recalibrate on loss of lock
+        // Leave on a window exit or a loss of lock
+        // An exit before lock means that the band cannot reach the target inside the window, so
+        // the loop is opened for good. After lock it is flagged and calibration runs again.
         TRACK: begin
-          if (lost) begin
+          if (leave || lost) begin
             pfd_en_next = 1'b0;
             preset_hold_next = 1'b1;
+          end
+          if (leave && !lock) begin
+            state_next = FAIL;
+            cal_fail_next = 1'b1;
+            abort_chain = 1'b1;
+          end else if (leave || lost) begin
+            window_flag_next = window_flag || leave;
             go_calibrate = 1'b1;
           end
         end
@@ -228,9 +224,16 @@ module ctrl_sequencer
     end
 
     // Skip what the overrides replace
+    // A band override leaves no count to tell on which side the target lies, so an exit at either
+    // end of the window before lock counts toward it.
     if (go_calibrate) begin
-      if (band_ovr_en) go_gain = 1'b1;
-      else go_search = 1'b1;
+      if (band_ovr_en) begin
+        go_gain = 1'b1;
+        toward_low_next = 1'b1;
+        toward_high_next = 1'b1;
+      end else begin
+        go_search = 1'b1;
+      end
     end
     if (go_gain && trim_ovr_en) begin
       go_gain = 1'b0;
@@ -283,12 +286,13 @@ module ctrl_sequencer
       bias_en <= 1'b0;
       preset_hold <= 1'b1;
       preset_i <= 1'b1;
-      preset_lo <= 1'b0;
-      preset_hi <= 1'b0;
       pfd_en <= 1'b0;
       force_up <= 1'b0;
       force_dn <= 1'b0;
       cal_fail <= 1'b0;
+      window_flag <= 1'b0;
+      toward_low <= 1'b1;
+      toward_high <= 1'b1;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -301,13 +305,14 @@ module ctrl_sequencer
       trim <= trim_next;
       bias_en <= bias_en_next;
       preset_hold <= preset_hold_next;
-      preset_i <= preset_hold_next && !preset_lo_next && !preset_hi_next;
-      preset_lo <= preset_lo_next;
-      preset_hi <= preset_hi_next;
+      preset_i <= preset_hold_next;
       pfd_en <= pfd_en_next;
       force_up <= force_up_next;
       force_dn <= force_dn_next;
       cal_fail <= cal_fail_next;
+      window_flag <= window_flag_next;
+      toward_low <= toward_low_next;
+      toward_high <= toward_high_next;
     end
   end
 

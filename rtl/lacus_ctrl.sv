@@ -12,10 +12,10 @@ module lacus_ctrl
   input  logic        q1,
   input  logic        lk_up,
   input  logic        lk_dn,
+  input  logic        vi_low,
+  input  logic        vi_high,
   output logic        bias_en,
   output logic        preset_i,
-  output logic        preset_lo,
-  output logic        preset_hi,
   output logic        pfd_en,
   output logic        force_up,
   output logic        force_dn,
@@ -53,11 +53,16 @@ module lacus_ctrl
   logic                       close_chain;
   logic                       abort_chain;
   logic                       lost;
+  logic                       acquired;
+  logic                       leave;
+  logic                       window_flag;
+  logic                       toward_low;
+  logic                       toward_high;
   logic                       tracking;
 
   assign trim_p = trim;
   assign trim_i = trim;
-  assign status = {3'd0, state, trim, band, cal_fail, lock};
+  assign status = {2'd0, window_flag, state, trim, band, cal_fail, lock};
   assign tracking = (state == TRACK);
 
   ctrl_counter counter (
@@ -89,14 +94,30 @@ module lacus_ctrl
     .code      (trim_code)
   );
 
+  // Hold the lock detector clear on the edge of a window exit or a restart, so that lock
+  // falls on the edge that leaves TRACK
   ctrl_lock lock_detect (
-    .clk   (ref_clk),
-    .rst_n (rst_n),
-    .enable(tracking),
-    .lk_up (lk_up),
-    .lk_dn (lk_dn),
-    .lock  (lock),
-    .lost  (lost)
+    .clk     (ref_clk),
+    .rst_n   (rst_n),
+    .enable  (tracking && !leave && !restart),
+    .lk_up   (lk_up),
+    .lk_dn   (lk_dn),
+    .lock    (lock),
+    .lost    (lost),
+    .acquired(acquired)
+  );
+
+  ctrl_vi_window vi_window (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .enable     (tracking),
+    .lock       (lock),
+    .acquired   (acquired),
+    .toward_low (toward_low),
+    .toward_high(toward_high),
+    .vi_low     (vi_low),
+    .vi_high    (vi_high),
+    .leave      (leave)
   );
 
   ctrl_regs regs (
@@ -130,17 +151,20 @@ module lacus_ctrl
     .edges       (edges),
     .trim_code   (trim_code),
     .lost        (lost),
+    .lock        (lock),
+    .leave       (leave),
     .state       (state),
     .band        (band),
     .trim        (trim),
     .bias_en     (bias_en),
     .preset_i    (preset_i),
-    .preset_lo   (preset_lo),
-    .preset_hi   (preset_hi),
     .pfd_en      (pfd_en),
     .force_up    (force_up),
     .force_dn    (force_dn),
     .cal_fail    (cal_fail),
+    .window_flag (window_flag),
+    .toward_low  (toward_low),
+    .toward_high (toward_high),
     .count_start (count_start),
     .count_long  (count_long),
     .count_settle(count_settle),

@@ -13,7 +13,6 @@ package lacus_pkg;
 
   // Settling before a count
   localparam int FORCE_SETTLE = 4;
-  localparam int PRESET_SETTLE = 48;
 
   // Counter reset and drain around a window
   localparam int COUNT_RESET = 2;
@@ -29,22 +28,24 @@ package lacus_pkg;
   localparam int LOCK_CLEAN = 64;
   localparam int LOCK_BAD = 4;
 
+  // Samples in a row with vi outside the monitor's window
+  localparam int WINDOW_BAD = 4;
+
   // Widths of the divided-cycle counter, of a count of 1 GHz edges and of a settle time
   localparam int DIV_BITS = 10;
   localparam int EDGE_BITS = 13;
-  localparam int SETTLE_BITS = $clog2((PRESET_SETTLE > FORCE_SETTLE ? PRESET_SETTLE : FORCE_SETTLE) + 1);
+  localparam int SETTLE_BITS = $clog2(FORCE_SETTLE + 1);
 
   // Sequencer states as read in STATUS
   typedef enum logic [3:0] {
     START     = 4'd0,
     SEARCH    = 4'd1,
     NEAREST   = 4'd2,
-    END_BAND  = 4'd3,
-    GAIN_UP   = 4'd4,
-    GAIN_DOWN = 4'd5,
-    CLOSE     = 4'd6,
-    TRACK     = 4'd7,
-    FAIL      = 4'd8
+    GAIN_UP   = 4'd3,
+    GAIN_DOWN = 4'd4,
+    CLOSE     = 4'd5,
+    TRACK     = 4'd6,
+    FAIL      = 4'd7
   } ctrl_state_t;
 
 endpackage

@@ -131,3 +131,85 @@ def test_startup_of_a_short_or_incomplete_run_fails():
     del wave["v(vi_power)"]
     with pytest.raises(KeyError):
         bench.startup_times(time, wave)
+
+
+def test_rp_from_the_drop_and_the_test_current():
+    print("bias: Rp from vp - vcm and the test current")
+    drop = numpy.full(100, 0.1292)
+    current = numpy.full(100, 10e-6)
+    assert bench.resistance(drop, current) == pytest.approx(12920.0)
+    assert bench.resistance(2 * drop, current) == pytest.approx(25840.0)
+    with pytest.raises(ValueError):
+        bench.resistance(-drop, current)
+    with pytest.raises(ValueError):
+        bench.resistance(drop, numpy.zeros(100))
+    with pytest.raises(ValueError):
+        bench.resistance(drop, numpy.full(100, numpy.nan))
+
+
+def runs_of(ip_ua, rp_kohm, ii_ua):
+    """Per-temperature figures as one_temperature gives them, at -40, 27 and 125 C in that order."""
+    return {celsius: {"ibias_p_ua": ip, "rp_ohm": 1e3 * rp, "ibias_i_ua": ii}
+            for celsius, ip, rp, ii in zip((-40, 27, 125), ip_ua, rp_kohm, ii_ua)}
+
+
+def test_ip_rp_of_each_reading():
+    print("bias: Ip Rp, Ii and their spreads in both readings")
+    figures = bench.reference_figures(runs_of((60.0, 66.0, 63.0), (14.0, 13.0, 12.0), (64.0, 67.0, 65.0)))
+    assert figures["ip_rp_m40_v"] == pytest.approx(0.840)
+    assert figures["ip_rp_27_v"] == pytest.approx(0.858)
+    assert figures["ip_rp_125_v"] == pytest.approx(0.756)
+    assert figures["rp_125_kohm"] == pytest.approx(12.0)
+    assert figures["ii_m40_ua"] == pytest.approx(64.0)
+    assert figures["ip_rp_spread_pct"] == pytest.approx(100 * (0.858 - 0.756) / 0.858)
+    assert figures["ii_spread_pct"] == pytest.approx(100 * 3 / 67)
+    kit = bench.reference_figures(runs_of((52.0, 66.0, 80.0), (16.0, 13.0, 10.5), (64.0, 67.0, 65.0)), "_kit")
+    assert kit["ip_rp_kit_m40_v"] == pytest.approx(0.832)
+    assert kit["ip_rp_kit_125_v"] == pytest.approx(0.840)
+    assert kit["ip_rp_kit_spread_pct"] == pytest.approx(100 * (0.858 - 0.832) / 0.858)
+    assert not any(name.startswith("ip_rp_m40") for name in kit)
+
+
+def test_reading_gap_takes_the_worst_temperature_both_ways():
+    print("bias: gap between the readings at its worst temperature")
+    simulated = {"ip_rp_m40_v": 0.86, "ip_rp_27_v": 0.86, "ip_rp_125_v": 0.86}
+    kit = {"ip_rp_kit_m40_v": 0.86 * 1.02, "ip_rp_kit_27_v": 0.86, "ip_rp_kit_125_v": 0.86 * 0.99}
+    assert bench.reading_gap_pct(simulated, kit) == pytest.approx(2.0)
+    kit = {"ip_rp_kit_m40_v": 0.86 * 0.99, "ip_rp_kit_27_v": 0.86, "ip_rp_kit_125_v": 0.86 * 1.02}
+    assert bench.reading_gap_pct(simulated, kit) == pytest.approx(2.0)
+
+
+def test_reference_figures_with_a_missing_or_dead_run_fail():
+    print("bias: a reading with a temperature missing or no current")
+    runs = runs_of((60.0, 66.0, 63.0), (14.0, 13.0, 12.0), (64.0, 67.0, 65.0))
+    del runs[125]
+    with pytest.raises(ValueError):
+        bench.reference_figures(runs)
+    with pytest.raises(ValueError):
+        bench.reference_figures(runs_of((60.0, 0.0, 63.0), (14.0, 13.0, 12.0), (64.0, 67.0, 65.0)))
+    with pytest.raises(KeyError):
+        bench.reading_gap_pct({"ip_rp_m40_v": 0.86}, {"ip_rp_kit_m40_v": 0.86})
+    with pytest.raises(ValueError):
+        bench.reading_gap_pct({"ip_rp_m40_v": 0.0, "ip_rp_27_v": 0.86, "ip_rp_125_v": 0.86},
+                              {"ip_rp_kit_m40_v": 0.86, "ip_rp_kit_27_v": 0.86, "ip_rp_kit_125_v": 0.86})
+
+
+def test_one_temperature_reads_rp_from_the_filter_columns():
+    print("bias: figures of one transient, Rp from the filter copy")
+    time = numpy.linspace(0.0, bench.STOP_NS, 3001)
+    wave = {signal: numpy.full_like(time, 1e-3) for signal in bench.SIGNALS}
+    for case, start in bench.REFERENCE_NS.items():
+        for signal in bench.OUTPUTS[case]:
+            wave[signal] = numpy.where(time < start, 0.0, 67e-6 * (1 - numpy.exp(-(time - start) / 40.0)))
+    wave["i(Vslow)"] = numpy.full_like(time, -200e-6)
+    wave["v(vp_filter)"] = numpy.full_like(time, 1.2292)
+    wave["v(vcm_filter)"] = numpy.full_like(time, 1.1)
+    wave["@itest[current]"] = numpy.full_like(time, 10e-6)
+    result = bench.one_temperature(time, wave, 1.8)
+    assert result["rp_ohm"] == pytest.approx(12920.0)
+    assert result["ibias_p_ua"] == pytest.approx(67.0, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(0.36)
+    assert result["startup_enable_ns"] == pytest.approx(40.0 * numpy.log(100), rel=0.01)
+    wave["v(vp_filter)"], wave["v(vcm_filter)"] = wave["v(vcm_filter)"], wave["v(vp_filter)"]
+    with pytest.raises(ValueError):
+        bench.one_temperature(time, wave, 1.8)

@@ -274,3 +274,11 @@ def test_generated_json_round_trip():
     text = blocks.generated_json(nominal, "tests/cases/blocks_tt.json")
     assert "benches/model.py" in json.loads(text)["_generated"]
     assert model.Blocks.from_json(text) == nominal
+
+
+def test_generated_json_keeps_window_trips():
+    print("written Blocks carry the window monitor's exit and re-entry trips")
+    measured = model.nominal_blocks(window=(0.71, 1.47), release=(0.74, 1.44))
+    again = model.Blocks.from_json(blocks.generated_json(measured, "tests/cases/blocks_tt.json"))
+    assert (again.vi_low, again.vi_high) == (0.71, 1.47)
+    assert again.window_release == (0.74, 1.44)

@@ -92,10 +92,23 @@ def test_window_truth_without_window_fails():
 
 
 def test_logic_lines_parse_when_glued():
-    log = (" Reference value :  3.2e-07lacus_ctrl: count_done at 872.254 ns state 1 band 4 edges 504 "
-           "difference -3 trim_code 15\n Reference value :  8.7e-07lacus_ctrl: state 1 at 872.254 ns band 6 trim 9")
+    log = (" Reference value :  3.2e-07lacus_ctrl: count_done at 872.254 ns state SEARCH band 4 edges 504 "
+           "difference -3 trim_code 15\n Reference value :  8.7e-07lacus_ctrl: state GAIN_UP at 872.254 ns band 6 "
+           "trim 9 window 0")
     counts = list(calibrate.COUNT_LINE.finditer(log))
     states = list(calibrate.STATE_LINE.finditer(log))
     assert [int(match.group(4)) for match in counts] == [504]
+    assert [match.group(2) for match in counts] == ["SEARCH"]
     assert int(counts[0].group(5)) == -3
+    assert [match.group(1) for match in states] == ["GAIN_UP"]
     assert [int(match.group(3)) for match in states] == [6]
+
+
+def test_logic_pins_follow_the_top_level():
+    print("every pin the logic drives and senses is a port of lacus, and the old end presets are gone")
+    ports = calibrate.bench.ports("lacus")
+    driven = [pin for pin in calibrate.PINS.values() if pin]
+    assert not [pin for pin in driven if pin not in ports]
+    assert not [name for name in calibrate.bench.LOGIC_INPUTS if name not in ports]
+    assert "preset_lo" not in ports and "preset_hi" not in ports
+    assert set(calibrate.PINS) == set(calibrate.LOGIC_OUTPUTS)

@@ -25,16 +25,9 @@ def step_towards(start_level, end_level, begin, tau):
     return end_level + (start_level - end_level) * np.exp(-after / tau)
 
 
-def sequence(vcm=1.12, low=0.30, high=1.50, tau=20e-9, pull=0.03, push=0.02):
+def sequence(vcm=1.12, start=0.45, tau=20e-9, pull=0.03, push=0.02):
     """vcm and vi as the deck's preset sequence drives them."""
-    vi = np.full_like(TIME, low)
-    segments = [(bench.RETURN_FROM_LOW, vcm), (bench.TO_LOW, low), (bench.BACK_FROM_LOW, vcm),
-                (bench.TO_HIGH, high), (bench.BACK_FROM_HIGH, vcm)]
-    level = low
-    for begin, target in segments:
-        later = TIME >= begin
-        vi[later] = step_towards(level, target, begin, tau)[later]
-        level = target
+    vi = step_towards(start, vcm, bench.RETURN, tau)
     centre = np.full_like(TIME, vcm)
     centre[(TIME >= bench.PULL) & (TIME < bench.PUSH)] -= pull
     centre[(TIME >= bench.PUSH) & (TIME < bench.LOAD_END)] += push
@@ -73,14 +66,18 @@ def test_measure_run_on_a_known_sequence():
     print("figures of a synthetic preset sequence")
     figures = bench.measure_run(*sequence())
     assert figures["vcm_v"] == pytest.approx(1.12)
-    assert figures["vi_low_v"] == pytest.approx(0.30, abs=1e-6)
-    assert figures["vi_high_v"] == pytest.approx(1.50, abs=1e-6)
-    assert figures["preset_settle_ns"] == pytest.approx(20 * np.log(0.82 / 5e-3), abs=0.5)
-    assert figures["low_error_mv"] == pytest.approx(1e3 * 0.82 * np.exp(-128 / 20), rel=0.02)
-    assert figures["high_error_mv"] == pytest.approx(1e3 * 0.38 * np.exp(-128 / 20), rel=0.02)
+    assert figures["vi_start_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["preset_settle_ns"] == pytest.approx(20 * np.log(0.67 / 5e-3), abs=0.5)
     assert figures["vcm_pull_mv"] == pytest.approx(30)
     assert figures["vcm_push_mv"] == pytest.approx(20)
     assert figures["supply_ua"] == pytest.approx(170)
+
+
+def test_measure_run_settle_scales_with_the_start():
+    print("preset settle from a start twice as far")
+    near = bench.measure_run(*sequence(start=0.78))["preset_settle_ns"]
+    far = bench.measure_run(*sequence(start=0.45))["preset_settle_ns"]
+    assert far - near == pytest.approx(20 * np.log(0.67 / 0.34), abs=0.5)
 
 
 def test_measure_run_keeps_the_sign_of_each_load_step():
@@ -90,10 +87,12 @@ def test_measure_run_keeps_the_sign_of_each_load_step():
     assert figures["vcm_push_mv"] == pytest.approx(40)
 
 
-def test_measure_run_fails_on_swapped_levels():
-    print("preset levels swapped")
+def test_measure_run_fails_when_vi_was_not_pulled():
+    print("vi left at vcm or above it before the preset")
     with pytest.raises(bench.MeasurementError):
-        bench.measure_run(*sequence(low=1.5, high=0.3))
+        bench.measure_run(*sequence(start=1.0))
+    with pytest.raises(bench.MeasurementError):
+        bench.measure_run(*sequence(start=1.5))
 
 
 def test_read_run_fails_on_missing_columns(tmp_path):
@@ -104,3 +103,78 @@ def test_read_run_fails_on_missing_columns(tmp_path):
         bench.read_run(path)
     with pytest.raises(Exception):
         bench.read_run(tmp_path / "missing.txt")
+
+
+# Window monitor trips and levels from the filter deck
+from lacus import blocks  # noqa: E402
+
+TRIPS = {"vi_low": 0.90, "vi_low_release": 0.94, "vi_high_release": 1.42, "vi_high": 1.46}
+
+
+def ramp_record(trips, supply=1.8, swap=False, stuck=None):
+    """Rows of filter_window.txt for vi up from 0 V to supply and back, with ideal outputs."""
+    up = np.linspace(0, supply, 901)
+    vi = np.concatenate([up, up[::-1]])
+    rising = np.arange(vi.size) < up.size
+    low = np.where(rising, vi < trips["vi_low_release"], vi < trips["vi_low"]) * supply
+    high = np.where(rising, vi > trips["vi_high"], vi > trips["vi_high_release"]) * supply
+    if swap:
+        low, high = high, low
+    if stuck is not None:
+        low[np.argmin(np.abs(vi - stuck))] = supply / 2
+    time = np.arange(vi.size) * 1e-7
+    return np.column_stack([time, vi, time, low, time, high])
+
+
+def test_window_trips_in_order():
+    print("four trips in window order, and each pair swapped")
+    found = dict(TRIPS, vcm=1.1)
+    assert blocks.window_trips(found) == TRIPS
+    for first, second in (("vi_low", "vi_low_release"), ("vi_high_release", "vi_high"), ("vi_low", "vi_high")):
+        swapped = dict(found, **{first: found[second], second: found[first]})
+        with pytest.raises(blocks.MeasurementError):
+            blocks.window_trips(swapped)
+
+
+def test_window_trips_fail_when_missing_or_not_finite():
+    print("a trip missing and a trip not finite")
+    with pytest.raises(blocks.MeasurementError):
+        blocks.window_trips({name: value for name, value in TRIPS.items() if name != "vi_high_release"})
+    with pytest.raises(blocks.MeasurementError):
+        blocks.window_trips(dict(TRIPS, vi_low=float("nan")))
+
+
+def test_window_levels_of_ideal_outputs(tmp_path):
+    print("ideal outputs along the ramp")
+    path = tmp_path / "filter_window.txt"
+    np.savetxt(path, ramp_record(TRIPS))
+    blocks.check_window(path, TRIPS, 1.8)
+
+
+def test_window_levels_fail_on_swapped_outputs_or_a_mid_level(tmp_path):
+    print("outputs swapped, one sample at mid-supply, wrong trips and a short file")
+    path = tmp_path / "filter_window.txt"
+    np.savetxt(path, ramp_record(TRIPS, swap=True))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.check_window(path, TRIPS, 1.8)
+    np.savetxt(path, ramp_record(TRIPS, stuck=0.5))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.check_window(path, TRIPS, 1.8)
+    np.savetxt(path, ramp_record(TRIPS))
+    with pytest.raises(blocks.MeasurementError):
+        blocks.check_window(path, dict(TRIPS, vi_low=0.80), 1.8)
+    np.savetxt(path, ramp_record(TRIPS)[:, :4])
+    with pytest.raises(blocks.MeasurementError):
+        blocks.check_window(path, TRIPS, 1.8)
+
+
+def test_filter_deck_measures_every_trip_once(tmp_path):
+    print("filter deck echoes the four trips and writes the ramp")
+    text = blocks.deck_text("model_filter", "header.spice", "cells.spice", {"vct": 0.78})
+    assert ".param vct=0.78 " in text
+    assert "Xwin vi_free vi_low vi_high vcm_free vbn vdd 0 viwin" in text
+    for name, measure in (("vi_low", "trip_low_exit"), ("vi_high", "trip_high_exit"),
+                          ("vi_low_release", "trip_low_release"), ("vi_high_release", "trip_high_release")):
+        assert text.count(f"meas tran {measure} ") == 1
+        assert f'echo "{name} = $&{measure}"' in text
+    assert "wrdata filter_window.txt window_vi window_low window_high" in text

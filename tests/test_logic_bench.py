@@ -121,3 +121,33 @@ def test_crashed_case_exits_non_zero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(sys, "argv", ["logic.py", "--blocks", "synthetic"])
     assert logic.main() == 1
     assert "failures = 1" in capsys.readouterr().out
+
+
+ENUM = """package lacus_pkg;
+  typedef enum logic [3:0] {
+    TRACK = 4'd2,
+    START = 4'd0,
+    FAIL  = 4'd1
+  } ctrl_state_t;
+endpackage
+"""
+
+
+def test_state_names_follow_codes(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import logic_bench
+    path = tmp_path / "pkg.sv"
+    path.write_text(ENUM)
+    assert logic_bench.state_names(path) == ("START", "FAIL", "TRACK")
+    assert logic_bench.state_names()[6] == "TRACK"
+
+
+@pytest.mark.parametrize("text", ["", ENUM.replace("ctrl_state_t", "other_t"), ENUM.replace("4'd2", "4'd3"),
+                                  ENUM.replace("4'd1", "4'd0")])
+def test_state_names_garbled_fail(tmp_path, text):
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import logic_bench
+    path = tmp_path / "pkg.sv"
+    path.write_text(text)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.state_names(path)

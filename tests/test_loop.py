@@ -277,3 +277,54 @@ def test_fitted_oscillator_carries_both_varactor_loads():
     assert lines["Cvp"][1:3] == ["vp", "vss"] and float(lines["Cvp"][3]) == pytest.approx(0.541e-12)
     assert lines["Cvi"][1:3] == ["vi", "vss"] and float(lines["Cvi"][3]) == pytest.approx(0.453e-12)
     assert "tt" in " ".join(lines["Cvp"][4:]) and "band 3" in " ".join(lines["Cvi"][4:])
+
+
+def wrapper_order(direction):
+    """Signal names of the settling run's logic wrapper in the order of its sense or drive vector."""
+    import pathlib
+    import re
+
+    text = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "loop_logic.sv").read_text()
+    width = int(re.search(rf"logic \[(\d+):0\]\s+{direction}", text).group(1)) + 1
+    if direction == "sense":
+        names = re.search(r"assign \{([^}]*)\} = sense;", text, re.DOTALL).group(1)
+    else:
+        names = re.search(r"assign drive = \{([^}]*)\};", text, re.DOTALL).group(1)
+    return width, [name.strip() for name in names.split(",")]
+
+
+def test_settling_logic_senses_the_window_monitor():
+    loop = bench()
+    lines = loop.hybrid_lines(0.5, 0.9, "logic.vvp")
+
+    print("viwin sits on the deck's vi and drives vi_low and vi_high")
+    window = [line.split() for line in lines if line.startswith("Xwin ")]
+    assert len(window) == 1 and window[0][-1] == "viwin"
+    nets = dict(zip(loop.ports("viwin"), window[0][1:-1]))
+    assert (nets["vi"], nets["vi_low"], nets["vi_high"]) == ("vi", "vi_low", "vi_high")
+
+    print("the sensed nodes match the wrapper's sense vector, the comparators last and in order")
+    width, order = wrapper_order("sense")
+    sense = next(line for line in lines if line.startswith("Asense "))
+    sensed = sense[sense.index("[") + 1:sense.index("]")].split()
+    assert len(sensed) == width == len(order)
+    assert dict(zip(order, sensed))["vi_low"] == "vi_low"
+    assert dict(zip(order, sensed))["vi_high"] == "vi_high"
+
+    print("the driven outputs match the wrapper's drive vector, with no end presets")
+    width, order = wrapper_order("drive")
+    bits = {"band": 3, "trim_p": 4, "trim_i": 4}
+    assert sum(bits.get(name, 1) for name in order) == width == len(loop.LOGIC_OUTPUTS)
+    assert "preset_lo" not in loop.LOGIC_OUTPUTS and "preset_hi" not in loop.LOGIC_OUTPUTS
+
+
+def test_whole_loop_loads_the_window_outputs():
+    loop = bench()
+    lines = loop.whole_lines(False)
+    top = lines[0].split()
+    nets = dict(zip(loop.ports("lacus"), top[1:-1]))
+    print("the top level's window outputs are brought out and loaded like the logic's other inputs")
+    assert (nets["vi_low"], nets["vi_high"]) == ("vi_low", "vi_high")
+    assert any(line.split()[1:3] == ["vi_low", "0"] for line in lines[1:])
+    assert any(line.split()[1:3] == ["vi_high", "0"] for line in lines[1:])
+    assert "viwin" in loop.BLOCKS and "viwin" in loop.MODES["hybrid"]["blocks"]

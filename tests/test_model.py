@@ -21,8 +21,8 @@ def nominal_table(monkeypatch):
 
 
 def controls(**settings):
-    values = dict(bias_en=1, preset_i=0, preset_lo=0, preset_hi=0, pfd_en=0, force_up=0, force_dn=0,
-                  gate=1, div_rstb=0, band=4, trim_p=9, trim_i=9)
+    values = dict(bias_en=1, preset_i=0, pfd_en=0, force_up=0, force_dn=0, gate=1, div_rstb=0, band=4,
+                  trim_p=9, trim_i=9)
     values.update(settings)
     return values
 
@@ -57,13 +57,23 @@ def test_constants_fail_when_missing(tmp_path):
 
 
 def test_blocks_json_round_trip():
-    print("Blocks to JSON and back")
+    print("Blocks to JSON and back, with and without re-entry trips")
     blocks = nominal_blocks()
     again = Blocks.from_json(blocks.to_json())
     assert again == blocks
     table = json.loads(blocks.to_json())
     table["_generated"] = "by a test"
     assert Blocks.from_json(json.dumps(table)) == blocks
+    trips = nominal_blocks(window=(0.7, 1.45), release=(0.74, 1.41))
+    assert Blocks.from_json(trips.to_json()) == trips
+    assert trips.window_release == (0.74, 1.41)
+
+    # A set written before the re-entry trips were measured releases at its exit trips
+    table = json.loads(nominal_blocks(window=(0.7, 1.45)).to_json())
+    for name in ("vi_low_release", "vi_high_release"):
+        table.pop(name)
+    older = Blocks.from_json(json.dumps(table))
+    assert older.vi_low_release is None and older.window_release == (0.7, 1.45)
 
 
 @pytest.mark.parametrize("change", [
@@ -80,6 +90,12 @@ def test_blocks_json_round_trip():
     lambda t: t.update(vdd=True),
     lambda t: t.pop("pulse_gain_p"),
     lambda t: t.update(pulse_gain_i=0.0),
+    lambda t: t.update(vi_low=1.6),
+    lambda t: t.update(vi_low_release=0.2),
+    lambda t: t.update(vi_high_release=1.6),
+    lambda t: t.update(vi_low_release=1.2, vi_high_release=1.0),
+    lambda t: t.update(vi_high_release="1.4"),
+    lambda t: t.pop("vi_high"),
 ])
 def test_blocks_garbled_fail(change):
     print("garbled Blocks JSON")
@@ -168,6 +184,17 @@ def test_interpolated_blocks():
         model.interpolate_blocks({-40: cold, 125: hot}, 130)
     with pytest.raises(ModelError):
         model.interpolate_blocks({}, 27)
+
+
+def test_interpolated_window_trips():
+    print("window trips halfway between two temperatures, one set without re-entry trips")
+    cold = nominal_blocks(temp=-40, window=(0.80, 1.40), release=(0.84, 1.36))
+    hot = nominal_blocks(temp=125, window=(0.60, 1.50))
+    middle = model.interpolate_blocks({-40: cold, 125: hot}, 42.5)
+    assert (middle.vi_low, middle.vi_high) == pytest.approx((0.70, 1.45))
+    assert middle.window_release == pytest.approx((0.72, 1.43))
+    neither = model.interpolate_blocks({-40: nominal_blocks(temp=-40), 125: hot}, 42.5)
+    assert neither.vi_low_release is None and neither.vi_high_release is None
 
 
 def test_interpolation_across_different_points():
@@ -330,7 +357,21 @@ def test_calibration_fails_outside_bands():
     assert model.calibrate(nominal_blocks(top=3.70e9), 4.0e9)["cal_fail"]
     assert model.calibrate(nominal_blocks(top=5.00e9), 4.0e9)["cal_fail"]
     inside = model.calibrate(nominal_blocks(top=3.95e9), 4.0e9)
-    assert not inside["cal_fail"] and inside["band"] == 0
+    assert not inside["cal_fail"] and inside["band"] == 0 and inside["toward"] == "low"
+
+
+@pytest.mark.parametrize("top, window, fails", [
+    (3.95e9, (0.5, 1.5), False), (3.95e9, (0.6, 1.5), True), (3.95e9, (0.6, 0.95), True),
+    (4.61e9, (0.3, 1.3), False), (4.61e9, (0.3, 1.2), True), (4.61e9, (0.85, 1.2), True)])
+def test_calibration_window_decides_end_bands(top, window, fails):
+    print(f"end band from {top / 1e9:.2f} GHz with the window at {window[0]} to {window[1]} V")
+    # About 150 MHz/V of Ki: band 0 from 3.95 GHz meets 4.00 GHz near 0.57 V, band 7 from 4.05 GHz near 1.27 V
+    picked = model.calibrate(nominal_blocks(top=top, window=window), 4.0e9)
+    assert picked["band"] == (0 if top < 4e9 else 7)
+    assert picked["toward"] == ("low" if top < 4e9 else "high")
+    assert picked["cal_fail"] == fails
+    assert "end_count" not in picked
+    assert (picked["trim"] is None) == fails
 
 
 def test_after_trim_restores_bandwidth():
@@ -388,22 +429,63 @@ def test_after_trim_fails_when_calibration_fails():
         model.after_trim(nominal_blocks(top=3.70e9))
 
 
-def test_drift_both_ways():
-    print("drift between a nominal end and an end with 1.25 times Kp")
+def test_drift_of_equal_ends():
+    print("drift between two equal ends: the trimmed loop at 0.92 and 1.08 times its gain")
+    blocks = nominal_blocks(temp=-40, window=(0.6, 1.2))
+    result = model.drift(blocks, nominal_blocks(temp=125, window=(0.6, 1.2)), targets=(4.0e9,))
+    assert result["targets_missed"] == 0
+    assert {case["gain_scale"] for case in result["cases"]} == {0.92, 1.08}
+    assert {case["vi_point"] for case in result["cases"]} == {"low", "target", "high"}
+    assert {case["vi"] for case in result["cases"]} >= {0.6, 1.2}
+    assert len(result["cases"]) == 12
+
+    # The nominal loop gives about 2.68 MHz at its own trim, and the bandwidth follows the gain
+    vi = model.vi_for(blocks, 4, 4.0e9)
+    low = model.small_signal(blocks, 4, 9, 0.9, vi, gain_scale=0.92)["bandwidth_hz"] / 1e6
+    high = model.small_signal(blocks, 4, 9, 0.9, vi, gain_scale=1.08)["bandwidth_hz"] / 1e6
+    assert result["bandwidth_min_mhz"] == pytest.approx(0.92 * 2.68, rel=0.04)
+    assert result["bandwidth_max_mhz"] == pytest.approx(1.08 * 2.68, rel=0.04)
+    assert result["bandwidth_min_mhz"] <= low < high <= result["bandwidth_max_mhz"]
+
+
+def test_drift_worst_in_both_orders():
+    print("drift between a nominal end and an end with 1.25 times Kp, given in both orders")
     cold = nominal_blocks(temp=-40)
     hot = nominal_blocks(temp=125, gain_p=375e6)
     forward = model.drift(cold, hot)
     backward = model.drift(hot, cold)
-    for name in ("drift_bandwidth_min_mhz", "drift_bandwidth_max_mhz", "drift_phase_margin_deg"):
+    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
         assert forward[name] == pytest.approx(backward[name])
+        assert forward["worst"][name]["temp"] == backward["worst"][name]["temp"]
     same = model.drift(cold, nominal_blocks(temp=125))
-    assert forward["drift_bandwidth_max_mhz"] > 1.15 * same["drift_bandwidth_max_mhz"]
-    assert forward["drift_bandwidth_min_mhz"] < same["drift_bandwidth_min_mhz"]
+    assert forward["bandwidth_max_mhz"] > 1.15 * same["bandwidth_max_mhz"]
+    assert forward["bandwidth_min_mhz"] < same["bandwidth_min_mhz"]
 
-    # Check the gain at 0.92 and 1.08 around the picked trim
-    scales = {case["gain_scale"] for case in same["cases"]}
-    assert scales == {0.92, 1.0, 1.08}
-    assert {case["vi"] for case in same["cases"]} >= {0.3, 1.5}
+    # The widest loop is the hot end trimmed cold at 1.08, the narrowest the cold end trimmed hot at 0.92
+    widest, narrowest = forward["worst"]["bandwidth_max_mhz"], forward["worst"]["bandwidth_min_mhz"]
+    assert (widest["trim_temp"], widest["temp"], widest["gain_scale"]) == (-40, 125, 1.08)
+    assert (narrowest["trim_temp"], narrowest["temp"], narrowest["gain_scale"]) == (125, -40, 0.92)
+    assert widest["bandwidth_hz"] / 1e6 == forward["bandwidth_max_mhz"]
+    assert forward["phase_margin_deg"] == min(case["phase_margin_deg"] for case in forward["cases"])
+
+
+def test_drift_counts_misses():
+    print("drift with the bands 200 MHz apart at the two ends")
+    # Trimmed cold, 4.0 GHz takes band 4 (3.98 GHz), which runs 3.78 GHz hot; trimmed hot it takes
+    # band 1 or 2, which runs 200 MHz fast cold. Neither reaches the target inside the window.
+    cold = nominal_blocks(temp=-40)
+    hot = nominal_blocks(temp=125, top=4.10e9)
+    result = model.drift(cold, hot, targets=(4.0e9,))
+    assert result["targets_missed"] == 2
+    assert all("inside the window" in miss["reason"] for miss in result["misses"])
+    assert {case["vi_point"] for case in result["cases"]} == {"low", "high"}
+
+    # A target no band reaches at the trimming end has no case of its own
+    one_sided = model.drift(nominal_blocks(temp=-40, top=3.70e9), nominal_blocks(temp=125), targets=(4.0e9,))
+    assert one_sided["targets_missed"] == 2
+    assert {case["trim_temp"] for case in one_sided["cases"]} == {125}
+    with pytest.raises(ModelError, match="no target"):
+        model.drift(nominal_blocks(temp=-40, top=3.70e9), nominal_blocks(temp=125, top=3.70e9))
 
 
 def run_count(loop, window, band=7):
@@ -492,12 +574,32 @@ def test_lock_samplers(error, up, down):
     assert (sample.lk_up, sample.lk_dn) == (up, down)
 
 
+def test_window_comparators():
+    print("window comparators with 50 mV of hysteresis at each end")
+    blocks = nominal_blocks(window=(0.6, 1.2), release=(0.65, 1.15))
+    loop = model.Loop(blocks)
+    seen = []
+    for vi in (0.9, 0.59, 0.62, 0.66, 1.21, 1.18, 1.14, 0.9):
+        loop.vi = vi
+        sample = loop.step(controls())
+        assert sample.vi == vi
+        seen.append((sample.vi_low, sample.vi_high))
+    assert seen == [(0, 0), (1, 0), (1, 0), (0, 0), (0, 1), (0, 1), (0, 0), (0, 0)]
+
+    # Without re-entry trips each comparator releases as soon as vi is back inside
+    loop = model.Loop(nominal_blocks(window=(0.6, 1.2)))
+    for vi, expected in ((0.59, (1, 0)), (0.61, (0, 0)), (1.21, (0, 1)), (1.19, (0, 0))):
+        loop.vi = vi
+        sample = loop.step(controls())
+        assert (sample.vi_low, sample.vi_high) == expected
+
+
 def test_loop_refuses_bad_controls():
     print("controls missing or out of range")
     loop = model.Loop(nominal_blocks())
     broken = controls()
     broken.pop("gate")
-    for bad in (broken, controls(band=8), controls(trim_p=-1), controls(preset_i=1, preset_hi=1), [1, 2]):
+    for bad in (broken, controls(band=8), controls(trim_p=-1), controls(preset_i=2), [1, 2]):
         with pytest.raises(ModelError):
             loop.step(bad)
 
@@ -522,17 +624,106 @@ def test_cold_start_nominal():
 def test_cold_start_cal_fail(top):
     print(f"cold start with band 0 at {top / 1e9:.2f} GHz")
     result, loop, controller = model.run_cold_start(nominal_blocks(top=top), seed=1)
-    assert result["cal_fail"] and result["lock_time_us"] is None
+    assert result["cal_fail"] and result["lock_time_us"] is None and not result["window"]
     assert result["band"] == (0 if top < 4e9 else 7)
+    assert [state for state, _ in result["path"]][-3:] == ["CLOSE", "TRACK", "FAIL"]
+
+    # The loop stays open with vi back at vcm
     controls_now = controller.controls
     for _ in range(20):
-        controls_now = controller.step(loop.step(controls_now))
-        assert controls_now["pfd_en"] == 0 and controls_now["cal_fail"] == 1
+        sample = loop.step(controls_now)
+        controls_now = controller.step(sample)
+        assert controls_now["pfd_en"] == 0 and controls_now["preset_i"] == 1 and controls_now["cal_fail"] == 1
+    assert sample.vi == 0.9 and controls_now["state"] == "FAIL"
 
 
-def edge_blocks(band, counts):
-    """Nominal Blocks whose end band at its preset end sits counts of a search window off 4.0 GHz."""
-    level = 0.3 if band == 0 else 1.5
+def test_cold_start_path():
+    print("states of the nominal cold start and their entry cycles")
+    consts = model.constants()
+    result = model.cold_start(nominal_blocks(), seed=0)
+    count = consts["COUNT_RESET"] + consts["COUNT_DRAIN"] + 1
+    search = consts["STARTUP_CYCLES"]
+    gain_up = search + 3 * (count + consts["SEARCH_WINDOW"])
+    gain_down = gain_up + consts["FORCE_SETTLE"] + count + consts["GAIN_WINDOW"]
+    close = gain_down + consts["FORCE_SETTLE"] + count + consts["GAIN_WINDOW"]
+    assert result["path"] == [("START", 0), ("SEARCH", search), ("GAIN_UP", gain_up), ("GAIN_DOWN", gain_down),
+                              ("CLOSE", close), ("TRACK", close + 1)]
+    assert result["window"] is False
+
+
+def window_sample(vi_low=0, vi_high=0, bad=0):
+    return model.Sample(div_edges=[], div=0, q1=0, q0=0, lk_up=bad, lk_dn=0, vp=0.9, vi=0.9,
+                        phase_error_s=math.nan, frequency_hz=4.0e9, vi_low=vi_low, vi_high=vi_high)
+
+
+def tracking_controller(locked):
+    """Controller with both overrides in TRACK, locked or just closed."""
+    controller = model.Controller(band_override=3, trim_override=11, skip_cal=True)
+    while controller.controls["state"] != "TRACK":
+        controller.step(window_sample())
+    if locked:
+        while not controller.lock:
+            controller.step(window_sample())
+    return controller
+
+
+@pytest.mark.parametrize("side", ["vi_low", "vi_high"])
+def test_window_exit_after_lock(side):
+    print(f"{side} held after lock: flag, lock dropped and a new search")
+    window_bad = model.constants()["WINDOW_BAD"]
+    controller = tracking_controller(locked=True)
+    restarts = controller.restarts
+
+    # Two synchroniser stages, then WINDOW_BAD samples outside
+    for k in range(window_bad + 1):
+        controls_now = controller.step(window_sample(**{side: 1}))
+        assert controls_now["lock"] == 1 and not controller.window
+    controls_now = controller.step(window_sample(**{side: 1}))
+    assert controls_now["lock"] == 0 and controller.window and not controller.cal_fail
+    assert controller.restarts == restarts + 1
+
+    # With both overrides the recalibration has nothing to count and closes the loop at once
+    assert controls_now["state"] == "CLOSE"
+
+    # The flag stays through the recalibration and is cleared by a restart
+    for _ in range(10):
+        controller.step(window_sample())
+    assert controller.window
+    controller.restart()
+    assert not controller.window and controller.path[-1][0] == "START"
+
+
+def test_window_exit_needs_consecutive_samples():
+    print("window exits broken by one sample inside do not count")
+    window_bad = model.constants()["WINDOW_BAD"]
+    controller = tracking_controller(locked=True)
+    for _ in range(5):
+        for _ in range(window_bad - 1):
+            controller.step(window_sample(vi_low=1))
+        controller.step(window_sample())
+    for _ in range(4):
+        controller.step(window_sample())
+    assert controller.lock and not controller.window
+
+
+@pytest.mark.parametrize("toward, side, fails", [
+    ("high", "vi_high", True), ("high", "vi_low", False), ("low", "vi_low", True), ("low", "vi_high", False)])
+def test_window_exit_before_lock(monkeypatch, toward, side, fails):
+    print(f"{side} before lock with the target toward {toward}")
+    monkeypatch.setattr(model_loop, "OVERRIDE_TOWARD", toward)
+    window_bad = model.constants()["WINDOW_BAD"]
+    controller = tracking_controller(locked=False)
+    for _ in range(window_bad + 2):
+        controls_now = controller.step(window_sample(**{side: 1}, bad=1))
+    assert controller.cal_fail == fails and not controller.window
+    assert controls_now["state"] == ("FAIL" if fails else "TRACK")
+    assert controls_now["pfd_en"] == (0 if fails else 1)
+
+
+def edge_blocks(band, counts, window=(0.6, 1.2)):
+    """Nominal Blocks whose end band meets the window end toward the target counts of a search
+    window off 4.0 GHz."""
+    level = window[0] if band == 0 else window[1]
     goal = 4.0e9 * (1 + counts / 512)
     low, high = 3.0e9, 5.0e9
     for _ in range(60):
@@ -541,17 +732,28 @@ def edge_blocks(band, counts):
             high = top
         else:
             low = top
-    return nominal_blocks(top=(low + high) / 2)
+    return nominal_blocks(top=(low + high) / 2, window=window)
 
 
 @pytest.mark.parametrize("band, counts, fails", [
     (0, 1.5, False), (0, -1.5, True), (7, -1.5, False), (7, 1.5, True)])
 def test_cold_start_at_band_edges(band, counts, fails):
-    print(f"band {band} at its preset end {counts:+} counts from the target")
+    print(f"band {band} at its window end {counts:+} counts from the target")
+    # 1.5 counts is 11.7 MHz, about 80 mV of vi inside or beyond the window end
     result = model.cold_start(edge_blocks(band, counts), seed=3)
     assert result["band"] == band
     assert result["cal_fail"] == fails
     assert result["locked"] != fails
+    states = [state for state, _ in result["path"]]
+    assert "END_BAND" not in states
+    assert states[-1] == ("FAIL" if fails else "TRACK")
+    if fails:
+        exit_side = "vi_low" if band == 0 else "vi_high"
+        trace = result["trace"]
+        first = next(k for k, record in enumerate(trace) if record[exit_side])
+        fail = next(k for k, record in enumerate(trace) if record["state"] == "FAIL")
+        assert fail - first == model.constants()["WINDOW_BAD"] + 1
+        assert not any(record["vi_low" if band == 7 else "vi_high"] for record in trace)
 
 
 def test_lock_drops_and_search_restarts():
@@ -580,18 +782,35 @@ def test_controller_overrides():
     assert states == [("CLOSE", 3, 11), ("TRACK", 3, 11), ("TRACK", 3, 11)]
 
 
-def ramp_set(drift_top):
-    return {-40: nominal_blocks(temp=-40, top=4.30e9 + drift_top, vcm=0.93),
-            27: nominal_blocks(),
-            125: nominal_blocks(temp=125, top=4.30e9 - drift_top, vcm=0.86, pump=70e-6)}
+def ramp_set(drift_top, window=(0.3, 1.5)):
+    return {-40: nominal_blocks(temp=-40, top=4.30e9 + drift_top, vcm=0.93, window=window),
+            27: nominal_blocks(window=window),
+            125: nominal_blocks(temp=125, top=4.30e9 - drift_top, vcm=0.86, pump=70e-6, window=window)}
 
 
 def test_temperature_ramp_holds():
     print("temperature ramp with 40 MHz of drift each way")
     result = model.temperature_ramp(ramp_set(40e6), start=-40, max_jump_hz=8e6, cycles_per_step=60)
-    assert result["held"] == 1 and not result["lock_dropped"]
+    assert result["held"] == 1 and not result["lock_dropped"] and not result["window"]
     assert result["worst_mismatch_pct"] <= 5
     assert result["vi_range"][0] < 0.5 and result["vi_range"][1] > 1.0
+
+    # The thresholds are flat, so the closest approach is the far end of vi's travel
+    assert result["window_low_margin_v"] == pytest.approx(result["vi_range"][0] - 0.3, abs=1e-12)
+    assert result["window_high_margin_v"] == pytest.approx(1.5 - result["vi_range"][1], abs=1e-12)
+
+
+@pytest.mark.parametrize("start", [-40, 125])
+def test_temperature_ramp_leaves_window(start):
+    print(f"temperature ramp from {start} C that drives vi out of a narrow window")
+    # The bands run slower as the die warms, so vi falls from -40 C and rises from 125 C, by 0.4 V or
+    # more against about 0.2 V of room on either side of vcm
+    result = model.temperature_ramp(ramp_set(40e6, window=(0.7, 1.1)), start=start, max_jump_hz=8e6,
+                                    cycles_per_step=60)
+    assert result["held"] == 0 and result["lock_dropped"] and result["window"]
+    side = "window_low_margin_v" if start == -40 else "window_high_margin_v"
+    other = "window_high_margin_v" if start == -40 else "window_low_margin_v"
+    assert result[side] < 0 < result[other]
 
 
 @pytest.mark.parametrize("start", [-40, 125])
@@ -599,9 +818,115 @@ def test_temperature_ramp_leaves_balance(start):
     print(f"temperature ramp from {start} C that drives vi out of the pumps' balance")
     # From -40 C band 2 runs 4.02 GHz and then 4.26 GHz at 125 C, where 4.0 GHz needs vi near 2.6 V.
     # From 125 C band 5 runs 4.02 GHz and then 3.78 GHz at -40 C, where vi would need about -0.5 V.
-    result = model.temperature_ramp(ramp_set(-120e6), start=start, max_jump_hz=8e6, cycles_per_step=60)
+    # A window wider than the pumps' 0.3 to 1.5 V lets the mismatch show before the monitor trips.
+    result = model.temperature_ramp(ramp_set(-120e6, window=(0.1, 1.7)), start=start, max_jump_hz=8e6,
+                                    cycles_per_step=60)
     assert result["band"] == (2 if start == -40 else 5)
-    assert result["held"] == 0
+    assert result["held"] == 0 and not result["window"]
     assert result["worst_mismatch_pct"] > 5
+
+    # Inside the pumps' balance the monitor trips first
+    result = model.temperature_ramp(ramp_set(-120e6), start=start, max_jump_hz=8e6, cycles_per_step=60)
+    assert result["held"] == 0 and result["window"] and result["worst_mismatch_pct"] < 5
     with pytest.raises(ModelError):
         model.temperature_ramp(ramp_set(40e6), start=27)
+
+
+def fake_ramp(margins):
+    """temperature_ramp stand-in returning runs with the given (low, high) margins in call order."""
+    queue = list(margins)
+
+    def ramp(blocks_by_temp, start, seed, target_hz, **options):
+        low, high = queue.pop(0)
+        return dict(held=int(low >= 0 and high >= 0), start=start, target_hz=target_hz,
+                    window_low_margin_v=low, window_high_margin_v=high)
+    return ramp
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_drift_takes_closest_approach(monkeypatch, order):
+    print(f"closest approach over four runs, order {order}")
+    margins = [(0.30, 0.12), (0.21, 0.40), (0.25, 0.05), (0.33, 0.09)][::order]
+    monkeypatch.setattr(model, "temperature_ramp", fake_ramp(margins))
+    result = model.lock_drift(ramp_set(40e6), (4.0e9, 3.99e9))
+    assert result["held"] == 1
+    assert (result["window_low_margin_v"], result["window_high_margin_v"]) == (0.21, 0.05)
+    assert [(run["target_hz"], run["start"]) for run in result["runs"]] == [
+        (4.0e9, -40), (4.0e9, 125), (3.99e9, -40), (3.99e9, 125)]
+
+
+def test_lock_drift_fails_on_one_run(monkeypatch):
+    print("one run outside the window, one run that never locked, no targets")
+    monkeypatch.setattr(model, "temperature_ramp", fake_ramp([(0.3, 0.1), (-0.01, 0.2)]))
+    result = model.lock_drift(ramp_set(40e6), (4.0e9,))
+    assert result["held"] == 0 and result["window_low_margin_v"] == -0.01
+    monkeypatch.setattr(model, "temperature_ramp", fake_ramp([(0.3, 0.1), (math.nan, math.nan)]))
+    result = model.lock_drift(ramp_set(40e6), (4.0e9,))
+    assert result["held"] == 0 and math.isnan(result["window_low_margin_v"])
+    with pytest.raises(ModelError):
+        model.lock_drift(ramp_set(40e6), ())
+    with pytest.raises(ModelError):
+        model.lock_drift({27: nominal_blocks()}, (4.0e9,))
+
+
+def test_lock_drift_runs_both_ramps():
+    print("lock_drift on the nominal ramp set at one target")
+    # With 25 MHz of drift vi stays within 0.58 to 1.49 V. With 40 MHz it falls to 0.48 V from
+    # -40 C and rises past the 1.5 V trip from 125 C.
+    result = model.lock_drift(ramp_set(25e6), (4.0e9,), max_jump_hz=8e6, cycles_per_step=60)
+    assert result["held"] == 1 and len(result["runs"]) == 2
+    assert [run["start"] for run in result["runs"]] == [-40, 125]
+    assert 0 < result["window_low_margin_v"] == min(run["window_low_margin_v"] for run in result["runs"])
+    assert 0 < result["window_high_margin_v"] < 0.05
+    tight = model.lock_drift(ramp_set(40e6), (4.0e9,), max_jump_hz=8e6, cycles_per_step=60)
+    assert tight["held"] == 0 and tight["window_high_margin_v"] < 0
+    assert [run["held"] for run in tight["runs"]] == [1, 0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_residual_target(order):
+    print(f"target furthest from its band at vcm, order {order}")
+    # Bands at 4.06 and 3.98 GHz: 3.98 sits on band 4, 4.00 is 20 MHz off it, 4.05 is 10 MHz off band 3
+    targets = (3.98e9, 4.00e9, 4.05e9)[::order]
+    assert model.largest_residual_target(nominal_blocks(), targets) == 4.00e9
+    assert model.largest_residual_target(nominal_blocks(), targets + (3.0e9,)) == 4.00e9
+    with pytest.raises(ModelError):
+        model.largest_residual_target(nominal_blocks(top=3.70e9), targets)
+
+
+def test_calibration_misses():
+    print("calibration over two targets at two temperatures, with a wide and a narrow window")
+    # 3.98 GHz sits on band 4; 4.03 GHz takes band 3 at 4.06 GHz and needs vi about 0.2 V above vcm
+    targets = (3.98e9, 4.03e9)
+    wide = {-40: nominal_blocks(temp=-40, window=(0.6, 1.2)), 125: nominal_blocks(temp=125, window=(0.6, 1.2))}
+    result = model.calibration_misses(wide, targets)
+    assert result["count"] == 0 and result["misses"] == []
+    assert {(run["temp"], run["band"]) for run in result["runs"]} == {(-40, 4), (-40, 3), (125, 4), (125, 3)}
+    narrow = {-40: wide[-40], 125: nominal_blocks(temp=125, window=(0.8, 1.0))}
+    result = model.calibration_misses(narrow, targets)
+    assert result["count"] == 1
+    assert (result["misses"][0]["temp"], result["misses"][0]["target_hz"]) == (125, 4.03e9)
+    assert "cal_fail in band 3" in result["misses"][0]["reason"]
+    with pytest.raises(ModelError):
+        model.calibration_misses({}, targets)
+    with pytest.raises(ModelError):
+        model.calibration_misses(wide, ())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_paths(order):
+    print(f"lock time and path at 3.90 and 4.10 GHz, order {order}")
+    targets = (3.90e9, 4.10e9)[::order]
+    result = model.lock_paths(nominal_blocks(), targets)
+    times = {run["target_hz"]: run["lock_time_us"] for run in result["runs"]}
+    assert result["lock_time_max_us"] == max(times.values())
+    assert all(7.0 < time < 10.0 for time in times.values())
+    assert {run["target_hz"]: run["band"] for run in result["runs"]}[3.90e9] == 5
+    assert all(run["path"][-1][0] == "TRACK" for run in result["runs"])
+
+    # 4.10 GHz is out of reach of bands that start at 3.95 GHz, so the worst lock time is infinite
+    failing = model.lock_paths(nominal_blocks(top=3.95e9), targets)
+    assert failing["lock_time_max_us"] == math.inf
+    assert {run["target_hz"]: run["path"][-1][0] for run in failing["runs"]} == {3.90e9: "TRACK", 4.10e9: "FAIL"}
+    with pytest.raises(ModelError):
+        model.lock_paths(nominal_blocks(), ())

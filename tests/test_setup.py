@@ -28,6 +28,20 @@ def test_fast_header_is_not_the_slow_one():
     assert ".temp -40" in text
 
 
+def test_crossing_header_takes_low_passives_at_the_slow_process():
+    text = corners.header_text("ss", temp=-40, passives="low")
+    assert "parameters_fet_ss.spice" in text
+    assert "parameters_res_low.spice" in text
+    assert "res_low__cap_low.spice" in text
+    assert "res_high" not in text
+    assert ".temp -40" in text
+
+
+def test_unknown_passives_fail():
+    with pytest.raises(KeyError):
+        corners.header_text("tt", passives="nominal")
+
+
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         corners.header_text("nokit")

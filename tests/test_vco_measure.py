@@ -311,34 +311,48 @@ def test_controls_file_lines(tmp_path):
     assert lines[1:] == ["0 0.90000 0.90000", "8.5e-09 0.90000 0.90000"]
 
 
-def test_filter_deck_sets_the_tap_level():
-    print("filter operating point deck at a 0.79 V tap")
+def test_sweep_adds_the_window_ends_to_vi_only():
+    print("window ends of 0.89 and 1.46 V among the vi points")
     bench = load_bench()
-    text = bench.filter_deck_text("header.spice", "cells.spice", 0.79)
-    assert "Vtap ct 0 0.79000" in text
-    assert "Xlf vp vi vcm ct preset off off vdd 0 lf" in text
-    assert "print v(vcm)" in text
+    segments = bench.sweep_segments(1.8, 1.12, (0.89, 1.46))
+    vi = [target for name, target in segments[1:] if name == "vi"]
+    vp = [target for name, target in segments[1:] if name == "vp"]
+    assert 0.89 in vi and 1.46 in vi
+    assert 0.89 not in vp and 1.46 not in vp
+    assert 1.5 not in vi and 1.5 in vp
+    assert len(vi) == len(set(vi))
 
 
-def test_vcm_fails_without_a_filter_figure(monkeypatch, tmp_path):
-    print("vcm from a filter run that printed nothing")
+def test_window_comes_from_the_filter_deck(monkeypatch, tmp_path):
+    print("vcm and exit trips from the filter and monitor at the tap level")
     bench = load_bench()
     time = np.arange(0, 8e-9, 1e-12)
     rows = np.column_stack([time, np.sin(2 * np.pi * 4e9 * time), time, np.full_like(time, 0.79)]).tolist()
-    decks = []
-
-    def run(text, folder, name):
-        decks.append(text)
-        return "no figures here\n", 0.0
-
-    monkeypatch.setattr(bench.spice, "run", run)
+    taps = []
+    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("", 0.0))
     monkeypatch.setattr(bench.spice, "read_table", lambda path: rows)
+
+    def measure_filter(run_dir, header, cells, tank):
+        taps.append(tank)
+        values = {"vcm": 1.1234, "vi_low": 0.899, "vi_low_release": 0.93, "vi_high_release": 1.42, "vi_high": 1.456}
+        return values, None, 0.7
+
+    monkeypatch.setattr(bench.blocks, "measure_filter", measure_filter)
     deck = bench.DECK.read_text()
-    with pytest.raises(bench.spice.SimulationError):
-        bench.measure_vcm(tmp_path, deck, "header.spice", "cells.spice", 1.8)
-    assert ".param bit0=0 bit1=0 bit2=1 stop=8e-09" in decks[0]
-    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("v(vcm) = 1.1234\n", 0.0))
-    assert bench.measure_vcm(tmp_path, deck, "header.spice", "cells.spice", 1.8) == pytest.approx((1.1234, 0.79))
+    vcm, window, tap = bench.filter_window(tmp_path, deck, "header.spice", "cells.spice", 1.8)
+    assert (vcm, *window, tap) == pytest.approx((1.1234, 0.899, 1.456, 0.79))
+    assert taps == pytest.approx([0.79])
+
+
+def test_window_fails_when_a_trip_is_missing(monkeypatch, tmp_path):
+    print("filter run that found no trip")
+    bench = load_bench()
+    time = np.arange(0, 8e-9, 1e-12)
+    rows = np.column_stack([time, np.sin(2 * np.pi * 4e9 * time), time, np.full_like(time, 0.79)]).tolist()
+    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("vcm = 1.1\nctf = 0.7\nsupply = 1.8\n", 0.0))
+    monkeypatch.setattr(bench.spice, "read_table", lambda path: rows)
+    with pytest.raises(bench.vco_measure.MeasurementError):
+        bench.filter_window(tmp_path, bench.DECK.read_text(), "header.spice", "cells.spice", 1.8)
 
 
 def test_band_run_fails_on_a_missing_probe():

@@ -1,5 +1,5 @@
 * Behavioural loop filter
-.subckt lf vp vi vcm ct preset_i preset_lo preset_hi vdd vss
+.subckt lf vp vi vcm ct preset_i vdd vss
 Rp vp vcm 20k
 Cp vp vcm 0.4p
 Ci vi vcm 10.7p
@@ -9,8 +9,6 @@ Bfollow follow vss V = 0.88*v(ct,vss) + 0.40
 Rfollow follow vcm 1k
 Ccm vcm vss 6p
 
-* vi presets, about 1 kohm when on
+* vi preset to vcm, about 1 kohm when on
 Bpreset vi vcm I = 1e-3*u(v(preset_i,vss) - v(vdd,vss)/2)*v(vi,vcm)
-Blow vi vss I = 1e-3*u(v(preset_lo,vss) - v(vdd,vss)/2)*(v(vi,vss) - 0.3)
-Bhigh vi vss I = 1e-3*u(v(preset_hi,vss) - v(vdd,vss)/2)*(v(vi,vss) - 1.5)
 .ends lf

@@ -1,18 +1,22 @@
 """Harness of the lacus_ctrl bench: the model's loop around the RTL, one reference period a step."""
 import json
 import os
+import pathlib
+import re
 
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
 
+PACKAGE = pathlib.Path(__file__).resolve().parents[2] / "rtl" / "lacus_pkg.sv"
 PERIOD_PS = 8000
-CONTROLS = ("bias_en", "preset_i", "preset_lo", "preset_hi", "pfd_en", "force_up", "force_dn",
-            "gate", "div_rstb", "band", "trim_p", "trim_i", "lock", "cal_fail")
+CONTROLS = ("bias_en", "preset_i", "pfd_en", "force_up", "force_dn", "gate", "div_rstb", "band", "trim_p",
+            "trim_i", "lock", "cal_fail")
+COMPARED = CONTROLS + ("window",)
 OUTPUTS = CONTROLS + ("reg_rdata",)
-INPUTS = ("div_clk", "q0", "q1", "lk_up", "lk_dn", "reg_sel", "reg_we", "reg_addr", "reg_wdata")
-STATES = ("START", "SEARCH", "NEAREST", "END_BAND", "GAIN_UP", "GAIN_DOWN", "CLOSE",
-          "TRACK", "FAIL")
+INPUTS = ("div_clk", "q0", "q1", "lk_up", "lk_dn", "vi_low", "vi_high", "reg_sel", "reg_we", "reg_addr",
+          "reg_wdata")
+WINDOW_BIT = 13
 LOCK_SAMPLE_PS = 1000
 LOCK_AFTER_DIV_PS = 600
 BITS_SETTLE_PS = 500
@@ -23,6 +27,26 @@ RUNNING_CLOCKS = []
 
 class BenchError(RuntimeError):
     pass
+
+
+def state_names(path=PACKAGE):
+    """Sequencer state names indexed by their STATUS code, from the package's enum."""
+    text = pathlib.Path(path).read_text()
+    body = re.search(r"typedef\s+enum\s+logic\s*\[\d+:0\]\s*\{(.*?)\}\s*ctrl_state_t", text, re.DOTALL)
+    if not body:
+        raise BenchError(f"{path} holds no ctrl_state_t enum")
+    codes = {int(code): name for name, code in re.findall(r"(\w+)\s*=\s*\d+'d(\d+)", body.group(1))}
+    if not codes or sorted(codes) != list(range(len(codes))):
+        raise BenchError(f"the state codes in {path} are not 0 to {len(codes) - 1}")
+    return tuple(codes[code] for code in range(len(codes)))
+
+
+STATES = state_names()
+
+
+def model_view(controller, controls):
+    """The controller's outputs with its window flag, as the bench compares them."""
+    return dict(controls, window=int(controller.window))
 
 
 def record(case, check, passed, detail="", **figures):
@@ -94,11 +118,12 @@ class Bench:
     def attach(self, loop, controller=None):
         self.loop = loop
         self.controller = controller
-        self.model_next = None if controller is None else controller.controls
+        self.model_next = None if controller is None else model_view(controller, controller.controls)
 
     def outputs(self):
         values = {name: read_bits(getattr(self.dut, name), name) for name in OUTPUTS}
         values["state"] = STATES[read_bits(self.dut.sequencer.state, "state")]
+        values["window"] = read_bits(self.dut.status, "status") >> WINDOW_BIT & 1
         return values
 
     def thresholds(self):
@@ -150,9 +175,9 @@ class Bench:
                 sample = self.loop.step({name: controls[name] for name in CONTROLS})
                 self.samples.append(sample)
                 if self.controller is not None:
-                    self.model_next = self.controller.step(sample)
+                    self.model_next = model_view(self.controller, self.controller.step(sample))
                     if self.restart_period == self.cycle + 1:
-                        self.model_next = self.controller.restart()
+                        self.model_next = model_view(self.controller, self.controller.restart())
                 await self.drive(sample, edge_ps)
             self.cycle += 1
             if stop is not None and stop(controls):
@@ -168,7 +193,7 @@ class Bench:
         found = []
         for period in range(start, len(self.model_trace)):
             rtl, model = self.trace[period], self.model_trace[period]
-            for name in CONTROLS:
+            for name in COMPARED:
                 if rtl[name] != model[name]:
                     found.append((period, name, rtl[name], model[name]))
             if rtl["state"] != model["state"]:
@@ -190,7 +215,7 @@ class Bench:
                 sequence.append(controls["state"])
         return sequence
 
-    # Drive div_clk, the TSPC bits and the lock samples for one period
+    # Drive div_clk, the TSPC bits, the lock samples and the window comparators for one period
     async def drive(self, sample, start_ps):
         events = []
         level = self.div_level
@@ -220,6 +245,12 @@ class Bench:
                        "lk_dn", int(sample.lk_dn)))
         events.append((start_ps + PERIOD_PS - BITS_SETTLE_PS, "q1", int(sample.q1)))
         events.append((start_ps + PERIOD_PS - BITS_SETTLE_PS, "q0", int(sample.q0)))
+
+        # The comparators change at any phase, so they go in with the period's last levels
+        if not all(hasattr(sample, name) for name in ("vi_low", "vi_high")):
+            raise BenchError("the model's Sample carries no window comparators")
+        events.append((start_ps + PERIOD_PS - BITS_SETTLE_PS, "vi_low", int(sample.vi_low)))
+        events.append((start_ps + PERIOD_PS - BITS_SETTLE_PS, "vi_high", int(sample.vi_high)))
 
         for time_ps, name, value in sorted(events, key=lambda event: event[0]):
             wait = max(0, time_ps - self.now_ps())

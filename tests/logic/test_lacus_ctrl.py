@@ -13,14 +13,15 @@ sys.path.insert(0, str(ROOT))
 from lacus.model import (  # noqa: E402
     Blocks, Controller, Loop, calibrate, constants, frequency, kp, read_trim_table)
 from lacus.model_blocks import nominal_blocks  # noqa: E402
-from logic_bench import PERIOD_PS, Bench, record  # noqa: E402
+from logic_bench import PERIOD_PS, Bench, model_view, record  # noqa: E402
 
 CONSTS = constants()
 TARGET_HZ = 4.0e9
 LOCK_PERIODS = 2500
-RESET_VALUES = dict(bias_en=0, preset_i=1, preset_lo=0, preset_hi=0, pfd_en=0, force_up=0, force_dn=0,
-                    gate=1, div_rstb=0, band=0, trim_p=CONSTS["TRIM_MID"], trim_i=CONSTS["TRIM_MID"],
-                    lock=0, cal_fail=0, reg_rdata=0)
+RESET_VALUES = dict(bias_en=0, preset_i=1, pfd_en=0, force_up=0, force_dn=0, gate=1, div_rstb=0, band=0,
+                    trim_p=CONSTS["TRIM_MID"], trim_i=CONSTS["TRIM_MID"], lock=0, cal_fail=0, reg_rdata=0)
+# Periods from the first sample outside the window to the edge that acts on it
+WINDOW_DELAY = CONSTS["WINDOW_BAD"] + 2
 
 
 def corner_blocks(corner):
@@ -70,6 +71,7 @@ async def lock_case(dut, corner):
     last = bench.trace[-1]
     bench.check("lock asserted", last["lock"] == 1, f"state {last['state']}")
     bench.check("cal_fail clear", last["cal_fail"] == 0)
+    bench.check("window bit clear", last["window"] == 0)
     expected = ["START", "SEARCH", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK"]
     sequence = [state for state in bench.states() if state != "NEAREST"]
     bench.check("state sequence", sequence == expected, " ".join(bench.states()))
@@ -98,31 +100,56 @@ async def lock_ff(dut):
     await lock_case(dut, "ff")
 
 
-async def fail_case(dut, case, factor, band):
+def window_exit(bench, side, acted):
+    """Check that the comparator on side alone tripped and stayed, WINDOW_DELAY periods before the period acted."""
+    other = "vi_high" if side == "vi_low" else "vi_low"
+    first = acted - WINDOW_DELAY
+    held = first >= 0 and all(getattr(sample, side) for sample in bench.samples[first:acted - 2])
+    fresh = first >= 1 and not getattr(bench.samples[first - 1], side)
+    bench.check(f"{side} tripped WINDOW_BAD + 2 periods before the exit", held and fresh,
+                f"exit in period {acted}, {side} from period "
+                f"{next((k for k in range(acted - 3, -1, -1) if not getattr(bench.samples[k], side)), -1) + 1}")
+    closed = [k for k, controls in enumerate(bench.trace[:acted]) if controls["state"] == "TRACK"]
+    quiet = not any(getattr(bench.samples[k], other) for k in closed)
+    bench.check(f"{other} quiet while the loop was closed", quiet)
+
+
+async def fail_case(dut, case, factor, band, side):
+    """The search ends in an end band, the loop closes there, and vi leaves the window toward the target."""
     blocks = scaled(corner_blocks("tt"), factor)
     bench = await start(dut, case, blocks)
-    await bench.run(800, stop=lambda controls: controls["state"] == "FAIL")
+    await bench.run(LOCK_PERIODS, stop=lambda controls: controls["state"] == "FAIL")
     await bench.run(40)
     bench.check_controller()
     last = bench.trace[-1]
     bench.check("cal_fail set", last["cal_fail"] == 1, f"state {last['state']}")
     bench.check("band at its end", last["band"] == band, f"band {last['band']}")
-    bench.check("loop never closed", not any(c["pfd_en"] or c["state"] == "CLOSE" for c in bench.trace))
-    bench.check("END_BAND count before FAIL", "END_BAND" in bench.states(), " ".join(bench.states()))
+    sequence = [state for state in bench.states() if state != "NEAREST"]
+    expected = ["START", "SEARCH", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK", "FAIL"]
+    bench.check("FAIL from TRACK with no end-band count", sequence == expected, " ".join(bench.states()))
+    bench.check("lock never asserted", not any(c["lock"] for c in bench.trace))
+    opened = last["pfd_en"] == 0 and last["preset_i"] == 1 and last["gate"] == 1 and last["div_rstb"] == 0
+    bench.check("loop left open with vi preset", opened, f"pfd_en {last['pfd_en']}, preset_i {last['preset_i']}")
+    bench.check("window bit clear", last["window"] == 0)
+    failed = next((k for k, c in enumerate(bench.trace) if c["state"] == "FAIL"), None)
+    if failed is not None:
+        window_exit(bench, side, failed)
+    return bench
 
 
 @cocotb.test()
 async def fail_too_slow(dut):
-    """Every band below the target even with vi at the bottom of its range."""
+    """Every band below the target even with vi at the bottom of the window: cal_fail from the monitor."""
     blocks = corner_blocks("tt")
-    await fail_case(dut, "fail_too_slow", 0.97 * TARGET_HZ / band_frequency(blocks, 0, blocks.vi_low), 0)
+    await fail_case(dut, "fail_too_slow", 0.97 * TARGET_HZ / band_frequency(blocks, 0, blocks.vi_low), 0, "vi_low")
 
 
 @cocotb.test()
 async def fail_too_fast(dut):
-    """Every band above the target even with vi at the top of its range."""
+    """Every band above the target even with vi at the top of the window: cal_fail from the monitor."""
     blocks = corner_blocks("tt")
-    await fail_case(dut, "fail_too_fast", 1.03 * TARGET_HZ / band_frequency(blocks, 7, blocks.vi_high), 7)
+    await fail_case(dut, "fail_too_fast", 1.03 * TARGET_HZ / band_frequency(blocks, 7, blocks.vi_high), 7,
+                    "vi_high")
 
 
 @cocotb.test()
@@ -131,14 +158,14 @@ async def restart_after_fail(dut):
     blocks = corner_blocks("tt")
     factor = 1.03 * TARGET_HZ / band_frequency(blocks, 7, blocks.vi_high)
     bench = await start(dut, "restart_after_fail", scaled(blocks, factor))
-    await bench.run(800, stop=lambda controls: controls["state"] == "FAIL")
+    await bench.run(LOCK_PERIODS, stop=lambda controls: controls["state"] == "FAIL")
     await bench.run(5)
     failed_at = bench.cycle
 
     # Write restart and follow the controller through its own restart
     bench.write(0, 1)
     bench.restart_period = bench.cycle + 2
-    await bench.run(800, stop=lambda controls: bench.cycle > failed_at + 2 and controls["state"] == "FAIL")
+    await bench.run(LOCK_PERIODS, stop=lambda controls: bench.cycle > failed_at + 2 and controls["state"] == "FAIL")
     await bench.run(5)
     bench.check_controller()
     after = bench.trace[failed_at:]
@@ -150,17 +177,23 @@ async def restart_after_fail(dut):
 async def end_band_case(dut, case, band, factor):
     bench = await start(dut, case, scaled(corner_blocks("tt"), factor))
     await bench.run(LOCK_PERIODS, stop=locked)
+    await bench.run(20)
     bench.check_controller()
     last = bench.trace[-1]
-    bench.check("END_BAND count taken", "END_BAND" in bench.states(), " ".join(bench.states()))
+    sequence = [state for state in bench.states() if state != "NEAREST"]
+    expected = ["START", "SEARCH", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK"]
+    bench.check("closed in the end band with no end-band count", sequence == expected, " ".join(bench.states()))
     bench.check("cal_fail clear", last["cal_fail"] == 0)
     bench.check("band at its end", last["band"] == band, f"band {last['band']}")
     bench.check("lock asserted", last["lock"] == 1, f"state {last['state']}")
+    bench.check("window bit clear", last["window"] == 0)
+    inside = not any(sample.vi_low or sample.vi_high for sample in bench.samples[-20:])
+    bench.check("vi inside the window in lock", inside, f"vi {bench.samples[-1].vi:.3f} V")
 
 
 @cocotb.test()
 async def vi_top_end_band_7(dut):
-    """Band 7 still fast at vcm, reached with vi preset at the top of its range.
+    """Band 7 still fast at vcm, reaching the target with vi between vcm and the window's top.
 
     The target is placed midway between band 7 at vcm and at vi_high.
     """
@@ -171,7 +204,7 @@ async def vi_top_end_band_7(dut):
 
 @cocotb.test()
 async def vi_bottom_end_band_0(dut):
-    """Band 0 slow at vcm, reached with vi preset at the bottom of its range.
+    """Band 0 slow at vcm, reaching the target with vi between vcm and the window's bottom.
 
     The target is placed midway between band 0 at vcm and at vi_low.
     """
@@ -304,7 +337,7 @@ async def phase_step_2ns(dut):
 
 def hold_vi(level_name):
     def disturb(bench, controls):
-        if not (controls["preset_i"] or controls["preset_lo"] or controls["preset_hi"]):
+        if not controls["preset_i"]:
             bench.loop.vi = getattr(bench.loop.blocks, level_name)
     return disturb
 
@@ -344,6 +377,123 @@ async def vi_held_low(dut):
 async def vi_held_high(dut):
     """vi held at the top of its range in lock: the loop slips, lock drops and calibration restarts."""
     await vi_held_case(dut, "vi_high")
+
+
+def push_vi(level):
+    """Hold vi at level from the next period until the loop leaves TRACK, then let it go for good."""
+    active = [True]
+
+    def disturb(bench, controls):
+        if active[0] and controls["state"] == "TRACK":
+            bench.loop.vi = level
+        else:
+            active[0] = False
+    return disturb
+
+
+async def window_after_lock(dut, case, side):
+    """Lock at tt, then push vi 30 mV beyond one end of the window and follow the loop to lock again.
+
+    The exit must come from the monitor WINDOW_BAD + 2 periods after the comparator trips, set the
+    window bit, drop lock and start SEARCH on one edge. The bit stays through the new calibration
+    and a restart clears it.
+    """
+    blocks = corner_blocks("tt")
+    bench = await start(dut, case, blocks)
+    await bench.run(LOCK_PERIODS, stop=locked)
+    await bench.run(20)
+    bench.check("lock asserted before the push", bench.trace[-1]["lock"] == 1)
+    bench.check("window bit clear in lock", bench.trace[-1]["window"] == 0)
+    pushed_at = bench.cycle
+    bench.disturb = push_vi(blocks.vi_low - 0.03 if side == "vi_low" else blocks.vi_high + 0.03)
+    await bench.run(LOCK_PERIODS, stop=lambda controls: bench.cycle > pushed_at + 20 and locked(controls))
+    await bench.run(10)
+
+    # Read STATUS, then restart
+    bench.read_back.clear()
+    bench.read(1)
+    await bench.run(3)
+    status = dict(bench.read_back).get(1)
+    bench.write(0, 1)
+    bench.restart_period = bench.cycle + 2
+    await bench.run(6)
+    bench.check_controller()
+
+    after = bench.trace[pushed_at:]
+    dropped = next((k for k, c in enumerate(after) if not c["lock"]), None)
+    print(f"  {case}: lock dropped {dropped} periods after the push, vi "
+          f"{bench.samples[pushed_at - 1].vi:.3f} V before it", flush=True)
+    bench.check("lock dropped WINDOW_BAD + 2 periods after the push", dropped == WINDOW_DELAY,
+                f"after {dropped} periods")
+    if dropped is None:
+        return bench
+    window_exit(bench, side, pushed_at + dropped)
+    exit_controls = after[dropped]
+    state, window, failed = (exit_controls[name] for name in ("state", "window", "cal_fail"))
+    bench.check("SEARCH with the window bit set on the edge that drops lock",
+                state == "SEARCH" and window == 1 and failed == 0, f"state {state}, window {window}, cal_fail {failed}")
+    bench.check("window bit clear before the exit", not any(c["window"] for c in after[:dropped]))
+    relocked = next((k for k in range(dropped, len(after)) if after[k]["lock"]), None)
+    bench.check("lock again after the new calibration", relocked is not None)
+    if relocked is not None:
+        held = all(c["window"] for c in after[dropped:relocked + 1])
+        bench.check("window bit held through the new calibration", held)
+    bench.check("STATUS bit 13 set", status is not None and status >> 13 & 1 == 1 and status & 1 == 1,
+                f"STATUS {status:#06x}" if status is not None else "no read")
+    last = bench.trace[-1]
+    bench.check("restart clears the window bit", last["state"] == "START" and last["window"] == 0,
+                f"state {last['state']}, window {last['window']}")
+    return bench
+
+
+@cocotb.test()
+async def window_low_after_lock(dut):
+    """vi pushed below the window in lock: window bit, lock dropped, calibration again."""
+    await window_after_lock(dut, "window_low_after_lock", "vi_low")
+
+
+@cocotb.test()
+async def window_high_after_lock(dut):
+    """vi pushed above the window in lock: window bit, lock dropped, calibration again."""
+    await window_after_lock(dut, "window_high_after_lock", "vi_high")
+
+
+async def override_case(dut, case, band, side):
+    """Band override on a band the loop cannot pull to the target inside the window.
+
+    With no count to give the target's side, an exit at either end before lock sets cal_fail.
+    The controller is compared from the end of START, because the RTL shows the override band
+    from the write on while the controller shows it from its first count.
+    """
+    blocks = corner_blocks("tt")
+    print(f"case {case}: band {band} forced, {band_frequency(blocks, band) / 1e9:.3f} GHz at vcm", flush=True)
+    bench = Bench(dut, case)
+    await bench.power_up()
+    await bench.release()
+    bench.attach(Loop(blocks, rng_seed=1), Controller(table=bench.thresholds(), band_override=band))
+    bench.write(0, 1 << 1 | band << 2)
+    await bench.run(LOCK_PERIODS, stop=lambda controls: controls["state"] == "FAIL")
+    await bench.run(10)
+    begun = next((k for k, c in enumerate(bench.trace) if c["state"] != "START"), len(bench.trace))
+    bench.check_controller(start=begun)
+    last = bench.trace[-1]
+    expected = ["START", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK", "FAIL"]
+    bench.check("FAIL from TRACK with no search", bench.states() == expected, " ".join(bench.states()))
+    bench.check("cal_fail set in the forced band", last["cal_fail"] == 1 and last["band"] == band,
+                f"cal_fail {last['cal_fail']}, band {last['band']}")
+    bench.check("loop left open with vi preset", last["pfd_en"] == 0 and last["preset_i"] == 1)
+    failed = next((k for k, c in enumerate(bench.trace) if c["state"] == "FAIL"), None)
+    if failed is not None:
+        window_exit(bench, side, failed)
+
+
+@cocotb.test()
+async def window_override(dut):
+    """Band override three bands fast of the nearest, then three bands slow: cal_fail at the top, then at the bottom."""
+    blocks = corner_blocks("tt")
+    nearest = min(range(8), key=lambda k: abs(band_frequency(blocks, k) - TARGET_HZ))
+    await override_case(dut, "window_override_fast", max(nearest - 3, 0), "vi_high")
+    await override_case(dut, "window_override_slow", min(nearest + 3, 7), "vi_low")
 
 
 @cocotb.test()
@@ -408,6 +558,7 @@ async def registers(dut):
     bench.check("CONTROL resets to 0", reset_reads.get(0) == 0, reset_reads.get(0))
     bench.check("STATUS shows START, band 0 and TRIM_MID", reset_reads.get(1) == expected_status,
                 f"{reset_reads.get(1)} against {expected_status}")
+    bench.check("STATUS resets to 0x0120", reset_reads.get(1) == 0x0120, reset_reads.get(1))
     bench.check("TABLE_INDEX resets to 0", reset_reads.get(2) == 0, reset_reads.get(2))
 
     # Write STATUS, which must not change
@@ -464,9 +615,11 @@ async def skip_cal_close(dut):
     # Follow with a controller whose one START period is the RTL's last
     controller = Controller(table=bench.thresholds(), band_override=band,
                             trim_override=CONSTS["TRIM_MID"], skip_cal=True)
-    bench.model_trace = [None] * (closed_at - 1) + [controller.controls, controller.step(bench.samples[closed_at - 1])]
+    first = model_view(controller, controller.controls)
+    second = model_view(controller, controller.step(bench.samples[closed_at - 1]))
+    bench.model_trace = [None] * (closed_at - 1) + [first, second]
     bench.controller = controller
-    bench.model_next = controller.step(bench.samples[closed_at])
+    bench.model_next = model_view(controller, controller.step(bench.samples[closed_at]))
     await bench.run(LOCK_PERIODS, stop=locked)
     bench.check_controller(start=closed_at - 1)
     bench.check("lock asserted", bench.trace[-1]["lock"] == 1)
