@@ -61,9 +61,9 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi 0.3 to 1.5 V | at most 3.90 GHz | 3.669 | 3.510 | 3.817 | `vco` bench, extracted core |
-| Highest frequency, same window | at least 4.10 GHz | 4.361 | 4.245 | 4.455 | `vco` bench, extracted core |
-| Smallest overlap of adjacent bands | at least 30% of a step | 145 | 164 | 139 | `vco` bench, extracted core |
+| Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core, runs outside CI on the cells of 7385732 |
+| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.212 | 4.413 | `vco` bench, extracted core, same runs |
+| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.5 | `vco` bench, extracted core, same runs |
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
 | Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml`) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
@@ -71,10 +71,10 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.80 to 2.88 | 2.74 to 2.82 | 2.76 to 2.96 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.1 | 69.4 | 63.4 | `model` bench, model on the extracted core |
 | Lock from cold start | at most 10 us | 8.78 | 8.42 | 8.50 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | not measured | | | `drift` bench, not built, **pending** |
-| Phase margin, same | at least 55 deg | not measured | | | `drift` bench, not built, **pending** |
-| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | not measured | | | `drift` bench, not built, **pending** |
-| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | not measured | | | `drift` bench, not built, **pending** |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.20 to 3.20 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po, runs outside CI on the cells of 7385732 (ss with the trim table before its re-centring) |
+| Phase margin, same | at least 55 deg | 63.3 | 67.0 | 57.2 | `drift` bench, same runs |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, same runs, **unmet** at ss by 0.1 mV at the window's bottom |
+| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, same runs |
 | Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.2 | 16.0 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 14.7 to 60.7, 1 over | | | `pump` bench, schematic, **unmet** |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 26.6 | 11.8 | `loop` bench, oscillator and divider fitted to the extracted core |
@@ -162,7 +162,9 @@ clear its bit. The forced points sit at 1.344 and 0.908 V against the model's 1.
 the transistor D is 4.9% above the model's, inside the trim's 8% error budget.
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
-temperature (`benches/bias.py`) move 4.7, 8.0 and 9.2% end to end at tt, ss and ff; the start-up deck
+temperature (`benches/bias.py`) give Ip Rp within 0.28% of each other with and without the kit's
+coefficients on xhigh_po, and Kp Ip Rp moves 0.4, 4.5 and 3.9% end to end at tt, ss and ff in the kit's reading, with the
+proportional reference now vz over an xhigh_po string beside Rp (bias bench runs on the cells of 7385732); the start-up deck
 of bias, vcm and vi (`benches/bias.py --startup`) settles in 1.41 us at ss and -40 C with the pump before
 its sensing resistor and in 1.04 us with it, and lacus_ctrl waits 2.0 us; the filter (`benches/lf.py`) keeps vcm between 0.96
 and 1.26 V over every corner and temperature; the clock gate (`benches/clock_gate.py`) cuts no pulse
