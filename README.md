@@ -71,8 +71,8 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.80 to 2.88 | 2.74 to 2.82 | 2.76 to 2.96 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.1 | 69.4 | 63.4 | `model` bench, model on the extracted core |
 | Lock from cold start | at most 10 us | 8.78 | 8.42 | 8.50 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.20 to 3.20 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po, runs outside CI on the cells of 7385732 (ss with the trim table before its re-centring) |
-| Phase margin, same | at least 55 deg | 63.3 | 67.0 | 57.2 | `drift` bench, same runs |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po, runs outside CI on the cells and trim table of 7385732 |
+| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench, same runs |
 | Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, same runs, **unmet** at ss by 0.1 mV at the window's bottom |
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, same runs |
 | Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.2 | 16.0 | `pump` bench, schematic |

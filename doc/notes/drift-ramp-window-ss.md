@@ -4,11 +4,13 @@ The drift bench at ss (`python3 benches/drift.py --corner ss`, blocks at -40, 27
 kit's coefficients on xhigh_po) holds lock along every ramp, but one ramp touches the monitor's
 bottom trip. The target with the largest search residual at 27 C is 4.03 GHz, which calibrates
 into band 2 at -40 C. As the die warms, vi falls from 1.079 V to 0.860 V, and it comes within
-0.1 mV of the bottom trip (window_low_margin_v = -0.00011). The row needs vi inside the window at
+0.1 mV of the bottom trip (window_low_margin_v = -0.00011, and -0.000096 after the trim table was
+re-centred at 3.0 MHz). The row needs vi inside the window at
 every cycle, so lock_drift reads 0 at ss.
 
 The other ramps (4.00 GHz from either end, 4.03 GHz from 125 C) hold with vi between 0.94 and 1.40 V.
-The bandwidth after drift reads 2.20 to 3.20 MHz and the phase margin 67.0 deg at ss, and no target
+With the re-centred trim table the bandwidth after drift reads 2.41 to 3.41 MHz and the phase margin
+67.6 deg at ss, and no target
 from 3.90 to 4.10 GHz fails to calibrate at any of the three temperatures.
 
 ## Cause
