@@ -13,3 +13,10 @@ The cause is the drift of Kp·Ip·Rp at ff. In band 3 at vcm, with the pulse gai
 The fix lies in the tilt of V in the bias, which must bring the ff product within the budget without moving tt and ss out of it. The model needs no change. The drift bench judges the result in the kit's resistor reading.
 
 These figures come from `drift()` on the Blocks measured at −40, 27 and 125 °C at each corner's process and supply in the as-simulated resistor reading, not from the drift bench. The window's trips were set by hand, because those Blocks still held the old end presets: the top at 0.86·vdd and the bottom where Ki in any band falls to a third of its value at vcm (0.91, 0.72 and 0.63 V at tt, 0.96, 0.92 and 0.72 V at ss, 0.72, 0.65 and 0.52 V at ff, from −40 to 125 °C), with 20 mV of hysteresis. The trim table was centred on 3.0 MHz at 4.00 GHz on `tests/cases/blocks_tt.json` and passed to the functions, since the generated table has not been regenerated at 3.0 MHz.
+
+## Result
+
+The proportional reference is now vz over an xhigh_po string beside Rp, with vz falling 3 to 7% from
+-40 to 125 C (note on the resistor-ratio reference). Kp Ip Rp then moves 3.9% end to end at ff in
+the kit's reading, and the drift bench at ff (`python3 benches/drift.py --corner ff`, run outside CI
+on the cells of 7385732) reads 2.36 to 3.74 MHz and 57.2 deg.
