@@ -447,10 +447,12 @@ class Loop:
         # The kit resistors admit a second solution with vcm near -7 V, so the solver starts near the
         # replica's level. The first direct Newton step throws the bias cell's Rx string to about
         # 1e155 V, where the kit's xhigh_po expression overflows and ngspice prints an error, so the
-        # solver goes to gmin stepping at once.
+        # solver goes to gmin stepping at once. At ff, gmin and source stepping fail without the
+        # 1 Tohm shunt of the transient decks and ngspice falls back to a transient search that follows
+        # the tank into oscillation and never settles (note on the initial solution at ff).
         lines = self.circuit(None)
         guess = VCM_GUESS * self.vdd
-        lines.append(".option noopiter")
+        lines.append(".option noopiter rshunt=1e12")
         lines.append(".nodeset " + " ".join(f"{self.vectors[key]}={guess:.4f}" for key in ("vcm", "vp", "vi")))
         lines += [".control", "op", f"let vcm_op = {self.vectors['vcm']}", f"let vp_op = {self.vectors['vp']}",
                   'echo "vcm_op = $&vcm_op"', 'echo "vp_op = $&vp_op"']

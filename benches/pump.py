@@ -40,6 +40,8 @@ OFFSET_CYCLES = 4
 # trapezoidal steps at tt and damped ones at ss (notes on the stalled offset deck).
 OFFSET_SKEWS_PS = (-60.0, 0.0, 30.0)
 REACH_PS = 5.0
+# Half span of the second offset deck, run only when a zero lies beyond the first deck's reach.
+RESTEP_HALF_PS = 40.0
 
 # Swept over -90 to +60 ps at tt and ff, the charge at 0 ps lay up to 5.2 ps of skew off the chord
 # of the outer skews, a residual of 3.7% of the span. 5% passes that and fails a point 7 ps off.
@@ -443,6 +445,23 @@ def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_
     return charges
 
 
+class OutOfReach(ValueError):
+    """A line whose zero lies beyond the skews it was fitted on; root is where the line puts it."""
+
+    def __init__(self, message, root):
+        super().__init__(message)
+        self.root = root
+
+
+def around(root, half=RESTEP_HALF_PS):
+    """Three skews centred on a zero found beyond the first deck's skews.
+
+    A zero beyond reach lies above +35 ps or below -65 ps, so with a half span of 40 ps no
+    skew falls where div leads ref by 10 to 21 ps, which stalls the deck."""
+    middle = float(round(root))
+    return (middle - half, middle, middle + half)
+
+
 def line_zero(skews, charges, reach=REACH_PS, share=RESIDUAL_SHARE):
     """Least-squares line of charge against skew, and the skew where it crosses zero.
 
@@ -468,8 +487,8 @@ def line_zero(skews, charges, reach=REACH_PS, share=RESIDUAL_SHARE):
     # check the zero and the fit
     root = -intercept / slope
     if not skews.min() - reach <= root <= skews.max() + reach:
-        raise ValueError(f"zero at {root:+.1f} ps lies more than {reach:g} ps outside the skews "
-                         f"{skews.min():+.1f} to {skews.max():+.1f} ps")
+        raise OutOfReach(f"zero at {root:+.1f} ps lies more than {reach:g} ps outside the skews "
+                         f"{skews.min():+.1f} to {skews.max():+.1f} ps", float(root))
     span = abs(slope) * numpy.ptp(skews)
     if residual > share * span:
         raise ValueError(f"worst residual {residual:.3g} C is {100 * residual / span:.1f}% of the charge span, "
@@ -492,19 +511,44 @@ def find_offsets(run_dir, header, cells, extra, seed=None):
 
     # fit each vi and take the proportional charge on its own line at the zero
     fits = {}
+    beyond = {}
     for volts in VI_POINTS_V:
-        integral = [charges[(volts, position)][0] for position in range(len(OFFSET_SKEWS_PS))]
-        proportional = [charges[(volts, position)][1] for position in range(len(OFFSET_SKEWS_PS))]
         try:
-            root, slope, intercept, residual = line_zero(OFFSET_SKEWS_PS, integral)
+            fits[volts] = fit_offset(volts, OFFSET_SKEWS_PS, charges)
+        except OutOfReach as error:
+            beyond[volts] = error
         except ValueError as error:
             raise ValueError(f"static error at vi {volts} V: {error}") from error
-        line = numpy.polyfit(OFFSET_SKEWS_PS, proportional, 1)
-        fits[volts] = {"root": root, "slope": slope, "intercept": intercept, "residual": residual,
-                       "proportional": float(numpy.polyval(line, root))}
-        print(f"pump: vi {volts} V, slope {slope * 1e15:+.4f} fC/ps, intercept {intercept * 1e15:+.4f} fC, "
-              f"worst residual {residual * 1e15:.4f} fC, zero with div {root:+.1f} ps after ref", flush=True)
+    if not beyond:
+        return fits
+
+    # a zero beyond reach is measured again on three skews around it; the farthest sets them
+    farthest = max(beyond.values(), key=lambda error: abs(error.root))
+    skews = around(farthest.root)
+    print(f"pump: zero beyond the skews at vi {', '.join(f'{volts} V' for volts in beyond)} "
+          f"({farthest}); offset deck again at " + ", ".join(f"{skew:+.0f}" for skew in skews) + " ps", flush=True)
+    (pathlib.Path(run_dir) / "offset.txt").unlink(missing_ok=True)
+    _, seconds = spice.run(offset_deck(header, deck_cells, seed, skews=skews), run_dir, "offset_beyond")
+    print(f"pump: second offset deck done in {seconds:.1f} s", flush=True)
+    again = offset_charges(run_dir, skews=skews)
+    for volts in beyond:
+        try:
+            fits[volts] = fit_offset(volts, skews, again)
+        except ValueError as error:
+            raise ValueError(f"static error at vi {volts} V, second deck: {error}") from error
     return fits
+
+
+def fit_offset(volts, skews, charges):
+    """Line fit of one vi's integral charge, with the proportional charge read at its zero."""
+    integral = [charges[(volts, position)][0] for position in range(len(skews))]
+    proportional = [charges[(volts, position)][1] for position in range(len(skews))]
+    root, slope, intercept, residual = line_zero(skews, integral)
+    line = numpy.polyfit(skews, proportional, 1)
+    print(f"pump: vi {volts} V, slope {slope * 1e15:+.4f} fC/ps, intercept {intercept * 1e15:+.4f} fC, "
+          f"worst residual {residual * 1e15:.4f} fC, zero with div {root:+.1f} ps after ref", flush=True)
+    return {"root": root, "slope": slope, "intercept": intercept, "residual": residual,
+            "proportional": float(numpy.polyval(line, root))}
 
 
 def evaluate_offsets(fits):

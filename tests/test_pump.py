@@ -275,6 +275,22 @@ def test_line_zero_rejects_a_rising_line_or_a_far_zero():
             pump.line_zero(skews[::-1], [SLOPE * (skew - root) for skew in skews[::-1]])
 
 
+def test_a_far_zero_is_measured_again_around_where_the_line_puts_it():
+    skews = list(pump.OFFSET_SKEWS_PS)
+    for root in (66.6, -95.0):
+        with pytest.raises(pump.OutOfReach) as caught:
+            pump.line_zero(skews, [SLOPE * (skew - root) for skew in skews])
+        assert caught.value.root == pytest.approx(root)
+        again = pump.around(caught.value.root)
+        print(f"zero at {root:+.1f} ps: second deck at {again}")
+        assert again[1] == round(root) and again[2] - again[0] == 2 * pump.RESTEP_HALF_PS
+        assert all(not -25.0 <= skew <= -5.0 for skew in again), "no skew where div leads by 10 to 21 ps"
+        assert pump.line_zero(again, [SLOPE * (skew - root) for skew in again])[0] == pytest.approx(root)
+    print("the smallest zeros beyond reach still keep the second deck out of the stalling skews")
+    for root in (30.0 + pump.REACH_PS + 0.1, -60.0 - pump.REACH_PS - 0.1):
+        assert all(not -21.0 <= skew <= -10.0 for skew in pump.around(root))
+
+
 def test_line_zero_rejects_garbled_input():
     skews = list(pump.OFFSET_SKEWS_PS)
     charges = [SLOPE * (skew - 10.0) for skew in skews]

@@ -27,3 +27,36 @@ lower gives little, because Ki is below a third of its vcm value under about 0.2
 ss. The candidates are a smaller band step (more overlap, a finer bank) or a band re-search when
 vi nears a trip, which the window exit already does after lock at the cost of a recalibration.
 This is the first recorded attempt on the row with the window in place.
+
+## Second attempt: the band choice and the trips
+
+The blocks at ss (drift bench at ss on 3936792's cells, blocks at -40, 27 and 125 C with the kit's
+coefficients on xhigh_po) were read band by band, at the monitor's bottom trip, at vcm and at its top
+trip (GHz):
+
+| Temp | band 0 | band 1 | band 2 | band 3 |
+|---|---|---|---|---|
+| -40 C | 4.224 / 4.162 / 4.089 | 4.133 / 4.075 / 4.005 | 4.043 / 3.989 / 3.922 | 3.963 / 3.912 / 3.847 |
+| 27 C | 4.221 / 4.163 / 4.071 | 4.130 / 4.076 / 3.987 | 4.042 / 3.990 / 3.906 | 3.962 / 3.913 / 3.831 |
+| 125 C | 4.199 / 4.146 / 4.031 | 4.111 / 4.061 / 3.949 | 4.024 / 3.977 / 3.869 | 3.946 / 3.901 / 3.796 |
+
+The band step near 4.0 GHz is about 86 MHz and the count's least step 7.8 MHz. The span that band 2
+holds at every temperature is 3.922 to 4.024 GHz, 102 MHz, against a band step plus two count steps
+of 101.6 MHz: a search that picks the nearest band at one end of the range leaves no margin at the
+other. 4.03 GHz at -40 C lies 41 MHz above band 2's centre and 45 MHz below band 1's, so band 2 is
+taken, and band 2 cannot reach 4.03 GHz at 125 C (its top there is 4.024 GHz).
+
+Three changes were worked through on these figures and none holds:
+
+- Keeping the slower band only when its distance is under a fraction of the faster band's: a cold
+  calibration of 4.03 GHz needs a fraction of at most 0.46, and a hot calibration near band 1's
+  bottom needs at least 0.78. No fraction serves both.
+- Moving the bottom trip to 0.78 of vcm: Ki at the trip falls to 0.32 of its vcm value in band 3 and
+  0.22 in band 7 at ss and 27 C, under the third that the window's bottom is defined by.
+- Raising the top trip: the pumps' balanced range at 1.71 V ends at 1.52 to 1.57 V, which gains 6 to
+  13 MHz at the top of the band, not the 40 MHz that is missing at the bottom.
+
+What would hold the row is a smaller band step against the same integral span (a fourth bank bit,
+with its layout and twice the band pilots in every bench that sweeps the bands), or a wider integral
+span. A longer count window does not help: the residual is set by the band step, not by the count.
+The row stays unmet at ss with lock_held = 0 and window_low_margin_v = -0.000096.
