@@ -772,7 +772,7 @@ def lock_state(vectors, vdd):
 
 
 class LockWatch:
-    """Chunk check: true once the loop has settled and run confirm more chunks."""
+    """Chunk check: true once the loop has settled and stayed so for confirm more chunks."""
 
     def __init__(self, vdd, first_ref, confirm, steady=False, flag=None):
         self.vdd = vdd
@@ -785,6 +785,10 @@ class LockWatch:
         self.steady_mean = None
 
     def __call__(self, vectors):
+        # An error that leaves the limit again on the step's undershoot has not settled, so the
+        # run goes on until it is back inside for ten cycles or its count of cycles is spent.
+        if self.reached is not None and not settled_now(vectors, self.vdd, self.first_ref, self.steady):
+            self.reached, self.extra = None, 0
         if self.reached is not None:
             self.extra += 1
         elif settled_now(vectors, self.vdd, self.first_ref, self.steady) and self.flagged(vectors):

@@ -4,6 +4,8 @@ import pytest
 
 from lacus import measure
 
+import bench_module
+
 PERIOD = 8e-9
 STEP = 300e-12
 
@@ -328,3 +330,15 @@ def test_whole_loop_loads_the_window_outputs():
     assert any(line.split()[1:3] == ["vi_low", "0"] for line in lines[1:])
     assert any(line.split()[1:3] == ["vi_high", "0"] for line in lines[1:])
     assert "viwin" in loop.BLOCKS and "viwin" in loop.MODES["hybrid"]["blocks"]
+
+
+def test_watch_runs_on_when_the_error_leaves_the_limit_again(monkeypatch):
+    print("a loop that settles, leaves the limit on its undershoot and settles again stops after the second")
+    loop = bench_module.load("loop")
+    pattern = [False, True, False, True, True, True]
+    monkeypatch.setattr(loop, "settled_now", lambda vectors, *args: pattern[int(vectors["time"][-1])])
+    watch = loop.LockWatch(1.8, 0.0, confirm=1)
+    monkeypatch.setattr(watch, "stuck", lambda vectors: False)
+    stops = [watch({"time": np.array([float(check)])}) for check in range(5)]
+    assert stops == [False, False, False, False, True]
+    assert watch.reached == 3.0
