@@ -85,6 +85,9 @@ VCM_GUESS = 0.65
 KICK = 0.01
 PULSE_SKEWS = (100e-12, 200e-12, 340e-12, -100e-12, -200e-12, -340e-12)
 STEADY_SPAN = 3e-12
+# While the whole loop tracks the tank's slow drift after its start, its error holds still
+# outside the limit for about 130 ns (two checks) before it moves on toward lock.
+STUCK_CHECKS = 5
 
 # varactor load of the fitted oscillator, steps after the tank has settled
 VARACTOR_STEP = 20e-3
@@ -783,6 +786,7 @@ class LockWatch:
         self.reached = None
         self.extra = 0
         self.steady_mean = None
+        self.steady_means = []
 
     def __call__(self, vectors):
         # An error that leaves the limit again on the step's undershoot has not settled, so the
@@ -801,7 +805,7 @@ class LockWatch:
         return self.flag is None or float(vectors[self.flag][-1]) > self.vdd / 2
 
     def stuck(self, vectors):
-        """True at the second check in a row that finds the error steady outside the limit.
+        """True at the STUCK_CHECKS-th check in a row that finds the error steady outside the limit.
 
         Such a loop is locked in frequency with a static error beyond the limit and will not
         settle, so the run is ended rather than left to run its whole count of cycles.
@@ -812,8 +816,12 @@ class LockWatch:
             mean = float(numpy.mean(errors[-measure.LOCK_CYCLES:]))
             if abs(mean) <= measure.LOCK_LIMIT:
                 mean = None
-        previous, self.steady_mean = self.steady_mean, mean
-        return mean is not None and previous is not None and abs(mean - previous) < STEADY_SPAN
+        self.steady_mean = mean
+        if mean is None or (self.steady_means and abs(mean - self.steady_means[0]) >= STEADY_SPAN):
+            self.steady_means = []
+        if mean is not None:
+            self.steady_means.append(mean)
+        return len(self.steady_means) >= STUCK_CHECKS
 
 
 def settled_now(vectors, vdd, first_ref, steady=False):

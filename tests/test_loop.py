@@ -342,3 +342,20 @@ def test_watch_runs_on_when_the_error_leaves_the_limit_again(monkeypatch):
     stops = [watch({"time": np.array([float(check)])}) for check in range(5)]
     assert stops == [False, False, False, False, True]
     assert watch.reached == 3.0
+
+
+def test_a_short_steady_spell_outside_the_limit_is_not_taken_for_a_stuck_loop(monkeypatch):
+    print("two steady checks at -50 ps while the loop tracks a drift leave the run going")
+    loop = bench_module.load("loop")
+    means = [-50e-12, -50e-12, -45e-12, -30e-12, -18e-12]
+    monkeypatch.setattr(loop, "settled_now", lambda vectors, *args, **kwargs: True)
+    monkeypatch.setattr(loop, "lock_state",
+                        lambda vectors, vdd: (None, None, np.full(10, means[int(vectors["time"][-1])])))
+    watch = loop.LockWatch(1.8, 0.0, confirm=1)
+    assert not any(watch.stuck({"time": np.array([float(check)])}) for check in range(len(means)))
+
+    print("a steady -50 ps over five checks is a stuck loop")
+    watch = loop.LockWatch(1.8, 0.0, confirm=1)
+    means[:] = [-50e-12] * 5
+    stops = [watch.stuck({"time": np.array([float(check)])}) for check in range(5)]
+    assert stops == [False, False, False, False, True]
