@@ -238,8 +238,9 @@ with KLayout (`$PYTHON_EXE` must have the klayout module).
 | pfd | `cells/pfd.spice` | tristate detector of kit flip-flops with an enable and two lock samplers |
 | opamp | `cells/opamp.spice` | complementary-input folded cascode for the pumps' replica loops |
 | cp | `cells/cp.spice` | replica-biased cascode pump with a geometric 4-bit trim, forcing at one quarter, op-amp sensing through a series resistor |
-| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet follower of the coil tap's level, vi presets to vcm and to each end of its range |
-| bias | `cells/bias.spice` | constant-gm cell on an n-diffusion and p-well resistor pair with start-up, vbn and the two pump references |
+| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet follower of the coil tap's level, vi preset to vcm |
+| bias | `cells/bias.spice` | constant-gm cell on an n-diffusion and p-well resistor pair with start-up and vbn; the integral pump's reference from the constant-gm current, the proportional pump's from an nfet diode's voltage over an xhigh_po string beside Rp |
+| viwin | `cells/viwin.spice` | two comparators with hysteresis on vi, thresholds from an xhigh_po string from vdd through vcm to vss |
 | outbuf | `cells/outbuf.spice` | CML buffer into 200 fF per side |
 | lacus_ctrl | `rtl/lacus_ctrl.sv` and `rtl/ctrl_*.sv` | calibration and lock logic on ref_clk, synthesisable SystemVerilog |
 
