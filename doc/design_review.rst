@@ -294,7 +294,9 @@ the entry says so and the item stands in ``signoff/pending``.
        blocks at its corner alone, 2.6 to 2.9 CPU minutes a corner against about 12, so the Cp fault reruns a short
        bench; the temperature measurements go to the drift bench, which is not built yet.
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
-       d2e21eb against 180.
+       d2e21eb against 180. With the drift bench and the whole loop run past its undershoot the sum is
+       206.8 in the CI run of fb6a2b3, over the 180, and the overrun stands in ``signoff/pending`` (note
+       on the sign-off's CPU time).
    * - 32
      - (R22) The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
        at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,

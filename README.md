@@ -55,37 +55,37 @@ The oscillator core is simulated as extracted from its layout (Magic's capacitan
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision d2e21eb on eight cores, and the
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision fb6a2b3 on eight cores, and the
 rows marked extracted come from the extracted core. Bench runs are `signoff sim signoff/lacus.toml
 BENCH --corner C` or the bench script itself with `--corner C`.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core, runs outside CI on the cells of 7385732 |
-| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.212 | 4.413 | `vco` bench, extracted core, same runs |
-| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.5 | `vco` bench, extracted core, same runs |
+| Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core |
+| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.212 | 4.413 | `vco` bench, extracted core |
+| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.5 | `vco` bench, extracted core |
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
 | Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml`) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
 | Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
-| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 2.80 to 2.88 | 2.74 to 2.82 | 2.76 to 2.96 | `model` bench, model on the extracted core |
-| Phase margin after trim | at least 55 deg | 66.1 | 69.4 | 63.4 | `model` bench, model on the extracted core |
-| Lock from cold start | at most 10 us | 8.78 | 8.42 | 8.50 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po, runs outside CI on the cells and trim table of 7385732 |
-| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench, same runs |
-| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, same runs, **unmet** at ss by 0.1 mV at the window's bottom |
-| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, same runs |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.2 | 16.0 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 14.7 to 60.7, 1 over | | | `pump` bench, schematic, **unmet** |
-| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 26.6 | 11.8 | `loop` bench, oscillator and divider fitted to the extracted core |
+| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.84 to 2.98 | 2.93 to 3.05 | `model` bench, model on the extracted core |
+| Phase margin after trim | at least 55 deg | 66.9 | 70.6 | 63.9 | `model` bench, model on the extracted core |
+| Lock from cold start | at most 10 us | 8.77 | 9.08 | 8.76 | `model` bench, model on the extracted core |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po |
+| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, **unmet** at ss by 0.1 mV at the window's bottom |
+| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench |
+| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.3 | 16.1 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 19.2 to 64.3, 3 over | | | `pump` bench, schematic, **unmet** |
+| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 35.1 | 12.6 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 2.7 | 5.1 | 5.4 | `loop` bench, model and fitted run |
+| Model against the settling run, phase-step response | at most 20% | 2.7 | 4.3 | 5.3 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
 | Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core |
-| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 27.8 | | | `whole` bench, extracted core |
-| Power of both rails in lock | at most 36 mW | 14.7 | | | `whole` bench, extracted core |
-| Model against the whole transistor loop | at most 20% | 15.2 | | | `whole` bench, model and extracted core |
-| Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 21, 0 | | | `logic` bench, RTL in Icarus around the model |
+| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 24.3 | | | `whole` bench, extracted core |
+| Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, extracted core |
+| Model against the whole transistor loop | at most 20% | 15.0 | | | `whole` bench, model and extracted core |
+| Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 24, 0 | | | `logic` bench, RTL in Icarus around the model |
 
 The drawn core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS (`signoff run signoff/vco_core.toml`, which also catches its planted missing via).
@@ -95,30 +95,28 @@ MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 t
 the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
 is from `signoff run signoff/vco_core.toml` in the same CI run.
 
-One measured row is unmet, and the rows whose benches are not built are not measured. Each stands
-in `signoff/pending` with its reason. One of ten mismatch samples gives 60.7 ps of static phase
-error and the other nine 14.7 to 37.6 ps. That sample's miss lies in the pfd of its instance at vi
-1.5 V, not in the pump: a probe of that instance in the review of the calibrated loop found its dn
-path about 55 ps slower than its up path. The pfd's output paths are still to be sized for
-matching. The four drift rows and the calibration-range row read a `drift` bench, which measures the
-blocks at -40, 27 and 125 C with the kit's temperature coefficient on xhigh_po (ngspice drops it) and
-holds vi to the window of a vi monitor. Neither the bench nor the monitor is built yet. The last
-reading, by the model bench of b8f3ae2 with xhigh_po flat over temperature, gave 1.80 to 3.47, 1.90
-to 3.39 and 1.52 to 3.85 MHz and at least 61.3, 65.2 and 55.3 deg at tt, ss and ff, and held lock
-along the ramp. The jitter, spur and flow rows are not built either.
+Two measured rows are unmet, and the rows whose benches are not built are not measured. Each stands
+in `signoff/pending` with its reason. Three of ten mismatch samples give 45.6, 44.0 and 64.3 ps of
+static phase error and the other seven 19.2 to 29.5 ps. The pump's own up and down currents agree
+within 0.001% at tt without mismatch, and in the review of the calibrated loop the worst instance of the
+earlier pump had its dn path about 55 ps slower than its up path, so the pfd's output paths are to
+be sized for matching next. The drift rows read the `drift` bench, which measures the blocks at -40,
+27 and 125 C at the corner's process and supply with the kit's temperature coefficients on xhigh_po
+(ngspice drops them) and holds vi to the window of the vi monitor. At ss one ramp takes vi 0.1 mV
+below the monitor's bottom trip, so the lock-held row reads 0 there after two recorded attempts
+(note on the ramp at ss reaching the window's bottom). The jitter, spur and flow rows are not built.
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 94.6 minutes in the CI
-run of d2e21eb (77.9 in the benches, 16.3 in the faults, 0.4 for the drawn core), against the
-project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same CI run took 21.6
-minutes of wall time on eight cores. Before, the sum was 167.9 to 196.5 minutes. The pump bench now
-finds each zero of the net charge from one offset deck at three skews with a line fit (note on the
-line fit of the offset), and the model bench measures the blocks at its corner's own temperature
-alone, so the Cp fault reruns a bench of under 3 CPU minutes a corner.
+The sign-off's CPU time, summed over benches, corners and planted faults, was 206.8 minutes in the
+CI run of fb6a2b3 (177.1 in the benches, 29.1 in the faults, 0.6 for the drawn core), over the
+project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same run took 48
+minutes of wall time on eight cores. The drift bench (45.5 minutes over three corners) is new since
+the 94.6 minutes of d2e21eb, and the whole bench runs on past its undershoot. The overrun stands in
+`signoff/pending` (note on the sign-off's CPU time).
 
 The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
-1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.60 pF (of which the filter's
-Cp is 0.040, 0.045 and 0.034 pF), the whole vi node 17.7, 19.7 and 15.9 pF, the proportional pump at
-trim code 9 67.2, 52.3 and 77.2 uA, and a pulse gain of 1.27 to 1.28, the charge that the transistor
+1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.64 pF (of which the filter's
+Cp is 0.040, 0.045 and 0.034 pF), the whole vi node 17.6, 19.7 and 15.7 pF, the proportional pump at
+trim code 9 67.1, 57.0 and 79.7 uA, and a pulse gain of 1.27 to 1.29, the charge that the transistor
 pfd and pumps deliver in a cycle over the DC current times the skew. In the `vco` bench the extracted
 oscillator's gains at vcm are 303, 314 and 291 MHz/V for vp and 255, 266 and 245 MHz/V for vi at tt,
 ss and ff, with one sign of df/dv over the rail-to-rail sweep in every band and band steps of 66 to
@@ -130,12 +128,16 @@ deck at the corner, then runs the transistor pfd, pumps, filter and bias with la
 through ngspice's d_cosim, started from preset codes with the divider 300 ps ahead. The same bench
 runs ten reference cycles of the whole transistor top level started in lock. The whole loop at tt
 starts from band 3 and trim code 9, with vi from its own open-loop pilots and vcm and the tap filter
-at their state in oscillation. With a 300 ps phase error it came within 40 ps after 0.14 us and
-printed 27.8 ps, the largest error over the last ten reference cycles, in 11.8 CPU minutes. As on
-the schematic, that figure is taken where the run stops, one check after the error first stays
-inside 40 ps, so it is not a static error (note on the whole loop's error figure). The settling
-run stops at its first check with the lock flag held. There its error at tt and ss still shrinks by
-0.3 to 0.5 ps a cycle, so its 12.4 and 26.6 ps are also the tail of the step response. The fitted
+at their state in oscillation. From a 300 ps phase error the error falls through zero and undershoots to
+-50 ps, where it holds for about 130 ns while the loop tracks the tank's slow drift after its start,
+and then comes back inside 40 ps. The run stops one check after the error has stayed inside for ten
+cycles, at 0.60 us, and printed 24.3 ps, the largest error over the last ten reference cycles, in
+25.5 CPU minutes. That figure is read on a tail that is still moving, so it is not a static error.
+The same bench held to its full 125 cycles outside CI ended at -8.5 ps, steady to 0.5 ps (note on
+the plateau of the whole loop's error). The settling run stops at its first check with the lock
+flag held. Over its last ten cycles the error still shrinks by about 0.2 ps a cycle at tt and 0.6
+to 0.8 ps at ss and grows by about 0.1 ps at ff, so its 12.4, 35.1 and 12.6 ps are also read on the
+tail of the step response. The fitted
 oscillator of the settling run carries the varactors' load on vp and vi, 0.54 and 0.53 pF at tt,
 which the bench measures on the running oscillator at its corner, and the model compared with either
 loop gets the same load (note on the varactor load of the fitted oscillator).
