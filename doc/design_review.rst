@@ -292,7 +292,7 @@ the entry says so and the item stands in ``signoff/pending``.
        refuses a fit that rises, misses the skews or bends (note on the line fit of the offset). A
        mismatch sample takes 1.5 to 1.9 CPU minutes against 3.1 to 4.6. The model bench measures the
        blocks at its corner alone, 2.6 to 2.9 CPU minutes a corner against about 12, so the Cp fault reruns a short
-       bench; the temperature measurements go to the drift bench, which is not built yet.
+       bench; the temperature measurements go to the drift bench (case 33).
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
        d2e21eb against 180. With the drift bench and the whole loop run past its undershoot the sum is
        206.8 in the CI run of fb6a2b3, over the 180, and the overrun stands in ``signoff/pending`` (note

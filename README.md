@@ -71,10 +71,10 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.84 to 2.98 | 2.93 to 3.05 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.9 | 70.6 | 63.9 | `model` bench, model on the extracted core |
 | Lock from cold start | at most 10 us | 8.77 | 9.08 | 8.76 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, kit coefficients on xhigh_po |
-| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench |
-| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, **unmet** at ss by 0.1 mV at the window's bottom |
-| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
+| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench, model on the extracted core |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss by 0.1 mV at the window's bottom |
+| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.3 | 16.1 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 19.2 to 64.3, 3 over | | | `pump` bench, schematic, **unmet** |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 35.1 | 12.6 | `loop` bench, oscillator and divider fitted to the extracted core |
@@ -133,7 +133,8 @@ at their state in oscillation. From a 300 ps phase error the error falls through
 and then comes back inside 40 ps. The run stops one check after the error has stayed inside for ten
 cycles, at 0.60 us, and printed 24.3 ps, the largest error over the last ten reference cycles, in
 25.5 CPU minutes. That figure is read on a tail that is still moving, so it is not a static error.
-The same bench held to its full 125 cycles outside CI ended at -8.5 ps, steady to 0.5 ps (note on
+A copy of the same bench of c9da254 without its early stops, held to its full 125 cycles outside CI,
+ended at -8.5 ps, steady to 0.5 ps (note on
 the plateau of the whole loop's error). The settling run stops at its first check with the lock
 flag held. Over its last ten cycles the error still shrinks by about 0.2 ps a cycle at tt and 0.6
 to 0.8 ps at ss and grows by about 0.1 ps at ff, so its 12.4, 35.1 and 12.6 ps are also read on the

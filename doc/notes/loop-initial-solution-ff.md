@@ -11,4 +11,4 @@ operating point of the loop bench at ff ran past the bench's 40-minute limit in 
 e487b49. That deck had `noopiter` (for the Rx string) but not the 1 Tohm shunt of the transient
 decks: gmin and source stepping both failed and ngspice again fell back to its transient search.
 With `rshunt=1e12` added to the operating-point deck, the same deck finds vcm 1.215 V at ff in
-under a minute.
+under a minute (loop bench at ff in the CI run of fb6a2b3, which finished in 13.3 CPU minutes).

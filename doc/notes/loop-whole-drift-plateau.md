@@ -4,8 +4,8 @@ With the ratio-referenced bias and the window monitor in the top level, the whol
 at tt printed 47.4 ps and then 50.1 ps against the 40 ps limit (`whole` bench at tt on the cells of
 7385732). Neither figure is a static error.
 
-The phase errors of a run held to its full 125 reference cycles (the same bench with the early stops
-taken out, outside CI) show a staircase. From the 300 ps step the error falls through zero, and at
+The phase errors of a run held to its full 125 reference cycles (a copy of the whole bench of c9da254
+with the early stops taken out, on the extracted core, outside CI) show a staircase. From the 300 ps step the error falls through zero, and at
 -50 ps it stops moving for about 16 cycles. It then moves on to a second plateau near -18 ps and
 ends at -8.5 ps after 0.8 us, steady to within 0.5 ps. On the first plateau vi still rises by
 about 1 mV every 40 ns, which is what the integral pump gives for 50 ps a cycle. The loop is

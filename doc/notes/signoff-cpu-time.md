@@ -25,7 +25,7 @@ of the whole loop's error), 0.60 us of the top level against 0.25 us.
 
 Each mismatch sample spends about 160 s in the offset deck, four instances of the bias, pfd and both
 pumps over twelve reference cycles at a step of at most 25 ps. The zeros were read again on the same
-decks with other steps (outside CI, on the decks of the pump bench at tt):
+decks with other steps (outside CI, on the decks that the pump bench of a859988 wrote at tt, schematic pump and pfd):
 
 | Deck | 12.5 ps | 25 ps | 50 ps | 100 ps |
 |---|---|---|---|---|
