@@ -31,20 +31,23 @@ Vi outi 0 {vi}
 
 .option method=trap
 .control
-* Pulses 3 to 6 of each train are averaged, from the middle of one cycle to the middle of the next.
+* The second pulse of each train is read, from the middle of the cycle before it to the middle of
+* the cycle after it. Pulses 2 to 6 of a train agree within 0.08% on the proportional pump, while the
+* integral pump's charge falls by 0.1 to 0.25% a pulse as equal pulses follow every cycle; a locked
+* loop's pulses are small and sparse, which the second pulse is nearer to (note on the pulse-gain run length).
 let index = 0
 foreach value 100p 200p 340p -100p -200p -340p
   alterparam skew = $value
   reset
-  tran 10p 48n 0 20p
+  tran 10p 14.5n 0 20p
   let charge_p = integ(i(vp))
   let charge_i = integ(i(vi))
-  meas tran p_start find charge_p at=14n
-  meas tran p_end find charge_p at=46n
-  meas tran i_start find charge_i at=14n
-  meas tran i_end find charge_i at=46n
-  let charge_p_pulse = (p_end - p_start) / 4
-  let charge_i_pulse = (i_end - i_start) / 4
+  meas tran p_start find charge_p at=6n
+  meas tran p_end find charge_p at=14n
+  meas tran i_start find charge_i at=6n
+  meas tran i_end find charge_i at=14n
+  let charge_p_pulse = p_end - p_start
+  let charge_i_pulse = i_end - i_start
   echo "charge_p_$&index = $&charge_p_pulse"
   echo "charge_i_$&index = $&charge_i_pulse"
   let index = index + 1

@@ -32,10 +32,20 @@ SETTLE_BAND = 0.01
 SIGNALS = ["up", "upb", "dn", "dnb"]
 
 # closed-loop offset: ref and div edges into the pfd, pumps crossed as in the top level
-VI_POINTS_V = [0.6, 0.9, 1.2, 1.5]
+# In lock vi stays inside the vi monitor's window, whose trips lie from 0.77 V (ff, 125 C) to
+# 1.53 V (ff, -40 C) in the drift bench; these points span it (note on the static error read over the window).
+VI_POINTS_V = [0.8, 1.2, 1.5]
 FIRST_EDGE_NS = 1.5
 WINDOW_LEAD_NS = 1.0
-OFFSET_CYCLES = 4
+# Three cycles a skew: the first after each step is left out, and the other two must agree.
+# In the four-cycle decks before, the cycles after the first held within 0.012 fC of each other
+# (note on the static phase error from one offset deck).
+OFFSET_CYCLES = 3
+# Periods at the first skew before its counted ones: the pumps start with the pfd off, and on one
+# mismatch sample at tt their replica loops took four cycles to settle (note on the static error read over the window).
+OFFSET_WARM_CYCLES = 2
+# 0.05 fC is 0.55 ps of skew on the 90 uA slope of the charge.
+SETTLED_FC = 0.05
 # The middle skew is 0 ps because div leading ref by 10 to 21 ps has stalled the deck, plain
 # trapezoidal steps at tt and damped ones at ss (notes on the stalled offset deck).
 OFFSET_SKEWS_PS = (-60.0, 0.0, 30.0)
@@ -387,34 +397,30 @@ def cycle_charges(time, current, period, count):
     return numpy.diff(at_edges)
 
 
-def settled_charge(cycles):
-    """Charge a cycle once the loops inside the pump have settled.
+def settled_charge(cycles, tolerance=SETTLED_FC * 1e-15):
+    """Charge a cycle once the pump has settled after a skew step, and the change between the kept cycles.
 
-    The last three cycles are extrapolated as a geometric series, because the
-    replica loop is still settling after the first pulses. The larger in
-    magnitude of the last cycle and the extrapolated value is returned.
+    The cycles passed are those after the first one of a step. The last two must agree within
+    tolerance, or the pump has not settled and the charge is refused.
     """
     cycles = numpy.asarray(cycles, dtype=float)
-    if cycles.size < 3:
-        raise ValueError("fewer than three cycles")
+    if cycles.size < 2:
+        raise ValueError("fewer than two cycles")
     if not numpy.all(numpy.isfinite(cycles)):
         raise ValueError("a cycle charge is not a number")
-    first, second, last = cycles[-3:]
-    estimate = last
-    step, previous = last - second, second - first
-    if previous != 0.0:
-        ratio = step / previous
-        if 0.0 < ratio < 0.95:
-            estimate = last + step * ratio / (1.0 - ratio)
-    return float(estimate if abs(estimate) > abs(last) else last), float(last)
+    change = float(cycles[-1] - cycles[-2])
+    if abs(change) > tolerance:
+        raise ValueError(f"the charge still moves by {change * 1e15:+.4f} fC a cycle, "
+                         f"above {tolerance * 1e15:g} fC")
+    return float(cycles[-1]), change
 
 
-def offset_deck(header, cells, seed=None, skews=OFFSET_SKEWS_PS, cycles=OFFSET_CYCLES):
+def offset_deck(header, cells, seed=None, skews=OFFSET_SKEWS_PS, cycles=OFFSET_CYCLES, warm=OFFSET_WARM_CYCLES):
     """The offset deck with its skews and timing filled in, and the mismatch seed of a sample."""
     if len(skews) != 3:
         raise ValueError(f"the offset deck steps through three skews, not {len(skews)}")
     values = {name: skew * 1e-12 for name, skew in zip(("skew_a", "skew_b", "skew_c"), skews)}
-    values.update(cycles=cycles, period=PERIOD_NS * 1e-9, first=FIRST_EDGE_NS * 1e-9, lead=WINDOW_LEAD_NS * 1e-9)
+    values.update(cycles=cycles, warm=warm, period=PERIOD_NS * 1e-9, first=FIRST_EDGE_NS * 1e-9, lead=WINDOW_LEAD_NS * 1e-9)
     lines = blocks.deck_text("pump_offset", header, cells, values).splitlines()
     if seed is not None:
         # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
@@ -422,11 +428,11 @@ def offset_deck(header, cells, seed=None, skews=OFFSET_SKEWS_PS, cycles=OFFSET_C
     return "\n".join(lines) + "\n"
 
 
-def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_CYCLES):
+def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_CYCLES, warm=OFFSET_WARM_CYCLES):
     """Settled net charge a cycle of the integral and proportional pump at each vi and skew.
 
-    The cycles are counted from WINDOW_LEAD_NS before each ref edge, and the
-    first cycle after each step is left out.
+    The cycles are counted from WINDOW_LEAD_NS before each ref edge; the warm cycles
+    before the first skew's and the first cycle after each step are left out.
     """
     path = pathlib.Path(run_dir) / f"{name}.txt"
     try:
@@ -435,10 +441,10 @@ def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_
         charges = {}
         for index, volts in enumerate(VI_POINTS_V):
             # the ammeter current flows from the pump into the hold source
-            entry = [cycle_charges(time - start, wave, PERIOD_NS * 1e-9, len(skews) * cycles)
+            entry = [cycle_charges(time - start, wave, PERIOD_NS * 1e-9, warm + len(skews) * cycles)
                      for wave in waves[2 * index: 2 * index + 2]]
             for position, _ in enumerate(skews):
-                span = slice(position * cycles + 1, (position + 1) * cycles)
+                span = slice(warm + position * cycles + 1, warm + (position + 1) * cycles)
                 charges[(volts, position)] = tuple(settled_charge(cycle[span])[0] for cycle in entry)
     except (ValueError, spice.SimulationError) as error:
         raise spice.SimulationError(f"offset record {path}: {error}") from error

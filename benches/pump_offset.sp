@@ -1,8 +1,8 @@
 * Pump net charge behind the pfd at three skews
 .include header.spice
 .include cells.spice
-.param skew_a=-60p skew_b=0 skew_c=30p cycles=4 period=8n first=1.5n lead=1n
-.param edge=50p high={period/2 - edge} stop={first - lead + 3*cycles*period + 0.1n}
+.param skew_a=-60p skew_b=0 skew_c=30p cycles=3 warm=2 period=8n first=1.5n lead=1n
+.param edge=50p high={period/2 - edge} stop={first - lead + (warm + 3*cycles)*period + 0.1n}
 
 * supplies, pfd enabled after the operating point
 Vdd vdd 0 {vdd}
@@ -19,40 +19,31 @@ Vt3 t3 0 {vdd}
 * reference clock, first rising edge at first
 Vref src_ref 0 pulse(0 {vdd} {first} {edge} {edge} {high} {period})
 
-* divider clock, after the reference by skew_a, skew_b and skew_c for cycles periods each
-Vdiv_a div_a 0 pulse(0 {vdd} {first + skew_a} {edge} {edge} {high} {period} {cycles})
-Vdiv_b div_b div_a pulse(0 {vdd} {first + cycles*period + skew_b} {edge} {edge} {high} {period} {cycles})
-Vdiv_c src_div div_b pulse(0 {vdd} {first + 2*cycles*period + skew_c} {edge} {edge} {high} {period} {cycles})
+* divider clock, after the reference by skew_a, skew_b and skew_c for cycles periods each; the
+* first skew runs warm periods more before its counted ones, since the pumps start from an
+* operating point with the pfd off and on one mismatch sample their replica loops took four
+* cycles to settle (note on the static error read over the window)
+Vdiv_a div_a 0 pulse(0 {vdd} {first + skew_a} {edge} {edge} {high} {period} {warm + cycles})
+Vdiv_b div_b div_a pulse(0 {vdd} {first + (warm + cycles)*period + skew_b} {edge} {edge} {high} {period} {cycles})
+Vdiv_c src_div div_b pulse(0 {vdd} {first + (warm + 2*cycles)*period + skew_c} {edge} {edge} {high} {period} {cycles})
 
-* vi 0.6 V
-Vhold0p6 hold0p6 0 dc 0.6
-Rref0p6 src_ref in_ref0p6 100
-Xrefa0p6 in_ref0p6 0 0 vdd vdd mid_ref0p6 sky130_fd_sc_hd__inv_1
-Xrefb0p6 mid_ref0p6 0 0 vdd vdd ref0p6 sky130_fd_sc_hd__inv_2
-Rdiv0p6 src_div in_div0p6 100
-Xdiva0p6 in_div0p6 0 0 vdd vdd mid_div0p6 sky130_fd_sc_hd__inv_1
-Xdivb0p6 mid_div0p6 0 0 vdd vdd div0p6 sky130_fd_sc_hd__inv_2
-Xbias0p6 en ibp0p6 ibi0p6 vbn0p6 vdd 0 bias
-Xpfd0p6 ref0p6 div0p6 pfd_en up0p6 upb0p6 dn0p6 dnb0p6 lu0p6 ld0p6 vdd 0 pfd
-Xcpp0p6 dn0p6 dnb0p6 up0p6 upb0p6 vp0p6 0 0 t0 t1 t2 t3 ibp0p6 vdd 0 cp
-Xcpi0p6 dn0p6 dnb0p6 up0p6 upb0p6 vi0p6 0 0 t0 t1 t2 t3 ibi0p6 vdd 0 cp
-Vmp0p6 vp0p6 hold_p 0
-Vmi0p6 vi0p6 hold0p6 0
+* In lock vi stays inside the window of the vi monitor, whose trips lie from 0.77 to 1.53 V over
+* corners and temperatures; 0.8, 1.2 and 1.5 V span it.
 
-* vi 0.9 V
-Vhold0p9 hold0p9 0 dc 0.9
-Rref0p9 src_ref in_ref0p9 100
-Xrefa0p9 in_ref0p9 0 0 vdd vdd mid_ref0p9 sky130_fd_sc_hd__inv_1
-Xrefb0p9 mid_ref0p9 0 0 vdd vdd ref0p9 sky130_fd_sc_hd__inv_2
-Rdiv0p9 src_div in_div0p9 100
-Xdiva0p9 in_div0p9 0 0 vdd vdd mid_div0p9 sky130_fd_sc_hd__inv_1
-Xdivb0p9 mid_div0p9 0 0 vdd vdd div0p9 sky130_fd_sc_hd__inv_2
-Xbias0p9 en ibp0p9 ibi0p9 vbn0p9 vdd 0 bias
-Xpfd0p9 ref0p9 div0p9 pfd_en up0p9 upb0p9 dn0p9 dnb0p9 lu0p9 ld0p9 vdd 0 pfd
-Xcpp0p9 dn0p9 dnb0p9 up0p9 upb0p9 vp0p9 0 0 t0 t1 t2 t3 ibp0p9 vdd 0 cp
-Xcpi0p9 dn0p9 dnb0p9 up0p9 upb0p9 vi0p9 0 0 t0 t1 t2 t3 ibi0p9 vdd 0 cp
-Vmp0p9 vp0p9 hold_p 0
-Vmi0p9 vi0p9 hold0p9 0
+* vi 0.8 V
+Vhold0p8 hold0p8 0 dc 0.8
+Rref0p8 src_ref in_ref0p8 100
+Xrefa0p8 in_ref0p8 0 0 vdd vdd mid_ref0p8 sky130_fd_sc_hd__inv_1
+Xrefb0p8 mid_ref0p8 0 0 vdd vdd ref0p8 sky130_fd_sc_hd__inv_2
+Rdiv0p8 src_div in_div0p8 100
+Xdiva0p8 in_div0p8 0 0 vdd vdd mid_div0p8 sky130_fd_sc_hd__inv_1
+Xdivb0p8 mid_div0p8 0 0 vdd vdd div0p8 sky130_fd_sc_hd__inv_2
+Xbias0p8 en ibp0p8 ibi0p8 vbn0p8 vdd 0 bias
+Xpfd0p8 ref0p8 div0p8 pfd_en up0p8 upb0p8 dn0p8 dnb0p8 lu0p8 ld0p8 vdd 0 pfd
+Xcpp0p8 dn0p8 dnb0p8 up0p8 upb0p8 vp0p8 0 0 t0 t1 t2 t3 ibp0p8 vdd 0 cp
+Xcpi0p8 dn0p8 dnb0p8 up0p8 upb0p8 vi0p8 0 0 t0 t1 t2 t3 ibi0p8 vdd 0 cp
+Vmp0p8 vp0p8 hold_p 0
+Vmi0p8 vi0p8 hold0p8 0
 
 * vi 1.2 V
 Vhold1p2 hold1p2 0 dc 1.2
@@ -91,6 +82,6 @@ Vmi1p5 vi1p5 hold1p5 0
 
 .control
 run
-wrdata offset.txt i(Vmi0p6) i(Vmp0p6) i(Vmi0p9) i(Vmp0p9) i(Vmi1p2) i(Vmp1p2) i(Vmi1p5) i(Vmp1p5)
+wrdata offset.txt i(Vmi0p8) i(Vmp0p8) i(Vmi1p2) i(Vmp1p2) i(Vmi1p5) i(Vmp1p5)
 .endc
 .end

@@ -125,26 +125,21 @@ def test_cycle_charges_reject_garbled_waveforms():
         pump.cycle_charges(time, bad, 8e-9, 2)
 
 
-def test_settled_charge_extrapolates_a_geometric_approach():
-    final = -0.3e-15
-    cycles = [final + 0.2e-15 * 0.8 ** index for index in range(10)]
-    charge, last = pump.settled_charge(cycles)
-    print("settled", charge, "last", last)
-    assert last == pytest.approx(cycles[-1])
-    assert charge == pytest.approx(final, rel=1e-6)
+def test_settled_charge_takes_the_last_cycle_of_a_settled_pump():
+    cycles = [0.2e-15, 0.2e-15 + 0.01e-15]
+    charge, change = pump.settled_charge(cycles)
+    assert charge == pytest.approx(cycles[-1])
+    assert change == pytest.approx(0.01e-15)
+    assert pump.settled_charge([0.3e-15, -0.2e-15, -0.2e-15]) == (pytest.approx(-0.2e-15), pytest.approx(0.0))
 
 
-def test_settled_charge_never_reports_less_than_the_last_cycle():
-    rising = [0.1e-15, 0.2e-15, 0.25e-15]
-    falling = [0.25e-15, 0.2e-15, 0.1e-15]
-    assert abs(pump.settled_charge(rising)[0]) >= 0.25e-15
-    assert abs(pump.settled_charge(falling)[0]) >= 0.1e-15
-    flat = [0.2e-15] * 4
-    assert pump.settled_charge(flat) == (pytest.approx(0.2e-15), pytest.approx(0.2e-15))
+def test_settled_charge_refuses_a_pump_that_still_moves():
+    with pytest.raises(ValueError, match="still moves"):
+        pump.settled_charge([0.2e-15, 0.2e-15 + 1.1 * pump.SETTLED_FC * 1e-15])
     with pytest.raises(ValueError):
-        pump.settled_charge([1e-15, 2e-15])
+        pump.settled_charge([1e-15])
     with pytest.raises(ValueError):
-        pump.settled_charge([1e-15, float("inf"), 2e-15])
+        pump.settled_charge([1e-15, float("inf")])
 
 
 def test_deck_holds_every_point_pump_and_driver():
@@ -307,23 +302,26 @@ def test_line_zero_rejects_garbled_input():
         pump.line_zero([0.0, 0.0, 0.0], charges)
 
 
-def write_record(folder, integral, proportional, cycles=pump.OFFSET_CYCLES, name="offset", settle=0.0):
+def write_record(folder, integral, proportional, cycles=pump.OFFSET_CYCLES, name="offset", settle=0.0,
+                 warm=pump.OFFSET_WARM_CYCLES):
     """An offset record whose pumps carry the given charges a cycle at each vi and skew.
 
-    Each charge is a 0.3 ns pulse after the ref edge. The first cycle after each
-    step carries settle more, which the reader must leave out.
+    Each charge is a 0.3 ns pulse after the ref edge. The warm cycles before the first
+    skew's and the first cycle after each step carry settle more, which the reader must leave out.
     """
     period = pump.PERIOD_NS * 1e-9
     start = (pump.FIRST_EDGE_NS - pump.WINDOW_LEAD_NS) * 1e-9
-    count = len(pump.OFFSET_SKEWS_PS) * cycles
+    count = warm + len(pump.OFFSET_SKEWS_PS) * cycles
     time = numpy.linspace(0.0, start + count * period + 0.1e-9, 40001)
     cycle = numpy.floor((time - start) / period).astype(int).clip(0, count - 1)
+    counted = (cycle - warm).clip(0, None)
+    unsettled = (cycle < warm) | (counted % cycles == 0)
     phase = (time - pump.FIRST_EDGE_NS * 1e-9) % period
     pulse = (phase > 0.1e-9) & (phase < 0.4e-9) & (time > start)
     columns = []
     for volts in pump.VI_POINTS_V:
         for table in (integral, proportional):
-            charge = numpy.asarray(table[volts])[cycle // cycles] + settle * (cycle % cycles == 0)
+            charge = numpy.asarray(table[volts])[counted // cycles] + settle * unsettled * (1 + cycle)
             columns += [time, charge / 0.3e-9 * pulse]
     rows = numpy.column_stack(columns)
     numpy.savetxt(folder / f"{name}.txt", rows)
@@ -388,10 +386,12 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
     assert f"wrdata offset.txt {meters}" in deck
     print("the seed follows the cells, the skews are filled in seconds")
     assert lines[1:4] == [".include header.spice", ".include cells.spice", ".options seed=3"]
-    assert ".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=4 period=8e-09 first=1.5e-09 lead=1e-09" in lines
+    assert ".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=3 warm=2 period=8e-09 first=1.5e-09 lead=1e-09" in lines
     assert ".options seed" not in pump.offset_deck("header.spice", "cells.spice")
-    print("each divider source carries its own cycles, the third starts two runs of cycles late")
-    assert "{first + 2*cycles*period + skew_c} {edge} {edge} {high} {period} {cycles})" in deck
+    print("each divider source carries its own cycles, the first warm cycles more, the third starts two runs late")
+    assert "{first + skew_a} {edge} {edge} {high} {period} {warm + cycles})" in deck
+    assert "{first + (warm + 2*cycles)*period + skew_c} {edge} {edge} {high} {period} {cycles})" in deck
+    assert "stop={first - lead + (warm + 3*cycles)*period + 0.1n}" in deck
     assert "1.8" not in deck and ".option method=trap xmu=0.4" in deck
     with pytest.raises(ValueError):
         pump.offset_deck("header.spice", "cells.spice", skews=(-60.0, 30.0))
@@ -399,7 +399,7 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
 
 def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path):
     skews = numpy.asarray(pump.OFFSET_SKEWS_PS)
-    roots = dict(zip(pump.VI_POINTS_V, [3.0, -21.0, 12.0, 20.0]))
+    roots = dict(zip(pump.VI_POINTS_V, [3.0, -21.0, 12.0]))
     integral = {volts: SLOPE * (skews - root) for volts, root in roots.items()}
     proportional = {volts: 2 * SLOPE * (skews - roots[volts] - 5.0) for volts in pump.VI_POINTS_V}
 
@@ -415,7 +415,7 @@ def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path
         assert fits[volts]["proportional"] == pytest.approx(-2 * SLOPE * 5.0, rel=0.03)
     result = pump.evaluate_offsets(fits)
     assert result["static_error_ps"] == pytest.approx(21.0, abs=0.3)
-    assert result["ii_static_error_0p9_ps"] == pytest.approx(-21.0, abs=0.3)
+    assert result["ii_static_error_1p2_ps"] == pytest.approx(-21.0, abs=0.3)
     assert result["ii_slope_1p2_ua"] == pytest.approx(12.0, rel=0.02)
 
     print("a rising line at 1.2 V fails and names its vi")
@@ -433,7 +433,7 @@ def test_static_error_is_the_worst_root_in_either_order():
         assert result["static_error_ps"] == pytest.approx(21.0)
         assert min(result[f"ii_static_error_{pump.label(volts)}_ps"] for volts in pump.VI_POINTS_V) == -21.0
     with pytest.raises(KeyError):
-        pump.evaluate_offsets({0.6: fits[0.6]})
+        pump.evaluate_offsets({0.8: fits[0.8]})
 
 
 def test_extra_cells_add_only_what_the_netlist_lacks(tmp_path):

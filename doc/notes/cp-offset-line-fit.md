@@ -1,6 +1,6 @@
 # Static phase error from one offset deck and a line fit
 
-The pump bench finds the static phase error behind the pfd in one transient, the plain deck `benches/pump_offset.sp`. Each held vi (0.6, 0.9, 1.2 and 1.5 V) has its own bias cell, pfd and pump pair, and one divider clock lags the reference by -60, 0 and +30 ps for four cycles each. The bench leaves out the first cycle after each step, takes the settled charge of the other three, and fits a least-squares line of the integral pump's charge against skew at each vi. The zero of that line is the static error at that vi, and the proportional pump's charge is read from its own line at the same skew. The deck replaces two rounds of a secant search (skews 0 and +30 ps, then a refine round around each zero), which took about 1.5 CPU minutes a round. A mismatch sample, which runs the offset deck alone, now takes 1.5 to 1.9 CPU minutes.
+The pump bench finds the static phase error behind the pfd in one transient, the plain deck `benches/pump_offset.sp`. Each held vi has its own bias cell, pfd and pump pair, and one divider clock lags the reference by -60, 0 and +30 ps for a few cycles each. When this fit was made the deck held vi at 0.6, 0.9, 1.2 and 1.5 V for four cycles a skew, and the bench took the settled charge of the three after the first; it now holds 0.8, 1.2 and 1.5 V for three cycles a skew, with two warm cycles before the first (note on the static error read over the window). The bench fits a least-squares line of the integral pump's charge against skew at each vi. The zero of that line is the static error at that vi, and the proportional pump's charge is read from its own line at the same skew. The deck replaces two rounds of a secant search (skews 0 and +30 ps, then a refine round around each zero), which took about 1.5 CPU minutes a round. A mismatch sample, which runs the offset deck alone, now takes 1.5 to 1.9 CPU minutes.
 
 A fit is refused, and the bench exits non-zero with the vi named, when the line rises as div lags further, when its zero lies more than 5 ps outside -60 to +30 ps, or when its worst residual exceeds 5% of the charge span that the line covers over the skews. A missing, short or garbled record of the deck fails in the same way.
 

@@ -1,0 +1,62 @@
+# Static phase error read over the window, three cycles a skew
+
+The offset deck held vi at 0.6, 0.9, 1.2 and 1.5 V and ran four cycles at each skew. In lock vi
+now stays inside the vi monitor's window, so points below it measured an error that no locked
+loop sees: the worst sample of the CI run of fb6a2b3, sample 4, gave 64.3 ps at vi 0.6 V. The
+monitor's trips, read in the drift bench's filter deck in the same run (V):
+
+| Corner | bottom at 125, 27, -40 C | top at 125, 27, -40 C |
+|---|---|---|
+| tt | 0.792, 0.891, 0.968 | 1.396, 1.457, 1.506 |
+| ss | 0.818, 0.916, 0.994 | 1.367, 1.428, 1.477 |
+| ff | 0.769, 0.866, 0.943 | 1.426, 1.488, 1.535 |
+
+The window spans 0.77 to 1.53 V over corners and temperatures, so the deck now holds vi at 0.8, 1.2
+and 1.5 V, one instance of the bias cell, pfd and both pumps each.
+
+## Fewer cycles, with the settling checked
+
+The deck's cost goes with its instances and cycles, and a mismatch sample runs it alone. Each skew
+now runs three cycles: the first after a step is left out as before, and the other two must agree
+within 0.05 fC (0.55 ps of skew on the 90 uA slope), or the bench refuses the record and names it.
+The charge is the last cycle's; the geometric extrapolation over three cycles that the reader used
+before is gone.
+
+The first run of that deck (pump bench at tt with four samples, outside CI, on the tree after
+c37ccad) refused sample 2: its first skew moved by 0.0512 fC from its second to its third cycle.
+The same sample's deck run again with five cycles a skew gave, for the integral pump at vi 0.8 V
+(fC a cycle):
+
+| Skew | cycles 1 to 5 |
+|---|---|
+| -60 ps, first in the deck | 2.3735, 2.3857, 2.4369, 2.5685, 2.5670 |
+| 0 ps | -2.9377, -2.6825, -2.6831, -2.6830, -2.6824 |
+| +30 ps | -5.2599, -5.2616, -5.2616, -5.2609, -5.2600 |
+
+Every pump of that sample showed the same: the first skew rose by 0.13 to 0.19 fC over its first
+four cycles and then held, while the later skews settled within a cycle of their step. The pumps
+start from an operating point with the pfd off, and their replica loops take that long to reach
+their pulsing state on this draw; later steps start from a pulsing state. The first skew therefore
+runs two warm cycles before its three counted ones, eleven cycles in all against twelve in the
+four-cycle deck, with three instances in place of four.
+
+In the five-cycle run the integral pump at vi 1.5 V still moved by 0.02 fC a cycle at +30 ps
+(-4.4918 to -4.5639 fC over five cycles), inside the limit; from the third cycle to the fifth
+that is 0.04 fC, 0.4 ps of skew at that one point of the line.
+
+## Run with the warm cycles
+
+Pump bench at tt with four samples, outside CI, on the tree of this change, every sample finished
+and none was refused (ps, div after ref; a negative zero is div ahead):
+
+| Run | vi 0.8 V | vi 1.2 V | vi 1.5 V | CPU minutes |
+|---|---|---|---|---|
+| nominal | -8.2 | -3.3 | -7.0 | 2.61 with the DC decks |
+| sample 1 | -30.6 | -0.4 | +8.1 | 2.07 |
+| sample 2 | -30.6 | -12.0 | -17.7 | 2.29 |
+| sample 3 | -10.2 | -39.4 | -5.5 | 2.05 |
+| sample 4 | +43.3 | +20.4 | -18.9 | 3.24, a second deck around the zero at 0.8 V |
+
+Sample 4 still misses the specification's 40 ps, at vi 0.8 V. The five decks ran side by side;
+sample 2's deck alone took 75 s against 137 s beside the others, so the CPU minutes of a run
+depend on what runs with it.
