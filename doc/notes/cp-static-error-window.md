@@ -60,3 +60,8 @@ and none was refused (ps, div after ref; a negative zero is div ahead):
 Sample 4 still misses the specification's 40 ps, at vi 0.8 V. The five decks ran side by side;
 sample 2's deck alone took 75 s against 137 s beside the others, so the CPU minutes of a run
 depend on what runs with it.
+
+The nominal pump at ss and ff on the same tree (outside CI, no samples) finished without a refused
+record: zeros at vi 0.8, 1.2 and 1.5 V of +1.1, +4.0 and -10.2 ps at ss and -4.8, -16.0 and -3.6 ps
+at ff, 2.28 and 2.39 CPU minutes with the DC decks. The worst residual, 0.383 fC at ff and 1.2 V,
+is 3.8% of the charge span that the line covers, as in the note on the line fit.

@@ -35,3 +35,8 @@ place of 3.81.
 Why the integral pump's charge falls pulse after pulse, while its twin on the proportional
 reference does not, has not been traced; its bias reference is the constant-gm core, and a node
 there that moves with the pulses is the first place to look.
+
+The block tables in tests/cases and the trim table centred on the tt one were generated with the
+old deck and have not been regenerated. Centred on the blocks of the model bench at tt with the new
+deck (outside CI, on the tree of this change), the trim table would move one threshold, the sixth,
+from 107 to 106.
