@@ -44,8 +44,10 @@ OFFSET_CYCLES = 3
 # Periods at the first skew before its counted ones: the pumps start with the pfd off, and on one
 # mismatch sample at tt their replica loops took four cycles to settle (note on the static error read over the window).
 OFFSET_WARM_CYCLES = 2
-# 0.05 fC is 0.55 ps of skew on the 90 uA slope of the charge.
-SETTLED_FC = 0.05
+# 0.1 fC is 1.1 ps of skew on the 90 uA slope of the charge. The integration alone moves a
+# cycle's charge by up to about 0.05 fC at the deck's 25 ps step and 0.1 fC at 12.5 ps, so a
+# tighter limit refuses settled pumps (note on the static error read over the window).
+SETTLED_FC = 0.1
 # The middle skew is 0 ps because div leading ref by 10 to 21 ps has stalled the deck, plain
 # trapezoidal steps at tt and damped ones at ss (notes on the stalled offset deck).
 OFFSET_SKEWS_PS = (-60.0, 0.0, 30.0)
@@ -880,6 +882,9 @@ def main():
         result = measure(args.corner, args.seed)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"pump: FAILED: {error}", file=sys.stderr)
+        # a failed run still spent its CPU time, which the sign-off's sum must count
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.6g}", flush=True)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -73,7 +73,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - Complementary input pairs covering 0.3 to 1.5 V at every corner.
      - ``pump`` bench at tt, ss and ff: up and down currents against the output from 0.3 to 1.5 V, and
-       the static phase error at vi = 0.6, 0.9, 1.2 and 1.5 V.
+       the static phase error at vi = 0.8, 1.2 and 1.5 V, which span the vi monitor's window at every
+       corner and temperature (note on the static error read over the window).
    * - 7
      - At ff and 125 C the poly resistor is 0.68 of typical, and with Ki at twice its average the phase
        margin fell to 52.8 degrees.

@@ -18,7 +18,8 @@ and 1.5 V, one instance of the bias cell, pfd and both pumps each.
 
 The deck's cost goes with its instances and cycles, and a mismatch sample runs it alone. Each skew
 now runs three cycles: the first after a step is left out as before, and the other two must agree
-within 0.05 fC (0.55 ps of skew on the 90 uA slope), or the bench refuses the record and names it.
+within a limit, or the bench refuses the record and names it. The limit was 0.05 fC (0.55 ps of skew
+on the 90 uA slope) at first and is now 0.1 fC (below).
 The charge is the last cycle's; the geometric extrapolation over three cycles that the reader used
 before is gone.
 
@@ -65,3 +66,20 @@ The nominal pump at ss and ff on the same tree (outside CI, no samples) finished
 record: zeros at vi 0.8, 1.2 and 1.5 V of +1.1, +4.0 and -10.2 ps at ss and -4.8, -16.0 and -3.6 ps
 at ff, 2.28 and 2.39 CPU minutes with the DC decks. The worst residual, 0.383 fC at ff and 1.2 V,
 is 3.8% of the charge span that the line covers, as in the note on the line fit.
+
+## The settling limit and the integration
+
+In the CI run of 8b2c2b2 the bench refused mismatch sample 7 at tt: the integral pump at vi 1.2 V
+moved by +0.0527 fC from its fourth counted cycle to its fifth at the first skew. Every instance of
+that sample moved alike in that cycle (+0.033 to +0.053 fC), so the cause is common to the deck, not
+one pump. The same deck with a step of at most 12.5 ps in place of 25 ps held that skew flat
+(3.9130, 3.9135 fC at vi 0.8 V), but its charges lay 0.2 to 0.3 fC above those at 25 ps and its +30
+ps skew moved by up to 0.1 fC a cycle (-3.8413, -3.7502, -3.8522 fC). The integration alone thus
+moves a cycle's charge by about 0.05 fC at 25 ps and 0.1 fC at 12.5 ps, as the 2.5 ps by which
+integration settings move a zero suggested (note on the stalled offset deck at ss). Over the other
+twelve records of that CI run (nominal tt, ss, ff and samples 1 to 10 but 7), the kept cycles agreed
+within 0.0146 fC (sample 8) and mostly within 0.008 fC.
+
+The limit is therefore 0.1 fC, 1.1 ps of skew. It still refuses a pump that moves like sample 2's
+first skew before the warm cycles (0.132 fC from its third cycle to its fourth). Read with it, sample
+7's record of that run gives zeros of -14.7, -0.7 and -25.8 ps at vi 0.8, 1.2 and 1.5 V.
