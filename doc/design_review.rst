@@ -293,11 +293,14 @@ the entry says so and the item stands in ``signoff/pending``.
        refuses a fit that rises, misses the skews or bends (note on the line fit of the offset). A
        mismatch sample takes 1.5 to 1.9 CPU minutes against 3.1 to 4.6. The model bench measures the
        blocks at its corner alone, 2.6 to 2.9 CPU minutes a corner against about 12, so the Cp fault reruns a short
-       bench; the temperature measurements go to the drift bench (case 33).
+       bench; the temperature measurements go to the drift bench (case 33). The offset deck reads vi
+       at 0.8, 1.2 and 1.5 V over the monitor's window, three cycles a skew with a settling check, and
+       the pulse-gain deck reads one pulse a train (notes on the static error read over the window and
+       on the pulse-gain run length).
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
-       d2e21eb against 180. With the drift bench and the whole loop run past its undershoot the sum is
-       206.8 in the CI run of fb6a2b3, over the 180, and the overrun stands in ``signoff/pending`` (note
-       on the sign-off's CPU time).
+       d2e21eb against 180. With the drift bench and the whole loop run past its undershoot the sum was
+       206.8 in the CI run of fb6a2b3; after the two deck cuts it is 163.5 in the CI run of 85938ce,
+       planted faults included (note on the sign-off's CPU time).
    * - 32
      - (R22) The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
        at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,

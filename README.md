@@ -55,7 +55,7 @@ The oscillator core is simulated as extracted from its layout (Magic's capacitan
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision fb6a2b3 on eight cores, and the
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 85938ce on eight cores, and the
 rows marked extracted come from the extracted core. Bench runs are `signoff sim signoff/lacus.toml
 BENCH --corner C` or the bench script itself with `--corner C`.
 
@@ -68,18 +68,18 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml`) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
 | Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
-| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.84 to 2.98 | 2.93 to 3.05 | `model` bench, model on the extracted core |
-| Phase margin after trim | at least 55 deg | 66.9 | 70.6 | 63.9 | `model` bench, model on the extracted core |
+| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.83 to 2.97 | 2.93 to 3.05 | `model` bench, model on the extracted core |
+| Phase margin after trim | at least 55 deg | 66.8 | 70.6 | 63.9 | `model` bench, model on the extracted core |
 | Lock from cold start | at most 10 us | 8.77 | 9.08 | 8.76 | `model` bench, model on the extracted core |
 | Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
 | Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench, model on the extracted core |
 | Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss by 0.1 mV at the window's bottom |
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
-| Static phase error, pfd and both pumps, no mismatch | at most 40 ps | 13.1 | 10.3 | 16.1 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 19.2 to 64.3, 3 over | | | `pump` bench, schematic, **unmet** |
+| Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic |
+| Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet** |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 35.1 | 12.6 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 2.7 | 4.3 | 5.3 | `loop` bench, model and fitted run |
+| Model against the settling run, phase-step response | at most 20% | 2.8 | 4.7 | 5.3 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
 | Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core |
 | Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 24.3 | | | `whole` bench, extracted core |
@@ -96,8 +96,10 @@ the peak at ff at 1.924 V (note on the range and stress of the extracted core). 
 is from `signoff run signoff/vco_core.toml` in the same CI run.
 
 Two measured rows are unmet, and the rows whose benches are not built are not measured. Each stands
-in `signoff/pending` with its reason. Three of ten mismatch samples give 45.6, 44.0 and 64.3 ps of
-static phase error and the other seven 19.2 to 29.5 ps. The pump's own up and down currents agree
+in `signoff/pending` with its reason. One of ten mismatch samples, sample 4, gives 43.3 ps of static
+phase error at vi 0.8 V and the other nine 8.3 to 39.4 ps; each sample reads vi at 0.8, 1.2 and 1.5 V,
+which span the vi monitor's window at every corner and temperature (note on the static error read
+over the window). The pump's own up and down currents agree
 within 0.001% at tt without mismatch, and in the review of the calibrated loop the worst instance of the
 earlier pump had its dn path about 55 ps slower than its up path, so the pfd's output paths are to
 be sized for matching next. The drift rows read the `drift` bench, which measures the blocks at -40,
@@ -106,12 +108,12 @@ be sized for matching next. The drift rows read the `drift` bench, which measure
 below the monitor's bottom trip, so the lock-held row reads 0 there after two recorded attempts
 (note on the ramp at ss reaching the window's bottom). The jitter, spur and flow rows are not built.
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 206.8 minutes in the
-CI run of fb6a2b3 (177.1 in the benches, 29.1 in the faults, 0.6 for the drawn core), over the
-project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same run took 48
-minutes of wall time on eight cores. The drift bench (45.5 minutes over three corners) is new since
-the 94.6 minutes of d2e21eb, and the whole bench runs on past its undershoot. The overrun stands in
-`signoff/pending` (note on the sign-off's CPU time).
+The sign-off's CPU time, summed over benches, corners and planted faults, was 163.5 minutes in the
+CI run of 85938ce (143.1 in the benches, 19.9 in the faults, 0.5 for the drawn core), inside the
+project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same run took 41
+minutes of wall time on eight cores. It was 206.8 minutes in the CI run of fb6a2b3: since then the
+pump's offset deck reads three vi points over the monitor's window with three cycles a skew, and
+the pulse-gain deck reads one pulse a train (note on the sign-off's CPU time).
 
 The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
 1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.64 pF (of which the filter's
@@ -132,7 +134,7 @@ at their state in oscillation. From a 300 ps phase error the error falls through
 -50 ps, where it holds for about 130 ns while the loop tracks the tank's slow drift after its start,
 and then comes back inside 40 ps. The run stops one check after the error has stayed inside for ten
 cycles, at 0.60 us, and printed 24.3 ps, the largest error over the last ten reference cycles, in
-25.5 CPU minutes. That figure is read on a tail that is still moving, so it is not a static error.
+25.1 CPU minutes. That figure is read on a tail that is still moving, so it is not a static error.
 A copy of the same bench of c9da254 without its early stops, held to its full 125 cycles outside CI,
 ended at -8.5 ps, steady to 0.5 ps (note on
 the plateau of the whole loop's error). The settling run stops at its first check with the lock

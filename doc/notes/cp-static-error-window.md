@@ -83,3 +83,8 @@ within 0.0146 fC (sample 8) and mostly within 0.008 fC.
 The limit is therefore 0.1 fC, 1.1 ps of skew. It still refuses a pump that moves like sample 2's
 first skew before the warm cycles (0.132 fC from its third cycle to its fourth). Read with it, sample
 7's record of that run gives zeros of -14.7, -0.7 and -25.8 ps at vi 0.8, 1.2 and 1.5 V.
+
+In the CI run of 85938ce, with the 0.1 fC limit, every record was read: the nominal pump gave 8.2,
+10.2 and 16.0 ps at tt, ss and ff, and the ten samples at tt 8.3 to 43.3 ps, sample 4 over the
+specification's 40 ps at vi 0.8 V and sample 3 next at 39.4 ps at vi 1.2 V. The samples took 1.1 to
+1.8 CPU minutes each, and sample 4, with its second deck, 3.0.

@@ -47,3 +47,36 @@ gains once a corner if they hold over temperature, as the model bench's 1.273 to
 27 C, ss and 125 C and ff and -40 C suggest, which would save about 6 CPU minutes. The whole bench
 could start from a tank already in its steady state, whose slow drift now holds the error outside
 40 ps for about 130 ns.
+
+## Cuts made, and the sum after them
+
+Two decks were cut, each with its figures checked (notes on the static error read over the window
+and on the pulse-gain run length). The offset deck of the pump bench holds vi at 0.8, 1.2 and 1.5 V,
+which span the vi monitor's window, in place of four points from 0.6 V, and runs three cycles a skew
+with two warm cycles before the first in place of four, with the last two cycles checked to agree.
+The pulse-gain deck runs 14.5 ns a train in place of 48 ns and reads the second pulse.
+
+The CI run of 85938ce summed 163.5 CPU minutes, against 180, in 41 minutes of wall time on eight
+cores:
+
+| Part | CPU minutes |
+|---|---|
+| drift bench, three corners | 31.6 |
+| pump bench, three corners and ten mismatch samples at tt | 23.9 (16.5 in the samples) |
+| loop bench, three corners | 41.6 |
+| whole bench at tt | 25.1 |
+| model bench, three corners | 10.0 |
+| vco bench, three corners | 10.4 |
+| fit and logic benches | 0.5 |
+| Cp fault (model bench at three corners) | 9.3 |
+| bank fault (vco bench at three corners) | 9.8 |
+| logic fault | 0.8 |
+| drawn core's configuration | 0.5 |
+
+The CI run of 8b2c2b2, one revision before, summed 162.6 without the mismatch sample that its
+settling limit refused (note on the static error read over the window). The parts that the two cuts
+do not touch moved between runs as well: the drift bench read 45.5 in the run of fb6a2b3 and 31.6
+here, of which the pulse deck's three runs a corner explain about 4 to 6, and the bank fault's vco reruns
+13.2 and 9.8 on an unchanged bench. A bench's CPU time depends on what runs beside it: one offset
+deck took 75 s alone and 137 s beside four others, and five copies of it run at once took 87 to
+100 s each. The sum of one CI run is therefore known to about ten percent.
