@@ -42,7 +42,7 @@ WINDOW_LEAD_NS = 1.0
 # (note on the static phase error from one offset deck).
 OFFSET_CYCLES = 3
 # Periods at the first skew before its counted ones: the pumps start with the pfd off, and on one
-# mismatch sample at tt their replica loops took four cycles to settle (note on the static error read over the window).
+# mismatch sample at tt the first skew took four cycles to settle (note on the static error read over the window).
 OFFSET_WARM_CYCLES = 2
 # 0.1 fC is 1.1 ps of skew on the 90 uA slope of the charge. The integration alone moves a
 # cycle's charge by up to about 0.05 fC at the deck's 25 ps step and 0.1 fC at 12.5 ps, so a

@@ -21,8 +21,8 @@ Vref src_ref 0 pulse(0 {vdd} {first} {edge} {edge} {high} {period})
 
 * divider clock, after the reference by skew_a, skew_b and skew_c for cycles periods each; the
 * first skew runs warm periods more before its counted ones, since the pumps start from an
-* operating point with the pfd off and on one mismatch sample their replica loops took four
-* cycles to settle (note on the static error read over the window)
+* operating point with the pfd off and on one mismatch sample the first skew took four cycles
+* to settle (note on the static error read over the window)
 Vdiv_a div_a 0 pulse(0 {vdd} {first + skew_a} {edge} {edge} {high} {period} {warm + cycles})
 Vdiv_b div_b div_a pulse(0 {vdd} {first + (warm + cycles)*period + skew_b} {edge} {edge} {high} {period} {cycles})
 Vdiv_c src_div div_b pulse(0 {vdd} {first + (warm + 2*cycles)*period + skew_c} {edge} {edge} {high} {period} {cycles})

@@ -291,7 +291,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - medium
      - The pump bench finds each zero from one plain deck at -60, 0 and +30 ps and a line fit, and
        refuses a fit that rises, misses the skews or bends (note on the line fit of the offset). A
-       mismatch sample takes 1.5 to 1.9 CPU minutes against 3.1 to 4.6. The model bench measures the
+       mismatch sample took 1.5 to 1.9 CPU minutes against 3.1 to 4.6, and with the deck over the window
+       1.1 to 1.8 (3.0 with a second deck) in the CI run of 85938ce. The model bench measures the
        blocks at its corner alone, 2.6 to 2.9 CPU minutes a corner against about 12, so the Cp fault reruns a short
        bench; the temperature measurements go to the drift bench (case 33). The offset deck reads vi
        at 0.8, 1.2 and 1.5 V over the monitor's window, three cycles a skew with a settling check, and

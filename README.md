@@ -182,7 +182,10 @@ the `tuning.csv` of the sign-off run's vco bench at tt), the lock transient of t
 loop at tt (`doc/plots/lock_tt.png`, by `benches/plot_lock.py`), the model against that run
 (`doc/plots/model_step_tt.png`, by `benches/plot_model.py`), both from the records of the sign-off
 run's whole bench, and the layout of the core (`doc/plots/vco_core_layout.png`) are the project's
-plots.
+plots. The three bench plots were drawn from the CI run of fb6a2b3 and were not redrawn. The vco
+and whole benches print the same figures to the digits quoted in the run of 85938ce (24.3 ps,
+14.8 mW, 15.0% for the whole loop), but the model trace of the step plot carries the pulse gains of
+the earlier pulse deck, up to 0.5% apart from those of 85938ce (note on the pulse-gain run length).
 
 ## Using it
 

@@ -23,8 +23,8 @@ on the 90 uA slope) at first and is now 0.1 fC (below).
 The charge is the last cycle's; the geometric extrapolation over three cycles that the reader used
 before is gone.
 
-The first run of that deck (pump bench at tt with four samples, outside CI, on the tree after
-c37ccad) refused sample 2: its first skew moved by 0.0512 fC from its second to its third cycle.
+The first run of that deck (pump bench at tt with four samples, outside CI, on c37ccad with the
+three-cycle deck and no warm cycles) refused sample 2: its first skew moved by 0.0512 fC from its second to its third cycle.
 The same sample's deck run again with five cycles a skew gave, for the integral pump at vi 0.8 V
 (fC a cycle):
 
@@ -35,9 +35,10 @@ The same sample's deck run again with five cycles a skew gave, for the integral 
 | +30 ps | -5.2599, -5.2616, -5.2616, -5.2609, -5.2600 |
 
 Every pump of that sample showed the same: the first skew rose by 0.13 to 0.19 fC over its first
-four cycles and then held, while the later skews settled within a cycle of their step. The pumps
-start from an operating point with the pfd off, and their replica loops take that long to reach
-their pulsing state on this draw; later steps start from a pulsing state. The first skew therefore
+four cycles and then held, while the later skews settled within a cycle of their step. Only the
+first skew starts from an operating point with the pfd off; later steps start from a pulsing state.
+Which node of the pumps or the bias takes those four cycles, and how much of the rise the integration
+itself adds (see the last section), has not been traced. The first skew therefore
 runs two warm cycles before its three counted ones, eleven cycles in all against twelve in the
 four-cycle deck, with three instances in place of four.
 
@@ -47,7 +48,7 @@ that is 0.04 fC, 0.4 ps of skew at that one point of the line.
 
 ## Run with the warm cycles
 
-Pump bench at tt with four samples, outside CI, on the tree of this change, every sample finished
+Pump bench at tt with four samples, outside CI, on 6bf3c82 (settling limit 0.05 fC), every sample finished
 and none was refused (ps, div after ref; a negative zero is div ahead):
 
 | Run | vi 0.8 V | vi 1.2 V | vi 1.5 V | CPU minutes |
@@ -62,7 +63,7 @@ Sample 4 still misses the specification's 40 ps, at vi 0.8 V. The five decks ran
 sample 2's deck alone took 75 s against 137 s beside the others, so the CPU minutes of a run
 depend on what runs with it.
 
-The nominal pump at ss and ff on the same tree (outside CI, no samples) finished without a refused
+The nominal pump at ss and ff on 6bf3c82 (outside CI, no samples) finished without a refused
 record: zeros at vi 0.8, 1.2 and 1.5 V of +1.1, +4.0 and -10.2 ps at ss and -4.8, -16.0 and -3.6 ps
 at ff, 2.28 and 2.39 CPU minutes with the DC decks. The worst residual, 0.383 fC at ff and 1.2 V,
 is 3.8% of the charge span that the line covers, as in the note on the line fit.

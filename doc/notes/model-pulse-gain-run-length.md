@@ -5,7 +5,7 @@ and 340 ps of both signs, and took 62 s at tt. It ran 48 ns a train and averaged
 It runs in every block measurement (the model bench, the drift bench at three temperatures, the Cp
 fault) and in the loop and whole benches, 19 times in a sign-off, so it cost about 20 CPU minutes.
 
-The deck that the loop bench wrote at tt (outside CI, on the tree after c37ccad) was run once to
+The deck that the loop bench wrote at tt (outside CI, with the pulse deck of 6bf3c82) was run once to
 48 ns with the charge of every pulse printed (fC, pulses 1 to 6, each from the middle of the cycle
 before it to the middle of the cycle after it):
 
@@ -38,5 +38,5 @@ there that moves with the pulses is the first place to look.
 
 The block tables in tests/cases and the trim table centred on the tt one were generated with the
 old deck and have not been regenerated. Centred on the blocks of the model bench at tt with the new
-deck (outside CI, on the tree of this change), the trim table would move one threshold, the sixth,
+deck (outside CI, with the pulse deck of 6bf3c82), the trim table would move one threshold, the sixth,
 from 107 to 106.
