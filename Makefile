@@ -2,50 +2,143 @@
 
 CORNER ?= tt
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+# KLayout's interpreter, which layout/plot.py renders with
+export PYTHON_EXE ?= python3
+# one thread for numpy, as in the sign-off's own runs
+export OPENBLAS_NUM_THREADS ?= 1
+
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all loop calibrate vco core vco-fit model logic layout extract layout-plot datasheet plots tables test pytest signoff clean
+# the drawn core's extraction with merged fingers, as signoff/lacus.toml names it
+MERGED := build/merged/vco_core.spice
+EXTRACTION_SOURCES := layout/vco_core.py layout/merge.py signoff/vco_core.toml
+
+.PHONY: all help loop calibrate vco core vco-fit model logic layout extract layout-plot datasheet plots tables \
+	test pytest signoff clean
 
 all: tables extract
+
+# check the corner, the kit and the simulators before a bench goal builds or runs anything
+CORNER_GOALS := loop vco core model
+SPICE_GOALS := $(CORNER_GOALS) calibrate vco-fit tables all
+LOGIC_GOALS := model logic calibrate
+goals := $(or $(MAKECMDGOALS),all)
+setup_arguments := $(if $(filter $(CORNER_GOALS),$(goals)),--corner $(CORNER)) \
+	$(if $(filter $(SPICE_GOALS),$(goals)),--tool ngspice,--no-kit) \
+	$(if $(filter $(LOGIC_GOALS),$(goals)),--tool iverilog)
+ifneq ($(filter $(SPICE_GOALS) $(LOGIC_GOALS),$(goals)),)
+setup_error := $(shell $(PYTHON) -m lacus.bench $(setup_arguments) 2>&1 >/dev/null)
+ifneq ($(setup_error),)
+$(error $(setup_error))
+endif
+endif
+
+need_signoff = $(if $(shell command -v signoff),,$(error signoff is not on PATH, and $(1) needs it: install the sign-off command or add its folder to PATH))
+
+define HELP_TEXT
+LACUS targets. CORNER is tt, ss, ff, sf or fs, tt unless given. Times are CPU time at tt on one
+core, from the make run named in each line on the working tree of 2026-12-24 on 22a7417, unless
+the line names a CI run.
+
+  make loop         whole transistor loop on the extracted core, model against it
+                    23.5 CPU minutes, 23.9 wall minutes (make loop)
+  make vco          oscillator bench: range, band overlap, gains and stress
+                    3.5 CPU minutes (make vco)
+  make core         drawn core's range in its end bands
+                    0.2 CPU minutes (make core)
+  make model        logic bench, then the block parameters and the loop model's rows
+                    about 3.5 CPU minutes (10.0 for the model bench at three corners in the CI run
+                    of 85938ce), plus the logic bench
+  make logic        lacus_ctrl in Icarus around the model, at the tt, ss and ff block parameters
+                    0.3 CPU minutes (make logic)
+  make vco-fit      oscillator equations refitted to ngspice over pair width and coil, at tt
+                    0.2 CPU minutes (make vco-fit)
+  make calibrate    band and gain counts on the transistor top level through lacus_ctrl, at tt
+                    about 3 CPU hours (176.8 CPU minutes over its three runs of revision 2da9135,
+                    schematic core)
+  make tables       gm/ID tables of the kit's nfet at tt, ss and ff
+                    5 CPU seconds (make tables)
+  make layout       draws the oscillator core (build/gds/vco_core.gds)
+                    under 1 CPU second (make layout)
+  make extract      draws the core, extracts it with signoff and merges its fingers
+                    into $(MERGED), 2 CPU seconds (make extract)
+  make layout-plot  draws doc/plots/vco_core_layout.png with KLayout ($$PYTHON_EXE needs klayout)
+                    2 CPU seconds with the layout (make layout-plot)
+  make plots        redraws every plot from the sign-off run's records and the drawn core
+                    (SIGNOFF_RUN=DIR for another run's build/signoff/lacus), a few CPU seconds
+  make pytest       the tests in tests/
+                    35 CPU seconds (make pytest)
+  make signoff      signoff run on each configuration in signoff/
+                    163.5 CPU minutes, 41 wall minutes on eight cores (CI run of 85938ce)
+  make test         pytest, then signoff
+                    the sum of make pytest and make signoff
+  make all          gm/ID tables and the extraction, as CI builds before make test
+                    7 CPU seconds (make tables and make extract)
+  make datasheet    not built yet; exits with a message
+  make clean        removes build/
+  make help         this list
+
+make loop, vco, core, model and calibrate extract the core first when its extraction is
+missing or older than the layout scripts.
+endef
+
+help:
+	$(info $(HELP_TEXT))
+	@:
 
 tables:
 	$(PYTHON) -m lacus.gmid
 
-loop:
+# bench runs at one corner, on the drawn core's extraction
+loop: $(MERGED)
 	$(PYTHON) benches/loop.py whole --corner $(CORNER)
 
-vco:
+vco: $(MERGED)
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 
-core:
+core: $(MERGED)
 	$(PYTHON) benches/core.py --corner $(CORNER)
 
-# band and gain counts on the transistor top level through lacus_ctrl, at tt (about 3 CPU hours)
-calibrate:
-	$(PYTHON) benches/calibrate.py
-
-model: logic
+model: $(MERGED) logic
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# band and gain counts on the transistor top level through lacus_ctrl, at tt (about 3 CPU hours)
+calibrate: $(MERGED)
+	$(PYTHON) benches/calibrate.py
 
 logic:
 	$(PYTHON) benches/logic.py
 
-plots:
-	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_lock.py
+# sign-off folder whose bench records make plots reads
+SIGNOFF_RUN ?= build/signoff/lacus
+
+plots: layout
+	$(PYTHON) benches/plot_tuning.py --signoff $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_lock.py --signoff $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_lock.py --bench loop --signoff $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_model.py --signoff $(SIGNOFF_RUN)
+	$(PYTHON) layout/plot.py
 
 # drawn oscillator core, its extracted netlist and its plot
 layout:
 	$(PYTHON) layout/vco_core.py
 
-extract: layout
-	signoff extract -D merged="" signoff/vco_core.toml
-	$(PYTHON) layout/merge.py
+define EXTRACTION
+$(call need_signoff,the drawn core's extraction)
+$(PYTHON) layout/vco_core.py
+signoff extract -D merged="" signoff/vco_core.toml
+$(PYTHON) layout/merge.py
+endef
+
+extract:
+	$(EXTRACTION)
+
+$(MERGED): $(EXTRACTION_SOURCES)
+	$(EXTRACTION)
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON) layout/plot.py
 
 # oscillator equations refitted to ngspice at tt
 vco-fit:
@@ -59,6 +152,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
+	$(call need_signoff,make signoff)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

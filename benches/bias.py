@@ -284,9 +284,10 @@ def main():
     parser = bench.corner_parser(__doc__)
     parser.add_argument("--startup", action="store_true", help="time bias, vcm and the vi preset together")
     args = parser.parse_args()
+    bench.check_setup(bench.chosen_corners(args), cells=["bias", "lf"] + (["cp", "opamp"] if args.startup else []))
     name, measure_function = ("bias_startup", measure_startup) if args.startup else ("bias", measure)
     return 0 if bench.run_corners(name, measure_function, args, (spice.SimulationError, ValueError)) else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.exit_code(main, "bias"))

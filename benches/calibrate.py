@@ -35,7 +35,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as bench  # noqa: E402
-from lacus import measure, model, spice  # noqa: E402
+from lacus import measure, model, netlist, spice  # noqa: E402
+from lacus.bench import check_setup, exit_code  # noqa: E402
 
 CORNER = "tt"
 MAX_STEP = 5e-12
@@ -429,6 +430,7 @@ def main():
     parser.add_argument("runs", nargs="*", choices=["steps", "band", "gain"], default=["steps", "band", "gain"])
     parser.add_argument("--reuse", action="store_true", help="measure the records of earlier runs again")
     arguments = parser.parse_args()
+    check_setup(["tt"], cells=netlist.LEAF_CELLS, tools=("ngspice", "iverilog"))
     global REUSE
     REUSE = arguments.reuse
     blocks = model.Blocks.load(BLOCKS_FILE)
@@ -447,4 +449,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(exit_code(main, "calibrate"))

@@ -12,7 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import corners, netlist, spice  # noqa: E402
+from lacus import bench, corners, netlist, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "clock_gate.sp"
 PERIOD_NS = 1.0
@@ -156,6 +156,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cells:
         netlist.CELLS = args.cells.resolve()
+    bench.check_setup([args.corner], cells=["clock_gate", "tspc_div2"])
     supply = corners.corner(args.corner)["vdd"]
     run_dir = spice.run_folder(f"clock_gate/{args.corner}")
 
@@ -180,8 +181,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError, FileNotFoundError) as error:
-        print(f"clock gate bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.exit_code(main, "clock gate", (spice.SimulationError, MeasurementError, FileNotFoundError)))

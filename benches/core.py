@@ -80,6 +80,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cells:
         netlist.CELLS = args.cells.resolve()
+    bench.check_setup([args.corner], cells=["vco_core"])
     given = os.environ.get("SIGNOFF_VDD")
     vdd = float(given) if given else corners.corner(args.corner)["vdd"]
 

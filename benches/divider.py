@@ -10,7 +10,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import netlist, spice  # noqa: E402
+from lacus import bench, netlist, spice  # noqa: E402
 
 LEAVES = ["cml_div2", "cml2cmos", "tspc_div2", "clock_gate", "bias"]
 RATIO = 32
@@ -555,7 +555,7 @@ def report(prefix, result):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", choices=["tt", "ss", "ff"])
+    parser.add_argument("--corner", action="append", help="tt, ss or ff (default all three)")
     parser.add_argument("--frequency", type=float, action="append", help="input frequency, GHz")
     parser.add_argument("--peak", type=float, default=TANK_PEAK, help="single-ended tank peak, V")
     parser.add_argument("--margin", action="store_true", help="sweep frequency and swing at ss")
@@ -573,6 +573,7 @@ def main():
     DRAFT = arguments.draft
     RUNS = arguments.runs
     corners = arguments.corner or ["tt", "ss", "ff"]
+    bench.check_setup(corners, cells=VCO_LEAVES if arguments.vco or arguments.stress else [])
     frequencies = arguments.frequency or FREQUENCIES_GHZ
     failures = 0
 
@@ -678,6 +679,7 @@ def main():
 
 
 if __name__ == "__main__":
-    status = main()
-    print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
+    status = bench.exit_code(main, "divider")
+    if status != 2:
+        print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
     sys.exit(status)

@@ -134,6 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Refit the oscillator equations to ngspice over a pair and coil sweep")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     args = parser.parse_args(argv)
+    bench.check_setup([args.corner])
     run_dir = spice.run_folder(f"fit/{args.corner}")
 
     # write the header the deck includes and read its tap

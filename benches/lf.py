@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import corners, netlist, spice  # noqa: E402
+from lacus import bench, corners, netlist, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "lf.sp"
 TEMPERATURES = {-40: "cold", 27: "room", 125: "hot"}
@@ -90,6 +90,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cells:
         netlist.CELLS = args.cells.resolve()
+    bench.check_setup([args.corner], cells=["lf"])
     overrides = {name: value for name, value in (("vdd", args.vdd), ("vosc", args.vosc)) if value is not None}
     label = args.corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
     run_dir = spice.run_folder(f"lf/{label}")
@@ -130,8 +131,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError, FileNotFoundError, KeyError, ValueError) as error:
-        print(f"lf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    errors = (spice.SimulationError, MeasurementError, FileNotFoundError, KeyError, ValueError)
+    sys.exit(bench.exit_code(main, "lf", errors))

@@ -11,6 +11,10 @@ import time
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lacus import bench  # noqa: E402
+
 TESTS = ROOT / "tests" / "logic"
 RTL = ["lacus_pkg", "ctrl_sync", "ctrl_counter", "ctrl_window", "ctrl_trim", "ctrl_lock", "ctrl_vi_window",
        "ctrl_regs", "ctrl_sequencer", "lacus_ctrl"]
@@ -121,6 +125,7 @@ def main():
                         help="tests/cases/blocks_CORNER.json, or the model's synthetic loop-budget blocks")
     parser.add_argument("--case", action="append", help="run only this case (and the reset test)")
     arguments = parser.parse_args()
+    bench.check_setup(tools=("iverilog", "vvp"), kit=False, modules=("cocotb_tools",))
     started = time.time()
     folder = run_folder()
     if arguments.blocks == "measured":
@@ -155,4 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.exit_code(main, "logic"))

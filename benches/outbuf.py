@@ -277,6 +277,8 @@ def main():
     parser.add_argument("--vco", action="store_true", help="drive the buffer from the oscillator near 4 GHz")
     parser.add_argument("--runs", default="outbuf", help="run folder under build/runs")
     args = parser.parse_args()
+    bench.check_setup(bench.chosen_corners(args),
+                      cells=["outbuf", "bias"] + (["vco_core", "coil", "cml_div2"] if args.vco else []))
     global RUNS
     RUNS = args.runs
     failed = not bench.run_corners("outbuf", measure, args, (spice.SimulationError, ValueError))
@@ -305,6 +307,7 @@ def main():
 
 
 if __name__ == "__main__":
-    status = main()
-    print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
+    status = bench.exit_code(main, "outbuf")
+    if status != 2:
+        print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
     sys.exit(status)

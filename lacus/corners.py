@@ -7,7 +7,24 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lacus.limits.toml"
 
 RES_PARAMETERS = {"high": "high", "low": "low", None: "nom"}
+
+# skewed process corners, run by hand outside the sign-off at nominal supply and temperature
+SKEWED = {
+    name: {"name": name, "process": name, "vdd": 1.8, "temp": 27, "params": {"vosc": 0.9}}
+    for name in ("sf", "fs")
+}
 RESCAP_NAMES = {"high": "high", "low": "low", None: "typical"}
+KIT = "sky130A"
+MODELS = pathlib.Path(KIT) / "libs.tech" / "combined"
+
+
+class SetupError(RuntimeError):
+    """A bad input or a missing tool or file, told in one line that says what to do."""
+
+
+class UnknownCorner(SetupError, KeyError):
+    def __str__(self):
+        return self.args[0]
 
 
 def corners():
@@ -16,21 +33,32 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def known():
+    """Sign-off corners and the skewed process corners."""
+    return {**corners(), **SKEWED}
+
+
 def corner(name):
-    table = corners()
+    table = known()
     if name not in table:
-        raise KeyError(f"unknown corner {name!r}, expected one of {sorted(table)}")
+        raise UnknownCorner(f"unknown corner {name!r}: use one of {', '.join(sorted(table))}")
     return table[name]
 
 
-def pdk_path():
+def pdk_root():
+    """The folder that holds the kit, from PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not path.is_dir():
-        raise RuntimeError(f"kit models not found under {path}")
+        raise SetupError(f"PDK_ROOT is not set: export PDK_ROOT as the folder that holds {KIT}")
+    path = pathlib.Path(root)
+    if not (path / MODELS).is_dir():
+        raise SetupError(f"PDK_ROOT={root} holds no {KIT} kit ({MODELS} is missing): "
+                         f"export PDK_ROOT as the folder that holds {KIT}")
     return path
+
+
+def pdk_path():
+    return pdk_root() / MODELS
 
 
 def header_text(name, temp=None, vdd=None, vosc=None, mismatch=False, passives=None):

@@ -3,6 +3,8 @@ import os
 import pathlib
 import re
 
+from lacus import corners
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 EXTRACTED = ROOT / "build" / "merged"
@@ -19,11 +21,12 @@ INLINE_COMMENT = re.compile(r"\s[$;].*$")
 INSTANCE = re.compile(r"^\s*x\S*\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 
 
+class MissingExtraction(corners.SetupError, FileNotFoundError):
+    pass
+
+
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return pathlib.Path(root) / KIT_CELLS
+    return corners.pdk_root() / KIT_CELLS
 
 
 def kit_subckts(names):
@@ -62,7 +65,8 @@ def cell_path(name):
     if name in DRAWN and CELLS == ROOT / "cells":
         path = EXTRACTED / f"{name}.spice"
         if not path.exists():
-            raise FileNotFoundError(f"{name} is drawn and has no extracted netlist at {path}; run make extract")
+            shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+            raise MissingExtraction(f"the drawn {name} has no extraction at {shown}: run make extract")
         return path
     return CELLS / f"{name}.spice"
 

@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import time
 
@@ -9,15 +10,31 @@ from lacus import corners
 
 # Every operating point starts from gmin stepping, because the first direct Newton step can throw
 # the bias cell's xhigh_po string far off the rails, where the kit's resistor expression overflows.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\noption noopiter\n"
+# The figures' digits and the reference vector's printing follow the start-up file that signoff
+# gives its runs, so a bench prints the same numbers inside and outside signoff.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\nset numdgt=10\noption noopiter\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FATAL_START = ("error", "fatal")
 FATAL_ANYWHERE = ("singular matrix", "timestep too small", "simulation(s) aborted", "simulation aborted")
 FATAL = FATAL_START + FATAL_ANYWHERE
 
 
+TOOLS = {
+    "ngspice": "install ngspice 45 or add its folder to PATH",
+    "iverilog": "install Icarus Verilog or add its folder to PATH",
+}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def require(tool):
+    """Path of a tool on PATH; a missing one is a setup error that says what to do."""
+    path = shutil.which(tool)
+    if not path:
+        raise corners.SetupError(f"{tool} is not on PATH: {TOOLS.get(tool, 'add its folder to PATH')}")
+    return path
 
 
 def run_folder(name):
@@ -57,6 +74,7 @@ def run(deck_text, run_dir, name="deck", timeout=None):
     deck.write_text(deck_text)
     start = time.process_time()
     began = time.time()
+    require("ngspice")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True, timeout=timeout
     )

@@ -1,7 +1,14 @@
 # Corner headers, netlists and run logs
+import pathlib
+import re
+import string
+import tomllib
+
 import pytest
 
 from lacus import corners, netlist, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def test_corner_table_matches_specification():
@@ -44,7 +51,7 @@ def test_unknown_passives_fail():
 
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
-        corners.header_text("nokit")
+        corners.header_text("xx")
 
 
 def test_figures_read_numbers_only():
@@ -80,3 +87,81 @@ def test_error_lines_void_a_run():
     assert not spice.fatal("Circuit: pump static phase error bench")
     assert not spice.fatal("Warning: redefinition of .subckt inv, ignored")
     assert not spice.fatal("Warning: singular matrix: check node xdiv.xcml1.gn")
+
+
+def test_unknown_corner_is_one_line_that_names_the_known_ones():
+    with pytest.raises(corners.SetupError) as caught:
+        corners.corner("xx")
+    print("unknown corner:", caught.value)
+    assert isinstance(caught.value, KeyError)
+    assert str(caught.value) == "unknown corner 'xx': use one of ff, fs, sf, ss, tt"
+
+
+def test_skewed_corners_are_known():
+    assert corners.corner("sf")["process"] == "sf"
+    assert corners.corner("fs")["vdd"] == pytest.approx(1.8)
+
+
+def test_kit_folder_must_be_set_and_hold_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(corners.SetupError, match="PDK_ROOT is not set"):
+        corners.pdk_path()
+    (tmp_path / "nokit" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(corners.SetupError, match="holds no sky130A kit"):
+        corners.header_text("tt")
+    with pytest.raises(corners.SetupError, match="holds no sky130A kit"):
+        netlist.kit_library()
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    assert corners.pdk_path() == tmp_path / "sky130A" / "libs.tech" / "combined"
+
+
+def test_missing_tool_is_a_setup_error(tmp_path, monkeypatch):
+    with pytest.raises(corners.SetupError, match="lacus_no_such_tool is not on PATH"):
+        spice.require("lacus_no_such_tool")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(corners.SetupError, match="ngspice is not on PATH: install ngspice"):
+        spice.require("ngspice")
+    with pytest.raises(corners.SetupError, match="ngspice is not on PATH"):
+        spice.run("* empty deck\n.end\n", tmp_path)
+
+
+def test_drawn_core_is_its_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist, "EXTRACTED", tmp_path)
+    with pytest.raises(netlist.MissingExtraction, match="the drawn vco_core has no extraction"):
+        netlist.cell_path("vco_core")
+    (tmp_path / "vco_core.spice").write_text("* extraction\n")
+    assert netlist.cell_path("vco_core") == tmp_path / "vco_core.spice"
+    assert netlist.cell_path("coil") == netlist.CELLS / "coil.spice"
+
+
+def test_run_start_up_file_prints_as_many_digits_as_signoff_does():
+    assert "set numdgt=10" in spice.SPICEINIT
+    assert "set num_threads=1" in spice.SPICEINIT
+
+
+def test_benches_read_the_extraction_that_the_configurations_name():
+    makefile = (ROOT / "Makefile").read_text()
+    merged = re.search(r"^MERGED := (\S+)$", makefile, re.MULTILINE).group(1)
+    drawn = set()
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        if config.name.endswith(".limits.toml"):
+            continue
+        table = tomllib.loads(config.read_text())
+        for cell in table.get("cell", []):
+            if "extracted" not in cell:
+                continue
+            named = string.Template(cell["extracted"]).substitute(table.get("vars", {}))
+            print(f"{config.name}: {cell['name']} extracted as {named}")
+            assert netlist.EXTRACTED / f"{cell['name']}.spice" == ROOT / named
+            assert named == merged
+            drawn.add(cell["name"])
+    assert drawn == netlist.DRAWN
+
+
+def test_missing_python_package_is_a_setup_error():
+    from lacus import bench
+
+    with pytest.raises(corners.SetupError, match="lacus_no_such_module is missing: python3 -m pip install"):
+        bench.check_setup(tools=(), kit=False, modules=("lacus_no_such_module",))
+    bench.check_setup(tools=(), kit=False, modules=("numpy",))
