@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import blocks, corners, kit_resistor, model, spice, vco_measure  # noqa: E402
+from lacus import bench, blocks, kit_resistor, model, spice, vco_measure  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 REPORT_BAND = 3
@@ -40,10 +40,10 @@ def temperature_figures(measured):
     }
 
 
-def measure(corner, temp, jobs):
-    """Blocks of the corner's process and supply at temp, xhigh_po with the kit's coefficients."""
-    return blocks.measure_corner(corner, temp=temp, run_name=f"drift/{corner}_{label(temp)}", jobs=jobs,
-                                 transform=kit_resistor.with_kit_coefficients)[0]
+def prepare(corner, temp, jobs):
+    """Blocks of the corner's process and supply at temp before the bands, xhigh_po with the kit's coefficients."""
+    return blocks.prepare_corner(corner, temp=temp, run_name=f"drift/{corner}_{label(temp)}", jobs=jobs,
+                                 transform=kit_resistor.with_kit_coefficients)
 
 
 def main(argv=None):
@@ -52,14 +52,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for each temperature")
     args = parser.parse_args(argv)
     corner = args.corner
-    corners.corner(corner)
+    bench.check_setup([corner], cells=blocks.BLOCK_CELLS)
     print(f"drift bench: corner {corner}, blocks at {', '.join(f'{t:g}' for t in TEMPERATURES)} C, "
           "xhigh_po with the kit's temperature coefficients", flush=True)
 
-    # measure the blocks at each temperature
+    # measure the blocks at each temperature, then the bands that any temperature's search or ramp reads
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
-        tasks = {temp: pool.submit(measure, corner, temp, args.jobs) for temp in TEMPERATURES}
-        by_temp = {temp: task.result() for temp, task in tasks.items()}
+        tasks = {temp: pool.submit(prepare, corner, temp, args.jobs) for temp in TEMPERATURES}
+        runs = {temp: task.result() for temp, task in tasks.items()}
+    blocks.sweep_bands([run.sweeps for run in runs.values()], keep=(REPORT_BAND,))
+    by_temp = {temp: blocks.finish_corner(run)[0] for temp, run in runs.items()}
     print(f"drift bench: blocks measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
     for temp, measured in by_temp.items():
         for name, value in temperature_figures(measured).items():
@@ -102,10 +104,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, blocks.MeasurementError, vco_measure.MeasurementError, model.ModelError,
-            FileNotFoundError, KeyError, ValueError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr, flush=True)
+    errors = (spice.SimulationError, blocks.MeasurementError, vco_measure.MeasurementError, model.ModelError,
+              FileNotFoundError, KeyError, ValueError)
+    status = bench.exit_code(main, "drift", errors)
+    if status == 1:
         print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
-        sys.exit(1)
+    sys.exit(status)

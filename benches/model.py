@@ -10,11 +10,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import blocks, corners, model, spice, vco_measure  # noqa: E402
+from lacus import bench, blocks, corners, model, spice, vco_measure  # noqa: E402
 
 SEED = 0
 COLD_START_CYCLES = 4000
 END_TARGETS = (3.90e9, 4.10e9)
+REPORT_BAND = 3
 
 
 def block_figures(measured, consts):
@@ -24,10 +25,10 @@ def block_figures(measured, consts):
     figures = {"vcm_v": vcm, "rp_kohm": measured.rp / 1e3, "cp_pf": measured.cp * 1e12,
                "ci_pf": measured.ci * 1e12, "vi_low_v": measured.vi_low, "vi_high_v": measured.vi_high}
 
-    # add the oscillator gains at vcm
-    for band in range(model.BANDS):
+    # add the oscillator gains at vcm of the bands swept in full
+    for band in measured.swept_bands:
         figures[f"kp_b{band}_mhz_per_v"] = model.kp(measured, band, vcm, vcm) / 1e6
-    for band in range(model.BANDS):
+    for band in measured.swept_bands:
         figures[f"ki_b{band}_mhz_per_v"] = model.ki(measured, band, vcm, vcm) / 1e6
     figures["f_b0_ghz"] = model.frequency(measured, 0, vcm, vcm) / 1e9
     figures["f_b7_ghz"] = model.frequency(measured, model.BANDS - 1, vcm, vcm) / 1e9
@@ -46,7 +47,8 @@ def block_figures(measured, consts):
     figures["pulse_gain_i"] = measured.pulse_gain_i
     figures["force_up_ua"] = measured.force_up * 1e6
     figures["force_dn_ua"] = measured.force_dn * 1e6
-    figures["kp_ip_rp_b3_mhz"] = model.kp(measured, 3, vcm, vcm) * figures["ip_mid_ua"] * 1e-6 * measured.rp / 1e6
+    figures[f"kp_ip_rp_b{REPORT_BAND}_mhz"] = (model.kp(measured, REPORT_BAND, vcm, vcm) * figures["ip_mid_ua"] * 1e-6
+                                               * measured.rp / 1e6)
     return figures
 
 
@@ -62,13 +64,20 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     corner = args.corner
+    bench.check_setup([corner], cells=blocks.BLOCK_CELLS)
     entry = corners.corner(corner)
     consts = model.constants()
     print(f"model bench: corner {corner} at {float(entry['temp']):g} C", flush=True)
 
     # measure the blocks at the corner
-    at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{corner}")
+    # A written set serves the logic's cases on shifted dies, so it has every band swept in full.
+    at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{corner}", keep=(REPORT_BAND,),
+                                            every_band=bool(args.write_blocks))
     print(f"model bench: blocks measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
+    counted = sorted(set(range(model.BANDS)) - set(at_corner.swept_bands))
+    if counted:
+        print(f"model bench: {blocks.band_names(counted)} measured at the count point alone, no kp or ki printed",
+              flush=True)
     if args.write_blocks:
         path = pathlib.Path(args.write_blocks)
         path.write_text(blocks.generated_json(at_corner, args.write_blocks))
@@ -108,10 +117,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, blocks.MeasurementError, vco_measure.MeasurementError, model.ModelError,
-            FileNotFoundError, KeyError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+    errors = (spice.SimulationError, blocks.MeasurementError, vco_measure.MeasurementError, model.ModelError,
+              FileNotFoundError, KeyError, ValueError)
+    status = bench.exit_code(main, "model", errors)
+    if status == 1:
         print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
-        sys.exit(1)
+    sys.exit(status)

@@ -4,6 +4,7 @@
 .include vco.spice
 .param band=3 vcm=0.9 vp_high=1.1 vp_low=0.7
 .param vi1=1.5 vi2=1.2 vi3=0.9 vi4=0.6 vi5=0.3
+* segments=0 ends the run after the start-up, at the band search's count point (vp and vi at vcm)
 .param tstart=8n tramp=0.3n tseg=3.6n segments=7
 .csparam stop={tstart+segments*tseg}
 .csparam step={1/(4.5e9*50)}

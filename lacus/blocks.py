@@ -1,14 +1,16 @@
 """Block parameters from ngspice"""
 import concurrent.futures
+import dataclasses
 import json
 import math
 import os
 import pathlib
 import re
+import threading
 
 import numpy as np
 
-from lacus import corners, model, netlist, spice, vco_measure
+from lacus import corners, model, model_blocks, netlist, spice, vco_measure
 
 DECKS = corners.ROOT / "benches"
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -22,6 +24,10 @@ WINDOW = 2.4e-9
 PILOT_BAND = 3
 PILOT_GUESS = 1.2
 PILOTS = 2
+TARGET_RANGE = (3.90e9, 4.10e9)
+END_BANDS = (0, BANDS - 1)
+SPAN_MARGIN = 1.1
+SEARCH_COUNTS = 2
 NODE_TIMING = {"tstep_p": 5e-9, "tstep_i": 12e-9, "twindow": 19e-9, "points": 25}
 NODE_STEP = {"vp": 6e-6, "vi": 10e-6}
 PULSE_SKEWS = (100e-12, 200e-12, 340e-12, -100e-12, -200e-12, -340e-12)
@@ -41,8 +47,17 @@ ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
+LOG_LOCK = threading.Lock()
+
+
 class MeasurementError(ValueError):
     pass
+
+
+def say(log, text):
+    """Log one line; runs of several temperatures log from their own threads."""
+    with LOG_LOCK:
+        log(text, flush=True)
 
 
 # deck templates
@@ -404,34 +419,224 @@ def read_band_wave(time, wave, vcm, descending):
     return [v for v, _ in vp], [f for _, f in vp], [v for v, _ in vi], [f for _, f in vi]
 
 
+def count_point(run_name, header, cells, vcm, band, folder=None):
+    """Frequency and mean tank level of one band at the count point, vp and vi at vcm.
+
+    The run is the tuning deck stopped after its start-up, so its figures are those of the full
+    deck's first segment.
+    """
+    values, descending = band_values(vcm)
+    band_dir = spice.run_folder(f"{run_name}/{folder or f'count{band}'}")
+    text = deck_text("model_tuning", header, cells, dict(values, band=band, segments=0, **TIMING))
+    spice.run(text, band_dir, "tuning")
+    return read_band(band_dir / "tuning.txt", vcm, descending, segments=False)
+
+
 def pilot_tank_level(run_name, header, cells, vcm):
     """Mean tank level of the pilot band at start-up, with vp and vi at vcm."""
-    values, descending = band_values(vcm)
-    pilot_dir = spice.run_folder(f"{run_name}/pilot")
-    text = deck_text("model_tuning", header, cells, dict(values, band=PILOT_BAND, segments=0, **TIMING))
-    spice.run(text, pilot_dir, "tuning")
-    _, level = read_band(pilot_dir / "tuning.txt", vcm, descending, segments=False)
-    return level
+    return count_point(run_name, header, cells, vcm, PILOT_BAND, folder="pilot")[1]
 
 
-def measure_tuning(run_name, header, cells, vcm, jobs=2):
-    """Frequency of every band at the vp and vi points, and each band's tank level."""
+def sweep_band(run_name, header, cells, vcm, band):
+    """(vp points, f_vp, vi points, f_vi) of one band over every control point, and its tank level."""
     values, descending = band_values(vcm)
-    tasks = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for band in range(BANDS):
-            band_dir = spice.run_folder(f"{run_name}/band{band}")
-            text = deck_text("model_tuning", header, cells, dict(values, band=band, **TIMING))
-            tasks[band] = (band_dir, pool.submit(spice.run, text, band_dir, "tuning"))
-        results, levels = {}, []
-        for band, (band_dir, task) in tasks.items():
-            task.result()
-            results[band], level = read_band(band_dir / "tuning.txt", vcm, descending)
-            levels.append(level)
-    tune_vp, tune_vi = results[0][0], results[0][2]
-    return {"tune_vp": tune_vp, "tune_vi": tune_vi,
-            "f_vp": [results[band][1] for band in range(BANDS)],
-            "f_vi": [results[band][3] for band in range(BANDS)]}, levels
+    band_dir = spice.run_folder(f"{run_name}/band{band}")
+    spice.run(deck_text("model_tuning", header, cells, dict(values, band=band, **TIMING)), band_dir, "tuning")
+    return read_band(band_dir / "tuning.txt", vcm, descending)
+
+
+def band_names(bands):
+    bands = sorted(bands)
+    return ("band " if len(bands) == 1 else "bands ") + ", ".join(map(str, bands))
+
+
+def falls_with_band(counts):
+    return all(first > second for first, second in zip(counts, counts[1:]))
+
+
+def count_resolution(consts=None):
+    """Oscillator frequency of one count of the band search at the top of the target range."""
+    consts = model.constants() if consts is None else consts
+    return 4 * TARGET_RANGE[1] / model.DIVIDE / consts["SEARCH_WINDOW"]
+
+
+def pickable_bands(counts, resolution, target_range=TARGET_RANGE, search_counts=SEARCH_COUNTS):
+    """Bands that the band search can end in for a target in the range, from the count points.
+
+    The search keeps the nearer band of the bracket, so it ends in a band whose count point lies
+    within half a band step of the target, widened by search_counts counts for the quantising of
+    the counts it compares. It ends in band 7 whenever band 7 is still above the target, and in
+    band 0 whenever band 0 is below it. Count points that do not fall with the band make every
+    band pickable.
+    """
+    counts = list(counts)
+    if len(counts) != BANDS or not all(math.isfinite(f) and f > 0 for f in counts):
+        raise MeasurementError(f"count points must be {BANDS} positive frequencies")
+    if not falls_with_band(counts):
+        return set(range(BANDS))
+    low, high = target_range
+    widening = max(first - second for first, second in zip(counts, counts[1:])) / 2 + search_counts * resolution
+    bands = {band for band, f in enumerate(counts) if low - widening <= f <= high + widening}
+    if counts[-1] >= low - search_counts * resolution:
+        bands.add(BANDS - 1)
+    if counts[0] <= high + search_counts * resolution:
+        bands.add(0)
+    return bands
+
+
+def window_spans(vi, f_vi, vcm, window):
+    """How far a band's frequency rises from vcm to the window's bottom trip and falls to its top
+    trip, with vp at vcm, on the monotone cubic in 1/f^2 that the model reads."""
+    curve = model_blocks.Curve(vi, [1 / f**2 for f in f_vi])
+    centre = curve.value(vcm)**-0.5
+    return curve.value(window[0])**-0.5 - centre, centre - curve.value(window[1])**-0.5
+
+
+def span_scaling_error(counts, spans):
+    """Largest departure of a swept band's spans from those of the swept band below it scaled by
+    the cube of their count points' ratio, as a fraction."""
+    worst = 0.0
+    for band in sorted(spans):
+        if band + 1 in spans:
+            scale = (counts[band + 1] / counts[band])**3
+            for own, next_one in zip(spans[band], spans[band + 1]):
+                worst = max(worst, abs(next_one / (own * scale) - 1))
+    return worst
+
+
+def reaching_bands(counts, spans, target_range=TARGET_RANGE, margin=SPAN_MARGIN):
+    """Bands without spans whose frequency over the window could touch the target range.
+
+    Such a band takes the spans of the swept band nearest to it in frequency, scaled by the cube of
+    the ratio of their count points (one varactor's df/dv on an LC tank goes with f^3) and by
+    margin. spans maps each swept band to its (rise, fall).
+    """
+    if not spans:
+        raise MeasurementError("the reach of the bands needs one or more swept bands")
+    low, high = target_range
+    bands = set()
+    for band, f in enumerate(counts):
+        if band in spans:
+            continue
+        nearest = min(spans, key=lambda swept: abs(counts[swept] - f))
+        scale = margin * (f / counts[nearest])**3
+        rise, fall = (scale * value for value in spans[nearest])
+        if f + rise >= low and f - fall <= high:
+            bands.add(band)
+    return bands
+
+
+def predicted_counts(counts):
+    """Count point of every band, measured where given and elsewhere linear in 1/f^2 between the
+    nearest measured bands, as a binary-weighted bank adds capacitance in equal steps."""
+    known = sorted(counts)
+    if len(known) < 2 or known[0] != 0 or known[-1] != BANDS - 1:
+        raise MeasurementError("a prediction of the count points needs bands 0 and 7 measured")
+    inverse = np.interp(range(BANDS), known, [counts[band]**-2 for band in known])
+    return [counts[band] if band in counts else float(value)**-0.5 for band, value in enumerate(inverse)]
+
+
+class BandSweeps:
+    """Tuning runs of one corner and temperature: count points and full sweeps, band by band."""
+
+    def __init__(self, run_name, header, cells, vcm, window, jobs=2, log=print, label=""):
+        self.run_name, self.header, self.cells = run_name, header, cells
+        self.vcm, self.window, self.jobs, self.log, self.label = vcm, window, jobs, log, label
+        self.counts, self.levels, self.curves = {}, {}, {}
+
+    def run(self, full=(), counted=()):
+        """Sweep the bands in full and run the count point of the bands in counted, side by side."""
+        jobs = [(band, True) for band in sorted(full)] + [(band, False) for band in sorted(counted)]
+        if not jobs:
+            return
+        parts = [f"{band_names(full)} over every control point" if full else "",
+                 f"{band_names(counted)} at the count point" if counted else ""]
+        say(self.log, f"blocks {self.label}: " + "; ".join(part for part in parts if part))
+        arguments = (self.run_name, self.header, self.cells, self.vcm)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            tasks = [(band, whole, pool.submit(sweep_band if whole else count_point, *arguments, band))
+                     for band, whole in jobs]
+            for band, whole, task in tasks:
+                result, level = task.result()
+                if whole:
+                    self.curves[band] = result
+                    self.counts.setdefault(band, result[1][1])
+                else:
+                    self.counts[band] = result
+                self.levels.setdefault(band, level)
+
+    def estimated_counts(self):
+        return predicted_counts(self.counts)
+
+    def spans(self):
+        return {band: window_spans(curve[2], curve[3], self.vcm, self.window) for band, curve in self.curves.items()}
+
+    def wanted(self, picked):
+        """Bands to sweep in full: those picked anywhere, and those whose frequency over the window
+        could touch the target range here. Every band while the count points do not fall with the
+        band or the spans of the swept bands stray from their f^3 scaling by more than its margin."""
+        counts = self.estimated_counts()
+        if not falls_with_band(counts):
+            return set(range(BANDS))
+        spans = self.spans()
+        if not spans:
+            return set(picked)
+        if span_scaling_error(counts, spans) > SPAN_MARGIN - 1:
+            return set(range(BANDS))
+        return set(picked) | reaching_bands(counts, spans)
+
+    def tables(self):
+        """Fields of the Blocks: the vp and vi points, each band's curves or None, and f_count when
+        a band is not swept; and the tank level of every band."""
+        if sorted(self.counts) != list(range(BANDS)):
+            raise MeasurementError(f"count points missing for bands {sorted(set(range(BANDS)) - set(self.counts))}")
+        if not self.curves:
+            raise MeasurementError(f"no band swept in full at {self.label}")
+        first = self.curves[min(self.curves)]
+        fields = {"tune_vp": first[0], "tune_vi": first[2],
+                  "f_vp": [self.curves[band][1] if band in self.curves else None for band in range(BANDS)],
+                  "f_vi": [self.curves[band][3] if band in self.curves else None for band in range(BANDS)],
+                  "f_count": None if len(self.curves) == BANDS else [self.counts[band] for band in range(BANDS)]}
+        return fields, [self.levels[band] for band in range(BANDS)]
+
+
+def sweep_bands(sets, keep=(), every_band=False, log=print):
+    """Run the tuning deck for one or more BandSweeps, each at its own temperature.
+
+    Bands 0 and 7 are counted first and the other count points predicted from them. Every band that
+    the search can end in at any of the temperatures, every band in keep, and every band whose
+    frequency over the window could touch the target range at a temperature is then swept in full
+    there, and the others are run at the count point alone. The choice is made again from the
+    measured count points and spans until no band is added.
+    """
+    sets = list(sets)
+
+    def each(work):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(sets)) as pool:
+            for task in [pool.submit(sweeps.run, full, counted) for sweeps, (full, counted) in zip(sets, work)]:
+                task.result()
+
+    if every_band:
+        each([(range(BANDS), ())] * len(sets))
+        return
+    each([((), END_BANDS)] * len(sets))
+    resolution = count_resolution()
+    while True:
+        picked = set(keep)
+        for sweeps in sets:
+            picked |= pickable_bands(sweeps.estimated_counts(), resolution)
+        work = []
+        for sweeps in sets:
+            full = sweeps.wanted(picked) - set(sweeps.curves)
+            counted = set(range(BANDS)) - full - set(sweeps.curves) - set(sweeps.counts)
+            work.append((full, counted))
+        if not any(full or counted for full, counted in work):
+            break
+        each(work)
+    for sweeps in sets:
+        scaling = span_scaling_error(sweeps.estimated_counts(), sweeps.spans())
+        say(log, f"blocks {sweeps.label}: {band_names(sweeps.curves)} swept in full, spans within "
+                 f"{100 * scaling:.1f}% of their f^3 scaling")
 
 
 def header_for(run_dir, corner, temp, vdd):
@@ -445,12 +650,30 @@ def header_for(run_dir, corner, temp, vdd):
     return spice.header(run_dir, corner, **overrides)
 
 
-def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None):
-    """Blocks of one corner at one temperature and supply, with the side figures of the runs.
+@dataclasses.dataclass
+class CornerRun:
+    """What one corner and temperature has measured before its bands are swept."""
+    corner: str
+    label: str
+    run_dir: pathlib.Path
+    temp: float
+    vdd: float
+    level: float
+    filter_values: dict
+    table: tuple
+    node: dict
+    pumps: dict
+    gains: dict
+    sweeps: BandSweeps
+
+
+def prepare_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None):
+    """Filter, pumps, pulse gains and node capacitances of one corner at one temperature and supply.
 
     vcm follows the tank level through the filter's replica, so a short pilot of the middle band
     finds the tank level first. The pilot is run twice, the second time at the vcm of the first.
-    transform, if given, maps the cells netlist text to the text that every run includes.
+    transform, if given, maps the cells netlist text to the text that every run includes. The bands
+    are swept afterwards by sweep_bands on the returned run's sweeps.
     """
     label = corner + (f"_{temp:g}C" if temp is not None else "") + (f"_{vdd:g}V" if vdd is not None else "")
     run_name = run_name or f"model/{label}"
@@ -472,10 +695,10 @@ def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print
         level = pilot_tank_level(run_name, header, cells, vcm)
         filter_values, table, filtered_tank = measure_filter(run_dir, header, cells, level)
         vcm = filter_values["vcm"]
-        log(f"blocks {label}: pilot {number + 1}, tank level {level:.4f} V, vcm {vcm:.4f} V", flush=True)
+        say(log, f"blocks {label}: pilot {number + 1}, tank level {level:.4f} V, vcm {vcm:.4f} V")
 
     # measure the pumps, their pulse gains and the node capacitances side by side
-    log(f"blocks {label}: pumps, pulse gains and node capacitances", flush=True)
+    say(log, f"blocks {label}: pumps, pulse gains and node capacitances")
     node_dir = spice.run_folder(f"{run_name}/node")
     pulse_dir = spice.run_folder(f"{run_name}/pulse")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -486,24 +709,41 @@ def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print
     gains = {f"pulse_gain_{path}": pulse_gain(charges, path, pumps[f"{name}_up"][mid_code], pumps[f"{name}_dn"][mid_code])
              for path, name in (("p", "ip"), ("i", "ii"))}
 
-    # sweep every band
-    log(f"blocks {label}: oscillator, {BANDS} bands", flush=True)
-    tuning, levels = measure_tuning(run_name, header, cells, vcm, jobs)
-    band_vcm = [vcm_at(table, level) for level in levels]
+    window = (filter_values["vi_low"], filter_values["vi_high"])
+    sweeps = BandSweeps(run_name, header, cells, vcm, window, jobs, log, label)
+    return CornerRun(corner=corner, label=label, run_dir=run_dir, temp=run_temp, vdd=run_vdd, level=level,
+                     filter_values=filter_values, table=table, node=node, pumps=pumps, gains=gains, sweeps=sweeps)
 
-    own = {"cp_filter_pf": 1e12 * filter_values["cp"], "ci_filter_pf": 1e12 * filter_values["ci"]}
-    filter_values.update(node)
-    fields = dict(corner=corner, temp=run_temp, vdd=run_vdd, **filter_values, **pumps, **tuning, **gains)
+
+def finish_corner(run):
+    """Blocks of a prepared corner whose bands are swept, with the side figures of the runs."""
+    tuning, levels = run.sweeps.tables()
+    band_vcm = [vcm_at(run.table, level) for level in levels]
+    vcm = run.filter_values["vcm"]
+    own = {"cp_filter_pf": 1e12 * run.filter_values["cp"], "ci_filter_pf": 1e12 * run.filter_values["ci"]}
+    fields = dict(corner=run.corner, temp=run.temp, vdd=run.vdd, **{**run.filter_values, **run.node}, **run.pumps,
+                  **tuning, **run.gains)
     side = {**own, "vcm_band_low_mv": 1e3 * (min(band_vcm) - vcm), "vcm_band_high_mv": 1e3 * (max(band_vcm) - vcm),
-            "tank_level_v": level}
+            "tank_level_v": run.level}
     measured = model.Blocks(**fields)
-    (run_dir / "blocks.json").write_text(measured.to_json())
+    (run.run_dir / "blocks.json").write_text(measured.to_json())
     return measured, side
 
 
-def measure_blocks(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print):
+def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None, keep=(),
+                   every_band=False):
+    """Blocks of one corner at one temperature and supply, with the side figures of the runs.
+
+    keep names bands to sweep in full besides those that sweep_bands chooses; every_band sweeps all.
+    """
+    run = prepare_corner(corner, temp, vdd, run_name, jobs, log, transform)
+    sweep_bands([run.sweeps], keep, every_band, log)
+    return finish_corner(run)
+
+
+def measure_blocks(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, every_band=False):
     """Blocks of one corner at one temperature and supply, measured on the cells in ngspice."""
-    measured, _ = measure_corner(corner, temp, vdd, run_name, jobs, log)
+    measured, _ = measure_corner(corner, temp, vdd, run_name, jobs, log, every_band=every_band)
     return measured
 
 

@@ -17,6 +17,7 @@ DIVIDE = 32
 BANDS = 8
 CODES = 16
 TRIM_STEP = 1.076
+COUNT_POINT_TOLERANCE = 1e-9
 
 CONSTANT_NAMES = (
     "STARTUP_CYCLES", "SEARCH_WINDOW", "GAIN_WINDOW", "FORCE_SETTLE", "COUNT_RESET", "COUNT_DRAIN",
@@ -177,6 +178,7 @@ class Blocks:
     pulse_gain_i: float
     vi_low_release: float = None
     vi_high_release: float = None
+    f_count: list = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -197,7 +199,13 @@ class Blocks:
             raise ModelError(f"window trips out of order: exit {self.vi_low:g} and {self.vi_high:g} V, "
                              f"re-entry {low_release:g} and {high_release:g} V")
 
-        # Check the tuning curves, one a band
+        # Check the count-point frequencies, which stand in for the curves of a band not swept
+        if self.f_count is not None:
+            self.f_count = _numbers("f_count", self.f_count, BANDS)
+            if min(self.f_count) <= 0:
+                raise ModelError("f_count holds a frequency at or below zero")
+
+        # Check the tuning curves, one a band or none for a band measured at the count point only
         for control in ("vp", "vi"):
             points = _numbers(f"tune_{control}", getattr(self, f"tune_{control}"))
             if len(points) < 2 or not all(b > a for a, b in zip(points, points[1:])):
@@ -207,11 +215,21 @@ class Blocks:
             curves = getattr(self, f"f_{control}")
             if not isinstance(curves, (list, tuple)) or len(curves) != BANDS:
                 raise ModelError(f"f_{control} must hold {BANDS} bands")
-            table = [_numbers(f"f_{control}[{band}]", curve, len(points)) for band, curve in enumerate(curves)]
-            if min(min(curve) for curve in table) <= 0:
+            table = []
+            for band, curve in enumerate(curves):
+                if curve is None and self.f_count is None:
+                    raise ModelError(f"f_{control}[{band}] is missing and no f_count gives the band's count point")
+                table.append(None if curve is None else _numbers(f"f_{control}[{band}]", curve, len(points)))
+            swept = [curve for curve in table if curve is not None]
+            if not swept:
+                raise ModelError(f"f_{control} holds no swept band")
+            if min(min(curve) for curve in swept) <= 0:
                 raise ModelError(f"f_{control} holds a frequency at or below zero")
             setattr(self, f"tune_{control}", points)
             setattr(self, f"f_{control}", table)
+        for band in range(BANDS):
+            if (self.f_vp[band] is None) != (self.f_vi[band] is None):
+                raise ModelError(f"band {band} is swept on one control only")
 
         # Check the pump currents by code and across output voltage
         for name in ("ip_up", "ip_dn", "ii_up", "ii_dn"):
@@ -263,11 +281,19 @@ class Blocks:
         return (self.vi_low if self.vi_low_release is None else self.vi_low_release,
                 self.vi_high if self.vi_high_release is None else self.vi_high_release)
 
+    @property
+    def swept_bands(self):
+        """Bands with tuning curves; the others were measured at the count point alone."""
+        return tuple(band for band in range(BANDS) if self.f_vp[band] is not None)
+
     @functools.cached_property
     def tuning(self):
-        """Per band, 1/f^2 against vp and against vi, and 1/f^2 at vcm on both."""
+        """Per band, 1/f^2 against vp and against vi, and 1/f^2 at vcm on both; None for a band not swept."""
         tables = []
         for band in range(BANDS):
+            if self.f_vp[band] is None:
+                tables.append(None)
+                continue
             path_p = Curve(self.tune_vp, [1 / f**2 for f in self.f_vp[band]])
             path_i = Curve(self.tune_vi, [1 / f**2 for f in self.f_vi[band]])
             common = (path_p.value(self.vcm) + path_i.value(self.vcm)) / 2
@@ -304,9 +330,27 @@ def _code(code):
     return int(code)
 
 
+def _curves(blocks, band):
+    """Tuning curves of a swept band; a band measured at the count point alone fails."""
+    curves = blocks.tuning[_band(band)]
+    if curves is None:
+        raise ModelError(f"band {band} at {blocks.corner}, {blocks.temp:g} C was measured at the count point "
+                         f"alone (vp = vi = vcm = {blocks.vcm:.4f} V) and has no tuning curves")
+    return curves
+
+
 def frequency(blocks, band, vp, vi):
-    """1/f^2 = 1/f_vp(vp)^2 + 1/f_vi(vi)^2 - 1/f_c^2, the two varactors adding as capacitance."""
-    path_p, path_i, common = blocks.tuning[_band(band)]
+    """1/f^2 = 1/f_vp(vp)^2 + 1/f_vi(vi)^2 - 1/f_c^2, the two varactors adding as capacitance.
+
+    A band measured at the count point alone gives its frequency there and nowhere else.
+    """
+    band = _band(band)
+    if blocks.tuning[band] is None:
+        if abs(vp - blocks.vcm) > COUNT_POINT_TOLERANCE or abs(vi - blocks.vcm) > COUNT_POINT_TOLERANCE:
+            raise ModelError(f"band {band} at {blocks.corner}, {blocks.temp:g} C was measured at the count point "
+                             f"alone (vcm {blocks.vcm:.4f} V), not at vp {vp:.4f} V, vi {vi:.4f} V")
+        return blocks.f_count[band]
+    path_p, path_i, common = blocks.tuning[band]
     inverse_square = path_p.value(vp) + path_i.value(vi) - common
     if inverse_square <= 0:
         raise ModelError(f"tuning curves give no frequency at vp {vp:g} V, vi {vi:g} V")
@@ -315,14 +359,14 @@ def frequency(blocks, band, vp, vi):
 
 def kp(blocks, band, vp, vi):
     """|df/dvp| = f^3 / 2 |d(1/f_vp^2)/dvp|."""
-    f = frequency(blocks, band, vp, vi)
-    return f**3 / 2 * abs(blocks.tuning[band][0].slope(vp))
+    path_p = _curves(blocks, band)[0]
+    return frequency(blocks, band, vp, vi)**3 / 2 * abs(path_p.slope(vp))
 
 
 def ki(blocks, band, vp, vi):
     """|df/dvi| = f^3 / 2 |d(1/f_vi^2)/dvi|."""
-    f = frequency(blocks, band, vp, vi)
-    return f**3 / 2 * abs(blocks.tuning[band][1].slope(vi))
+    path_i = _curves(blocks, band)[1]
+    return frequency(blocks, band, vp, vi)**3 / 2 * abs(path_i.slope(vi))
 
 
 def pump_shape(blocks, name, v):
@@ -409,9 +453,20 @@ def interpolate_blocks(blocks_by_temp, temp):
         if len(low[points]) != len(high[points]) or (control == "vi" and low[points] != high[points]):
             grid = sorted(set(low[points]) | set(high[points]))
             for table, blocks in ((low, blocks_by_temp[lower]), (high, blocks_by_temp[upper])):
-                curves = [pair[0 if control == "vp" else 1] for pair in blocks.tuning]
+                index = 0 if control == "vp" else 1
                 table[points] = grid
-                table[f"f_{control}"] = [[curve.value(v)**-0.5 for v in grid] for curve in curves]
+                table[f"f_{control}"] = [None if pair is None else [pair[index].value(v)**-0.5 for v in grid]
+                                         for pair in blocks.tuning]
+
+    # A band swept at one temperature only is known between them at its count point alone
+    if low["f_count"] is not None or high["f_count"] is not None:
+        for table, blocks in ((low, blocks_by_temp[lower]), (high, blocks_by_temp[upper])):
+            if table["f_count"] is None:
+                table["f_count"] = [frequency(blocks, band, blocks.vcm, blocks.vcm) for band in range(BANDS)]
+        for band in range(BANDS):
+            if low["f_vp"][band] is None or high["f_vp"][band] is None:
+                for table in (low, high):
+                    table["f_vp"][band] = table["f_vi"][band] = None
     if len(low["iv_volts"]) != len(high["iv_volts"]):
         grid = sorted(set(low["iv_volts"]) | set(high["iv_volts"]))
         for table in (low, high):

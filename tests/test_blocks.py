@@ -1,4 +1,5 @@
 # Block parameter readers on known inputs
+import dataclasses
 import json
 import math
 
@@ -282,3 +283,281 @@ def test_generated_json_keeps_window_trips():
     again = model.Blocks.from_json(blocks.generated_json(measured, "tests/cases/blocks_tt.json"))
     assert (again.vi_low, again.vi_high) == (0.71, 1.47)
     assert again.window_release == (0.74, 1.44)
+
+
+def band_counts(top=4.30e9, step=86e6):
+    return [top - step * band for band in range(blocks.BANDS)]
+
+
+def test_pickable_bands_from_count_points():
+    print("bands the search can end in, 86 MHz apart from 4.30 GHz")
+    # Half a step and two counts of 8.0 MHz widen 3.90 to 4.10 GHz to 3.841 to 4.159 GHz
+    resolution = blocks.count_resolution()
+    assert resolution == pytest.approx(4 * 4.10e9 / 32 / 64)
+    assert blocks.pickable_bands(band_counts(), resolution) == {2, 3, 4, 5}
+    assert blocks.pickable_bands(band_counts(top=4.20e9), resolution) == {1, 2, 3, 4}
+
+    # A 140 MHz step widens the range to 3.814 to 4.186 GHz, at the top of the bank or at its bottom
+    wide_top = [4.40e9] + band_counts(top=4.26e9)[:7]
+    wide_bottom = band_counts(top=4.334e9)[:7] + [3.678e9]
+    assert blocks.pickable_bands(wide_top, resolution) == {2, 3, 4, 5, 6}
+    assert blocks.pickable_bands(wide_bottom, resolution) == {2, 3, 4, 5, 6}
+
+
+def test_pickable_end_bands():
+    print("band 7 above the lowest target and band 0 below the highest are pickable")
+    resolution = blocks.count_resolution()
+    assert 7 in blocks.pickable_bands(band_counts(top=4.60e9), resolution)
+    assert 0 in blocks.pickable_bands(band_counts(top=4.05e9, step=40e6), resolution)
+    assert 0 in blocks.pickable_bands(band_counts(top=3.80e9), resolution)
+
+
+def test_pickable_bands_refuse_garbled_counts():
+    print("count points out of order make every band pickable; short or negative ones fail")
+    resolution = blocks.count_resolution()
+    swapped = band_counts()
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    assert blocks.pickable_bands(swapped, resolution) == set(range(8))
+    for counts in (band_counts()[:7], [-1.0] + band_counts()[1:], [math.nan] + band_counts()[1:]):
+        with pytest.raises(blocks.MeasurementError):
+            blocks.pickable_bands(counts, resolution)
+
+
+def test_predicted_counts_linear_in_inverse_square():
+    print("count points between measured bands follow 1/f^2")
+    exact = [(1 / 4.3e9**2 + band * 0.0022e-18)**-0.5 for band in range(8)]
+    predicted = blocks.predicted_counts({0: exact[0], 7: exact[7]})
+    assert predicted == pytest.approx(exact, rel=1e-12)
+    measured = blocks.predicted_counts({0: exact[0], 3: 4.05e9, 7: exact[7]})
+    assert measured[3] == 4.05e9 and exact[0] > measured[1] > measured[2] > 4.05e9
+    assert measured[4:] == pytest.approx(
+        [(1 / 4.05e9**2 + (band - 3) * (exact[7]**-2 - 4.05e9**-2) / 4)**-0.5 for band in range(4, 8)], rel=1e-12)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.predicted_counts({0: exact[0], 6: exact[6]})
+
+
+def inverse_square_band(centre, gain, vcm, points):
+    """Frequencies at points of a band linear in 1/f^2 with gain Hz/V at vcm."""
+    slope = 2 * gain / centre**3
+    return [(1 / centre**2 + slope * (v - vcm))**-0.5 for v in points]
+
+
+def test_window_spans_of_a_known_band():
+    print("rise to the bottom trip and fall to the top trip of a band with 250 MHz/V")
+    vi = [0.3, 0.6, 0.9, 1.1, 1.2, 1.5]
+    f_vi = inverse_square_band(4.0e9, 250e6, 1.1, vi)
+    rise, fall = blocks.window_spans(vi, f_vi, 1.1, (0.9, 1.45))
+    assert rise == pytest.approx(inverse_square_band(4.0e9, 250e6, 1.1, [0.9])[0] - 4.0e9, rel=1e-6)
+    assert fall == pytest.approx(4.0e9 - inverse_square_band(4.0e9, 250e6, 1.1, [1.45])[0], rel=1e-6)
+    assert 49e6 < rise < 52e6 and 84e6 < fall < 86e6
+
+
+def test_span_scaling_and_reach():
+    print("spans scaled by f^3 from the nearest swept band decide which bands reach")
+    counts = band_counts()
+    spans = {band: (50e6 * (counts[band] / 4e9)**3, 90e6 * (counts[band] / 4e9)**3) for band in (2, 3, 4, 5)}
+    assert blocks.span_scaling_error(counts, spans) == pytest.approx(0, abs=1e-12)
+
+    # Band 1 at 4.214 GHz falls 105 MHz, and 116 MHz with the margin, which reaches 4.10 GHz; band 6
+    # at 3.784 GHz rises 47 MHz with the margin and does not reach 3.90 GHz
+    assert blocks.reaching_bands(counts, spans) == {1}
+    assert blocks.reaching_bands(counts, spans, margin=1.0) == set()
+    stray = {**spans, 5: (spans[5][0] * 1.2, spans[5][1])}
+    assert blocks.span_scaling_error(counts, stray) == pytest.approx(0.2, rel=1e-9)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.reaching_bands(counts, {})
+
+
+def fake_runs(monkeypatch):
+    """Tuning runs answered from synthetic bands 86 MHz apart, 280 MHz/V on vi and 300 on vp at 4 GHz,
+    both going with f^3."""
+    calls = []
+    counts = band_counts()
+
+    def count_point(run_name, header, cells, centre, band, folder=None):
+        calls.append((run_name, band, False))
+        return counts[band], 0.75 + 0.001 * band
+
+    def sweep_band(run_name, header, cells, centre, band):
+        calls.append((run_name, band, True))
+        vp = [centre - 0.2, centre, centre + 0.2]
+        vi = blocks.with_centre([(v, 0.0) for v in blocks.VI_POINTS], centre, 0.0)
+        vi = [v for v, _ in vi]
+        scale = (counts[band] / 4e9)**3
+        return ((vp, inverse_square_band(counts[band], 300e6 * scale, centre, vp), vi,
+                 inverse_square_band(counts[band], 280e6 * scale, centre, vi)), 0.75 + 0.001 * band)
+
+    monkeypatch.setattr(blocks, "count_point", count_point)
+    monkeypatch.setattr(blocks, "sweep_band", sweep_band)
+    return calls
+
+
+def test_sweep_bands_counts_then_sweeps(monkeypatch):
+    print("end bands counted first, the pickable bands swept, then the band that reaches")
+    calls = fake_runs(monkeypatch)
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
+    blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
+    assert calls[:2] == [("run", 0, False), ("run", 7, False)]
+    assert {band for _, band, whole in calls[2:8] if whole} == {2, 3, 4, 5}
+    assert {band for _, band, whole in calls[2:8] if not whole} == {1, 6}
+    assert calls[8:] == [("run", 1, True)]
+    fields, levels = sweeps.tables()
+    assert [band for band in range(8) if fields["f_vp"][band] is not None] == [1, 2, 3, 4, 5]
+    assert fields["f_count"] == pytest.approx(band_counts())
+    assert levels == pytest.approx([0.75 + 0.001 * band for band in range(8)])
+    measured = model.Blocks(**dict(dataclasses.asdict(model.nominal_blocks(vcm=1.1)), **fields))
+    assert measured.swept_bands == (1, 2, 3, 4, 5)
+    assert model.frequency(measured, 7, 1.1, 1.1) == pytest.approx(band_counts()[7])
+
+
+def test_sweep_bands_over_temperatures(monkeypatch):
+    print("a band pickable at one temperature is swept at every temperature, keep adds its band")
+    calls = fake_runs(monkeypatch)
+    quiet = lambda *a, **k: None  # noqa: E731
+    cold = blocks.BandSweeps("cold", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=quiet)
+    hot = blocks.BandSweeps("hot", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=quiet)
+
+    # The hot set's bands sit 100 MHz lower, so bands 1 to 3 are pickable there as well
+    hot_counts = [f - 100e6 for f in band_counts()]
+    original = blocks.count_point
+
+    def shifted(run_name, header, cells, centre, band, folder=None):
+        frequency, level = original(run_name, header, cells, centre, band, folder)
+        return (frequency - 100e6 if run_name == "hot" else frequency), level
+
+    monkeypatch.setattr(blocks, "count_point", shifted)
+    original_sweep = blocks.sweep_band
+
+    def shifted_sweep(run_name, header, cells, centre, band):
+        (vp, f_vp, vi, f_vi), level = original_sweep(run_name, header, cells, centre, band)
+        move = -100e6 if run_name == "hot" else 0.0
+        return (vp, [f + move for f in f_vp], vi, [f + move for f in f_vi]), level
+
+    monkeypatch.setattr(blocks, "sweep_band", shifted_sweep)
+    blocks.sweep_bands([cold, hot], keep=(6,), log=quiet)
+    resolution = blocks.count_resolution()
+    picked = blocks.pickable_bands(band_counts(), resolution) | blocks.pickable_bands(hot_counts, resolution)
+    assert picked == {1, 2, 3, 4, 5}
+    assert sorted(cold.curves) == [1, 2, 3, 4, 5, 6]
+    assert sorted(hot.curves) == [0, 1, 2, 3, 4, 5, 6]
+    assert {name for name, _, _ in calls} == {"cold", "hot"}
+
+
+def test_sweep_bands_every_band(monkeypatch):
+    print("every band swept in full gives full tables and no count points")
+    calls = fake_runs(monkeypatch)
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=2, log=lambda *a, **k: None)
+    blocks.sweep_bands([sweeps], every_band=True, log=lambda *a, **k: None)
+    assert sorted(calls) == [("run", band, True) for band in range(8)]
+    fields, _ = sweeps.tables()
+    assert fields["f_count"] is None and all(row is not None for row in fields["f_vi"])
+
+
+def test_sweep_bands_out_of_order(monkeypatch):
+    print("count points that do not fall with the band sweep every band")
+    fake_runs(monkeypatch)
+    original = blocks.count_point
+
+    def swapped(run_name, header, cells, centre, band, folder=None):
+        frequency, level = original(run_name, header, cells, centre, {3: 4, 4: 3}.get(band, band), folder)
+        return frequency, level
+
+    monkeypatch.setattr(blocks, "count_point", swapped)
+    original_sweep = blocks.sweep_band
+    monkeypatch.setattr(blocks, "sweep_band", lambda run_name, header, cells, centre, band: original_sweep(
+        run_name, header, cells, centre, {3: 4, 4: 3}.get(band, band)))
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
+    blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
+    assert sorted(sweeps.curves) == list(range(8))
+
+
+def test_band_tables_need_every_count_point():
+    print("tables with a band neither counted nor swept fail")
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), log=lambda *a, **k: None)
+    sweeps.counts = {band: f for band, f in enumerate(band_counts()) if band != 6}
+    with pytest.raises(blocks.MeasurementError):
+        sweeps.tables()
+
+
+def widening(step=86e6):
+    return step / 2 + blocks.SEARCH_COUNTS * blocks.count_resolution()
+
+
+@pytest.mark.parametrize("offset, inside", [(0.5e6, True), (-0.5e6, False)])
+def test_pickable_band_at_the_edges_of_the_range(offset, inside):
+    print(f"a count point {offset / 1e6:+.1f} MHz inside the widened range is {'' if inside else 'not '}pickable")
+    resolution = blocks.count_resolution()
+
+    # Band 5 sits just above or below 3.90 GHz less the widening, on a bank of equal steps
+    low_side = band_counts(top=blocks.TARGET_RANGE[0] - widening() + offset + 5 * 86e6)
+    assert (5 in blocks.pickable_bands(low_side, resolution)) is inside
+    assert 4 in blocks.pickable_bands(low_side, resolution)
+
+    # Band 1 sits just below or above 4.10 GHz plus the widening
+    high_side = band_counts(top=blocks.TARGET_RANGE[1] + widening() - offset + 86e6)
+    assert (1 in blocks.pickable_bands(high_side, resolution)) is inside
+    assert 2 in blocks.pickable_bands(high_side, resolution)
+
+
+def count_at_reach(edge, span, nearest, sign):
+    """Count point whose span, scaled by f^3 from the band at nearest and by the margin, ends at edge."""
+    f = edge
+    for _ in range(60):
+        f = edge + sign * blocks.SPAN_MARGIN * span * (f / nearest)**3
+    return f
+
+
+@pytest.mark.parametrize("offset, inside", [(0.5e6, True), (-0.5e6, False)])
+def test_reaching_band_at_the_edges_of_the_range(offset, inside):
+    print(f"a band whose window ends {offset / 1e6:+.1f} MHz inside 3.90 to 4.10 GHz is "
+          f"{'' if inside else 'not '}swept")
+    counts = band_counts()
+    spans = {band: (50e6, 90e6) for band in (2, 3, 4, 5)}
+
+    # Band 1 falls to just below or above 4.10 GHz at the window's top trip
+    counts[1] = count_at_reach(blocks.TARGET_RANGE[1] - offset, 90e6, counts[2], +1)
+    assert (1 in blocks.reaching_bands(counts, spans)) is inside
+
+    # Band 6 rises to just above or below 3.90 GHz at the window's bottom trip
+    counts = band_counts()
+    counts[6] = count_at_reach(blocks.TARGET_RANGE[0] + offset, 50e6, counts[5], -1)
+    assert (6 in blocks.reaching_bands(counts, spans)) is inside
+
+
+@pytest.mark.parametrize("offset, inside", [(1e6, True), (-1e6, False)])
+def test_sweep_bands_edge_band(monkeypatch, offset, inside):
+    print(f"count points and swept spans put band 1 {offset / 1e6:+.0f} MHz inside the range: "
+          f"{'swept' if inside else 'counted only'}")
+    calls = fake_runs(monkeypatch)
+    original_count, original_sweep = blocks.count_point, blocks.sweep_band
+
+    # Find where band 1 must sit for its scaled span from band 2 to end at 4.10 GHz
+    centre, window = 1.1, (0.9, 1.5)
+    (_, _, vi, f_vi), _ = original_sweep("probe", "h", "c", centre, 2)
+    fall = blocks.window_spans(vi, f_vi, centre, window)[1]
+    edge = count_at_reach(blocks.TARGET_RANGE[1] - offset, fall, band_counts()[2], +1)
+    assert edge > blocks.TARGET_RANGE[1] + widening()
+    calls.clear()
+
+    def moved(run_name, header, cells, vcm, band, folder=None):
+        frequency, level = original_count(run_name, header, cells, vcm, band, folder)
+        return (edge if band == 1 else frequency), level
+
+    monkeypatch.setattr(blocks, "count_point", moved)
+    sweeps = blocks.BandSweeps("run", "h", "c", centre, window, jobs=1, log=lambda *a, **k: None)
+    blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
+    assert (1 in sweeps.curves) is inside
+    assert (("run", 1, True) in calls) is inside and ("run", 1, False) in calls
+    assert {2, 3, 4, 5} <= set(sweeps.curves) and not {0, 6, 7} & set(sweeps.curves)
+    fields, _ = sweeps.tables()
+    assert fields["f_count"][1] == pytest.approx(edge)
+
+
+def test_count_deck_is_the_sweep_cut_short():
+    print("the count-point deck differs from the full sweep in its segment count alone")
+    values, _ = blocks.band_values(1.1)
+    full = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, **blocks.TIMING))
+    short = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, segments=0, **blocks.TIMING))
+    changed = [(a, b) for a, b in zip(full.splitlines(), short.splitlines()) if a != b]
+    assert len(full.splitlines()) == len(short.splitlines()) and len(changed) == 1
+    assert "segments=7" in changed[0][0] and "segments=0" in changed[0][1]

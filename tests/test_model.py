@@ -210,6 +210,130 @@ def test_interpolation_across_different_points():
     assert model.frequency(middle, 3, 0.9, 1.2) == pytest.approx(model.frequency(cold, 3, 0.9, 1.2), rel=1e-6)
 
 
+def counted_only(blocks, swept):
+    """Copy of blocks with every band outside swept known at its count point alone."""
+    table = dataclasses.asdict(blocks)
+    table["f_count"] = [model.frequency(blocks, band, blocks.vcm, blocks.vcm) for band in range(model.BANDS)]
+    for name in ("f_vp", "f_vi"):
+        table[name] = [row if band in swept else None for band, row in enumerate(table[name])]
+    return Blocks(**table)
+
+
+def test_band_at_its_count_point_alone():
+    print("a band without curves gives its count point and refuses any other point")
+    blocks = counted_only(nominal_blocks(), swept=(3, 4, 5))
+    assert blocks.swept_bands == (3, 4, 5)
+    assert model.frequency(blocks, 1, 0.9, 0.9) == pytest.approx(4.30e9 - 80e6, rel=1e-9)
+    assert model.frequency(blocks, 4, 1.0, 1.2) == model.frequency(nominal_blocks(), 4, 1.0, 1.2)
+    for vp, vi in ((0.9, 0.95), (0.901, 0.9), (0.9, 1.5)):
+        with pytest.raises(ModelError, match="count point"):
+            model.frequency(blocks, 1, vp, vi)
+    for gain in (model.kp, model.ki):
+        with pytest.raises(ModelError, match="count point"):
+            gain(blocks, 7, 0.9, 0.9)
+        assert gain(blocks, 3, 0.9, 0.9) == pytest.approx(gain(nominal_blocks(), 3, 0.9, 0.9), rel=1e-12)
+    assert Blocks.from_json(blocks.to_json()) == blocks
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.update(f_count=None),
+    lambda t: t.update(f_count=t["f_count"][:7]),
+    lambda t: t.update(f_count=[0.0] + t["f_count"][1:]),
+    lambda t: t["f_vi"].__setitem__(4, None),
+    lambda t: t["f_vp"].__setitem__(0, t["f_vp"][3]),
+    lambda t: t.update(f_vp=[None] * 8, f_vi=[None] * 8),
+])
+def test_count_point_bands_garbled_fail(change):
+    print("count-point bands without their frequencies, or swept on one control, fail")
+    table = json.loads(counted_only(nominal_blocks(), swept=(3, 4, 5)).to_json())
+    change(table)
+    with pytest.raises(ModelError):
+        Blocks.from_json(json.dumps(table))
+
+
+def test_calibration_reads_count_points_alone():
+    print("the search and the loop read nothing but the count point of a band they leave")
+    full = nominal_blocks(top=4.32e9, band_step=86e6)
+    for target, swept in ((3.90e9, (4, 5)), (4.00e9, (3, 4)), (4.10e9, (2, 3))):
+        blocks = counted_only(full, swept)
+        assert model.calibrate(blocks, target) == model.calibrate(full, target)
+        assert model.after_trim(blocks, targets=(target,)) == model.after_trim(full, targets=(target,))
+        short = model.cold_start(blocks, seed=3, reference_hz=target / model.DIVIDE)
+        whole = model.cold_start(full, seed=3, reference_hz=target / model.DIVIDE)
+        assert short["band"] in swept and short == whole
+
+    # A loop left in a band it cannot read fails rather than guess
+    with pytest.raises(ModelError, match="count point"):
+        model.cold_start(counted_only(full, (5,)), reference_hz=4.0e9 / model.DIVIDE)
+
+
+def test_interpolation_keeps_count_point_bands():
+    print("a band swept at one temperature only is read at its count point alone between them")
+    cold = counted_only(nominal_blocks(temp=-40), swept=(2, 3, 4))
+    hot = counted_only(scaled(nominal_blocks(temp=125, top=4.20e9), vcm=1.1), swept=(3, 4, 5))
+    middle = model.interpolate_blocks({-40: cold, 125: hot}, 42.5)
+    assert middle.swept_bands == (3, 4)
+    assert middle.f_count[6] == pytest.approx((cold.f_count[6] + hot.f_count[6]) / 2)
+    assert model.frequency(middle, 6, middle.vcm, middle.vcm) == pytest.approx(middle.f_count[6])
+    with pytest.raises(ModelError, match="count point"):
+        model.frequency(middle, 2, middle.vcm, 1.2)
+
+    # A set with every band swept gives its own count points
+    full = model.interpolate_blocks({-40: nominal_blocks(temp=-40), 125: hot}, 42.5)
+    assert full.f_count[0] == pytest.approx((4.30e9 + hot.f_count[0]) / 2)
+    assert full.swept_bands == (3, 4, 5)
+
+
+
+def test_bench_figures_refuse_unswept_bands():
+    print("the model and drift benches print no gain of a band without curves and refuse the report band's")
+    from bench_module import load
+    model_bench, drift_bench = load("model"), load("drift")
+    consts = model.constants()
+    swept = counted_only(nominal_blocks(), swept=(3, 4, 5))
+    figures = model_bench.block_figures(swept, consts)
+    assert {name for name in figures if name.startswith(("kp_b", "ki_b"))} == {
+        "kp_b3_mhz_per_v", "kp_b4_mhz_per_v", "kp_b5_mhz_per_v", "ki_b3_mhz_per_v", "ki_b4_mhz_per_v",
+        "ki_b5_mhz_per_v"}
+    assert figures["kp_ip_rp_b3_mhz"] > 0
+    assert figures["f_b0_ghz"] == pytest.approx(4.30) and figures["f_b7_ghz"] == pytest.approx(3.74)
+    assert drift_bench.temperature_figures(swept)["ki_low_share"] > 0
+
+    # Without band 3's curves the report figures fail rather than read another band
+    bare = counted_only(nominal_blocks(), swept=(4, 5))
+    with pytest.raises(ModelError, match="count point"):
+        model_bench.block_figures(bare, consts)
+    with pytest.raises(ModelError, match="count point"):
+        drift_bench.temperature_figures(bare)
+
+
+def test_written_blocks_sweep_every_band(monkeypatch, tmp_path):
+    print("a block set written for the logic's cases has every band swept; the bench alone keeps band 3")
+    from bench_module import load
+    model_bench = load("model")
+    asked = []
+
+    class Stop(Exception):
+        pass
+
+    def measure_corner(corner, **options):
+        asked.append(options)
+        raise Stop
+
+    monkeypatch.setattr(model_bench.bench, "check_setup", lambda *a, **k: None)
+    monkeypatch.setattr(model_bench.blocks, "measure_corner", measure_corner)
+    for argv in (["--corner", "tt", "--write-blocks", str(tmp_path / "blocks.json")], ["--corner", "tt"]):
+        with pytest.raises(Stop):
+            model_bench.main(argv)
+    assert asked[0]["every_band"] is True and asked[1]["every_band"] is False
+    assert model_bench.REPORT_BAND in asked[1]["keep"]
+
+    # The committed sets that the logic bench reads have every band
+    for corner in ("tt", "ss", "ff"):
+        written = Blocks.from_json((CASES / f"blocks_{corner}.json").read_text())
+        assert written.swept_bands == tuple(range(model.BANDS)) and written.f_count is None
+
+
 def test_first_order_loop():
     print("first-order loop: -3 dB point and crossover")
     # gp = 0.1: 2 sin(wT/2) = 0.1 gives 1.99027 MHz; |z - 0.9|^2 = 0.02 gives cos wT = 1.79/1.8, 2.09802 MHz

@@ -80,3 +80,84 @@ here, of which the pulse deck's three runs a corner explain about 4 to 6, and th
 13.2 and 9.8 on an unchanged bench. A bench's CPU time depends on what runs beside it: one offset
 deck took 75 s alone and 137 s beside four others, and five copies of it run at once took 87 to
 100 s each. The sum of one CI run is therefore known to about ten percent.
+
+## Bands swept in full
+
+The model and drift benches swept every band over all seven control points of the tuning deck at
+each temperature, although only a few bands can reach 3.90 to 4.10 GHz there. The deck runs 33.2 ns
+and took 12.3 to 13.2 s a band at tt when run alone on one core, so the eight bands were about half
+of the model bench and of the drift bench at each temperature. The block measurement now runs the
+same deck in two lengths. Stopped after its 8 ns start-up, it gives a band's count point (vp and vi
+at vcm) in 3.5 to 4.0 s. Run in full, it gives the band's tuning curves, and its first segment is
+the same count point to every printed digit.
+
+A band is swept in full at a temperature when one of these holds:
+
+- Its count point lies within half the largest band step plus two counts of the search (16 MHz at
+  4.10 GHz) of 3.90 to 4.10 GHz at any of the bench's temperatures, so the search can end in it.
+  The drift bench trims at one end of the range and reads the same band at the other, so such a
+  band is swept at every temperature.
+- It is band 7 with its count point above 3.90 GHz, or band 0 with its count point below 4.10 GHz,
+  either within two counts, where the calibration reads vi at the window's end.
+- Its frequency over the vi monitor's window can touch 3.90 to 4.10 GHz. Its rise to the bottom trip
+  and fall to the top trip are taken from the nearest swept band, scaled by the cube of the ratio of
+  their count points and by a margin of 10%.
+- A bench reads it by number (band 3 for Kp Ip Rp and the window shares).
+
+Bands 0 and 7 are counted first, the other count points are predicted linearly in 1/f^2 between
+them, and the choice is made again from the measured count points and spans until no band is
+added. Every band is swept when the count points do not fall with the band, or when the spans of
+adjacent swept bands depart from their f^3 scaling by more than the margin. They departed by 2.2%
+at tt, 3.3% at ss and 1.7% at ff. A block set written with `--write-blocks` (the sets in
+tests/cases that the logic bench shifts for its die cases) always has every band swept.
+
+| Run | Swept in full | Count point alone |
+|---|---|---|
+| model bench, tt | 1 to 5 | 0, 6, 7 |
+| model bench, ss | 0 to 3 | 4 to 7 |
+| model bench, ff | 2 to 7 | 0, 1 |
+| drift bench, tt, at -40 and 27 C | 1 to 5 | 0, 6, 7 |
+| drift bench, tt, at 125 C | 0 to 5 | 6, 7 |
+
+A band measured at its count point alone gives the model its frequency at vp = vi = vcm and nothing
+else. Any other point, and its Kp or Ki, fails with an error rather than being extrapolated from
+another band. The model bench therefore prints kp and ki only for the swept bands and names the
+others. No limit row of the model, loop or drift bench reads a figure of one band, so no row loses
+its figure, and the loop bench fits its own oscillator and does not use these sweeps.
+
+Every other figure of the model bench at tt, ss and ff and of the drift bench at tt was printed to
+the same digits before and after the change. These are the rows' figures:
+
+| Figure | Model, tt | Model, ss | Model, ff | Drift, tt |
+|---|---|---|---|---|
+| Lowest bandwidth (MHz) | 3.00386 | 2.83066 | 2.93056 | 2.49286 |
+| Highest bandwidth (MHz) | 3.0905 | 2.97207 | 3.04511 | 3.38538 |
+| Phase margin (deg) | 66.7829 | 70.6003 | 63.9227 | 63.3459 |
+| Lock time (us) | 8.768 | 9.08488 | 8.76308 | |
+| Lock held along the ramps | | | | 1 |
+| Calibration misses | | | | 0 |
+
+The bench scripts were run alone with `--corner C`, pinned to two cores beside other runs, on the
+working tree of 2026-12-24 on 22a7417 with the block measurement as committed (before) and as
+changed (after):
+
+| Run | CPU minutes before | CPU minutes after |
+|---|---|---|
+| model bench, tt, first pair | 3.084 | 3.061 |
+| model bench, tt, second pair | 3.009 | 2.648 |
+| model bench, ss | 2.664 | 2.431 |
+| model bench, ff | 3.593 | 3.519 |
+| drift bench, tt, first pair | 12.399 | 10.546 |
+| drift bench, tt, second pair | 11.742 | 10.007 |
+
+The machine was loaded by other runs, so a bench's CPU time moved by up to 0.4 minutes between
+repeats, and the first pair of model runs at tt shows almost none of the saving. The deck times
+give it more steadily. At tt the model bench runs three full decks fewer and four short ones more,
+0.39 minutes less, at ss 0.54 and at ff 0.18 minutes less. The drift bench at tt runs eight full
+decks fewer and twelve short ones more, 0.95 minutes less at the deck times of a run alone. It
+saved 1.7 and 1.9 minutes in the two pairs, because its three temperatures share two cores and
+every deck then takes longer. Over a sign-off that comes to about 1.1 minutes in the model bench,
+1.1 in the Cp fault, which reruns it, and 3 to 5.5 in the drift bench, some 5 to 8 of the 163.5
+CPU minutes. The rest of the model bench and of each temperature of the drift bench is the
+pulse-gain deck (about 23 s at tt), the node deck (11 s), the pump and filter decks and two pilots,
+which this change leaves alone.
