@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lacus import blocks as block_runs  # noqa: E402
-from lacus import corners, measure, model, netlist, spice  # noqa: E402
+from lacus import bench, corners, measure, model, netlist, records, spice  # noqa: E402
 
 BEHAVIOURAL = ROOT / "cells" / "behavioural"
 LOGIC_WRAPPER = ROOT / "benches" / "loop_logic.sv"
@@ -120,10 +120,10 @@ def leaves_of(block):
 
 
 def landed(block):
-    """True when every netlist behind a block is in cells/."""
+    """True when every netlist behind a block is in the snapshot."""
     leaves, parent = leaves_of(block)
     names = leaves + ([parent] if parent else [])
-    return all((netlist.CELLS / f"{name}.spice").exists() for name in names)
+    return all(name in snapshot() for name in names)
 
 
 def choose_blocks(wanted, stand_in, models=()):
@@ -136,10 +136,16 @@ def choose_blocks(wanted, stand_in, models=()):
 
 
 def snapshot():
-    """Netlist texts of every cell and parent, read once so that a run sees one set."""
+    """Netlist texts of the cells (a drawn one's extraction) and parents, read once so that a run sees one set."""
     if not SNAPSHOT:
         for leaves, parent in BLOCKS.values():
-            for each in leaves + ([parent] if parent else []) + ["lacus"]:
+            for each in leaves:
+                path = netlist.cell_path(each)
+                if path.exists() and each not in SNAPSHOT:
+                    SNAPSHOT[each] = path.read_text()
+                    if each in netlist.DRAWN:
+                        say(f"{each} read from {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+            for each in ([parent] if parent else []) + ["lacus"]:
                 path = netlist.CELLS / f"{each}.spice"
                 if path.exists():
                     SNAPSHOT[each] = path.read_text()
@@ -653,11 +659,18 @@ class Loop:
         vectors = result["vectors"]
         controls = {key: mean_trace(vectors["time"], vectors[self.vectors[key]]) for key in ("vp", "vi")}
         centres = mean_trace(vectors["time"], vectors["time"])
+        flag = {}
+        if "lock" in self.vectors:
+            # keep the lock flag of lacus_ctrl as its rising and falling edges
+            level = vectors[self.vectors["lock"]]
+            flag = {"lock_rises": measure.rising_edges(vectors["time"], level, self.vdd / 2) - result["first_ref"],
+                    "lock_falls": measure.rising_edges(vectors["time"], -level, -self.vdd / 2) - result["first_ref"]}
         numpy.savez_compressed(
             self.run_dir / "lock.npz",
             edges=result["edges"] - result["first_ref"], errors=result["errors"],
-            time=centres - result["first_ref"], vp=controls["vp"], vi=controls["vi"],
+            time=centres - result["first_ref"], vp=controls["vp"], vi=controls["vi"], **flag,
         )
+        records.write(self.run_dir / "lock.npz", self.corner, self.run_dir / "main.sp", mode=self.mode)
 
 
 def mean_trace(axis, values, width=1e-9, step=5e-12):
@@ -1312,6 +1325,7 @@ def compare_model(corner, run_dir, fit, result, label, loads=None):
                            modelled=modelled, label=label, corner=corner, vp=state["vp"], vi=state["vi"],
                            vcm=state["vcm"], band=BAND, gain_p=gains["ip"], gain_i=gains["ii"])
     (run_dir / "model_blocks.json").write_text(blocks.to_json())
+    records.write(run_dir / "model_step.npz", corner, run_dir / "main.sp")
     say(f"model against the {label} run over {measured.size} cycles: {difference:.1f}% of the "
         f"{measured[0] * 1e12:.0f} ps step (Rp {blocks.rp / 1e3:.1f} kohm, vp {blocks.cp * 1e12:.3f} pF, "
         f"vi {blocks.ci * 1e12:.2f} pF, pulse gains {gains['ip']:.3f} and {gains['ii']:.3f} on "
@@ -1454,6 +1468,8 @@ def main():
     parser.add_argument("--vi", type=float, help="starting vi of the settling run")
     parser.add_argument("--band", type=int, default=PRESET_BAND, help="band of the first pilot")
     arguments = parser.parse_args()
+    bench.check_setup([arguments.corner], cells=netlist.LEAF_CELLS,
+                      tools=("ngspice", "iverilog") if arguments.mode == "loop" else ("ngspice",))
     global BAND
     BAND = arguments.band
 
@@ -1468,4 +1484,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.exit_code(main, "loop"))

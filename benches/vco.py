@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import bench, blocks, corners, netlist, spice, vco_measure  # noqa: E402
+from lacus import bench, blocks, corners, netlist, records, spice, vco_measure  # noqa: E402
 
 DECK = ROOT / "benches" / "vco.sp"
 BANDS = 8
@@ -307,11 +307,12 @@ def main(argv=None):
     parser.add_argument("--cells", type=pathlib.Path, help="folder of cell netlists in place of cells/")
     args = parser.parse_args(argv)
     corner = args.corner
+    if args.cells:
+        netlist.CELLS = args.cells.resolve()
+    bench.check_setup([corner], cells=CELLS)
     entry = corners.corner(corner)
     vdd = entry["vdd"] if args.vdd is None else args.vdd
     vosc = entry["params"]["vosc"] if args.vosc is None else args.vosc
-    if args.cells:
-        netlist.CELLS = args.cells.resolve()
 
     # stage the deck's includes
     overrides = {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd), ("vosc", args.vosc))
@@ -354,6 +355,8 @@ def main(argv=None):
         writer.writerow(["band", "control", "voltage_v", "frequency_ghz"])
         for band, control, voltage, value in table:
             writer.writerow([band, control, f"{voltage:.4f}", f"{value / 1e9:.6f}"])
+    records.write(run_dir / "tuning.csv", corner, run_dir / "tap.sp", conditions=label, vcm_v=vcm,
+                  window_v=list(window))
 
     # report the figures
     low, high = vco_measure.usable_range(table, args.bands, window)
