@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge pump testbench"""
 import argparse
+import contextlib
 import os
 import pathlib
 import re
@@ -12,7 +13,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import blocks, corners, netlist, spice  # noqa: E402
+from lacus import bench, blocks, corners, netlist, spice  # noqa: E402
 
 DECKS = pathlib.Path(__file__).resolve().parent
 CELLS = ["bias", "opamp", "cp", "lf", "pfd"]
@@ -21,15 +22,12 @@ PUMPS = {"p": "ibias_p", "i": "ibias_i"}
 POINTS_V = [0.3, 0.6, 0.9, 1.2, 1.5]
 ERROR_POINTS_V = [0.3, 0.9, 1.5]
 MID_CODE = 9
+CODES = 16
 STEP = 1.076
 PERIOD_NS = 8.0
-PULSE_NS = 0.3
-EDGE_NS = 0.04
-FIRST_PULSE_NS = 2.0
 PRESET_NS = 500.0
 FILTER_STOP_NS = 1000.0
 SETTLE_BAND = 0.01
-SIGNALS = ["up", "upb", "dn", "dnb"]
 
 # closed-loop offset: ref and div edges into the pfd, pumps crossed as in the top level
 # In lock vi stays inside the vi monitor's window, whose trips lie from 0.77 V (ff, 125 C) to
@@ -52,6 +50,12 @@ SETTLED_FC = 0.1
 # trapezoidal steps at tt and damped ones at ss (notes on the stalled offset deck).
 OFFSET_SKEWS_PS = (-60.0, 0.0, 30.0)
 REACH_PS = 5.0
+# The deck stops before the first clock edge and counts its time points, 48 at the 25 ps step limit.
+# Most decks take 63, sample 2 at tt takes 74 and finishes in two minutes, and the stalled samples of
+# the secant search at sf took 110, each 25 ps step failing Newton. Twice 48 parts them (note on the
+# pump bench at the skewed corners).
+QUIET_NS = 1.2
+QUIET_POINTS = 96
 # Half span of the second offset deck, run only when a zero lies beyond the first deck's reach.
 RESTEP_HALF_PS = 40.0
 
@@ -67,162 +71,36 @@ BALANCE_PCT = 5.0
 TEMPERATURE_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*?)_(-?\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 FORCED_NAMES = ("vcm", "forced_up", "forced_dn", "force_up", "force_dn")
 
-# DC levels of the drive sources in each state (up, upb, dn, dnb)
-STATES = {"both": (1, 0, 1, 0), "idle": (0, 1, 0, 1)}
+# A node this far outside the rails marks a false DC solution: at sf the forced deck once settled
+# with the filter's Rp body at -20.6 and +16.7 V, where the kit's xhigh_po law turns negative (note on
+# the pump bench at the skewed corners).
+RAIL_MARGIN_V = 0.3
+
+# ngspice goes on past these lines, leaving out the card, analysis or vector that they name
+IGNORED = re.compile(r"is not a valid .* line, ignored|^\s*undefined parameter|no such (command|vector|variable)|"
+                     r"unable to open|interrupted due to error|^\s*too (few|many) parameters", re.IGNORECASE)
+# a measure that ngspice could not take, as .meas and meas report it, and a figure printed as failed
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+([A-Za-z_]\w*)\b.*\bfailed|^\s*([A-Za-z_]\w*)\s*=\s*failed",
+                            re.IGNORECASE)
+
+
+class DeckFailure(spice.SimulationError):
+    """A failed run, record or measure, named with the deck that it came from."""
+
+
+@contextlib.contextmanager
+def deck_named(name):
+    """Names the deck of benches/ in any failure of its run or of a figure read from it."""
+    try:
+        yield
+    except DeckFailure:
+        raise
+    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+        raise DeckFailure(f"deck {name}.sp: {error}") from error
 
 
 def label(volts):
     return f"{volts:.1f}".replace(".", "p")
-
-
-def instance(pump, volts):
-    return f"cp_{pump}{label(volts)}"
-
-
-def reference_current(pump, volts):
-    """Drain current of the pump's own reference diode."""
-    return f"@m.x{instance(pump, volts)}.xm1.msky130_fd_pr__nfet_01v8[id]"
-
-
-def sink_current(pump, volts):
-    """Drain current of the main sink, which is the dn current while dn is on."""
-    return f"@m.x{instance(pump, volts)}.xm20.msky130_fd_pr__nfet_01v8[id]"
-
-
-def pulse(high_during_pulse):
-    """Drive source text: a DC level for the static analyses and the coincident pulses for the transient."""
-    low, high = ("0", "{vdd}") if high_during_pulse else ("{vdd}", "0")
-    width = PULSE_NS - EDGE_NS
-    return (f"dc 0 pulse({low} {high} {FIRST_PULSE_NS}n {EDGE_NS}n {EDGE_NS}n "
-            f"{width:.3f}n {PERIOD_NS}n)")
-
-
-def alter_state(state, vdd):
-    lines = []
-    for signal, level in zip(SIGNALS, STATES[state]):
-        lines.append(f"alter Vsrc_{signal} dc={vdd if level else 0}")
-    return lines
-
-
-def alter_code(code, vdd):
-    return [f"alter Vt{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-
-
-def deck_text(header, cells, drivers, vdd, trim=True, seed=None, points=POINTS_V):
-    lines = ["* Charge pump currents, trim and forcing", f".include {header}", f".include {cells}"]
-    if seed is not None:
-        # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
-        lines.append(f".options seed={int(seed)}")
-    if drivers:
-        lines.append(f".include {drivers}")
-    lines += ["", "* supplies", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", ""]
-
-    # drive the four switch signals from shared sources, through two kit inverters for each point
-    lines.append("* switch drivers")
-    for signal in SIGNALS:
-        high = signal in ("up", "dn")
-        lines += [f"Vsrc_{signal} src_{signal} 0 {pulse(high)}"]
-        for volts in points:
-            tag = label(volts)
-            lines += [
-                f"Rsrc_{signal}{tag} src_{signal} in_{signal}{tag} 100",
-                f"Xd1_{signal}{tag} in_{signal}{tag} 0 0 vdd vdd mid_{signal}{tag} sky130_fd_sc_hd__inv_1",
-                f"Xd2_{signal}{tag} mid_{signal}{tag} 0 0 vdd vdd {signal}{tag} sky130_fd_sc_hd__inv_4",
-            ]
-    lines.append("")
-
-    # trim and forcing inputs
-    lines += ["* trim code and forcing", *[f"Vt{bit} t{bit} 0 dc 0" for bit in range(4)],
-              "Vfup fup 0 dc 0", "Vfdn fdn 0 dc 0", ""]
-
-    # one bias cell for each held output voltage, feeding one pump of each kind
-    lines.append("* pumps on held outputs")
-    for volts in points:
-        tag = label(volts)
-        lines += [f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias",
-                  f"Vhold{tag} hold{tag} 0 dc {volts}"]
-        for pump, reference in PUMPS.items():
-            name = instance(pump, volts)
-            bias_net = ("ibp" if pump == "p" else "ibi") + tag
-            lines += [f"X{name} up{tag} upb{tag} dn{tag} dnb{tag} out_{name} fup fdn t0 t1 t2 t3 {bias_net} vdd 0 cp",
-                      f"Vm_{name} out_{name} hold{tag} 0"]
-        lines.append("")
-
-    meters = [f"i(Vm_{instance(pump, volts)})" for pump in PUMPS for volts in points]
-    references = [reference_current(pump, volts) for pump in PUMPS for volts in points]
-    control = [".option method=trap", ".control"]
-
-    # with up and dn both on, the output takes their difference and the replica loop sees only its own branch
-    control += alter_state("both", vdd)
-    for code in range(16 if trim else 0):
-        control += alter_code(code, vdd)
-        control.append("op")
-        for pump in PUMPS:
-            control += [f"let code{code}_{pump}_a = {sink_current(pump, 0.9)}", f"print code{code}_{pump}_a"]
-    control += alter_code(MID_CODE, vdd)
-
-    # dn current and the up excess of every instance at its own point
-    control.append("op")
-    for meter, reference, (pump, volts) in zip(meters, references, [(p, v) for p in PUMPS for v in points]):
-        tag = f"{pump}{label(volts)}"
-        control += [f"let excess_{tag}_a = {meter}", f"print excess_{tag}_a"]
-        control += [f"let sink_{tag}_a = {sink_current(pump, volts)}", f"print sink_{tag}_a"]
-        control += [f"let ref_{tag}_a = {reference}", f"print ref_{tag}_a"]
-
-    # forcing currents with both switch paths idle
-    control += alter_state("idle", vdd)
-    for force, value in (("fup", "up"), ("fdn", "dn")):
-        control.append(f"alter V{force} dc={vdd}")
-        control.append("op")
-        for pump in PUMPS:
-            control += [f"let force_{value}_{pump}_a = i(Vm_{instance(pump, 0.9)})", f"print force_{value}_{pump}_a"]
-        control.append(f"alter V{force} dc=0")
-
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
-
-
-def filter_deck_text(header, cells):
-    """Loop filter values, vcm start-up and the vi preset."""
-    lines = [
-        "* Loop filter values and settling", f".include {header}", f".include {cells}", "",
-        "* supplies",
-        "Vdd vdd 0 {vdd}",
-        "Vosc vosc 0 {vosc}",
-        "",
-        "* tank tap at its level in oscillation",
-        "Vtap tapfeed 0 {0.87*vosc}",
-        "XRt tapfeed ct sky130_fd_pr__res_generic_po w=10 l=5.5 $ tap feed of the oscillator",
-        "XCt ct 0 sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ tap decoupling of the oscillator",
-        "Cw1 ct 0 10f $ wire estimate",
-        "",
-        "* values with vcm held",
-        "Vcm cm 0 {vdd/2}",
-        "Vp vp cm dc 0.2 ac 1",
-        "Vi vi cm dc 0 ac 1",
-        "Xvalues vp vi cm ct 0 vdd 0 lf",
-        "",
-        "* vcm from a supply ramp, then the preset of vi from 0.3 V",
-        "Vramp vdd_ramp 0 pwl(0 0 10n {vdd})",
-        f"Vpreset preset 0 pwl(0 0 {PRESET_NS}n 0 {PRESET_NS + 0.04}n {{vdd}})",
-        "Xsettle vp_settle vi_settle vcm_settle ct preset vdd_ramp 0 lf",
-        ".ic v(vi_settle)=0.3",
-        "",
-        ".option method=trap",
-        ".control",
-        "op",
-        "let rp_ohm = 0.2 / (-i(Vp))",
-        "print rp_ohm",
-        "ac lin 1 20e6 20e6",
-        "let cp_f = imag(-i(Vp)) / (2 * pi * 20e6)",
-        "let ci_f = imag(-i(Vi)) / (2 * pi * 20e6)",
-        "print cp_f ci_f",
-        f"tran 0.5n {FILTER_STOP_NS}n 0 0.5n uic",
-        "wrdata filter.txt v(vcm_settle) v(vi_settle) v(vdd_ramp)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def broken_loop_cell(netlist_text):
@@ -239,31 +117,88 @@ def broken_loop_cell(netlist_text):
     return re.sub(r"^\.ends cp", ".ends cp_open", text, flags=re.MULTILINE)
 
 
-def loop_deck_text(header, cells, open_cell, vdd):
-    """Loop gain of the replica loop of both pumps at three output voltages, paths idle."""
-    lines = ["* Replica loop gain", f".include {header}", f".include {cells}", f".include {open_cell}", "",
-             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vidle_high high 0 {vdd}",
-             *[f"Vt{bit} t{bit} 0 dc {vdd if (MID_CODE >> bit) & 1 else 0}" for bit in range(4)], ""]
-    vectors = []
-    for volts in ERROR_POINTS_V:
-        tag = label(volts)
-        lines += [f"Xbias{tag} en ibp{tag} ibi{tag} vbn{tag} vdd 0 bias", f"Vhold{tag} hold{tag} 0 dc {volts}"]
-        for pump in PUMPS:
-            name = f"{pump}{tag}"
-            bias_net = ("ibp" if pump == "p" else "ibi") + tag
-            lines += [f"Xopen_{name} 0 high 0 high hold{tag} 0 0 t0 t1 t2 t3 {bias_net} vdd 0 inject_{name} cp_open",
-                      f"Vinject_{name} inject_{name} 0 dc 0 ac 1"]
-            vectors.append(name)
-        lines.append("")
-    control = [".control", "ac dec 40 1e3 1e10"]
-    names = []
-    for name in vectors:
-        control += [f"let gain_{name} = -v(xopen_{name}.vrep) / v(xopen_{name}.vrep_in)",
-                    f"let db_{name} = db(gain_{name})",
-                    f"let phase_{name} = 180 / pi * cph(gain_{name})"]
-        names += [f"db_{name}", f"phase_{name}"]
-    control += [f"wrdata loop.txt {' '.join(names)}", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", vectors
+def loop_names():
+    """Instance names of the opened pumps in the loop deck, in the order of its record."""
+    return [f"{pump}{label(volts)}" for volts in ERROR_POINTS_V for pump in PUMPS]
+
+
+def bench_cells(run_dir, cells, extra, name="bench_cells", more=()):
+    """One include of the leaf netlist, the bench's extra cells and any other file, for a deck's cells.spice."""
+    path = pathlib.Path(run_dir) / f"{name}.spice"
+    files = [cells, *([extra] if extra else []), *more]
+    path.write_text("".join(f".include {file}\n" for file in files))
+    return path
+
+
+def plain_deck(name, header, cells, seed=None, values=None):
+    """A deck of benches/ with its includes and parameters filled in, and the mismatch seed of a sample."""
+    lines = blocks.deck_text(name, header, cells, values).splitlines()
+    if seed is not None:
+        # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
+        lines.insert(lines.index(f".include {cells}") + 1, f".options seed={int(seed)}")
+    return "\n".join(lines) + "\n"
+
+
+def check_log(log, deck):
+    """Fails on a failed measure and on a log line after which ngspice goes on without what the line names."""
+    for line in log.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            raise spice.SimulationError(f"{deck}: measure {failed.group(1) or failed.group(2)} failed")
+        if IGNORED.search(line):
+            raise spice.SimulationError(f"{deck}: {line.strip()}")
+
+
+def run_deck(text, run_dir, name, records=()):
+    """Run one deck with its old records cleared first, so that a failed run cannot leave them behind."""
+    for record in records:
+        (pathlib.Path(run_dir) / record).unlink(missing_ok=True)
+    log, seconds = spice.run(text, run_dir, name)
+    check_log(log, name)
+    return log, seconds
+
+
+def read_figures(log, names, deck):
+    """The named figures of one log, each printed once and finite, or the measure that failed."""
+    check_log(log, deck)
+    counts, values = {}, {}
+    for line in log.splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            counts[match.group(1)] = counts.get(match.group(1), 0) + 1
+            values[match.group(1)] = float(match.group(2))
+    for name in names:
+        if name not in counts:
+            raise spice.SimulationError(f"{deck}: measure {name} failed, missing from the log")
+        if counts[name] > 1:
+            raise spice.SimulationError(f"{deck}: measure {name} printed {counts[name]} times")
+        if not numpy.isfinite(values[name]):
+            raise spice.SimulationError(f"{deck}: measure {name} is {values[name]}")
+    return {name: values[name] for name in names}
+
+
+def check_rails(path, supply, margin=RAIL_MARGIN_V):
+    """Fails on an operating point with a node outside the rails, the mark of a false DC solution."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"operating point {path.name} was not written")
+    outside, count = [], 0
+    for line in path.read_text().splitlines():
+        match = spice.FIGURE.match(line)
+        # device states and branch currents carry a '#'
+        if not match or "#" in match.group(1):
+            continue
+        value = float(match.group(2))
+        count += 1
+        if not (-margin <= value <= supply + margin):
+            outside.append((abs(value), match.group(1), value))
+    if count == 0:
+        raise spice.SimulationError(f"operating point {path.name} holds no node voltages")
+    if outside:
+        _, name, value = max(outside)
+        raise spice.SimulationError(f"operating point {path.name} is false: {len(outside)} nodes outside the rails, "
+                                    f"{name} at {value:+.3f} V against 0 to {supply:g} V")
+    return count
 
 
 # measurements
@@ -375,12 +310,6 @@ def sweep_columns(rows, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
-def required(found, name):
-    if name not in found:
-        raise spice.SimulationError(f"figure {name} missing from the log")
-    return found[name]
-
-
 def cycle_charges(time, current, period, count):
     """Charge of each whole cycle, trapezoidal like the integration itself."""
     time = numpy.asarray(time, dtype=float)
@@ -421,13 +350,22 @@ def offset_deck(header, cells, seed=None, skews=OFFSET_SKEWS_PS, cycles=OFFSET_C
     """The offset deck with its skews and timing filled in, and the mismatch seed of a sample."""
     if len(skews) != 3:
         raise ValueError(f"the offset deck steps through three skews, not {len(skews)}")
+    if FIRST_EDGE_NS * 1e3 + min(skews) < QUIET_NS * 1e3 + 100.0:
+        raise ValueError(f"a divider edge at {min(skews):+.0f} ps falls inside the deck's first {QUIET_NS:g} ns")
     values = {name: skew * 1e-12 for name, skew in zip(("skew_a", "skew_b", "skew_c"), skews)}
-    values.update(cycles=cycles, warm=warm, period=PERIOD_NS * 1e-9, first=FIRST_EDGE_NS * 1e-9, lead=WINDOW_LEAD_NS * 1e-9)
-    lines = blocks.deck_text("pump_offset", header, cells, values).splitlines()
-    if seed is not None:
-        # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
-        lines.insert(lines.index(f".include {cells}") + 1, f".options seed={int(seed)}")
-    return "\n".join(lines) + "\n"
+    values.update(cycles=cycles, warm=warm, period=PERIOD_NS * 1e-9, first=FIRST_EDGE_NS * 1e-9, lead=WINDOW_LEAD_NS * 1e-9,
+                  quiet=QUIET_NS * 1e-9, quiet_points=QUIET_POINTS)
+    return plain_deck("pump_offset", header, cells, seed, values)
+
+
+def check_quiet(log, deck):
+    """Fails on an offset deck that ended itself because its time step was cut before the first clock edge."""
+    count = read_figures(log, ["quiet_points"], deck)["quiet_points"]
+    if count > QUIET_POINTS:
+        raise spice.SimulationError(f"{deck}: {count:.0f} time points in the first {QUIET_NS:g} ns with the pfd held, "
+                                    f"above {QUIET_POINTS}: its 25 ps steps fail Newton, so the deck was ended "
+                                    f"rather than left to stall")
+    return count
 
 
 def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_CYCLES, warm=OFFSET_WARM_CYCLES):
@@ -437,6 +375,8 @@ def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_
     before the first skew's and the first cycle after each step are left out.
     """
     path = pathlib.Path(run_dir) / f"{name}.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"offset record {path} not found")
     try:
         time, waves = sweep_columns(spice.read_table(path), 2 * len(VI_POINTS_V))
         start = (FIRST_EDGE_NS - WINDOW_LEAD_NS) * 1e-9
@@ -504,16 +444,12 @@ def line_zero(skews, charges, reach=REACH_PS, share=RESIDUAL_SHARE):
     return float(root), float(slope), float(intercept), residual
 
 
-def find_offsets(run_dir, header, cells, extra, seed=None):
+def find_offsets(run_dir, header, deck_cells, seed=None):
     """Skew of zero integral-pump charge at each vi, from one deck at the three skews."""
-    deck_cells = pathlib.Path(run_dir) / "offset_cells.spice"
-    deck_cells.write_text(f".include {cells}\n" + (f".include {extra}\n" if extra else ""))
-
-    # clear the old record so that a failed run cannot leave it behind
-    (pathlib.Path(run_dir) / "offset.txt").unlink(missing_ok=True)
     print("pump: offset deck, div after ref by " + ", ".join(f"{skew:+.0f}" for skew in OFFSET_SKEWS_PS) + " ps",
           flush=True)
-    _, seconds = spice.run(offset_deck(header, deck_cells, seed), run_dir, "offset")
+    log, seconds = run_deck(offset_deck(header, deck_cells, seed), run_dir, "offset", ["offset.txt"])
+    check_quiet(log, "offset deck")
     print(f"pump: offset deck done in {seconds:.1f} s", flush=True)
     charges = offset_charges(run_dir)
 
@@ -535,8 +471,8 @@ def find_offsets(run_dir, header, cells, extra, seed=None):
     skews = around(farthest.root)
     print(f"pump: zero beyond the skews at vi {', '.join(f'{volts} V' for volts in beyond)} "
           f"({farthest}); offset deck again at " + ", ".join(f"{skew:+.0f}" for skew in skews) + " ps", flush=True)
-    (pathlib.Path(run_dir) / "offset.txt").unlink(missing_ok=True)
-    _, seconds = spice.run(offset_deck(header, deck_cells, seed, skews=skews), run_dir, "offset_beyond")
+    log, seconds = run_deck(offset_deck(header, deck_cells, seed, skews=skews), run_dir, "offset_beyond", ["offset.txt"])
+    check_quiet(log, "second offset deck")
     print(f"pump: second offset deck done in {seconds:.1f} s", flush=True)
     again = offset_charges(run_dir, skews=skews)
     for volts in beyond:
@@ -593,10 +529,15 @@ def extra_cells(run_dir, cells_path):
     return path
 
 
+def sample_seed(given=None):
+    """The mismatch sample of this run, or None; signoff sets SIGNOFF_SEED empty on its nominal runs."""
+    if given is not None:
+        return given
+    return os.environ.get("SIGNOFF_SEED") or None
+
+
 def measure(corner, seed=None):
-    if seed is None:
-        # signoff sets SIGNOFF_SEED empty on its nominal runs
-        seed = os.environ.get("SIGNOFF_SEED") or None
+    seed = sample_seed(seed)
     run_dir = spice.run_folder(f"pump/{corner}" + (f"_seed{seed}" if seed is not None else ""))
     if os.environ.get("SIGNOFF_HEADER"):
         header = spice.header(run_dir, corner)
@@ -613,29 +554,30 @@ def measure(corner, seed=None):
     nominal = seed is None
     result = {}
 
+    deck_cells = bench_cells(run_dir, cells, extra)
+
     # currents, trim and forcing, then the replica loop and the filter
     if nominal:
-        print("pump: currents and forcing", flush=True)
-        log, seconds = spice.run(deck_text(header, cells, extra, vdd, False, seed, POINTS_V), run_dir, "pump")
-        print(f"pump: done in {seconds:.1f} s", flush=True)
-
-        # step the trim on one held point, since every operating point of the full deck costs five pumps
-        print("pump: trim codes at 0.9 V", flush=True)
-        trim_log, seconds = spice.run(deck_text(header, cells, extra, vdd, True, seed, [0.9]), run_dir, "trim")
-        print(f"pump: done in {seconds:.1f} s", flush=True)
-        result.update(evaluate(run_dir, log + trim_log, True, POINTS_V))
+        result.update(currents(run_dir, header, deck_cells, vdd))
         print("pump: replica loop gain", flush=True)
-        open_cell = pathlib.Path(run_dir) / "cp_open.spice"
-        open_cell.write_text(broken_loop_cell(pathlib.Path(cells).read_text()))
-        deck, vectors = loop_deck_text(header, cells, open_cell, vdd)
-        spice.run(deck, run_dir, "loop")
-        result.update(evaluate_loop(run_dir, vectors))
+        with deck_named("pump_loop"):
+            open_cell = pathlib.Path(run_dir) / "cp_open.spice"
+            open_cell.write_text(broken_loop_cell(pathlib.Path(cells).read_text()))
+            loop_cells = bench_cells(run_dir, cells, extra, "loop_cells", [open_cell])
+            _, seconds = run_deck(plain_deck("pump_loop", header, loop_cells), run_dir, "loop", ["loop.txt"])
+            print(f"pump: done in {seconds:.1f} s", flush=True)
+            result.update(evaluate_loop(run_dir, loop_names()))
         print("pump: loop filter", flush=True)
-        log, seconds = spice.run(filter_deck_text(header, cells), run_dir, "filter")
-        result.update(evaluate_filter(run_dir, log, vdd))
+        with deck_named("pump_filter"):
+            values = {"preset_time": PRESET_NS * 1e-9, "stop": FILTER_STOP_NS * 1e-9}
+            log, seconds = run_deck(plain_deck("pump_filter", header, deck_cells, values=values), run_dir, "filter",
+                                    ["filter.txt"])
+            print(f"pump: done in {seconds:.1f} s", flush=True)
+            result.update(evaluate_filter(run_dir, log, vdd))
 
     # static phase error behind the pfd
-    result.update(evaluate_offsets(find_offsets(run_dir, header, cells, extra, seed)))
+    with deck_named("pump_offset"):
+        result.update(evaluate_offsets(find_offsets(run_dir, header, deck_cells, seed)))
 
     # measure compliance and forced points on the lowest supply
     if nominal:
@@ -645,22 +587,47 @@ def measure(corner, seed=None):
     return result
 
 
+def currents(run_dir, header, deck_cells, vdd):
+    """Pump currents at every held output, then the trim codes and forcing at 0.9 V, each operating point checked."""
+    print("pump: currents at " + ", ".join(f"{volts:g}" for volts in POINTS_V) + " V", flush=True)
+    with deck_named("pump_currents"):
+        dumps = [f"currents_op_{label(volts)}" for volts in POINTS_V]
+        log, seconds = run_deck(plain_deck("pump_currents", header, deck_cells), run_dir, "currents", dumps)
+        print(f"pump: done in {seconds:.1f} s", flush=True)
+        for dump in dumps:
+            check_rails(pathlib.Path(run_dir) / dump, vdd)
+
+    print("pump: trim codes and forcing at 0.9 V", flush=True)
+    with deck_named("pump_trim"):
+        dumps = [f"trim_op_{code}" for code in range(CODES)] + ["force_up_op", "force_dn_op"]
+        trim_log, seconds = run_deck(plain_deck("pump_trim", header, deck_cells), run_dir, "trim", dumps)
+        print(f"pump: done in {seconds:.1f} s", flush=True)
+        for dump in dumps:
+            check_rails(pathlib.Path(run_dir) / dump, vdd)
+    return evaluate(log, trim_log)
+
+
 def temperature_label(celsius):
     return f"m{-celsius:g}" if celsius < 0 else f"{celsius:g}"
 
 
 def temperature_figures(log, names, temperatures=TEMPERATURES):
-    """Figures printed as name_T = value, one of each name at each temperature."""
+    """Figures printed as name_T = value, each name once at each temperature."""
     found = {}
     for line in log.splitlines():
         match = TEMPERATURE_FIGURE.match(line)
         if match:
-            found[(match.group(1), int(match.group(2)))] = float(match.group(3))
+            key = (match.group(1), int(match.group(2)))
+            if key in found:
+                raise spice.SimulationError(f"figure {key[0]} at {key[1]} C printed twice")
+            found[key] = float(match.group(3))
     table = {}
     for name in names:
         for celsius in temperatures:
             if (name, celsius) not in found:
                 raise spice.SimulationError(f"figure {name} at {celsius} C missing from the log")
+            if not numpy.isfinite(found[(name, celsius)]):
+                raise spice.SimulationError(f"figure {name} at {celsius} C is {found[(name, celsius)]}")
             table[(name, celsius)] = found[(name, celsius)]
     return table
 
@@ -770,25 +737,27 @@ def evaluate_compliance(run_dir, forced_log, temperatures=TEMPERATURES, points=N
 def compliance(corner, cells, extra):
     """Pump currents across the output and the forced points, on the lowest supply at three temperatures."""
     run_dir = spice.run_folder(f"pump/{corner}/compliance")
-    (run_dir / "header.spice").write_text(corners.header_text(corner, vdd=COMPLIANCE_VDD))
-    text = pathlib.Path(cells).read_text()
-    if extra:
-        text += "\n" + pathlib.Path(extra).read_text()
-    (run_dir / "cells.spice").write_text(text)
-
-    # clear old sweeps so that a failed run cannot leave them behind
-    for celsius in TEMPERATURES:
-        (run_dir / f"compliance_{celsius}.txt").unlink(missing_ok=True)
+    header = run_dir / "header.spice"
+    header.write_text(corners.header_text(corner, vdd=COMPLIANCE_VDD))
+    deck_cells = bench_cells(run_dir, cells, extra)
 
     print(f"pump: compliance at {COMPLIANCE_VDD} V over " + ", ".join(f"{c} C" for c in TEMPERATURES), flush=True)
-    log, seconds = spice.run((DECKS / "pump_compliance.sp").read_text(), run_dir, "pump_compliance")
-    done = temperature_figures(log, ["sweep_done"])
-    if not all(value == 1 for value in done.values()):
-        raise spice.SimulationError("a compliance sweep did not finish")
-    print(f"pump: compliance sweeps done in {seconds:.1f} s", flush=True)
-    forced_log, seconds = spice.run((DECKS / "pump_forced.sp").read_text(), run_dir, "pump_forced")
-    print(f"pump: forced points done in {seconds:.1f} s", flush=True)
-    return evaluate_compliance(run_dir, forced_log)
+    with deck_named("pump_compliance"):
+        sweeps = [f"compliance_{celsius}.txt" for celsius in TEMPERATURES]
+        log, seconds = run_deck(plain_deck("pump_compliance", header, deck_cells), run_dir, "compliance", sweeps)
+        done = temperature_figures(log, ["sweep_done"])
+        if not all(value == 1 for value in done.values()):
+            raise spice.SimulationError("a compliance sweep did not finish")
+        print(f"pump: compliance sweeps done in {seconds:.1f} s", flush=True)
+    with deck_named("pump_forced"):
+        dumps = [f"forced_op_{celsius}" for celsius in TEMPERATURES]
+        forced_log, seconds = run_deck(plain_deck("pump_forced", header, deck_cells), run_dir, "forced", dumps)
+        for dump in dumps:
+            check_rails(run_dir / dump, COMPLIANCE_VDD)
+        temperature_figures(forced_log, FORCED_NAMES)
+        print(f"pump: forced points done in {seconds:.1f} s", flush=True)
+    with deck_named("pump_compliance"):
+        return evaluate_compliance(run_dir, forced_log)
 
 
 def evaluate_loop(run_dir, vectors):
@@ -811,12 +780,8 @@ def evaluate_loop(run_dir, vectors):
 
 def evaluate_filter(run_dir, log, vdd):
     """Filter values and settling times of one finished filter run."""
-    found = spice.figures(log)
-    result = {
-        "rp_kohm": required(found, "rp_ohm") / 1e3,
-        "cp_pf": required(found, "cp_f") * 1e12,
-        "ci_pf": required(found, "ci_f") * 1e12,
-    }
+    found = read_figures(log, ["rp_ohm", "cp_f", "ci_f"], "pump_filter.sp")
+    result = {"rp_kohm": found["rp_ohm"] / 1e3, "cp_pf": found["cp_f"] * 1e12, "ci_pf": found["ci_f"] * 1e12}
     time, (vcm, vi, supply) = sweep_columns(spice.read_table(pathlib.Path(run_dir) / "filter.txt"), 3)
 
     # settle vcm to its level just before the preset, then vi onto vcm
@@ -831,9 +796,13 @@ def evaluate_filter(run_dir, log, vdd):
     return result
 
 
-def evaluate(run_dir, log, trim, points=POINTS_V):
-    """Figures of one finished run."""
-    found = spice.figures(log)
+def evaluate(log, trim_log, points=POINTS_V):
+    """Figures of the currents deck and the trim deck."""
+    names = [f"{kind}_{pump}{label(volts)}_a" for pump in PUMPS for volts in points for kind in ("excess", "sink", "ref")]
+    found = read_figures(log, names, "deck pump_currents.sp")
+    names = [f"trim_{pump}_{code}" for pump in PUMPS for code in range(CODES)]
+    names += [f"force_{side}_{pump}_a" for side in ("up", "dn") for pump in PUMPS]
+    trim = read_figures(trim_log, names, "deck pump_trim.sp")
     result = {}
 
     # currents at each point
@@ -843,9 +812,9 @@ def evaluate(run_dir, log, trim, points=POINTS_V):
         prefix = "ip" if pump == "p" else "ii"
         for volts in points:
             tag = f"{pump}{label(volts)}"
-            down = required(found, f"sink_{tag}_a")
-            up = down + required(found, f"excess_{tag}_a")
-            currents[tag] = (up, down, required(found, f"ref_{tag}_a"))
+            down = found[f"sink_{tag}_a"]
+            up = down + found[f"excess_{tag}_a"]
+            currents[tag] = (up, down, found[f"ref_{tag}_a"])
             mismatches.append(mismatch_pct([up], [down]))
             result[f"{prefix}_dn_{label(volts)}_ua"] = down * 1e6
             result[f"{prefix}_mismatch_{label(volts)}_pct"] = 100.0 * (up - down) / (0.5 * (up + down))
@@ -856,9 +825,9 @@ def evaluate(run_dir, log, trim, points=POINTS_V):
     result["mismatch_pct"] = max(mismatches)
 
     # trim codes
-    for pump in PUMPS if trim else []:
+    for pump in PUMPS:
         prefix = "ip" if pump == "p" else "ii"
-        codes = [required(found, f"code{code}_{pump}_a") for code in range(16)]
+        codes = [trim[f"trim_{pump}_{code}"] for code in range(CODES)]
         for code, value in enumerate(codes):
             result[f"{prefix}_code{code}_ua"] = value * 1e6
         result[f"{prefix}_trim_error_pct"] = trim_error_pct(codes, currents[f"{pump}0p9"][2])
@@ -867,10 +836,17 @@ def evaluate(run_dir, log, trim, points=POINTS_V):
     # forcing
     for pump in PUMPS:
         prefix = "ip" if pump == "p" else "ii"
-        result[f"{prefix}_force_up_ua"] = required(found, f"force_up_{pump}_a") * 1e6
-        result[f"{prefix}_force_dn_ua"] = -required(found, f"force_dn_{pump}_a") * 1e6
+        result[f"{prefix}_force_up_ua"] = trim[f"force_up_{pump}_a"] * 1e6
+        result[f"{prefix}_force_dn_ua"] = -trim[f"force_dn_{pump}_a"] * 1e6
 
     return result
+
+
+def check_figures(result):
+    """Fails on a figure that is not a finite number, so that none is printed."""
+    for name, value in result.items():
+        if not numpy.isfinite(value):
+            raise spice.SimulationError(f"figure {name} is {value}")
 
 
 def main():
@@ -878,10 +854,14 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, help="mismatch sample, as SIGNOFF_SEED gives it")
     args = parser.parse_args()
+    bench.check_setup([args.corner], cells=CELLS)
+    seed = sample_seed(args.seed)
+    sample = f"sample {seed}" if seed is not None else "no mismatch"
     try:
-        result = measure(args.corner, args.seed)
+        result = measure(args.corner, seed)
+        check_figures(result)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
-        print(f"pump: FAILED: {error}", file=sys.stderr)
+        print(f"pump: FAILED at {args.corner}, {sample}: {error}", file=sys.stderr)
         # a failed run still spent its CPU time, which the sign-off's sum must count
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.6g}", flush=True)
@@ -892,4 +872,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.exit_code(main, "pump"))

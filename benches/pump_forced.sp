@@ -38,11 +38,16 @@ Xlf_dn vp_dn vi_dn vcm_dn ct on vdd 0 lf
 * filter alone, for vcm without forcing
 Xlf_free vp_free vi_free vcm_free ct on vdd 0 lf
 
-.option method=trap
+* Each operating point ramps the sources up from zero, as at power-up. Gmin stepping put the
+* forced filter at sf and 27 C on a false solution with vp at -7.2 V and 37 V across Rp, where
+* the kit's xhigh_po law turns the resistor's value negative (note on the pump bench at the
+* skewed corners).
+.option method=trap noopiter gminsteps=0
 .control
 foreach celsius -40 27 125
   option temp=$celsius
   op
+  print all > forced_op_$celsius
   let vcm = v(vcm_free)
   let up_v = v(vp_up)
   let up_vcm = v(vcm_up)

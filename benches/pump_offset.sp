@@ -1,7 +1,7 @@
 * Pump net charge behind the pfd at three skews
 .include header.spice
 .include cells.spice
-.param skew_a=-60p skew_b=0 skew_c=30p cycles=3 warm=2 period=8n first=1.5n lead=1n
+.param skew_a=-60p skew_b=0 skew_c=30p cycles=3 warm=2 period=8n first=1.5n lead=1n quiet=1.2n quiet_points=96
 .param edge=50p high={period/2 - edge} stop={first - lead + (warm + 3*cycles)*period + 0.1n}
 
 * supplies, pfd enabled after the operating point
@@ -79,9 +79,23 @@ Vmi1p5 vi1p5 hold1p5 0
 * stalled plain trapezoidal steps on one mismatch sample (note on the stalled offset deck).
 .option method=trap xmu=0.4
 .tran 25p {stop} 0 25p
+.csparam quiet_time={quiet}
+.csparam quiet_limit={quiet_points}
 
 .control
+* Stop before the first clock edge and count the time points. With the pfd held in reset a deck
+* takes 63 to 74 of them. One whose 25 ps steps all fail Newton there takes about 110 and would then
+* run for hours, so it is ended (note on the pump bench at the skewed corners). ngspice reports the
+* stop as too many iterations without convergence.
+stop when time > $&quiet_time
 run
+let quiet_count = length(time)
+echo "quiet_points = $&quiet_count"
+if quiet_count > quiet_limit
+  quit
+end
+delete all
+resume
 wrdata offset.txt i(Vmi0p8) i(Vmp0p8) i(Vmi1p2) i(Vmp1p2) i(Vmi1p5) i(Vmp1p5)
 .endc
 .end

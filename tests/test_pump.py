@@ -142,27 +142,165 @@ def test_settled_charge_refuses_a_pump_that_still_moves():
         pump.settled_charge([1e-15, float("inf")])
 
 
-def test_deck_holds_every_point_pump_and_driver():
-    deck = pump.deck_text("header.spice", "cells.spice", "drivers.spice", 1.8)
-    for volts in pump.POINTS_V:
+def deck(name):
+    return (pump.DECKS / f"{name}.sp").read_text()
+
+
+def test_currents_deck_steps_one_pump_pair_through_every_point():
+    text = deck("pump_currents")
+    control = text.split(".control")[1]
+    print("one bias cell and one pump of each kind, held in turn at each point")
+    for kind in pump.PUMPS:
+        assert f"Xcp_{kind} up upb dn dnb out_{kind} fup fdn t0 t1 t2 t3 ib{kind} vdd 0 cp" in text
+    assert text.count(" bias\n") == 1 and text.count(" cp\n") == 2
+    assert text.count(" sky130_fd_sc_hd__inv_4") == 4
+    steps = control.split("alter Vhold dc = ")[1:]
+    assert [float(step.split()[0]) for step in steps] == pump.POINTS_V
+    for volts, step in zip(pump.POINTS_V, steps):
         tag = pump.label(volts)
+        assert step.splitlines()[1:3] == ["op", f"print all > currents_op_{tag}"]
         for kind in pump.PUMPS:
-            assert f"Xcp_{kind}{tag} up{tag} upb{tag} dn{tag} dnb{tag}" in deck
-        assert f"Vhold{tag} hold{tag} 0 dc {volts}" in deck
-    assert deck.count("sky130_fd_sc_hd__inv_4") == 4 * len(pump.POINTS_V)
-    assert "{vdd}" in deck and "1.8 " not in deck.split(".control")[0]
-    assert ".option method=trap" in deck
-    print("the up and dn drive pulses coincide")
-    up = [line for line in deck.splitlines() if line.startswith("Vsrc_up ")][0]
-    dn = [line for line in deck.splitlines() if line.startswith("Vsrc_dn ")][0]
-    assert up.split("pulse")[1] == dn.split("pulse")[1]
+            for name in ("excess", "sink", "ref"):
+                assert f"let {name}_{kind}{tag}_a = " in step
+    assert "1.8" not in text
+    print("both paths on at code 9, forcing off")
+    for line in ("Vsrc_up src_up 0 {vdd}", "Vsrc_upb src_upb 0 0", "Vsrc_dn src_dn 0 {vdd}", "Vsrc_dnb src_dnb 0 0",
+                 "Vt0 t0 0 {vdd}", "Vt1 t1 0 0", "Vt2 t2 0 0", "Vt3 t3 0 {vdd}", "Vfup fup 0 0", "Vfdn fdn 0 0"):
+        assert line in text.splitlines()
+    assert pump.MID_CODE == 9
 
 
-def test_missing_figure_or_measure_fails(tmp_path):
+def test_trim_deck_decodes_every_code_into_its_bits():
+    text = deck("pump_trim")
+    assert "foreach code " + " ".join(str(code) for code in range(pump.CODES)) in text
+    alters = {}
+    for line in text.split("foreach code")[1].split("end")[0].splitlines():
+        if line.strip().startswith("alter Vt"):
+            bit = int(line.split()[1][2])
+            alters[bit] = line.split("=", 1)[1].replace("supply", "1.0").replace("floor", "math.floor")
+    assert sorted(alters) == [0, 1, 2, 3]
+    import math
+    print("each bit source is vdd where the code has that bit")
+    for code in range(pump.CODES):
+        levels = [eval(alters[bit].replace("$code", str(code)), {"math": math}) for bit in range(4)]
+        assert levels == [float((code >> bit) & 1) for bit in range(4)], code
+    print("forcing at code 9 with both paths idle, one forcing input at a time")
+    after = text.split("\nend\n")[1]
+    for line in ("alter Vt0 dc = supply", "alter Vt1 dc = 0", "alter Vt2 dc = 0", "alter Vt3 dc = supply",
+                 "alter Vsrc_up dc = 0", "alter Vsrc_upb dc = supply", "alter Vsrc_dn dc = 0", "alter Vsrc_dnb dc = supply"):
+        assert line in after.splitlines()
+    assert after.index("alter Vfup dc = supply") < after.index("force_up_p_a") < after.index("alter Vfup dc = 0")
+    assert after.index("alter Vfdn dc = supply") < after.index("force_dn_p_a")
+    assert "Vhold0p9 hold0p9 0 dc 0.9" in text and ".csparam supply={vdd}" in text
+
+
+def test_plain_decks_take_their_includes_parameters_and_seed():
+    text = pump.plain_deck("pump_filter", "/run/header_tt.spice", "/run/bench_cells.spice", seed=4,
+                           values={"preset_time": 5e-7, "stop": 1e-6})
+    lines = text.splitlines()
+    assert lines[1:5] == [".include /run/header_tt.spice", ".include /run/bench_cells.spice", ".options seed=4",
+                          ".param preset_time=5e-07 stop=1e-06"]
+    assert "tran 0.5n $&stop_time 0 0.5n uic" in text
+    assert ".options seed" not in pump.plain_deck("pump_currents", "h.spice", "c.spice")
+    with pytest.raises(pump.blocks.MeasurementError):
+        pump.plain_deck("pump_filter", "h.spice", "c.spice", values={"skew": 1.0})
+
+
+def test_loop_deck_writes_its_record_in_the_order_the_bench_reads():
+    text = deck("pump_loop")
+    names = pump.loop_names()
+    assert names == ["p0p3", "i0p3", "p0p9", "i0p9", "p1p5", "i1p5"]
+    assert "wrdata loop.txt " + " ".join(f"db_{name} phase_{name}" for name in names) in text
+    for name in names:
+        assert f"Xopen_{name} 0 high 0 high hold{name[1:]} 0 0 t0 t1 t2 t3 ib{name[0]}{name[1:]} vdd 0 inject_{name} cp_open" in text
+
+
+def test_bench_cells_include_the_netlist_and_the_extras(tmp_path):
+    path = pump.bench_cells(tmp_path, "/a/cells.spice", "/a/extra.spice", "loop_cells", ["/a/cp_open.spice"])
+    assert path.read_text() == ".include /a/cells.spice\n.include /a/extra.spice\n.include /a/cp_open.spice\n"
+    assert pump.bench_cells(tmp_path, "/a/cells.spice", None).read_text() == ".include /a/cells.spice\n"
+
+
+def currents_logs(points=pump.POINTS_V):
+    """Logs of the currents and trim decks with up 1 % over dn at every point and an exact geometric trim."""
+    lines = []
+    for kind in pump.PUMPS:
+        for volts in points:
+            tag = f"{kind}{pump.label(volts)}"
+            lines += [f"excess_{tag}_a = 6.0e-07", f"sink_{tag}_a = 6.0e-05", f"ref_{tag}_a = 6.0e-05"]
+    trim = [f"trim_{kind}_{code} = {6e-5 * pump.STEP ** (code - pump.MID_CODE):.10e}"
+            for kind in pump.PUMPS for code in range(pump.CODES)]
+    trim += ["force_up_p_a = 1.5e-05", "force_up_i_a = 1.6e-05", "force_dn_p_a = -1.4e-05", "force_dn_i_a = -1.3e-05"]
+    return "\n".join(lines) + "\n", "\n".join(trim) + "\n"
+
+
+def test_currents_figures_of_known_logs():
+    log, trim = currents_logs()
+    result = pump.evaluate(log, trim)
+    print("up 1 % over dn:", result["ip_mismatch_0p9_pct"])
+    assert result["ip_dn_0p9_ua"] == pytest.approx(60.0)
+    assert result["ii_up_ua"] == pytest.approx(60.6)
+    assert result["ip_mismatch_1p5_pct"] == pytest.approx(100 * 0.6 / 60.3)
+    assert result["mismatch_pct"] == pytest.approx(100 * 0.6 / 60.3)
+    assert result["ip_code15_ua"] == pytest.approx(60 * pump.STEP ** 6, rel=1e-9)
+    assert result["ii_trim_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    print("forcing down is printed as a positive current")
+    assert result["ip_force_dn_ua"] == pytest.approx(14.0) and result["ii_force_up_ua"] == pytest.approx(16.0)
+
+
+def test_missing_repeated_or_garbled_figure_fails_naming_its_measure(tmp_path):
+    log, trim = currents_logs()
+    with pytest.raises(pump.spice.SimulationError, match="measure sink_p0p9_a failed"):
+        pump.evaluate(log.replace("sink_p0p9_a", "sink_p0p9"), trim)
+    with pytest.raises(pump.spice.SimulationError, match="measure trim_i_15 failed"):
+        pump.evaluate(log, trim.replace("trim_i_15 = ", "trim_i_15 "))
+    print("a measure printed twice, as an older deck's run could leave it in a joined log")
+    with pytest.raises(pump.spice.SimulationError, match="force_dn_i_a printed 2 times"):
+        pump.evaluate(log, trim + "force_dn_i_a = -1.3e-05\n")
+    with pytest.raises(pump.spice.SimulationError, match="ref_i0p3_a is nan"):
+        pump.evaluate(log.replace("ref_i0p3_a = 6.0e-05", "ref_i0p3_a = nan"), trim)
     with pytest.raises(pump.spice.SimulationError):
-        pump.required({"up_p0p9_a": 1e-5}, "sink_p0p9_a")
-    with pytest.raises(pump.spice.SimulationError):
-        pump.evaluate(tmp_path, "no figures here\n", trim=False)
+        pump.evaluate("no figures here\n", trim)
+
+
+def operating_point(path, **nodes):
+    base = {"vdd": 1.71, "vp_up": 1.43, "xlf_up.xr1.x0.t1": 1.42, "vforce_up#branch": -15.5,
+            "m.xcp_up.xm31.msky130_fd_pr__nfet_01v8#dbody": -2.87}
+    base.update(nodes)
+    path.write_text("".join(f"{name} = {value:e}\n" for name, value in base.items()))
+    return path
+
+
+def test_rails_check_refuses_a_false_operating_point(tmp_path):
+    print("device states and branch currents are left out, the nodes are in the rails")
+    assert pump.check_rails(operating_point(tmp_path / "good"), 1.71) == 3
+    print("the false solution seen at sf: the forced output at -7.2 V and Rp's body at -20.6 V")
+    bad = operating_point(tmp_path / "bad", vp_up=-7.19759, **{"xlf_up.xr1.x0.t1": -20.563})
+    with pytest.raises(pump.spice.SimulationError, match=r"2 nodes outside the rails, xlf_up.xr1.x0.t1 at -20.563"):
+        pump.check_rails(bad, 1.71)
+    with pytest.raises(pump.spice.SimulationError, match="vp_up at \\+2.100"):
+        pump.check_rails(operating_point(tmp_path / "high", vp_up=2.1), 1.71)
+    assert pump.check_rails(operating_point(tmp_path / "edge", vp_up=1.71 + 0.9 * pump.RAIL_MARGIN_V), 1.71)
+    with pytest.raises(pump.spice.SimulationError, match="not written"):
+        pump.check_rails(tmp_path / "missing", 1.71)
+    (tmp_path / "empty").write_text("\n")
+    with pytest.raises(pump.spice.SimulationError, match="no node voltages"):
+        pump.check_rails(tmp_path / "empty", 1.71)
+
+
+def test_log_check_fails_on_a_line_that_ngspice_goes_on_past():
+    pump.check_log("Warning: xbias.xr1.xd0:ndiode: IKR too small - model effect disabled!\nvcm_27 = 1.2\n", "forced")
+    for line in ("Warning: Vt9 t9 0 0 is not a valid voltage source line, ignored",
+                 "Error: no such vector trim_p_3", "Undefined parameter [stop_time]", "no such command available: rnu"):
+        with pytest.raises(pump.spice.SimulationError, match="forced"):
+            pump.check_log(f"op\n{line}\n", "forced")
+
+
+def test_a_failed_run_leaves_no_old_record_behind(monkeypatch, tmp_path):
+    (tmp_path / "loop.txt").write_text("1 2 3 4\n")
+    monkeypatch.setattr(pump.spice, "run", lambda text, run_dir, name="deck", timeout=None: ("", 0.0))
+    pump.run_deck("* deck\n", tmp_path, "loop", ["loop.txt"])
+    assert not (tmp_path / "loop.txt").exists()
 
 
 def test_settle_time_of_an_exponential():
@@ -227,6 +365,7 @@ def test_loop_break_opens_only_the_replica_amplifier():
 
 
 SLOPE = -12e-6 * 1e-12
+QUIET_LOG = "quiet_points = 63\n"
 
 
 def test_line_zero_finds_a_known_root_in_both_orders():
@@ -366,7 +505,7 @@ def test_offset_charges_fail_on_a_garbled_truncated_or_missing_record(tmp_path):
     with pytest.raises(pump.spice.SimulationError):
         pump.offset_charges(tmp_path)
     (tmp_path / "offset.txt").unlink()
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(pump.spice.SimulationError, match="offset record"):
         pump.offset_charges(tmp_path)
 
 
@@ -386,7 +525,8 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
     assert f"wrdata offset.txt {meters}" in deck
     print("the seed follows the cells, the skews are filled in seconds")
     assert lines[1:4] == [".include header.spice", ".include cells.spice", ".options seed=3"]
-    assert ".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=3 warm=2 period=8e-09 first=1.5e-09 lead=1e-09" in lines
+    assert (".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=3 warm=2 period=8e-09 first=1.5e-09 lead=1e-09 "
+            "quiet=1.2e-09 quiet_points=96") in lines
     assert ".options seed" not in pump.offset_deck("header.spice", "cells.spice")
     print("each divider source carries its own cycles, the first warm cycles more, the third starts two runs late")
     assert "{first + skew_a} {edge} {edge} {high} {period} {warm + cycles})" in deck
@@ -395,6 +535,36 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
     assert "1.8" not in deck and ".option method=trap xmu=0.4" in deck
     with pytest.raises(ValueError):
         pump.offset_deck("header.spice", "cells.spice", skews=(-60.0, 30.0))
+
+
+def test_offset_deck_ends_itself_when_its_steps_are_cut_before_the_first_edge():
+    deck = pump.offset_deck("header.spice", "cells.spice")
+    control = deck.split(".control")[1]
+    print("the deck stops in the quiet time, counts its points, and quits above the limit before resuming")
+    order = ["stop when time > $&quiet_time", "run", "let quiet_count = length(time)",
+             'echo "quiet_points = $&quiet_count"', "if quiet_count > quiet_limit", "quit", "end", "delete all",
+             "resume", "wrdata offset.txt"]
+    found = [line.strip() for line in control.splitlines() if line.strip() and not line.startswith("*")]
+    assert [line if not line.startswith("wrdata") else "wrdata offset.txt" for line in found[:len(order)]] == order
+    assert ".csparam quiet_time={quiet}" in deck and ".csparam quiet_limit={quiet_points}" in deck
+    print("the quiet time ends before the earliest divider edge")
+    assert pump.FIRST_EDGE_NS * 1e3 + min(pump.OFFSET_SKEWS_PS) > pump.QUIET_NS * 1e3 + 100
+    with pytest.raises(ValueError, match="inside the deck's first"):
+        pump.offset_deck("header.spice", "cells.spice", skews=(-450.0, -410.0, -370.0))
+
+
+def test_a_stalling_deck_is_refused_by_its_count(monkeypatch, tmp_path):
+    assert pump.check_quiet("quiet_points = 63\n", "offset deck") == 63
+    print("sample 2 at tt, slow there but finishing, passes")
+    assert pump.check_quiet("quiet_points = 74\n", "offset deck") == 74
+    print("the count of the stalled samples of the secant search at sf")
+    with pytest.raises(pump.spice.SimulationError, match="offset deck: 110 time points .* above 96"):
+        pump.check_quiet("quiet_points = 110\n", "offset deck")
+    with pytest.raises(pump.spice.SimulationError, match="measure quiet_points failed"):
+        pump.check_quiet("no count\n", "offset deck")
+    monkeypatch.setattr(pump.spice, "run", lambda text, run_dir, name="deck", timeout=None: ("quiet_points = 110\n", 0.0))
+    with pytest.raises(pump.spice.SimulationError, match="110 time points"):
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice", seed=3)
 
 
 def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path):
@@ -406,9 +576,9 @@ def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path
     def run(text, run_dir, name="deck", timeout=None):
         assert ".include " in text and name == "offset"
         write_record(pathlib.Path(run_dir), integral, proportional)
-        return "", 0.0
+        return QUIET_LOG, 0.0
     monkeypatch.setattr(pump.spice, "run", run)
-    fits = pump.find_offsets(tmp_path, "header.spice", "cells.spice", None, seed=1)
+    fits = pump.find_offsets(tmp_path, "header.spice", "cells.spice", seed=1)
     for volts, root in roots.items():
         print(f"vi {volts} V: zero {fits[volts]['root']:+.2f} ps against {root:+.0f} ps")
         assert fits[volts]["root"] == pytest.approx(root, abs=0.3)
@@ -421,7 +591,43 @@ def test_find_offsets_fits_every_vi_and_names_a_failed_one(monkeypatch, tmp_path
     print("a rising line at 1.2 V fails and names its vi")
     integral[1.2] = -integral[1.2]
     with pytest.raises(ValueError, match="vi 1.2 V"):
-        pump.find_offsets(tmp_path, "header.spice", "cells.spice", None)
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice")
+
+
+def test_record_fit_finds_a_known_zero_in_both_orders_of_the_skews(tmp_path):
+    roots = dict(zip(pump.VI_POINTS_V, [-7.0, 14.0, -33.0]))
+    for skews in (pump.OFFSET_SKEWS_PS, pump.OFFSET_SKEWS_PS[::-1]):
+        order = numpy.asarray(skews)
+        integral = {volts: SLOPE * (order - root) for volts, root in roots.items()}
+        proportional = {volts: 2 * SLOPE * (order - root + 4.0) for volts, root in roots.items()}
+        write_record(tmp_path, integral, proportional)
+        charges = pump.offset_charges(tmp_path, skews=skews)
+        for volts, root in roots.items():
+            fit = pump.fit_offset(volts, skews, charges)
+            print(f"skews {skews}, vi {volts} V: zero {fit['root']:+.2f} ps against {root:+.0f} ps")
+            assert fit["root"] == pytest.approx(root, abs=0.3)
+            assert fit["slope"] == pytest.approx(SLOPE, rel=0.02)
+            assert fit["proportional"] == pytest.approx(8 * SLOPE, rel=0.03)
+    print("the reversed record read against the deck's own order rises, and is refused")
+    with pytest.raises(ValueError, match="does not fall"):
+        pump.fit_offset(0.8, pump.OFFSET_SKEWS_PS, charges)
+
+
+def test_find_offsets_fails_on_a_missing_or_garbled_record_and_never_reads_an_old_one(monkeypatch, tmp_path):
+    skews = numpy.asarray(pump.OFFSET_SKEWS_PS)
+    table = {volts: SLOPE * (skews - 5.0) for volts in pump.VI_POINTS_V}
+    rows = write_record(tmp_path, table, table)
+    print("a run that writes no record, with an earlier run's record in the folder")
+    monkeypatch.setattr(pump.spice, "run", lambda text, run_dir, name="deck", timeout=None: (QUIET_LOG, 0.0))
+    with pytest.raises(pump.spice.SimulationError, match="offset record .* not found"):
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice")
+
+    def garbled(text, run_dir, name="deck", timeout=None):
+        numpy.savetxt(pathlib.Path(run_dir) / "offset.txt", rows[:, :-2])
+        return QUIET_LOG, 0.0
+    monkeypatch.setattr(pump.spice, "run", garbled)
+    with pytest.raises(pump.spice.SimulationError, match="offset record"):
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice")
 
 
 def test_static_error_is_the_worst_root_in_either_order():
@@ -455,6 +661,72 @@ def test_bench_exits_non_zero_when_a_figure_is_missing(monkeypatch):
     monkeypatch.setattr(pump, "measure", failing)
     monkeypatch.setattr(sys, "argv", ["pump.py", "--corner", "tt"])
     assert pump.main() == 1
+
+
+def test_a_failed_measure_is_named_and_never_read():
+    log, trim = currents_logs()
+    print("ngspice's own report of a measure it could not take")
+    failed = " .meas tran sink_p0p9_a when v(out)=0.5 rise=1 failed!\n"
+    with pytest.raises(pump.spice.SimulationError, match="pump_currents.sp: measure sink_p0p9_a failed"):
+        pump.evaluate(failed + log, trim)
+    with pytest.raises(pump.spice.SimulationError, match="pump_trim.sp: measure trim_p_4 failed"):
+        pump.evaluate(log, trim + "trim_p_4 = failed\n")
+    with pytest.raises(pump.spice.SimulationError, match="forced: measure vcm failed"):
+        pump.check_log("meas tran vcm avg v(vcm_free) from=1n to=2n failed!\n", "forced")
+    print("a figure that is not a number stops the bench before anything is printed")
+    with pytest.raises(pump.spice.SimulationError, match="static_error_ps is nan"):
+        pump.check_figures({"vcm_v": 1.2, "static_error_ps": float("nan")})
+
+
+def sample_run(monkeypatch, tmp_path, capsys, write, log=QUIET_LOG):
+    """The bench's main on mismatch sample 3 at sf, with ngspice replaced by write(run_dir)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(pump.spice, "header", lambda run_dir, corner, **overrides: pathlib.Path(run_dir) / "header.spice")
+    monkeypatch.setattr(pump.netlist, "bench_netlist", lambda names, run_dir: pathlib.Path(run_dir) / "cells.spice")
+    monkeypatch.setattr(pump, "extra_cells", lambda run_dir, cells: None)
+
+    def run(text, run_dir, name="deck", timeout=None):
+        assert name == "offset" and ".options seed=3" in text
+        write(pathlib.Path(run_dir))
+        return log, 0.0
+    monkeypatch.setattr(pump.spice, "run", run)
+    monkeypatch.setattr(sys, "argv", ["pump.py", "--corner", "sf", "--seed", "3"])
+    code = pump.main()
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_a_sample_with_a_missing_or_garbled_record_fails_naming_sample_and_deck(monkeypatch, tmp_path, capsys):
+    skews = numpy.asarray(pump.OFFSET_SKEWS_PS)
+    table = {volts: SLOPE * (skews - 5.0) for volts in pump.VI_POINTS_V}
+    rows = write_record(tmp_path, table, table)
+    print("a record whose middle row has lost a column")
+    text = (tmp_path / "offset.txt").read_text().splitlines()
+    text[len(text) // 2] = " ".join(text[len(text) // 2].split()[:-1])
+
+    code, out, err = sample_run(monkeypatch, tmp_path, capsys,
+                                lambda folder: (folder / "offset.txt").write_text("\n".join(text) + "\n"))
+    assert code == 1
+    assert err.startswith("pump: FAILED at sf, sample 3: deck pump_offset.sp: offset record ")
+    assert "static_error_ps" not in out and "cpu_minutes = " in out
+
+    print("a run that leaves no record")
+    code, out, err = sample_run(monkeypatch, tmp_path, capsys, lambda folder: None)
+    assert code == 1
+    assert "FAILED at sf, sample 3: deck pump_offset.sp: offset record" in err and "not found" in err
+    assert "static_error_ps" not in out
+
+    print("a deck that ended itself before stalling")
+    code, out, err = sample_run(monkeypatch, tmp_path, capsys, lambda folder: None, log="quiet_points = 110\n")
+    assert code == 1 and "FAILED at sf, sample 3: deck pump_offset.sp: offset deck: 110 time points" in err
+
+    print("and the same sample with a whole record gives its figure")
+    code, out, err = sample_run(monkeypatch, tmp_path, capsys, lambda folder: numpy.savetxt(folder / "offset.txt", rows))
+    assert code == 0 and "FAILED" not in err
+    figure = re.search(r"^static_error_ps = (\S+)$", out, re.MULTILINE)
+    assert float(figure.group(1)) == pytest.approx(5.0, abs=0.3)
 
 
 KNEE_OFFSET_V = 0.05 / 1.025
