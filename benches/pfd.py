@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Phase-frequency detector testbench"""
-import os
+import concurrent.futures
 import pathlib
-import re
 import sys
 
 import numpy
@@ -10,18 +9,26 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lacus import bench, netlist, spice  # noqa: E402
+from lacus import bench, blocks, netlist, spice  # noqa: E402
 
 PERIOD_NS = 8.0
 EDGE_NS = 0.04
 FIRST_EDGE_NS = 4.0
-STEP_PS = 5.0
 DISABLED_CYCLES = 2
 ENABLE_PHASE_NS = 0.5
 SWEEP_NS = [round(-2.0 + 0.25 * index, 3) for index in range(17)] + [-0.05, -0.02, 0.02, 0.05, 0.0]
 SLIP_CYCLES = 12
+SLIP_LEAD_NS = 0.4
 SLIP_PERIOD_NS = 7.2
 SIGNALS = ["ref", "div", "en", "up", "upb", "dn", "dnb", "lk_up", "lk_dn", "xpfd.ref_late", "xpfd.div_late", "i(vdd)"]
+BENCH_KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtp_1"]
+
+# zero-phase delays of one mismatch sample
+MATCH_SIGNALS = ["ref", "div", "up", "dn", "upb", "dnb", "xpfd.qup", "xpfd.qdn", "xpfd.rstb"]
+MATCH_CYCLES = 2
+MATCH_PERIOD_NS = 4.0
+MATCH_FIRST_NS = 0.5
+MATCH_STEP_PS = 5.0
 
 
 def schedule():
@@ -42,7 +49,7 @@ def schedule():
         time += PERIOD_NS
 
     # div runs fast so that it slips cycles against ref
-    div_time = time - 0.4
+    div_time = time - SLIP_LEAD_NS
     for _ in range(SLIP_CYCLES):
         ref_edges.append(time)
         div_edges.append(div_time)
@@ -53,82 +60,40 @@ def schedule():
     return ref_edges, div_edges, phases, kinds, time + PERIOD_NS
 
 
-def clock_pwl(rising_edges, stop, width=PERIOD_NS / 2, inverted=False):
-    """PWL text of a clock with the given rising edges, 40 ps edges."""
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    points = [(0.0, low)]
-    for edge in rising_edges:
-        points += [(edge, low), (edge + EDGE_NS, high), (edge + width, high), (edge + width + EDGE_NS, low)]
-    points.append((stop, low))
-    return "PWL(" + " ".join(f"{time:.4f}n {level}" for time, level in points) + ")"
-
-
-def cell_netlist(names, run_dir, text=None):
-    """Leaf netlist with every kit cell it instantiates."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given and text is None:
-        return pathlib.Path(given)
-    text = netlist.cells_text(names) if text is None else text
-    bare = re.sub(r"\s\$\s.*$", "", text, flags=re.MULTILINE)
-    defined = set(netlist.SUBCKT.findall(text))
-    text += netlist.kit_subckts(netlist.referenced(bare) - defined)
-    path = pathlib.Path(run_dir) / "cells.spice"
-    path.write_text(text)
+def cell_netlist(names, run_dir):
+    """One include of the leaf netlist and of the kit cells that it and the bench use but do not define."""
+    leaves = netlist.bench_netlist(names, run_dir)
+    text = pathlib.Path(leaves).read_text()
+    have = {name.lower() for name in netlist.SUBCKT.findall(text)}
+    kit = sorted(name for name in netlist.referenced(text) | set(BENCH_KIT_CELLS)
+                 if name.startswith("sky130_fd_sc_hd__") and name not in have)
+    lines = [f".include {leaves}"]
+    if kit:
+        extra = pathlib.Path(run_dir) / "kit_cells.spice"
+        extra.write_text(netlist.kit_subckts(kit))
+        lines.append(f".include {extra}")
+    path = pathlib.Path(run_dir) / "bench_cells.spice"
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def pump_loads():
-    """Gates that each output drives: up and upb reach the nfet dn switches, dn and dnb the pfet up switches."""
-    nfet = "sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87"
-    pfet = "sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-    lines = []
-    for output, device, bulk in (("up", nfet, "0"), ("upb", nfet, "0"), ("dn", pfet, "vdd"), ("dnb", pfet, "vdd")):
-        for pump in ("p", "i"):
-            lines.append(f"Xload_{output}_{pump} channel {output} channel {bulk} {device}")
-    return "\n".join(lines)
+def sweep_values():
+    """Parameters of benches/pfd.sp for the schedule."""
+    values = {"period": PERIOD_NS * 1e-9, "edge": EDGE_NS * 1e-9, "first": FIRST_EDGE_NS * 1e-9,
+              "enable_phase": ENABLE_PHASE_NS * 1e-9, "disabled": DISABLED_CYCLES,
+              "slip_lead": SLIP_LEAD_NS * 1e-9, "slip_period": SLIP_PERIOD_NS * 1e-9, "slips": SLIP_CYCLES}
+    values.update({f"ph{index + 1}": phase * 1e-9 for index, phase in enumerate(SWEEP_NS)})
+    return values
 
 
-def bench_cells():
-    """Kit drivers and loads of the bench, renamed so that they never clash with the cells."""
-    text = netlist.kit_subckts(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtp_1"])
-    return text.replace("sky130_fd_sc_hd__inv_2", "bench_inv_2").replace("sky130_fd_sc_hd__dfrtp_1", "bench_dfrtp_1")
-
-
-def deck_text(header, cells, ref_edges, div_edges, enable_ns, stop_ns):
-    # Drive each clock through 100 ohm into a kit inverter, so the source is inverted.
-    return f"""* PFD phase sweep
-.include {header}
-.include {cells}
-{bench_cells()}
-Vdd vdd 0 {{vdd}}
-Vdd_bench vdd_bench 0 {{vdd}}
-Vref_src ref_src 0 {clock_pwl(ref_edges, stop_ns, inverted=True)}
-Vdiv_src div_src 0 {clock_pwl(div_edges, stop_ns, inverted=True)}
-Ven en_src 0 PWL(0 0 {enable_ns:.3f}n 0 {enable_ns + EDGE_NS:.3f}n {{vdd}})
-Rref ref_src ref_in 100
-Rdiv div_src div_in 100
-Ren en_src en 100
-Xref_drv ref_in 0 0 vdd_bench vdd_bench ref bench_inv_2
-Xdiv_drv div_in 0 0 vdd_bench vdd_bench div bench_inv_2
-
-Xpfd ref div en up upb dn dnb lk_up lk_dn vdd 0 pfd
-
-* switch gates of both pumps, channels held at mid-supply
-Vchannel channel 0 {{vdd/2}}
-{pump_loads()}
-
-* lock detector inputs of the logic
-Xlk_up_load 0 lk_up vdd_bench 0 0 vdd_bench vdd_bench lk_up_q bench_dfrtp_1
-Xlk_dn_load 0 lk_dn vdd_bench 0 0 vdd_bench vdd_bench lk_dn_q bench_dfrtp_1
-
-.option method=trap
-.tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
-.control
-run
-wrdata pfd_tran.txt {' '.join(f'v({name})' if name != 'i(vdd)' else name for name in SIGNALS)}
-.endc
-.end
-"""
+def seeded(text, cells, seed):
+    """Deck text with the mismatch seed fixed after the cell include."""
+    if seed is None:
+        return text
+    lines = text.splitlines()
+    # rndseed in .spiceinit leaves the mismatch draw changing from run to run, the option fixes it
+    lines.insert(lines.index(f".include {cells}") + 1, f".options seed={int(seed)}")
+    return "\n".join(lines) + "\n"
 
 
 def crossings(time, values, level, rising=True):
@@ -294,17 +259,17 @@ def read_waves(path):
     return table[:, 0] * 1e9, {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
 
 
-def measure(corner, temp=None, vdd=None, label=None, cell_text=None):
+def measure(corner, temp=None, vdd=None, label=None):
     label = label or corner
     run_dir = spice.run_folder(f"pfd/{label}")
     overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
     header = spice.header(run_dir, corner, **overrides)
-    cells = cell_netlist(["pfd"], run_dir, cell_text)
+    cells = cell_netlist(["pfd"], run_dir)
     ref_edges, div_edges, phases, kinds, stop = schedule()
-    enable_ns = ref_edges[DISABLED_CYCLES] - PERIOD_NS / 2
-    deck = deck_text(header, cells, ref_edges, div_edges, enable_ns, stop)
-    log, seconds = spice.run(deck, run_dir, "sweep")
+    deck = blocks.deck_text("pfd", header, cells, sweep_values())
+    _, seconds = spice.run(deck, run_dir, "sweep")
     time_ns, wave = read_waves(run_dir / "pfd_tran.txt")
+    check_schedule(time_ns, wave, supply_of(header), ref_edges, div_edges, stop)
     result, cycles = analyse(time_ns, wave, supply_of(header), ref_edges, phases, kinds)
     with open(run_dir / "cycles.txt", "w") as handle:
         handle.write("kind phase_ns up_ns dn_ns both_ns lk_up lk_dn\n")
@@ -315,14 +280,130 @@ def measure(corner, temp=None, vdd=None, label=None, cell_text=None):
     return result
 
 
+def check_schedule(time_ns, wave, vdd, ref_edges, div_edges, stop):
+    """Fails unless the deck's ref and div rise where the schedule puts them."""
+    if abs(time_ns[-1] - stop) > 0.01:
+        raise ValueError(f"deck stops at {time_ns[-1]:.3f} ns, the schedule at {stop:.3f} ns")
+    for name, edges in (("ref", ref_edges), ("div", div_edges)):
+        seen = crossings(time_ns, wave[name], vdd / 2, True)
+        if seen.size != len(edges) or numpy.max(numpy.abs(seen - numpy.asarray(edges))) > 0.15:
+            raise ValueError(f"{name} edges of the deck differ from the schedule")
+
+
+def match_delays(time_ns, wave, vdd, start_ns):
+    """Zero-phase delays of the last period, in ps: the outputs' and flip-flops' rise and fall."""
+    level = vdd / 2
+
+    def first(name, rising):
+        edges = crossings(time_ns, wave[name], level, rising)
+        edges = edges[edges > start_ns]
+        if edges.size == 0:
+            raise ValueError(f"{name} has no {'rising' if rising else 'falling'} edge in the last period")
+        return float(edges[0])
+
+    ref, div = first("ref", True), first("div", True)
+    times = {name: (first(name, True), first(name, False)) for name in ("up", "dn", "xpfd.qup", "xpfd.qdn")}
+    delays = {
+        "ref_to_up": times["up"][0] - ref,
+        "div_to_dn": times["dn"][0] - div,
+        "ref_to_upb": first("upb", False) - ref,
+        "div_to_dnb": first("dnb", False) - div,
+        "rise_difference": times["dn"][0] - div - times["up"][0] + ref,
+        "flop_rise_difference": times["xpfd.qdn"][0] - div - times["xpfd.qup"][0] + ref,
+        "fall_difference": times["dn"][1] - times["up"][1],
+        "flop_fall_difference": times["xpfd.qdn"][1] - times["xpfd.qup"][1],
+        "width_difference": times["up"][1] - times["up"][0] - times["dn"][1] + times["dn"][0],
+    }
+    delays = {key: 1e3 * value for key, value in delays.items()}
+    delays["path_rise_difference"] = delays["rise_difference"] - delays["flop_rise_difference"]
+    delays["path_fall_difference"] = delays["fall_difference"] - delays["flop_fall_difference"]
+    return delays
+
+
+def match_sample(corner, seed):
+    """Zero-phase delays of one mismatch sample, seed None for none."""
+    name = f"pfd_match/{corner}" + (f"_seed{seed}" if seed is not None else "")
+    run_dir = spice.run_folder(name)
+    header = spice.header(run_dir, corner, mismatch=seed is not None)
+    cells = cell_netlist(["pfd"], run_dir)
+    values = {"period": MATCH_PERIOD_NS * 1e-9, "edge": EDGE_NS * 1e-9, "first": MATCH_FIRST_NS * 1e-9,
+              "cycles": MATCH_CYCLES, "step": MATCH_STEP_PS * 1e-12}
+    deck = seeded(blocks.deck_text("pfd_match", header, cells, values), cells, seed)
+    (run_dir / "pfd_match.txt").unlink(missing_ok=True)
+    spice.run(deck, run_dir, "match")
+    table = numpy.asarray(spice.read_table(run_dir / "pfd_match.txt"), dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 * len(MATCH_SIGNALS):
+        raise spice.SimulationError(f"{run_dir}: expected {2 * len(MATCH_SIGNALS)} columns")
+    time_ns = table[:, 0] * 1e9
+    wave = {signal: table[:, 2 * index + 1] for index, signal in enumerate(MATCH_SIGNALS)}
+    start = MATCH_FIRST_NS + (MATCH_CYCLES - 1) * MATCH_PERIOD_NS - 1.0
+    return match_delays(time_ns, wave, supply_of(header), start)
+
+
+def match_summary(differences):
+    """Mean, sigma and worst magnitude (signed) of the per-seed differences."""
+    values = numpy.asarray(differences, dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("too few finite samples")
+    worst = float(values[numpy.argmax(numpy.abs(values))])
+    return float(numpy.mean(values)), float(numpy.std(values, ddof=1)), worst
+
+
+def mismatch_run(corner, count, jobs):
+    """Zero-phase delays over seeds 1 to count at one corner, and the no-mismatch figure."""
+    print(f"pfd: mismatch at {corner}, seeds 1 to {count}", flush=True)
+    nominal = match_sample(corner, None)
+    print(f"pfd: {corner} no mismatch: div to dn {nominal['div_to_dn']:.1f} ps, ref to up {nominal['ref_to_up']:.1f} ps, "
+          f"difference {nominal['rise_difference']:+.1f} ps, up width less dn width "
+          f"{nominal['width_difference']:+.1f} ps", flush=True)
+    samples = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(match_sample, corner, seed): seed for seed in range(1, count + 1)}
+        for future in concurrent.futures.as_completed(futures):
+            samples[futures[future]] = future.result()
+    columns = ["rise_difference", "flop_rise_difference", "path_rise_difference", "fall_difference",
+               "flop_fall_difference", "path_fall_difference", "width_difference"]
+    print("seed div_to_dn_ps ref_to_up_ps " + " ".join(f"{column}_ps" for column in columns))
+    for seed in sorted(samples):
+        row = samples[seed]
+        print(f"{seed} {row['div_to_dn']:.1f} {row['ref_to_up']:.1f} "
+              + " ".join(f"{row[column]:+.1f}" for column in columns))
+    result = {"nominal_rise_difference_ps": nominal["rise_difference"],
+              "nominal_width_difference_ps": nominal["width_difference"]}
+    for column in columns:
+        mean, sigma, worst = match_summary([samples[seed][column] for seed in sorted(samples)])
+        result[f"{column}_mean_ps"] = mean
+        result[f"{column}_sigma_ps"] = sigma
+        result[f"{column}_worst_ps"] = worst
+    return result
 
 
 def main():
-    args = bench.corner_parser(__doc__).parse_args()
-    return 0 if bench.run_corners("pfd", measure, args, (spice.SimulationError, ValueError)) else 1
+    parser = bench.corner_parser(__doc__)
+    parser.add_argument("--mismatch", type=int, metavar="N",
+                        help="zero-phase delays over mismatch seeds 1 to N at each chosen corner, in place of the sweep")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the mismatch run")
+    args = parser.parse_args()
+    if args.mismatch is not None and args.crossings:
+        parser.error("--mismatch runs at the chosen corners only, not at the crossings")
+    bench.check_setup(bench.chosen_corners(args), cells=["pfd"])
+    if args.mismatch is None:
+        return 0 if bench.run_corners("pfd", measure, args, (spice.SimulationError, ValueError)) else 1
+    failed = False
+    for corner in bench.chosen_corners(args):
+        try:
+            result = mismatch_run(corner, args.mismatch, args.jobs)
+        except (spice.SimulationError, ValueError) as error:
+            print(f"pfd: mismatch at {corner} failed: {error}", flush=True)
+            failed = True
+            continue
+        for key, value in result.items():
+            print(f"{corner}.{key} = {value:.4g}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    status = main()
-    print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
+    status = bench.exit_code(main, "pfd")
+    if status != 2:
+        print(f"cpu_minutes = {spice.cpu_minutes():.4g}")
     sys.exit(status)

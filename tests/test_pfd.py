@@ -1,6 +1,7 @@
 """Measurements of the PFD testbench on an ideal detector with known answers."""
 import importlib.util
 import pathlib
+import re
 
 import numpy
 import pytest
@@ -139,3 +140,84 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("0 1 2\n1 2 3\n")
     with pytest.raises(bench.spice.SimulationError):
         bench.read_waves(path)
+
+
+def test_sweep_deck_takes_the_schedule():
+    print("pfd: sweep deck parameters against the schedule")
+    text = bench.blocks.deck_text("pfd", "header.spice", "cells.spice", bench.sweep_values())
+    declared = set(re.findall(r"\bph(\d+)=", text))
+    assert declared == {str(index + 1) for index in range(len(bench.SWEEP_NS))}
+
+
+def test_schedule_check_catches_a_moved_edge():
+    print("pfd: deck edges against the schedule")
+    time, wave, ref_edges, phases, kinds = ideal_detector()
+    _, div_edges, _, _, stop = bench.schedule()
+    bench.check_schedule(time, wave, VDD, ref_edges, div_edges, stop)
+    moved = list(div_edges)
+    moved[5] += 0.3
+    with pytest.raises(ValueError):
+        bench.check_schedule(time, wave, VDD, ref_edges, moved, stop)
+
+
+def match_waves(dn_rises=True):
+    """One period of a detector whose dn path is 50 ps late, 20 ps of it in its flip-flop."""
+    time = numpy.arange(0.0, 6.0, STEP_NS)
+    wave = {
+        "ref": pulses(time, [(4.5, 6.0)]),
+        "div": pulses(time, [(4.5, 6.0)]),
+        "xpfd.qup": pulses(time, [(4.7, 5.2)]),
+        "xpfd.qdn": pulses(time, [(4.72, 5.21)]),
+        "up": pulses(time, [(4.9, 5.3)]),
+        "dn": pulses(time, [(4.95, 5.32)] if dn_rises else []),
+        "upb": VDD - pulses(time, [(4.91, 5.29)]),
+        "dnb": VDD - pulses(time, [(4.95, 5.32)]),
+    }
+    return time, wave
+
+
+def test_match_delays_read_back():
+    print("pfd: zero-phase delays of a known detector")
+    time, wave = match_waves()
+    delays = bench.match_delays(time, wave, VDD, 3.5)
+    assert delays["ref_to_up"] == pytest.approx(400, abs=3)
+    assert delays["rise_difference"] == pytest.approx(50, abs=3)
+    assert delays["flop_rise_difference"] == pytest.approx(20, abs=3)
+    assert delays["path_rise_difference"] == pytest.approx(30, abs=3)
+    assert delays["fall_difference"] == pytest.approx(20, abs=3)
+    assert delays["path_fall_difference"] == pytest.approx(10, abs=3)
+    assert delays["width_difference"] == pytest.approx(30, abs=3)
+
+
+def test_match_delays_fail_without_an_edge():
+    print("pfd: dn held low in the mismatch deck")
+    time, wave = match_waves(dn_rises=False)
+    with pytest.raises(ValueError):
+        bench.match_delays(time, wave, VDD, 3.5)
+
+
+def test_match_summary_keeps_the_sign_of_the_worst():
+    print("pfd: mean, sigma and worst of the samples")
+    mean, sigma, worst = bench.match_summary([1.0, -3.0, 2.0])
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(numpy.std([1.0, -3.0, 2.0], ddof=1))
+    assert worst == -3.0
+    with pytest.raises(ValueError):
+        bench.match_summary([1.0])
+    with pytest.raises(ValueError):
+        bench.match_summary([1.0, float("nan")])
+
+
+def test_output_paths_are_sized_alike():
+    print("pfd: up and dn paths of the cell")
+    text = (ROOT / "cells" / "pfd.spice").read_text()
+    devices = {}
+    for line in text.splitlines():
+        fields = line.split(" $")[0].split()
+        if fields and fields[0].startswith("X"):
+            pins = 5 if fields[0].startswith("XM") else None
+            devices[fields[0]] = fields[pins:] if pins else [field for field in fields if "sky130" in field]
+    for name in [name for name in devices if "up" in name.lower() and not name.startswith("Xlk")]:
+        partner = name.replace("up", "dn")
+        assert devices[partner] == devices[name], name
+    assert devices["Xup_ff"] == devices["Xup_ff2"] == devices["Xdn_ff"]
