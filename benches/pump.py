@@ -56,6 +56,11 @@ REACH_PS = 5.0
 # pump bench at the skewed corners).
 QUIET_NS = 1.2
 QUIET_POINTS = 96
+# A deck that falls behind its pace is run once more with plain trapezoidal steps. Either step crawls on some mismatch
+# draws of the pfd, never on the same draw in the runs so far (note on the offset deck with the
+# resized pfd).
+DAMPED_STEPS = ".option method=trap xmu=0.4"
+PLAIN_STEPS = ".option method=trap xmu=0.5"
 # Half span of the second offset deck, run only when a zero lies beyond the first deck's reach.
 RESTEP_HALF_PS = 40.0
 
@@ -368,6 +373,30 @@ def check_quiet(log, deck):
     return count
 
 
+def run_offset(text, run_dir, name, label):
+    """Run an offset deck, and once more with plain trapezoidal steps when it falls behind its pace."""
+    if DAMPED_STEPS not in text:
+        raise ValueError(f"{label}: the deck has no line {DAMPED_STEPS!r} to set its steps")
+    for steps in (DAMPED_STEPS, PLAIN_STEPS):
+        log, seconds = run_deck(text.replace(DAMPED_STEPS, steps), run_dir, name, ["offset.txt"])
+        check_quiet(log, label)
+        figures = read_figures(log, ["offset_points", "offset_end_s", "offset_crawled"], label)
+        if not figures["offset_crawled"]:
+            if figures["offset_end_s"] < deck_stop() - 1e-12:
+                raise spice.SimulationError(f"{label}: ended at {figures['offset_end_s'] * 1e9:.2f} ns "
+                                            f"without crawling")
+            return log, seconds
+        print(f"pump: {label} fell behind its pace at {figures['offset_points']:.0f} time points and "
+              f"{figures['offset_end_s'] * 1e9:.2f} ns with {steps}", flush=True)
+    raise spice.SimulationError(f"{label}: fell behind its pace with damped and with plain trapezoidal "
+                                f"steps, so it wrote no record")
+
+
+def deck_stop(cycles=OFFSET_CYCLES, warm=OFFSET_WARM_CYCLES):
+    """Stop time of the offset deck, as its stop parameter gives it."""
+    return (FIRST_EDGE_NS - WINDOW_LEAD_NS + (warm + 3 * cycles) * PERIOD_NS + 0.1) * 1e-9
+
+
 def offset_charges(run_dir, skews=OFFSET_SKEWS_PS, name="offset", cycles=OFFSET_CYCLES, warm=OFFSET_WARM_CYCLES):
     """Settled net charge a cycle of the integral and proportional pump at each vi and skew.
 
@@ -448,8 +477,7 @@ def find_offsets(run_dir, header, deck_cells, seed=None):
     """Skew of zero integral-pump charge at each vi, from one deck at the three skews."""
     print("pump: offset deck, div after ref by " + ", ".join(f"{skew:+.0f}" for skew in OFFSET_SKEWS_PS) + " ps",
           flush=True)
-    log, seconds = run_deck(offset_deck(header, deck_cells, seed), run_dir, "offset", ["offset.txt"])
-    check_quiet(log, "offset deck")
+    log, seconds = run_offset(offset_deck(header, deck_cells, seed), run_dir, "offset", "offset deck")
     print(f"pump: offset deck done in {seconds:.1f} s", flush=True)
     charges = offset_charges(run_dir)
 
@@ -471,8 +499,8 @@ def find_offsets(run_dir, header, deck_cells, seed=None):
     skews = around(farthest.root)
     print(f"pump: zero beyond the skews at vi {', '.join(f'{volts} V' for volts in beyond)} "
           f"({farthest}); offset deck again at " + ", ".join(f"{skew:+.0f}" for skew in skews) + " ps", flush=True)
-    log, seconds = run_deck(offset_deck(header, deck_cells, seed, skews=skews), run_dir, "offset_beyond", ["offset.txt"])
-    check_quiet(log, "second offset deck")
+    log, seconds = run_offset(offset_deck(header, deck_cells, seed, skews=skews), run_dir, "offset_beyond",
+                              "second offset deck")
     print(f"pump: second offset deck done in {seconds:.1f} s", flush=True)
     again = offset_charges(run_dir, skews=skews)
     for volts in beyond:

@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .param skew_a=-60p skew_b=0 skew_c=30p cycles=3 warm=2 period=8n first=1.5n lead=1n quiet=1.2n quiet_points=96
++ point_pace=45 point_margin=400 point_step=200
 .param edge=50p high={period/2 - edge} stop={first - lead + (warm + 3*cycles)*period + 0.1n}
 
 * supplies, pfd enabled after the operating point
@@ -76,11 +77,16 @@ Vmp1p5 vp1p5 hold_p 0
 Vmi1p5 vi1p5 hold1p5 0
 
 * Trapezoidal steps with xmu = 0.4 damp the point-to-point ringing in the pfd's delay cells that
-* stalled plain trapezoidal steps on one mismatch sample (note on the stalled offset deck).
+* stalled plain trapezoidal steps on one mismatch sample (note on the stalled offset deck). The
+* bench reruns a deck that crawls with plain steps (xmu = 0.5), the only line it changes.
 .option method=trap xmu=0.4
 .tran 25p {stop} 0 25p
 .csparam quiet_time={quiet}
 .csparam quiet_limit={quiet_points}
+.csparam pace={point_pace}
+.csparam margin={point_margin}
+.csparam checkpoint_step={point_step}
+.csparam stop_time={stop}
 
 .control
 * Stop before the first clock edge and count the time points. With the pfd held in reset a deck
@@ -94,8 +100,32 @@ echo "quiet_points = $&quiet_count"
 if quiet_count > quiet_limit
   quit
 end
-delete all
-resume
+* Check the pace every 200 time points. A settled deck keeps within 120 points of 45 a ns, and
+* one that crawls at a pair of edges had added 4000 more in 15 CPU minutes. A deck that falls
+* 400 points behind is ended before it writes a record.
+let checkpoint = checkpoint_step
+let crawled = 0
+while checkpoint > 0
+  delete all
+  stop after $&checkpoint
+  resume
+  let point_count = length(time)
+  let end_time = time[length(time) - 1]
+  if end_time >= stop_time - 1e-12
+    break
+  end
+  if point_count > pace * end_time * 1e9 + margin
+    let crawled = 1
+    break
+  end
+  let checkpoint = point_count + checkpoint_step
+end
+echo "offset_points = $&point_count"
+echo "offset_end_s = $&end_time"
+echo "offset_crawled = $&crawled"
+if crawled > 0
+  quit
+end
 wrdata offset.txt i(Vmi0p8) i(Vmp0p8) i(Vmi1p2) i(Vmp1p2) i(Vmi1p5) i(Vmp1p5)
 .endc
 .end

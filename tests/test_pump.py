@@ -365,7 +365,8 @@ def test_loop_break_opens_only_the_replica_amplifier():
 
 
 SLOPE = -12e-6 * 1e-12
-QUIET_LOG = "quiet_points = 63\n"
+QUIET_LOG = f"quiet_points = 63\noffset_points = 3862\noffset_end_s = {pump.deck_stop():.6e}\noffset_crawled = 0\n"
+CAPPED_LOG = "quiet_points = 63\noffset_points = 2600\noffset_end_s = 4.71e-08\noffset_crawled = 1\n"
 
 
 def test_line_zero_finds_a_known_root_in_both_orders():
@@ -527,6 +528,7 @@ def test_offset_deck_crosses_the_pfd_into_both_pumps_at_every_vi():
     assert lines[1:4] == [".include header.spice", ".include cells.spice", ".options seed=3"]
     assert (".param skew_a=-6e-11 skew_b=0 skew_c=3e-11 cycles=3 warm=2 period=8e-09 first=1.5e-09 lead=1e-09 "
             "quiet=1.2e-09 quiet_points=96") in lines
+    assert "+ point_pace=45 point_margin=400 point_step=200" in lines
     assert ".options seed" not in pump.offset_deck("header.spice", "cells.spice")
     print("each divider source carries its own cycles, the first warm cycles more, the third starts two runs late")
     assert "{first + skew_a} {edge} {edge} {high} {period} {warm + cycles})" in deck
@@ -542,11 +544,20 @@ def test_offset_deck_ends_itself_when_its_steps_are_cut_before_the_first_edge():
     control = deck.split(".control")[1]
     print("the deck stops in the quiet time, counts its points, and quits above the limit before resuming")
     order = ["stop when time > $&quiet_time", "run", "let quiet_count = length(time)",
-             'echo "quiet_points = $&quiet_count"', "if quiet_count > quiet_limit", "quit", "end", "delete all",
-             "resume", "wrdata offset.txt"]
+             'echo "quiet_points = $&quiet_count"', "if quiet_count > quiet_limit", "quit", "end",
+             "let checkpoint = checkpoint_step", "let crawled = 0", "while checkpoint > 0", "delete all",
+             "stop after $&checkpoint", "resume", "let point_count = length(time)",
+             "let end_time = time[length(time) - 1]", "if end_time >= stop_time - 1e-12", "break", "end",
+             "if point_count > pace * end_time * 1e9 + margin", "let crawled = 1", "break", "end",
+             "let checkpoint = point_count + checkpoint_step", "end", 'echo "offset_points = $&point_count"',
+             'echo "offset_end_s = $&end_time"', 'echo "offset_crawled = $&crawled"', "if crawled > 0", "quit",
+             "end",
+             "wrdata offset.txt"]
     found = [line.strip() for line in control.splitlines() if line.strip() and not line.startswith("*")]
     assert [line if not line.startswith("wrdata") else "wrdata offset.txt" for line in found[:len(order)]] == order
     assert ".csparam quiet_time={quiet}" in deck and ".csparam quiet_limit={quiet_points}" in deck
+    assert ".csparam pace={point_pace}" in deck and ".csparam margin={point_margin}" in deck
+    assert ".csparam checkpoint_step={point_step}" in deck and ".csparam stop_time={stop}" in deck
     print("the quiet time ends before the earliest divider edge")
     assert pump.FIRST_EDGE_NS * 1e3 + min(pump.OFFSET_SKEWS_PS) > pump.QUIET_NS * 1e3 + 100
     with pytest.raises(ValueError, match="inside the deck's first"):
@@ -882,3 +893,27 @@ def test_filter_settling_follows_vcm_wherever_it_sits(tmp_path):
     numpy.savetxt(tmp_path / "filter.txt", rows[time < preset])
     with pytest.raises(ValueError):
         pump.evaluate_filter(tmp_path, log, 1.8)
+
+
+def test_a_crawling_deck_runs_once_more_with_plain_steps_and_fails_when_both_crawl(monkeypatch, tmp_path):
+    skews = numpy.asarray(pump.OFFSET_SKEWS_PS)
+    table = {volts: SLOPE * (skews - 5.0) for volts in pump.VI_POINTS_V}
+    rows = write_record(tmp_path, table, table)
+    seen = []
+
+    def run(text, run_dir, name="deck", timeout=None):
+        seen.append(pump.PLAIN_STEPS in text and pump.DAMPED_STEPS not in text)
+        if len(seen) == 1:
+            return CAPPED_LOG, 0.0
+        numpy.savetxt(pathlib.Path(run_dir) / "offset.txt", rows)
+        return QUIET_LOG, 0.0
+    monkeypatch.setattr(pump.spice, "run", run)
+    print("a deck that crawls with damped steps is read from its rerun with plain steps")
+    fits = pump.find_offsets(tmp_path, "header.spice", "cells.spice", seed=3)
+    assert seen == [False, True]
+    assert all(fit["root"] == pytest.approx(5.0, abs=0.3) for fit in fits.values())
+
+    print("crawling both ways, the deck fails and no record is read")
+    monkeypatch.setattr(pump.spice, "run", lambda text, run_dir, name="deck", timeout=None: (CAPPED_LOG, 0.0))
+    with pytest.raises(pump.spice.SimulationError, match="fell behind its pace with damped and with plain"):
+        pump.find_offsets(tmp_path, "header.spice", "cells.spice", seed=3)
