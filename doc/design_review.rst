@@ -10,7 +10,8 @@ pump, bias and resistors re-simulated over temperature. Cases 26 and 27 were fou
 and the logic were built. Cases 28 and 29 were raised by the first review for the drawn core and are
 settled on its extracted netlist, where case 30 was found. Cases 31 to 35 come from the review of
 the calibrated loop and the drawn core, and cases 36 to 39 from a second reading of the fixes it
-proposed, which changed them before they were built. Each of these gives the review's own label
+proposed, which changed them before they were built. Cases 40 and 41 are two more cases of the
+review of the calibrated loop, taken after the others. Each of these gives the review's own label
 (R18 to R28) in its first line. The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
@@ -312,7 +313,8 @@ the entry says so and the item stands in ``signoff/pending``.
        settling run and with the whole loop gets the same load on its nodes (note on the varactor load
        of the fitted oscillator).
      - ``loop`` bench (``model_vs_hybrid_pct``, ``varactor_vp_pf``, ``varactor_vi_pf``) at tt, ss and ff,
-       ``whole`` bench (``model_error_pct``) at tt.
+       ``whole`` bench (``model_error_pct``) at tt. model_vs_hybrid_pct reads 2.8, 4.7 and 5.3% at tt, ss and
+       ff in the CI run of 85938ce, against 22.1% at ss before the fix.
    * - 33
      - (R18) bandwidth_drift_low read 1.52 MHz at ff for 3.90 GHz in band 7 with vi at 0.3 V, where the
        integral varactor has not inverted and Ki is near 0, so the loop there is type 1. No calibrated
@@ -381,3 +383,29 @@ the entry says so and the item stands in ``signoff/pending``.
        bias bench, which no row reads, and the monitor's thresholds are measured in the drift bench's
        filter deck.
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI.
+   * - 40
+     - (R20) The one pump sample over 40 ps was a pfd sample. In the 1.5 V instance of sample 1 the pfd
+       had div to dn 452.7 ps against ref to up 397.7 ps, about 47 ps of it in the dn path's 0.58/0.15
+       first stage. Over 40 seeds at tt the first cut's up and dn pulses differed by 21.3 ps sigma.
+     - high
+     - Both output paths at about four times the gate area, the pass gate of lvt devices so that the
+       complement skew holds at ss and -40 C, two dfrtp_1 sharing each flip-flop output and one
+       a21boi_2 for the reset. Over 40 seeds the pulse-width difference fell from 21.3 to 15.3 ps sigma
+       at tt, and the pump bench's ten samples read 7.1 to 23.3 ps (CI run of 496e6e6, stopped). The
+       loop bench's open-loop pilot at ff then found no operating point, so the cell was taken out
+       again and the case stays open (note on the pfd's output paths).
+     - Not covered: ``static_phase_error_mismatch`` and ``crossing_pfd_skew`` stand in
+       ``signoff/pending``. ``benches/pfd.py --mismatch 40`` prints the spread over 40 seeds.
+   * - 41
+     - (R24) At sf the pump bench's forced-point deck read vp at -7.2 V and the bench exited, and two
+       of ten mismatch samples had not finished after 60 minutes.
+     - medium
+     - The forced points are found by source stepping, since gmin stepping reached a false solution
+       with 37 V across Rp, where the kit's xhigh_po law turns negative. A node more than 0.3 V
+       outside the rails, a failed measure or a missing or garbled record fails the bench and is
+       never carried into a figure, and a deck whose steps all fail before the first clock edge is
+       ended (note on the pump bench at the skewed corners).
+     - ``pump`` bench at sf and fs, 1.8 V and 27 C, outside CI, on the working tree of 2026-12-24 on
+       22a7417: every sample finished, 16.3 and 18.4 to 60.3 ps at sf, 11.9 and 14.9 to 41.7 ps at fs. ``test_pump`` cases of a
+       failed measure, a garbled record and a missing record.
+

@@ -220,4 +220,4 @@ def test_output_paths_are_sized_alike():
     for name in [name for name in devices if "up" in name.lower() and not name.startswith("Xlk")]:
         partner = name.replace("up", "dn")
         assert devices[partner] == devices[name], name
-    assert devices["Xup_ff"] == devices["Xup_ff2"] == devices["Xdn_ff"]
+    assert devices["Xup_ff"] == devices["Xdn_ff"]

@@ -5,16 +5,10 @@ multiplies a 125 MHz reference by 32 in an integer-N charge-pump PLL with two co
 proportional path has its own pump, a resistor to a quiet common-mode node and its own varactor, and the
 integral path has its own pump, a small capacitor and its own varactor, so no large loop-filter
 capacitor is needed. The oscillator is a tail-less NMOS cross-coupled pair on a centre-tapped coil fed
-from a dedicated 0.90 V rail through a small feed resistor. The cross-coupled LC-tank oscillator
-analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, places the design at
-the border between current-limited and voltage-limited operation and gives the coil (1.07 nH a half, Q
-= 10) and a 75 um pair at 6 mW (analysis, `python3 -m lacus.oscillator`, tt). The core uses 48 um,
-below that border, because 34 um did not start in band 7 at ss and wider pairs draw more current
-for a swing that the feed must then hold down at ff (the design notes on start-up at ss and stress
-at ff). The `fit` bench sweeps pair width and half-coil inductance in ngspice, refits the analysis's
-K0 to SKY130 and finds the border itself near 200 um, where the swing still grows by 15% from 48 to
-96 um. The feed resistor enters the analysis as part of the series drop that sets the tank's DC
-level, and it holds the tank's peak within 1.95 V at ff.
+from a dedicated 0.90 V rail through a small feed resistor, with a 3-bit capacitor bank that gives
+eight bands. After reset the IP calibrates itself: its logic (lacus_ctrl) finds the band, measures
+the loop gain, trims both pumps and closes the loop, and it reports lock and calibration failure in
+its status register.
 
 ```
  ref 125 MHz ──►┌─────┐ up/dn (crossed) ┌──────┐ vp ┌──────────────────────────┐ tp/tn ┌────────┐ 4 GHz
@@ -32,32 +26,15 @@ level, and it holds the tank's peak within 1.95 V at ff.
    lacus_ctrl (ref_clk): start-up, band search, gain count, trim, lock, registers
 ```
 
-Frequency falls as vp or vi rises, so a reference that leads must lower both control nodes. The top
-level therefore drives the pumps' dn inputs from the pfd's up output and their up inputs from its dn
-output.
-
-The filter's common mode vcm is the source of an lvt pfet follower whose gate sits at 0.88 of the coil
-tap's level. It is the varactor's own device, so vcm follows the varactor's threshold over process,
-supply and temperature and sits about 0.3 V below its steepest point, where Kp is about 92% of its
-peak. Ci returns to vcm, and vi is preset to vcm, so vi rides on the same slope and the integral pump
-only carries the residual of the band search. The constant-gm bias sits on an n-diffusion and
-isolated p-well resistor pair, whose rise with temperature cancels most of the mobility's fall.
-
-After reset, lacus_ctrl waits for bias, vcm and vi, finds the band by a binary search of 1 GHz edge
-counts, measures the loop gain by forcing the proportional pump up and then down, picks the pump trim
-from a table, closes the loop on a reference edge and watches lock through the pfd's samplers. Its
-ports, registers and sequence are in `doc/logic.md`, and the loop model that mirrors it is described
-in `doc/model.md`.
-
 ## Results
 
 The oscillator core is simulated as extracted from its layout (Magic's capacitance extraction,
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 85938ce on eight cores, and the
-rows marked extracted come from the extracted core. Bench runs are `signoff sim signoff/lacus.toml
-BENCH --corner C` or the bench script itself with `--corner C`.
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 85938ce on eight cores. The source
+column says what each figure was simulated on. An unmet row is marked, and it stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -87,6 +64,103 @@ BENCH --corner C` or the bench script itself with `--corner C`.
 | Model against the whole transistor loop | at most 20% | 15.0 | | | `whole` bench, model and extracted core |
 | Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 24, 0 | | | `logic` bench, RTL in Icarus around the model |
 
+Two measured rows are unmet, and the rows whose benches are not built are not measured. Each
+stands in `signoff/pending` with its reason. The static phase error is read at vi 0.8, 1.2 and 1.5 V,
+which span the vi monitor's window at every corner and temperature, each point with its own bias,
+pfd and pump pair, so a sample holds three draws. One of ten mismatch samples, sample 4, gives 43.3 ps
+at vi 0.8 V and the other nine 8.3 to 39.4 ps. The spread is the pfd's: over 40 seeds at tt its up
+and dn pulses differ by 21.3 ps sigma, and its output paths carry most of it. A pfd with fourfold
+output paths gave 7.1 to 23.3 ps over the same samples but lost the loop bench's operating point at
+ff, so it was taken out again (note on the pfd's output paths). The pump bench was also run outside
+CI at the skewed process corners sf and fs, 1.8 V and 27 C, where every sample now finishes without
+a failed measure: 16.3 ps without mismatch and 18.4 to 60.3 ps over ten samples at sf (samples 3 and
+4 over 40 ps), 11.9 ps and 14.9 to 41.7 ps at fs (sample 1 over), on the working tree of 2026-12-24
+on 22a7417 (note on the pump bench at the skewed corners). The drift rows read the `drift` bench,
+which measures the blocks at -40, 27 and 125 C at the corner's process and supply with the kit's
+temperature coefficients on xhigh_po (ngspice drops them) and holds vi to the window of the vi
+monitor. At ss one ramp takes vi 0.1 mV below the monitor's bottom trip, so the lock-held row reads
+0 there after two recorded attempts (note on the ramp at ss reaching the window's bottom). The
+jitter, spur and flow rows are not built.
+
+The sign-off's CPU time, summed over benches, corners and planted faults, was 163.5 minutes in the
+CI run of 85938ce (143.1 in the benches, 19.9 in the faults, 0.5 for the drawn core), 13.5 minutes
+over the 150 that leave room for the jitter, spur and flow benches under the project's budget of
+180, which fits CI's 120 minutes on two cores. The same run took 41 minutes of wall time on eight
+cores. Since then the model and drift benches sweep in full only the bands that the search can end in
+or that can reach 3.90 to 4.10 GHz over the window, with every figure of a limit row unchanged, which
+saves about 5 to 8 minutes by their own runs, and the pump bench's currents deck steps one pump pair,
+about 0.8 minutes; neither has been summed in a whole sign-off run yet (notes on the sign-off's CPU
+time and on the pump bench's CPU time).
+
+
+## Using it
+
+You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Icarus Verilog, Python 3.11 with the
+packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, which is not a sign-off.
+
+Two commands cover most uses. The first runs the whole transistor loop on the extracted core at one
+corner (tt unless you give `CORNER=ss` or another) and prints its figures:
+
+    python3 -m pip install -r requirements.txt && make loop
+
+It draws and extracts the core first if `build/merged/vco_core.spice` is missing or older than the
+layout scripts, then takes about 24 CPU minutes on one core at tt (23.5 CPU minutes and 23.9 wall
+minutes for `make loop` on the working tree of 2026-12-24 on 22a7417). It prints `locked`,
+`lock_error_ps`, `power_mw` and `model_error_pct`, the same figures as the sign-off's `whole` bench
+at tt, and leaves its decks, logs and records in `build/runs/loop/whole_tt/` (or under
+`$SIGNOFF_DIR` when you set it).
+
+The second runs the tests and the sign-off:
+
+    make test
+
+It runs pytest (about half a minute) and then `signoff run` on each configuration in `signoff/`,
+about 163.5 CPU minutes, 41 wall minutes on eight cores (CI run of 85938ce). Each run's verdict and
+figures land in `build/signoff/NAME/report.json`, and each bench's run folders under
+`build/signoff/lacus/spec/BENCH/CORNER/`. `make plots` redraws the plots in `doc/plots/` from
+those records.
+
+`make help` lists every target with its run time:
+
+| Target | What it runs | Time at tt |
+|---|---|---|
+| `make loop` | whole transistor loop on the extracted core, model against it | 23.5 CPU minutes |
+| `make vco` | oscillator bench: range, band overlap, gains and stress | 3.5 CPU minutes |
+| `make core` | the drawn core's range in its end bands | 0.2 CPU minutes |
+| `make model` | logic bench, then the block parameters and the loop model's rows | about 3.5 CPU minutes |
+| `make logic` | lacus_ctrl in Icarus around the model at the tt, ss and ff parameters | 0.3 CPU minutes |
+| `make vco-fit` | oscillator equations refitted to ngspice over pair width and coil | 0.2 CPU minutes |
+| `make calibrate` | band and gain counts on the transistor top level through lacus_ctrl | about 3 CPU hours |
+| `make tables`, `make layout`, `make extract`, `make all` | gm/ID tables, the drawn core, its extraction | seconds |
+| `make plots` | every plot, from the sign-off run's records (`SIGNOFF_RUN=DIR` for another) | seconds |
+| `make test` | pytest, then `signoff run` on each configuration | see above |
+
+The times are those of the make runs named in `make help`. A bench script also runs alone, as
+`python3 benches/BENCH.py --corner C`, and under the sign-off as `signoff sim signoff/lacus.toml
+BENCH --corner C`. Both read the same extracted core. An unknown corner, a missing kit, simulator,
+sign-off command or extraction stops a target or a bench with one line that says what to do. The
+default trim table in `rtl/lacus_trim_table.svh` is generated from `tests/cases/blocks_tt.json` by
+`python3 -m lacus.model --trim-table`, and the three parameter sets in `tests/cases/` by `python3
+benches/model.py --corner C --write-blocks tests/cases/blocks_C.json`. The target `datasheet` is not
+built yet and exits with a message saying so.
+
+## Design
+
+### Oscillator
+
+The cross-coupled LC-tank oscillator
+analysis, written out in `lacus/oscillator.py` from gm/ID tables of the kit's nfet, places the design at
+the border between current-limited and voltage-limited operation and gives the coil (1.07 nH a half, Q
+= 10) and a 75 um pair at 6 mW (analysis, `python3 -m lacus.oscillator`, tt). The core uses 48 um,
+below that border, because 34 um did not start in band 7 at ss and wider pairs draw more current
+for a swing that the feed must then hold down at ff (the design notes on start-up at ss and stress
+at ff). The `fit` bench sweeps pair width and half-coil inductance in ngspice, refits the analysis's
+K0 to SKY130 and finds the border itself near 200 um, where the swing still grows by 15% from 48 to
+96 um. The feed resistor enters the analysis as part of the series drop that sets the tank's DC
+level, and it holds the tank's peak within 1.95 V at ff.
+
 The drawn core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS (`signoff run signoff/vco_core.toml`, which also catches its planted missing via).
 Its extraction holds 614 fF of wiring capacitance, about 55 fF from each tank node to ground, 17 fF
@@ -95,25 +169,49 @@ MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 t
 the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
 is from `signoff run signoff/vco_core.toml` in the same CI run.
 
-Two measured rows are unmet, and the rows whose benches are not built are not measured. Each stands
-in `signoff/pending` with its reason. One of ten mismatch samples, sample 4, gives 43.3 ps of static
-phase error at vi 0.8 V and the other nine 8.3 to 39.4 ps; each sample reads vi at 0.8, 1.2 and 1.5 V,
-which span the vi monitor's window at every corner and temperature (note on the static error read
-over the window). The pump's own up and down currents agree
-within 0.001% at tt without mismatch, and in the review of the calibrated loop the worst instance of the
-earlier pump had its dn path about 55 ps slower than its up path, so the pfd's output paths are to
-be sized for matching next. The drift rows read the `drift` bench, which measures the blocks at -40,
-27 and 125 C at the corner's process and supply with the kit's temperature coefficients on xhigh_po
-(ngspice drops them) and holds vi to the window of the vi monitor. At ss one ramp takes vi 0.1 mV
-below the monitor's bottom trip, so the lock-held row reads 0 there after two recorded attempts
-(note on the ramp at ss reaching the window's bottom). The jitter, spur and flow rows are not built.
+### Control paths and filter
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 163.5 minutes in the
-CI run of 85938ce (143.1 in the benches, 19.9 in the faults, 0.5 for the drawn core), inside the
-project's budget of 180 minutes, which fits CI's 120 minutes on two cores. The same run took 41
-minutes of wall time on eight cores. It was 206.8 minutes in the CI run of fb6a2b3: since then the
-pump's offset deck reads three vi points over the monitor's window with three cycles a skew, and
-the pulse-gain deck reads one pulse a train (note on the sign-off's CPU time).
+Frequency falls as vp or vi rises, so a reference that leads must lower both control nodes. The top
+level therefore drives the pumps' dn inputs from the pfd's up output and their up inputs from its dn
+output.
+
+The filter's common mode vcm is the source of an lvt pfet follower whose gate sits at 0.88 of the coil
+tap's level. It is the varactor's own device, so vcm follows the varactor's threshold over process,
+supply and temperature and sits about 0.3 V below its steepest point, where Kp is about 92% of its
+peak. Ci returns to vcm, and vi is preset to vcm, so vi rides on the same slope and the integral pump
+only carries the residual of the band search. The constant-gm bias sits on an n-diffusion and
+isolated p-well resistor pair, whose rise with temperature cancels most of the mobility's fall.
+
+### Calibration and lock
+
+After reset, lacus_ctrl waits for bias, vcm and vi, finds the band by a binary search of 1 GHz edge
+counts, measures the loop gain by forcing the proportional pump up and then down, picks the pump trim
+from a table, closes the loop on a reference edge and watches lock through the pfd's samplers. Its
+ports, registers and sequence are in `doc/logic.md`, and the loop model that mirrors it is described
+in `doc/model.md`.
+
+The calibration counts were run once on the whole transistor top level at tt, outside CI, before the
+oscillator core was drawn, so they are figures of the schematic core with its 0.71 pF fixed capacitors
+and have not been rerun on the extracted one. They were run with
+lacus_ctrl in Icarus through d_cosim (`make calibrate`, that is `benches/calibrate.py` of revision
+2da9135, whose cells are those of 0eab76a; 2.5, 31.0 and 143.3 CPU minutes for its three runs).
+Each run starts with the bias on and vi at vcm from the operating point, since the start-up is
+measured by the bias bench, and the reference runs at 1 GHz through the first 240 edges of the
+logic's start-up wait; every count window runs at 125 MHz.
+
+| Count at tt | lacus_ctrl | Gated 1 GHz edges in the waveform | Decoded from q0, q1, div | Model |
+|---|---|---|---|---|
+| Eight-count check, the gate opened for one edge at a time, 0 to 9 edges | | 9 single edges, all eight states | 0 decode errors | |
+| First band count of the search, band 4, 64 cycles | 506 | 506 | 506 | 504.0 |
+| Gain count, band 3, proportional pump forced up, 256 cycles | 2026 | 2026 | 2026 | 2022.2 |
+| Gain count, forced down | 2094 | 2094 | 2094 | 2087.1 |
+| Count difference D and trim code | 68, code 11 | | | 64.8, code 11 |
+
+Band 4 runs at 3.951 GHz with vp and vi at vcm, below the target, so the logic and the model both
+clear its bit. The forced points sit at 1.344 and 0.908 V against the model's 1.342 and 0.911 V, and
+the transistor D is 4.9% above the model's, inside the trim's 8% error budget.
+
+### Loop benches
 
 The model's parameters at each corner are measured by the `model` bench: vcm 1.114, 1.011 and
 1.186 V, Rp 12.9, 14.8 and 11.0 kohm, the whole vp node 0.63, 0.58 and 0.64 pF (of which the filter's
@@ -145,26 +243,7 @@ oscillator of the settling run carries the varactors' load on vp and vi, 0.54 an
 which the bench measures on the running oscillator at its corner, and the model compared with either
 loop gets the same load (note on the varactor load of the fitted oscillator).
 
-The calibration counts were run once on the whole transistor top level at tt, outside CI, before the
-oscillator core was drawn, so they are figures of the schematic core with its 0.71 pF fixed capacitors
-and have not been rerun on the extracted one. They were run with
-lacus_ctrl in Icarus through d_cosim (`make calibrate`, that is `benches/calibrate.py` of revision
-2da9135, whose cells are those of 0eab76a; 2.5, 31.0 and 143.3 CPU minutes for its three runs).
-Each run starts with the bias on and vi at vcm from the operating point, since the start-up is
-measured by the bias bench, and the reference runs at 1 GHz through the first 240 edges of the
-logic's start-up wait; every count window runs at 125 MHz.
-
-| Count at tt | lacus_ctrl | Gated 1 GHz edges in the waveform | Decoded from q0, q1, div | Model |
-|---|---|---|---|---|
-| Eight-count check, the gate opened for one edge at a time, 0 to 9 edges | | 9 single edges, all eight states | 0 decode errors | |
-| First band count of the search, band 4, 64 cycles | 506 | 506 | 506 | 504.0 |
-| Gain count, band 3, proportional pump forced up, 256 cycles | 2026 | 2026 | 2026 | 2022.2 |
-| Gain count, forced down | 2094 | 2094 | 2094 | 2087.1 |
-| Count difference D and trim code | 68, code 11 | | | 64.8, code 11 |
-
-Band 4 runs at 3.951 GHz with vp and vi at vcm, below the target, so the logic and the model both
-clear its bit. The forced points sit at 1.344 and 0.908 V against the model's 1.342 and 0.911 V, and
-the transistor D is 4.9% above the model's, inside the trim's 8% error budget.
+### Block benches
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
 temperature (`benches/bias.py`) give Ip Rp within 0.28% of each other with and without the kit's
@@ -177,42 +256,18 @@ at tt, ss or ff. The pump bench's compliance run (`benches/pump.py --corner C`) 
 points of the gain count at or below 1.434 V, at least 0.17 V inside the range where the pumps'
 currents agree on a 1.71 V supply.
 
-The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, by `benches/plot_tuning.py` from
-the `tuning.csv` of the sign-off run's vco bench at tt), the lock transient of the whole transistor
-loop at tt (`doc/plots/lock_tt.png`, by `benches/plot_lock.py`), the model against that run
-(`doc/plots/model_step_tt.png`, by `benches/plot_model.py`), both from the records of the sign-off
-run's whole bench, and the layout of the core (`doc/plots/vco_core_layout.png`) are the project's
-plots. The three bench plots were drawn from the CI run of fb6a2b3 and were not redrawn. The vco
-and whole benches print the same figures to the digits quoted in the run of 85938ce (24.3 ps,
-14.8 mW, 15.0% for the whole loop), but the model trace of the step plot carries the pulse gains of
-the earlier pulse deck, up to 0.5% apart from those of 85938ce (note on the pulse-gain run length).
+### Plots
 
-## Using it
+The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, from the vco bench), the lock
+transient of the whole transistor loop (`doc/plots/lock_tt.png`) and of the settling run with
+lacus_ctrl's lock flag (`doc/plots/lock_hybrid_tt.png`), the model against the whole loop
+(`doc/plots/model_step_tt.png`) and the drawn core (`doc/plots/vco_core_layout.png`) are drawn by
+`make plots` from the records of the sign-off run in `build/signoff/lacus` (`SIGNOFF_RUN=DIR` for
+another run's folder). Each title names its corner, whether the oscillator core is extracted, and the
+command and revision that made the record. The PNGs in `doc/plots/` were drawn from `signoff sim` runs of the vco, whole and loop benches at
+tt on the working tree of 2026-12-24 on 22a7417, as their titles say, not from a CI run.
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Icarus Verilog, Python 3.11 with the
-packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command.
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list, which is not a sign-off.
-
-To set up and run the whole transistor loop at the default corner (tt):
-
-    python3 -m pip install -r requirements.txt && make loop
-
-To pass the tests (pytest, then `signoff run` on each configuration in `signoff/`):
-
-    make test
-
-Other targets are `make vco CORNER=ss` for the oscillator bench at one corner, `make core
-CORNER=ss` for the drawn core's range bench, `make model CORNER=ss` for the logic bench and then
-the model bench at one corner, `make logic` for the logic bench alone, `make vco-fit` for the fit of
-the oscillator equations at tt, `make calibrate` for the calibration counts on the transistor top
-level at tt (about three CPU hours, its three runs one after another) and `make tables` for the
-gm/ID tables. The default trim table in `rtl/lacus_trim_table.svh` is generated from
-`tests/cases/blocks_tt.json` by `python3 -m lacus.model --trim-table`, and the three parameter sets
-in `tests/cases/` by `python3 benches/model.py --corner C --write-blocks tests/cases/blocks_C.json`.
-The target `datasheet` is not built yet and exits with a message saying so.
-
-## Layout
+### Layout
 
 Only the oscillator core is drawn. `make layout` runs `layout/vco_core.py`, one gdstk script, and
 writes `build/gds/vco_core.gds` (61 x 131 um). From the bottom up it holds the cross-coupled pair in
@@ -233,7 +288,7 @@ to Magic's capacitance. Merged, the vco bench (`benches/vco.py --corner tt` on e
 (note on the extracted core's CPU time). `make layout-plot` draws `doc/plots/vco_core_layout.png`
 with KLayout (`$PYTHON_EXE` must have the klayout module).
 
-## Blocks
+### Blocks
 
 | Block | File | What it is |
 |---|---|---|

@@ -108,3 +108,28 @@ Sample 2 at tt takes 74, with 4 steps rejected and about 8 Newton iterations a p
 its whole deck still finishes in about 2 CPU minutes, so a first limit of 72 failed it and was
 raised. The stop leaves every figure as it was to the printed digit. The stalled deck of sample 9
 with that check ended after 32 s of CPU time with 110 points.
+
+## With the resized pfd, taken out
+
+The same runs on revision 496e6e6, whose pfd had its output paths sized for matching and whose
+offset deck reruns a crawling deck with plain trapezoidal steps, finished every sample without a
+failed measure, a refused record or a rerun, and every sample lay within 40 ps. That pfd was taken
+out again, because the loop bench's pilot at ff found no operating point with it (note on the pfd's
+output paths), so the figures above, with the first-cut pfd, are those of the cell as it stands.
+
+| Run | sf zeros at vi 0.8 / 1.2 / 1.5 V | sf static error | fs zeros at vi 0.8 / 1.2 / 1.5 V | fs static error |
+|---|---|---|---|---|
+| no mismatch | -9.5 / -16.0 / -1.5 | 16.0 | -4.6 / -0.6 / -7.8 | 7.8 |
+| sample 1 | -3.5 / -13.6 / +17.3 | 17.3 | +1.9 / -6.5 / +1.4 | 6.5 |
+| sample 2 | -12.4 / -19.4 / -5.3 | 19.4 | -3.6 / -0.2 / -15.9 | 15.9 |
+| sample 3 | -16.3 / -10.4 / -21.6 | 21.6 | -8.5 / +2.0 / -16.9 | 16.9 |
+| sample 4 | +7.2 / -2.4 / +3.0 | 7.2 | +13.6 / +6.4 / -2.3 | 13.6 |
+| sample 5 | +6.4 / -22.2 / +15.0 | 22.2 | +12.3 / -4.4 / +8.4 | 12.3 |
+| sample 6 | +4.3 / +13.9 / +8.5 | 13.9 | -0.7 / +26.3 / -1.5 | 26.3 |
+| sample 7 | -7.0 / -7.9 / -1.5 | 7.9 | -3.6 / +2.1 / -12.1 | 12.1 |
+| sample 8 | -18.6 / -8.4 / -12.4 | 18.6 | -8.3 / +16.2 / -30.5 | 30.5 |
+| sample 9 | -11.1 / -21.7 / -17.2 | 21.7 | -10.1 / -2.5 / -25.4 | 25.4 |
+| sample 10 | +1.5 / -16.2 / -4.0 | 16.2 | +11.8 / -5.5 / -13.8 | 13.8 |
+
+The ten samples took 19.6 CPU minutes at sf and 16.8 at fs, with two runs side by side while the
+sign-off ran on the same machine.

@@ -1,5 +1,14 @@
 # PFD output paths sized for matching
 
+The resized pfd below was built, measured and then taken out again, so the cell is still the first
+cut. In the loop bench at ff the open-loop pilot of band 4 (the whole transistor top level with ref
+held low and the pfd disabled) found no operating point with it: dynamic gmin, true gmin and source
+stepping all failed, and the transient operating point had not finished after 23 minutes (CI run of
+496e6e6, stopped). The same deck with the first-cut pfd converges by dynamic gmin stepping in under
+a minute. Which of the changes does it (the paired flip-flops with joined outputs, the a21boi reset
+or the lvt pass gate) has not been traced. This is the first recorded attempt at
+static_phase_error_mismatch with a matched pfd.
+
 ## Cause
 
 In the pump bench each vi point has its own pfd. Probed in the worst mismatch sample of an earlier
@@ -13,9 +22,9 @@ error follows the difference of the up and dn pulse widths at zero phase, whose 
 at tt and 32.2 ps at ss, because the reset-to-q of the flip-flops and the paths' falling edges add
 their own share.
 
-## Fix
+## The resized cell, taken out
 
-The first stage and the pass gate now have about four times the gate area of the first cut, and both
+In the resized cell the first stage and the pass gate had about four times the gate area of the first cut, and both
 output paths are identical.
 
 | Device | First cut | Now | Gate area |
@@ -112,3 +121,12 @@ Runs, on the working tree of 2026-12-24 on 22a7417: `benches/pfd.py --corner tt 
 --mismatch 40 --jobs 2` before and after the change (5.7 CPU minutes for the 82 runs), the candidates
 through the same script with SIGNOFF_NETLIST set to each trial netlist, the sweep at tt, ss and ff
 through `signoff sim` (2.8 CPU minutes a corner), and `benches/pfd.py --corner ss --crossings`.
+
+## Static error with the resized cell
+
+Before it was taken out, the resized cell gave the pump bench's ten mismatch samples at tt 7.1 to
+23.3 ps (sample 3 at 19.1 ps and sample 5 at 12.0 ps from their second decks with plain trapezoidal
+steps) and 8.3 ps without mismatch (CI run of 496e6e6, stopped before its end), and 6.5 to 30.5 ps
+at sf and fs (note on the pump bench at the skewed corners). The next attempt keeps the sizes of the
+output paths and looks for the change that loses the pilot's operating point first.
+
