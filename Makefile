@@ -66,7 +66,7 @@ the line names a CI run.
   make layout-plot  draws doc/plots/vco_core_layout.png with KLayout ($$PYTHON_EXE needs klayout)
                     2 CPU seconds with the layout (make layout-plot)
   make plots        redraws every plot from the sign-off run's records and the drawn core
-                    (SIGNOFF_RUN=DIR for another run's build/signoff/lacus), a few CPU seconds
+                    (SIGNOFF_RUN=DIR for another run's build/signoff/lacus), not timed
   make pytest       the tests in tests/
                     35 CPU seconds (make pytest)
   make signoff      signoff run on each configuration in signoff/

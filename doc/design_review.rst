@@ -391,7 +391,7 @@ the entry says so and the item stands in ``signoff/pending``.
      - Both output paths at about four times the gate area, the pass gate of lvt devices so that the
        complement skew holds at ss and -40 C, two dfrtp_1 sharing each flip-flop output and one
        a21boi_2 for the reset. Over 40 seeds the pulse-width difference fell from 21.3 to 15.3 ps sigma
-       at tt, and the pump bench's ten samples read 7.1 to 23.3 ps (CI run of 496e6e6, stopped). The
+       at tt (``benches/pfd.py --mismatch 40``, working tree of 2026-12-24 on 22a7417, schematic), and the pump bench's ten samples read 7.1 to 23.3 ps (CI run of 496e6e6, stopped). The
        loop bench's open-loop pilot at ff then found no operating point, so the cell was taken out
        again and the case stays open (note on the pfd's output paths).
      - Not covered: ``static_phase_error_mismatch`` and ``crossing_pfd_skew`` stand in

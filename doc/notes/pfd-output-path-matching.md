@@ -27,7 +27,7 @@ their own share.
 In the resized cell the first stage and the pass gate had about four times the gate area of the first cut, and both
 output paths are identical.
 
-| Device | First cut | Now | Gate area |
+| Device | First cut | Resized | Gate area |
 |---|---|---|---|
 | first stage nfet (XMup_in, XMdn_in) | nfet 0.58/0.15 | nfet 2.32/0.15 | 4.0 times |
 | first stage pfet (XMup_ip, XMdn_ip) | hvt 1/0.15 | hvt 4/0.15 | 4.0 times |
@@ -64,7 +64,7 @@ Mismatch run, 40 seeds, zero phase (`benches/pfd.py --corner tt --corner ss --mi
 ps. The difference is div to dn less ref to up. The width difference is the up pulse less the dn
 pulse.
 
-| Figure | First cut, tt | Now, tt | First cut, ss | Now, ss |
+| Figure | First cut, tt | Resized, tt | First cut, ss | Resized, ss |
 |---|---|---|---|---|
 | difference, mean | -1.5 | +0.0 | -1.6 | +0.1 |
 | difference, sigma | 16.7 | 8.8 | 25.9 | 14.4 |
@@ -88,23 +88,23 @@ and2 reset, and those with the lvt pass gate use the a21boi_2.
 | four times, lvt pass gate | dfrtp_4 | 17.1 | 17.2 | 1.9 | 25.3 |
 | four times, lvt pass gate | two dfrtp_1, as built | 8.8 | 8.4 | 2.6 | 15.3 |
 
-The flip-flops now set most of what is left. Every kit dfrtp has the same unit internal devices,
+In the resized cell the flip-flops set most of what was left. Every kit dfrtp has the same unit internal devices,
 so a further step needs a flip-flop of larger devices, not a larger kit drive.
 
-Phase sweep (`benches/pfd.py`), first cut and now:
+Phase sweep (`benches/pfd.py`), first cut and resized:
 
 | Figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
 | reset overlap (ps), first cut | 341.5 | 482.5 | 254 | 486 | 314.5 |
-| reset overlap (ps), now | 339 | 485 | 264.5 | 439.5 | 335 |
+| reset overlap (ps), resized | 339 | 485 | 264.5 | 439.5 | 335 |
 | sample after up rises (ns), first cut | 0.586 | 0.772 | 0.434 | 0.815 | 0.561 |
-| sample after up rises (ns), now | 0.523 | 0.684 | 0.383 | 0.715 | 0.500 |
+| sample after up rises (ns), resized | 0.523 | 0.684 | 0.383 | 0.715 | 0.500 |
 | smallest flagged error (ns), first cut | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 |
-| smallest flagged error (ns), now | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 |
+| smallest flagged error (ns), resized | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 |
 | complement skew, worse of up and dn (ps), first cut | 5.4 | 17.0 | 17.7 | 35.8 | 10.2 |
-| complement skew, worse of up and dn (ps), now | 3.1 | 14.7 | 18.5 | 6.7 | 9.1 |
+| complement skew, worse of up and dn (ps), resized | 3.1 | 14.7 | 18.5 | 6.7 | 9.1 |
 | gain within 50 ps of zero, first cut | 1.219 | 1.196 | 1.224 | | |
-| gain within 50 ps of zero, now | 1.147 | 1.133 | 1.160 | | |
+| gain within 50 ps of zero, resized | 1.147 | 1.133 | 1.160 | | |
 
 A zero error is not flagged at any of them, and a 1 ns error either way is. Up rises 383 ps after
 ref at tt and 521 ps at ss in the mismatch deck, against 426 and 584 ps in the first cut.
