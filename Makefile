@@ -14,14 +14,14 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 MERGED := build/merged/vco_core.spice
 EXTRACTION_SOURCES := layout/vco_core.py layout/merge.py signoff/vco_core.toml
 
-.PHONY: all help loop calibrate vco core vco-fit model logic layout extract layout-plot datasheet plots tables \
+.PHONY: all help loop calibrate vco core spur jitter vco-fit model logic flow layout extract layout-plot datasheet plots tables \
 	test pytest signoff clean
 
 all: tables extract
 
 # check the corner, the kit and the simulators before a bench goal builds or runs anything
-CORNER_GOALS := loop vco core model
-SPICE_GOALS := $(CORNER_GOALS) calibrate vco-fit tables all
+CORNER_GOALS := loop vco core spur model
+SPICE_GOALS := $(CORNER_GOALS) jitter calibrate vco-fit tables all
 LOGIC_GOALS := model logic calibrate
 goals := $(or $(MAKECMDGOALS),all)
 setup_arguments := $(if $(filter $(CORNER_GOALS),$(goals)),--corner $(CORNER)) \
@@ -47,11 +47,23 @@ the line names a CI run.
                     3.5 CPU minutes (make vco)
   make core         drawn core's range in its end bands
                     0.2 CPU minutes (make core)
+  make spur         reference spur: the extracted core's gains, then the pfd, pumps and filter in
+                    lock without mismatch and with two mismatch samples
+                    1.4 CPU minutes (python3 benches/spur.py --corner tt on the working tree of
+                    2026-12-24 on fc8ac80)
+  make jitter       integrated jitter estimate at ss from .noise and the impulse sensitivity
+                    function, with the share of each source (JITTER_CORNER=C for another corner)
+                    4.4 CPU minutes at ss (python3 benches/jitter.py --corner ss on the working
+                    tree of 2026-12-24 on fc8ac80)
   make model        logic bench, then the block parameters and the loop model's rows
                     about 3.5 CPU minutes (10.0 for the model bench at three corners in the CI run
                     of 85938ce), plus the logic bench
   make logic        lacus_ctrl in Icarus around the model, at the tt, ss and ff block parameters
                     0.3 CPU minutes (make logic)
+  make flow         lacus_ctrl through the stock OpenROAD flow on sky130hd: routed setup and hold
+                    slack at the slow and fast corners, routing violations
+                    8.8 CPU minutes, 8.8 wall minutes on one thread (python3 flow/run.py on
+                    the working tree of 2026-12-24 on fc8ac80 with the registered count decisions)
   make vco-fit      oscillator equations refitted to ngspice over pair width and coil, at tt
                     0.2 CPU minutes (make vco-fit)
   make calibrate    band and gain counts on the transistor top level through lacus_ctrl, at tt
@@ -75,11 +87,13 @@ the line names a CI run.
                     the sum of make pytest and make signoff
   make all          gm/ID tables and the extraction, as CI builds before make test
                     7 CPU seconds (make tables and make extract)
-  make datasheet    not built yet; exits with a message
+  make datasheet    doc/datasheet.md from the sign-off run's table, figures and pending list
+                    (SIGNOFF_RUN=DIR for another run's build/signoff/lacus), under 1 CPU second
+                    (python3 -m lacus.datasheet on the working tree of 2026-12-24 on fc8ac80)
   make clean        removes build/
   make help         this list
 
-make loop, vco, core, model and calibrate extract the core first when its extraction is
+make loop, vco, core, spur, jitter, model and calibrate extract the core first when its extraction is
 missing or older than the layout scripts.
 endef
 
@@ -100,6 +114,15 @@ vco: $(MERGED)
 core: $(MERGED)
 	$(PYTHON) benches/core.py --corner $(CORNER)
 
+spur: $(MERGED)
+	$(PYTHON) benches/spur.py --corner $(CORNER)
+
+# integrated jitter estimate, at the slow corner unless JITTER_CORNER is given
+JITTER_CORNER ?= ss
+
+jitter: $(MERGED)
+	$(PYTHON) benches/jitter.py --corner $(JITTER_CORNER)
+
 model: $(MERGED) logic
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
@@ -110,6 +133,10 @@ calibrate: $(MERGED)
 logic:
 	$(PYTHON) benches/logic.py
 
+# lacus_ctrl through the stock OpenROAD flow on sky130hd, one thread
+flow:
+	$(PYTHON) flow/run.py
+
 # sign-off folder whose bench records make plots reads
 SIGNOFF_RUN ?= build/signoff/lacus
 
@@ -118,6 +145,7 @@ plots: layout
 	$(PYTHON) benches/plot_lock.py --signoff $(SIGNOFF_RUN)
 	$(PYTHON) benches/plot_lock.py --bench loop --signoff $(SIGNOFF_RUN)
 	$(PYTHON) benches/plot_model.py --signoff $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_noise.py --signoff $(SIGNOFF_RUN)
 	$(PYTHON) layout/plot.py
 
 # drawn oscillator core, its extracted netlist and its plot
@@ -144,9 +172,9 @@ layout-plot: layout
 vco-fit:
 	$(PYTHON) benches/fit.py --corner tt
 
+# datasheet from the sign-off run's spec table and figures
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) -m lacus.datasheet --signoff $(SIGNOFF_RUN) --out doc/datasheet.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -167,6 +167,12 @@ def clear(run_dir, pattern):
         path.unlink()
 
 
+def supply_overrides(vdd, vosc, passives):
+    """Header overrides of a crossing; the deck steps through its own temperatures."""
+    given = {"vdd": vdd, "vosc": vosc, "passives": passives}
+    return {name: value for name, value in given.items() if value is not None}
+
+
 def run_deck(run_dir, supply):
     """One transient a temperature, each read into the figures of one_temperature."""
     clear(run_dir, "bias_*.txt")
@@ -180,14 +186,14 @@ def run_deck(run_dir, supply):
     return runs
 
 
-def measure(corner, temp=None, vdd=None, label=None):
+def measure(corner, temp=None, vdd=None, label=None, vosc=None, passives=None):
     label = label or corner
     entry = corners.corner(corner)
     temp = entry["temp"] if temp is None else temp
     supply = entry["vdd"] if vdd is None else vdd
     if temp not in TEMPERATURES:
         raise ValueError(f"no run at {temp} C; the deck covers {sorted(TEMPERATURES)} C")
-    overrides = {"vdd": vdd} if vdd is not None else {}
+    overrides = supply_overrides(vdd, vosc, passives)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # run the cells as simulated
@@ -238,12 +244,12 @@ def startup_times(time_ns, wave):
     return times
 
 
-def measure_startup(corner, temp=None, vdd=None, label=None):
+def measure_startup(corner, temp=None, vdd=None, label=None, vosc=None, passives=None):
     label = label or corner
     entry = corners.corner(corner)
     temp = entry["temp"] if temp is None else temp
     run_dir = spice.run_folder(f"bias_startup/{label}")
-    overrides = {"vdd": vdd} if vdd is not None else {}
+    overrides = supply_overrides(vdd, vosc, passives)
     place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
     place(netlist.bench_netlist(["bias", "lf", "cp", "opamp"], run_dir), run_dir / "cells.spice")
     clear(run_dir, "startup_*.txt")

@@ -49,9 +49,10 @@ FAST_EDGE = 50e-12
 FAST_EDGES = 240
 
 # cycles of each run after the fast edges: the rest of START, the counts and three to read
+CONSTS = model.constants()
 START_REST = 12
-SEARCH_COUNT = 2 + 64 + 2 + 1
-GAIN_COUNT = 4 + 2 + 256 + 2 + 1
+SEARCH_COUNT = CONSTS["COUNT_RESET"] + CONSTS["SEARCH_WINDOW"] + CONSTS["COUNT_DRAIN"] + 1
+GAIN_COUNT = CONSTS["FORCE_SETTLE"] + CONSTS["COUNT_RESET"] + CONSTS["GAIN_WINDOW"] + CONSTS["COUNT_DRAIN"] + 1
 
 # eight-count check
 STEPS_PILOT = 15e-9

@@ -153,19 +153,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--cells", type=pathlib.Path, help="folder of cell netlists in place of cells/")
+    bench.crossing_options(parser, ("temp", "vdd"))
     args = parser.parse_args(argv)
     if args.cells:
         netlist.CELLS = args.cells.resolve()
     bench.check_setup([args.corner], cells=["clock_gate", "tspc_div2"])
-    supply = corners.corner(args.corner)["vdd"]
-    run_dir = spice.run_folder(f"clock_gate/{args.corner}")
+    overrides = bench.overrides_of(args)
+    supply = overrides.get("vdd", corners.corner(args.corner)["vdd"])
+    label = bench.run_label(args.corner, overrides)
+    run_dir = spice.run_folder(f"clock_gate/{label}")
 
     # write the header and cells the deck includes
-    place(spice.header(run_dir, args.corner), run_dir / "header.spice")
+    place(spice.header(run_dir, args.corner, **overrides), run_dir / "header.spice")
     cells = pathlib.Path(netlist.bench_netlist(["clock_gate", "tspc_div2"], run_dir)).read_text()
     missing = set(KIT_CELLS) - set(netlist.SUBCKT.findall(cells))
     (run_dir / "cells.spice").write_text(cells + netlist.kit_subckts(missing))
-    print(f"clock gate bench at {args.corner}: gate edges across a 1 GHz cycle", flush=True)
+    print(f"clock gate bench at {label}: gate edges across a 1 GHz cycle", flush=True)
 
     # run the deck and measure the gated clock
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -30,6 +30,7 @@ COUNT_OPEN_NS = (5.0, 17.3)
 COUNT_GHZ = 4.0
 DRAFT = None
 RUNS = "divider"
+CROSSING = {}
 VCO_LEAVES = ["vco_core", "coil", "outbuf"]
 VCO_SETTLE_DIV_CYCLES = 2
 VCO_BANDS = (0, 7)
@@ -58,6 +59,11 @@ STRESS_CELLS = {
                                   "vdd": "vddaux", "vss": "vss"}),
 }
 OPERATING_POINT = ".option gminsteps=50"
+
+# The chain is symmetric, so a noiseless run can leave the second stage at its symmetric point although
+# it regenerates: at ss and 125 C with low passives it divided from the oscillator only after a kick
+# (note on the second stage at the crossings). The kick stands in for the noise that breaks the symmetry.
+SEED = "Iseed 0 xdiv.c1p PULSE(0 20u 3n 20p 20p 200p 1) $ seed of the second stage's state"
 SAVED = ["tank", "div", "q0", "q1", "ck1", "ckg", "c2", "c1", "srcp", "ckp"]
 
 # Cell loads on the outputs
@@ -231,6 +237,7 @@ Xbuf_rst rstb_in vss vss vdd vdd rstb sky130_fd_sc_hd__buf_2
 Xbuf_gate gate_in vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
 
 Xdiv ckp ckn div q0 q1 gate rstb vbn vdd vss vddcml divider_split
+{SEED}
 {LOADS}
 .option method=trap
 {OPERATING_POINT}
@@ -277,8 +284,8 @@ def run_deck(deck, run_dir, name):
 def prepare(run_name, corner, draft=None, oscillator=False):
     draft = draft or DRAFT
     leaves = LEAVES + (VCO_LEAVES if oscillator else [])
-    run_dir = spice.run_folder(f"{RUNS}/{run_name}")
-    header = spice.header(run_dir, corner)
+    run_dir = spice.run_folder(f"{RUNS}/{run_name}{bench.run_label('', CROSSING)}")
+    header = spice.header(run_dir, corner, **CROSSING)
     if draft:
         # take the divider's own cells from a draft folder, the others from cells/
         cells = run_dir / "cells.spice"
@@ -568,10 +575,12 @@ def main():
     parser.add_argument("--band", type=int, action="append", help="band of the stress runs (default 0 and 7)")
     parser.add_argument("--draft", help="folder with draft divider cells to use in place of cells/")
     parser.add_argument("--runs", default="divider", help="run folder under build/runs")
+    bench.crossing_options(parser)
     arguments = parser.parse_args()
-    global DRAFT, RUNS
+    global DRAFT, RUNS, CROSSING
     DRAFT = arguments.draft
     RUNS = arguments.runs
+    CROSSING = bench.overrides_of(arguments)
     corners = arguments.corner or ["tt", "ss", "ff"]
     bench.check_setup(corners, cells=VCO_LEAVES if arguments.vco or arguments.stress else [])
     frequencies = arguments.frequency or FREQUENCIES_GHZ
@@ -583,7 +592,7 @@ def main():
             label = f"{ghz:g}ghz_{int(round(arguments.peak * 1000))}mv"
             print(f"running {corner} at {ghz:g} GHz, {arguments.peak:g} V peak")
             result = run_case(corner, ghz * 1e9, arguments.peak, label)
-            report(f"{corner}_{ghz:g}ghz.", result)
+            report(f"{bench.run_label(corner, CROSSING)}_{ghz:g}ghz.", result)
             if not divides(result):
                 print(f"FAIL {corner} at {ghz:g} GHz does not divide by {RATIO}")
                 failures += 1
@@ -594,7 +603,7 @@ def main():
             for band in VCO_BANDS:
                 print(f"running {corner} from the oscillator in band {band}")
                 result = run_case(corner, VCO_LOWEST_GHZ * 1e9, TANK_PEAK, f"vco_band{band}", band=band)
-                report(f"{corner}_vco_band{band}.", result)
+                report(f"{bench.run_label(corner, CROSSING)}_vco_band{band}.", result)
                 if not divides(result):
                     print(f"FAIL {corner} from the oscillator in band {band} does not divide by {RATIO}")
                     failures += 1
@@ -606,13 +615,13 @@ def main():
                 print(f"running {corner} stress in band {band}")
                 result, owners, seconds = run_stress(corner, band)
                 for label, ((peak, pair), shown) in result.items():
-                    print(f"{corner}_band{band}.stress_{label}_v = {peak:.4g}")
+                    print(f"{bench.run_label(corner, CROSSING)}_band{band}.stress_{label}_v = {peak:.4g}")
                     for (first, second), value in shown:
                         print(f"    {value:6.3f} V  {owners[(first, second)]}  {first} to {second}")
                     if peak > STRESS_LIMIT_V:
                         print(f"FAIL {corner} band {band}: {owners[pair]} sees {peak:.3f} V, over {STRESS_LIMIT_V} V")
                         failures += 1
-                print(f"{corner}_band{band}.stress_seconds = {seconds:.4g}")
+                print(f"{bench.run_label(corner, CROSSING)}_band{band}.stress_seconds = {seconds:.4g}")
                 sys.stdout.flush()
 
     if arguments.margin:

@@ -84,15 +84,14 @@ def read_run(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop filter preset, vcm and load steps over temperature")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--vdd", type=float, help="logic supply of a crossing, V")
-    parser.add_argument("--vosc", type=float, help="tap supply of a crossing, V")
+    bench.crossing_options(parser, ("vdd", "vosc", "passives"))
     parser.add_argument("--cells", type=pathlib.Path, help="folder of cell netlists in place of cells/")
     args = parser.parse_args(argv)
     if args.cells:
         netlist.CELLS = args.cells.resolve()
     bench.check_setup([args.corner], cells=["lf"])
-    overrides = {name: value for name, value in (("vdd", args.vdd), ("vosc", args.vosc)) if value is not None}
-    label = args.corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
+    overrides = bench.overrides_of(args)
+    label = bench.run_label(args.corner, overrides)
     run_dir = spice.run_folder(f"lf/{label}")
 
     # write the header and cells the deck includes

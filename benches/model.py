@@ -62,17 +62,23 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     parser.add_argument("--write-blocks", help="write the corner's Blocks as JSON to this path")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    bench.crossing_options(parser)
     args = parser.parse_args(argv)
     corner = args.corner
     bench.check_setup([corner], cells=blocks.BLOCK_CELLS)
     entry = corners.corner(corner)
     consts = model.constants()
-    print(f"model bench: corner {corner} at {float(entry['temp']):g} C", flush=True)
+    overrides = bench.overrides_of(args)
+    label = bench.run_label(corner, overrides)
+    if overrides and args.write_blocks:
+        parser.error("a written block set is the corner's own, so --write-blocks takes no crossing options")
+    print(f"model bench: corner {corner} at {float(overrides.get('temp', entry['temp'])):g} C"
+          + (f", crossing {label}" if overrides else ""), flush=True)
 
     # measure the blocks at the corner
     # A written set serves the logic's cases on shifted dies, so it has every band swept in full.
-    at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{corner}", keep=(REPORT_BAND,),
-                                            every_band=bool(args.write_blocks))
+    at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{label}", keep=(REPORT_BAND,),
+                                            every_band=bool(args.write_blocks), **overrides)
     print(f"model bench: blocks measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
     counted = sorted(set(range(model.BANDS)) - set(at_corner.swept_bands))
     if counted:

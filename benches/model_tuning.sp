@@ -12,7 +12,7 @@
 * supplies, preset level and band bits
 Vdd vdd 0 {vdd}
 Vosc vosc 0 {vosc}
-Von on 0 {vdd}
+Vpreset preset 0 {vdd}
 Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*floor(band/4)}
@@ -20,7 +20,7 @@ Ikick 0 tp pulse(0 4m 50p 20p 20p 100p 1) $ start-up kick
 
 * oscillator, with the filter on its tap as at the top level
 Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco
-Xlf vp_lf vi_lf vcm_lf ct on vdd 0 lf
+Xlf vp_lf vi_lf vcm_lf ct preset vdd 0 lf
 Cw1 tp 0 3f $ wire estimate, tank lines to buffer and divider
 Cw2 tn 0 3f $ wire estimate, tank lines to buffer and divider
 

@@ -21,7 +21,10 @@ RUNS = "outbuf"
 # The default gmin search fails on the oscillator at ff and source stepping then ends on a
 # singular matrix, so the oscillator deck uses the stepped gmin search, which converges there.
 OPERATING_POINT = ".option gminsteps=50"
-VCO_BANDS = {"tt": 4, "ss": 2, "ff": 5}
+# On the extracted core band 5 runs at 4.12 GHz at ff, band 6 inside 3.9 to 4.1 GHz
+VCO_BANDS = {"tt": 4, "ss": 2, "ff": 6}
+# The corner's own band runs outside 3.9 to 4.1 GHz at three of the crossings (4.14, 4.37 and 3.81 GHz)
+VCO_CROSSING_BANDS = {"ss_cold": 3, "ff_hot": 5, "ss_passives_low": 7, "ff_passives_high": 3}
 VCO_STOP_NS = 40.0
 VCO_SETTLED = 0.03
 VCO_RANGE_GHZ = (3.9, 4.1)
@@ -147,10 +150,11 @@ def supply_of(header_path):
     raise spice.SimulationError(f"no vdd in {header_path}")
 
 
-def measure(corner, temp=None, vdd=None, label=None):
+def measure(corner, temp=None, vdd=None, label=None, vosc=None, passives=None):
     label = label or corner
     run_dir = spice.run_folder(f"{RUNS}/{label}")
-    overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
+    given = (("temp", temp), ("vdd", vdd), ("vosc", vosc), ("passives", passives))
+    overrides = {key: value for key, value in given if value is not None}
     header = spice.header(run_dir, corner, **overrides)
     cells = netlist.bench_netlist(["outbuf", "bias"], run_dir)
     deck, saves = deck_text(header, cells)
@@ -246,10 +250,10 @@ def settled_swing(time, differential, frequency, cycles=MEASURED_CYCLES, toleran
     return last
 
 
-def measure_vco(corner, band):
+def measure_vco(corner, band, overrides=None, label=None):
     """Swing, frequency and gate peak of the buffer on the oscillator."""
-    run_dir = spice.run_folder(f"{RUNS}/{corner}_vco_band{band}")
-    header = spice.header(run_dir, corner)
+    run_dir = spice.run_folder(f"{RUNS}/{label or corner}_vco_band{band}")
+    header = spice.header(run_dir, corner, **(overrides or {}))
     cells = netlist.bench_netlist(["vco_core", "coil", "cml_div2", "outbuf", "bias"], run_dir)
     log, seconds = spice.run(vco_deck_text(header, cells, band), run_dir, "vco")
     table = numpy.asarray(spice.read_table(run_dir / "outbuf_vco.txt"), dtype=float)
@@ -282,26 +286,25 @@ def main():
     global RUNS
     RUNS = args.runs
     failed = not bench.run_corners("outbuf", measure, args, (spice.SimulationError, ValueError))
-    chosen = bench.chosen_corners(args)
 
     # the oscillator itself in the band nearest 4 GHz
-    for corner in chosen if args.vco else []:
-        band = VCO_BANDS[corner]
-        print(f"outbuf: running {corner} from the oscillator in band {band}", flush=True)
+    for corner, overrides, label in bench.chosen_runs(args) if args.vco else []:
+        band = VCO_CROSSING_BANDS.get(label, VCO_BANDS[corner])
+        print(f"outbuf: running {label} from the oscillator in band {band}", flush=True)
         try:
-            result = measure_vco(corner, band)
+            result = measure_vco(corner, band, overrides, label)
         except (spice.SimulationError, ValueError) as error:
-            print(f"outbuf: {corner} oscillator run failed: {error}", flush=True)
+            print(f"outbuf: {label} oscillator run failed: {error}", flush=True)
             failed = True
             continue
         for name, value in result.items():
-            print(f"{corner}_vco.{name} = {value:.4g}")
+            print(f"{label}_vco.{name} = {value:.4g}")
         low, high = VCO_RANGE_GHZ
         if not low <= result["frequency_ghz"] <= high:
-            print(f"outbuf: {corner} band {band} runs at {result['frequency_ghz']:.3f} GHz, outside {low} to {high}")
+            print(f"outbuf: {label} band {band} runs at {result['frequency_ghz']:.3f} GHz, outside {low} to {high}")
             failed = True
         if result["swing_min_mv"] < SWING_MIN_MV:
-            print(f"FAIL {corner} swing {result['swing_min_mv']:.0f} mV under {SWING_MIN_MV:g} mV")
+            print(f"FAIL {label} swing {result['swing_min_mv']:.0f} mV under {SWING_MIN_MV:g} mV")
             failed = True
     return 1 if failed else 0
 

@@ -259,10 +259,11 @@ def read_waves(path):
     return table[:, 0] * 1e9, {name: table[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
 
 
-def measure(corner, temp=None, vdd=None, label=None):
+def measure(corner, temp=None, vdd=None, label=None, vosc=None, passives=None):
     label = label or corner
     run_dir = spice.run_folder(f"pfd/{label}")
-    overrides = {key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None}
+    given = (("temp", temp), ("vdd", vdd), ("vosc", vosc), ("passives", passives))
+    overrides = {key: value for key, value in given if value is not None}
     header = spice.header(run_dir, corner, **overrides)
     cells = cell_netlist(["pfd"], run_dir)
     ref_edges, div_edges, phases, kinds, stop = schedule()

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Lock plot of a closed-loop run"""
-import argparse
 import pathlib
 import sys
 
@@ -11,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import measure, records  # noqa: E402
 
-SIGNOFF = ROOT / "build" / "signoff" / "lacus"
 KEYS = ("edges", "errors", "time", "vp", "vi")
 FLAG_KEYS = ("lock_rises", "lock_falls")
 RUNS = {"whole": "whole transistor loop", "hybrid": "settling run with lacus_ctrl"}
@@ -127,29 +125,17 @@ def draw(record, metadata, output):
     lower.set_xlim(min(edges[0], time[0]), end * 1e6 * 1.16)
     for axis in (upper, middle, lower):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.subplots_adjust(hspace=0.12)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    pyplot.close(figure)
+    records.save_plot(figure, output, hspace=0.12)
     return rise, source
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase error, lock flag and control voltages of a loop run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--bench", choices=("whole", "loop"), default="whole")
-    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF,
-                        help="sign-off folder whose bench records are read (default: the sign-off run's)")
-    parser.add_argument("--run", type=pathlib.Path, help="folder holding lock.npz, in place of the sign-off's")
-    parser.add_argument("--output", type=pathlib.Path)
+    parser = records.plot_parser("Phase error, lock flag and control voltages of a loop run", "lock.npz",
+                                 benches=("whole", "loop"))
     args = parser.parse_args(argv)
 
     try:
-        if args.run:
-            path = args.run / "lock.npz"
-        else:
-            path = records.signoff_record(args.signoff, args.bench, args.corner, "lock.npz")
+        path = records.plot_record(args, args.bench, "lock.npz")
         print(f"plot_lock: reading {path}", flush=True)
         metadata = records.read(path)
         record = read(path)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Model against the transistor loop"""
-import argparse
 import pathlib
 import sys
 import tomllib
@@ -12,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 
 from lacus import records  # noqa: E402
 
-SIGNOFF = ROOT / "build" / "signoff" / "lacus"
 REF_PERIOD = 8e-9
 LIMITS = ROOT / "signoff" / "lacus.limits.toml"
 FIGURES = {"whole": "whole.model_error_pct", "hybrid": "loop.model_vs_hybrid_pct"}
@@ -89,27 +87,16 @@ def draw(record, metadata, output, limit_pct):
     lower.set_xlabel("time from the first enabled reference edge (us)")
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    pyplot.close(figure)
+    records.save_plot(figure, output)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase-step response of the model and of a loop run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--bench", choices=("whole", "loop"), default="whole")
-    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF,
-                        help="sign-off folder whose bench records are read (default: the sign-off run's)")
-    parser.add_argument("--run", type=pathlib.Path, help="folder holding model_step.npz, in place of the sign-off's")
-    parser.add_argument("--output", type=pathlib.Path)
+    parser = records.plot_parser("Phase-step response of the model and of a loop run", "model_step.npz",
+                                 benches=("whole", "loop"))
     args = parser.parse_args(argv)
 
     try:
-        if args.run:
-            path = args.run / "model_step.npz"
-        else:
-            path = records.signoff_record(args.signoff, args.bench, args.corner, "model_step.npz")
+        path = records.plot_record(args, args.bench, "model_step.npz")
         print(f"plot_model: reading {path}", flush=True)
         metadata = records.read(path)
         record = read(path, metadata)

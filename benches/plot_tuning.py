@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Oscillator tuning curves"""
-import argparse
 import csv
 import math
 import pathlib
@@ -12,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from lacus import records  # noqa: E402
 
 COLUMNS = ("band", "control", "voltage_v", "frequency_ghz")
-SIGNOFF = ROOT / "build" / "signoff" / "lacus"
 
 
 def read(path):
@@ -90,26 +88,15 @@ def draw(curves, vcm, trips, metadata, output):
     figure.text(0.5, 0.01, f"Shaded: the vi monitor's window, from its vi_low trip to its vi_high trip at {corner}, "
                 f"measured on the viwin cell in the same run.\nlacus_ctrl leaves lock when vi stays outside it, "
                 f"and the range and band overlap rows are read over it.", ha="center", va="bottom", fontsize=7.5)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    pyplot.close(figure)
+    records.save_plot(figure, output, rect=(0, 0.07, 1, 1))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot f against vi and vp for every band from a vco bench run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF,
-                        help="sign-off folder whose vco bench records are read (default: the sign-off run's)")
-    parser.add_argument("--run", type=pathlib.Path, help="folder holding tuning.csv, in place of the sign-off's")
-    parser.add_argument("--output", type=pathlib.Path)
+    parser = records.plot_parser("Plot f against vi and vp for every band from a vco bench run", "tuning.csv")
     args = parser.parse_args(argv)
 
     try:
-        if args.run:
-            table = args.run / "tuning.csv"
-        else:
-            table = records.signoff_record(args.signoff, "vco", args.corner, "tuning.csv")
+        table = records.plot_record(args, "vco", "tuning.csv")
         print(f"plot_tuning: reading {table}", flush=True)
         metadata = records.read(table)
         curves = read(table)

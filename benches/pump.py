@@ -564,16 +564,18 @@ def sample_seed(given=None):
     return os.environ.get("SIGNOFF_SEED") or None
 
 
-def measure(corner, seed=None):
+def measure(corner, seed=None, overrides=None):
     seed = sample_seed(seed)
-    run_dir = spice.run_folder(f"pump/{corner}" + (f"_seed{seed}" if seed is not None else ""))
-    if os.environ.get("SIGNOFF_HEADER"):
+    overrides = dict(overrides or {})
+    label = bench.run_label(corner, overrides)
+    run_dir = spice.run_folder(f"pump/{label}" + (f"_seed{seed}" if seed is not None else ""))
+    if os.environ.get("SIGNOFF_HEADER") and not overrides:
         header = spice.header(run_dir, corner)
     else:
-        header = spice.header(run_dir, corner, mismatch=seed is not None)
+        header = spice.header(run_dir, corner, mismatch=seed is not None, **overrides)
     cells = netlist.bench_netlist(CELLS, run_dir)
     extra = extra_cells(run_dir, cells)
-    vdd = corners.corner(corner)["vdd"]
+    vdd = overrides.get("vdd", corners.corner(corner)["vdd"])
     if os.environ.get("SIGNOFF_HEADER"):
         match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.MULTILINE)
         if match:
@@ -609,7 +611,7 @@ def measure(corner, seed=None):
 
     # measure compliance and forced points on the lowest supply
     if nominal:
-        result.update(compliance(corner, cells, extra))
+        result.update(compliance(corner, cells, extra, overrides))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     return result
@@ -762,11 +764,17 @@ def evaluate_compliance(run_dir, forced_log, temperatures=TEMPERATURES, points=N
     return result
 
 
-def compliance(corner, cells, extra):
-    """Pump currents across the output and the forced points, on the lowest supply at three temperatures."""
-    run_dir = spice.run_folder(f"pump/{corner}/compliance")
+def compliance(corner, cells, extra, overrides=None):
+    """Pump currents across the output and the forced points, on the lowest supply at three temperatures.
+
+    Of a crossing's overrides the tap supply and the passives apply here, since the deck sets its own
+    supply and temperatures.
+    """
+    overrides = overrides or {}
+    run_dir = spice.run_folder(f"pump/{bench.run_label(corner, overrides)}/compliance")
     header = run_dir / "header.spice"
-    header.write_text(corners.header_text(corner, vdd=COMPLIANCE_VDD))
+    header.write_text(corners.header_text(corner, vdd=COMPLIANCE_VDD, vosc=overrides.get("vosc"),
+                                          passives=overrides.get("passives")))
     deck_cells = bench_cells(run_dir, cells, extra)
 
     print(f"pump: compliance at {COMPLIANCE_VDD} V over " + ", ".join(f"{c} C" for c in TEMPERATURES), flush=True)
@@ -881,12 +889,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--seed", type=int, help="mismatch sample, as SIGNOFF_SEED gives it")
+    bench.crossing_options(parser)
     args = parser.parse_args()
     bench.check_setup([args.corner], cells=CELLS)
     seed = sample_seed(args.seed)
     sample = f"sample {seed}" if seed is not None else "no mismatch"
     try:
-        result = measure(args.corner, seed)
+        result = measure(args.corner, seed, bench.overrides_of(args))
         check_figures(result)
     except (spice.SimulationError, ValueError, FileNotFoundError) as error:
         print(f"pump: FAILED at {args.corner}, {sample}: {error}", file=sys.stderr)

@@ -301,9 +301,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Oscillator frequency over band, vp and vi")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--bands", type=int, default=BANDS)
-    parser.add_argument("--temp", type=float, help="temperature of a crossing, C")
-    parser.add_argument("--vdd", type=float, help="logic supply of a crossing, V")
-    parser.add_argument("--vosc", type=float, help="tap supply of a crossing, V")
+    bench.crossing_options(parser)
     parser.add_argument("--cells", type=pathlib.Path, help="folder of cell netlists in place of cells/")
     args = parser.parse_args(argv)
     corner = args.corner
@@ -315,9 +313,8 @@ def main(argv=None):
     vosc = entry["params"]["vosc"] if args.vosc is None else args.vosc
 
     # stage the deck's includes
-    overrides = {name: value for name, value in (("temp", args.temp), ("vdd", args.vdd), ("vosc", args.vosc))
-                 if value is not None}
-    label = corner + "".join(f"_{name}{value:g}" for name, value in overrides.items())
+    overrides = bench.overrides_of(args)
+    label = bench.run_label(corner, overrides)
     run_dir = spice.run_folder(f"vco/{label}")
     header = spice.header(run_dir, corner, **overrides)
     cells = netlist.bench_netlist(CELLS, run_dir)

@@ -12,7 +12,8 @@ settled on its extracted netlist, where case 30 was found. Cases 31 to 35 come f
 the calibrated loop and the drawn core, and cases 36 to 39 from a second reading of the fixes it
 proposed, which changed them before they were built. Cases 40 and 41 are two more cases of the
 review of the calibrated loop, taken after the others. Each of these gives the review's own label
-(R18 to R28) in its first line. The table gives each failing
+(R18 to R28) in its first line. Case 42 was found when the logic first went through the stock flow.
+The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
 
@@ -409,3 +410,16 @@ the entry says so and the item stands in ``signoff/pending``.
        22a7417: every sample finished, 16.3 and 18.4 to 60.3 ps at sf, 11.9 and 14.9 to 41.7 ps at fs. ``test_pump`` cases of a
        failed measure, a garbled record and a missing record.
 
+   * - 42
+     - Routed through the stock flow, lacus_ctrl missed setup at the slow corner (ss_100C_1v60, 5%
+       derate) by 3.59 ns. Each count decision ran from the synchronised count through the decode,
+       the gain difference, fifteen threshold compares and their count in one 8 ns period.
+     - high
+     - The drain of a count is five periods long, and the decode, the side and distance from the
+       target with the gain difference, and the trim compares are registered while it runs. The
+       decisions are unchanged, and the model reads the longer drain from the same package (note on
+       the count decisions).
+     - ``flow`` bench: 0.39 ns of setup slack at the slow corner, 1.53 ns at the fast corner, hold
+       0.14 ns at both and no routing violation (``python3 flow/run.py``, working tree of 2026-12-24
+       on fc8ac80 with the change). ``logic`` bench, 24 cases against the model with the longer
+       count.

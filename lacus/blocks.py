@@ -639,14 +639,18 @@ def sweep_bands(sets, keep=(), every_band=False, log=print):
                  f"{100 * scaling:.1f}% of their f^3 scaling")
 
 
-def header_for(run_dir, corner, temp, vdd):
-    """The corner header, or one of the corner's process at another temperature or supply."""
+def header_for(run_dir, corner, temp, vdd, vosc=None, passives=None):
+    """The corner header, or one of the corner's process at another temperature, supply or passives."""
     entry = corners.corner(corner)
     overrides = {}
     if temp is not None and temp != entry["temp"]:
         overrides["temp"] = temp
     if vdd is not None and vdd != entry["vdd"]:
         overrides["vdd"] = vdd
+    if vosc is not None and vosc != entry["params"]["vosc"]:
+        overrides["vosc"] = vosc
+    if passives is not None and not passives == entry.get("res") == entry.get("cap"):
+        overrides["passives"] = passives
     return spice.header(run_dir, corner, **overrides)
 
 
@@ -667,18 +671,21 @@ class CornerRun:
     sweeps: BandSweeps
 
 
-def prepare_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None):
+def prepare_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None, vosc=None,
+                   passives=None):
     """Filter, pumps, pulse gains and node capacitances of one corner at one temperature and supply.
 
     vcm follows the tank level through the filter's replica, so a short pilot of the middle band
     finds the tank level first. The pilot is run twice, the second time at the vcm of the first.
     transform, if given, maps the cells netlist text to the text that every run includes. The bands
-    are swept afterwards by sweep_bands on the returned run's sweeps.
+    are swept afterwards by sweep_bands on the returned run's sweeps. vosc and passives move a
+    crossing's tap supply and passives off the corner's own.
     """
     label = corner + (f"_{temp:g}C" if temp is not None else "") + (f"_{vdd:g}V" if vdd is not None else "")
+    label += (f"_vosc{vosc:g}V" if vosc is not None else "") + (f"_passives_{passives}" if passives else "")
     run_name = run_name or f"model/{label}"
     run_dir = spice.run_folder(run_name)
-    header = header_for(run_dir, corner, temp, vdd)
+    header = header_for(run_dir, corner, temp, vdd, vosc, passives)
     entry = corners.corner(corner)
     run_temp = float(entry["temp"] if temp is None else temp)
     run_vdd = float(entry["vdd"] if vdd is None else vdd)
@@ -731,12 +738,12 @@ def finish_corner(run):
 
 
 def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None, keep=(),
-                   every_band=False):
+                   every_band=False, vosc=None, passives=None):
     """Blocks of one corner at one temperature and supply, with the side figures of the runs.
 
     keep names bands to sweep in full besides those that sweep_bands chooses; every_band sweeps all.
     """
-    run = prepare_corner(corner, temp, vdd, run_name, jobs, log, transform)
+    run = prepare_corner(corner, temp, vdd, run_name, jobs, log, transform, vosc, passives)
     sweep_bands([run.sweeps], keep, every_band, log)
     return finish_corner(run)
 

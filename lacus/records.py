@@ -1,4 +1,5 @@
 """Run metadata beside a bench's records"""
+import argparse
 import datetime
 import json
 import os
@@ -21,6 +22,7 @@ CORE_NAMES = {
     "schematic": "schematic oscillator core",
     "none": "behavioural oscillator",
 }
+SIGNOFF = ROOT / "build" / "signoff" / "lacus"
 FIELDS = ("record", "revision", "date", "command", "run", "corner", "core", "core_netlist", "deck")
 
 
@@ -313,7 +315,8 @@ def title(values):
     return f"{corner}, {core_name(values)}, {values['run']}, {revision_name(values)}"
 
 
-BENCH_FOLDERS = {"whole": "loop/whole_{corner}", "loop": "loop/hybrid_{corner}", "vco": "vco/{corner}"}
+BENCH_FOLDERS = {"whole": "loop/whole_{corner}", "loop": "loop/hybrid_{corner}", "vco": "vco/{corner}",
+                 "jitter": "jitter/{corner}"}
 
 
 def signoff_folder(root, bench, corner):
@@ -333,3 +336,35 @@ def signoff_record(root, bench, corner, name):
                           f"first, or signoff sim signoff/lacus.toml {bench} --corner {corner} --out DIR and give "
                           f"--signoff DIR")
     return path
+
+
+def plot_parser(description, record, corner="tt", benches=()):
+    """Command line of a plot script: corner, bench, the sign-off or run folder, and the output."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=corner)
+    if benches:
+        parser.add_argument("--bench", choices=benches, default=benches[0])
+    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF,
+                        help="sign-off folder whose bench records are read (default: the sign-off run's)")
+    parser.add_argument("--run", type=pathlib.Path, help=f"folder holding {record}, in place of the sign-off's")
+    parser.add_argument("--output", type=pathlib.Path)
+    return parser
+
+
+def plot_record(args, bench, record):
+    """Path of the record that a plot reads, from --run or from the sign-off folder."""
+    if args.run:
+        return args.run / record
+    return signoff_record(args.signoff, bench, args.corner, record)
+
+
+def save_plot(figure, output, rect=None, hspace=None):
+    """Lay out, write and close a figure."""
+    from matplotlib import pyplot
+
+    figure.tight_layout(rect=rect)
+    if hspace is not None:
+        figure.subplots_adjust(hspace=hspace)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    pyplot.close(figure)

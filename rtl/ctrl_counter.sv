@@ -34,6 +34,10 @@ module ctrl_counter
   );
 
   // Decode 1 GHz edges as 8 n_div - (4 div + 2 q1 + q0)
-  assign edges = {div_count_sync, 3'b000} - EDGE_BITS'(bits_sync);
+  // The decode gets a period of its own, so that the decisions that read it meet the slow corner.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) edges <= '0;
+    else edges <= {div_count_sync, 3'b000} - EDGE_BITS'(bits_sync);
+  end
 
 endmodule

@@ -45,8 +45,8 @@ module ctrl_sequencer
   logic [TIMER_BITS-1:0] timer, timer_next;
   logic [2:0]            best, best_next;
   logic [1:0]            bit_index, bit_index_next;
-  logic [EDGE_BITS-1:0]  count_fast, count_fast_next;
-  logic [EDGE_BITS-1:0]  count_slow, count_slow_next;
+  logic [EDGE_BITS-1:0]  distance_fast, distance_fast_next;
+  logic [EDGE_BITS-1:0]  distance_slow, distance_slow_next;
   logic [EDGE_BITS-1:0]  count_up, count_up_next;
   logic [2:0]            band_next;
   logic [3:0]            trim_next;
@@ -59,39 +59,43 @@ module ctrl_sequencer
   logic                  toward_low_next, toward_high_next;
 
   logic                  at_target;
+  logic [EDGE_BITS-1:0]  distance;
   logic [2:0]            best_new;
-  logic [EDGE_BITS-1:0]  count_fast_new;
-  logic [EDGE_BITS-1:0]  count_slow_new;
+  logic [EDGE_BITS-1:0]  distance_fast_new;
+  logic [EDGE_BITS-1:0]  distance_slow_new;
   logic                  keep;
   logic                  go_calibrate, go_search, go_gain, go_close;
 
-  // Keep the faster band when it is at least as near the target
-  function automatic logic keep_faster(input logic [EDGE_BITS-1:0] fast, input logic [EDGE_BITS-1:0] slow);
-    int distance_fast;
-    int distance_slow;
-    distance_fast = int'(fast) - TARGET_EDGES;
-    distance_slow = int'(slow) - TARGET_EDGES;
-    if (distance_fast < 0) distance_fast = -distance_fast;
-    if (distance_slow < 0) distance_slow = -distance_slow;
-    return distance_fast <= distance_slow;
-  endfunction
+  // Judge the count a period ahead of its decision
+  // Side, distance from the target and gain difference are registered while the count drains,
+  // so each decision path starts at a flop.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      at_target <= 1'b0;
+      distance <= EDGE_BITS'(TARGET_EDGES);
+      difference <= '0;
+    end else begin
+      at_target <= (int'(edges) >= TARGET_EDGES);
+      distance <= (int'(edges) >= TARGET_EDGES) ? edges - EDGE_BITS'(TARGET_EDGES)
+                                                : EDGE_BITS'(TARGET_EDGES) - edges;
+      difference <= $signed({1'b0, edges}) - $signed({1'b0, count_up});
+    end
+  end
 
-  // Judge the band just counted
+  // Keep the band just counted if it is at or above the target
   // Bands at or above the target keep their bit, because a fast band needs more capacitance.
-  assign at_target = (int'(edges) >= TARGET_EDGES);
+  // The faster band is kept when it is at least as near the target.
   assign best_new = at_target ? band : best;
-  assign count_fast_new = at_target ? edges : count_fast;
-  assign count_slow_new = at_target ? count_slow : edges;
-
-  assign difference = $signed({1'b0, edges}) - $signed({1'b0, count_up});
+  assign distance_fast_new = at_target ? distance : distance_fast;
+  assign distance_slow_new = at_target ? distance_slow : distance;
 
   always_comb begin
     state_next = state;
     timer_next = timer;
     best_next = best;
     bit_index_next = bit_index;
-    count_fast_next = count_fast;
-    count_slow_next = count_slow;
+    distance_fast_next = distance_fast;
+    distance_slow_next = distance_slow;
     count_up_next = count_up;
     band_next = band;
     trim_next = trim;
@@ -144,8 +148,8 @@ module ctrl_sequencer
         SEARCH: begin
           if (count_done) begin
             best_next = best_new;
-            count_fast_next = count_fast_new;
-            count_slow_next = count_slow_new;
+            distance_fast_next = distance_fast_new;
+            distance_slow_next = distance_slow_new;
             if (bit_index != 0) begin
               bit_index_next = bit_index - 1'b1;
               band_next = best_new | (3'd1 << (bit_index - 1'b1));
@@ -155,7 +159,7 @@ module ctrl_sequencer
               band_next = 3'd0;
               count_start = 1'b1;
             end else begin
-              keep = (best_new == 3'd7) || keep_faster(count_fast_new, count_slow_new);
+              keep = (best_new == 3'd7) || (distance_fast_new <= distance_slow_new);
               band_next = keep ? best_new : best_new + 1'b1;
               toward_low_next = !keep;
               toward_high_next = keep;
@@ -168,7 +172,7 @@ module ctrl_sequencer
         // A band 0 below the target is kept as well, and the window monitor decides cal_fail.
         NEAREST: begin
           if (count_done) begin
-            keep = at_target && keep_faster(edges, count_slow);
+            keep = at_target && (distance <= distance_slow);
             band_next = (at_target && !keep) ? 3'd1 : 3'd0;
             toward_low_next = !keep;
             toward_high_next = keep;
@@ -278,8 +282,9 @@ module ctrl_sequencer
       timer <= TIMER_BITS'(STARTUP_CYCLES);
       best <= '0;
       bit_index <= 2'd2;
-      count_fast <= '0;
-      count_slow <= '0;
+      // An empty side reads as a count of 0
+      distance_fast <= EDGE_BITS'(TARGET_EDGES);
+      distance_slow <= EDGE_BITS'(TARGET_EDGES);
       count_up <= '0;
       band <= '0;
       trim <= 4'(TRIM_MID);
@@ -298,8 +303,8 @@ module ctrl_sequencer
       timer <= timer_next;
       best <= best_next;
       bit_index <= bit_index_next;
-      count_fast <= count_fast_next;
-      count_slow <= count_slow_next;
+      distance_fast <= distance_fast_next;
+      distance_slow <= distance_slow_next;
       count_up <= count_up_next;
       band <= band_next;
       trim <= trim_next;

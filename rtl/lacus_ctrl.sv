@@ -89,6 +89,8 @@ module lacus_ctrl
   );
 
   ctrl_trim trim_lookup (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
     .difference(difference),
     .thresholds(thresholds),
     .code      (trim_code)

@@ -15,8 +15,9 @@ package lacus_pkg;
   localparam int FORCE_SETTLE = 4;
 
   // Counter reset and drain around a window
+  // The drain holds two synchroniser periods and three register stages of the decision paths.
   localparam int COUNT_RESET = 2;
-  localparam int COUNT_DRAIN = 2;
+  localparam int COUNT_DRAIN = 5;
 
   // 1 GHz edges in a search window at 4.0 GHz
   localparam int TARGET_EDGES = 512;

@@ -294,3 +294,18 @@ def test_run_deck_retries_only_a_singular_operating_point(monkeypatch, tmp_path)
     with pytest.raises(bench.spice.SimulationError):
         bench.run_deck(deck, tmp_path, "deck")
     assert len(calls) == 1
+
+
+
+def test_deck_seeds_the_second_stage_before_the_first_judged_edge(tmp_path):
+    deck = bench.deck_text(tmp_path / "h", tmp_path / "c", tmp_path / "p", FREQUENCY, 0.8, 40e-9)
+    print("one kick into the second stage's output, over before the first judged div edge")
+    assert deck.count(bench.SEED) == 1
+    name, plus, minus, pulse = bench.SEED.split()[:4]
+    assert (plus, minus) == ("0", "xdiv.c1p")
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+    low, high, delay, rise, fall, width = (float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+                                           for value in bench.SEED.split("PULSE(")[1].split()[:6])
+    assert low == 0 and 1e-6 <= high <= 1e-4
+    first_judged = bench.RESET_NS * 1e-9 + (bench.SETTLE_DIV_CYCLES + 1) * bench.RATIO / FREQUENCY
+    assert delay + rise + width + fall < first_judged

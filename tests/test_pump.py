@@ -667,7 +667,7 @@ def test_extra_cells_add_only_what_the_netlist_lacks(tmp_path):
 
 
 def test_bench_exits_non_zero_when_a_figure_is_missing(monkeypatch):
-    def failing(corner, seed=None):
+    def failing(corner, seed=None, overrides=None):
         raise pump.spice.SimulationError("offset.txt holds no data")
     monkeypatch.setattr(pump, "measure", failing)
     monkeypatch.setattr(sys, "argv", ["pump.py", "--corner", "tt"])

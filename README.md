@@ -54,6 +54,8 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet** |
+| Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.569 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
+| Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.3 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 35.1 | 12.6 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
 | Model against the settling run, phase-step response | at most 20% | 2.8 | 4.7 | 5.3 | `loop` bench, model and fitted run |
@@ -63,6 +65,9 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 | Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, extracted core |
 | Model against the whole transistor loop | at most 20% | 15.0 | | | `whole` bench, model and extracted core |
 | Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 24, 0 | | | `logic` bench, RTL in Icarus around the model |
+| Setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 0.39 slow, 1.53 fast | | | `flow` bench, stock OpenROAD flow on sky130hd |
+| Hold slack of the routed logic, same corners | at least 0 ns | 0.14 slow, 0.14 fast | | | `flow` bench |
+| Routing violations of the logic | 0 | 0 | | | `flow` bench |
 
 Two measured rows are unmet, and the rows whose benches are not built are not measured. Each
 stands in `signoff/pending` with its reason. The static phase error is read at vi 0.8, 1.2 and 1.5 V,
@@ -131,10 +136,14 @@ those records.
 | `make core` | the drawn core's range in its end bands | 0.2 CPU minutes |
 | `make model` | logic bench, then the block parameters and the loop model's rows | about 3.5 CPU minutes |
 | `make logic` | lacus_ctrl in Icarus around the model at the tt, ss and ff parameters | 0.3 CPU minutes |
+| `make spur` | reference spur: the extracted core's gains, then the pfd, pumps and filter in lock | 1.4 CPU minutes |
+| `make jitter` | integrated jitter estimate at ss, with the share of each source | 4.4 CPU minutes at ss |
+| `make flow` | lacus_ctrl through the stock OpenROAD flow on sky130hd, slack and routing violations | 8.8 CPU minutes |
 | `make vco-fit` | oscillator equations refitted to ngspice over pair width and coil | 0.2 CPU minutes |
 | `make calibrate` | band and gain counts on the transistor top level through lacus_ctrl | about 3 CPU hours |
 | `make tables`, `make layout`, `make extract`, `make all` | gm/ID tables, the drawn core, its extraction | seconds |
 | `make plots` | every plot, from the sign-off run's records (`SIGNOFF_RUN=DIR` for another) | seconds |
+| `make datasheet` | `doc/datasheet.md` from the sign-off run's table and figures (`SIGNOFF_RUN=DIR` for another) | under a second |
 | `make test` | pytest, then `signoff run` on each configuration | see above |
 
 The times are those of the make runs named in `make help`. A bench script also runs alone, as
@@ -143,8 +152,13 @@ BENCH --corner C`. Both read the same extracted core. An unknown corner, a missi
 sign-off command or extraction stops a target or a bench with one line that says what to do. The
 default trim table in `rtl/lacus_trim_table.svh` is generated from `tests/cases/blocks_tt.json` by
 `python3 -m lacus.model --trim-table`, and the three parameter sets in `tests/cases/` by `python3
-benches/model.py --corner C --write-blocks tests/cases/blocks_C.json`. The target `datasheet` is not
-built yet and exits with a message saying so.
+benches/model.py --corner C --write-blocks tests/cases/blocks_C.json`.
+
+`make datasheet` writes `doc/datasheet.md` from the sign-off run in `build/signoff/lacus`
+(`SIGNOFF_RUN=DIR` for another run's folder). It lays out every row of the specification at each
+corner with its figure, the sign-off's status and its source, the pending list, the ports
+(`doc/ports.toml` gives each port's direction and function), the registers of `doc/logic.md` and
+the plots.
 
 ## Design
 
@@ -243,6 +257,59 @@ oscillator of the settling run carries the varactors' load on vp and vi, 0.54 an
 which the bench measures on the running oscillator at its corner, and the model compared with either
 loop gets the same load (note on the varactor load of the fitted oscillator).
 
+### Jitter and reference spur
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the `jitter` bench
+estimates integrated jitter at ss from sensitivities and device noise. Thirty-two small charge kicks
+across one cycle of the extracted core, in the band that holds 4.0 GHz, give the oscillator's impulse
+sensitivity (rms 0.375). `.noise` at 16 frozen instants of the cycle gives the core's own noise,
+and `.noise` of the pumps, the loop filter, the pfd and the divider chain gives the loop's sources.
+Each source is shaped by the model's closed loop where the calibration ends for 4.0 GHz and
+integrated from 10 kHz to 62.5 MHz. At ss this gives 0.569 ps rms, of which the proportional pump
+gives 35% of the variance, the divider and follower that set vcm 31%, Rp 12%, the integral pump 9%,
+the pfd, reference and divider edges 12% and the core 1% (`python3 benches/jitter.py --corner ss` on
+the working tree of 2026-12-24 on fc8ac80). The reference is taken at an assumed -150 dBc/Hz floor.
+The noise decks run the kit's xhigh_po and iso_pw on copies with plain bodies, because ngspice gives
+the kit's resistor bodies no thermal noise (note on the kit resistors in the jitter bench), and the
+kick transient biases the loads' tails from a source at the bias cell's own vbn, which stands in
+`signoff/pending` (note on the kick deck's pace). `doc/plots/phase_noise_ss.png` shows the output
+phase noise by source.
+
+The `spur` bench first runs the extracted core with its loads in the band nearest 4.0 GHz and steps
+vp and then vi 50 mV either side of vcm, which gives Kp, Ki, the varactors' capacitance and the tank's
+DC level. It then runs the transistor pfd, both pumps at trim code 9, the bias and the filter in lock,
+with xhigh_po in the kit's temperature reading, vp and vi loaded by kit capacitors of the measured
+varactor load, and ref and div at 125 MHz through the pump bench's drivers. A secant search of
+three-cycle runs finds the div skew at which the integral pump's charge a cycle is zero, and the spur
+is 20 log10(|Kp Vp1 + Ki Vi1| / (2 f_ref)), with Vp1 and Vi1 the 125 MHz components of vp and vi. At
+that skew the ripple comes mostly from the proportional pump's remaining charge a cycle, Q, and it can
+be checked by hand as Vp1 = 2 Q f_ref |Z|, where Z is Rp in parallel with the node's 0.6 pF. The row
+takes the worst of the run without mismatch and two mismatch samples.
+
+### Logic flow
+
+lacus_ctrl goes through the stock OpenROAD-flow-scripts flow on sky130hd with `make flow` (`python3
+flow/run.py`). The script copies `rtl/`, `flow/config.mk`, `flow/lacus_ctrl.sdc` and
+`flow/post_cts.tcl` into `build/flow/` (`$SIGNOFF_DIR/flow` under the sign-off), runs synthesis
+through routing and the final report on one thread, and then times the routed design in OpenSTA one
+corner at a time (`flow/slack.tcl`) with that corner's Liberty, the SDC and the flow's extracted
+parasitics. The flow repairs timing at both of its corners, ss_100C_1v60 and ff_n40C_1v95. Yosys
+reads the SystemVerilog through slang and leaves the adders to ABC. ref_clk is constrained at 8 ns
+and div_clk at 7.2 ns, above the fastest band's 4.41 GHz over 32. Port budgets count from the
+registers' mean clock arrival once the tree is built, and every path carries a 5% derate.
+
+| Ports | Budget outside the block |
+|---|---|
+| rst_n, reg_sel, reg_we, reg_addr, reg_wdata | input 3.2 ns max, 0.2 ns min |
+| reg_rdata | output 3.2 ns max, 0 min |
+| bias_en, preset_i, pfd_en, force_up, force_dn, gate, div_rstb, band, trim_p, trim_i, lock, cal_fail | output 2.0 ns max, 0 min |
+| vi_low, vi_high, lk_up, lk_dn, q0, q1 | 2 ns to the first synchroniser flop, no hold check |
+| div_clk count into ref_clk, div_rstb into the div_clk counter | 8 ns and 2 ns, no hold check |
+
+The count decisions first missed setup at the slow corner by 3.59 ns, so the decode, the distance
+from the target, the gain difference and the trim compares are now registered while a count drains
+(note on the count decisions).
+
 ### Block benches
 
 The block benches that no row reads were run by hand on the final cells: the pump references over
@@ -256,12 +323,21 @@ at tt, ss or ff. The pump bench's compliance run (`benches/pump.py --corner C`) 
 points of the gain count at or below 1.434 V, at least 0.17 V inside the range where the pumps'
 currents agree on a 1.71 V supply.
 
+Each block's shortest bench was also run once outside CI at the crossings that the specification's
+ranges allow: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and each process with the other
+corner's passives. The divider's second stage stopped dividing at ss and 125 C with low passives,
+so its latch loads went from 900 ohm to 1.25 kohm (note on the divider's second stage over the
+passives). The pump bench at ss and -40 C and the model bench at ss, -40 C with low passives give
+no figure there, and they stand in `signoff/pending` (note on the crossings).
+
 ### Plots
 
 The tuning curves of every band at tt (`doc/plots/tuning_tt.png`, from the vco bench), the lock
 transient of the whole transistor loop (`doc/plots/lock_tt.png`) and of the settling run with
 lacus_ctrl's lock flag (`doc/plots/lock_hybrid_tt.png`), the model against the whole loop
-(`doc/plots/model_step_tt.png`) and the drawn core (`doc/plots/vco_core_layout.png`) are drawn by
+(`doc/plots/model_step_tt.png`), the output phase noise by source at ss
+(`doc/plots/phase_noise_ss.png`, from the jitter bench) and the drawn core
+(`doc/plots/vco_core_layout.png`) are drawn by
 `make plots` from the records of the sign-off run in `build/signoff/lacus` (`SIGNOFF_RUN=DIR` for
 another run's folder). Each title names its corner, whether the oscillator core is extracted, and the
 command and revision that made the record. The PNGs in `doc/plots/` were drawn from `signoff sim` runs of the vco, whole and loop benches at

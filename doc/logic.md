@@ -128,13 +128,16 @@ edges, and a 64-cycle window resolves 7.8 MHz at the oscillator.
 | settle | 0 for a band count, 4 with forcing | 1 | 0 |
 | reset | 2 | 1 | 0 |
 | window | 64 for a band count, 256 for a gain count | 0 | 1 |
-| drain | 2 | 1 | 1 |
+| drain | 5 | 1 | 1 |
 | read | 1 | 1 | 1 |
 
 The gate reaches the TSPC clock through a synchroniser about 3 ns after the edge, so the window is
 exactly as long as its periods. Because of the two-flop synchronisers, the still values of the
-counter and the bits are in the second flop only during the read period. The decision is taken on
-the edge that ends it, and the next count starts on that same edge.
+counter and the bits reach the second flop in the third drain period. The decode, then the side and
+distance from the target together with the gain difference, then the fifteen compares of the trim
+table each take one registered period, so that every decision path starts at a flip-flop and meets
+the slow corner. The decision is taken on the edge that ends the read period, and the next count
+starts on that same edge.
 
 The TSPC stages count down from 0 after reset, and div rises on the 1st, 9th and 17th input edge. The
 number of 1 GHz edges in the window is therefore 8 n_div - (4 div + 2 q1 + q0), where n_div is the

@@ -5,9 +5,10 @@ cut. In the loop bench at ff the open-loop pilot of band 4 (the whole transistor
 held low and the pfd disabled) found no operating point with it: dynamic gmin, true gmin and source
 stepping all failed, and the transient operating point had not finished after 23 minutes (CI run of
 496e6e6, stopped). The same deck with the first-cut pfd converges by dynamic gmin stepping in under
-a minute. Which of the changes does it (the paired flip-flops with joined outputs, the a21boi reset
-or the lvt pass gate) has not been traced. This is the first recorded attempt at
-static_phase_error_mismatch with a matched pfd.
+a minute. Two attempts at static_phase_error_mismatch with a matched pfd are recorded. The first
+built the resized cell. The second traced the lost operating point to the loop bench's search over
+an undefined divider state, not to one change in the pfd, and left the first cut in place (see
+Second attempt below).
 
 ## Cause
 
@@ -127,6 +128,88 @@ through `signoff sim` (2.8 CPU minutes a corner), and `benches/pfd.py --corner s
 Before it was taken out, the resized cell gave the pump bench's ten mismatch samples at tt 7.1 to
 23.3 ps (sample 3 at 19.1 ps and sample 5 at 12.0 ps from their second decks with plain trapezoidal
 steps) and 8.3 ps without mismatch (CI run of 496e6e6, stopped before its end), and 6.5 to 30.5 ps
-at sf and fs (note on the pump bench at the skewed corners). The next attempt keeps the sizes of the
-output paths and looks for the change that loses the pilot's operating point first.
+at sf and fs (note on the pump bench at the skewed corners).
 
+## Second attempt
+
+The second attempt looked for the change that loses the pilot's operating point and found none. The
+operating point of the whole top level with ref held low has no defined divider state, so ngspice's
+dynamic gmin stepping follows a path on which the divider's clock gate and TSPC stages, the pumps'
+replica loops and the kit flip-flops' latches snap from one state to another. Each snap is a fold in
+the gmin path, and whether the Newton step clears it depends on the whole netlist, down to the order
+of its lines. The first cut clears every fold in the recorded decks, but narrowly. In the band-4
+pilot at ff its stepping retries its step five times between 2.2 and 2.5 uS of shunt before it
+gets past.
+
+Every variant below was screened on the 19 open-loop decks of the sign-off run of fc8ac80 (the
+plain operating point and the band and calibration pilots at ff, tt and ss), each with the pfd
+subcircuit replaced and the transient cut to 0.1 ns, and a deck counts when dynamic gmin stepping
+converges. The variants change the first cut one group at a time, or take one group out of the
+resized cell.
+
+| pfd | ff, 7 decks | tt and ss, 12 decks |
+|---|---|---|
+| first cut | 7 | 12 |
+| first cut with the paired flip-flops | 7 | |
+| first cut with the a21boi_2 reset | 7 | |
+| first cut with the lvt pass gate | 7 | |
+| first cut with the fourfold first stage | 6 | |
+| first cut with the shorter sample delay | 7 | |
+| first cut with pair, a21boi_2 and shorter delay | 2 | |
+| resized without the pair | 7 | 8 |
+| resized without the a21boi_2 | 7 | 9 |
+| resized without the shorter delay | 7 | 6 |
+| resized without the lvt pass gate | 2 | |
+| resized without the fourfold first stage | 2 | |
+| resized | 2 of the 6 run | 8 |
+
+At ff the loss needs the pair, the one-stage reset and the shorter delay together, and an a21oi_2
+with an inverter on en or an a21boi_1 in place of the a21boi_2 loses the same 5 decks. At tt and ss
+every combination tried loses some. In the band-4 deck at ff of that combination the stepping stalls
+at 5.31 uS, where the master latches of both dn flip-flops and of the dn lock flip-flop, all clocked
+by a div that sits high, move 0.14 V for a 5% step of the shunt. In the band-1 deck at ss of the
+resized cell without the a21boi_2 it stalls at 0.80 nS, where div and the delay chain behind it flip
+between the rails.
+
+Reordering a cell's lines, which leaves the circuit alone, and changes that do not touch the
+matched paths show that this is not a property of one cell.
+
+| pfd | decks converging of 19 |
+|---|---|
+| first cut | 19 |
+| first cut, lines in two other orders | 18 and 18 |
+| first cut with one unconnected dfrtp_1 clocked by div | 16 |
+| resized, lines in three other orders | 13, 17 and 8 |
+| resized, buf_1 ahead of the dlygate4sd1_1 in the sample delay | 16 |
+| resized, clkdlybuf4s15_1 and buf_1 as the fine delay | 13 |
+| resized, detector flip-flops' D on en instead of vdd | 10 |
+| resized, dfrbp_1 lock flip-flops | 13 |
+| resized, div, q0 and q1 held low at the operating point | 19 |
+| first cut in both other orders, div, q0 and q1 held low | 19 and 19 |
+| first cut with pair, a21boi_2 and shorter delay, div, q0 and q1 held low | 17 |
+
+Holding div alone low gave 18 of 19 with the resized cell. Holding the divider's outputs at the
+operating point is therefore the remedy, and it belongs to the loop bench, not to the pfd.
+
+A copy of the tree with the resized cell, whose loop bench holds div, q0 and q1 low in every
+operating point of the whole top level, ran `benches/loop.py loop` to its end at all three corners,
+and every operating point was found by dynamic gmin stepping. The first run at ff stopped at the
+cal2 pilot, whose divider edge fell at 11.99 ns, just ahead of the 12 ns from which the 20 ns pilot
+looks for one, because the held outputs start the divider in another phase (6.8 CPU minutes). With
+the pilots lengthened to 28 ns, ff and ss ran through.
+
+| Corner | Pilot | hybrid_lock_error_ps | Lock flag | model_vs_hybrid_pct | ten_cycle_ratio | Band | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| ff | 28 ns | 16.6 | 1 | 6.67 | 32 | 5 | 25.4 |
+| tt | 20 ns | 11.7 | 1 | 3.10 | 32 | 3 | 18.5 |
+| ss | 28 ns | 27.2 | 1 | 7.83 | 32 | 1 | 23.5 |
+
+The first cut stays in cells/pfd.spice, so its figures above still hold, and the resized cell's
+figures stand as the first attempt recorded them.
+The next attempt puts the resized cell back once the loop bench's pilots start from a defined
+divider state and measure their divider edge over more than one reference period.
+
+Runs, on the working tree of 2026-12-24 on fc8ac80: the band-4 pilot written by benches/loop.py at ff
+with its transient cut to 0.1 ns (first cut 9.7 s, resized 36 s, converging by source stepping in
+that deck), the screening above (about 75 CPU minutes in all), and the loop bench in a copy of that
+tree with the resized cell and the held divider outputs (74 CPU minutes for the four runs).
