@@ -1357,14 +1357,17 @@ def ten_cycle_run(whole, calibration, vi_lock):
     ratio = measure.cycles_per_period(tank, div, RATIO, TEN_CYCLES)
 
     # direction of both controls and of the error
+    # vp is read against vcm, where it rests without pump current. The tank's start pulls vp some
+    # tens of mV below vcm, and an early first reference edge still finds it recovering (note on
+    # the ten-cycle run's vp reference).
     before = edges[0] - 2e-9
-    vp_start = window_mean(axis, vectors[whole.vectors["vp"]], before, edges[0])
     vi_start = window_mean(axis, vectors[whole.vectors["vi"]], before, edges[0])
-    vp_offset = window_mean(axis, vectors[whole.vectors["vp"]], edges[0], edges[-1]) - vp_start
+    vp_from_vcm = vectors[whole.vectors["vp"]] - vectors[whole.vectors["vcm"]]
+    vp_offset = window_mean(axis, vp_from_vcm, edges[0], edges[-1])
     vi_change = window_mean(axis, vectors[whole.vectors["vi"]], edges[-1] - 2e-9, edges[-1]) - vi_start
     sign = measure.correction_sign(errors, vp_offset, vi_change)
     say(f"ten cycles: error {errors[0] * 1e12:.0f} ps to {errors[-1] * 1e12:.0f} ps, vp {vp_offset * 1e3:+.1f} mV "
-        f"on average, vi {vi_change * 1e3:+.2f} mV, {ratio} tank cycles in the odd divided cycle")
+        f"from vcm on average, vi {vi_change * 1e3:+.2f} mV, {ratio} tank cycles in the odd divided cycle")
     numpy.savez_compressed(whole.run_dir / "ten.npz", edges=edges - edges[0], errors=errors,
                            vp_offset=vp_offset, vi_change=vi_change, ratio=ratio)
     return {"ten_cycle_ratio": ratio, "ten_cycle_sign": sign}

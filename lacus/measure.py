@@ -215,7 +215,7 @@ def correction_sign(errors, vp_offset, vi_change):
 
     errors are successive div minus ref errors from the first enabled edge. Frequency falls as
     vp or vi rises, so a lagging divider (positive error) needs both controls to fall. vp_offset
-    is the mean of vp less its start over the run, vi_change is vi's change over the run.
+    is the mean of vp less vcm over the run, vi_change is vi's change over the run.
     """
     errors = _finite_series(errors, "phase errors", 2)
     for name, value in (("vp offset", vp_offset), ("vi change", vi_change)):
