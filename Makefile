@@ -82,7 +82,7 @@ the line names a CI run.
   make pytest       the tests in tests/
                     35 CPU seconds (make pytest)
   make signoff      signoff run on each configuration in signoff/
-                    163.5 CPU minutes, 41 wall minutes on eight cores (CI run of 85938ce)
+                    228.6 CPU minutes, 51 wall minutes on eight cores (sign-off run of 22e2888)
   make test         pytest, then signoff
                     the sum of make pytest and make signoff
   make all          gm/ID tables and the extraction, as CI builds before make test

@@ -303,7 +303,9 @@ the entry says so and the item stands in ``signoff/pending``.
      - CPU minutes of the sign-off, summed over the benches' own ``cpu_minutes`` in CI, 94.6 in the run of
        d2e21eb against 180. With the drift bench and the whole loop run past its undershoot the sum was
        206.8 in the CI run of fb6a2b3; after the two deck cuts it is 163.5 in the CI run of 85938ce,
-       planted faults included (note on the sign-off's CPU time).
+       planted faults included. With the jitter, spur and flow benches it is 228.6 in the sign-off run
+       of 22e2888, over the budget, and ``signoff_cpu`` stands in ``signoff/pending`` (note on the
+       sign-off's CPU time).
    * - 32
      - (R22) The settling run's fitted oscillator put none of the varactors' capacitance on vp and vi. With Cp
        at 0.035 pF that run's vp node was 0.08 to 0.09 pF against about 0.6 pF on the transistor core,

@@ -32,71 +32,75 @@ The oscillator core is simulated as extracted from its layout (Magic's capacitan
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 85938ce on eight cores. The source
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 22e2888 on eight cores. That run
+ended SIGNOFF FAIL on two items that b847fec mends: the ten-cycle correction sign at ss (read again
+from that run's records) and the planted search fault, whose patch no longer applied to the
+registered sequencer. The source
 column says what each figure was simulated on. An unmet row is marked, and it stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core |
-| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.212 | 4.413 | `vco` bench, extracted core |
-| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.5 | `vco` bench, extracted core |
+| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.211 | 4.413 | `vco` bench, extracted core |
+| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.7 | `vco` bench, extracted core |
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
-| Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml`) |
+| Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core, CI run of 85938ce (`signoff run signoff/vco_core.toml`) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
 | Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.83 to 2.97 | 2.93 to 3.05 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.8 | 70.6 | 63.9 | `model` bench, model on the extracted core |
-| Lock from cold start | at most 10 us | 8.77 | 9.08 | 8.76 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.50 to 3.39 | 2.41 to 3.41 | 2.36 to 3.74 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
-| Phase margin, same | at least 55 deg | 63.3 | 67.6 | 57.2 | `drift` bench, model on the extracted core |
-| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss by 0.1 mV at the window's bottom |
+| Lock from cold start | at most 10 us | 8.96 | 9.25 | 8.89 | `model` bench, model on the extracted core |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.49 to 3.40 | 2.40 to 3.40 | 2.37 to 3.74 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
+| Phase margin, same | at least 55 deg | 63.4 | 67.6 | 56.9 | `drift` bench, model on the extracted core |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 1 | 1 | `drift` bench, model on the extracted core |
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet** |
 | Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.569 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
-| Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.3 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core |
-| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.4 | 35.1 | 12.6 | `loop` bench, oscillator and divider fitted to the extracted core |
+| Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.2 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core |
+| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.8 | 35.3 | 12.7 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 2.8 | 4.7 | 5.3 | `loop` bench, model and fitted run |
+| Model against the settling run, phase-step response | at most 20% | 2.8 | 4.8 | 5.4 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
-| Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core |
-| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 24.3 | | | `whole` bench, extracted core |
+| Correction of the right sign, ten cycles on transistors | 1 | 1 | 0, 1 read again | 1 | `loop` bench, extracted core; at ss the run printed 0 with vp read against its start, and its records give 1 with vp read against vcm (note on the ten-cycle run's vp reference) |
+| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 22.7 | | | `whole` bench, extracted core |
 | Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, extracted core |
-| Model against the whole transistor loop | at most 20% | 15.0 | | | `whole` bench, model and extracted core |
+| Model against the whole transistor loop | at most 20% | 15.7 | | | `whole` bench, model and extracted core |
 | Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 24, 0 | | | `logic` bench, RTL in Icarus around the model |
 | Setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 0.39 slow, 1.53 fast | | | `flow` bench, stock OpenROAD flow on sky130hd |
 | Hold slack of the routed logic, same corners | at least 0 ns | 0.14 slow, 0.14 fast | | | `flow` bench |
 | Routing violations of the logic | 0 | 0 | | | `flow` bench |
 
-Two measured rows are unmet, and the rows whose benches are not built are not measured. Each
-stands in `signoff/pending` with its reason. The static phase error is read at vi 0.8, 1.2 and 1.5 V,
-which span the vi monitor's window at every corner and temperature, each point with its own bias,
-pfd and pump pair, so a sample holds three draws. One of ten mismatch samples, sample 4, gives 43.3 ps
-at vi 0.8 V and the other nine 8.3 to 39.4 ps. The spread is the pfd's: over 40 seeds at tt its up
-and dn pulses differ by 21.3 ps sigma, and its output paths carry most of it. A pfd with fourfold
-output paths gave 7.1 to 23.3 ps over the same samples but lost the loop bench's operating point at
-ff, so it was taken out again (note on the pfd's output paths). The pump bench was also run outside
-CI at the skewed process corners sf and fs, 1.8 V and 27 C, where every sample now finishes without
-a failed measure: 16.3 ps without mismatch and 18.4 to 60.3 ps over ten samples at sf (samples 3 and
-4 over 40 ps), 11.9 ps and 14.9 to 41.7 ps at fs (sample 1 over), on the working tree of 2026-12-24
-on 22a7417 (note on the pump bench at the skewed corners). The drift rows read the `drift` bench,
-which measures the blocks at -40, 27 and 125 C at the corner's process and supply with the kit's
-temperature coefficients on xhigh_po (ngspice drops them) and holds vi to the window of the vi
-monitor. At ss one ramp takes vi 0.1 mV below the monitor's bottom trip, so the lock-held row reads
-0 there after two recorded attempts (note on the ramp at ss reaching the window's bottom). The
-jitter, spur and flow rows are not built.
+One measured row is unmet, and every row of the specification now has its bench. The unmet row
+stands in `signoff/pending` with its reason, together with the crossing cases that miss and the
+project's own open items. The static phase error is read at vi 0.8, 1.2 and 1.5 V, which span the
+vi monitor's window at every corner and temperature, each point with its own bias, pfd and pump
+pair, so a sample holds three draws. One of ten mismatch samples, sample 4, gives 43.3 ps at vi 0.8 V
+and the other nine 8.3 to 39.4 ps. The spread is the pfd's: over 40 seeds at tt its up and dn pulses
+differ by 21.3 ps sigma, and its output paths carry most of it. A pfd with fourfold output paths
+gave 7.1 to 23.3 ps over the same samples, but the loop bench's open-loop pilots lose their operating
+point with it. A second attempt traced that to the pilots' undefined divider state: with div, q0 and
+q1 held low at the operating point, the resized cell converged in every pilot and ran the loop bench
+to its end at every corner in a copy of the tree, so it waits on that change to the loop bench (note
+on the pfd's output paths). The pump bench was also run outside CI at the skewed process corners sf
+and fs, 1.8 V and 27 C: 16.3 ps without mismatch and 18.4 to 60.3 ps over ten samples at sf (samples
+3 and 4 over 40 ps), 11.9 ps and 14.9 to 41.7 ps at fs (sample 1 over), on the working tree of
+2026-12-24 on 22a7417 (note on the pump bench at the skewed corners).
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 163.5 minutes in the
-CI run of 85938ce (143.1 in the benches, 19.9 in the faults, 0.5 for the drawn core), 13.5 minutes
-over the 150 that leave room for the jitter, spur and flow benches under the project's budget of
-180, which fits CI's 120 minutes on two cores. The same run took 41 minutes of wall time on eight
-cores. Since then the model and drift benches sweep in full only the bands that the search can end in
-or that can reach 3.90 to 4.10 GHz over the window, with every figure of a limit row unchanged, which
-saves about 5 to 8 minutes by their own runs, and the pump bench's currents deck steps one pump pair,
-about 0.8 minutes; neither has been summed in a whole sign-off run yet (notes on the sign-off's CPU
-time and on the pump bench's CPU time).
+The drift rows read the `drift` bench, which measures the blocks at -40, 27 and 125 C at the corner's
+process and supply with the kit's temperature coefficients on xhigh_po (ngspice drops them) and holds
+vi to the window of the vi monitor. The ramp now holds at ss because the search keeps band 1 for the
+target that ran out of window in band 2, not because the span grew: a target kept in band 2 near its
+lower boundary still runs out of window (note on the ramp at ss reaching the window's bottom).
 
+The sign-off's CPU time, summed over benches, corners and planted faults, was 228.6 minutes in the
+run of 22e2888 (205.7 in the benches, 22.9 in the bank and Cp faults), against the project's budget
+of 180, which fits CI's 120 minutes on two cores. The spec stage took 42 minutes of wall time on eight
+cores and the faults 8.4. The jitter, spur and flow benches add 18.4 minutes, and the older benches
+took 20 to 40% more CPU time than in the run of 85938ce while up to 13 processes shared the eight
+cores. The budget is not met, and it stands in `signoff/pending` (note on the sign-off's CPU time).
+The datasheet, `doc/datasheet.md`, lays out every row at each corner with its source and run.
 
 ## Using it
 
@@ -122,7 +126,7 @@ The second runs the tests and the sign-off:
     make test
 
 It runs pytest (about half a minute) and then `signoff run` on each configuration in `signoff/`,
-about 163.5 CPU minutes, 41 wall minutes on eight cores (CI run of 85938ce). Each run's verdict and
+about 229 CPU minutes, 51 wall minutes on eight cores (sign-off run of 22e2888). Each run's verdict and
 figures land in `build/signoff/NAME/report.json`, and each bench's run folders under
 `build/signoff/lacus/spec/BENCH/CORNER/`. `make plots` redraws the plots in `doc/plots/` from
 those records.
@@ -340,8 +344,8 @@ lacus_ctrl's lock flag (`doc/plots/lock_hybrid_tt.png`), the model against the w
 (`doc/plots/vco_core_layout.png`) are drawn by
 `make plots` from the records of the sign-off run in `build/signoff/lacus` (`SIGNOFF_RUN=DIR` for
 another run's folder). Each title names its corner, whether the oscillator core is extracted, and the
-command and revision that made the record. The PNGs in `doc/plots/` were drawn from `signoff sim` runs of the vco, whole and loop benches at
-tt on the working tree of 2026-12-24 on 22a7417, as their titles say, not from a CI run.
+command and revision that made the record. The PNGs in `doc/plots/` were drawn from the records of the sign-off run of 22e2888 on a clean
+clone, as their titles say.
 
 ### Layout
 

@@ -60,3 +60,14 @@ What would hold the row is a smaller band step against the same integral span (a
 with its layout and twice the band pilots in every bench that sweeps the bands), or a wider integral
 span. A longer count window does not help: the residual is set by the band step, not by the count.
 The row stays unmet at ss with lock_held = 0 and window_low_margin_v = -0.000096.
+
+## The row met on a changed band choice
+
+In the sign-off run of 22e2888 the ramp held at ss (lock_held = 1, 0.122 V to the bottom trip and
+0.081 V to the top one). The search now keeps band 1 for 4.03 GHz calibrated at -40 C, where vi
+runs from 1.121 to 1.396 V, in place of band 2. The cause is the search's nearer-band choice, which
+moved with the divider's new latch loads and the mended tuning deck of the model bench, not a wider
+span. Band 2's span inside the window at ss is still 102 MHz, so a target that the search keeps in
+band 2 near its lower boundary still runs out of window as before. The row left the pending list
+because nothing fails under it, and the printed shortfall of each band's worst target is not yet a
+figure of the bench.

@@ -161,3 +161,34 @@ every deck then takes longer. Over a sign-off that comes to about 1.1 minutes in
 CPU minutes. The rest of the model bench and of each temperature of the drift bench is the
 pulse-gain deck (about 23 s at tt), the node deck (11 s), the pump and filter decks and two pilots,
 which this change leaves alone.
+
+## With the jitter, spur and flow benches
+
+The sign-off run of 22e2888 on eight cores summed 228.6 CPU minutes over the benches' own
+`cpu_minutes` and the bank and Cp faults, 48.6 over the 180 of the budget. Its spec stage took 42
+minutes of wall time and its faults 8.4.
+
+| Part | CPU minutes | In the CI run of 85938ce |
+|---|---|---|
+| drift bench, three corners | 41.6 | 31.6 |
+| loop bench, three corners | 53.0 | 41.6 |
+| pump bench, three corners and ten samples at tt | 35.1 | |
+| whole bench at tt | 28.5 | 25.1 |
+| vco bench, three corners | 15.4 | 11.4 |
+| model bench, three corners | 13.1 | 10.0 |
+| flow bench | 7.2 | |
+| spur bench, three corners | 6.0 | |
+| jitter bench at ss | 5.1 | |
+| fit and logic benches | 0.7 | |
+| bank fault (vco bench at three corners) | 12.5 | |
+| Cp fault (model bench at three corners) | 10.4 | |
+
+The three new benches add 18.4 minutes. The rest grew by 20 to 40% against the run of 85938ce,
+although the band selection took sweeps out of the model and drift benches: the model bench at tt
+took 4.4 CPU minutes here and 2.9 run alone on the same tree, and the whole bench, which runs alone
+at the end, moved least. Up to 13 processes ran on the eight cores in this run, because the model
+and drift benches run two ngspice jobs each beside the other benches, and the CPU time a process
+needs grows when the cores are shared. The sum on a two-core machine, where the sign-off runs fewer
+benches at once, has not been measured. The next levers are fewer jobs at once in the model and
+drift benches, the tuning decks that still sweep bands no target can reach at some temperatures,
+and the ten pump samples.
