@@ -33,9 +33,8 @@ parallel fingers merged), and every other block from its transistor schematic wi
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
 signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 22e2888 on eight cores. That run
-ended SIGNOFF FAIL on two items that b847fec mends: the ten-cycle correction sign at ss (read again
-from that run's records) and the planted search fault, whose patch no longer applied to the
-registered sequencer. The source
+ended SIGNOFF FAIL on two items that b847fec mends: the ten-cycle correction sign at ss and the
+planted search fault, whose patch no longer applied to the registered sequencer. The source
 column says what each figure was simulated on. An unmet row is marked, and it stands in
 `signoff/pending` with its reason.
 
@@ -63,7 +62,7 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
 | Model against the settling run, phase-step response | at most 20% | 2.8 | 4.8 | 5.4 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
-| Correction of the right sign, ten cycles on transistors | 1 | 1 | 0, 1 read again | 1 | `loop` bench, extracted core; at ss the run printed 0 with vp read against its start, and its records give 1 with vp read against vcm (note on the ten-cycle run's vp reference) |
+| Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core, vp read against vcm; the run of 22e2888 printed 0 at ss with vp read against its start, and the sign-off run of b847fec prints 1 (note on the ten-cycle run's vp reference) |
 | Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 22.7 | | | `whole` bench, extracted core |
 | Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, extracted core |
 | Model against the whole transistor loop | at most 20% | 15.7 | | | `whole` bench, model and extracted core |
@@ -94,8 +93,9 @@ vi to the window of the vi monitor. The ramp now holds at ss because the search 
 target that ran out of window in band 2, not because the span grew: a target kept in band 2 near its
 lower boundary still runs out of window (note on the ramp at ss reaching the window's bottom).
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 228.6 minutes in the
-run of 22e2888 (205.7 in the benches, 22.9 in the bank and Cp faults), against the project's budget
+The sign-off's CPU time, summed over benches, corners and planted faults, was 211.8 minutes in the
+CI run of b847fec (188.0 in the benches, 23.8 in the faults) and 228.6 minutes in the run of 22e2888
+(205.7 in the benches, 22.9 in the bank and Cp faults), against the project's budget
 of 180, which fits CI's 120 minutes on two cores. The spec stage took 42 minutes of wall time on eight
 cores and the faults 8.4. The jitter, spur and flow benches add 18.4 minutes, and the older benches
 took 20 to 40% more CPU time than in the run of 85938ce while up to 13 processes shared the eight

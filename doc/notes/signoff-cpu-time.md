@@ -192,3 +192,7 @@ needs grows when the cores are shared. The sum on a two-core machine, where the 
 benches at once, has not been measured. The next levers are fewer jobs at once in the model and
 drift benches, the tuning decks that still sweep bands no target can reach at some temperatures,
 and the ten pump samples.
+
+The CI run of b847fec, with only the ten-cycle reading and the fault patch changed, summed 211.8 CPU
+minutes (188.0 in the benches, 23.8 in the faults), so the same sign-off varies by about 17 minutes
+from run to run on this machine. It passed on a clean clone and ended SIGNOFF OPEN.
