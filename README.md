@@ -100,7 +100,7 @@ of 180, which fits CI's 120 minutes on two cores. The spec stage took 42 minutes
 cores and the faults 8.4. The jitter, spur and flow benches add 18.4 minutes, and the older benches
 took 20 to 40% more CPU time than in the run of 85938ce while up to 13 processes shared the eight
 cores. The budget is not met, and it stands in `signoff/pending` (note on the sign-off's CPU time).
-The datasheet, `doc/datasheet.md`, lays out every row at each corner with its source and run.
+The datasheet, `doc/datasheet.md`, lays out every row at each corner with its source and run, from the CI run of b847fec.
 
 ## Using it
 

@@ -1,8 +1,8 @@
 <!--
 Generated file, do not edit it by hand. Written by make datasheet, which runs
-  python3 -m lacus.datasheet --signoff /work/runs/final/main/build/signoff/lacus --out doc/datasheet.md
-from the sign-off run in /work/runs/final/main/build/signoff/lacus
-(signoff run signoff/lacus.toml on revision 22e2888 of 2026-12-24, SIGNOFF FAIL).
+  python3 -m lacus.datasheet --signoff /work/runs/final2/main/build/signoff/lacus --out doc/datasheet.md
+from the sign-off run in /work/runs/final2/main/build/signoff/lacus
+(signoff run signoff/lacus.toml on revision b847fec of 2026-12-24, SIGNOFF OPEN).
 Change lacus/datasheet.py or doc/ports.toml and run make datasheet again.
 -->
 
@@ -37,7 +37,7 @@ Every row of the specification is held at the three corners below unless the row
 
 ## Characteristics
 
-The figures are those of `signoff run signoff/lacus.toml` on revision 22e2888 of 2026-12-24, whose verdict was SIGNOFF FAIL (a check failed that is not in the pending list). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
+The figures are those of `signoff run signoff/lacus.toml` on revision b847fec of 2026-12-24, whose verdict was SIGNOFF OPEN (everything that failed stands in the pending list, which is not a sign-off). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
 
 Each corner's cell gives the figure in the row's unit, as the sign-off recorded it. The status is
 the sign-off's own for the whole row, with the corner of its worst figure where the row is not met.
@@ -143,7 +143,7 @@ Samples of `static_phase_error_mismatch`:
 | `lock_settling` | Settled phase error, settling run with oscillator and dividers fitted at the corner | at most 40 ps | 12.8471 | 35.2626 | 12.7268 | met on the schematic | schematic (`loop.hybrid_lock_error_ps`) |
 | `lock_flag` | Lock detector asserted at the end of the settling run | at least 1 | 1.0 | 1.0 | 1.0 | met on the schematic | schematic (`loop.hybrid_lock_flag`) |
 | `lock_ratio` | Oscillator cycles per reference cycle, ten cycles on transistors started in lock | at least 32, at most 32 | 32.0 | 32.0 | 32.0 | met on the schematic | extracted layout (`loop.ten_cycle_ratio`) |
-| `lock_sign` | Correction of the right sign, ten cycles on transistors started with a phase error | at least 1 | 1.0 | 0.0 | 1.0 | missed on the schematic, worst at ss | extracted layout (`loop.ten_cycle_sign`) |
+| `lock_sign` | Correction of the right sign, ten cycles on transistors started with a phase error | at least 1 | 1.0 | 1.0 | 1.0 | met on the schematic | extracted layout (`loop.ten_cycle_sign`) |
 | `model_agreement` | Model against the settling run on the phase-step response, largest difference as a share of the step | at most 20 % | 2.78857 | 4.78846 | 5.37559 | met on the schematic | model (`loop.model_vs_hybrid_pct`) |
 
 ### Calibration logic
@@ -205,7 +205,7 @@ unmet or not yet built.
 | `crossing_window_monitor` | at ss, -40 C, 1.71 V and low passives the window monitor's low output toggles seven times between vi 1.062 and 1.075 V and its high output three times at 1.496 V on the filter deck's rising ramp, so the trips read out of order and the model bench stops without figures (benches/model.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low on the working tree of 2026-12-24 on fc8ac80); the oscillator bench's filter deck at the same crossing read clean trips (note on the crossings) |
 | `crossing_window_range` | at ss, -40 C, 1.71 V with low passives the range over the monitor's window is 3.880 to 4.470 GHz with 84.1% overlap, 20 MHz short of 3.90 GHz at the bottom (benches/vco.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low, working tree of 2026-12-24 on fc8ac80); the calibration over the window has not been run there, and the model bench stops on the monitor's trips (crossing_window_monitor) |
 | `jitter_kick_bias` | the jitter bench's kick transient biases the dividers' and buffer's tails from a source at the bias cell's own vbn, read from the cell's operating point at the corner, in place of the bias cell, which made the 1.25 ps trapezoidal steps fail Newton and crawl; with four kicks the time advances agree within 0.4% with the cell and without it (note on the kick deck's pace) |
-| `signoff_cpu` | 228.6 CPU minutes summed over benches, corners and planted faults in the sign-off run of 22e2888 on eight cores (205.7 in the benches, 22.9 in the bank and Cp faults, the logic fault and the drawn core not counted there), 48.6 over the 180 that fit CI's 120 minutes on two cores; the new jitter, spur and flow benches add 18.4 of it, and the same benches took 20 to 40% more CPU time than in the run of 85938ce (drift 41.6 against 31.6, loop 53.0 against 41.6, vco 15.4 against 11.4) while up to 13 processes ran on the eight cores, against 2.9 CPU minutes for the model bench at tt run alone (note on the sign-off's CPU time) |
+| `signoff_cpu` | 211.8 CPU minutes summed over benches, corners and planted faults in the CI run of b847fec on eight cores (188.0 in the benches, 23.8 in the faults), 31.8 over the 180; 228.6 in the sign-off run of 22e2888 (205.7 and 22.9), 48.6 over the 180 that fit CI's 120 minutes on two cores; the new jitter, spur and flow benches add 18.4 of it, and the same benches took 20 to 40% more CPU time than in the run of 85938ce (drift 41.6 against 31.6, loop 53.0 against 41.6, vco 15.4 against 11.4) while up to 13 processes ran on the eight cores, against 2.9 CPU minutes for the model bench at tt run alone (note on the sign-off's CPU time) |
 
 ## Ports
 
