@@ -96,8 +96,14 @@ def main(argv=None):
     print("drift bench: calibration from 3.90 to 4.10 GHz at each temperature", flush=True)
     misses = model.calibration_misses(by_temp)
     for miss in misses["misses"]:
-        print(f"drift bench: miss at {miss['temp']:g} C, {miss['target_hz'] / 1e9:.2f} GHz: {miss['reason']}",
+        print(f"drift bench: miss at {miss['temp']:g} C, {miss['target_hz'] / 1e9:.3f} GHz: {miss['reason']}",
               flush=True)
+    for temp in sorted(by_temp):
+        runs = [run for run in misses["runs"] if run["temp"] == temp]
+        stepped = [run for run in runs if run["stepped"]]
+        times = [run["lock_time_us"] for run in runs if run["lock_time_us"] is not None]
+        print(f"drift bench: {temp:g} C, {len(runs)} targets, {len(stepped)} took the one-band step, lock "
+              f"{min(times):.2f} to {max(times):.2f} us", flush=True)
     print(f"calibration_misses = {misses['count']}", flush=True)
     print(f"cpu_minutes = {blocks.cpu_minutes():.3f}", flush=True)
     return 0

@@ -14,6 +14,7 @@ from lacus import bench, blocks, corners, model, spice, vco_measure  # noqa: E40
 
 SEED = 0
 COLD_START_CYCLES = 4000
+STEP_TARGETS = (3.90e9, 4.00e9, 4.10e9)
 END_TARGETS = (3.90e9, 4.10e9)
 REPORT_BAND = 3
 
@@ -95,7 +96,8 @@ def main(argv=None):
     print("model bench: loop after trim", flush=True)
     trimmed = model.after_trim(at_corner)
     for detail in trimmed["targets"]:
-        print(f"model bench: {detail['target_hz'] / 1e9:.2f} GHz in band {detail['band']}, trim {detail['trim']}, "
+        searched = f", searched band {detail['searched']} and stepped" if detail["stepped"] else ""
+        print(f"model bench: {detail['target_hz'] / 1e9:.2f} GHz in band {detail['band']}{searched}, trim {detail['trim']}, "
               f"vi {detail['vi']:.3f} V, {detail['bandwidth_hz'] / 1e6:.3f} MHz, "
               f"{detail['phase_margin_deg']:.1f} deg", flush=True)
     print_figures({name: trimmed[name] for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg")})
@@ -105,12 +107,22 @@ def main(argv=None):
     print(f"model bench: cold start at 4.00 GHz in band {started['band']}, trim {started['trim']}, "
           f"cal_fail {started['cal_fail']}", flush=True)
     ends = model.lock_paths(at_corner, targets=END_TARGETS, seed=SEED, max_cycles=COLD_START_CYCLES)
+
+    # take the one-band step from a search that ended one band off
+    # A band next to the searched one often reaches the target inside the window, and then no step is taken.
+    stepped = model.lock_paths(at_corner, targets=STEP_TARGETS, seed=SEED, max_cycles=COLD_START_CYCLES,
+                               search_off=True)
     times = [started["lock_time_us"]]
-    for run in ends["runs"]:
+    for run in ends["runs"] + stepped["runs"]:
         path = " ".join(f"{state}@{cycle}" for state, cycle in run["path"])
-        print(f"model bench: cold start at {run['target_hz'] / 1e9:.2f} GHz in band {run['band']}, trim {run['trim']}, "
-              f"cal_fail {run['cal_fail']}, lock {run['lock_time_us']} us, path {path}", flush=True)
+        step = ", one-band step" if run["stepped"] else ""
+        print(f"model bench: cold start at {run['target_hz'] / 1e9:.2f} GHz in band {run['band']}{step}, "
+              f"trim {run['trim']}, cal_fail {run['cal_fail']}, lock {run['lock_time_us']} us, path {path}", flush=True)
         times.append(run["lock_time_us"])
+    steps = sum(run["stepped"] for run in stepped["runs"])
+    print(f"model bench: {steps} of {len(STEP_TARGETS)} searches ended one band off took the one-band step", flush=True)
+    if not steps:
+        raise model.ModelError("no search ended one band off took the one-band step, so its lock time is not read")
     if None in times:
         # A loop that never locks is printed at the run length, so the row fails with a figure.
         lock_time = COLD_START_CYCLES / model.REFERENCE * 1e6

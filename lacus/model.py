@@ -17,6 +17,9 @@ from lacus.model_loop import Controller, Loop, Sample, cold_start, run_cold_star
 REFERENCE = 125e6
 TARGETS = (3.90e9, 4.00e9, 4.10e9)
 CALIBRATION_TARGETS = tuple(3.90e9 + 10e6 * k for k in range(21))
+TARGET_RANGE = (3.90e9, 4.10e9)
+BOUNDARY_SPAN = 20e6
+BOUNDARY_STEP = 2e6
 TRIM_BLOCKS = TRIM_TABLE.parent.parent / "tests" / "cases" / "blocks_tt.json"
 TRIM_BANDWIDTH = 3.0e6
 TRIM_ERROR = 0.08
@@ -159,9 +162,11 @@ def vi_for(blocks, band, target, vp=None):
 def calibrate(blocks, target, consts=None, table=None):
     """Band, count difference and trim the calibration picks for target, from unquantised counts.
 
-    toward names the window end that vi moves to from vcm to reach the target. In an end band
-    cal_fail is set when the target lies beyond that end, as the window monitor then trips
-    before lock.
+    The search counts with vi at the search level. toward names the window end that vi moves to
+    from there to reach the target. A band that cannot reach the target inside the window sees vi
+    leave it toward the target before lock, and then steps one band toward it and closes again;
+    cal_fail is set in an end band with no band beyond it, or when the stepped band cannot reach
+    the target either. searched is the band the search kept, and the trim is that band's.
     """
     consts = constants() if consts is None else consts
     table = read_trim_table() if table is None else table
@@ -170,8 +175,13 @@ def calibrate(blocks, target, consts=None, table=None):
 
     def count(band, vi=None, window=consts["SEARCH_WINDOW"], vp=None):
         vp = blocks.vcm if vp is None else vp
-        vi = blocks.vcm if vi is None else vi
+        vi = blocks.search_level if vi is None else vi
         return edges(frequency(blocks, band, vp, vi), window, reference_hz)
+
+    def reaches(band, toward):
+        if toward == "high":
+            return count(band, vi=blocks.vi_high) <= goal
+        return count(band, vi=blocks.vi_low) >= goal
 
     # Search the bands and keep the nearer of the bracket
     counts = {}
@@ -186,41 +196,49 @@ def calibrate(blocks, target, consts=None, table=None):
     if band < BANDS - 1 and counts[band] >= goal and abs(counts[band] - goal) > abs(counts[band + 1] - goal):
         band += 1
     toward = "high" if counts[band] >= goal else "low"
-
-    # Judge an end band at the window end toward the target
-    cal_fail = False
-    if band == BANDS - 1 and toward == "high":
-        cal_fail = count(band, vi=blocks.vi_high) > goal
-    elif band == 0 and toward == "low":
-        cal_fail = count(band, vi=blocks.vi_low) < goal
-    if cal_fail:
-        return dict(band=band, cal_fail=True, toward=toward, counts=counts, count_difference=None, trim=None)
+    searched = band
 
     # Count with the proportional pump forced up and down
     window = consts["GAIN_WINDOW"]
     count_up = count(band, window=window, vp=forced_vp(blocks, "up"))
     count_down = count(band, window=window, vp=forced_vp(blocks, "dn"))
     difference = count_down - count_up
-    return dict(band=band, cal_fail=False, toward=toward, counts=counts, count_difference=difference,
-                trim=trim_code(difference, table))
+    picked = dict(band=band, searched=searched, stepped=False, cal_fail=False, toward=toward, counts=counts,
+                  count_difference=difference, trim=trim_code(difference, table))
+
+    # Step one band toward a target beyond the window, and fail where no band is left or the step falls short
+    # A failed calibration leaves the loop open, so its trim is not returned
+    if reaches(band, toward):
+        return picked
+    failed = dict(cal_fail=True, count_difference=None, trim=None)
+    band += 1 if toward == "high" else -1
+    if not 0 <= band < BANDS:
+        return dict(picked, **failed)
+    toward = "low" if toward == "high" else "high"
+    stepped = dict(picked, band=band, stepped=True, toward=toward)
+    return stepped if reaches(band, toward) else dict(stepped, **failed)
 
 
 def after_trim(blocks, targets=TARGETS, trim_error=0.0, ki_scale=1.0, consts=None, table=None):
-    """Bandwidth and phase margin at each target after the calibration's band and trim."""
+    """Bandwidth and phase margin at each target in the band and at the vi where the calibration ends.
+
+    A target whose vi lies outside the window has no figure: it fails.
+    """
     details = []
     for target in targets:
         picked = calibrate(blocks, target, consts, table)
         if picked["cal_fail"]:
             raise ModelError(f"calibration fails at {target / 1e9:.3f} GHz ({blocks.corner}, {blocks.temp:g} C)")
         vi = vi_for(blocks, picked["band"], target)
-        if vi is None:
-            raise ModelError(f"band {picked['band']} does not reach {target / 1e9:.3f} GHz within the vi points")
+        window = lock_window(blocks)
+        if vi is None or not window[0] <= vi <= window[1]:
+            raise ModelError(f"band {picked['band']} does not reach {target / 1e9:.3f} GHz inside the window "
+                             f"{window[0]:.3f} to {window[1]:.3f} V ({blocks.corner}, {blocks.temp:g} C)")
         figures = small_signal(blocks, picked["band"], picked["trim"], blocks.vcm, vi, target / DIVIDE,
                                gain_scale=1 + trim_error, ki_scale=ki_scale)
-        window = lock_window(blocks)
-        details.append(dict(target_hz=target, band=picked["band"], trim=picked["trim"],
-                            count_difference=picked["count_difference"], vi=vi,
-                            vi_inside=window[0] <= vi <= window[1], **figures))
+        details.append(dict(target_hz=target, band=picked["band"], searched=picked["searched"],
+                            stepped=picked["stepped"], trim=picked["trim"],
+                            count_difference=picked["count_difference"], vi=vi, **figures))
     return dict(bandwidth_min_mhz=min(detail["bandwidth_hz"] for detail in details) / 1e6,
                 bandwidth_max_mhz=max(detail["bandwidth_hz"] for detail in details) / 1e6,
                 phase_margin_deg=min(detail["phase_margin_deg"] for detail in details),
@@ -258,8 +276,8 @@ def trim_spread(blocks, target=4.0e9, phases=20, gains=(0.6, 1.0, 1.6), consts=N
         if picked["cal_fail"]:
             raise ModelError(f"calibration fails at {target / 1e9:.3f} GHz")
         band = picked["band"]
-        exact_up = edges(frequency(scaled, band, forced_vp(scaled, "up"), scaled.vcm), window, reference_hz)
-        exact_down = edges(frequency(scaled, band, forced_vp(scaled, "dn"), scaled.vcm), window, reference_hz)
+        exact_up = edges(frequency(scaled, band, forced_vp(scaled, "up"), scaled.search_level), window, reference_hz)
+        exact_down = edges(frequency(scaled, band, forced_vp(scaled, "dn"), scaled.search_level), window, reference_hz)
         vi = vi_for(scaled, band, target)
         if vi is None:
             raise ModelError(f"band {band} does not reach {target / 1e9:.3f} GHz within the vi points")
@@ -489,25 +507,46 @@ def lock_drift(blocks_by_temp, targets, seed=0, **options):
 
 
 def largest_residual_target(blocks, targets=CALIBRATION_TARGETS, consts=None, table=None):
-    """Target whose band, at vi = vcm, lies furthest from it after the search. Targets that fail
+    """Target whose band, at the search level, lies furthest from it after the search. Targets that fail
     calibration are left out."""
     residuals = []
     for target in targets:
         picked = calibrate(blocks, target, consts, table)
         if not picked["cal_fail"]:
-            residuals.append((abs(frequency(blocks, picked["band"], blocks.vcm, blocks.vcm) - target), target))
+            residuals.append((abs(frequency(blocks, picked["band"], blocks.vcm, blocks.search_level) - target), target))
     if not residuals:
         raise ModelError(f"no target calibrates at {blocks.corner}, {blocks.temp:g} C")
     return max(residuals, key=lambda pair: pair[0])[1]
 
 
+def band_boundaries(blocks):
+    """Targets where the search's nearer-band rule changes band: midway between neighbouring bands'
+    frequencies at the count point."""
+    counted = [frequency(blocks, band, blocks.vcm, blocks.search_level) for band in range(BANDS)]
+    return [(first + second) / 2 for first, second in zip(counted, counted[1:])]
+
+
+def boundary_targets(blocks, target_range=TARGET_RANGE, span=BOUNDARY_SPAN, step=BOUNDARY_STEP):
+    """Targets in step steps within span of each band boundary, inside the target range."""
+    low, high = target_range
+    steps = int(round(span / step))
+    targets = set()
+    for boundary in band_boundaries(blocks):
+        for k in range(-steps, steps + 1):
+            target = round(boundary + k * step, -3)
+            if low <= target <= high:
+                targets.add(target)
+    return sorted(targets)
+
+
 def calibration_misses(blocks_by_temp, targets=CALIBRATION_TARGETS, seed=0, hold_cycles=300, max_cycles=4000,
-                       consts=None, table=None):
+                       consts=None, table=None, boundaries=True):
     """Targets that the Controller fails to calibrate at each temperature's Blocks.
 
     Each target is a cold start at its own reference rate. It is a miss when it ends in cal_fail,
     does not lock within max_cycles, or within hold_cycles after lock drops lock, trips the window
-    monitor or leaves vi outside the window.
+    monitor or leaves vi outside the window. With boundaries, each temperature also runs the targets
+    within BOUNDARY_SPAN of its band boundaries in BOUNDARY_STEP steps.
     """
     if not blocks_by_temp or not targets:
         raise ModelError("calibration_misses needs Blocks and targets")
@@ -515,8 +554,11 @@ def calibration_misses(blocks_by_temp, targets=CALIBRATION_TARGETS, seed=0, hold
     misses, runs = [], []
     for temp in sorted(blocks_by_temp):
         blocks = blocks_by_temp[temp]
-        print(f"calibration_misses: {len(targets)} targets at {temp:g} C", flush=True)
-        for target in targets:
+        near = boundary_targets(blocks) if boundaries else []
+        at_temp = sorted(set(targets) | set(near))
+        print(f"calibration_misses: {len(at_temp)} targets at {temp:g} C, {len(near)} of them within "
+              f"{BOUNDARY_SPAN / 1e6:g} MHz of a band boundary", flush=True)
+        for target in at_temp:
             result, loop, controller = run_cold_start(blocks, seed, target / DIVIDE, max_cycles, consts, table,
                                                       trace=False)
             reason = None
@@ -538,22 +580,28 @@ def calibration_misses(blocks_by_temp, targets=CALIBRATION_TARGETS, seed=0, hold
                 elif not low <= loop.vi <= high:
                     reason = f"vi {loop.vi:.3f} V outside the window in band {result['band']}"
             runs.append(dict(temp=temp, target_hz=target, band=result["band"], trim=result["trim"],
-                             lock_time_us=result["lock_time_us"], vi=loop.vi, reason=reason))
+                             lock_time_us=result["lock_time_us"], vi=loop.vi, stepped=controller.stepped,
+                             reason=reason))
             if reason is not None:
                 misses.append(dict(temp=temp, target_hz=target, reason=reason))
     return dict(count=len(misses), misses=misses, runs=runs)
 
 
-def lock_paths(blocks, targets=(3.90e9, 4.10e9), seed=0, max_cycles=4000, consts=None, table=None):
+def lock_paths(blocks, targets=(3.90e9, 4.10e9), seed=0, max_cycles=4000, consts=None, table=None,
+               search_off=False):
     """Cold start at each target: lock time, band and the states entered. The worst lock time is
-    infinite when a run does not lock."""
+    infinite when a run does not lock. search_off ends each search one band away from the target,
+    so that the run takes the one-band step after its window exit."""
     if not targets:
         raise ModelError("lock_paths needs one or more targets")
     runs = []
     for target in targets:
-        result = cold_start(blocks, seed, target / DIVIDE, max_cycles, consts, table)
+        controller = Controller(consts, table, search_off=search_off)
+        result, _, _ = run_cold_start(blocks, seed, target / DIVIDE, max_cycles, consts, table, controller,
+                                      trace=False)
         runs.append(dict(target_hz=target, lock_time_us=result["lock_time_us"], band=result["band"],
-                         trim=result["trim"], cal_fail=result["cal_fail"], path=result["path"]))
+                         trim=result["trim"], cal_fail=result["cal_fail"], path=result["path"],
+                         stepped=controller.stepped))
     times = [run["lock_time_us"] for run in runs]
     worst = math.inf if None in times else max(times)
     return dict(lock_time_max_us=worst, runs=runs)

@@ -179,6 +179,7 @@ class Blocks:
     vi_low_release: float = None
     vi_high_release: float = None
     f_count: list = None
+    vi_search: float = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -191,13 +192,16 @@ class Blocks:
                 raise ModelError(f"{name} must be positive")
 
         # Check the window monitor's trips, each re-entry inside its exit
-        for name in ("vi_low_release", "vi_high_release"):
+        for name in ("vi_low_release", "vi_high_release", "vi_search"):
             if getattr(self, name) is not None:
                 setattr(self, name, _number(name, getattr(self, name)))
         low_release, high_release = self.window_release
         if not self.vi_low <= low_release < high_release <= self.vi_high:
             raise ModelError(f"window trips out of order: exit {self.vi_low:g} and {self.vi_high:g} V, "
                              f"re-entry {low_release:g} and {high_release:g} V")
+
+        if not self.vi_low < self.search_level < self.vi_high:
+            raise ModelError(f"search level {self.search_level:g} V lies outside the window")
 
         # Check the count-point frequencies, which stand in for the curves of a band not swept
         if self.f_count is not None:
@@ -282,6 +286,12 @@ class Blocks:
                 self.vi_high if self.vi_high_release is None else self.vi_high_release)
 
     @property
+    def search_level(self):
+        """vi of the band search's count point: the monitor's buffered tap, or vcm for a set measured
+        while the preset was vcm."""
+        return self.vcm if self.vi_search is None else self.vi_search
+
+    @property
     def swept_bands(self):
         """Bands with tuning curves; the others were measured at the count point alone."""
         return tuple(band for band in range(BANDS) if self.f_vp[band] is not None)
@@ -335,7 +345,7 @@ def _curves(blocks, band):
     curves = blocks.tuning[_band(band)]
     if curves is None:
         raise ModelError(f"band {band} at {blocks.corner}, {blocks.temp:g} C was measured at the count point "
-                         f"alone (vp = vi = vcm = {blocks.vcm:.4f} V) and has no tuning curves")
+                         f"alone (vp {blocks.vcm:.4f} V, vi {blocks.search_level:.4f} V) and has no tuning curves")
     return curves
 
 
@@ -346,9 +356,10 @@ def frequency(blocks, band, vp, vi):
     """
     band = _band(band)
     if blocks.tuning[band] is None:
-        if abs(vp - blocks.vcm) > COUNT_POINT_TOLERANCE or abs(vi - blocks.vcm) > COUNT_POINT_TOLERANCE:
+        if abs(vp - blocks.vcm) > COUNT_POINT_TOLERANCE or abs(vi - blocks.search_level) > COUNT_POINT_TOLERANCE:
             raise ModelError(f"band {band} at {blocks.corner}, {blocks.temp:g} C was measured at the count point "
-                             f"alone (vcm {blocks.vcm:.4f} V), not at vp {vp:.4f} V, vi {vi:.4f} V")
+                             f"alone (vp {blocks.vcm:.4f} V, vi {blocks.search_level:.4f} V), "
+                             f"not at vp {vp:.4f} V, vi {vi:.4f} V")
         return blocks.f_count[band]
     path_p, path_i, common = blocks.tuning[band]
     inverse_square = path_p.value(vp) + path_i.value(vi) - common
@@ -462,7 +473,7 @@ def interpolate_blocks(blocks_by_temp, temp):
     if low["f_count"] is not None or high["f_count"] is not None:
         for table, blocks in ((low, blocks_by_temp[lower]), (high, blocks_by_temp[upper])):
             if table["f_count"] is None:
-                table["f_count"] = [frequency(blocks, band, blocks.vcm, blocks.vcm) for band in range(BANDS)]
+                table["f_count"] = [frequency(blocks, band, blocks.vcm, blocks.search_level) for band in range(BANDS)]
         for band in range(BANDS):
             if low["f_vp"][band] is None or high["f_vp"][band] is None:
                 for table in (low, high):

@@ -190,7 +190,7 @@ class Loop:
         return into_p, into_i
 
     def _preset(self):
-        return self.blocks.vcm if self.settings["preset_i"] else None
+        return self.blocks.search_level if self.settings["preset_i"] else None
 
     def _reference_edge(self, t):
         if not self.up:
@@ -315,9 +315,12 @@ class Controller:
     """The calibration and lock rules of lacus_ctrl, one reference period a step.
 
     Use controller.controls for the first period, then controls = controller.step(sample).
+    search_off keeps the band next to the searched one, away from the target, so that a run takes the
+    one-band step after its window exit; lacus_ctrl has no such input.
     """
 
-    def __init__(self, consts=None, table=None, band_override=None, trim_override=None, skip_cal=False):
+    def __init__(self, consts=None, table=None, band_override=None, trim_override=None, skip_cal=False,
+                 search_off=False):
         self.consts = constants() if consts is None else consts
         self.table = read_trim_table() if table is None else list(table)
         self.band_override = band_override
@@ -329,6 +332,8 @@ class Controller:
         self.cal_fail = False
         self.window = False
         self.toward = None
+        self.stepped = False
+        self.search_off = search_off
         self.counts = {}
         self.count_difference = None
         self.lock_cycle = None
@@ -398,7 +403,7 @@ class Controller:
         goal = consts["TARGET_EDGES"]
         self.counts = {}
 
-        # Search the bands with vi held at vcm
+        # Search the bands with vi held at the search level
         chosen = 0
         for bit in (2, 1, 0):
             self.band = chosen | (1 << bit)
@@ -417,6 +422,11 @@ class Controller:
 
         # A fast band needs vi to rise toward the target, a slow one to fall
         self.toward = "high" if self.counts[chosen] >= goal else "low"
+        self.stepped = False
+
+        # Keep the next band away from the target, as a search that ended one band off would
+        if self.search_off:
+            self.band = min(max(chosen + (-1 if self.toward == "high" else 1), 0), BANDS - 1)
 
     def _choose_trim(self):
         if self.trim_override is not None:
@@ -436,6 +446,18 @@ class Controller:
         low, high = self.outside
         return {"low": low, "high": high, "both": low or high}[self.toward]
 
+    def _step_band(self):
+        """One band toward the target after a window exit before lock; False where none is left."""
+        if self.stepped or self.band_override is not None or self.toward == "both":
+            return False
+        band = self.band + (1 if self.toward == "high" else -1)
+        if not 0 <= band < BANDS:
+            return False
+        self.band = band
+        self.toward = "low" if self.toward == "high" else "high"
+        self.stepped = True
+        return True
+
     def _track(self):
         consts = self.consts
         yield self._out("CLOSE", preset_i=0, gate=0, div_rstb=0, pfd_en=1)
@@ -443,11 +465,16 @@ class Controller:
         while True:
             yield self._out("TRACK", preset_i=0, gate=0, div_rstb=1, pfd_en=1)
             if not self.lock:
-                # Fail when vi leaves the window toward the target before lock
+                # Step one band toward the target when vi leaves the window toward it before lock,
+                # and fail in an end band or on a second exit
                 outside_run = outside_run + 1 if self._toward_target() else 0
                 if outside_run >= consts["WINDOW_BAD"]:
-                    self.cal_fail = True
-                    return
+                    if not self._step_band():
+                        self.cal_fail = True
+                        return
+                    yield self._out("CLOSE", preset_i=0, gate=0, div_rstb=0, pfd_en=1)
+                    clean = bad_run = outside_run = 0
+                    continue
                 clean = 0 if self.bad else clean + 1
                 if clean >= consts["LOCK_CLEAN"]:
                     self.lock = True
@@ -486,7 +513,7 @@ class Controller:
             yield from self._choose_trim()
             yield from self._track()
 
-        # Hold the loop open with vi at vcm until a restart
+        # Hold the loop open with vi at its preset until a restart
         while True:
             yield self._out("FAIL")
 

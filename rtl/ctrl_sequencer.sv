@@ -57,6 +57,7 @@ module ctrl_sequencer
   logic                  cal_fail_next;
   logic                  window_flag_next;
   logic                  toward_low_next, toward_high_next;
+  logic                  stepped, stepped_next;
 
   logic                  at_target;
   logic [EDGE_BITS-1:0]  distance;
@@ -64,6 +65,7 @@ module ctrl_sequencer
   logic [EDGE_BITS-1:0]  distance_fast_new;
   logic [EDGE_BITS-1:0]  distance_slow_new;
   logic                  keep;
+  logic                  can_step;
   logic                  go_calibrate, go_search, go_gain, go_close;
 
   // Judge the count a period ahead of its decision
@@ -89,6 +91,10 @@ module ctrl_sequencer
   assign distance_fast_new = at_target ? distance : distance_fast;
   assign distance_slow_new = at_target ? distance_slow : distance;
 
+  // Allow one band step toward the target, never past an end band or after a band override
+  assign can_step = !stepped && (toward_low != toward_high) &&
+                    !(toward_high && band == 3'd7) && !(toward_low && band == 3'd0);
+
   always_comb begin
     state_next = state;
     timer_next = timer;
@@ -108,6 +114,7 @@ module ctrl_sequencer
     window_flag_next = window_flag;
     toward_low_next = toward_low;
     toward_high_next = toward_high;
+    stepped_next = stepped;
     keep = 1'b0;
 
     count_start = 1'b0;
@@ -133,6 +140,7 @@ module ctrl_sequencer
       window_flag_next = 1'b0;
       toward_low_next = 1'b1;
       toward_high_next = 1'b1;
+      stepped_next = 1'b0;
       abort_chain = 1'b1;
     end else begin
       case (state)
@@ -206,18 +214,26 @@ module ctrl_sequencer
         CLOSE: state_next = TRACK;
 
         // Leave on a window exit or a loss of lock
-        // An exit before lock means that the band cannot reach the target inside the window, so
-        // the loop is opened for good. After lock it is flagged and calibration runs again.
+        // An exit before lock means that the band cannot reach the target inside the window. The
+        // first such exit steps one band toward the target and closes again with vi where it is,
+        // and the loop is opened for good in an end band or on a second exit. After lock an exit
+        // is flagged and calibration runs again.
         TRACK: begin
-          if (leave || lost) begin
+          if (leave && !lock && can_step) begin
+            band_next = toward_high ? band + 1'b1 : band - 1'b1;
+            toward_low_next = toward_high;
+            toward_high_next = toward_low;
+            stepped_next = 1'b1;
+            go_close = 1'b1;
+          end else if (leave && !lock) begin
             pfd_en_next = 1'b0;
             preset_hold_next = 1'b1;
-          end
-          if (leave && !lock) begin
             state_next = FAIL;
             cal_fail_next = 1'b1;
             abort_chain = 1'b1;
           end else if (leave || lost) begin
+            pfd_en_next = 1'b0;
+            preset_hold_next = 1'b1;
             window_flag_next = window_flag || leave;
             go_calibrate = 1'b1;
           end
@@ -231,6 +247,7 @@ module ctrl_sequencer
     // A band override leaves no count to tell on which side the target lies, so an exit at either
     // end of the window before lock counts toward it.
     if (go_calibrate) begin
+      stepped_next = 1'b0;
       if (band_ovr_en) begin
         go_gain = 1'b1;
         toward_low_next = 1'b1;
@@ -298,6 +315,7 @@ module ctrl_sequencer
       window_flag <= 1'b0;
       toward_low <= 1'b1;
       toward_high <= 1'b1;
+      stepped <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -318,6 +336,7 @@ module ctrl_sequencer
       window_flag <= window_flag_next;
       toward_low <= toward_low_next;
       toward_high <= toward_high_next;
+      stepped <= stepped_next;
     end
   end
 

@@ -498,12 +498,27 @@ def test_calibration_window_decides_end_bands(top, window, fails):
     assert (picked["trim"] is None) == fails
 
 
+def test_after_trim_steps_and_refuses():
+    print("after trim: a band that needs the one-band step, and a target that no band reaches inside the window")
+    blocks = nominal_blocks(window=(0.5, 0.93))
+    target = next(target for target in model.CALIBRATION_TARGETS if model.calibrate(blocks, target)["stepped"]
+                  and not model.calibrate(blocks, target)["cal_fail"])
+    detail = model.after_trim(blocks, targets=(target,))["targets"][0]
+    assert detail["stepped"] and abs(detail["band"] - detail["searched"]) == 1
+    assert 0.5 <= detail["vi"] <= 0.93
+    failing = next(target for target in model.CALIBRATION_TARGETS if model.calibrate(blocks, target)["cal_fail"])
+    with pytest.raises(ModelError):
+        model.after_trim(blocks, targets=(failing,))
+
+
 def test_after_trim_restores_bandwidth():
     print("bandwidth after trim, nominal and with 1.3 times the pump")
     nominal = model.after_trim(nominal_blocks())
     assert 2.4 < nominal["bandwidth_min_mhz"] <= nominal["bandwidth_max_mhz"] < 3.0
     assert nominal["phase_margin_deg"] > 65
-    assert all(detail["vi_inside"] for detail in nominal["targets"])
+    window = model.lock_window(nominal_blocks())
+    assert all(window[0] <= detail["vi"] <= window[1] for detail in nominal["targets"])
+    assert not any(detail["stepped"] for detail in nominal["targets"])
     strong = model.after_trim(nominal_blocks(pump=67e-6 * 1.3))
     assert strong["bandwidth_max_mhz"] == pytest.approx(nominal["bandwidth_max_mhz"], rel=0.08)
     raised = model.after_trim(nominal_blocks(), trim_error=0.08)
@@ -1023,14 +1038,15 @@ def test_calibration_misses():
     # 3.98 GHz sits on band 4; 4.03 GHz takes band 3 at 4.06 GHz and needs vi about 0.2 V above vcm
     targets = (3.98e9, 4.03e9)
     wide = {-40: nominal_blocks(temp=-40, window=(0.6, 1.2)), 125: nominal_blocks(temp=125, window=(0.6, 1.2))}
-    result = model.calibration_misses(wide, targets)
+    result = model.calibration_misses(wide, targets, boundaries=False)
     assert result["count"] == 0 and result["misses"] == []
     assert {(run["temp"], run["band"]) for run in result["runs"]} == {(-40, 4), (-40, 3), (125, 4), (125, 3)}
     narrow = {-40: wide[-40], 125: nominal_blocks(temp=125, window=(0.8, 1.0))}
-    result = model.calibration_misses(narrow, targets)
+    result = model.calibration_misses(narrow, targets, boundaries=False)
     assert result["count"] == 1
     assert (result["misses"][0]["temp"], result["misses"][0]["target_hz"]) == (125, 4.03e9)
-    assert "cal_fail in band 3" in result["misses"][0]["reason"]
+    # band 3 cannot fall to the target below the top trip, and band 4 after the step exits at the bottom
+    assert "cal_fail in band 4" in result["misses"][0]["reason"]
     with pytest.raises(ModelError):
         model.calibration_misses({}, targets)
     with pytest.raises(ModelError):

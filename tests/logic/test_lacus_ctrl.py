@@ -38,7 +38,7 @@ def scaled(blocks, factor):
 
 
 def band_frequency(blocks, band, vi=None):
-    return frequency(blocks, band, blocks.vcm, blocks.vcm if vi is None else vi)
+    return frequency(blocks, band, blocks.vcm, blocks.search_level if vi is None else vi)
 
 
 def edges_for(hz, window):
@@ -100,8 +100,9 @@ async def lock_ff(dut):
     await lock_case(dut, "ff")
 
 
-def window_exit(bench, side, acted):
-    """Check that the comparator on side alone tripped and stayed, WINDOW_DELAY periods before the period acted."""
+def window_exit(bench, side, acted, since=0):
+    """Check that the comparator on side alone tripped and stayed, WINDOW_DELAY periods before the period
+    acted, the other staying quiet while the loop was closed from period since."""
     other = "vi_high" if side == "vi_low" else "vi_low"
     first = acted - WINDOW_DELAY
     held = first >= 0 and all(getattr(sample, side) for sample in bench.samples[first:acted - 2])
@@ -109,13 +110,14 @@ def window_exit(bench, side, acted):
     bench.check(f"{side} tripped WINDOW_BAD + 2 periods before the exit", held and fresh,
                 f"exit in period {acted}, {side} from period "
                 f"{next((k for k in range(acted - 3, -1, -1) if not getattr(bench.samples[k], side)), -1) + 1}")
-    closed = [k for k, controls in enumerate(bench.trace[:acted]) if controls["state"] == "TRACK"]
+    closed = [k for k, controls in enumerate(bench.trace[:acted]) if k >= since and controls["state"] == "TRACK"]
     quiet = not any(getattr(bench.samples[k], other) for k in closed)
     bench.check(f"{other} quiet while the loop was closed", quiet)
 
 
 async def fail_case(dut, case, factor, band, side):
-    """The search ends in an end band, the loop closes there, and vi leaves the window toward the target."""
+    """The search ends in an end band, the loop closes there, and vi leaves the window toward the target,
+    where no band is left to step to."""
     blocks = scaled(corner_blocks("tt"), factor)
     bench = await start(dut, case, blocks)
     await bench.run(LOCK_PERIODS, stop=lambda controls: controls["state"] == "FAIL")
@@ -150,6 +152,70 @@ async def fail_too_fast(dut):
     blocks = corner_blocks("tt")
     await fail_case(dut, "fail_too_fast", 1.03 * TARGET_HZ / band_frequency(blocks, 7, blocks.vi_high), 7,
                     "vi_high")
+
+
+def short_window(blocks, band, low_side, high_side, share=0.45):
+    """Blocks scaled so that the target lies share of a band step below band at the search level,
+    with the window's ends low_side below and high_side above the search level."""
+    above, below = band_frequency(blocks, band), band_frequency(blocks, band + 1)
+    factor = TARGET_HZ / (above - share * (above - below))
+    level = blocks.search_level
+    return dataclasses.replace(scaled(blocks, factor), vi_low=level - low_side, vi_low_release=level - low_side + 0.03,
+                               vi_high=level + high_side, vi_high_release=level + high_side - 0.01)
+
+
+async def step_case(dut, case, blocks, stop):
+    bench = await start(dut, case, blocks)
+    await bench.run(LOCK_PERIODS, stop=stop)
+    await bench.run(40)
+    bench.check_controller()
+    return bench
+
+
+@cocotb.test()
+async def middle_band_step(dut):
+    """Band 3 kept by the search cannot fall to the target before vi passes a top trip 30 mV above the
+    search level; the exit steps to band 4, which closes again and locks with vi below the search level."""
+    blocks = short_window(corner_blocks("tt"), 3, 0.314, 0.03)
+    bench = await step_case(dut, "middle_band_step", blocks, locked)
+    last = bench.trace[-1]
+    sequence = [state for state in bench.states() if state != "NEAREST"]
+    expected = ["START", "SEARCH", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK", "CLOSE", "TRACK"]
+    bench.check("one step from TRACK back to CLOSE", sequence == expected, " ".join(bench.states()))
+    searched = next((c["band"] for c in bench.trace if c["state"] == "GAIN_UP"), None)
+    bench.check("search kept band 3", searched == 3, f"band {searched}")
+    bench.check("stepped to band 4", last["band"] == 4, f"band {last['band']}")
+    bench.check("lock asserted", last["lock"] == 1, f"state {last['state']}")
+    bench.check("cal_fail clear", last["cal_fail"] == 0)
+    bench.check("window bit clear", last["window"] == 0)
+    stepped = next((k for k, c in enumerate(bench.trace) if k and c["state"] == "CLOSE"
+                    and bench.trace[k - 1]["state"] == "TRACK"), None)
+    if stepped is not None:
+        window_exit(bench, "vi_high", stepped)
+    inside = not any(sample.vi_low or sample.vi_high for sample in bench.samples[-20:])
+    bench.check("vi inside the window in lock", inside, f"vi {bench.samples[-1].vi:.3f} V")
+
+
+@cocotb.test()
+async def middle_band_second_exit(dut):
+    """A window 30 mV either side of the search level: band 3 exits at the top, band 4 after the step
+    exits at the bottom, and the second exit sets cal_fail and opens the loop in band 4."""
+    blocks = short_window(corner_blocks("tt"), 3, 0.03, 0.03)
+    bench = await step_case(dut, "middle_band_second_exit", blocks, lambda controls: controls["state"] == "FAIL")
+    last = bench.trace[-1]
+    sequence = [state for state in bench.states() if state != "NEAREST"]
+    expected = ["START", "SEARCH", "GAIN_UP", "GAIN_DOWN", "CLOSE", "TRACK", "CLOSE", "TRACK", "FAIL"]
+    bench.check("one step, then FAIL", sequence == expected, " ".join(bench.states()))
+    bench.check("cal_fail set in band 4", last["cal_fail"] == 1 and last["band"] == 4,
+                f"cal_fail {last['cal_fail']}, band {last['band']}")
+    bench.check("lock never asserted", not any(c["lock"] for c in bench.trace))
+    opened = last["pfd_en"] == 0 and last["preset_i"] == 1 and last["gate"] == 1 and last["div_rstb"] == 0
+    bench.check("loop left open with vi preset", opened, f"pfd_en {last['pfd_en']}, preset_i {last['preset_i']}")
+    failed = next((k for k, c in enumerate(bench.trace) if c["state"] == "FAIL"), None)
+    stepped = next((k for k, c in enumerate(bench.trace) if k and c["state"] == "CLOSE"
+                    and bench.trace[k - 1]["state"] == "TRACK"), None)
+    if failed is not None and stepped is not None:
+        window_exit(bench, "vi_low", failed, since=stepped + WINDOW_DELAY)
 
 
 @cocotb.test()

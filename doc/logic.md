@@ -97,7 +97,7 @@ CONTROL = 0x066E.
 | 3 | GAIN_UP | force_up = 1, trim = 9 | 265 | GAIN_DOWN |
 | 4 | GAIN_DOWN | force_dn = 1, trim = 9 | 265 | CLOSE |
 | 5 | CLOSE | preset_i = 0, pfd_en = 1, div_rstb = 0, gate = 0 | 1 | TRACK |
-| 6 | TRACK | pfd_en = 1, div_rstb = 1, gate = 0 | until loss of lock or a window exit | SEARCH or FAIL |
+| 6 | TRACK | pfd_en = 1, div_rstb = 1, gate = 0 | until loss of lock or a window exit | SEARCH, CLOSE (one-band step) or FAIL |
 | 7 | FAIL | cal_fail = 1, preset_i = 1, pfd_en = 0, chain held | until reset or restart | START |
 
 In reset the outputs are bias_en = 0, preset_i = 1, pfd_en = 0, gate = 1, div_rstb = 0, no forcing,
@@ -109,7 +109,9 @@ counts at least TARGET_EDGES (512) keeps its bit, because a band that is too fas
 capacitance. The nearer of the two bracketing bands is then kept, and the lower band code wins when both
 are equally far. If the search ends at band 0, band 0 is counted in NEAREST. A search that ends at band
 0 below the target or at band 7 keeps that band and goes on to the gain count, so the loop is closed in
-the end band, and the window monitor decides cal_fail (see below). The gain count takes the count with
+the end band, and the window monitor decides cal_fail (see below). Every count of the search and the gain
+count is taken with vi preset to the search level, a tap of the window monitor's threshold string an
+eighth of vdd − vcm above vcm, which centres the band's reach between the two exit trips. The gain count takes the count with
 force_dn less the count with force_up as D, and the trim is the number of entries k = 1 to 15 of the
 trim table with D < T[k]. Both pumps take that code at the edge that ends GAIN_DOWN.
 
@@ -153,7 +155,7 @@ sample, which is WINDOW_BAD + 2 (6) reference edges after the first period in wh
 high. The count restarts on the edge where lock is asserted.
 
 After lock, vi below or above the window is an exit. On the edge of the exit the window bit of STATUS is
-set, lock falls, the pfd is disabled, vi is preset to vcm and calibration starts again at SEARCH (or
+set, lock falls, the pfd is disabled, vi is preset to the search level and calibration starts again at SEARCH (or
 GAIN_UP with a band override), exactly as after a loss of lock. The window bit stays set through the
 new calibration and lock, and only reset or a restart clears it. When an exit and a loss of lock fall
 on the same edge, the bit is set.
@@ -162,11 +164,16 @@ Before lock (in TRACK with lock low), only an exit toward the target counts. The
 side that is when it picks the band. A band whose count was at or above TARGET_EDGES is fast, and
 because the frequency falls as vi rises, vi must rise to reach the target, so the top (vi_high)
 counts. A band whose count was below the target needs vi to fall, so the bottom (vi_low) counts. An
-exit toward the target means that the band cannot reach the target inside the window. The sequencer
-then sets cal_fail, disables the pfd, presets vi to vcm, holds the TSPC chain and stops in FAIL, so
-the loop is not left closed. STATUS shows cal_fail and the band until reset or a restart. An exit
-away from the target before lock is ignored, because vi can overshoot that way while the loop
-acquires. A loop whose vi stays there keeps lock low.
+exit toward the target means that the band cannot reach the target inside the window. The first such
+exit steps the band by one toward the target (one band up after a top exit, one band down after a
+bottom exit), swaps the side that counts, and passes through CLOSE again with vi left where it is, so
+the divider restarts on a reference edge and the loop acquires in the new band. No gain count is
+taken, and the trim of the searched band stays. An exit toward the target in band 7 at the top or in
+band 0 at the bottom, where no band is left, or a second exit after the step, sets cal_fail, disables
+the pfd, presets vi, holds the TSPC chain and stops in FAIL, so the loop is not left closed. STATUS
+shows cal_fail and the band until reset or a restart. An exit away from the target before lock is
+ignored, because vi can overshoot that way while the loop acquires. A loop whose vi stays there keeps
+lock low.
 
 There is no separate count of an end band with vi preset to the end of its range. A target below band
 7 at the top of the window, or above band 0 at the bottom, is found by the monitor once the loop has
@@ -175,7 +182,7 @@ closed in that band.
 ### Band override
 
 A band override skips the search, so no count tells on which side of the band the target lies. With
-band_ovr_en set, an exit at either end of the window before lock sets cal_fail. Recalibrating would
+band_ovr_en set, an exit at either end of the window before lock sets cal_fail, with no band step. Recalibrating would
 return to the same band and, with vi outside the window, repeat without end, so the failure is
 reported at once. After lock a band override changes nothing, so an exit sets the window bit and
 the loop recalibrates in the override band.
@@ -223,6 +230,8 @@ in failures.
 | fail_too_slow | target beyond band 0 at the window's bottom: closed in band 0, vi_low exit 6 edges after it trips, cal_fail, loop left open |
 | fail_too_fast | target beyond band 7 at the window's top: closed in band 7, vi_high exit 6 edges after it trips, cal_fail, loop left open |
 | restart_after_fail | a restart written in FAIL clears cal_fail and runs calibration again |
+| middle_band_step | the top trip 30 mV above the search level: band 3 exits at the top 6 edges after vi_high trips, steps to band 4 through CLOSE and locks inside the window, cal_fail clear |
+| middle_band_second_exit | the window 30 mV either side of the search level: band 3 steps to band 4, which exits at the bottom, and the second exit sets cal_fail and opens the loop in band 4 |
 | vi_top_end_band_7 | band 7 reaches the target with vi between vcm and the window's top: locks inside the window, window bit clear |
 | vi_bottom_end_band_0 | band 0 reaches the target with vi between vcm and the window's bottom: locks inside the window, window bit clear |
 | boundary_threshold | band 3 within one count of TARGET_EDGES, three seeds |

@@ -58,7 +58,7 @@ Kp, Ki and the pump currents are taken at the operating point, with vp at vcm an
 
 ## Calibration and trim
 
-`calibrate()` makes the decisions of the logic with unquantised counts: the binary band search with vi at vcm, the nearer band of the bracket, and the gain count with the proportional pump forced up and down. A search that ends in band 0 or 7 keeps that band, and there is no end-band count. The band's count at vcm tells on which side of the window the target lies. A band at or above the target needs vi to rise (toward vi_high), and one below it needs vi to fall (toward vi_low). In an end band, cal_fail is set when the band does not reach the target with vi at that end of the window, because the monitor then trips before lock. In the other bands `calibrate()` leaves cal_fail clear and `after_trim()` reports whether the target's vi lies inside the window, while the Controller of the large-signal loop applies the monitor's rule in every band. The forced points solve vp = vcm ± I_force(vp)·Rp. The count difference D = N_dn − N_up picks the trim code from the threshold table, and the code is the number of thresholds T[1..15] above D.
+`calibrate()` makes the decisions of the logic with unquantised counts: the binary band search with vi at the search level (the Blocks' vi_search, the window monitor's buffered tap, or vcm for a set measured while the preset was vcm), the nearer band of the bracket, and the gain count with the proportional pump forced up and down. A search that ends in band 0 or 7 keeps that band, and there is no end-band count. The band's count tells on which side of the window the target lies. A band at or above the target needs vi to rise (toward vi_high), and one below it needs vi to fall (toward vi_low). A band that does not reach the target with vi at that end of the window steps one band toward the target, as the monitor then trips before lock, and cal_fail is set where no band is left or the stepped band does not reach the target from the other end either. The result names the searched band, whether it stepped, and the final band. `after_trim()` reads each target in the final band at the vi that gives the target, and a vi outside the window fails rather than giving a figure. The forced points solve vp = vcm ± I_force(vp)·Rp. The count difference D = N_dn − N_up picks the trim code from the threshold table, and the code is the number of thresholds T[1..15] above D.
 
 The default table centres the trimmed bandwidth on 3.0 MHz at 4.00 GHz with the tt parameters. This lies above the geometric centre of the 2 to 4 MHz window (2.83 MHz), because Ki at the bottom of the lock window takes more off the bandwidth than its top adds. The count difference D scales with the pump current, and so does the loop gain, so code k gives 3.0 MHz at D_k = g_k · D_tt, where g_k is the pump scale at which that code reaches 3.0 MHz. Each threshold is the geometric mean of its neighbours' centres:
 
@@ -94,7 +94,8 @@ A count therefore reads 8·n_div − (4·div + 2·q1 + q0) 1 GHz edges, the deco
 
 | State of the loop | Counted sample | After WINDOW_BAD in a row |
 |---|---|---|
-| TRACK, lock not yet asserted | vi outside the window toward the target | cal_fail, the loop opens (pfd_en low, vi preset to vcm) and the state is FAIL until a restart |
+| TRACK, lock not yet asserted | vi outside the window toward the target, first time, with a band beyond | the band steps one toward the target, the side that counts swaps, and the loop closes again with vi where it is |
+| TRACK, lock not yet asserted | vi outside the window toward the target in an end band, after the step, or with a band override | cal_fail, the loop opens (pfd_en low, vi preset) and the state is FAIL until a restart |
 | TRACK, locked | vi outside the window at either end | the window flag is set, lock drops and calibration runs again |
 
 The count starts again when lock asserts. The window flag stays set until a restart. With a band override there is no count to tell the target's side, so an exit at either end counts before lock, as in the logic.
@@ -113,9 +114,9 @@ The model bench measures the blocks at its corner's own temperature only, so tha
 
 `lock_drift(blocks_by_temp, targets)` runs the ramp from −40 °C and from 125 °C at each target and holds only when every run holds. Its window margins are the smallest over the runs, and NaN when a run never locked. `largest_residual_target(blocks)` gives the target from 3.90 to 4.10 GHz in 10 MHz steps whose band lies furthest from it at vi = vcm after the search, which is the target that sends vi furthest.
 
-`calibration_misses(blocks_by_temp)` runs the Controller from reset at each target from 3.90 to 4.10 GHz in 10 MHz steps, at each temperature's Blocks and at the target's own reference rate. A target is a miss when it ends in cal_fail, does not lock within 4000 cycles, or within 300 cycles after lock drops lock, trips the monitor or leaves vi outside the window. The Controller's own decisions are used rather than `calibrate()`, because they include vi's overshoot during acquisition, and a cold start costs about 0.2 s.
+`calibration_misses(blocks_by_temp)` runs the Controller from reset at each target from 3.90 to 4.10 GHz in 10 MHz steps, and in 2 MHz steps within 20 MHz of each band boundary (midway between neighbouring bands at the count point), at each temperature's Blocks and at the target's own reference rate. A target is a miss when it ends in cal_fail, does not lock within 4000 cycles, or within 300 cycles after lock drops lock, trips the monitor or leaves vi outside the window. The Controller's own decisions are used rather than `calibrate()`, because they include vi's overshoot during acquisition, and a cold start costs about 0.2 s.
 
-`lock_paths(blocks)` runs the cold start at 3.90 and 4.10 GHz, the targets that take the slowest and the fastest bands, and returns each lock time with its band and path. The worst lock time is infinite when a run does not lock.
+`lock_paths(blocks)` runs the cold start at 3.90 and 4.10 GHz, the targets that take the slowest and the fastest bands, and returns each lock time with its band and path. The worst lock time is infinite when a run does not lock. With search_off the search ends one band away from the target, as a count error could leave it, so the run takes the one-band step where that band cannot reach the target inside the window. The model bench reads the lock time on both paths at 3.90, 4.00 and 4.10 GHz.
 
 ## Functions and figures
 
