@@ -14,14 +14,15 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 MERGED := build/merged/vco_core.spice
 EXTRACTION_SOURCES := layout/vco_core.py layout/merge.py signoff/vco_core.toml
 
-.PHONY: all help loop calibrate vco core spur jitter vco-fit model logic flow layout extract layout-plot datasheet plots tables \
+.PHONY: all help loop calibrate vco core spur jitter viwin viwin-mismatch vco-fit model logic flow layout extract layout-plot \
+	datasheet plots tables \
 	test pytest signoff clean
 
 all: tables extract
 
 # check the corner, the kit and the simulators before a bench goal builds or runs anything
-CORNER_GOALS := loop vco core spur model
-SPICE_GOALS := $(CORNER_GOALS) jitter calibrate vco-fit tables all
+CORNER_GOALS := loop vco core spur viwin model
+SPICE_GOALS := $(CORNER_GOALS) jitter viwin-mismatch calibrate vco-fit tables all
 LOGIC_GOALS := model logic calibrate
 goals := $(or $(MAKECMDGOALS),all)
 setup_arguments := $(if $(filter $(CORNER_GOALS),$(goals)),--corner $(CORNER)) \
@@ -55,6 +56,12 @@ the line names a CI run.
                     function, with the share of each source (JITTER_CORNER=C for another corner)
                     4.4 CPU minutes at ss (python3 benches/jitter.py --corner ss on the working
                     tree of 2026-12-24 on fc8ac80)
+  make viwin        window monitor: trips, search level, preset settling from both exit taps and
+                    the rest state, at CORNER
+                    0.34 CPU minutes (python3 benches/viwin.py --corner tt on the working tree of
+                    2026-12-24 on 01cdab1)
+  make viwin-mismatch  the monitor's trips and search level over 20 mismatch samples at tt
+                    7.7 CPU minutes, two runs at once (same command and tree)
   make model        logic bench, then the block parameters and the loop model's rows
                     about 3.5 CPU minutes (10.0 for the model bench at three corners in the CI run
                     of 85938ce), plus the logic bench
@@ -123,6 +130,13 @@ JITTER_CORNER ?= ss
 jitter: $(MERGED)
 	$(PYTHON) benches/jitter.py --corner $(JITTER_CORNER)
 
+viwin:
+	$(PYTHON) benches/viwin.py --corner $(CORNER)
+
+# the monitor's trips and search level over 20 mismatch samples at tt, two runs at once
+viwin-mismatch:
+	$(PYTHON) benches/viwin.py --corner tt --mismatch 20 --jobs 2
+
 model: $(MERGED) logic
 	$(PYTHON) benches/model.py --corner $(CORNER)
 
@@ -179,11 +193,15 @@ datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Four benches at a time keep each bench's own ngspice runs on a core of their own on eight cores, so
+# that a bench's CPU time is not inflated by sharing
+SIGNOFF_CORES ?= 4
+
 signoff: extract
 	$(call need_signoff,make signoff)
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "signoff run -j $(SIGNOFF_CORES) $$config"; \
+		signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 test: pytest signoff

@@ -251,7 +251,7 @@ def measure_startup(corner, temp=None, vdd=None, label=None, vosc=None, passives
     run_dir = spice.run_folder(f"bias_startup/{label}")
     overrides = supply_overrides(vdd, vosc, passives)
     place(spice.header(run_dir, corner, **overrides), run_dir / "header.spice")
-    place(netlist.bench_netlist(["bias", "lf", "cp", "opamp"], run_dir), run_dir / "cells.spice")
+    place(netlist.bench_netlist(["bias", "lf", "viwin", "cp", "opamp"], run_dir), run_dir / "cells.spice")
     clear(run_dir, "startup_*.txt")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log, _ = spice.run(STARTUP_DECK.read_text(), run_dir, "startup")
@@ -290,7 +290,7 @@ def main():
     parser = bench.corner_parser(__doc__)
     parser.add_argument("--startup", action="store_true", help="time bias, vcm and the vi preset together")
     args = parser.parse_args()
-    bench.check_setup(bench.chosen_corners(args), cells=["bias", "lf"] + (["cp", "opamp"] if args.startup else []))
+    bench.check_setup(bench.chosen_corners(args), cells=["bias", "lf"] + (["viwin", "cp", "opamp"] if args.startup else []))
     name, measure_function = ("bias_startup", measure_startup) if args.startup else ("bias", measure)
     return 0 if bench.run_corners(name, measure_function, args, (spice.SimulationError, ValueError)) else 1
 

@@ -47,7 +47,7 @@ Xtail_off tail_off vbn_off 0 0 sky130_fd_pr__nfet_01v8 w=592 l=1 nf=148 ad=86.4 
 * filter for Rp, tap at vosc, vi held to vcm by its preset
 Vfilter vdd_filter 0 {vdd}
 Vct ct_filter 0 {vosc}
-Xlf vp_filter vi_filter vcm_filter ct_filter vdd_filter vdd_filter 0 lf
+Xlf vp_filter vi_filter vcm_filter vcm_filter ct_filter vdd_filter vdd_filter 0 lf
 Itest 0 vp_filter 10u
 
 .option method=trap

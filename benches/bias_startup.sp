@@ -32,7 +32,10 @@ Rhigh_power vdd_power high_power 1k
 Xbias_power en_power ibp_power ibi_power vbn_power vdd_power 0 bias
 Xcpp_power low_power high_power low_power high_power vp_power low_power low_power high_power low_power low_power high_power ibp_power vdd_power 0 cp
 Xcpi_power low_power high_power low_power high_power vi_power 0 0 high_power low_power low_power high_power ibi_power vdd_power 0 cp
-Xlf_power vp_power vi_power vcm_power ct_power preset_power vdd_power 0 lf
+Xlf_power vp_power vi_power vcm_power vpre_power ct_power preset_power vdd_power 0 lf
+Xwin_power vi_power low_power_win high_power_win vpre_power vcm_power vbn_power en_power vdd_power 0 viwin
+Clow_power_win low_power_win 0 2f $ synchroniser flip-flop input
+Chigh_power_win high_power_win 0 2f $ synchroniser flip-flop input
 XCvp_power vp_power 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi_power vi_power 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 Vtail_power tail_power 0 PWL(0 0 100n {vdd})
@@ -48,7 +51,10 @@ Rhigh_enable vdd_enable high_enable 1k
 Xbias_enable en_enable ibp_enable ibi_enable vbn_enable vdd_enable 0 bias
 Xcpp_enable low_enable high_enable low_enable high_enable vp_enable low_enable low_enable high_enable low_enable low_enable high_enable ibp_enable vdd_enable 0 cp
 Xcpi_enable low_enable high_enable low_enable high_enable vi_enable 0 0 high_enable low_enable low_enable high_enable ibi_enable vdd_enable 0 cp
-Xlf_enable vp_enable vi_enable vcm_enable ct_enable preset_enable vdd_enable 0 lf
+Xlf_enable vp_enable vi_enable vcm_enable vpre_enable ct_enable preset_enable vdd_enable 0 lf
+Xwin_enable vi_enable low_enable_win high_enable_win vpre_enable vcm_enable vbn_enable en_enable vdd_enable 0 viwin
+Clow_enable_win low_enable_win 0 2f $ synchroniser flip-flop input
+Chigh_enable_win high_enable_win 0 2f $ synchroniser flip-flop input
 XCvp_enable vp_enable 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi_enable vi_enable 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 Vtail_enable tail_enable 0 DC {vdd}

@@ -367,7 +367,7 @@ def band_run(blocks):
     count = counts[0]
     truth = window_truth(record, count["time"])
     reference_hz = TARGET_HZ / model.DIVIDE
-    expected = model.edges(model.frequency(blocks, count["band"], blocks.vcm, blocks.vcm),
+    expected = model.edges(model.frequency(blocks, count["band"], blocks.vcm, blocks.search_level),
                            model.constants()["SEARCH_WINDOW"], reference_hz)
     expected_here = model.edges(model.frequency(blocks, count["band"], truth["vp"], truth["vi"]),
                                 model.constants()["SEARCH_WINDOW"], reference_hz)

@@ -54,7 +54,7 @@ def filter_vcm(run_dir, header, cells, tap):
     """vcm of the filter's operating point with its tap input at tap volts."""
     lines = ["* Loop filter vcm at the tank level", f".include {header}", f".include {cells}", "",
              "Vdd vdd 0 {vdd}", f"Vtap ct 0 {tap:.5f}", "Vpreset preset 0 {vdd}",
-             "Xlf vp vi vcm ct preset vdd 0 lf", "",
+             "Xlf vp vi vcm vcm ct preset vdd 0 lf", "",
              ".control", "op", "print v(vcm)", ".endc", ".end"]
     log, _ = spice.run("\n".join(lines) + "\n", run_dir, "filter")
     found = re.search(r"^v\(vcm\)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)

@@ -40,25 +40,32 @@ def temperature_figures(measured):
     }
 
 
-def prepare(corner, temp, jobs):
-    """Blocks of the corner's process and supply at temp before the bands, xhigh_po with the kit's coefficients."""
-    return blocks.prepare_corner(corner, temp=temp, run_name=f"drift/{corner}_{label(temp)}", jobs=jobs,
-                                 transform=kit_resistor.with_kit_coefficients)
+def prepare(corner, temp, jobs, vdd=None, vosc=None, passives=None):
+    """Blocks of the corner's process and supply at temp before the bands, xhigh_po with the kit's coefficients.
+
+    vdd, vosc and passives move the run to a crossing off the corner's own supplies and passives.
+    """
+    crossing = bench.run_label(corner, {"vdd": vdd, "vosc": vosc, "passives": passives})
+    return blocks.prepare_corner(corner, temp=temp, vdd=vdd, run_name=f"drift/{crossing}_{label(temp)}", jobs=jobs,
+                                 transform=kit_resistor.with_kit_coefficients, vosc=vosc, passives=passives)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop bandwidth, phase margin, lock and calibration over temperature")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for each temperature")
+    bench.crossing_options(parser, names=("vdd", "vosc", "passives"))
     args = parser.parse_args(argv)
     corner = args.corner
+    overrides = bench.overrides_of(args)
     bench.check_setup([corner], cells=blocks.BLOCK_CELLS)
     print(f"drift bench: corner {corner}, blocks at {', '.join(f'{t:g}' for t in TEMPERATURES)} C, "
-          "xhigh_po with the kit's temperature coefficients", flush=True)
+          "xhigh_po with the kit's temperature coefficients"
+          + (f", crossing {bench.run_label(corner, overrides)}" if overrides else ""), flush=True)
 
     # measure the blocks at each temperature, then the bands that any temperature's search or ramp reads
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
-        tasks = {temp: pool.submit(prepare, corner, temp, args.jobs) for temp in TEMPERATURES}
+        tasks = {temp: pool.submit(prepare, corner, temp, args.jobs, **overrides) for temp in TEMPERATURES}
         runs = {temp: task.result() for temp, task in tasks.items()}
     blocks.sweep_bands([run.sweeps for run in runs.values()], keep=(REPORT_BAND,))
     by_temp = {temp: blocks.finish_corner(run)[0] for temp, run in runs.items()}

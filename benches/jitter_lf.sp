@@ -17,7 +17,7 @@ Voff preset_i 0 0
 * The rest is what the node run measures with the oscillator running less the filter's own
 * capacitor, mostly the varactors. vi has no DC path with the pumps and the preset off, so a
 * noiseless resistor sets its DC level at the lock point.
-Xlf vp vi vcm ct preset_i vdd 0 lf
+Xlf vp vi vcm vcm ct preset_i vdd 0 lf
 Cvp vp 0 {cvp}
 Cvi vi 0 {cvi}
 Vlock lock 0 {vi}

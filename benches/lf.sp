@@ -22,7 +22,7 @@ Cw2 pi 0 5f $ wire estimate
 Ivi 0 vi pwl(0 0 120n 0 121n -67u 280n -67u 281n 0)
 
 * filter with the varactors' capacitance on vp and vi
-Xlf vp vi vcm ct pi vdd 0 lf
+Xlf vp vi vcm vcm ct pi vdd 0 lf
 XCvp vp 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ proportional varactors, about 0.5 pF
 XCvi vi 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ integral varactors, about 0.3 pF
 

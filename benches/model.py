@@ -24,15 +24,18 @@ def block_figures(measured, consts):
     mid = consts["TRIM_MID"]
     vcm = measured.vcm
     figures = {"vcm_v": vcm, "rp_kohm": measured.rp / 1e3, "cp_pf": measured.cp * 1e12,
-               "ci_pf": measured.ci * 1e12, "vi_low_v": measured.vi_low, "vi_high_v": measured.vi_high}
+               "ci_pf": measured.ci * 1e12, "vi_low_v": measured.vi_low, "vi_high_v": measured.vi_high,
+               "vi_search_v": measured.search_level}
 
     # add the oscillator gains at vcm of the bands swept in full
     for band in measured.swept_bands:
         figures[f"kp_b{band}_mhz_per_v"] = model.kp(measured, band, vcm, vcm) / 1e6
     for band in measured.swept_bands:
         figures[f"ki_b{band}_mhz_per_v"] = model.ki(measured, band, vcm, vcm) / 1e6
-    figures["f_b0_ghz"] = model.frequency(measured, 0, vcm, vcm) / 1e9
-    figures["f_b7_ghz"] = model.frequency(measured, model.BANDS - 1, vcm, vcm) / 1e9
+
+    # add both end bands at the count point
+    figures["f_b0_ghz"] = model.frequency(measured, 0, vcm, measured.search_level) / 1e9
+    figures["f_b7_ghz"] = model.frequency(measured, model.BANDS - 1, vcm, measured.search_level) / 1e9
 
     # add the pump currents at the middle code and the trim steps
     figures["ip_mid_ua"] = (measured.ip_up[mid] + measured.ip_dn[mid]) / 2 * 1e6
@@ -79,6 +82,7 @@ def main(argv=None):
     # measure the blocks at the corner
     # A written set serves the logic's cases on shifted dies, so it has every band swept in full.
     at_corner, side = blocks.measure_corner(corner, jobs=args.jobs, run_name=f"model/{label}", keep=(REPORT_BAND,),
+                                            neighbours=True,
                                             every_band=bool(args.write_blocks), **overrides)
     print(f"model bench: blocks measured, {blocks.cpu_minutes():.2f} CPU minutes so far", flush=True)
     counted = sorted(set(range(model.BANDS)) - set(at_corner.swept_bands))

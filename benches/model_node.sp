@@ -38,7 +38,7 @@ XCo1 op 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF output load
 XCo2 on 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF output load
 
 * filter, bias and both pumps idle on vp and vi, as at the top level
-Xlf vp vi vcm ct preset_i vdd 0 lf
+Xlf vp vi vcm vcm ct preset_i vdd 0 lf
 Xbias en ibias_p ibias_i vbn vdd 0 bias
 Xcpp 0 high 0 high vp 0 0 t0 t1 t2 t3 ibias_p vdd 0 cp
 Xcpi 0 high 0 high vi 0 0 t0 t1 t2 t3 ibias_i vdd 0 cp

@@ -18,12 +18,12 @@ Cw1 ct 0 10f $ wire estimate
 Vcm cm 0 {vdd/2}
 Vp vp cm dc 0.2 ac 1
 Vi vi cm dc 0 ac 1
-Xvalues vp vi cm ct 0 vdd 0 lf
+Xvalues vp vi cm cm ct 0 vdd 0 lf
 
 * vcm from a supply ramp, then the preset of vi from 0.3 V
 Vramp vdd_ramp 0 pwl(0 0 10n {vdd})
 Vpreset preset 0 pwl(0 0 {preset_time} 0 {preset_time + 40p} {vdd})
-Xsettle vp_settle vi_settle vcm_settle ct preset vdd_ramp 0 lf
+Xsettle vp_settle vi_settle vcm_settle vcm_settle ct preset vdd_ramp 0 lf
 .ic v(vi_settle)=0.3
 
 .option method=trap

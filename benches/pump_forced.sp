@@ -26,17 +26,17 @@ Xbias_up en ibias_p_up ibias_i_up vbn_up vdd 0 bias
 Xcp_up off on off on pump_up on off t0 t1 t2 t3 ibias_p_up vdd 0 cp
 Cw1 ibias_p_up 0 10f $ wire estimate
 Vforce_up pump_up vp_up 0
-Xlf_up vp_up vi_up vcm_up ct on vdd 0 lf
+Xlf_up vp_up vi_up vcm_up vcm_up ct on vdd 0 lf
 
 * proportional pump forced down into its filter
 Xbias_dn en ibias_p_dn ibias_i_dn vbn_dn vdd 0 bias
 Xcp_dn off on off on pump_dn off on t0 t1 t2 t3 ibias_p_dn vdd 0 cp
 Cw2 ibias_p_dn 0 10f $ wire estimate
 Vforce_dn pump_dn vp_dn 0
-Xlf_dn vp_dn vi_dn vcm_dn ct on vdd 0 lf
+Xlf_dn vp_dn vi_dn vcm_dn vcm_dn ct on vdd 0 lf
 
 * filter alone, for vcm without forcing
-Xlf_free vp_free vi_free vcm_free ct on vdd 0 lf
+Xlf_free vp_free vi_free vcm_free vcm_free ct on vdd 0 lf
 
 * Each operating point ramps the sources up from zero, as at power-up. Gmin stepping put the
 * forced filter at sf and 27 C on a false solution with vp at -7.2 V and 37 V across Rp, where

@@ -47,7 +47,7 @@ Vmp vp_pump vp 0
 Vmi vi_pump vi 0
 
 * filter, vcm from its replica on the tap
-Xlf vp vi vcm ct preset_i vdd 0 lf
+Xlf vp vi vcm vcm ct preset_i vdd 0 lf
 Cw8 vp 0 3f $ wire estimate, proportional pump to filter and varactor
 Cw9 vi 0 3f $ wire estimate, integral pump to filter and varactor
 Cw11 vcm 0 4f $ wire estimate, filter to the monitor's string

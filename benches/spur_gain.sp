@@ -17,7 +17,7 @@ Ikick 0 tp pulse(0 4m 50p 20p 20p 100p 1) $ start-up kick
 
 * oscillator, with the filter on its tap as at the top level
 Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco
-Xlf vp_lf vi_lf vcm ct preset vdd 0 lf
+Xlf vp_lf vi_lf vcm vcm ct preset vdd 0 lf
 Cw1 tp 0 3f $ wire estimate, tank lines to buffer and divider
 Cw2 tn 0 3f $ wire estimate, tank lines to buffer and divider
 

@@ -27,10 +27,11 @@ Cw8 vp vss 3f $ proportional pump to filter and varactor
 Cw9 vi vss 3f $ integral pump to filter and varactor
 
 * loop filter
-Xlf vp vi vcm ct preset_i vdd vss lf $ Rp and Cp to vcm, Ci to vcm, vcm from the tap level, vi preset
+Xlf vp vi vcm vpre ct preset_i vdd vss lf $ Rp and Cp to vcm, Ci to vcm, vcm from the tap level, vi preset to the search level
 Cw10 ct vss 5f $ tap to the filter's level divider
 
 * integral window monitor
-Xwin vi vi_low vi_high vcm vbn vdd vss viwin $ threshold string through vcm, outputs to the controller's synchronisers
+Xwin vi vi_low vi_high vpre vcm vbn en vdd vss viwin $ threshold string through vcm, outputs to the controller's synchronisers, search level to the filter
 Cw11 vcm vss 4f $ filter to the monitor's string
+Cw12 vpre vss 3f $ search level to the filter's preset switch
 .ends lacus

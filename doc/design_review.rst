@@ -328,7 +328,7 @@ the entry says so and the item stands in ``signoff/pending``.
        drift rows take Ki at both ends of the window.
      - ``logic`` bench cases ``window_low_after_lock`` and ``window_high_after_lock``; ``drift`` bench at
        tt, ss and ff (``bandwidth_min_mhz``, ``window_low_margin_v``, ``window_high_margin_v``);
-       thresholds in the drift bench's filter deck at -40, 27 and 125 C.
+       thresholds read from the filter deck's resolved ramp at -40, 27 and 125 C (note on window trips misread on a coarse time step).
    * - 34
      - (R19) ngspice does not apply tc1 and tc2 to the xhigh_po body, which the kit writes as an
        expression, so Rp read flat over temperature in every bench while the kit's model has it fall by

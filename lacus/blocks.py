@@ -17,10 +17,15 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 BANDS = 8
 CODES = 16
 VP_OFFSETS = (0.2, -0.2)
-VI_POINTS = (1.5, 1.2, 0.9, 0.6, 0.3)
+VI_STEP = 0.1
+VI_BELOW = (0.05, 0.25)
+VI_ABOVE = (0.1,)
+VI_SLOTS = 10
 VI_CLEARANCE = 0.02
 TIMING = {"tstart": 8e-9, "tramp": 0.3e-9, "tseg": 3.6e-9}
+TUNING_TIMING = {"tstart": 6e-9, "tramp": 0.3e-9, "tseg": 2.8e-9}
 WINDOW = 2.4e-9
+SEGMENT_WINDOW = 2.2e-9
 PILOT_BAND = 3
 PILOT_GUESS = 1.2
 PILOTS = 2
@@ -38,6 +43,10 @@ SETTLED = 2e-3
 TRIPS = ("vi_low", "vi_low_release", "vi_high_release", "vi_high")
 LOGIC_MARGIN = 0.1
 TRIP_BAND = 5e-3
+TRIP_RESOLUTION = 0.5e-3
+TRIP_RATE = 1.5
+TRIP_EDGES = {("low", True): ("vi_low", -1), ("low", False): ("vi_low_release", 1),
+              ("high", True): ("vi_high", 1), ("high", False): ("vi_high_release", -1)}
 PUMP_CELLS = ["bias", "opamp", "cp", "pfd"]
 FILTER_CELLS = ["lf", "viwin", "bias"]
 TUNING_CELLS = ["vco_core", "coil", "cml_div2", "outbuf", "bias", "lf"]
@@ -176,12 +185,29 @@ def sweep_table(path, columns):
     return rows[:, 0], [rows[:, 2 * index + 1] for index in range(columns)]
 
 
-def with_centre(points, vcm, centre):
-    """Sorted (vi, f) points with the centre point added, unless a grid point lies within VI_CLEARANCE of vcm."""
-    points = list(points)
-    if all(abs(volts - vcm) > VI_CLEARANCE for volts, _ in points):
-        points.append((vcm, centre))
-    return sorted(points)
+def vi_grid(vcm, vi_search, window):
+    """vi points of a band sweep, rising: both exit trips, equal steps of at most VI_STEP from the
+    bottom trip up to vcm, the search level, and VI_BELOW and VI_ABOVE beyond the trips.
+
+    The integral varactor's knee lies just below the bottom trip, so the point VI_BELOW[0] under
+    it and the steps above it hold the curve's slope at the trip, and the deeper point keeps the
+    continuation below the window flat.
+    """
+    values = [vcm, vi_search, *window]
+    if len(window) != 2 or not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+                                   for value in values):
+        raise MeasurementError(f"vi grid needs finite vcm, search level and two trips, not {values}")
+    low, high = window
+    if not low < vcm < high or not low < vi_search < high:
+        raise MeasurementError(f"vcm {vcm:g} V and the search level {vi_search:g} V must lie inside "
+                               f"the window {low:g} to {high:g} V")
+    steps = math.ceil((vcm - low) / VI_STEP - 1e-9)
+    points = [low + (vcm - low) * index / steps for index in range(steps)] + [vcm, vi_search, high]
+    points += [low - offset for offset in VI_BELOW] + [high + offset for offset in VI_ABOVE]
+    points = sorted(float(point) for point in points)
+    if min(second - first for first, second in zip(points, points[1:])) <= VI_CLEARANCE:
+        raise MeasurementError(f"vi points closer than {VI_CLEARANCE:g} V: " + ", ".join(f"{p:.4f}" for p in points))
+    return points
 
 
 # measurements
@@ -246,16 +272,110 @@ def step_capacitance(time, difference, amps, step_time, span=STEP_SPAN, width=SM
 
 
 def window_trips(found):
-    """The monitor's four trips from a filter log, failing unless they rise in window order."""
+    """The monitor's four trips, failing unless they rise in window order."""
     missing = [name for name in TRIPS if name not in found]
     if missing:
-        raise MeasurementError(f"filter run printed no {missing}")
+        raise MeasurementError(f"filter run gave no {missing}")
     trips = [found[name] for name in TRIPS]
     if not all(math.isfinite(value) for value in trips):
         raise MeasurementError("a window trip is not finite")
     if not all(first < second for first, second in zip(trips, trips[1:])):
         raise MeasurementError("window trips out of order: " + ", ".join(f"{n} {v:.4f}" for n, v in zip(TRIPS, trips)))
     return dict(zip(TRIPS, trips))
+
+
+def window_record(path):
+    """Time, vi and both monitor outputs of a filter_window.txt record."""
+    try:
+        rows = np.asarray(spice.read_table(path), dtype=float)
+    except (OSError, ValueError, spice.SimulationError) as error:
+        raise MeasurementError(f"window record {path} is unreadable: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != 6 or rows.shape[0] < 10:
+        raise MeasurementError(f"{path} does not hold vi and both outputs")
+    time, vi, low, high = _finite(rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5])
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path} has a time that does not rise")
+    return time, vi, low, high
+
+
+def ramp_legs(vi):
+    """(first, last, direction) sample indices of each leg of the ramp on which vi moves one way."""
+    steps = np.diff(vi)
+    moving = np.flatnonzero(steps != 0)
+    if moving.size == 0:
+        raise MeasurementError("vi does not move along the record")
+    directions = np.sign(steps[moving])
+    turns = moving[1:][directions[1:] != directions[:-1]]
+    bounds = [0, *turns.tolist(), vi.size - 1]
+    return [(first, last, int(np.sign(vi[last] - vi[first]))) for first, last in zip(bounds, bounds[1:])]
+
+
+def last_crossing(time, vi, output, level, first, last, rising):
+    """vi, its sample spacing and its rate at the output's last crossing of level within a leg."""
+    above = output[first:last + 1] > level
+    entering = above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:]
+    index = first + int(np.flatnonzero(entering)[-1])
+    share = (level - output[index]) / (output[index + 1] - output[index])
+    spacing = abs(vi[index + 1] - vi[index])
+    return vi[index] + share * (vi[index + 1] - vi[index]), spacing, spacing / (time[index + 1] - time[index])
+
+
+def record_trips(time, vi, outputs, supply, rate):
+    """The four trips of a ramp record, each where its output last crosses mid-supply on its leg.
+
+    outputs maps "low" and "high" to the monitor's outputs. A leg holds a trip when the output ends
+    it at the other level from the one it started at. A glitch at the trip, an output that rises,
+    drops and rises again, leaves earlier crossings that are passed over. Each comparator must exit
+    before it releases, and each trip must lie on the slow ramp (rate, in V/s) between samples at
+    most TRIP_RESOLUTION apart.
+    """
+    time, vi = _finite(time, vi)
+    if not (supply > 0 and rate > 0):
+        raise MeasurementError("supply and ramp rate must be positive")
+    legs = ramp_legs(vi)
+    found, leg_of = {}, {}
+    for label in ("low", "high"):
+        (output,) = _finite(outputs[label])
+        if output.shape != vi.shape:
+            raise MeasurementError(f"{label} output does not match vi")
+        for number, (first, last, direction) in enumerate(legs):
+            after = bool(output[last] > supply / 2)
+            if after == bool(output[first] > supply / 2):
+                continue
+            name, wanted = TRIP_EDGES[(label, after)]
+            if direction != wanted:
+                raise MeasurementError(f"{name} found on a leg where vi {'falls' if direction < 0 else 'rises'}")
+            if name in found:
+                raise MeasurementError(f"{name} found on two legs")
+            value, spacing, slope = last_crossing(time, vi, output, supply / 2, first, last, after)
+            if spacing > TRIP_RESOLUTION:
+                raise MeasurementError(f"{name} at {value:.4f} V lies between samples {1e3 * spacing:.2f} mV apart")
+            if slope > TRIP_RATE * rate:
+                raise MeasurementError(f"{name} at {value:.4f} V lies on a ramp {slope / rate:.1f} times the slow rate")
+            found[name], leg_of[name] = value, number
+    missing = [name for name in TRIPS if name not in found]
+    if missing:
+        raise MeasurementError(f"window record holds no crossing for {missing}")
+    for exit_name, release_name in (("vi_low", "vi_low_release"), ("vi_high", "vi_high_release")):
+        if leg_of[release_name] <= leg_of[exit_name]:
+            raise MeasurementError(f"{release_name} comes before {exit_name}, so the ramp did not start inside the window")
+    return found
+
+
+def exited_levels(vi, exit_trip, release_trip, below):
+    """Level of an ideal comparator with hysteresis along vi, True while vi is out of the window.
+
+    below is True for the bottom comparator. The comparator starts inside unless vi starts beyond
+    its exit.
+    """
+    if not below:
+        vi, exit_trip, release_trip = -np.asarray(vi), -exit_trip, -release_trip
+    levels = np.zeros(len(vi), dtype=bool)
+    state = False
+    for index, value in enumerate(vi):
+        state = value < exit_trip or (state and value < release_trip)
+        levels[index] = state
+    return levels
 
 
 def logic_levels(vi, output, supply, expected, trips):
@@ -279,16 +399,24 @@ def logic_levels(vi, output, supply, expected, trips):
 
 
 def check_window(path, trips, supply):
-    """Both outputs along the ramp of vi up to its peak and back, against the trips."""
-    rows = np.asarray(spice.read_table(path), dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 6:
-        raise MeasurementError(f"{path} does not hold vi and both outputs")
-    vi, low, high = rows[:, 1], rows[:, 3], rows[:, 5]
-    rising = np.arange(vi.size) <= int(np.argmax(vi))
-    expect_low = np.where(rising, vi < trips["vi_low_release"], vi < trips["vi_low"])
-    expect_high = np.where(rising, vi > trips["vi_high"], vi > trips["vi_high_release"])
+    """Both outputs along the ramp of vi, against comparators with the trips' hysteresis."""
+    _, vi, low, high = window_record(path)
+    expect_low = exited_levels(vi, trips["vi_low"], trips["vi_low_release"], below=True)
+    expect_high = exited_levels(vi, trips["vi_high"], trips["vi_high_release"], below=False)
     logic_levels(vi, low, supply, expect_low, (trips["vi_low"], trips["vi_low_release"]))
     logic_levels(vi, high, supply, expect_high, (trips["vi_high"], trips["vi_high_release"]))
+
+
+def filter_trips(run_dir, found):
+    """The window's trips from a filter run's record, checked against both outputs along the ramp."""
+    for name in ("supply", "ramp_rate"):
+        if name not in found:
+            raise MeasurementError(f"filter run printed no {name}")
+    path = pathlib.Path(run_dir) / "filter_window.txt"
+    time, vi, low, high = window_record(path)
+    trips = window_trips(record_trips(time, vi, {"low": low, "high": high}, found["supply"], found["ramp_rate"]))
+    check_window(path, trips, found["supply"])
+    return trips
 
 
 def measure_filter(run_dir, header, cells, tank):
@@ -299,16 +427,15 @@ def measure_filter(run_dir, header, cells, tank):
     """
     log, _ = spice.run(deck_text("model_filter", header, cells, {"vct": tank}), run_dir, "filter")
     found = spice.figures(log)
-    for name in ("vcm", "ctf", "supply"):
+    for name in ("vcm", "ctf", "supply", "vi_search"):
         if name not in found:
             raise MeasurementError(f"filter run printed no {name}")
-    trips = window_trips(found)
-    check_window(pathlib.Path(run_dir) / "filter_window.txt", trips, found["supply"])
+    trips = filter_trips(run_dir, found)
     tank_points, (vcm_points,) = sweep_table(pathlib.Path(run_dir) / "filter_vcm.txt", 1)
     volts, (current,) = sweep_table(pathlib.Path(run_dir) / "filter_dc.txt", 1)
     frequency, (_, cp_imag, _, ci_imag) = sweep_table(pathlib.Path(run_dir) / "filter_ac.txt", 4)
     values = {"vcm": found["vcm"], "rp": resistance(volts, current), "cp": capacitance(frequency, cp_imag),
-              "ci": capacitance(frequency, ci_imag), **trips}
+              "ci": capacitance(frequency, ci_imag), "vi_search": found["vi_search"], **trips}
     return values, (tank_points, vcm_points), found["ctf"]
 
 
@@ -384,65 +511,87 @@ def measure_pumps(run_dir, header, cells, vcm, mid_code):
     return pump_tables(log, volts, down, net)
 
 
-def band_values(vcm):
-    """Deck parameters of one band run: the vp steps about vcm and the vi grid from the top."""
-    values = {"vcm": vcm, "vp_high": vcm + VP_OFFSETS[0], "vp_low": vcm + VP_OFFSETS[1]}
-    descending = sorted(VI_POINTS, reverse=True)
-    values.update({f"vi{index + 1}": volts for index, volts in enumerate(descending)})
+def band_values(vcm, vi_search, grid=()):
+    """Deck parameters of one band run: the count point, the vp steps about vcm, the vi points from
+    the top and the segments they take, with the vi points in the order they are run.
+
+    The start-up holds the search level, so that point of the grid needs no segment of its own.
+    Without a grid the run ends after the start-up. Slots left over repeat the last point.
+    """
+    values = {"vcm": vcm, "vi_search": vi_search, "vp_high": vcm + VP_OFFSETS[0], "vp_low": vcm + VP_OFFSETS[1]}
+    descending = [volts for volts in sorted(grid, reverse=True) if volts != vi_search]
+    if len(descending) > VI_SLOTS:
+        raise MeasurementError(f"{len(descending)} vi points exceed the tuning deck's {VI_SLOTS} slots")
+    if descending:
+        padded = descending + descending[-1:] * (VI_SLOTS - len(descending))
+        values.update({f"vi{index + 1}": volts for index, volts in enumerate(padded)})
+    values["segments"] = len(VP_OFFSETS) + len(descending) if descending else 0
     return values, descending
 
 
-def segment_ends():
-    """End time of every segment of the tuning deck, start-up first."""
-    start, step = TIMING["tstart"], TIMING["tseg"]
-    return [start + index * step for index in range(8)]
+def segment_ends(segments):
+    """End time of the tuning deck's start-up and of each of the segments after it."""
+    start, step = TUNING_TIMING["tstart"], TUNING_TIMING["tseg"]
+    return [start + index * step for index in range(segments + 1)]
 
 
-def read_band(path, vcm, descending, segments=True):
-    """Frequencies of one band run from its wrdata file, and the mean tank level at start-up."""
+def read_band(path, vcm, vi_search, descending=None):
+    """Curves of one band run from its wrdata file, or None for a count run (descending None), with
+    the frequency and mean tank level at the count point."""
     rows = np.asarray(spice.read_table(path), dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 4:
         raise MeasurementError(f"{path} does not hold the wave and the tank level")
     time, wave, tank = rows[:, 0], rows[:, 1], rows[:, 3]
-    level = tank_level(time, tank, TIMING["tstart"])
-    if not segments:
-        return segment_frequency(time, wave, TIMING["tstart"]), level
-    return read_band_wave(time, wave, vcm, descending), level
+    start = TUNING_TIMING["tstart"]
+    level = tank_level(time, tank, start)
+    count = segment_frequency(time, wave, start)
+    curves = None if descending is None else read_band_wave(time, wave, vcm, vi_search, count, descending)
+    return curves, count, level
 
 
-def read_band_wave(time, wave, vcm, descending):
-    """(vp points, f_vp, vi points, f_vi) of one band run, each sorted by voltage."""
-    frequencies = [segment_frequency(time, wave, end) for end in segment_ends()]
-    centre, high, low = frequencies[:3]
-    vp = [(vcm + VP_OFFSETS[1], low), (vcm, centre), (vcm + VP_OFFSETS[0], high)]
-    vi = with_centre(zip(descending, frequencies[3:]), vcm, centre)
+def read_band_wave(time, wave, vcm, vi_search, count, descending):
+    """(vp points, f_vp, vi points, f_vi) of one band run, each sorted by voltage.
+
+    vp is stepped with vi at vcm, and the vi point at vcm gives the vp curve its centre. count, the
+    start-up's frequency, is the vi point at the search level.
+    """
+    ends = segment_ends(len(VP_OFFSETS) + len(descending))[1:]
+    frequencies = [segment_frequency(time, wave, end, window=SEGMENT_WINDOW) for end in ends]
+    stepped = list(zip(descending, frequencies[len(VP_OFFSETS):]))
+    centres = [f for volts, f in stepped if abs(volts - vcm) < 1e-9]
+    if len(centres) != 1:
+        raise MeasurementError(f"the vi points hold {len(centres)} points at vcm {vcm:g} V, not one")
+    vp = sorted([(vcm + offset, f) for offset, f in zip(VP_OFFSETS, frequencies)] + [(vcm, centres[0])])
+    vi = sorted(stepped + [(vi_search, count)])
     return [v for v, _ in vp], [f for _, f in vp], [v for v, _ in vi], [f for _, f in vi]
 
 
-def count_point(run_name, header, cells, vcm, band, folder=None):
-    """Frequency and mean tank level of one band at the count point, vp and vi at vcm.
+def count_point(run_name, header, cells, vcm, vi_search, band, folder=None):
+    """Frequency and mean tank level of one band at the count point, vp at vcm and vi at the search level.
 
     The run is the tuning deck stopped after its start-up, so its figures are those of the full
     deck's first segment.
     """
-    values, descending = band_values(vcm)
+    values, _ = band_values(vcm, vi_search)
     band_dir = spice.run_folder(f"{run_name}/{folder or f'count{band}'}")
-    text = deck_text("model_tuning", header, cells, dict(values, band=band, segments=0, **TIMING))
+    text = deck_text("model_tuning", header, cells, dict(values, band=band, **TUNING_TIMING))
     spice.run(text, band_dir, "tuning")
-    return read_band(band_dir / "tuning.txt", vcm, descending, segments=False)
+    _, count, level = read_band(band_dir / "tuning.txt", vcm, vi_search)
+    return count, level
 
 
 def pilot_tank_level(run_name, header, cells, vcm):
     """Mean tank level of the pilot band at start-up, with vp and vi at vcm."""
-    return count_point(run_name, header, cells, vcm, PILOT_BAND, folder="pilot")[1]
+    return count_point(run_name, header, cells, vcm, vcm, PILOT_BAND, folder="pilot")[1]
 
 
-def sweep_band(run_name, header, cells, vcm, band):
-    """(vp points, f_vp, vi points, f_vi) of one band over every control point, and its tank level."""
-    values, descending = band_values(vcm)
+def sweep_band(run_name, header, cells, vcm, vi_search, grid, band):
+    """Curves (vp points, f_vp, vi points, f_vi) of one band over every control point on the vi
+    grid, with its frequency and tank level at the count point."""
+    values, descending = band_values(vcm, vi_search, grid)
     band_dir = spice.run_folder(f"{run_name}/band{band}")
-    spice.run(deck_text("model_tuning", header, cells, dict(values, band=band, **TIMING)), band_dir, "tuning")
-    return read_band(band_dir / "tuning.txt", vcm, descending)
+    spice.run(deck_text("model_tuning", header, cells, dict(values, band=band, **TUNING_TIMING)), band_dir, "tuning")
+    return read_band(band_dir / "tuning.txt", vcm, vi_search, descending)
 
 
 def band_names(bands):
@@ -485,8 +634,9 @@ def pickable_bands(counts, resolution, target_range=TARGET_RANGE, search_counts=
 
 
 def window_spans(vi, f_vi, vcm, window):
-    """How far a band's frequency rises from vcm to the window's bottom trip and falls to its top
-    trip, with vp at vcm, on the monotone cubic in 1/f^2 that the model reads."""
+    """How far a band's frequency rises from vi = vcm (the count point passed in its place) to the
+    window's bottom trip and falls to its top trip, with vp at vcm, on the monotone cubic in 1/f^2
+    that the model reads."""
     curve = model_blocks.Curve(vi, [1 / f**2 for f in f_vi])
     centre = curve.value(vcm)**-0.5
     return curve.value(window[0])**-0.5 - centre, centre - curve.value(window[1])**-0.5
@@ -537,11 +687,16 @@ def predicted_counts(counts):
 
 
 class BandSweeps:
-    """Tuning runs of one corner and temperature: count points and full sweeps, band by band."""
+    """Tuning runs of one corner and temperature: count points and full sweeps, band by band.
 
-    def __init__(self, run_name, header, cells, vcm, window, jobs=2, log=print, label=""):
+    Every band is swept on the same vi grid, built from vcm, the search level and the window.
+    """
+
+    def __init__(self, run_name, header, cells, vcm, vi_search, window, jobs=2, log=print, label=""):
         self.run_name, self.header, self.cells = run_name, header, cells
-        self.vcm, self.window, self.jobs, self.log, self.label = vcm, window, jobs, log, label
+        self.vcm, self.vi_search, self.window = vcm, vi_search, window
+        self.jobs, self.log, self.label = jobs, log, label
+        self.grid = vi_grid(vcm, vi_search, window)
         self.counts, self.levels, self.curves = {}, {}, {}
 
     def run(self, full=(), counted=()):
@@ -552,24 +707,25 @@ class BandSweeps:
         parts = [f"{band_names(full)} over every control point" if full else "",
                  f"{band_names(counted)} at the count point" if counted else ""]
         say(self.log, f"blocks {self.label}: " + "; ".join(part for part in parts if part))
-        arguments = (self.run_name, self.header, self.cells, self.vcm)
+        arguments = (self.run_name, self.header, self.cells, self.vcm, self.vi_search)
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            tasks = [(band, whole, pool.submit(sweep_band if whole else count_point, *arguments, band))
-                     for band, whole in jobs]
+            tasks = [(band, whole, pool.submit(sweep_band, *arguments, self.grid, band) if whole else
+                      pool.submit(count_point, *arguments, band)) for band, whole in jobs]
             for band, whole, task in tasks:
-                result, level = task.result()
                 if whole:
-                    self.curves[band] = result
-                    self.counts.setdefault(band, result[1][1])
+                    self.curves[band], count, level = task.result()
+                    self.counts.setdefault(band, count)
                 else:
-                    self.counts[band] = result
+                    self.counts[band], level = task.result()
                 self.levels.setdefault(band, level)
 
     def estimated_counts(self):
         return predicted_counts(self.counts)
 
     def spans(self):
-        return {band: window_spans(curve[2], curve[3], self.vcm, self.window) for band, curve in self.curves.items()}
+        """Rise and fall of each swept band from its count point to the window's trips."""
+        return {band: window_spans(curve[2], curve[3], self.vi_search, self.window)
+                for band, curve in self.curves.items()}
 
     def wanted(self, picked):
         """Bands to sweep in full: those picked anywhere, and those whose frequency over the window
@@ -586,13 +742,15 @@ class BandSweeps:
         return set(picked) | reaching_bands(counts, spans)
 
     def tables(self):
-        """Fields of the Blocks: the vp and vi points, each band's curves or None, and f_count when
-        a band is not swept; and the tank level of every band."""
+        """Fields of the Blocks: the vp and vi points, each band's curves or None, and f_count (vp at
+        vcm, vi at the search level) when a band is not swept; and the tank level of every band."""
         if sorted(self.counts) != list(range(BANDS)):
             raise MeasurementError(f"count points missing for bands {sorted(set(range(BANDS)) - set(self.counts))}")
         if not self.curves:
             raise MeasurementError(f"no band swept in full at {self.label}")
         first = self.curves[min(self.curves)]
+        if any(curve[0] != first[0] or curve[2] != first[2] for curve in self.curves.values()):
+            raise MeasurementError(f"swept bands differ in their control points at {self.label}")
         fields = {"tune_vp": first[0], "tune_vi": first[2],
                   "f_vp": [self.curves[band][1] if band in self.curves else None for band in range(BANDS)],
                   "f_vi": [self.curves[band][3] if band in self.curves else None for band in range(BANDS)],
@@ -600,14 +758,16 @@ class BandSweeps:
         return fields, [self.levels[band] for band in range(BANDS)]
 
 
-def sweep_bands(sets, keep=(), every_band=False, log=print):
+def sweep_bands(sets, keep=(), every_band=False, log=print, neighbours=False):
     """Run the tuning deck for one or more BandSweeps, each at its own temperature.
 
     Bands 0 and 7 are counted first and the other count points predicted from them. Every band that
     the search can end in at any of the temperatures, every band in keep, and every band whose
     frequency over the window could touch the target range at a temperature is then swept in full
-    there, and the others are run at the count point alone. The choice is made again from the
-    measured count points and spans until no band is added.
+    there, and the others are run at the count point alone. With neighbours, the bands next to the
+    slowest and the fastest of those the search can end in are swept as well, for a search that ends
+    one band off. The choice is made again from the measured count points and spans until no band is
+    added.
     """
     sets = list(sets)
 
@@ -625,6 +785,8 @@ def sweep_bands(sets, keep=(), every_band=False, log=print):
         picked = set(keep)
         for sweeps in sets:
             picked |= pickable_bands(sweeps.estimated_counts(), resolution)
+        if neighbours:
+            picked |= {band for band in (min(picked) - 1, max(picked) + 1) if 0 <= band < BANDS}
         work = []
         for sweeps in sets:
             full = sweeps.wanted(picked) - set(sweeps.curves)
@@ -717,7 +879,7 @@ def prepare_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print
              for path, name in (("p", "ip"), ("i", "ii"))}
 
     window = (filter_values["vi_low"], filter_values["vi_high"])
-    sweeps = BandSweeps(run_name, header, cells, vcm, window, jobs, log, label)
+    sweeps = BandSweeps(run_name, header, cells, vcm, filter_values["vi_search"], window, jobs, log, label)
     return CornerRun(corner=corner, label=label, run_dir=run_dir, temp=run_temp, vdd=run_vdd, level=level,
                      filter_values=filter_values, table=table, node=node, pumps=pumps, gains=gains, sweeps=sweeps)
 
@@ -738,13 +900,14 @@ def finish_corner(run):
 
 
 def measure_corner(corner, temp=None, vdd=None, run_name=None, jobs=2, log=print, transform=None, keep=(),
-                   every_band=False, vosc=None, passives=None):
+                   every_band=False, vosc=None, passives=None, neighbours=False):
     """Blocks of one corner at one temperature and supply, with the side figures of the runs.
 
-    keep names bands to sweep in full besides those that sweep_bands chooses; every_band sweeps all.
+    keep names bands to sweep in full besides those that sweep_bands chooses; every_band sweeps all;
+    neighbours adds the bands next to those the search can end in.
     """
     run = prepare_corner(corner, temp, vdd, run_name, jobs, log, transform, vosc, passives)
-    sweep_bands([run.sweeps], keep, every_band, log)
+    sweep_bands([run.sweeps], keep, every_band, log, neighbours)
     return finish_corner(run)
 
 

@@ -203,7 +203,8 @@ class Blocks:
         if not self.vi_low < self.search_level < self.vi_high:
             raise ModelError(f"search level {self.search_level:g} V lies outside the window")
 
-        # Check the count-point frequencies, which stand in for the curves of a band not swept
+        # Check the count-point frequencies (vp at vcm, vi at the search level), which stand in for
+        # the curves of a band not swept
         if self.f_count is not None:
             self.f_count = _numbers("f_count", self.f_count, BANDS)
             if min(self.f_count) <= 0:

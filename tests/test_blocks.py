@@ -9,6 +9,7 @@ import pytest
 from lacus import blocks, model
 
 STEP = 1 / (4.5e9 * 50)
+SEARCH = 1.15
 
 
 def sine(frequency, stop, phase=0.3):
@@ -18,7 +19,7 @@ def sine(frequency, stop, phase=0.3):
 
 def stepped_wave(frequencies):
     """A tuning-deck wave whose frequency steps at the segment boundaries, phase kept continuous."""
-    ends = blocks.segment_ends()
+    ends = blocks.segment_ends(len(frequencies) - 1)
     time = np.arange(0, ends[-1] + STEP, STEP)
     index = np.searchsorted(ends, time, side="left").clip(max=len(ends) - 1)
     rate = np.asarray(frequencies)[index]
@@ -129,24 +130,23 @@ def test_node_capacitance_fails_on_bad_steps():
 
 
 def test_band_points_keep_their_controls():
-    print("each segment lands on its own control point")
-    vcm = 1.05
-    frequencies = [4.00e9, 3.94e9, 4.06e9, 3.88e9, 3.91e9, 3.95e9, 3.99e9, 4.02e9]
-    time, wave = stepped_wave(frequencies)
-    values, descending = blocks.band_values(vcm)
+    print("each segment lands on its own control point, the start-up on the search level")
+    vcm, grid = 1.05, [0.6, 0.95, 1.05, SEARCH, 1.45]
+    values, descending = blocks.band_values(vcm, SEARCH, grid)
     assert values["vp_high"] == pytest.approx(vcm + 0.2) and values["vp_low"] == pytest.approx(vcm - 0.2)
-    vp, f_vp, vi, f_vi = blocks.read_band_wave(time, wave, vcm, descending)
+    assert descending == [1.45, 1.05, 0.95, 0.6] and values["segments"] == 6
+    assert [values[f"vi{slot}"] for slot in range(1, blocks.VI_SLOTS + 1)] == [1.45, 1.05, 0.95] + [0.6] * 7
+
+    # start-up, vp high and low, then vi from the top
+    frequencies = [3.97e9, 3.94e9, 4.06e9, 3.88e9, 4.00e9, 4.02e9, 4.09e9]
+    time, wave = stepped_wave(frequencies)
+    vp, f_vp, vi, f_vi = blocks.read_band_wave(time, wave, vcm, SEARCH, 3.97e9, descending)
     assert vp == pytest.approx([vcm - 0.2, vcm, vcm + 0.2])
     assert f_vp == pytest.approx([4.06e9, 4.00e9, 3.94e9], rel=1e-5)
-    assert vi == pytest.approx([0.3, 0.6, 0.9, vcm, 1.2, 1.5])
-    assert f_vi == pytest.approx([4.02e9, 3.99e9, 3.95e9, 4.00e9, 3.91e9, 3.88e9], rel=1e-5)
-
-
-def test_centre_point_near_a_grid_point():
-    print("vcm on a grid point adds no second point")
-    points = [(0.3, 4.1e9), (0.9, 4.0e9), (1.5, 3.9e9)]
-    assert [v for v, _ in blocks.with_centre(points, 0.905, 4.01e9)] == [0.3, 0.9, 1.5]
-    assert [v for v, _ in blocks.with_centre(points, 1.1, 3.95e9)] == [0.3, 0.9, 1.1, 1.5]
+    assert vi == pytest.approx(grid)
+    assert f_vi == pytest.approx([4.09e9, 4.02e9, 4.00e9, 3.97e9, 3.88e9], rel=1e-5)
+    with pytest.raises(blocks.MeasurementError):
+        blocks.read_band_wave(time, wave, 1.0, SEARCH, 3.97e9, descending)
 
 
 def test_tank_level_is_the_mean():
@@ -173,7 +173,7 @@ def test_band_file_needs_the_tank_level(tmp_path):
     path = tmp_path / "tuning.txt"
     path.write_text("".join(f"{k * STEP:.6e} {math.sin(k / 8):.6f}\n" for k in range(3000)))
     with pytest.raises(blocks.MeasurementError):
-        blocks.read_band(path, 1.0, sorted(blocks.VI_POINTS, reverse=True))
+        blocks.read_band(path, 1.0, SEARCH, [1.5, 1.0, 0.6])
 
 
 def pump_log(scale_up=1.0, skip=None):
@@ -374,18 +374,17 @@ def fake_runs(monkeypatch):
     calls = []
     counts = band_counts()
 
-    def count_point(run_name, header, cells, centre, band, folder=None):
+    def count_point(run_name, header, cells, centre, search, band, folder=None):
         calls.append((run_name, band, False))
         return counts[band], 0.75 + 0.001 * band
 
-    def sweep_band(run_name, header, cells, centre, band):
+    def sweep_band(run_name, header, cells, centre, search, grid, band):
         calls.append((run_name, band, True))
         vp = [centre - 0.2, centre, centre + 0.2]
-        vi = blocks.with_centre([(v, 0.0) for v in blocks.VI_POINTS], centre, 0.0)
-        vi = [v for v, _ in vi]
         scale = (counts[band] / 4e9)**3
-        return ((vp, inverse_square_band(counts[band], 300e6 * scale, centre, vp), vi,
-                 inverse_square_band(counts[band], 280e6 * scale, centre, vi)), 0.75 + 0.001 * band)
+        at_vcm = inverse_square_band(counts[band], 280e6 * scale, search, [centre])[0]
+        return ((vp, inverse_square_band(at_vcm, 300e6 * scale, centre, vp), list(grid),
+                 inverse_square_band(counts[band], 280e6 * scale, search, grid)), counts[band], 0.75 + 0.001 * band)
 
     monkeypatch.setattr(blocks, "count_point", count_point)
     monkeypatch.setattr(blocks, "sweep_band", sweep_band)
@@ -395,7 +394,7 @@ def fake_runs(monkeypatch):
 def test_sweep_bands_counts_then_sweeps(monkeypatch):
     print("end bands counted first, the pickable bands swept, then the band that reaches")
     calls = fake_runs(monkeypatch)
-    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, SEARCH, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
     blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
     assert calls[:2] == [("run", 0, False), ("run", 7, False)]
     assert {band for _, band, whole in calls[2:8] if whole} == {2, 3, 4, 5}
@@ -405,33 +404,35 @@ def test_sweep_bands_counts_then_sweeps(monkeypatch):
     assert [band for band in range(8) if fields["f_vp"][band] is not None] == [1, 2, 3, 4, 5]
     assert fields["f_count"] == pytest.approx(band_counts())
     assert levels == pytest.approx([0.75 + 0.001 * band for band in range(8)])
-    measured = model.Blocks(**dict(dataclasses.asdict(model.nominal_blocks(vcm=1.1)), **fields))
+    assert fields["tune_vi"] == pytest.approx(blocks.vi_grid(1.1, SEARCH, (0.9, 1.5)))
+    measured = model.Blocks(**dict(dataclasses.asdict(model.nominal_blocks(vcm=1.1)), **fields, vi_search=SEARCH))
     assert measured.swept_bands == (1, 2, 3, 4, 5)
-    assert model.frequency(measured, 7, 1.1, 1.1) == pytest.approx(band_counts()[7])
+    assert model.frequency(measured, 7, 1.1, SEARCH) == pytest.approx(band_counts()[7])
+    assert model.frequency(measured, 3, 1.1, SEARCH) == pytest.approx(band_counts()[3])
 
 
 def test_sweep_bands_over_temperatures(monkeypatch):
     print("a band pickable at one temperature is swept at every temperature, keep adds its band")
     calls = fake_runs(monkeypatch)
     quiet = lambda *a, **k: None  # noqa: E731
-    cold = blocks.BandSweeps("cold", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=quiet)
-    hot = blocks.BandSweeps("hot", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=quiet)
+    cold = blocks.BandSweeps("cold", "h", "c", 1.1, SEARCH, (0.9, 1.5), jobs=1, log=quiet)
+    hot = blocks.BandSweeps("hot", "h", "c", 1.1, SEARCH, (0.9, 1.5), jobs=1, log=quiet)
 
     # The hot set's bands sit 100 MHz lower, so bands 1 to 3 are pickable there as well
     hot_counts = [f - 100e6 for f in band_counts()]
     original = blocks.count_point
 
-    def shifted(run_name, header, cells, centre, band, folder=None):
-        frequency, level = original(run_name, header, cells, centre, band, folder)
+    def shifted(run_name, header, cells, centre, search, band, folder=None):
+        frequency, level = original(run_name, header, cells, centre, search, band, folder)
         return (frequency - 100e6 if run_name == "hot" else frequency), level
 
     monkeypatch.setattr(blocks, "count_point", shifted)
     original_sweep = blocks.sweep_band
 
-    def shifted_sweep(run_name, header, cells, centre, band):
-        (vp, f_vp, vi, f_vi), level = original_sweep(run_name, header, cells, centre, band)
+    def shifted_sweep(run_name, header, cells, centre, search, grid, band):
+        (vp, f_vp, vi, f_vi), count, level = original_sweep(run_name, header, cells, centre, search, grid, band)
         move = -100e6 if run_name == "hot" else 0.0
-        return (vp, [f + move for f in f_vp], vi, [f + move for f in f_vi]), level
+        return (vp, [f + move for f in f_vp], vi, [f + move for f in f_vi]), count + move, level
 
     monkeypatch.setattr(blocks, "sweep_band", shifted_sweep)
     blocks.sweep_bands([cold, hot], keep=(6,), log=quiet)
@@ -446,7 +447,7 @@ def test_sweep_bands_over_temperatures(monkeypatch):
 def test_sweep_bands_every_band(monkeypatch):
     print("every band swept in full gives full tables and no count points")
     calls = fake_runs(monkeypatch)
-    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=2, log=lambda *a, **k: None)
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, SEARCH, (0.9, 1.5), jobs=2, log=lambda *a, **k: None)
     blocks.sweep_bands([sweeps], every_band=True, log=lambda *a, **k: None)
     assert sorted(calls) == [("run", band, True) for band in range(8)]
     fields, _ = sweeps.tables()
@@ -458,22 +459,22 @@ def test_sweep_bands_out_of_order(monkeypatch):
     fake_runs(monkeypatch)
     original = blocks.count_point
 
-    def swapped(run_name, header, cells, centre, band, folder=None):
-        frequency, level = original(run_name, header, cells, centre, {3: 4, 4: 3}.get(band, band), folder)
+    def swapped(run_name, header, cells, centre, search, band, folder=None):
+        frequency, level = original(run_name, header, cells, centre, search, {3: 4, 4: 3}.get(band, band), folder)
         return frequency, level
 
     monkeypatch.setattr(blocks, "count_point", swapped)
     original_sweep = blocks.sweep_band
-    monkeypatch.setattr(blocks, "sweep_band", lambda run_name, header, cells, centre, band: original_sweep(
-        run_name, header, cells, centre, {3: 4, 4: 3}.get(band, band)))
-    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
+    monkeypatch.setattr(blocks, "sweep_band", lambda run_name, header, cells, centre, search, grid, band:
+                        original_sweep(run_name, header, cells, centre, search, grid, {3: 4, 4: 3}.get(band, band)))
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, SEARCH, (0.9, 1.5), jobs=1, log=lambda *a, **k: None)
     blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
     assert sorted(sweeps.curves) == list(range(8))
 
 
 def test_band_tables_need_every_count_point():
     print("tables with a band neither counted nor swept fail")
-    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, (0.9, 1.5), log=lambda *a, **k: None)
+    sweeps = blocks.BandSweeps("run", "h", "c", 1.1, SEARCH, (0.9, 1.5), log=lambda *a, **k: None)
     sweeps.counts = {band: f for band, f in enumerate(band_counts()) if band != 6}
     with pytest.raises(blocks.MeasurementError):
         sweeps.tables()
@@ -533,18 +534,19 @@ def test_sweep_bands_edge_band(monkeypatch, offset, inside):
 
     # Find where band 1 must sit for its scaled span from band 2 to end at 4.10 GHz
     centre, window = 1.1, (0.9, 1.5)
-    (_, _, vi, f_vi), _ = original_sweep("probe", "h", "c", centre, 2)
-    fall = blocks.window_spans(vi, f_vi, centre, window)[1]
+    grid = blocks.vi_grid(centre, SEARCH, window)
+    (_, _, vi, f_vi), _, _ = original_sweep("probe", "h", "c", centre, SEARCH, grid, 2)
+    fall = blocks.window_spans(vi, f_vi, SEARCH, window)[1]
     edge = count_at_reach(blocks.TARGET_RANGE[1] - offset, fall, band_counts()[2], +1)
     assert edge > blocks.TARGET_RANGE[1] + widening()
     calls.clear()
 
-    def moved(run_name, header, cells, vcm, band, folder=None):
-        frequency, level = original_count(run_name, header, cells, vcm, band, folder)
+    def moved(run_name, header, cells, vcm, search, band, folder=None):
+        frequency, level = original_count(run_name, header, cells, vcm, search, band, folder)
         return (edge if band == 1 else frequency), level
 
     monkeypatch.setattr(blocks, "count_point", moved)
-    sweeps = blocks.BandSweeps("run", "h", "c", centre, window, jobs=1, log=lambda *a, **k: None)
+    sweeps = blocks.BandSweeps("run", "h", "c", centre, SEARCH, window, jobs=1, log=lambda *a, **k: None)
     blocks.sweep_bands([sweeps], log=lambda *a, **k: None)
     assert (1 in sweeps.curves) is inside
     assert (("run", 1, True) in calls) is inside and ("run", 1, False) in calls
@@ -555,9 +557,10 @@ def test_sweep_bands_edge_band(monkeypatch, offset, inside):
 
 def test_count_deck_is_the_sweep_cut_short():
     print("the count-point deck differs from the full sweep in its segment count alone")
-    values, _ = blocks.band_values(1.1)
-    full = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, **blocks.TIMING))
-    short = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, segments=0, **blocks.TIMING))
+    values, _ = blocks.band_values(1.1, SEARCH, blocks.vi_grid(1.1, SEARCH, (0.9, 1.5)))
+    timing = blocks.TUNING_TIMING
+    full = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, **timing))
+    short = blocks.deck_text("model_tuning", "h.spice", "c.spice", dict(values, band=5, segments=0, **timing))
     changed = [(a, b) for a, b in zip(full.splitlines(), short.splitlines()) if a != b]
     assert len(full.splitlines()) == len(short.splitlines()) and len(changed) == 1
-    assert "segments=7" in changed[0][0] and "segments=0" in changed[0][1]
+    assert "segments=9" in changed[0][0] and "segments=0" in changed[0][1]

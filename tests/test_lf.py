@@ -169,12 +169,18 @@ def test_window_levels_fail_on_swapped_outputs_or_a_mid_level(tmp_path):
 
 
 def test_filter_deck_measures_every_trip_once(tmp_path):
-    print("filter deck echoes the four trips and writes the ramp")
+    print("filter deck searches each trip on its own leg and writes the resolved ramp")
     text = blocks.deck_text("model_filter", "header.spice", "cells.spice", {"vct": 0.78})
     assert ".param vct=0.78 " in text
-    assert "Xwin vi_free vi_low vi_high vcm_free vbn vdd 0 viwin" in text
-    for name, measure in (("vi_low", "trip_low_exit"), ("vi_high", "trip_high_exit"),
-                          ("vi_low_release", "trip_low_release"), ("vi_high_release", "trip_high_release")):
+    assert "Xwin vi_free vi_low vi_high vpre vcm_free vbn vdd vdd 0 viwin" in text
+    assert "Xfree vp_free vi_free vcm_free vpre ct preset_i vdd 0 lf" in text
+    assert 'echo "vi_search = $&vi_search"' in text
+    for measure, edge in (("search_low_exit", "v(vi_low)=$&half rise=1\n"),
+                          ("search_low_release", "v(vi_low)=$&half fall=1 td=$&turn_low\n"),
+                          ("search_high_exit", "v(vi_high)=$&half rise=1 td=$&turn_low\n"),
+                          ("search_high_release", "v(vi_high)=$&half fall=1 td=$&turn_high\n")):
         assert text.count(f"meas tran {measure} ") == 1
-        assert f'echo "{name} = $&{measure}"' in text
+        assert f"meas tran {measure} find v(vi_free) when {edge}" in text
+    assert 'echo "ramp_rate = $&slow"' in text
+    assert "tran $&fine_step $&t11 0 $&fine_step" in text
     assert "wrdata filter_window.txt window_vi window_low window_high" in text

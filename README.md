@@ -196,15 +196,18 @@ output.
 The filter's common mode vcm is the source of an lvt pfet follower whose gate sits at 0.88 of the coil
 tap's level. It is the varactor's own device, so vcm follows the varactor's threshold over process,
 supply and temperature and sits about 0.3 V below its steepest point, where Kp is about 92% of its
-peak. Ci returns to vcm, and vi is preset to vcm, so vi rides on the same slope and the integral pump
-only carries the residual of the band search. The constant-gm bias sits on an n-diffusion and
+peak. Ci returns to vcm, and vi is preset to a search level an eighth of vdd − vcm above vcm, so vi
+rides on the same slope and the integral pump only carries the residual of the band search, which the
+search level centres between the window monitor's exit trips. The constant-gm bias sits on an n-diffusion and
 isolated p-well resistor pair, whose rise with temperature cancels most of the mobility's fall.
 
 ### Calibration and lock
 
 After reset, lacus_ctrl waits for bias, vcm and vi, finds the band by a binary search of 1 GHz edge
 counts, measures the loop gain by forcing the proportional pump up and then down, picks the pump trim
-from a table, closes the loop on a reference edge and watches lock through the pfd's samplers. Its
+from a table, closes the loop on a reference edge and watches lock through the pfd's samplers. When
+vi leaves the window toward the target before lock, a band from 1 to 6 steps once toward the target
+and closes again, and cal_fail is set in band 0 or 7 or on a second exit. Its
 ports, registers and sequence are in `doc/logic.md`, and the loop model that mirrors it is described
 in `doc/model.md`.
 
@@ -381,9 +384,9 @@ with KLayout (`$PYTHON_EXE` must have the klayout module).
 | pfd | `cells/pfd.spice` | tristate detector of kit flip-flops with an enable and two lock samplers |
 | opamp | `cells/opamp.spice` | complementary-input folded cascode for the pumps' replica loops |
 | cp | `cells/cp.spice` | replica-biased cascode pump with a geometric 4-bit trim, forcing at one quarter, op-amp sensing through a series resistor |
-| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet follower of the coil tap's level, vi preset to vcm |
+| lf | `cells/lf.spice` | Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet follower of the coil tap's level, vi preset to the monitor's search level |
 | bias | `cells/bias.spice` | constant-gm cell on an n-diffusion and p-well resistor pair with start-up and vbn; the integral pump's reference from the constant-gm current, the proportional pump's from an nfet diode's voltage over an xhigh_po string beside Rp |
-| viwin | `cells/viwin.spice` | two comparators with hysteresis on vi, thresholds from an xhigh_po string from vdd through vcm to vss |
+| viwin | `cells/viwin.spice` | two comparators with hysteresis on vi, thresholds from an xhigh_po string from vdd through vcm to vss, and the search level vcm + (vdd - vcm)/8 from a tap of the same string through a unity-gain buffer; outputs held low while bias_en is low |
 | outbuf | `cells/outbuf.spice` | CML buffer into 200 fF per side |
 | lacus_ctrl | `rtl/lacus_ctrl.sv` and `rtl/ctrl_*.sv` | calibration and lock logic on ref_clk, synthesisable SystemVerilog |
 

@@ -76,7 +76,9 @@ low output toggled seven times between 1.062 and 1.075 V and the high output thr
 while on the way down each switched once. The trips then read out of order (vi_low 1.0649 V against
 vi_low_release 1.0630 V) and the bench stopped. The oscillator bench's filter deck at the same
 crossing, on a tap level of 0.770 V against the model's 0.766 V, read clean trips with 45 mV of
-hysteresis at the bottom and 27 mV at the top. The monitor cell has not been traced.
+hysteresis at the bottom and 27 mV at the top. The toggling was the filter deck's 50 ns step. With the
+trips read on a resolved ramp each output switches once, and the model bench runs to its end there
+(note on window trips misread on a coarse time step).
 
 **pfd at A.** The complement skew of 35.8 ps against the 20 ps target is on record (note on the pfd
 skew at the cold crossing).

@@ -27,7 +27,7 @@ smallest at ss and -40 C and grows at every other corner and temperature.
 Each comparator is an lvt nfet pair with an lvt pfet mirror, a pfet gain stage against a vbn sink
 and two inverters. Its output selects the string tap through a transmission gate, so the
 hysteresis is a ratio of the string as well: 0.03 vcm at the bottom, 0.0625 (vdd - vcm) at the top.
-The monitor draws 7 to 22 uA from vdd over corners and temperatures (vbn mirrors of 5 uA in each
+The comparators draw 7 to 22 uA from vdd over corners and temperatures (vbn mirrors of 5 uA in each
 tail and in each second stage while it is asserted), and its string takes under 1 uA net from vcm.
 
 ## Measured thresholds
