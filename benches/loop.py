@@ -242,16 +242,16 @@ def stimulus(ref_delay, enable=True):
     return lines
 
 
-def filter_nets(preset_i="0", tap="ct"):
-    """Nets of the lf ports in the loop decks."""
-    return {"vp": "vp", "vi": "vi", "vcm": "vcm", "preset_i": preset_i, "ct": tap, "tap": tap, "vosc": "vosc",
+def filter_nets(preset_i="0", tap="ct", vpre="vcm"):
+    """Nets of the lf ports in the loop decks: the preset on vcm, or on the monitor's search level where it is there."""
+    return {"vp": "vp", "vi": "vi", "vcm": "vcm", "vpre": vpre, "preset_i": preset_i, "ct": tap, "tap": tap, "vosc": "vosc",
             "vdd": "vdd", "vss": "0"}
 
 
 def window_nets():
-    """Nets of the viwin ports in the settling run: on the deck's vi, outputs to the logic."""
-    return {"vi": "vi", "vi_low": "vi_low", "vi_high": "vi_high", "vcm": "vcm", "vbn": "vbn", "vdd": "vdd",
-            "vss": "0"}
+    """Nets of the viwin ports in the settling run: on the deck's vi, outputs to the logic, enabled by bias_en."""
+    return {"vi": "vi", "vi_low": "vi_low", "vi_high": "vi_high", "vpre": "vpre", "vcm": "vcm", "vbn": "vbn",
+            "en": "bias_en", "vdd": "vdd", "vss": "0"}
 
 
 def slow_nodes():
@@ -301,7 +301,7 @@ LOGIC_DRIVEN = ["preset_i", "pfd_en", "force_up", "force_dn", "b2", "b1", "b0", 
 
 def hybrid_lines(phase, tap_level, vvp):
     """Settling run: oscillator and divider model, transistor pfd, pumps, filter and bias, lacus_ctrl."""
-    nets = filter_nets(preset_i="preset_i")
+    nets = filter_nets(preset_i="preset_i", vpre=window_nets()["vpre"])
     lines = [
         "* The bias is enabled from the operating point, because the run starts with everything settled.",
         "Xbias vdd ibias_p ibias_i vbn vdd 0 bias",

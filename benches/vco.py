@@ -23,6 +23,9 @@ FRACTIONS = (0, 1 / 6, 1 / 3, 1 / 2, 2 / 3, 5 / 6, 1)
 GAIN_STEP = 0.1
 CROWDED = 0.06
 SETTLE = 1.5e-9
+# The tank's frequency is within 0.5 MHz of its final value 1 ns after a ramp from a rail at ss,
+# so each window of the band sweep opens 1 ns after its ramp. The core bench keeps SETTLE.
+SWEEP_SETTLE = 1.0e-9
 RAMP = 0.5e-9
 KIT_FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)", re.IGNORECASE)
 
@@ -179,21 +182,21 @@ def sweep_segments(vdd, vcm, window=()):
     return segments
 
 
-def segment_start(index):
+def segment_start(index, settle=SETTLE):
     """Start of segment index; segment 0 is the start-up."""
-    return START + (index - 1) * (RAMP + SETTLE + WINDOW_TIME) if index else 0.0
+    return START + (index - 1) * (RAMP + settle + WINDOW_TIME) if index else 0.0
 
 
-def measure_window(index):
-    end = segment_start(index + 1) if index else START
+def measure_window(index, settle=SETTLE):
+    end = segment_start(index + 1, settle) if index else START
     return end - WINDOW_TIME, end
 
 
-def run_length(segments):
-    return segment_start(len(segments))
+def run_length(segments, settle=SETTLE):
+    return segment_start(len(segments), settle)
 
 
-def control_rows(segments, vcm, stop):
+def control_rows(segments, vcm, stop, settle=SETTLE):
     """(time, vp, vi) corners of the control steps; each control rests at vcm outside its own segments.
 
     The last row lies a ramp past stop, because the file source drops to 0 V after its last row.
@@ -201,7 +204,7 @@ def control_rows(segments, vcm, stop):
     rows = [(0.0, vcm, vcm)]
     for index, (name, target) in enumerate(segments[1:], start=1):
         value = vcm if target is None else target
-        begin = segment_start(index)
+        begin = segment_start(index, settle)
         rows += [(begin, *rows[-1][1:]), (begin + RAMP, value if name == "vp" else vcm, value if name == "vi" else vcm)]
     return rows + [(max(stop, rows[-1][0]) + RAMP, *rows[-1][1:])]
 
@@ -270,13 +273,13 @@ def frequency(time, difference, begin, end, label):
 def measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm, window):
     """Tuning rows (band, control, volts, Hz), stress, core power and mean tap level of one band."""
     segments = sweep_segments(vdd, vcm, window)
-    stop = run_length(segments)
-    write_controls(run_dir, control_rows(segments, vcm, stop))
+    stop = run_length(segments, SWEEP_SETTLE)
+    write_controls(run_dir, control_rows(segments, vcm, stop, SWEEP_SETTLE))
     log, _ = spice.run(with_params(deck, **band_params(band, stop)), run_dir, f"band{band}")
     time, difference, tap = read_wave(run_dir, f"band {band}")
     rows = []
     for index, (name, target) in enumerate(segments):
-        value = frequency(time, difference, *measure_window(index), f"band {band} {name} step {index}")
+        value = frequency(time, difference, *measure_window(index, SWEEP_SETTLE), f"band {band} {name} step {index}")
         voltage = vcm if target is None else target
         rows.append((band, name, voltage, value))
         if index == 0:

@@ -13,6 +13,8 @@ the calibrated loop and the drawn core, and cases 36 to 39 from a second reading
 proposed, which changed them before they were built. Cases 40 and 41 are two more cases of the
 review of the calibrated loop, taken after the others. Each of these gives the review's own label
 (R18 to R28) in its first line. Case 42 was found when the logic first went through the stock flow.
+Cases 43 to 48 come from the review of the ratio bias, the window monitor and the drift bench, with
+runs at operating points that no bench used (R30 to R34, R36 and R37).
 The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,
 the entry says so and the item stands in ``signoff/pending``.
@@ -425,3 +427,63 @@ the entry says so and the item stands in ``signoff/pending``.
        0.14 ns at both and no routing violation (``python3 flow/run.py``, working tree of 2026-12-24
        on fc8ac80 with the change). ``logic`` bench, 24 cases against the model with the longer
        count.
+   * - 43
+     - (R30) A window exit toward the target before lock set cal_fail in every band, so a target that
+       the searched band missed by a few mV of vi, but its neighbour served, opened the loop for
+       good. The comparator's offset (5.0 to 7.6 mV sigma over 20 seeds at tt) can make such a case.
+     - medium
+     - In bands 1 to 6 the first such exit steps the band by one toward the target and closes again
+       with vi where it is; cal_fail comes from band 0 at the bottom, band 7 at the top, a band
+       override or a second exit. The model's Controller and ``calibrate()`` mirror it.
+     - ``logic`` bench cases middle_band_step and middle_band_second_exit, and fail_too_slow and
+       fail_too_fast for the end bands, 26 cases against the model. ``model`` bench: lock time on
+       the step path from a search ended one band off at 3.90, 4.00 and 4.10 GHz. ``drift`` bench:
+       calibration_misses with 2 MHz steps within 20 MHz of each band boundary at -40, 27 and
+       125 C. ``python3 benches/viwin.py --mismatch 20``: spread of both trips at tt.
+   * - 44
+     - (R36, with the search point of R29) The search counted with vi preset to vcm, on the short side
+       of the window (0.889 to 1.457 V about a vcm of 1.114 V at tt), so at ff, 1.71 V, 125 C with
+       high passives it kept 4.00 GHz in band 2, where the target needs vi 12 mV below the bottom
+       trip, and the model bench read that band's bandwidth without judging the vi.
+     - medium
+     - The search counts with vi at vcm + (vdd - vcm)/8, a tap of the monitor's threshold string,
+       through a unity-gain buffer in viwin (port vpre) into the filter's preset switch. The smaller
+       margin from the search point to an exit trip grows from 30.8 to 53.2 MHz at ss (note on the
+       search level). The model's after-trim rows are read in the band and at the vi where the
+       calibration ends, and a vi outside the window fails the bench instead of giving a figure.
+     - ``viwin`` bench at tt, ss and ff (buffer error, preset settling from both exit taps);
+       ``bias_startup`` bench with the monitor; ``model`` bench after-trim rows;
+       ``test_after_trim_steps_and_refuses``; ``drift`` bench at ff, 1.71 V with high passives and
+       at ss, 1.71 V with low passives outside CI, calibration_misses 0 at both (note on the drift
+       bench at the window's edges).
+   * - 45
+     - (R32) The band sweeps' vi points sat 0.3 V apart, so the bottom trip and the integral
+       varactor's turn-on fell in one step and the model's cubic guessed f and Ki at the window's
+       bottom (up to 2.0 MHz and 24% off).
+     - medium
+     - Every band of a corner and temperature is swept at both exit trips, in steps of at most 0.1 V
+       from the bottom trip to vcm, at the search level, and 0.05 and 0.25 V below and 0.1 V above
+       the window. The start-up holds the band search's count point (vp at vcm, vi at the search
+       level), and only the bands that can reach 3.90 to 4.10 GHz are swept in full.
+     - ``test_tuning_grid`` (a synthetic knee at the trip), note on the tuning sweep's vi grid,
+       ``model`` bench at tt, ss and ff.
+   * - 46
+     - (R33) With bias_en low, vbn is at 0 V and both second stages of the monitor float, so vi_low
+       and vi_high are undefined at rest.
+     - medium
+     - While en is low each first stage is pulled to vdd and each second stage to vss, so both
+       outputs are low, and vpre is tied to vcm.
+     - ``viwin`` bench rest sweep (both outputs under 0.3 mV over vi from 0 V to vdd, 0.65 to 2.4 uA
+       of supply current); the bench fails on an output off both rails.
+   * - 47
+     - (R37) At ff, 1.71 V, 125 C with high passives the drift bench stopped on "window trips out of
+       order": on the filter deck's 50 ns step the top output rose, dropped and rose again at its
+       exit, and the first falling edge was read as the release. At ss, -40 C with low passives the
+       bottom output toggled seven times on the same step.
+     - medium
+     - The filter deck runs vi from vcm to 0 V, to vdd and back, first at a coarse step to find the
+       trips and then at a 5 ns step, slowly through each trip. Each trip is the last crossing on its
+       own leg, read from the record in Python (note on window trips misread on a coarse time step).
+     - ``test_trips`` (a record with a glitch at the trip, swapped legs, a missing crossing);
+       ``drift`` bench at both edge points outside CI (note on the drift bench at the window's
+       edges); ``model`` bench at ss, -40 C, 1.71 V with low passives.

@@ -4,8 +4,8 @@
 
 package lacus_pkg;
 
-  // Start-up wait for bias, vcm, vp and the vi preset together (2.0 us)
-  localparam int STARTUP_CYCLES = 250;
+  // Start-up wait for bias, vcm, vp and the vi preset together (1.6 us)
+  localparam int STARTUP_CYCLES = 200;
 
   // Count windows
   localparam int SEARCH_WINDOW = 64;

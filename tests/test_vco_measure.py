@@ -361,3 +361,33 @@ def test_band_run_fails_on_a_missing_probe():
     assert bench.parse_log("power = -4e-3\nhi0 = 1.2\nlo0 = -0.1\n", 1) == {"power": -4e-3, "hi0": 1.2, "lo0": -0.1}
     with pytest.raises(bench.spice.SimulationError):
         bench.parse_log("power = -4e-3\nhi0 = 1.2\n", 1)
+
+
+def test_windows_hold_their_control_after_the_ramp():
+    print("measure windows of a sweep: each after its ramp, its control steady")
+    bench = load_bench()
+    segments = bench.sweep_segments(1.8, 1.12, (0.9, 1.45))
+    stop = bench.run_length(segments, bench.SWEEP_SETTLE)
+    rows = np.array(bench.control_rows(segments, 1.12, stop, bench.SWEEP_SETTLE))
+    for index, (name, target) in enumerate(segments[1:], start=1):
+        begin, end = bench.measure_window(index, bench.SWEEP_SETTLE)
+        assert begin == pytest.approx(bench.segment_start(index, bench.SWEEP_SETTLE) + bench.RAMP + 1.0e-9)
+        assert end == pytest.approx(bench.segment_start(index + 1, bench.SWEEP_SETTLE))
+        column = 1 if name == "vp" else 2
+        held = np.interp(np.linspace(begin, end, 20), rows[:, 0], rows[:, column])
+        assert held == pytest.approx(np.full(20, target), abs=1e-9)
+    assert stop == pytest.approx(bench.START + (len(segments) - 1) * (bench.RAMP + 1.0e-9 + bench.WINDOW_TIME))
+
+
+def test_window_frequency_and_a_settling_window():
+    print("frequency of a steady window, a window whose second half is 1% faster, and an empty one")
+    bench = load_bench()
+    time = np.arange(0, 3e-9, 2e-12)
+    assert bench.frequency(time, np.sin(2 * np.pi * 4.1e9 * time), 0.5e-9, 3e-9, "steady") == pytest.approx(4.1e9,
+                                                                                                          rel=1e-4)
+    step = 1.75e-9
+    phase = np.where(time < step, 4.0e9 * time, 4.0e9 * step + 4.04e9 * (time - step))
+    with pytest.raises(bench.vco_measure.MeasurementError):
+        bench.frequency(time, np.sin(2 * np.pi * phase), 0.5e-9, 3e-9, "stepped")
+    with pytest.raises(bench.vco_measure.MeasurementError):
+        bench.frequency(time, np.zeros_like(time), 0.5e-9, 3e-9, "flat")

@@ -324,7 +324,7 @@ temperature (`benches/bias.py`) give Ip Rp within 0.28% of each other with and w
 coefficients on xhigh_po, and Kp Ip Rp moves 0.4, 4.5 and 3.9% end to end at tt, ss and ff in the kit's reading, with the
 proportional reference now vz over an xhigh_po string beside Rp (bias bench runs on the cells of 7385732); the start-up deck
 of bias, vcm and vi (`benches/bias.py --startup`) settles in 1.41 us at ss and -40 C with the pump before
-its sensing resistor and in 1.04 us with it, and lacus_ctrl waits 2.0 us; the filter (`benches/lf.py`) keeps vcm between 0.96
+its sensing resistor and in 1.04 us with it, in 1.13 us with the window monitor's buffered preset in the deck (`benches/bias.py --startup --corner ss`, working tree of 2026-12-24 on 01cdab1), and lacus_ctrl waits 1.6 us; the filter (`benches/lf.py`) keeps vcm between 0.96
 and 1.26 V over every corner and temperature; the clock gate (`benches/clock_gate.py`) cuts no pulse
 at tt, ss or ff. The pump bench's compliance run (`benches/pump.py --corner C`) keeps both forced
 points of the gain count at or below 1.434 V, at least 0.17 V inside the range where the pumps'

@@ -91,7 +91,7 @@ CONTROL = 0x066E.
 
 | Code | State | Outputs | Periods | Next |
 |---|---|---|---|---|
-| 0 | START | bias_en = 1, preset_i = 1 | 250 | SEARCH, or GAIN_UP with a band override |
+| 0 | START | bias_en = 1, preset_i = 1 | 200 | SEARCH, or GAIN_UP with a band override |
 | 1 | SEARCH | band = trial band, preset_i = 1 | 3 counts of 69 | NEAREST or GAIN_UP |
 | 2 | NEAREST | band 0, preset_i = 1 | 69 | GAIN_UP |
 | 3 | GAIN_UP | force_up = 1, trim = 9 | 265 | GAIN_DOWN |

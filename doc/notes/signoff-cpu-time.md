@@ -196,3 +196,82 @@ and the ten pump samples.
 The CI run of b847fec, with only the ten-cycle reading and the fault patch changed, summed 211.8 CPU
 minutes (188.0 in the benches, 23.8 in the faults), so the same sign-off varies by about 17 minutes
 from run to run on this machine. It passed on a clean clone and ended SIGNOFF OPEN.
+
+## Deck times of the loop and vco benches
+
+The loop bench (`python3 benches/loop.py loop --corner tt`) and the vco bench
+(`python3 benches/vco.py --corner tt`) were run alone on a copy of the working tree of 2026-12-24
+on d00a141, with each deck's CPU time taken from the children's rusage around its ngspice run.
+Other runs shared the machine (five to six busy cores of eight), so the same deck took 48 to 84 s
+in two runs (the ten-cycle pilot), and the step counts show a change more steadily than the times.
+The second column is the vco bench with its windows opened 0.5 ns after each ramp (a trial) and
+the loop bench with the hybrid run's step at 50 ps (a trial). Neither trial was kept as it ran.
+
+| Deck | Before (CPU s) | Trial (CPU s) |
+|---|---|---|
+| loop: operating points (open loop, resting filter, hybrid) | 11.7 | 11.9 |
+| loop: band pilot and three open-loop pilots, 20 ns each | 264.8 | 259.4 |
+| loop: varactor load | 7.3 | 6.9 |
+| loop: hybrid pilot, four cycles | 17.8 | 15.5 |
+| loop: hybrid run to 0.64 us | 289.5 | 190.6 |
+| loop: node, pump and pulse decks | 75.1 | 63.6 |
+| loop: ten-cycle pilot, 20 ns | 83.8 | 47.7 |
+| loop: ten cycles on transistors, to 100 ns | 250.8 | 278.1 |
+| loop bench, `cpu_minutes` | 16.68 | 14.56 |
+| vco: tap and filter decks | 11.7 | 10.7 |
+| vco: eight band decks | 247.2 | 174.0 |
+| vco bench, `cpu_minutes` | 4.32 | 3.08 |
+
+Each window of the vco bench's band sweep now opens 1 ns after its control's ramp in place of
+1.5 ns, so a band deck runs 72 ns in place of 80 ns. The core bench keeps 1.5 ns. Windows opened
+at other times were read from the band 7 record of each run before the change. At tt the frequency
+is within 0.15 MHz of the measured one when the ramp ends. At ss it is 2.9 MHz away after the step
+from a rail to near vcm, 1.4 MHz 0.5 ns later and 0.4 MHz 1 ns later, and still 0.3 MHz away
+1.25 ns later, so even 1.5 ns leaves a small tail there. The check that a window's halves agree to
+0.2% is unchanged. The vco bench was run at tt and ss with windows at 1.5 ns (before), 0.5 ns and
+1 ns (after):
+
+| Figure | tt, 1.5 ns | tt, 0.5 ns | tt, 1 ns | ss, 1.5 ns | ss, 0.5 ns | ss, 1 ns | Tenth of the margin at tt |
+|---|---|---|---|---|---|---|---|
+| vco.fmin_ghz | 3.67999 | 3.67997 | 3.67998 | 3.54009 | 3.53989 | 3.54001 | 0.022 |
+| vco.fmax_ghz | 4.32322 | 4.32318 | 4.32319 | 4.21136 | 4.21135 | 4.21136 | 0.022 |
+| vco.overlap_pct | 91.601 | 91.586 | 91.595 | 91.886 | 91.887 | 91.890 | 6.2 |
+| vco.vpeak_v | 1.84078 | 1.84090 | 1.84092 | 1.75217 | 1.75216 | 1.75216 | 0.011 |
+| vco.kp_min_mhz_per_v | 4.537 | 4.542 | 4.551 | 5.679 | 5.603 | 5.652 | |
+| vco.ki_min_mhz_per_v | 177.19 | 176.83 | 177.14 | 129.99 | 117.52 | 125.94 | |
+| vco.kp_mhz_per_v | 303.31 | 303.35 | 303.31 | 314.31 | 316.88 | 315.24 | |
+| vco.ki_mhz_per_v | 255.46 | 255.37 | 255.47 | 265.79 | 267.85 | 266.49 | |
+| vco.ki_mean_mhz_per_v | 256.87 | 256.85 | 256.86 | 273.81 | 273.89 | 273.84 | |
+| vco.tap_spread_mv | 16.741 | 16.746 | 16.750 | 5.387 | 5.393 | 5.390 | |
+| vco bench, `cpu_minutes` | 4.32 | 3.08 | 3.40 | 3.93 | 3.25 | 3.18 | |
+
+The vco bench's vcm, window, band step, slope sign and power were printed to the same digits in
+every run. At 0.5 ns the smallest vi gain at ss fell by 10% and both gains at vcm moved by 0.8%,
+where the slow tail enters the window after a step from a rail, so the window opens at 1 ns, where
+they move by 3.1% and 0.3%. The eight band decks took 222.6 CPU s at ss before and 181.5 s at 1 ns,
+and 247.2 s at tt before and 193.0 s at 1 ns, in runs beside other work whose load varied.
+
+The hybrid run's step limit of 25 ps was tried at 50 ps. Its record to 0.64 us held 19228 points
+against 28634 at tt, and 20632 against 30726 to 0.72 us at ss, but the figures moved too far:
+
+| Figure | tt, 25 ps | tt, 50 ps | ss, 25 ps | ss, 50 ps |
+|---|---|---|---|---|
+| loop.hybrid_lock_error_ps | 3.786 | 3.334 | 24.162 | 22.724 |
+| loop.model_vs_hybrid_pct | 1.071 | 2.167 | 9.815 | 12.348 |
+| loop.hybrid_settle_us | 0.272 | 0.264 | 0.504 | 0.488 |
+| loop.hybrid_lock_flag, ten_cycle_ratio, ten_cycle_sign | 1, 32, 1 | 1, 32, 1 | 1, 32, 1 | 1, 32, 1 |
+| loop bench, `cpu_minutes` | 16.68 | 14.56 | 14.97 | 14.83 |
+
+At ss the model's agreement moved by 2.5 points against a tenth of its margin of 1.0, and the lock
+error by 1.4 ps against 1.6, so the step stays at 25 ps. At ss the hybrid run took 248 CPU s at
+25 ps and 270 s at 50 ps with a third fewer points, while both ss runs shared the machine with
+other runs, so whether the longer step saves time there was not settled either.
+
+These were left as they were. The open-loop pilots, the ten-cycle pilot and the ten-cycle run
+simulate the whole transistor loop at 5 ps, 50 steps a cycle of the tank, and make up about 60% of
+the loop bench. The ten-cycle run repeats the first 17 ns of its pilot, up to the pfd enable, which
+ngspice's `snsave` could carry over, but that was not tried. Each open-loop pilot's initial solution
+takes 4 to 16 s, the longest where dynamic gmin stepping fails and true gmin stepping follows. A vco
+bench with a 6.667 ps step (33 steps a cycle) moved fmin and fmax by 4.2 and 6.6 MHz, inside the
+tenth of their margins, and was not adopted, because frequency decks keep 50 steps a cycle. The
+node, pump and pulse decks are the block measurement's and were not changed.
