@@ -13,7 +13,7 @@ the calibrated loop and the drawn core, and cases 36 to 39 from a second reading
 proposed, which changed them before they were built. Cases 40 and 41 are two more cases of the
 review of the calibrated loop, taken after the others. Each of these gives the review's own label
 (R18 to R28) in its first line. Case 42 was found when the logic first went through the stock flow.
-Cases 43 to 48 come from the review of the ratio bias, the window monitor and the drift bench, with
+Cases 43 to 47 come from the review of the ratio bias, the window monitor and the drift bench, with
 runs at operating points that no bench used (R30 to R34, R36 and R37).
 The table gives each failing
 case, its severity, the fix taken and the test or run that covers it. Where no test covers a case yet,

@@ -275,3 +275,30 @@ takes 4 to 16 s, the longest where dynamic gmin stepping fails and true gmin ste
 bench with a 6.667 ps step (33 steps a cycle) moved fmin and fmax by 4.2 and 6.6 MHz, inside the
 tenth of their margins, and was not adopted, because frequency decks keep 50 steps a cycle. The
 node, pump and pulse decks are the block measurement's and were not changed.
+
+## Four benches at a time
+
+`make signoff` now runs `signoff run -j 4`, so that each bench's own ngspice runs (two to three for
+the model and drift benches) keep a core of their own on eight cores. The CI run of 5d49a09 summed
+194.7 CPU minutes over the benches' own `cpu_minutes`, against 211.8 in the CI run of b847fec with
+every bench started at once. The user time of the whole `.ci/run`, from `time bash .ci/run`, was
+194.6 minutes with 2.1 minutes of system time, in 56.3 wall minutes.
+
+| Part | CPU minutes, CI run of 5d49a09 | Sign-off run of 22e2888 |
+|---|---|---|
+| loop bench, three corners | 42.9 | 53.0 |
+| drift bench, three corners | 35.2 | 41.6 |
+| pump bench, three corners and ten samples at tt | 27.4 | 35.1 |
+| whole bench at tt | 26.1 | 28.5 |
+| vco bench, three corners | 11.6 | 15.4 |
+| model bench, three corners | 10.5 | 13.1 |
+| flow | 9.1 | 7.2 |
+| spur bench, three corners | 4.5 | 6.0 |
+| jitter bench at ss | 4.1 | 5.1 |
+| fit and logic benches | 0.6 | 0.6 |
+| bank fault (vco bench at three corners) | 11.3 | 12.5 |
+| Cp fault (model bench at three corners) | 10.2 | 10.4 |
+| logic fault | 1.1 | 0.9 |
+
+The sign-off run of 22e2888 is the last with the figures of every part on record; it summed 228.6.
+The sum of the CI run of 5d49a09 is still 14.7 over the 180.
