@@ -41,7 +41,7 @@ Cw4 vcm vss 5f $ wire estimate
 Cw5 pb vss 2f $ wire estimate
 
 * vi preset to the search level
-XM4 vi preset_i vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, because vcm reaches 1.26 V on a 1.71 V supply and a standard pair then barely conducts
+XM4 vi preset_i vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, because the search level reaches 1.32 V on a 1.71 V supply and a standard pair then barely conducts
 XM5 vi preset_ib vpre vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ lvt at its shortest length, four times XM4 for balanced on-resistance
 XM6 preset_ib preset_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XM7 preset_ib preset_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter

@@ -32,9 +32,9 @@ The oscillator core is simulated as extracted from its layout (Magic's capacitan
 parallel fingers merged), and every other block from its transistor schematic with junction areas
 and estimated wire loads. Model rows use parameters that the `model` bench measures on those
 netlists at the same corner. Unless a line says otherwise, the figures are those of `signoff run
-signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 22e2888 on eight cores. That run
-ended SIGNOFF FAIL on two items that b847fec mends: the ten-cycle correction sign at ss and the
-planted search fault, whose patch no longer applied to the registered sequencer. The source
+signoff/lacus.toml` run by `.ci/run` on a clean clone of revision 5d49a09 on eight cores, four
+benches at a time. That run ended SIGNOFF FAIL on lock_drift at ss and static_phase_error_mismatch,
+both unmet and both in `signoff/pending`, which ecec11d lists lock_drift in. The source
 column says what each figure was simulated on. An unmet row is marked, and it stands in
 `signoff/pending` with its reason.
 
@@ -42,37 +42,37 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 |---|---|---|---|---|---|
 | Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core |
 | Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.211 | 4.413 | `vco` bench, extracted core |
-| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.9 | 92.1 | 104.7 | `vco` bench, extracted core |
+| Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.6 | 91.9 | 104.4 | `vco` bench, extracted core |
 | Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
 | Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.8 | 145.7 | 82.7 | `core` bench, extracted core, CI run of 85938ce (`signoff run signoff/vco_core.toml`) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
 | Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
-| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.00 to 3.09 | 2.83 to 2.97 | 2.93 to 3.05 | `model` bench, model on the extracted core |
-| Phase margin after trim | at least 55 deg | 66.8 | 70.6 | 63.9 | `model` bench, model on the extracted core |
-| Lock from cold start | at most 10 us | 8.96 | 9.25 | 8.89 | `model` bench, model on the extracted core |
-| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.49 to 3.40 | 2.40 to 3.40 | 2.37 to 3.74 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
-| Phase margin, same | at least 55 deg | 63.4 | 67.6 | 56.9 | `drift` bench, model on the extracted core |
-| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 1 | 1 | `drift` bench, model on the extracted core |
-| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
+| Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.01 to 3.11 | 2.92 to 3.18 | 2.96 to 3.05 | `model` bench, model on the extracted core |
+| Phase margin after trim | at least 55 deg | 66.0 | 70.1 | 63.0 | `model` bench, model on the extracted core |
+| Lock from cold start, the one-band step path included | at most 10 us | 9.42 | 9.62 | 9.06 | `model` bench, model on the extracted core |
+| Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.44 to 3.51 | 2.38 to 3.40 | 2.48 to 3.68 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
+| Phase margin, same | at least 55 deg | 64.2 | 68.2 | 58.4 | `drift` bench, model on the extracted core |
+| Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss (4.00 GHz from 125 C in band 1 reaches the top trip; the shortfall is not printed yet) |
+| Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C, and in 2 MHz steps within 20 MHz of each band boundary, that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic |
 | Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet** |
-| Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.569 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
+| Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.564 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
 | Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.2 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core |
-| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 12.8 | 35.3 | 12.7 | `loop` bench, oscillator and divider fitted to the extracted core |
+| Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 7.0 | 1.0 | 4.6 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
-| Model against the settling run, phase-step response | at most 20% | 2.8 | 4.8 | 5.4 | `loop` bench, model and fitted run |
+| Model against the settling run, phase-step response | at most 20% | 2.9 | 2.0 | 7.6 | `loop` bench, model and fitted run |
 | Oscillator cycles per reference cycle, ten cycles on transistors | 32 | 32 | 32 | 32 | `loop` bench, extracted core |
 | Correction of the right sign, ten cycles on transistors | 1 | 1 | 1 | 1 | `loop` bench, extracted core, vp read against vcm; the run of 22e2888 printed 0 at ss with vp read against its start, and the sign-off run of b847fec prints 1 (note on the ten-cycle run's vp reference) |
-| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 22.7 | | | `whole` bench, extracted core |
-| Power of both rails in lock | at most 36 mW | 14.8 | | | `whole` bench, extracted core |
-| Model against the whole transistor loop | at most 20% | 15.7 | | | `whole` bench, model and extracted core |
-| Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 24, 0 | | | `logic` bench, RTL in Icarus around the model |
-| Setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 0.39 slow, 1.53 fast | | | `flow` bench, stock OpenROAD flow on sky130hd |
+| Phase error of the whole transistor loop, largest of the last ten cycles where the run stops | at most 40 ps | 24.7 | | | `whole` bench, extracted core |
+| Power of both rails in lock | at most 36 mW | 14.9 | | | `whole` bench, extracted core |
+| Model against the whole transistor loop | at most 20% | 16.2 | | | `whole` bench, model and extracted core |
+| Failed checks of the logic bench, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 26, 0 | | | `logic` bench, RTL in Icarus around the model |
+| Setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 ns | 0.27 slow, 1.57 fast | | | `flow` bench, stock OpenROAD flow on sky130hd |
 | Hold slack of the routed logic, same corners | at least 0 ns | 0.14 slow, 0.14 fast | | | `flow` bench |
 | Routing violations of the logic | 0 | 0 | | | `flow` bench |
 
-One measured row is unmet, and every row of the specification now has its bench. The unmet row
-stands in `signoff/pending` with its reason, together with the crossing cases that miss and the
+Two measured rows are unmet, and every row of the specification now has its bench. The unmet rows
+stand in `signoff/pending` with their reasons, together with the crossing cases that miss and the
 project's own open items. The static phase error is read at vi 0.8, 1.2 and 1.5 V, which span the
 vi monitor's window at every corner and temperature, each point with its own bias, pfd and pump
 pair, so a sample holds three draws. One of ten mismatch samples, sample 4, gives 43.3 ps at vi 0.8 V
@@ -89,18 +89,23 @@ and fs, 1.8 V and 27 C: 16.3 ps without mismatch and 18.4 to 60.3 ps over ten sa
 
 The drift rows read the `drift` bench, which measures the blocks at -40, 27 and 125 C at the corner's
 process and supply with the kit's temperature coefficients on xhigh_po (ngspice drops them) and holds
-vi to the window of the vi monitor. The ramp now holds at ss because the search keeps band 1 for the
-target that ran out of window in band 2, not because the span grew: a target kept in band 2 near its
-lower boundary still runs out of window (note on the ramp at ss reaching the window's bottom).
+vi to the window of the vi monitor. With the search counting at the search level, the ramp of
+4.00 GHz calibrated at 125 C at ss keeps band 1 and reaches the window's top trip on its way to
+-40 C, so lock_drift is unmet at ss. A band's span inside the window, taken in common over the three
+temperatures, is too narrow for a band step, the count's error and the search point's own drift,
+and the ramp stops at the first drop, so the shortfall itself is not printed yet (note on the ramp at
+ss reaching the window's bottom).
 
-The sign-off's CPU time, summed over benches, corners and planted faults, was 211.8 minutes in the
+The sign-off's CPU time, summed over benches, corners and planted faults, was 194.7 minutes in the
+CI run of 5d49a09 with four benches at a time (172.1 in the benches, 22.6 in the faults, 56 wall
+minutes in all, note on the sign-off's CPU time), 211.8 minutes in the
 CI run of b847fec (188.0 in the benches, 23.8 in the faults) and 228.6 minutes in the run of 22e2888
 (205.7 in the benches, 22.9 in the bank and Cp faults), against the project's budget
 of 180, which fits CI's 120 minutes on two cores. The spec stage took 42 minutes of wall time on eight
 cores and the faults 8.4. The jitter, spur and flow benches add 18.4 minutes, and the older benches
 took 20 to 40% more CPU time than in the run of 85938ce while up to 13 processes shared the eight
 cores. The budget is not met, and it stands in `signoff/pending` (note on the sign-off's CPU time).
-The datasheet, `doc/datasheet.md`, lays out every row at each corner with its source and run, from the CI run of b847fec.
+The datasheet, `doc/datasheet.md`, lays out every row at each corner with its source and run, from the CI run of 5d49a09, whose verdict was SIGNOFF FAIL on the two unmet rows before lock_drift was listed as pending.
 
 ## Using it
 

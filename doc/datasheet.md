@@ -1,8 +1,8 @@
 <!--
 Generated file, do not edit it by hand. Written by make datasheet, which runs
-  python3 -m lacus.datasheet --signoff /work/runs/final2/main/build/signoff/lacus --out doc/datasheet.md
-from the sign-off run in /work/runs/final2/main/build/signoff/lacus
-(signoff run signoff/lacus.toml on revision b847fec of 2026-12-24, SIGNOFF OPEN).
+  python3 -m lacus.datasheet --signoff /tmp/ciyHLy/main/build/signoff/lacus --out doc/datasheet.md
+from the sign-off run in /tmp/ciyHLy/main/build/signoff/lacus
+(signoff run signoff/lacus.toml on revision 5d49a09 of 2026-12-25, SIGNOFF FAIL).
 Change lacus/datasheet.py or doc/ports.toml and run make datasheet again.
 -->
 
@@ -37,7 +37,7 @@ Every row of the specification is held at the three corners below unless the row
 
 ## Characteristics
 
-The figures are those of `signoff run signoff/lacus.toml` on revision b847fec of 2026-12-24, whose verdict was SIGNOFF OPEN (everything that failed stands in the pending list, which is not a sign-off). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
+The figures are those of `signoff run signoff/lacus.toml` on revision 5d49a09 of 2026-12-25, whose verdict was SIGNOFF FAIL (a check failed that is not in the pending list). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
 
 Each corner's cell gives the figure in the row's unit, as the sign-off recorded it. The status is
 the sign-off's own for the whole row, with the corner of its worst figure where the row is not met.
@@ -51,10 +51,10 @@ at the others.
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency reached over all bands and control voltages | at most 3.9 GHz | 3.67982 | 3.53997 | 3.80805 | met on the schematic | extracted layout (`vco.fmin_ghz`) |
-| `range_high` | Highest frequency reached over all bands and control voltages | at least 4.1 GHz | 4.32322 | 4.21141 | 4.41338 | met on the schematic | extracted layout (`vco.fmax_ghz`) |
-| `band_overlap` | Smallest overlap of adjacent bands, as a share of the band step | at least 30 % | 91.8561 | 92.0925 | 104.732 | met on the schematic | extracted layout (`vco.overlap_pct`) |
-| `device_stress` | Peak voltage across any thin-oxide terminal pair in the oscillator | at most 1.95 V | 1.84078 | 1.75217 | 1.92361 | met on the schematic | extracted layout (`vco.vpeak_v`) |
+| `range_low` | Lowest frequency reached over all bands and control voltages | at most 3.9 GHz | 3.67998 | 3.54004 | 3.80824 | met on the schematic | extracted layout (`vco.fmin_ghz`) |
+| `range_high` | Highest frequency reached over all bands and control voltages | at least 4.1 GHz | 4.32319 | 4.21138 | 4.41338 | met on the schematic | extracted layout (`vco.fmax_ghz`) |
+| `band_overlap` | Smallest overlap of adjacent bands, as a share of the band step | at least 30 % | 91.5945 | 91.8699 | 104.419 | met on the schematic | extracted layout (`vco.overlap_pct`) |
+| `device_stress` | Peak voltage across any thin-oxide terminal pair in the oscillator | at most 1.95 V | 1.84092 | 1.75216 | 1.92359 | met on the schematic | extracted layout (`vco.vpeak_v`) |
 
 ### Oscillator equations
 
@@ -69,27 +69,27 @@ at the others.
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `bandwidth_low` | Lowest closed-loop -3 dB bandwidth after trim, over the output range | at least 2 MHz | 3.00472 | 2.83336 | 2.93257 | met on the schematic | model (`model.bandwidth_min_mhz`) |
-| `bandwidth_high` | Highest closed-loop -3 dB bandwidth after trim, over the output range | at most 4 MHz | 3.09286 | 2.97509 | 3.04686 | met on the schematic | model (`model.bandwidth_max_mhz`) |
-| `phase_margin` | Lowest phase margin after trim, over the output range | at least 55 deg | 66.812 | 70.5686 | 63.9393 | met on the schematic | model (`model.phase_margin_deg`) |
-| `lock_time` | Lock from cold start, band search included | at most 10 us | 8.96 | 9.24878 | 8.88615 | met on the schematic | model (`model.lock_time_us`) |
+| `bandwidth_low` | Lowest closed-loop -3 dB bandwidth after trim, over the output range | at least 2 MHz | 3.01197 | 2.91823 | 2.95792 | met on the schematic | model (`model.bandwidth_min_mhz`) |
+| `bandwidth_high` | Highest closed-loop -3 dB bandwidth after trim, over the output range | at most 4 MHz | 3.11287 | 3.18492 | 3.04668 | met on the schematic | model (`model.bandwidth_max_mhz`) |
+| `phase_margin` | Lowest phase margin after trim, over the output range | at least 55 deg | 65.9756 | 70.0992 | 62.9812 | met on the schematic | model (`model.phase_margin_deg`) |
+| `lock_time` | Lock from cold start, band search included | at most 10 us | 9.416 | 9.62462 | 9.056 | met on the schematic | model (`model.lock_time_us`) |
 
 ### Loop over temperature
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `bandwidth_drift_low` | Lowest closed-loop -3 dB bandwidth at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at least 2 MHz | 2.49326 | 2.40327 | 2.36875 | met on the schematic | model (`drift.bandwidth_min_mhz`) |
-| `bandwidth_drift_high` | Highest closed-loop -3 dB bandwidth at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at most 4 MHz | 3.39588 | 3.40203 | 3.73765 | met on the schematic | model (`drift.bandwidth_max_mhz`) |
-| `phase_margin_drift` | Lowest phase margin at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at least 55 deg | 63.3655 | 67.5578 | 56.9495 | met on the schematic | model (`drift.phase_margin_deg`) |
-| `lock_drift` | Lock held, with vp and vi inside the range where the pumps' up and down currents agree within 5% and vi inside the window of the vi monitor, along a temperature ramp from -40 to 125 C and back, at the corner's process and supply (1 = held) | at least 1 | 1.0 | 1.0 | 1.0 | met on the schematic | model (`drift.lock_held`) |
+| `bandwidth_drift_low` | Lowest closed-loop -3 dB bandwidth at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at least 2 MHz | 2.44193 | 2.3747 | 2.48193 | met on the schematic | model (`drift.bandwidth_min_mhz`) |
+| `bandwidth_drift_high` | Highest closed-loop -3 dB bandwidth at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at most 4 MHz | 3.50605 | 3.40124 | 3.67494 | met on the schematic | model (`drift.bandwidth_max_mhz`) |
+| `phase_margin_drift` | Lowest phase margin at -40 or 125 C with the trim set at the other end, at the corner's process and supply, over the output range | at least 55 deg | 64.21 | 68.1754 | 58.4085 | met on the schematic | model (`drift.phase_margin_deg`) |
+| `lock_drift` | Lock held, with vp and vi inside the range where the pumps' up and down currents agree within 5% and vi inside the window of the vi monitor, along a temperature ramp from -40 to 125 C and back, at the corner's process and supply (1 = held) | at least 1 | 1.0 | 0.0 | 1.0 | missed on the schematic, worst at ss, pending | model (`drift.lock_held`) |
 | `calibration_range` | Targets from 3.90 to 4.10 GHz in 10 MHz steps, at -40, 27 and 125 C at the corner's process and supply, whose calibration ends in cal_fail or locks with vi outside the window of the vi monitor | at most 0 | 0.0 | 0.0 | 0.0 | met on the schematic | model (`drift.calibration_misses`) |
 
 ### Jitter
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `jitter` | Integrated jitter 10 kHz to 62.5 MHz, estimate from .noise and the impulse sensitivity function | at most 1.5 ps | not held | 0.569355 | not held | met on the schematic | extracted layout, estimate (`jitter.rms_ps`) |
-| `jitter_stretch` | Integrated jitter, stretch goal | at most 1.2 ps | not held | 0.569355 | not held | met on the schematic (stretch) | extracted layout, estimate (`jitter.rms_ps`) |
+| `jitter` | Integrated jitter 10 kHz to 62.5 MHz, estimate from .noise and the impulse sensitivity function | at most 1.5 ps | not held | 0.564098 | not held | met on the schematic | extracted layout, estimate (`jitter.rms_ps`) |
+| `jitter_stretch` | Integrated jitter, stretch goal | at most 1.2 ps | not held | 0.564098 | not held | met on the schematic (stretch) | extracted layout, estimate (`jitter.rms_ps`) |
 
 `jitter` and `jitter_stretch` are held at ss, since the specification holds integrated jitter at the slow corner.
 `jitter_stretch` is a stretch goal and gates nothing.
@@ -128,9 +128,9 @@ Samples of `static_phase_error_mismatch`:
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `power` | Power of both rails in lock, transistor loop | at most 36 mW | 14.8205 | not held | not held | met on the schematic | extracted layout (`whole.power_mw`) |
-| `lock_typical` | Settled phase error, whole loop on transistors | at most 40 ps | 22.7192 | not held | not held | met on the schematic | extracted layout (`whole.lock_error_ps`) |
-| `model_agreement_typical` | Model against the whole transistor loop on the phase-step response | at most 20 % | 15.7217 | not held | not held | met on the schematic | model (`whole.model_error_pct`) |
+| `power` | Power of both rails in lock, transistor loop | at most 36 mW | 14.873 | not held | not held | met on the schematic | extracted layout (`whole.power_mw`) |
+| `lock_typical` | Settled phase error, whole loop on transistors | at most 40 ps | 24.74 | not held | not held | met on the schematic | extracted layout (`whole.lock_error_ps`) |
+| `model_agreement_typical` | Model against the whole transistor loop on the phase-step response | at most 20 % | 16.2332 | not held | not held | met on the schematic | model (`whole.model_error_pct`) |
 
 `power` is held at tt, since the specification gives power at the typical corner, both rails together.
 `lock_typical` is held at tt, since the whole loop on transistors is settled at the typical corner alone; every corner has its own rows.
@@ -140,18 +140,18 @@ Samples of `static_phase_error_mismatch`:
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `lock_settling` | Settled phase error, settling run with oscillator and dividers fitted at the corner | at most 40 ps | 12.8471 | 35.2626 | 12.7268 | met on the schematic | schematic (`loop.hybrid_lock_error_ps`) |
+| `lock_settling` | Settled phase error, settling run with oscillator and dividers fitted at the corner | at most 40 ps | 6.98285 | 0.986494 | 4.55864 | met on the schematic | schematic (`loop.hybrid_lock_error_ps`) |
 | `lock_flag` | Lock detector asserted at the end of the settling run | at least 1 | 1.0 | 1.0 | 1.0 | met on the schematic | schematic (`loop.hybrid_lock_flag`) |
 | `lock_ratio` | Oscillator cycles per reference cycle, ten cycles on transistors started in lock | at least 32, at most 32 | 32.0 | 32.0 | 32.0 | met on the schematic | extracted layout (`loop.ten_cycle_ratio`) |
 | `lock_sign` | Correction of the right sign, ten cycles on transistors started with a phase error | at least 1 | 1.0 | 1.0 | 1.0 | met on the schematic | extracted layout (`loop.ten_cycle_sign`) |
-| `model_agreement` | Model against the settling run on the phase-step response, largest difference as a share of the step | at most 20 % | 2.78857 | 4.78846 | 5.37559 | met on the schematic | model (`loop.model_vs_hybrid_pct`) |
+| `model_agreement` | Model against the settling run on the phase-step response, largest difference as a share of the step | at most 20 % | 2.92131 | 1.95902 | 7.63581 | met on the schematic | model (`loop.model_vs_hybrid_pct`) |
 
 ### Calibration logic
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
 | `logic_bench` | Failed checks of the self-checking bench closed around the model | at most 0 | 0.0 | not held | not held | met | RTL (`logic.failures`) |
-| `logic_cases` | Cases run by the logic bench, calibration failure among them | at least 6 | 24.0 | not held | not held | met | RTL (`logic.cases`) |
+| `logic_cases` | Cases run by the logic bench, calibration failure among them | at least 6 | 26.0 | not held | not held | met | RTL (`logic.cases`) |
 | `logic_reset` | Outputs unknown after reset in Icarus | at most 0 | 0.0 | not held | not held | met | RTL (`logic.unknown_outputs`) |
 
 `logic_bench`, `logic_cases` and `logic_reset` are held at tt, since the logic bench is digital and has no process corner.
@@ -160,10 +160,10 @@ Samples of `static_phase_error_mismatch`:
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `slack_setup_slow` | Setup slack of the routed logic, slow corner | at least 0 ns | 0.3912 | not held | not held | met | routed netlist (`flow.setup_slack_slow_ns`) |
-| `slack_hold_slow` | Hold slack of the routed logic, slow corner | at least 0 ns | 0.1376 | not held | not held | met | routed netlist (`flow.hold_slack_slow_ns`) |
-| `slack_setup_fast` | Setup slack of the routed logic, fast corner | at least 0 ns | 1.5317 | not held | not held | met | routed netlist (`flow.setup_slack_fast_ns`) |
-| `slack_hold_fast` | Hold slack of the routed logic, fast corner | at least 0 ns | 0.1447 | not held | not held | met | routed netlist (`flow.hold_slack_fast_ns`) |
+| `slack_setup_slow` | Setup slack of the routed logic, slow corner | at least 0 ns | 0.2677 | not held | not held | met | routed netlist (`flow.setup_slack_slow_ns`) |
+| `slack_hold_slow` | Hold slack of the routed logic, slow corner | at least 0 ns | 0.2502 | not held | not held | met | routed netlist (`flow.hold_slack_slow_ns`) |
+| `slack_setup_fast` | Setup slack of the routed logic, fast corner | at least 0 ns | 1.5661 | not held | not held | met | routed netlist (`flow.setup_slack_fast_ns`) |
+| `slack_hold_fast` | Hold slack of the routed logic, fast corner | at least 0 ns | 0.1424 | not held | not held | met | routed netlist (`flow.hold_slack_fast_ns`) |
 | `route_violations` | Routing violations of the logic after the stock flow | at most 0 | 0.0 | not held | not held | met | routed netlist (`flow.route_violations`) |
 
 `slack_setup_slow`, `slack_hold_slow`, `slack_setup_fast` and `slack_hold_fast` are held at tt, since the flow times its own slow and fast corners with a 5% derate.
@@ -199,13 +199,12 @@ unmet or not yet built.
 | Item | Reason |
 |---|---|
 | `crossing_pfd_skew` | at ss, 1.71 V and -40 C the first-cut pfd's complement skew is 35.8 ps on up and 29.8 ps on dn against its 20 ps target, 15.8 ps short at the worst (benches/pfd.py --corner ss --crossings on 045e6c5, outputs loaded by the present pump's switch gates; 31 to 35 ps with the earlier bench's loads); the resized pfd with an lvt pass gate gave 6.7 ps but stays out, because the loop bench's open-loop pilots lose their operating point with it; a second attempt traced that to the pilots' undefined divider state, and with div, q0 and q1 held low at the operating point the resized cell converged in all 19 pilot decks of the sign-off run of fc8ac80 and ran the loop bench to its end at ff, tt and ss in a copy of the tree, so it waits on that change to the loop bench (note on the pfd's output paths) |
+| `lacus:spec:lock_drift` | at ss the ramp of 4.00 GHz calibrated at 125 C in band 1 drops lock on its way to -40 C, where vi reaches the window monitor's top trip (window_high_margin_v -1.5 mV); the other three ramps at ss and all four at tt and ff hold (sign-off run of 5d49a09 in CI, on eight cores). The ramp stops at the first drop, so the -1.5 mV is vi's overshoot at that moment, not the shortfall; the review's estimate of the shortfall at ss is 6 to 12 MHz, about 40 to 80 mV of vi, because a band's span inside the window, taken in common over -40, 27 and 125 C, is 102 MHz against an 86 MHz band step, the count's error and the search point's own drift (R29 of the plan's design review, section on the ratio bias, the window monitor and the drift bench). Before the search counted at the search level, every ramp at ss held (CI run of b847fec), with 4.03 GHz kept in band 1. No attempt to widen the integral path's span has been made yet |
 | `lacus:spec:static_phase_error_mismatch` | two recorded attempts with a matched pfd. The first-cut pfd, read at vi 0.8, 1.2 and 1.5 V with its own bias, pfd and pump pair at each point: sample 4 gives 43.3 ps at vi 0.8 V against 40 ps and the other nine 8.3 to 39.4 ps, 8.3 ps without mismatch (pump bench at tt with 10 samples, CI run of 85938ce; the same figures in the sign-off run of fc8ac80). The spread is the pfd's, not one vi point's: over 40 seeds at tt the first cut's up and dn pulses differ by 21.3 ps sigma and div-to-dn less ref-to-up by 16.7 ps, 12.0 ps of it from the output paths (benches/pfd.py --mismatch 40). A pfd with fourfold output paths, paired flip-flops and an a21boi reset gave 7.1 to 23.3 ps over the ten samples (CI run of 496e6e6), but with it only 10 of the 18 open-loop pilot decks of the sign-off run of fc8ac80 that ran converge by dynamic gmin stepping, against 19 of 19 with the first cut and 18 with the first cut's lines reordered. The cause is the pilots' undefined divider state, not one change of the pfd: with div, q0 and q1 held low at the operating point the resized cell converged in all 19 and the loop bench ran to its end at ff, tt and ss in a copy of the tree (28 ns pilots at ff and ss), so the resized cell waits on that change to the loop bench (note on the pfd's output paths) |
 | `varactor_device` | the varactors are pfet_01v8_lvt, the low-threshold flavour of the thin-oxide 1.8 V pfet, where the specification names pfet_01v8; three recorded attempts with pfet_01v8 as the proportional varactor, each read at its point of 92% of peak gain against the 0.96 to 1.37 V that the replica can use (trial copies of the schematic core in band 3 on the working tree of 2026-12-24 on fc8ac80; note on the thin-oxide pfet as the varactor): n-well on vdd, 1.49 V at tt and 1.54 V or above at ss, -40 C, 1.71 V; n-well on 0.75 vdd, 1.40 and 1.46 V, with the source and drain junction drawing 12 uA a varactor at vp 1.8 V at ff and 125 C; l = 0.15 um in 0.5 um fingers, 1.00 to 1.36 V at ss and ff on 1.71 V and at tt from -40 to 125 C (13 mV under the ceiling at ss, -40 C), but 1.38 V or above at ff, -40 C on 1.89 V, where the pumps' range has not been measured. The third is not adopted: it needs the varactor rows redrawn, the bands re-centred, the replica and the integral varactors changed and a run on the extracted core |
 | `crossing_pump_cold` | at ss, -40 C, 1.71 V and 0.855 V the pump bench reads no static error: the integral charge of the offset deck's first skew dips by 0.108 fC in one cycle at every vi, over the bench's 0.1 fC settling limit (benches/pump.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 on the working tree of 2026-12-24 on fc8ac80); the same deck with plain trapezoidal steps settles within 0.006 fC and gives 23.4 ps at vi 1.5 V in a run outside the bench (note on the crossings) |
-| `crossing_window_monitor` | at ss, -40 C, 1.71 V and low passives the window monitor's low output toggles seven times between vi 1.062 and 1.075 V and its high output three times at 1.496 V on the filter deck's rising ramp, so the trips read out of order and the model bench stops without figures (benches/model.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low on the working tree of 2026-12-24 on fc8ac80); the oscillator bench's filter deck at the same crossing read clean trips (note on the crossings) |
-| `crossing_window_range` | at ss, -40 C, 1.71 V with low passives the range over the monitor's window is 3.880 to 4.470 GHz with 84.1% overlap, 20 MHz short of 3.90 GHz at the bottom (benches/vco.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low, working tree of 2026-12-24 on fc8ac80); the calibration over the window has not been run there, and the model bench stops on the monitor's trips (crossing_window_monitor) |
 | `jitter_kick_bias` | the jitter bench's kick transient biases the dividers' and buffer's tails from a source at the bias cell's own vbn, read from the cell's operating point at the corner, in place of the bias cell, which made the 1.25 ps trapezoidal steps fail Newton and crawl; with four kicks the time advances agree within 0.4% with the cell and without it (note on the kick deck's pace) |
-| `signoff_cpu` | 211.8 CPU minutes summed over benches, corners and planted faults in the CI run of b847fec on eight cores (188.0 in the benches, 23.8 in the faults), 31.8 over the 180; 228.6 in the sign-off run of 22e2888 (205.7 and 22.9), 48.6 over the 180 that fit CI's 120 minutes on two cores; the new jitter, spur and flow benches add 18.4 of it, and the same benches took 20 to 40% more CPU time than in the run of 85938ce (drift 41.6 against 31.6, loop 53.0 against 41.6, vco 15.4 against 11.4) while up to 13 processes ran on the eight cores, against 2.9 CPU minutes for the model bench at tt run alone (note on the sign-off's CPU time) |
+| `signoff_cpu` | 194.7 CPU minutes summed over benches, corners and planted faults in the CI run of 5d49a09 on eight cores with four benches at a time (172.1 in the benches, 22.6 in the faults), 14.7 over the 180; the user time of the whole .ci/run was 194.6 minutes in 56.3 wall minutes. The CI run of b847fec, with every bench at once, summed 211.8 (188.0 and 23.8). Against the sign-off run of 22e2888 the loop bench fell from 53.0 to 42.9, the drift bench from 41.6 to 35.2 and the vco bench from 15.4 to 11.6, with the vco sweep's windows opened 1 ns after each ramp, the tuning grid's shorter segments and fewer processes at once; the pump bench (27.4 with its ten samples), the loop bench and the whole bench (26.1) are the largest parts left (note on the sign-off's CPU time) |
 
 ## Ports
 
@@ -388,8 +387,9 @@ Dual-path loop filter with Rp and Cp to vcm, Ci to vcm, vcm from an lvt pfet fol
 | vp | inout | proportional node, Rp and Cp to vcm |
 | vi | inout | integral node, Ci to vcm |
 | vcm | out | common mode from the varactor replica, to the window monitor |
+| vpre | in | preset level for vi, the monitor's search level |
 | ct | in | coil tap level, divided to 0.88 for the replica's gate |
-| preset_i | in | high connects vi to vcm |
+| preset_i | in | high connects vi to vpre |
 | vdd | supply | 1.8 V supply |
 | vss | ground | ground |
 
@@ -408,15 +408,17 @@ Constant-gm bias on an n-diffusion and isolated p-well resistor pair with start-
 
 #### viwin (`cells/viwin.spice`)
 
-Window monitor of vi: two comparators with hysteresis, thresholds from an xhigh_po string from vdd through vcm to vss.
+Window monitor of vi: two comparators with hysteresis, thresholds from an xhigh_po string from vdd through vcm to vss, and the search level from a tap of the same string through a unity-gain buffer.
 
 | Port | Direction | Function |
 |---|---|---|
 | vi | in | integral control voltage |
 | vi_low | out | high while vi is below the window's bottom, at 0.80 vcm |
 | vi_high | out | high while vi is above the window's top, at vcm + 0.5 (vdd - vcm) |
+| vpre | out | search level for the vi preset, vcm + (vdd - vcm)/8 from the threshold string through a unity-gain buffer, held at vcm while en is low |
 | vcm | in | common mode of the filter, the middle of the threshold string |
 | vbn | in | tail bias from the bias cell |
+| en | in | bias_en; while it is low both outputs are held low and vpre is tied to vcm |
 | vdd | supply | 1.8 V supply, top of the threshold string |
 | vss | ground | ground |
 
