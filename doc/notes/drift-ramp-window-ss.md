@@ -71,3 +71,14 @@ span. Band 2's span inside the window at ss is still 102 MHz, so a target that t
 band 2 near its lower boundary still runs out of window as before. The row left the pending list
 because nothing fails under it, and the printed shortfall of each band's worst target is not yet a
 figure of the bench.
+
+## The ramp at ss with the search level
+
+Once the band search counted at the search level, vcm + (vdd - vcm)/8, the kept bands moved. In the
+CI run of 5d49a09 the ramp of 4.00 GHz calibrated at 125 C at ss kept band 1 and dropped lock on its
+way to -40 C with vi at the window's top trip (window_high_margin_v -1.5 mV at the drop), while the
+other three ramps at ss and all four at tt and ff held. The cause is the one above: a band's span
+inside the window, taken in common over the three temperatures, is narrower than a band step plus
+the count's error and the search point's own drift. The ramp stops at the first drop, so the printed
+margin is not the shortfall. The fix is a wider integral span, not a different search point, and
+lock_drift stands in `signoff/pending` until it is made.
