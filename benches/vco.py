@@ -36,6 +36,17 @@ WINDOW_TIME = 2.5e-9
 # Instances whose transistors count for stress, with the cell each one is
 STRESSED = {"xvco.xcore": "vco_core", "xdiv": "cml_div2", "xbuf": "outbuf"}
 
+# Stress case of one band: vi ramped over its whole range with vp at vcm, then vp either side of
+# vcm with vi at each rail, run at the deck's time step and then at halved steps until the peak
+# moves by less than STRESS_STILL
+STRESS_VI = (0.3, 0.03)  # vi from 0.3 V up to 0.03 V below vdd, volts
+STRESS_VP = 0.85  # vp this far either side of vcm or up to a rail, volts
+STRESS_SWEEP = 20e-9  # vi ramp, about 80 mV a nanosecond against a tank that settles in about 1 ns
+STRESS_HOLD = 2e-9
+STRESS_STEP = 4.444e-12  # the deck's own step
+STRESS_RUNS = 5  # at most four halvings
+STRESS_STILL = 0.1e-3
+
 
 def logical_lines(text):
     """Netlist lines without comments, with '+' continuations joined."""
@@ -292,6 +303,44 @@ def measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm, window):
     return rows, stress, power, float(np.mean(tap[time >= START / 2]))
 
 
+def stress_rows(vdd, vcm):
+    """(time, vp, vi) corners of the stress case, and its stop time; vp stops at a rail."""
+    low, high = STRESS_VI[0], vdd - STRESS_VI[1]
+    below, above = max(0.0, vcm - STRESS_VP), min(vdd, vcm + STRESS_VP)
+    corners_vp = [(below, 0.0), (above, 0.0), (above, vdd), (below, vdd)]
+    rows = [(0.0, vcm, vcm), (START, vcm, vcm), (START + RAMP, vcm, low)]
+    time = START + RAMP + STRESS_HOLD
+    rows += [(time, vcm, low), (time + STRESS_SWEEP, vcm, high)]
+    time += STRESS_SWEEP + STRESS_HOLD
+    rows.append((time, vcm, high))
+    for vp, vi in corners_vp:
+        rows += [(time + RAMP, vp, vi), (time + RAMP + WINDOW_TIME, vp, vi)]
+        time += RAMP + WINDOW_TIME
+    return rows + [(time + RAMP, *rows[-1][1:])], time
+
+
+def stress_case(band, run_dir, deck, pairs, vdd, vcm):
+    """[(step, peak, pair name)] of the stress case in one band, the step halved until the peak stands still."""
+    rows, stop = stress_rows(vdd, vcm)
+    write_controls(run_dir, rows)
+    found = []
+    step = STRESS_STEP
+    for _ in range(STRESS_RUNS):
+        log, _ = spice.run(with_params(deck, **band_params(band, stop), tstep=step), run_dir,
+                           f"stress_band{band}_step{step * 1e12:.4g}ps")
+        values = parse_log(log, len(pairs))
+        stress = {pair: max(abs(values[f"hi{number}"]), abs(values[f"lo{number}"]))
+                  for number, pair in enumerate(pairs)}
+        pair = max(stress, key=stress.get)
+        found.append((step, stress[pair], f"{pairs[pair]} {pair[0]}-{pair[1]}"))
+        print(f"step {step * 1e12:.4g} ps: peak {stress[pair]:.4f} V on {found[-1][2]}", flush=True)
+        if len(found) > 1 and abs(found[-1][1] - found[-2][1]) < STRESS_STILL:
+            return found
+        step /= 2
+    raise vco_measure.MeasurementError(
+        f"stress peak still moves by {abs(found[-1][1] - found[-2][1]) * 1e3:.2f} mV after {STRESS_RUNS} steps")
+
+
 def stage(run_dir, header, cells):
     """Copy the corner header, the leaf cells and the oscillator parent beside the deck."""
     run_dir = pathlib.Path(run_dir)
@@ -306,6 +355,8 @@ def main(argv=None):
     parser.add_argument("--bands", type=int, default=BANDS)
     bench.crossing_options(parser)
     parser.add_argument("--cells", type=pathlib.Path, help="folder of cell netlists in place of cells/")
+    parser.add_argument("--stress", type=int, metavar="BAND",
+                        help="only the stress case in this band, at halved time steps until its peak stands still")
     args = parser.parse_args(argv)
     corner = args.corner
     if args.cells:
@@ -318,7 +369,9 @@ def main(argv=None):
     # stage the deck's includes
     overrides = bench.overrides_of(args)
     label = bench.run_label(corner, overrides)
-    run_dir = spice.run_folder(f"vco/{label}")
+    if args.stress is not None and not 0 <= args.stress < BANDS:
+        parser.error(f"--stress takes a band from 0 to {BANDS - 1}")
+    run_dir = spice.run_folder(f"vco/{label}" + ("" if args.stress is None else f"_stress{args.stress}"))
     header = spice.header(run_dir, corner, **overrides)
     cells = netlist.bench_netlist(CELLS, run_dir)
     stage(run_dir, header, cells)
@@ -338,6 +391,15 @@ def main(argv=None):
     print(f"vcm {vcm:.4f} V and window {window[0]:.4f} to {window[1]:.4f} V from the filter and monitor "
           f"on a tap level of {tap:.4f} V in band {BANDS // 2}", flush=True)
     (run_dir / "probes.spice").write_text(probes_text(pairs))
+    if args.stress is not None:
+        found = stress_case(args.stress, run_dir, deck, pairs, vdd, vcm)
+        step, peak, where = found[-1]
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"worst stress in band {args.stress}: {where}, {peak:.4f} V at a {step * 1e12:.4g} ps step")
+        bench.report({"vpeak_v": peak, "step_ps": step * 1e12,
+                      "step_change_mv": abs(found[-1][1] - found[-2][1]) * 1e3, "vcm_v": vcm,
+                      "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60})
+        return 0
     table, stress, powers, taps = [], {}, [], []
     for band in range(args.bands):
         rows, band_stress, power, band_tap = measure_band(band, run_dir, deck, pairs, vdd, vosc, vcm, window)

@@ -3,9 +3,10 @@
 .include cells.spice
 .include vco.spice
 
-* band bits and run length
-.param bit0=0 bit1=0 bit2=1 stop=8n
+* band bits, run length and time step
+.param bit0=0 bit1=0 bit2=1 stop=8n tstep=4.444p
 .csparam stop={stop}
+.csparam tstep={tstep}
 
 * supplies and band bits
 Vdd vdd 0 {vdd}
@@ -51,11 +52,11 @@ Acontrols %v([vp vi]) controls
 * resistors at ff, so the operating point starts with gmin stepping.
 .option method=trap noopiter
 
-* about 50 steps a cycle at 4.5 GHz
+* about 50 steps a cycle at 4.5 GHz; the stress case halves the step until its peak stands still
 * An A device lowers trtol from 7 to 1 for the whole circuit, and xtrtol keeps the default.
 .control
 set xtrtol=7
-tran 4.444p $&stop 0 4.444p
+tran $&tstep $&stop 0 $&tstep
 wrdata wave.dat v(tp)-v(tn) v(ct)
 meas tran power avg i(Vosc) from=5.5n to=8n
 print power

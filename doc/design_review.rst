@@ -487,3 +487,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - ``test_trips`` (a record with a glitch at the trip, swapped legs, a missing crossing);
        ``drift`` bench at both edge points outside CI (note on the drift bench at the window's
        edges); ``model`` bench at ss, -40 C, 1.71 V with low passives.
+   * - 48
+     - ff, 1.89 V, 125 C: bit-0 switch 1.9488 V gate to plate, limit 1.95 V.
+     - low
+     - Bank fingers 10 um: series 30 um, shunts 20 um a unit; 1.9225 V.
+     - ``vco`` bench ``--stress 1``, crossings record.

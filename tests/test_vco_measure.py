@@ -269,7 +269,8 @@ def test_deck_reads_its_controls_and_probes():
     assert text.startswith("* ")
     for line in ("Vdd vdd 0 {vdd}", "Vosc vosc 0 {vosc}", "Vb2 b2 0 {bit2*vdd}", ".include probes.spice",
                  "Xvco tp tn ct vp vi b0 b1 b2 vosc vdd 0 vco", "Xdiv2 qp qn q2p q2n vbn vdd 0 cml_div2",
-                 'file="controls.txt"', "method=trap", "set xtrtol=7", "tran 4.444p $&stop 0 4.444p"):
+                 'file="controls.txt"', "method=trap", "set xtrtol=7", "tran $&tstep $&stop 0 $&tstep",
+                 "stop=8n tstep=4.444p"):
         assert line in text
 
 
@@ -353,6 +354,46 @@ def test_window_fails_when_a_trip_is_missing(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "read_table", lambda path: rows)
     with pytest.raises(bench.vco_measure.MeasurementError):
         bench.filter_window(tmp_path, bench.DECK.read_text(), "header.spice", "cells.spice", 1.8)
+
+
+def test_stress_rows_sweep_vi_then_vp_to_the_rails():
+    print("stress case: vi from 0.3 V to vdd - 0.03 V at vcm, then vp 0.85 V either side, stopped at a rail")
+    bench = load_bench()
+    rows, stop = bench.stress_rows(1.89, 1.15)
+    times = [row[0] for row in rows]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert rows[-1][0] > stop
+    ramp = [row for row in rows if row[0] > bench.START and row[1] == pytest.approx(1.15)]
+    assert min(row[2] for row in ramp) == pytest.approx(0.3)
+    assert max(row[2] for row in ramp) == pytest.approx(1.86)
+    held = {(round(vp, 3), round(vi, 3)) for _, vp, vi in rows if vp != pytest.approx(1.15)}
+    assert held == {(0.3, 0.0), (1.89, 0.0), (1.89, 1.89), (0.3, 1.89)}
+
+
+def test_stress_case_halves_the_step_until_the_peak_stands_still(monkeypatch, tmp_path):
+    print("stress case: 1.9400, 1.9420, 1.94205 V at halved steps stops at the third")
+    bench = load_bench()
+    peaks = iter([1.9400, 1.9420, 1.94205])
+    steps = []
+
+    def run(deck, run_dir, name):
+        steps.append(float(deck.split("tstep=")[1].split()[0]))
+        return f"power = -4e-3\nhi0 = {next(peaks)}\nlo0 = -0.05\n", ""
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    found = bench.stress_case(1, tmp_path, bench.DECK.read_text(), {("b0", "x0p"): "XM7"}, 1.89, 0.95)
+    assert [step for step, _, _ in found] == pytest.approx([4.444e-12, 2.222e-12, 1.111e-12])
+    assert steps == pytest.approx([4.444e-12, 2.222e-12, 1.111e-12])
+    assert found[-1][1] == pytest.approx(1.94205) and "XM7 b0-x0p" in found[-1][2]
+
+
+def test_stress_case_fails_when_the_peak_keeps_moving(monkeypatch, tmp_path):
+    print("stress case whose peak moves by 1 mV at every step fails after five steps")
+    bench = load_bench()
+    peaks = iter([1.940 + 0.001 * index for index in range(10)])
+    monkeypatch.setattr(bench.spice, "run", lambda deck, run_dir, name: (f"power = -4e-3\nhi0 = {next(peaks)}\nlo0 = 0\n", ""))
+    with pytest.raises(bench.vco_measure.MeasurementError):
+        bench.stress_case(1, tmp_path, bench.DECK.read_text(), {("b0", "x0p"): "XM7"}, 1.89, 0.95)
 
 
 def test_band_run_fails_on_a_missing_probe():

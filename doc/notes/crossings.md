@@ -57,6 +57,37 @@ the present cell (pending row crossing_pfd_skew), and crossings C and D are the 
 the pfd, which holds no kit resistor or capacitor. The clock gate holds none either, so its C and D
 are the corners of the sign-off.
 
+## Oscillator stress case at the fast corner, kept as a row
+
+The thin-oxide row is read at the fast corner with the 0.945 V tap, and ff at 125 C with high
+passives had not been run. The oscillator bench keeps that case as a row of its own:
+`benches/vco.py --corner ff --temp T --passives P --stress B` runs band B alone, vi ramped from
+0.3 V to vdd - 0.03 V at vp = vcm, then vp 0.85 V below and above vcm (stopped at a rail) with vi
+at 0 V and at vdd, at the deck's 4.444 ps step and then at halved steps until the peak moves by
+less than 0.1 mV, five steps at most. It prints the peak and the terminal pair at each step. The
+rows below were run on the working tree of 2026-12-25 on 8a3c87e, first with the core as drawn
+there and then with the bank switches widened (note on the band switch gate to plate at ff and
+125 C). The rows with the full sweep are `benches/vco.py` with the same crossing options and no
+`--stress`.
+
+| Core | Case | Figures | Result | CPU minutes |
+|---|---|---|---|---|
+| as drawn on 8a3c87e | `--corner ff --temp 125 --passives high --stress 1` | 1.9488 V at 1.111 ps, bit-0 switch, b0 to its plate | pass, 1.2 mV inside 1.95 V, too thin | 3.8 |
+| as drawn on 8a3c87e | `--corner ff --temp 125 --passives low --stress 1` | 1.9479 V at 2.222 ps, the same device | pass, 2.1 mV inside | 2.3 |
+| as drawn on 8a3c87e | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9448 and 1.9369 V, bit-1 and bit-2 switches | pass | |
+| switches widened | `--corner ff --temp 125 --passives high --stress 1` | 1.9225 V at 2.222 ps, bit-0 switch | pass | |
+| switches widened | `--corner ff --temp 125 --passives low --stress 1` | 1.9213 V at 2.222 ps, bit-0 switch | pass | |
+| switches widened | `--corner ff --temp -40 --passives high --stress 1` | 1.9219 V at 0.278 ps, a proportional varactor's gate to its n-well | pass | |
+| switches widened | `--corner ff --temp -40 --passives low --stress 1` | 1.9373 V at 0.278 ps, the same pair | pass | |
+| switches widened | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9204 and 1.9165 V, bit-1 and bit-2 shunts | pass | |
+| switches widened | `--corner ff --temp 125` (B'), full sweep | range 3.775 to 4.359 GHz, overlap 179.0%, peak 1.921 V | pass | |
+| switches widened | `--corner ff --temp 125 --passives high`, full sweep | range 3.483 to 4.121 GHz, overlap 117.7%, peak 1.922 V | pass, 21 MHz above 4.10 GHz | |
+| switches widened | `--corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low` (A'), full sweep | range 3.874 to 4.406 GHz, overlap 102.4%, peak 1.729 V | pass, 26 MHz below 3.90 GHz | |
+
+CPU minutes are given only for the two runs that had the machine's cores to themselves; the others
+shared them with more runs than cores. The B' row of the results table above and the paragraph on
+B' below are of the core before its switches were widened.
+
 ## Misses
 
 **Divider at C.** The second CML stage stopped regenerating. The latch loads were lengthened, and
@@ -85,8 +116,8 @@ skew at the cold crossing).
 
 ## Margins that moved
 
-At B' the oscillator's bank switch sees 1.948 V, the closest of any run to 1.95 V, against 1.924 V
-at the ff corner. At C the pumps run at 80 uA from a bias core on low resistors, so the forced
+At B' the oscillator's bank switch saw 1.948 V, the closest of any run to 1.95 V, against 1.924 V
+at the ff corner, before the switches were widened (stress case above). At C the pumps run at 80 uA from a bias core on low resistors, so the forced
 points of the gain count sit only 28 mV inside the range where the pumps' currents agree, against
 at least 0.17 V at the corners, and the top trim codes compress (code 15 gives 107 uA against 125 uA
 on the geometric line). The model at C picks code 11 and meets its rows. Ii moves by 17.8% over
