@@ -135,10 +135,16 @@ def check_layout(cell, path):
         for polygon in each.polygons:
             key = (polygon.layer, polygon.datatype)
             areas[key] = areas.get(key, 0.0) + polygon.area()
-        return len(each.polygons), {key: round(value, 3) for key, value in areas.items()}
+        return len(each.polygons), areas
 
-    extents = [tuple(round(value, 3) for value in bounds(each.polygons)) for each in (stored, cell)]
-    if summary(stored) != summary(cell) or extents[0] != extents[1]:
+    # Areas and extents agree within 1e-6 um2 and um, since the GDS stores coordinates on its 1 nm
+    # grid and sums of rounded areas can straddle a rounding boundary.
+    (count_stored, areas_stored), (count_drawn, areas_drawn) = summary(stored), summary(cell)
+    extents = [bounds(each.polygons) for each in (stored, cell)]
+    same = (count_stored == count_drawn and areas_stored.keys() == areas_drawn.keys()
+            and all(abs(areas_stored[key] - areas_drawn[key]) <= 1e-6 for key in areas_drawn)
+            and all(abs(first - second) <= 1e-6 for first, second in zip(*extents)))
+    if not same:
         raise PlotError(f"{path} differs from what {SCRIPT.name} draws now; run make layout")
 
 

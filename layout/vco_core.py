@@ -33,7 +33,7 @@ PMOS_LENGTH = 0.35
 STRAP_GAP = 0.30
 STRAP = 0.33
 BUS = 0.60
-MIM_UNIT = 5.95
+MIM_UNIT = 6.17
 PLATE_MARGIN = 0.20
 PLATE_SPACE = 1.30
 # columns of the bank's resistors, plate edges and tank spines, each side of the axis
@@ -420,7 +420,7 @@ def build():
 
     # fixed tank capacitors, bridged to the ground trunk
     fixed_base = bits[2]["p"][3] + PLATE_SPACE
-    fixed_size = 16.7
+    fixed_size = 16.0
     plate = fixed_size + 2 * PLATE_MARGIN
     for sign in (-1, 1):
         left = -PLATE_INNER - plate if sign < 0 else PLATE_INNER

@@ -45,42 +45,45 @@ rows short: every bank finger is now 10 um wide, with three series fingers a uni
 two shunt fingers a unit on each plate (20 um). Bit 2's row is 28 fingers long, shorter than
 before, and each bit's row is 5 um taller.
 
-## Fix and results
+Drawn that way with the bank's capacitors unchanged, the core read 1.9225 V (high passives) and
+1.9213 V (low) at 125 C, but the off switches' drain junctions added 42 fF a side to band 0 and
+5 fF to band 7 at ss (core bench), so the top of the range fell by 64 MHz at ss and every band
+between moved down with it. The model bench then put 4.00 GHz at ss 8 MHz above band 1 at the
+search's count point, so the search ended in band 0 and the one-band step path took 10.25 us
+against the 10 us limit (sign-off run of 22c2124 on a clean clone, stopped after the model and
+drift benches). Scaling that corner's tuning tables by -1 to +1.5% in a scratch run of the model
+gave a worst lock time between 9.29 and 10.25 us, so the row depends on where the targets fall
+against the bands, and the bands were put back where they were.
 
-The schematic and the layout script carry the new sizes, and the drawn core passes DRC and LVS
-and catches its planted missing via (`signoff run signoff/vco_core.toml`, SIGNOFF PASS). The runs
-below are on the redrawn and re-extracted core (working tree of 2026-12-25 on 8a3c87e):
+## Fix
 
-| Conditions | Stress case, band 1 | Device |
+The switches keep the sizes above. Each unit capacitor grows from 5.95 to 6.17 um a side, 5.5 fF
+more at typical (the kit's 2.0 fF/um2 and 0.19 fF/um), which the on switch puts in the tank, and
+the fixed capacitors shrink from 16.7 to 16.0 um a side, 46 fF less. With the off unit's larger junction capacitance, band 0 and band 7, and
+the bands between them, land where they were before the switches were widened. The drawn core
+passes DRC and LVS and catches its planted missing via (`signoff run signoff/vco_core.toml`,
+SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 with these sizes.
+
+| Conditions | Stress case | Device |
 |---|---|---|
-| ff, 125 C, high passives | 1.9225 V at 2.222 ps | bit-0 series switch, b0 to its plate |
-| ff, 125 C, low passives | 1.9213 V at 2.222 ps | the same |
-| ff, -40 C, high passives | 1.9219 V at 0.278 ps | a proportional varactor's gate to its n-well |
-| ff, -40 C, low passives | 1.9373 V at 0.278 ps | the same |
-| ff, 125 C, high passives, band 2 | 1.9204 V at 2.222 ps | bit-1 shunt, b1 to its plate |
-| ff, 125 C, high passives, band 4 | 1.9165 V at 2.222 ps | bit-2 shunt, b2 to its plate |
+| ff, 125 C, high passives, band 1 | 1.9264 V at 2.222 ps | bit-0 series switch, b0 to its plate |
+| ff, 125 C, low passives, band 1 | 1.9250 V at 2.222 ps | the same |
+| ff, 125 C, high passives, band 2 | 1.9237 V at 2.222 ps | bit-1 shunt, b1 to its plate |
+| ff, 125 C, high passives, band 4 | 1.9189 V at 2.222 ps | bit-2 shunt, b2 to its plate |
+| ff, -40 C, high passives, band 1 | STRESS_M40_HIGH | a proportional varactor's gate to its n-well |
+| ff, -40 C, low passives, band 1 | STRESS_M40_LOW | the same |
 
-The off switches' drain junctions add to the bank's smallest capacitance, so the top of the range
-fell and the band step shrank. The after column is from `benches/vco.py --corner C` at each corner
-on that tree, and its core bench margins from the `signoff run signoff/vco_core.toml` above:
-
-| Row, `benches/vco.py` | Before (CI run of 5d49a09) | After |
+| Row | Before (CI run of 5d49a09) | After |
 |---|---|---|
-| Range at tt | 3.680 to 4.323 GHz | 3.675 to 4.260 GHz |
-| Range at ss | 3.540 to 4.211 GHz | 3.535 to 4.147 GHz |
-| Range at ff | 3.808 to 4.413 GHz | 3.802 to 4.354 GHz |
-| Band overlap, tt, ss, ff | 91.6, 91.9, 104.4% | 107.8, 106.1, 122.0% |
-| Band step, tt, ss, ff | | 63.6, 66.3, 58.8 MHz |
-| Peak at the sign-off corners, tt, ss, ff | 1.841, 1.752, 1.924 V | 1.824, 1.736, 1.908 V |
-| Core bench range margin, tt, ss, ff | 230.8, 145.7, 82.7 MHz | 196.4, 79.2, 88.7 MHz |
+| Range at tt, `benches/vco.py` | 3.680 to 4.323 GHz | 3.684 to 4.331 GHz |
+| Range at ss | 3.540 to 4.211 GHz | 3.544 to 4.220 GHz |
+| Range at ff | 3.808 to 4.413 GHz | 3.812 to 4.421 GHz |
+| Band overlap, tt, ss, ff | 91.6, 91.9, 104.4% | 88.8, 87.9, 101.2% |
+| Peak at the sign-off corners, tt, ss, ff | 1.841, 1.752, 1.924 V | 1.827, 1.740, 1.910 V |
+| Core bench range margin, tt, ss, ff | 230.8, 145.7, 82.7 MHz | 226.4, 155.0, 79.2 MHz |
+| Lock time, `benches/model.py`, tt, ss, ff | 9.42, 9.62, 9.06 us | 9.07, 9.67, 9.13 us |
+| Range at ss, -40 C, 1.71 V, low passives (crossing A') | 3.880 to 4.470 GHz | APRIME |
 
-The fixed capacitors were not re-centred. The top of the range keeps 47 MHz above 4.10 GHz at ss,
-and 21 MHz at ff, 125 C with high passives (3.483 to 4.121 GHz), while the slow and cold crossing
-with low passives keeps only 26 MHz below 3.90 GHz at its bottom (3.874 to 4.406 GHz), so a shift
-up would trade one thin margin for another. Band 7 still starts at ss in the core bench.
-
-The smaller band step also widens each band's span inside the monitor's window against the step.
-The drift bench at ss (`benches/drift.py --corner ss --jobs 2`) now holds lock on all four ramps,
-with 32.9 mV to the top trip and 91.1 mV to the bottom one, where the same bench on the core as
-drawn before dropped lock at the top trip (-1.5 mV); bandwidth 2.45 to 3.38 MHz and phase margin
-68.4 deg after the drift, and no calibration misses.
+The model bench's bandwidth after trim is 2.99 to 3.12, 2.95 to 3.20 and 2.97 to 3.06 MHz and
+its phase margin 66.8, 69.9 and 62.9 deg at tt, ss and ff. Band 7 still starts at ss in the core
+bench. DRIFT
