@@ -59,10 +59,12 @@ against the bands, and the bands were put back where they were.
 
 The switches keep the sizes above. Each unit capacitor grows from 5.95 to 6.17 um a side, 5.5 fF
 more at typical (the kit's 2.0 fF/um2 and 0.19 fF/um), which the on switch puts in the tank, and
-the fixed capacitors shrink from 16.7 to 16.0 um a side, 46 fF less. With the off unit's larger junction capacitance, band 0 and band 7, and
-the bands between them, land where they were before the switches were widened. The drawn core
+the fixed capacitors shrink from 16.7 to 16.0 um a side, 46 fF less. With the off unit's larger
+junction capacitance, band 0 and band 7, and the bands between them, land where they were before
+the switches were widened. The drawn core
 passes DRC and LVS and catches its planted missing via (`signoff run signoff/vco_core.toml`,
-SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 with these sizes.
+SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 with these sizes,
+the core of b300bc8.
 
 | Conditions | Stress case | Device |
 |---|---|---|
@@ -70,8 +72,8 @@ SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 w
 | ff, 125 C, low passives, band 1 | 1.9250 V at 2.222 ps | the same |
 | ff, 125 C, high passives, band 2 | 1.9237 V at 2.222 ps | bit-1 shunt, b1 to its plate |
 | ff, 125 C, high passives, band 4 | 1.9189 V at 2.222 ps | bit-2 shunt, b2 to its plate |
-| ff, -40 C, high passives, band 1 | STRESS_M40_HIGH | a proportional varactor's gate to its n-well |
-| ff, -40 C, low passives, band 1 | STRESS_M40_LOW | the same |
+| ff, -40 C, high passives, band 1 | 1.9261 V at 0.556 ps | tank node tp to the varactors' n-well on vdd |
+| ff, -40 C, low passives, band 1 | 1.9433 V at 0.556 ps | the same |
 
 | Row | Before (CI run of 5d49a09) | After |
 |---|---|---|
@@ -82,8 +84,16 @@ SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 w
 | Peak at the sign-off corners, tt, ss, ff | 1.841, 1.752, 1.924 V | 1.827, 1.740, 1.910 V |
 | Core bench range margin, tt, ss, ff | 230.8, 145.7, 82.7 MHz | 226.4, 155.0, 79.2 MHz |
 | Lock time, `benches/model.py`, tt, ss, ff | 9.42, 9.62, 9.06 us | 9.07, 9.67, 9.13 us |
-| Range at ss, -40 C, 1.71 V, low passives (crossing A') | 3.880 to 4.470 GHz | APRIME |
+| Range at ss, -40 C, 1.71 V, low passives (crossing A') | 3.880 to 4.470 GHz | 3.885 to 4.474 GHz |
 
 The model bench's bandwidth after trim is 2.99 to 3.12, 2.95 to 3.20 and 2.97 to 3.06 MHz and
 its phase margin 66.8, 69.9 and 62.9 deg at tt, ss and ff. Band 7 still starts at ss in the core
-bench. DRIFT
+bench. The slow and cold crossing with low passives keeps 15 MHz below 3.90 GHz (crossings
+record).
+
+With the bands back where they were, the drift bench at ss (`benches/drift.py --corner ss --jobs
+2`) again drops the ramp of 4.00 GHz calibrated at 125 C in band 1 at the window's top trip (-4.2 mV
+at the drop, which is vi's overshoot when the ramp stops, not the shortfall), and lock_drift stays
+on the pending list. Its bandwidth after the drift is 2.40 to 3.43 MHz, its phase margin 68.2 deg,
+and no calibration target misses. With the capacitors as they were, the 66 MHz band step at ss had
+let all four ramps hold, with 32.9 mV to the top trip.
