@@ -18,43 +18,43 @@ XM6 vi tn vi vdd sky130_fd_pr__pfet_01v8_lvt w=102.96 l=0.35 nf=24 ad=15.557 as=
 * band bit 0
 * An off switch leaves its plates at the tank DC level through the resistors, so that they
 * swing between the rails instead of forward-biasing the drain junctions.
-XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ 81 fF unit at typical, 6.17 um rather than 5.95 um so that the wider switches' off capacitance leaves every band where it was; a band step of 67 to 75 MHz on the extracted core
-XC2 tn x0n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ pair of XC1
-XM7 x0p b0 x0n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three 10 um fingers for the unit; the differential current through it and the shunts sets the plate's ripple at f, 32 mV at 25 um
-XM8 x0p b0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ grounds the plate when on; at 10 um the 2f common-mode ripple (30 mV) and the ripple at f took the plate 59 mV below ground and the gate on vdd to 1.949 V above it at ff and 125 C, and with XM7 at 30 um and the 81 fF unit the peak is 1.926 V
-XM9 x0n b0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ pair of XM8
+XC1 tp x0p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ 74 fF unit, a band step of 66 to 74 MHz on the extracted core
+XC2 tn x0n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ pair of XC1
+XM7 x0p b0 x0n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ branch Q about 30 with the unit
+XM8 x0p b0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ grounds the plate when on, wide enough that the 2f common-mode ripple leaves its drain no more than 35 mV below ground
+XM9 x0n b0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ pair of XM8
 XR1 x0p tp vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ 29 kohm, about 1% of the tank conductance when on
 XR2 x0n tn vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ pair of XR1
 
 * band bit 1
-XC3 tp x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC4 tp x1p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC5 tn x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC6 tn x1n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XM10 x1p b1 x1n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03 $ twice XM7
-XM11 x1p b1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ twice XM8
-XM12 x1n b1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ pair of XM11
+XC3 tp x1p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC4 tp x1p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC5 tn x1n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC6 tn x1n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XM10 x1p b1 x1n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19 $ twice XM7
+XM11 x1p b1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ twice XM8
+XM12 x1n b1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ pair of XM11
 XR3 x1p tp vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 XR4 x1n tn vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 
 * band bit 2
-XC7 tp x2p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC8 tp x2p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC9 tp x2p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC10 tp x2p sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC11 tn x2n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC12 tn x2n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC13 tn x2n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XC14 tn x2n sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 $ unit
-XM13 x2p b2 x2n vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77 $ four times XM7
-XM14 x2p b2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ four times XM8
-XM15 x2n b2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ pair of XM14
+XC7 tp x2p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC8 tp x2p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC9 tp x2p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC10 tp x2p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC11 tn x2n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC12 tn x2n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC13 tn x2n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XC14 tn x2n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 $ unit
+XM13 x2p b2 x2n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=15.225 as=15.225 pd=111.09 ps=111.09 $ four times XM7
+XM14 x2p b2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ four times XM8
+XM15 x2n b2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ pair of XM14
 XR5 x2p tp vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 XR6 x2n tn vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as XR1
 
 * fixed tank capacitance
-XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0 $ 0.52 pF, with the 81 fF units re-centres the extracted core's range to 155 MHz above 4.10 GHz at ss and 79 MHz below 3.90 GHz at ff
-XC16 tn vss sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0 $ pair of XC15
+XC15 tp vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ 0.57 pF, re-centres the extracted core's range to 145 MHz above 4.10 GHz at ss and 83 MHz below 3.90 GHz at ff
+XC16 tn vss sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7 $ pair of XC15
 
 * tap feed
 * The pair's DC current through the feed lowers the tank DC level, and most at the fast corner

@@ -490,5 +490,5 @@ the entry says so and the item stands in ``signoff/pending``.
    * - 48
      - ff, 1.89 V, 125 C: bit-0 switch 1.9488 V gate to plate, limit 1.95 V.
      - low
-     - Bank fingers 10 um: series 30, shunts 20 um a unit; units re-balanced; 1.9264 V.
-     - ``vco`` bench ``--stress 1``, crossings record.
+     - None adopted: two attempts (note), the second waits on the loop bench's pilots.
+     - ``vco`` bench ``--stress 1``; pending list.

@@ -21,19 +21,13 @@ PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 # pair and bank switches
 NMOS_PITCH = 0.48
 NMOS_LENGTH = 0.15
-# bank switch fingers: 10 um wide, three series fingers a unit between the plates and two shunt
-# fingers a unit from each plate to ground, as the bank's schematic sizes them
-SWITCH_FINGER = 10.0
-SERIES_FINGERS = 3
-# bank rows from one bit to the next: the row, its buses below and its plate buses above
-BIT_PITCH = SWITCH_FINGER + 7.0
 # varactors
 PMOS_PITCH = 0.64
 PMOS_LENGTH = 0.35
 STRAP_GAP = 0.30
 STRAP = 0.33
 BUS = 0.60
-MIM_UNIT = 6.17
+MIM_UNIT = 5.95
 PLATE_MARGIN = 0.20
 PLATE_SPACE = 1.30
 # columns of the bank's resistors, plate edges and tank spines, each side of the axis
@@ -315,7 +309,7 @@ def switch_nets(units):
         start, other = ("p", "n") if turn % 2 == 0 else ("n", "p")
         runs.append([start if index % 2 == 0 else "vss" for index in range(shunt + 1)])
         if units > 1 or turn == 0:
-            runs.append([start if index % 2 == 0 else other for index in range(SERIES_FINGERS + 1)])
+            runs.append([start if index % 2 == 0 else other for index in range(6)])
     sequence = runs[0]
     for run in runs[1:]:
         sequence = sequence + run[1:]
@@ -327,7 +321,7 @@ def draw_bit(core, y0, units):
     nets = switch_nets(units)
     fingers = len(nets) - 1
     x0 = -(fingers * NMOS_PITCH + NMOS_PITCH - NMOS_LENGTH) / 2
-    row = core.finger_row(x0, y0, SWITCH_FINGER, NMOS_LENGTH, NMOS_PITCH, nets, [(0, fingers - 1, "bottom")])
+    row = core.finger_row(x0, y0, 5.0, NMOS_LENGTH, NMOS_PITCH, nets, [(0, fingers - 1, "bottom")])
     strap = row["straps"][0]
 
     # substrate tap and ground bus below the gate bus
@@ -340,8 +334,7 @@ def draw_bit(core, y0, units):
         core.via1(centre, sum(ground_bus) / 2)
 
     # plate buses above the switches
-    plate_bus = {"p": (y0 + SWITCH_FINGER + 0.5, y0 + SWITCH_FINGER + 0.5 + BUS),
-                 "n": (y0 + SWITCH_FINGER + 1.5, y0 + SWITCH_FINGER + 1.5 + BUS)}
+    plate_bus = {"p": (y0 + 5.5, y0 + 5.5 + BUS), "n": (y0 + 6.5, y0 + 6.5 + BUS)}
     for index, (centre, net) in enumerate(zip(row["columns"], nets)):
         if net == "vss":
             core.rect("met1", centre - 0.13, ground_bus[0], centre + 0.13, row["li_low"])
@@ -413,14 +406,14 @@ def build():
     base = well_top + 3.3
     bits = []
     for bit, units in enumerate((1, 2, 4)):
-        row, ground_bus, gate_bus, plates = draw_bit(core, base + BIT_PITCH * bit, units)
+        row, ground_bus, gate_bus, plates = draw_bit(core, base + 12.0 * bit, units)
         core.via2(0.0, sum(ground_bus) / 2)
         core.label("met2", f"b{bit}", row["right"] - 0.5, sum(gate_bus) / 2)
         bits.append(plates)
 
     # fixed tank capacitors, bridged to the ground trunk
     fixed_base = bits[2]["p"][3] + PLATE_SPACE
-    fixed_size = 16.0
+    fixed_size = 16.7
     plate = fixed_size + 2 * PLATE_MARGIN
     for sign in (-1, 1):
         left = -PLATE_INNER - plate if sign < 0 else PLATE_INNER

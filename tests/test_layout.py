@@ -13,12 +13,12 @@ import vco_core  # noqa: E402
 
 def test_switch_runs():
     print("bank switch fingers by bit")
-    # bit 0: shunt p 2, series 3, shunt n 2 -> p v p n p n v n, 7 fingers
-    assert "".join(net[0] for net in vco_core.switch_nets(1)) == "pvpnpnvn"
+    # bit 0: shunt p 2, series 5, shunt n 2 -> p v p n p n p n v n, 9 fingers
+    assert "".join(net[0] for net in vco_core.switch_nets(1)) == "pvpnpnpnvn"
     for units in (1, 2, 4):
         nets = vco_core.switch_nets(units)
         pairs = [frozenset(pair) for pair in zip(nets, nets[1:])]
-        assert pairs.count(frozenset("pn")) == 3 * units
+        assert pairs.count(frozenset("pn")) == 5 * units
         assert pairs.count(frozenset(("p", "vss"))) == 2 * units
         assert pairs.count(frozenset(("n", "vss"))) == 2 * units
         assert all(len(pair) == 2 for pair in pairs)

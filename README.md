@@ -186,17 +186,14 @@ level, and it holds the tank's peak within 1.95 V at ff.
 
 The drawn core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
 schematic in LVS (`signoff run signoff/vco_core.toml`, which also catches its planted missing via).
-Its extraction holds 650 fF of wiring capacitance, about 49 fF from each tank node to ground, 17 fF
-between the tank nodes and 11 to 14 fF to vdd (`signoff run signoff/vco_core.toml --only pex` on the
-working tree of 2026-12-25 on b300bc8). The wiring lowered band 4 at tt by 4.8%, so the fixed MIM
-capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 to 22 ohm at ff to keep
-the peak at ff at 1.924 V (note on the range and stress of the extracted core). The bank's switches
-were then widened to hold the gate-to-plate peak within 1.95 V at ff and 125 C, where it had come
-within 1.2 mV, and the unit capacitors grew while the fixed ones fell to 0.52 pF a side, so that
-every band stayed where it was (note on the band switch gate to plate at ff and 125 C). The
-oscillator bench's `--stress BAND` runs that case in one band and halves the time step until the
-peak stands still. The core range row is from `signoff run signoff/vco_core.toml` in the same CI
-run.
+Its extraction holds 614 fF of wiring capacitance, about 55 fF from each tank node to ground, 17 fF
+between the tank nodes and 10 to 14 fF to vdd. The wiring lowered band 4 at tt by 4.8%, so the fixed
+MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 to 22 ohm at ff to keep
+the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
+is from `signoff run signoff/vco_core.toml` in the same CI run. The oscillator bench's `--stress
+BAND` runs one band over the whole vp and vi range and halves the time step until the peak stands
+still; at ff, 125 C it reads 1.9488 V on a bank switch, 1.2 mV inside the limit, and two attempts to
+widen that margin are not adopted yet (note on the band switch gate to plate at ff and 125 C).
 
 ### Control paths and filter
 

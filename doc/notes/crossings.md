@@ -69,7 +69,8 @@ rows with the full sweep are `benches/vco.py` with the same crossing options and
 The rows below were run on the working tree of 2026-12-25, on the core in three states (note on
 the band switch gate to plate at ff and 125 C): as drawn on 8a3c87e; with the bank switches
 widened and the capacitors as they were (22c2124); and with the switches widened and the unit and
-fixed capacitors re-balanced, the core as it stands (b300bc8).
+fixed capacitors re-balanced (b300bc8). Neither change is adopted, and the core as it stands is
+that of 8a3c87e.
 
 | Core | Case | Figures | Result | CPU minutes |
 |---|---|---|---|---|

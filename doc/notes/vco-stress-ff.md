@@ -20,8 +20,8 @@ The first five rows were run before the feed, the last four on trial copies of t
 | 16 ohm feed (ff), gates on the tank | 4.45 GHz | 1.946 V | 1.954 V, on a band switch | starts, 0.52 V | 3.80 to 4.50 GHz, 133% (ff) |
 | 20 ohm feed (ff), gates on the tank | 4.45 GHz | 1.923 V | 1.952 V, on a band switch | starts, 0.47 V | 3.80 to 4.50 GHz, 142% (ff) |
 | 16 ohm feed, shunts widened 2.5 times | 4.43 GHz | 1.942 V | 1.942 V | starts | 3.64 to 4.36, 3.46 to 4.21, 3.79 to 4.47 GHz, at least 141% (tt, ss, ff) |
-| 18 ohm feed, shunts widened, varactors 0.86 wide, fixed capacitors re-centred (the cell until its bank switches were widened at ff and 125 C) | 4.44 GHz | 1.924 V | 1.925 V | starts, 0.50 V | 3.65 to 4.35, 3.47 to 4.20, 3.81 to 4.48 GHz, at least 115% (tt, ss, ff) |
+| 18 ohm feed, shunts widened, varactors 0.86 wide, fixed capacitors re-centred (the cell as it stands) | 4.44 GHz | 1.924 V | 1.925 V | starts, 0.50 V | 3.65 to 4.35, 3.47 to 4.20, 3.81 to 4.48 GHz, at least 115% (tt, ss, ff) |
 
 The rows with the 0.89 nH coil, the 34 um and 24 um pairs and the coupled gates were run with ideal 40 fF loads in place of the divider and buffer. The feed rows were run with the divider and buffer cells on the tank. Kp at vcm rose by 18% with the 16 ohm feed and by 23% with the 20 ohm feed, and the narrower varactors bring the rise back to about 6%. Coupling the gates through MIM was not needed once the feed was in, because the pair still starts in band 7 at ss with its gates on the tank.
 
-With the feed in place the core's worst pair at ff was a varactor gate to its n-well (1.925 V), where the bottom of the swing dipped about 35 mV below ground with the well on vdd at 1.89 V, and the band switches followed at 1.92 V. The feed also cut the oscillator power at tt from 6.1 to 4.5 mW and the swing at ss in band 7 from 0.69 to 0.50 V single-ended. The divider chain driven from this oscillator still divides by 32 in bands 0 and 7 at tt and ss (benches/divider.py --vco).
+With the feed in place the core's worst pair at ff is a varactor gate to its n-well (1.925 V), where the bottom of the swing dips about 35 mV below ground with the well on vdd at 1.89 V, and the band switches follow at 1.92 V. The feed also cut the oscillator power at tt from 6.1 to 4.5 mW and the swing at ss in band 7 from 0.69 to 0.50 V single-ended. The divider chain driven from this oscillator still divides by 32 in bands 0 and 7 at tt and ss (benches/divider.py --vco).

@@ -40,31 +40,28 @@ then ran the stress case at ff, 125 C with high passives and the core bench at s
 | series 30 um, shunts 20 um | 1.9233 V | 4.197 GHz |
 
 Doubling only the shunts costs the least range for its gain, but bit 2's row would then hold 52
-fingers of 5 um and no longer fit between the bank's resistor columns. The last row keeps the
-rows short: every bank finger is now 10 um wide, with three series fingers a unit (30 um) and
-two shunt fingers a unit on each plate (20 um). Bit 2's row is 28 fingers long, shorter than
-before, and each bit's row is 5 um taller.
+fingers of 5 um and no longer fit between the bank's resistor columns.
 
-Drawn that way with the bank's capacitors unchanged, the core read 1.9225 V (high passives) and
-1.9213 V (low) at 125 C, but the off switches' drain junctions added 42 fF a side to band 0 and
-5 fF to band 7 at ss (core bench), so the top of the range fell by 64 MHz at ss and every band
-between moved down with it. The model bench then put 4.00 GHz at ss 8 MHz above band 1 at the
-search's count point, so the search ended in band 0 and the one-band step path took 10.25 us
-against the 10 us limit (sign-off run of 22c2124 on a clean clone, stopped after the model and
-drift benches). Scaling that corner's tuning tables by -1 to +1.5% in a scratch run of the model
-gave a worst lock time between 9.29 and 10.25 us, so the row depends on where the targets fall
-against the bands, and the bands were put back where they were.
+## Attempt 1: wider switches (22c2124)
 
-## Fix
+Every bank finger 10 um wide, three series fingers a unit (30 um) and two shunt fingers a unit on
+each plate (20 um), bit 2's row 28 fingers long. The core passed DRC, LVS and its planted missing
+via, and the stress case read 1.9225 V (high passives) and 1.9213 V (low) at 125 C. But the off
+switches' drain junctions added 42 fF a side to band 0 and 5 fF to band 7 at ss (core bench), so
+the top of the range fell by 64 MHz at ss and every band between moved down with it. The model
+bench then put 4.00 GHz at ss 8 MHz above band 1 at the search's count point, the search ended in
+band 0, and the one-band step path took 10.25 us against the 10 us limit (sign-off run of 22c2124
+on a clean clone, stopped after the model and drift benches). Scaling that corner's tuning tables
+by -1 to +1.5% in a scratch run of the model gave a worst lock time between 9.29 and 10.25 us, so
+the row depends on where the targets fall against the bands. With its 66 MHz band step at ss this
+core held lock on every drift ramp at ss, tt and ff.
 
-The switches keep the sizes above. Each unit capacitor grows from 5.95 to 6.17 um a side, 5.5 fF
-more at typical (the kit's 2.0 fF/um2 and 0.19 fF/um), which the on switch puts in the tank, and
-the fixed capacitors shrink from 16.7 to 16.0 um a side, 46 fF less. With the off unit's larger
-junction capacitance, band 0 and band 7, and the bands between them, land where they were before
-the switches were widened. The drawn core
-passes DRC and LVS and catches its planted missing via (`signoff run signoff/vco_core.toml`,
-SIGNOFF PASS). Every run below is on the working tree of 2026-12-25 on 22c2124 with these sizes,
-the core of b300bc8.
+## Attempt 2: wider switches with the bank re-balanced (b300bc8)
+
+The same switches, each unit capacitor 6.17 um rather than 5.95 um a side (5.5 fF more at typical,
+the kit's 2.0 fF/um2 and 0.19 fF/um) and the fixed capacitors 16.0 um rather than 16.7 um (46 fF
+less), so that band 0, band 7 and the bands between land where they were. On the working tree of
+2026-12-25 on 22c2124 with these sizes:
 
 | Conditions | Stress case | Device |
 |---|---|---|
@@ -75,25 +72,19 @@ the core of b300bc8.
 | ff, -40 C, high passives, band 1 | 1.9261 V at 0.556 ps | tank node tp to the varactors' n-well on vdd |
 | ff, -40 C, low passives, band 1 | 1.9433 V at 0.556 ps | the same |
 
-| Row | Before (CI run of 5d49a09) | After |
-|---|---|---|
-| Range at tt, `benches/vco.py` | 3.680 to 4.323 GHz | 3.684 to 4.331 GHz |
-| Range at ss | 3.540 to 4.211 GHz | 3.544 to 4.220 GHz |
-| Range at ff | 3.808 to 4.413 GHz | 3.812 to 4.421 GHz |
-| Band overlap, tt, ss, ff | 91.6, 91.9, 104.4% | 88.8, 87.9, 101.2% |
-| Peak at the sign-off corners, tt, ss, ff | 1.841, 1.752, 1.924 V | 1.827, 1.740, 1.910 V |
-| Core bench range margin, tt, ss, ff | 230.8, 145.7, 82.7 MHz | 226.4, 155.0, 79.2 MHz |
-| Lock time, `benches/model.py`, tt, ss, ff | 9.42, 9.62, 9.06 us | 9.07, 9.67, 9.13 us |
-| Range at ss, -40 C, 1.71 V, low passives (crossing A') | 3.880 to 4.470 GHz | 3.885 to 4.474 GHz |
+Range 3.684 to 4.331, 3.544 to 4.220 and 3.812 to 4.421 GHz at tt, ss and ff, overlap 88.8, 87.9
+and 101.2%, peak 1.827, 1.740 and 1.910 V, lock time 9.07, 9.67 and 9.13 us, core range margin
+226.4, 155.0 and 79.2 MHz (vco_core SIGNOFF PASS), crossing A' 3.885 to 4.474 GHz; the drift bench
+at ss dropped the ramp of 4.00 GHz from 125 C at the top trip again (-4.2 mV at the drop). In the
+sign-off run of b300bc8 on a clean clone the vco, model, drift, pump, spur, jitter, whole, flow and
+logic benches met every row that is not on the pending list (whole loop 19.2 ps, 14.9 mW, model 14.8%), but the loop bench failed
+at ss: its ten-cycle pilot on transistors started vi at 16.3 V, outside the rails, after its first
+open-loop pilot had settled at vi -0.71 V and vp -0.61 V, and at ff one open-loop band deck was
+still running after 58 CPU minutes. The pilots' operating points are the bench's known weak point
+(note on the pfd's output paths), and they were not mended in the time left.
 
-The model bench's bandwidth after trim is 2.99 to 3.12, 2.95 to 3.20 and 2.97 to 3.06 MHz and
-its phase margin 66.8, 69.9 and 62.9 deg at tt, ss and ff. Band 7 still starts at ss in the core
-bench. The slow and cold crossing with low passives keeps 15 MHz below 3.90 GHz (crossings
-record).
+## State
 
-With the bands back where they were, the drift bench at ss (`benches/drift.py --corner ss --jobs
-2`) again drops the ramp of 4.00 GHz calibrated at 125 C in band 1 at the window's top trip (-4.2 mV
-at the drop, which is vi's overshoot when the ramp stops, not the shortfall), and lock_drift stays
-on the pending list. Its bandwidth after the drift is 2.40 to 3.43 MHz, its phase margin 68.2 deg,
-and no calibration target misses. With the capacitors as they were, the 66 MHz band step at ss had
-let all four ramps hold, with 32.9 mV to the top trip.
+Neither attempt is adopted: the core stays as drawn on 8a3c87e, where the stress case reads 1.9488
+and 1.9479 V, inside 1.95 V by 1.2 and 2.1 mV, and the item stands in the pending list. Attempt 2
+waits on the loop bench's pilots at ss and ff.
