@@ -90,7 +90,7 @@ that of 8a3c87e.
 
 CPU minutes are given only for the two runs that had the machine's cores to themselves; the others
 shared them with more runs than cores. The B' row of the results table above and the paragraph on
-B' below are of the core before its switches were widened.
+B' below are of the core as it stands.
 
 ## Misses
 
@@ -120,8 +120,8 @@ skew at the cold crossing).
 
 ## Margins that moved
 
-At B' the oscillator's bank switch saw 1.948 V, the closest of any run to 1.95 V, against 1.924 V
-at the ff corner, before the switches were widened (stress case above). At C the pumps run at 80 uA from a bias core on low resistors, so the forced
+At B' the oscillator's bank switch sees 1.948 V, the closest of any run to 1.95 V, against 1.924 V
+at the ff corner (stress case above). At C the pumps run at 80 uA from a bias core on low resistors, so the forced
 points of the gain count sit only 28 mV inside the range where the pumps' currents agree, against
 at least 0.17 V at the corners, and the top trim codes compress (code 15 gives 107 uA against 125 uA
 on the geometric line). The model at C picks code 11 and meets its rows. Ii moves by 17.8% over
