@@ -192,8 +192,9 @@ MIM capacitors went from 0.71 to 0.57 pF a side, and the tap feed went from 18 t
 the peak at ff at 1.924 V (note on the range and stress of the extracted core). The core range row
 is from `signoff run signoff/vco_core.toml` in the same CI run. The oscillator bench's `--stress
 BAND` runs one band over the whole vp and vi range and halves the time step until the peak stands
-still; at ff, 125 C it reads 1.9488 V on a bank switch, 1.2 mV inside the limit, and two attempts to
-widen that margin are not adopted yet (note on the band switch gate to plate at ff and 125 C).
+still; at ff, 125 C with high passives it reads 1.9488 V on a bank switch of the extracted core, 1.2 mV
+inside the limit (`benches/vco.py --corner ff --temp 125 --passives high --stress 1` on the working
+tree of 2026-12-25 on 8a3c87e), and two attempts to widen that margin are not adopted yet (note on the band switch gate to plate at ff and 125 C).
 
 ### Control paths and filter
 

@@ -66,7 +66,7 @@ passives had not been run. The oscillator bench keeps that case as a row of its 
 at 0 V and at vdd, at the deck's 4.444 ps step and then at halved steps until the peak moves by
 less than 0.1 mV, five steps at most. It prints the peak and the terminal pair at each step. The
 rows with the full sweep are `benches/vco.py` with the same crossing options and no `--stress`.
-The rows below were run on the working tree of 2026-12-25, on the core in three states (note on
+The rows below were run on the working tree of 2026-12-25, on the extracted core in three states (note on
 the band switch gate to plate at ff and 125 C): as drawn on 8a3c87e; with the bank switches
 widened and the capacitors as they were (22c2124); and with the switches widened and the unit and
 fixed capacitors re-balanced (b300bc8). Neither change is adopted, and the core as it stands is
@@ -76,16 +76,16 @@ that of 8a3c87e.
 |---|---|---|---|---|
 | 8a3c87e | `--corner ff --temp 125 --passives high --stress 1` | 1.9488 V at 1.111 ps, bit-0 switch, b0 to its plate | pass, 1.2 mV inside 1.95 V, too thin | 3.8 |
 | 8a3c87e | `--corner ff --temp 125 --passives low --stress 1` | 1.9479 V at 2.222 ps, the same device | pass, 2.1 mV inside | 2.3 |
-| 8a3c87e | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9448 and 1.9369 V, bit-1 and bit-2 switches | pass | |
-| 22c2124 | `--corner ff --temp 125 --passives high --stress 1`, `--passives low` | 1.9225 and 1.9213 V, bit-0 switch | pass | |
-| 22c2124 | `--corner ff --temp 125 --passives high`, full sweep | range 3.483 to 4.121 GHz, overlap 117.7%, peak 1.922 V | pass, 21 MHz above 4.10 GHz | |
-| b300bc8 | `--corner ff --temp 125 --passives high --stress 1` | 1.9264 V at 2.222 ps, bit-0 switch | pass | |
-| b300bc8 | `--corner ff --temp 125 --passives low --stress 1` | 1.9250 V at 2.222 ps, bit-0 switch | pass | |
-| b300bc8 | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9237 and 1.9189 V, bit-1 and bit-2 shunts | pass | |
-| b300bc8 | `--corner ff --temp -40 --passives high --stress 1` | 1.9261 V at 0.556 ps, tank node tp to the varactors' n-well on vdd | pass | |
+| 8a3c87e | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9448 and 1.9369 V, bit-1 and bit-2 switches | pass, 5.2 and 13.1 mV inside | |
+| 22c2124 | `--corner ff --temp 125 --passives high --stress 1`, `--passives low` | 1.9225 and 1.9213 V, bit-0 switch | pass, 27.5 and 28.7 mV inside | |
+| 22c2124 | `--corner ff --temp 125 --passives high`, full sweep | range 3.483 to 4.121 GHz, overlap 117.7%, peak 1.922 V | pass, 21 MHz above 4.10 GHz, 28 mV inside 1.95 V | |
+| b300bc8 | `--corner ff --temp 125 --passives high --stress 1` | 1.9264 V at 2.222 ps, bit-0 switch | pass, 23.6 mV inside | |
+| b300bc8 | `--corner ff --temp 125 --passives low --stress 1` | 1.9250 V at 2.222 ps, bit-0 switch | pass, 25.0 mV inside | |
+| b300bc8 | `--corner ff --temp 125 --passives high --stress 2`, `--stress 4` | 1.9237 and 1.9189 V, bit-1 and bit-2 shunts | pass, 26.3 and 31.1 mV inside | |
+| b300bc8 | `--corner ff --temp -40 --passives high --stress 1` | 1.9261 V at 0.556 ps, tank node tp to the varactors' n-well on vdd | pass, 23.9 mV inside | |
 | b300bc8 | `--corner ff --temp -40 --passives low --stress 1` | 1.9433 V at 0.556 ps, tank node tp to the varactors' n-well on vdd | pass, 6.7 mV inside | |
-| b300bc8 | `--corner ff --temp 125` (B'), full sweep | range 3.784 to 4.426 GHz, overlap 153.3%, peak 1.925 V | pass | |
-| b300bc8 | `--corner ff --temp 125 --passives high`, full sweep | range 3.492 to 4.195 GHz, overlap 98.8%, peak 1.926 V | pass, 95 MHz above 4.10 GHz | |
+| b300bc8 | `--corner ff --temp 125` (B'), full sweep | range 3.784 to 4.426 GHz, overlap 153.3%, peak 1.925 V | pass, 116 MHz below 3.90 GHz, 25 mV inside 1.95 V | |
+| b300bc8 | `--corner ff --temp 125 --passives high`, full sweep | range 3.492 to 4.195 GHz, overlap 98.8%, peak 1.926 V | pass, 95 MHz above 4.10 GHz, 24 mV inside 1.95 V | |
 | b300bc8 | `--corner ss --temp -40 --vdd 1.71 --vosc 0.855 --passives low` (A'), full sweep | range 3.885 to 4.474 GHz, overlap 83.0%, peak 1.732 V | pass, 15 MHz below 3.90 GHz | |
 
 CPU minutes are given only for the two runs that had the machine's cores to themselves; the others

@@ -5,7 +5,7 @@ thin-oxide limit, gate to plate. The oscillator bench's stress case (`benches/vc
 --temp 125 --passives high --stress 1`) runs band 1 alone with vi ramped from 0.3 V to vdd - 0.03 V
 at vp = vcm, then vp 0.85 V below and above vcm (stopped at a rail) with vi at 0 V and at vdd, and
 halves the time step until the peak moves by less than 0.1 mV. On the working tree of 2026-12-25 on
-8a3c87e, with the core as drawn there, it read:
+8a3c87e, with the extracted core as drawn there, it read:
 
 | Passives | Peak at 4.444, 2.222, 1.111 ps | Device |
 |---|---|---|
@@ -13,8 +13,9 @@ halves the time step until the peak moves by less than 0.1 mV. On the working tr
 | res and cap low | 1.9479, 1.9479 V | the same |
 
 Bits 1 and 2 in their own highest bands (2 and 4) read 1.9448 and 1.9369 V with high passives. At
--40 C the bit-0 switch read 1.9246 V with high passives, and with low passives the worst pair was
-a varactor's gate to its n-well at about 1.939 V.
+-40 C the bit-0 switch read 1.9246 V at 1.111 ps with high passives (25.4 mV inside), and with low
+passives the worst pair was tank node tp to the varactors' n-well on vdd, 1.9389 V at 0.556 ps and
+still moving by 0.3 mV a halving when the run was stopped.
 
 ## Cause
 
@@ -65,20 +66,20 @@ less), so that band 0, band 7 and the bands between land where they were. On the
 
 | Conditions | Stress case | Device |
 |---|---|---|
-| ff, 125 C, high passives, band 1 | 1.9264 V at 2.222 ps | bit-0 series switch, b0 to its plate |
-| ff, 125 C, low passives, band 1 | 1.9250 V at 2.222 ps | the same |
-| ff, 125 C, high passives, band 2 | 1.9237 V at 2.222 ps | bit-1 shunt, b1 to its plate |
-| ff, 125 C, high passives, band 4 | 1.9189 V at 2.222 ps | bit-2 shunt, b2 to its plate |
-| ff, -40 C, high passives, band 1 | 1.9261 V at 0.556 ps | tank node tp to the varactors' n-well on vdd |
-| ff, -40 C, low passives, band 1 | 1.9433 V at 0.556 ps | the same |
+| ff, 125 C, high passives, band 1 | 1.9264 V (23.6 mV inside) at 2.222 ps | bit-0 series switch, b0 to its plate |
+| ff, 125 C, low passives, band 1 | 1.9250 V (25.0 mV inside) at 2.222 ps | the same |
+| ff, 125 C, high passives, band 2 | 1.9237 V (26.3 mV inside) at 2.222 ps | bit-1 shunt, b1 to its plate |
+| ff, 125 C, high passives, band 4 | 1.9189 V (31.1 mV inside) at 2.222 ps | bit-2 shunt, b2 to its plate |
+| ff, -40 C, high passives, band 1 | 1.9261 V (23.9 mV inside) at 0.556 ps | tank node tp to the varactors' n-well on vdd |
+| ff, -40 C, low passives, band 1 | 1.9433 V (6.7 mV inside) at 0.556 ps | the same |
 
 Range 3.684 to 4.331, 3.544 to 4.220 and 3.812 to 4.421 GHz at tt, ss and ff, overlap 88.8, 87.9
 and 101.2%, peak 1.827, 1.740 and 1.910 V, lock time 9.07, 9.67 and 9.13 us, core range margin
 226.4, 155.0 and 79.2 MHz (vco_core SIGNOFF PASS), crossing A' 3.885 to 4.474 GHz; the drift bench
 at ss dropped the ramp of 4.00 GHz from 125 C at the top trip again (-4.2 mV at the drop). In the
 sign-off run of b300bc8 on a clean clone the vco, model, drift, pump, spur, jitter, whole, flow and
-logic benches met every row that is not on the pending list (whole loop 19.2 ps, 14.9 mW, model 14.8%), but the loop bench failed
-at ss: its ten-cycle pilot on transistors started vi at 16.3 V, outside the rails, after its first
+logic benches met every row that is not on the pending list (whole loop 19.2 ps, 14.9 mW, model
+14.8%), but the loop bench failed at ss: its ten-cycle pilot on transistors started vi at 16.3 V, outside the rails, after its first
 open-loop pilot had settled at vi -0.71 V and vp -0.61 V, and at ff one open-loop band deck was
 still running after 58 CPU minutes. The pilots' operating points are the bench's known weak point
 (note on the pfd's output paths), and they were not mended in the time left.
@@ -86,5 +87,5 @@ still running after 58 CPU minutes. The pilots' operating points are the bench's
 ## State
 
 Neither attempt is adopted: the core stays as drawn on 8a3c87e, where the stress case reads 1.9488
-and 1.9479 V, inside 1.95 V by 1.2 and 2.1 mV, and the item stands in the pending list. Attempt 2
+and 1.9479 V on the extracted core, inside 1.95 V by 1.2 and 2.1 mV, and the item stands in the pending list. Attempt 2
 waits on the loop bench's pilots at ss and ff.
