@@ -492,3 +492,8 @@ the entry says so and the item stands in ``signoff/pending``.
      - low
      - None adopted: two attempts (note), the second waits on the loop bench's pilots.
      - ``vco`` bench ``--stress 1``; pending list.
+   * - 49
+     - Documents left unsaid ref's drive, skip_cal's earliest write and the pump bench's matched edges.
+     - medium
+     - ref drive in the port table and operating conditions; skip_cal after 200 periods; figures narrowed.
+     - Documents only; no bench run.

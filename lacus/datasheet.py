@@ -107,6 +107,20 @@ VERDICTS = {
 }
 
 
+# Drive of the inputs that the figures assume, printed under the operating conditions
+DRIVE = ("Drive ref as the loop bench does, from a 100 ps ramp through 50 ohm into 5 fF; with a sharper edge, "
+         "such as a clkbuf_4's, the static phase error fails 40 ps at tt and ss.")
+
+# What a bench's figures hold for, printed under its section's table
+SCOPE = {
+    "pump": "These figures are read with ref and div through identical inverter chains; at the top level div "
+            "leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's "
+            "figure is larger.",
+    "spur": "The spur is read with ref and div through the pump bench's identical inverter chains, not with the "
+            "top level's div from the TSPC stage, whose slower edges add to the static phase error.",
+}
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -510,6 +524,8 @@ def characteristics(data):
             body.append([f"`{row['name']}`", row["about"], limit] + list(cells.values())
                         + [status_cell(row, data["printed"], pending_rows, cells), f"{source} (`{row['figure']}`)"])
         lines += [table(["Row", "What it is", "Limit"] + corners + ["Status", "Source"], body), ""]
+        if bench in SCOPE:
+            lines += [SCOPE[bench], ""]
 
         # gather the rows held at fewer corners, the mismatch rows and the stretch goals
         notes = {}
@@ -584,6 +600,8 @@ def render(data, command, signoff_shown):
         "Every row of the specification is held at the three corners below unless the row names fewer.",
         "",
         conditions(data),
+        "",
+        DRIVE,
         "",
         "## Characteristics",
         "",

@@ -54,10 +54,10 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 | Phase margin, same | at least 55 deg | 64.2 | 68.2 | 58.4 | `drift` bench, model on the extracted core |
 | Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss (4.00 GHz from 125 C in band 1 reaches the top trip; the shortfall is not printed yet) |
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C, and in 2 MHz steps within 20 MHz of each band boundary, that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
-| Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic |
-| Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet** |
+| Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic, read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
+| Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet**, read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
 | Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.564 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
-| Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.2 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core |
+| Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.2 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core, read with ref and div through the pump bench's identical inverter chains, not with the top level's div from the TSPC stage, whose slower edges add to the static phase error |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 7.0 | 1.0 | 4.6 | `loop` bench, oscillator and divider fitted to the extracted core |
 | Lock flag of lacus_ctrl at the end of the settling run | 1 | 1 | 1 | 1 | `loop` bench |
 | Model against the settling run, phase-step response | at most 20% | 2.9 | 2.0 | 7.6 | `loop` bench, model and fitted run |
@@ -85,7 +85,10 @@ to its end at every corner in a copy of the tree, so it waits on that change to 
 on the pfd's output paths). The pump bench was also run outside CI at the skewed process corners sf
 and fs, 1.8 V and 27 C: 16.3 ps without mismatch and 18.4 to 60.3 ps over ten samples at sf (samples
 3 and 4 over 40 ps), 11.9 ps and 14.9 to 41.7 ps at fs (sample 1 over), on the working tree of
-2026-12-24 on 22a7417 (note on the pump bench at the skewed corners).
+2026-12-24 on 22a7417 (note on the pump bench at the skewed corners). Every static phase error
+figure in this paragraph is read with ref and div through identical inverter chains; at the top
+level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top
+level's figure is larger.
 
 The drift rows read the `drift` bench, which measures the blocks at -40, 27 and 125 C at the corner's
 process and supply with the kit's temperature coefficients on xhigh_po (ngspice drops them) and holds
@@ -343,8 +346,11 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 ranges allow: ss at 1.71 V and -40 C, ff at 1.71 V and 125 C, and each process with the other
 corner's passives. The divider's second stage stopped dividing at ss and 125 C with low passives,
 so its latch loads went from 900 ohm to 1.25 kohm (note on the divider's second stage over the
-passives). The pump bench at ss and -40 C and the model bench at ss, -40 C with low passives give
-no figure there, and they stand in `signoff/pending` (note on the crossings).
+passives). The pump bench reads no static phase error at ss, 1.71 V and -40 C, and with div from
+the top level's TSPC stage the static phase error there fails 40 ps at the window's bottom and top;
+it stands in `signoff/pending` (note on the crossings). The model bench at ss, -40 C with low
+passives first stopped on window trips read out of order, and with the trips read on a resolved
+ramp it runs to its end there (note on window trips misread on a coarse time step).
 
 ### Plots
 

@@ -70,7 +70,7 @@ read. One access can be made each cycle.
 | CONTROL | 4:2 | band_ovr | band code of the override |
 | CONTROL | 5 | trim_ovr_en | both trims follow trim_ovr and the gain count is skipped |
 | CONTROL | 9:6 | trim_ovr | trim code of the override |
-| CONTROL | 10 | skip_cal | with both overrides, START ends at once and the loop closes |
+| CONTROL | 10 | skip_cal | with both overrides, START ends at once and the loop closes. Write skip_cal no sooner than 200 reference periods after reset, the START wait in which the bias, vcm and the vi preset settle; written at once, the loop closes before the divider runs and calibration ends in cal_fail |
 | STATUS | 0 | lock | lock output |
 | STATUS | 1 | cal_fail | cal_fail output |
 | STATUS | 4:2 | band | band output |

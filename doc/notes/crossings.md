@@ -39,7 +39,7 @@ on the buffer tied to the preset source), which moved the tt figures by under 0.
 | model | the same with C | C | 3.30 to 3.55 MHz, 62.6 deg, 8.96 us | pass | 3.2 |
 | model | the same with D | D | 2.48 to 2.61 MHz, 72.9 deg, 9.24 us | pass | 3.7 |
 | model | the same with A' | A' | no figure: the window monitor's outputs toggle repeatedly at their release trips | miss | 0.3 |
-| pumps | `benches/pump.py` with the options of A | A | no figure: the offset deck's first skew moves by 0.108 fC between its kept cycles, over the 0.1 fC limit | miss | 3.0 |
+| pumps | `benches/pump.py` with the options of A | A | no figure: the offset deck's first skew moves by 0.108 fC between its kept cycles, over the 0.1 fC limit; with div from the top level's TSPC stage the static phase error fails 40 ps at the window's bottom and top | miss | 3.0 |
 | pumps | the same with B | B | static error 4.9 ps, forced points 0.25 V inside the balanced range | pass | 3.5 |
 | pumps | the same with C | C | static error 16.6 ps, forced points 0.028 V inside the balanced range | pass | 3.1 |
 | pumps | the same with D | D | static error 7.2 ps, forced points 0.26 V inside the balanced range | pass | 3.1 |
@@ -104,7 +104,10 @@ the record, so no static error was read. The same deck with plain trapezoidal st
 second setting for a crawling deck, settles within 0.006 fC and gives zeros of -9.1, -12.3 and
 -23.4 ps at vi 0.8, 1.2 and 1.5 V with residuals of at most 3.3% of the span (a scratch run of the
 bench's deck and fit, not the bench). The replica loop and currents decks of the bench run finished
-and give the op-amp figures above.
+and give the op-amp figures above. The pump bench drives ref and div through identical inverter
+chains, so its figures at A to D hold for matched edges. At ss, 1.71 V and -40 C the static phase
+error fails 40 ps at the window's bottom and top with div from the top level's TSPC stage and ref
+from the loop bench's 100 ps ramp through 50 ohm; no bench of the project reads that case yet.
 
 **Model at A'.** The filter deck ramps vi up and down through the window monitor. On the way up the
 low output toggled seven times between 1.062 and 1.075 V and the high output three times at 1.496 V,
