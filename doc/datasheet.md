@@ -1,8 +1,8 @@
 <!--
 Generated file, do not edit it by hand. Written by make datasheet, which runs
-  python3 -m lacus.datasheet --signoff /tmp/ciyHLy/main/build/signoff/lacus --out doc/datasheet.md
-from the sign-off run in /tmp/ciyHLy/main/build/signoff/lacus
-(signoff run signoff/lacus.toml on revision 5d49a09 of 2026-12-25, SIGNOFF FAIL).
+  python3 -m lacus.datasheet --signoff /tmp/cilykD/main/build/signoff/lacus --out doc/datasheet.md
+from the sign-off run in /tmp/cilykD/main/build/signoff/lacus
+(signoff run signoff/lacus.toml on revision cba0c5b of 2026-12-25, SIGNOFF OPEN).
 Change lacus/datasheet.py or doc/ports.toml and run make datasheet again.
 -->
 
@@ -35,9 +35,11 @@ Every row of the specification is held at the three corners below unless the row
 | ss | ss | 1.71 V | 0.855 V | 125 C | high |
 | ff | ff | 1.89 V | 0.945 V | -40 C | low |
 
+Drive ref as the loop bench does, from a 100 ps ramp through 50 ohm into 5 fF; with a sharper edge, such as a clkbuf_4's, the static phase error fails 40 ps at tt and ss.
+
 ## Characteristics
 
-The figures are those of `signoff run signoff/lacus.toml` on revision 5d49a09 of 2026-12-25, whose verdict was SIGNOFF FAIL (a check failed that is not in the pending list). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
+The figures are those of `signoff run signoff/lacus.toml` on revision cba0c5b of 2026-12-25, whose verdict was SIGNOFF OPEN (everything that failed stands in the pending list, which is not a sign-off). Its report.json holds no revision or date, so the revision is that of the git checkout that holds the run folder and the date is that of report.json.
 
 Each corner's cell gives the figure in the row's unit, as the sign-off recorded it. The status is
 the sign-off's own for the whole row, with the corner of its worst figure where the row is not met.
@@ -100,12 +102,16 @@ at the others.
 |---|---|---|---|---|---|---|---|
 | `reference_spur` | Reference spur from the PFD and pump bench with the oscillator's gain | at most -42 dBc | -69.2117 | -61.3402 | -75.2749 | met on the schematic | schematic (`spur.spur_dbc`) |
 
+The spur is read with ref and div through the pump bench's identical inverter chains, not with the top level's div from the TSPC stage, whose slower edges add to the static phase error.
+
 ### Static phase error
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
 | `static_phase_error` | Static phase error before trim, magnitude | at most 40 ps | 8.17796 | 10.2301 | 15.995 | met on the schematic | schematic (`pump.static_error_ps`) |
 | `static_phase_error_mismatch` | Static phase error before trim with pump mismatch, every sample | at most 40 ps | 10 samples, listed below | not held | not held | missed on the schematic, worst at tt sample 4, pending | schematic (`pump.static_error_ps`) |
+
+These figures are read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger.
 
 `static_phase_error_mismatch` is run with 10 mismatch samples at tt alone, as the sign-off runs every mismatch row at the typical corner.
 
@@ -200,11 +206,12 @@ unmet or not yet built.
 |---|---|
 | `crossing_pfd_skew` | at ss, 1.71 V and -40 C the first-cut pfd's complement skew is 35.8 ps on up and 29.8 ps on dn against its 20 ps target, 15.8 ps short at the worst (benches/pfd.py --corner ss --crossings on 045e6c5, outputs loaded by the present pump's switch gates; 31 to 35 ps with the earlier bench's loads); the resized pfd with an lvt pass gate gave 6.7 ps but stays out, because the loop bench's open-loop pilots lose their operating point with it; a second attempt traced that to the pilots' undefined divider state, and with div, q0 and q1 held low at the operating point the resized cell converged in all 19 pilot decks of the sign-off run of fc8ac80 and ran the loop bench to its end at ff, tt and ss in a copy of the tree, so it waits on that change to the loop bench (note on the pfd's output paths) |
 | `lacus:spec:lock_drift` | at ss the ramp of 4.00 GHz calibrated at 125 C in band 1 drops lock on its way to -40 C, where vi reaches the window monitor's top trip (window_high_margin_v -1.5 mV); the other three ramps at ss and all four at tt and ff hold (sign-off run of 5d49a09 in CI, on eight cores). The ramp stops at the first drop, so the -1.5 mV is vi's overshoot at that moment, not the shortfall; the review's estimate of the shortfall at ss is 6 to 12 MHz, about 40 to 80 mV of vi, because a band's span inside the window, taken in common over -40, 27 and 125 C, is 102 MHz against an 86 MHz band step, the count's error and the search point's own drift (R29 of the plan's design review, section on the ratio bias, the window monitor and the drift bench). Before the search counted at the search level, every ramp at ss held (CI run of b847fec), with 4.03 GHz kept in band 1. No attempt to widen the integral path's span has been made yet |
-| `lacus:spec:static_phase_error_mismatch` | two recorded attempts with a matched pfd. The first-cut pfd, read at vi 0.8, 1.2 and 1.5 V with its own bias, pfd and pump pair at each point: sample 4 gives 43.3 ps at vi 0.8 V against 40 ps and the other nine 8.3 to 39.4 ps, 8.3 ps without mismatch (pump bench at tt with 10 samples, CI run of 85938ce; the same figures in the sign-off run of fc8ac80). The spread is the pfd's, not one vi point's: over 40 seeds at tt the first cut's up and dn pulses differ by 21.3 ps sigma and div-to-dn less ref-to-up by 16.7 ps, 12.0 ps of it from the output paths (benches/pfd.py --mismatch 40). A pfd with fourfold output paths, paired flip-flops and an a21boi reset gave 7.1 to 23.3 ps over the ten samples (CI run of 496e6e6), but with it only 10 of the 18 open-loop pilot decks of the sign-off run of fc8ac80 that ran converge by dynamic gmin stepping, against 19 of 19 with the first cut and 18 with the first cut's lines reordered. The cause is the pilots' undefined divider state, not one change of the pfd: with div, q0 and q1 held low at the operating point the resized cell converged in all 19 and the loop bench ran to its end at ff, tt and ss in a copy of the tree (28 ns pilots at ff and ss), so the resized cell waits on that change to the loop bench (note on the pfd's output paths) |
+| `lacus:spec:static_phase_error_mismatch` | two recorded attempts with a matched pfd. The first-cut pfd, read at vi 0.8, 1.2 and 1.5 V with its own bias, pfd and pump pair at each point: sample 4 gives 43.3 ps at vi 0.8 V against 40 ps and the other nine 8.3 to 39.4 ps, 8.3 ps without mismatch (pump bench at tt with 10 samples, CI run of 85938ce; the same figures in the sign-off run of fc8ac80). The spread is the pfd's, not one vi point's: over 40 seeds at tt the first cut's up and dn pulses differ by 21.3 ps sigma and div-to-dn less ref-to-up by 16.7 ps, 12.0 ps of it from the output paths (benches/pfd.py --mismatch 40). A pfd with fourfold output paths, paired flip-flops and an a21boi reset gave 7.1 to 23.3 ps over the ten samples (CI run of 496e6e6), but with it only 10 of the 18 open-loop pilot decks of the sign-off run of fc8ac80 that ran converge by dynamic gmin stepping, against 19 of 19 with the first cut and 18 with the first cut's lines reordered. The cause is the pilots' undefined divider state, not one change of the pfd: with div, q0 and q1 held low at the operating point the resized cell converged in all 19 and the loop bench ran to its end at ff, tt and ss in a copy of the tree (28 ns pilots at ff and ss), so the resized cell waits on that change to the loop bench (note on the pfd's output paths). These figures are read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
 | `varactor_device` | the varactors are pfet_01v8_lvt, the low-threshold flavour of the thin-oxide 1.8 V pfet, where the specification names pfet_01v8; three recorded attempts with pfet_01v8 as the proportional varactor, each read at its point of 92% of peak gain against the 0.96 to 1.37 V that the replica can use (trial copies of the schematic core in band 3 on the working tree of 2026-12-24 on fc8ac80; note on the thin-oxide pfet as the varactor): n-well on vdd, 1.49 V at tt and 1.54 V or above at ss, -40 C, 1.71 V; n-well on 0.75 vdd, 1.40 and 1.46 V, with the source and drain junction drawing 12 uA a varactor at vp 1.8 V at ff and 125 C; l = 0.15 um in 0.5 um fingers, 1.00 to 1.36 V at ss and ff on 1.71 V and at tt from -40 to 125 C (13 mV under the ceiling at ss, -40 C), but 1.38 V or above at ff, -40 C on 1.89 V, where the pumps' range has not been measured. The third is not adopted: it needs the varactor rows redrawn, the bands re-centred, the replica and the integral varactors changed and a run on the extracted core |
-| `crossing_pump_cold` | at ss, -40 C, 1.71 V and 0.855 V the pump bench reads no static error: the integral charge of the offset deck's first skew dips by 0.108 fC in one cycle at every vi, over the bench's 0.1 fC settling limit (benches/pump.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 on the working tree of 2026-12-24 on fc8ac80); the same deck with plain trapezoidal steps settles within 0.006 fC and gives 23.4 ps at vi 1.5 V in a run outside the bench (note on the crossings) |
+| `crossing_pump_cold` | at ss, 1.71 V and -40 C the static phase error fails 40 ps at the window's bottom and top with div from the top level's TSPC stage and ref from the loop bench's 100 ps ramp through 50 ohm; no bench of the project reads that case yet. At ss, -40 C, 1.71 V and 0.855 V the pump bench, with ref and div through identical inverter chains, reads no static error: the integral charge of the offset deck's first skew dips by 0.108 fC in one cycle at every vi, over the bench's 0.1 fC settling limit (benches/pump.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 on the working tree of 2026-12-24 on fc8ac80; note on the crossings) |
+| `crossing_vco_stress_hot` | the mend of this crossing is not built. At ff, 1.89 V, 0.945 V and 125 C the oscillator bench's stress case in band 1 passes, but by 1.2 mV only: 1.9488 V with res and cap high and 1.9479 V with them low on the bit-0 bank switch of the extracted core, gate to plate, against 1.95 V (benches/vco.py --corner ff --temp 125 --passives high --stress 1 on the working tree of 2026-12-25 on 8a3c87e), a margin that the bench's own deck choices move by 0.2 mV (the top level's 3 fF tank lines); two recorded attempts are not adopted (note on the band switch gate to plate at ff and 125 C): wider bank switches alone lowered the peak to 1.9225 V but moved the bands down and took the lock time at ss to 10.25 us, and wider switches with the unit and fixed capacitors re-balanced gave 1.9264 V with every oscillator, model and drift row as before, but the loop bench's ten-cycle pilot at ss started vi outside the rails and its ff run stalled in the CI run of b300bc8, so it waits on the loop bench's pilots |
 | `jitter_kick_bias` | the jitter bench's kick transient biases the dividers' and buffer's tails from a source at the bias cell's own vbn, read from the cell's operating point at the corner, in place of the bias cell, which made the 1.25 ps trapezoidal steps fail Newton and crawl; with four kicks the time advances agree within 0.4% with the cell and without it (note on the kick deck's pace) |
-| `signoff_cpu` | 194.7 CPU minutes summed over benches, corners and planted faults in the CI run of 5d49a09 on eight cores with four benches at a time (172.1 in the benches, 22.6 in the faults), 14.7 over the 180; the user time of the whole .ci/run was 194.6 minutes in 56.3 wall minutes. The CI run of b847fec, with every bench at once, summed 211.8 (188.0 and 23.8). Against the sign-off run of 22e2888 the loop bench fell from 53.0 to 42.9, the drift bench from 41.6 to 35.2 and the vco bench from 15.4 to 11.6, with the vco sweep's windows opened 1 ns after each ramp, the tuning grid's shorter segments and fewer processes at once; the pump bench (27.4 with its ten samples), the loop bench and the whole bench (26.1) are the largest parts left (note on the sign-off's CPU time) |
+| `signoff_cpu` | 362.1 CPU minutes summed over benches, corners and planted faults in the CI run of cba0c5b on eight cores with four benches at a time (328.0 in the benches, 34.1 in the faults), 182.1 over the 180; the user time of the whole .ci/run was 364.8 minutes in 104.0 wall minutes. That machine took 1.45 to 2.22 times the CPU time of the CI run of 5d49a09 for each bench and fault on the same circuits. The run of 5d49a09 summed 194.7 on eight cores with four benches at a time (172.1 in the benches, 22.6 in the faults), 14.7 over the 180; the user time of the whole .ci/run was 194.6 minutes in 56.3 wall minutes. The CI run of b847fec, with every bench at once, summed 211.8 (188.0 and 23.8). Against the sign-off run of 22e2888 the loop bench fell from 53.0 to 42.9, the drift bench from 41.6 to 35.2 and the vco bench from 15.4 to 11.6, with the vco sweep's windows opened 1 ns after each ramp, the tuning grid's shorter segments and fewer processes at once; the pump bench (27.4 with its ten samples), the loop bench and the whole bench (26.1) are the largest parts left (note on the sign-off's CPU time) |
 
 ## Ports
 
@@ -214,7 +221,7 @@ Clock generator top level: bias, oscillator, output buffer, divider, pfd, both p
 
 | Port | Direction | Function |
 |---|---|---|
-| ref | in | 125 MHz reference, the same clock as lacus_ctrl's ref_clk |
+| ref | in | 125 MHz reference, the same clock as lacus_ctrl's ref_clk. Drive ref as the loop bench does, from a 100 ps ramp through 50 ohm into 5 fF; with a sharper edge, such as a clkbuf_4's, the static phase error fails 40 ps at tt and ss |
 | op, on | out | 4 GHz CML clock, true and complement, for 200 fF a side |
 | div | out | 125 MHz divided clock, to lacus_ctrl's div_clk |
 | lk_up, lk_dn | out | lock samples of the pfd's up and dn, to lacus_ctrl |
@@ -454,7 +461,7 @@ access timing.
 | CONTROL | 4:2 | band_ovr | band code of the override |
 | CONTROL | 5 | trim_ovr_en | both trims follow trim_ovr and the gain count is skipped |
 | CONTROL | 9:6 | trim_ovr | trim code of the override |
-| CONTROL | 10 | skip_cal | with both overrides, START ends at once and the loop closes |
+| CONTROL | 10 | skip_cal | with both overrides, START ends at once and the loop closes. Write skip_cal no sooner than 200 reference periods after reset, the START wait in which the bias, vcm and the vi preset settle; written at once, the loop closes before the divider runs and calibration ends in cal_fail |
 | STATUS | 0 | lock | lock output |
 | STATUS | 1 | cal_fail | cal_fail output |
 | STATUS | 4:2 | band | band output |

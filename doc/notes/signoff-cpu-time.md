@@ -302,3 +302,31 @@ every bench started at once. The user time of the whole `.ci/run`, from `time ba
 
 The sign-off run of 22e2888 is the last with the figures of every part on record; it summed 228.6.
 The sum of the CI run of 5d49a09 is still 14.7 over the 180.
+
+## The CI run of cba0c5b on a slower machine
+
+The CI run of cba0c5b ran the same circuits and benches as the CI run of 5d49a09, with four benches
+at a time on eight cores, and printed the same figures. It summed 362.1 CPU minutes over the
+benches' and faults' own `cpu_minutes` (328.0 in the benches, 34.1 in the faults), 182.1 over the
+180. The user time of the whole `.ci/run` was 364.8 minutes in 104.0 wall minutes, of which the spec
+stage took 84.6 and the faults 16.6. Each part took 1.45 to 2.22 times its CPU time in the run of
+5d49a09, so the machine, not a bench, moved the sum.
+
+| Part | CPU minutes, CI run of cba0c5b | CI run of 5d49a09 | Ratio |
+|---|---|---|---|
+| loop bench, three corners | 79.3 | 42.9 | 1.85 |
+| drift bench, three corners | 73.0 | 35.2 | 2.07 |
+| whole bench at tt | 51.0 | 26.1 | 1.95 |
+| pump bench, three corners and ten samples at tt | 46.4 | 27.4 | 1.69 |
+| vco bench, three corners | 23.8 | 11.6 | 2.05 |
+| model bench, three corners | 23.3 | 10.5 | 2.22 |
+| flow | 13.7 | 9.1 | 1.51 |
+| spur bench, three corners | 9.1 | 4.5 | 2.02 |
+| jitter bench at ss | 7.5 | 4.1 | 1.83 |
+| fit and logic benches | 0.9 | 0.6 | 1.50 |
+| bank fault (vco bench at three corners) | 16.4 | 11.3 | 1.45 |
+| Cp fault (model bench at three corners) | 15.7 | 10.2 | 1.54 |
+| logic fault | 2.0 | 1.1 | 1.82 |
+
+On such a machine the whole bench, one ngspice run of 51 CPU minutes, and the loop bench's three
+corners set the spec stage's wall time, and the 104 wall minutes leave 16 of CI's 120.
