@@ -487,12 +487,41 @@ def corner_cell(row, corner, values, held):
     return figures[0][1]
 
 
+# A margin under this share of its limit is printed beside the status
+THIN_MARGIN = 0.05
+
+
+def margin_of(found):
+    """Margin of a printed row's worst figure to its nearest limit, in the row's unit, or None when the row has
+    no unit or no single numeric bound; negative where the row is missed."""
+    if not found.get("Unit"):
+        return None, None
+    try:
+        worst = float(found["Worst"])
+    except (KeyError, ValueError):
+        return None, None
+    margins = []
+    for part in found.get("Limit", "").split(","):
+        match = re.fullmatch(r"\s*at (most|least) (-?[0-9.eE+-]+)\s*", part)
+        if not match:
+            return None, None
+        bound = float(match.group(2))
+        margins.append((bound - worst if match.group(1) == "most" else worst - bound, bound))
+    return min(margins) if margins else (None, None)
+
+
 def status_cell(row, printed, pending_rows, cells):
-    """The sign-off's status of a row, its worst corner unless met, and the corners that hold no figure."""
+    """The sign-off's status of a row, its worst corner unless met, its margin at the worst point where that is
+    missed or thin, and the corners that hold no figure."""
     found = printed.get(row["name"])
     status = found["Status"] if found else "not in this run"
     if found and found["Where"] and not status.startswith("met"):
         status += f", worst at {found['Where']}"
+    measured = found and found["Where"] and cells.get(found["Where"].split()[0]) != "not measured"
+    margin, bound = margin_of(found) if measured else (None, None)
+    if margin is not None and (margin < 0 or (bound and abs(margin) < THIN_MARGIN * abs(bound))):
+        side = "over the limit" if margin < 0 else "inside the limit"
+        status += f", {abs(margin):.4g} {found['Unit']} {side} at {found['Where']}"
     unmeasured = [corner for corner, cell in cells.items() if cell == "not measured"]
     if found and found["Where"] and unmeasured:
         status += f", not measured at {listed(unmeasured)}"

@@ -57,6 +57,17 @@ def test_figures_sit_at_their_own_corners():
     assert lines["range_low"][2] == "at most 3.9 GHz"
 
 
+def test_thin_or_missed_margin_printed_at_the_worst_point():
+    lines = row_lines(generate(CASES / "run"))
+    # 3.8082 GHz against at most 3.9 is 2.4% inside, so its margin is printed in GHz
+    assert lines["range_low"][6] == "met on the schematic, 0.0918 GHz inside the limit at ff"
+    # a missed sample prints its shortfall where it is worst
+    assert "3.325 ps over the limit at tt sample 4" in lines["static_phase_error_mismatch"][6]
+    # 11.12% against at most 15% is far inside, and a row without a unit prints no margin
+    assert lines["fit_amplitude"][6] == "met"
+    assert "limit at" not in lines["lock_ratio"][6] and "limit at" not in lines["logic_cases"][6]
+
+
 def test_reordered_inputs_keep_each_figure_at_its_corner(tmp_path):
     folder = copy_case("run", tmp_path)
     values = folder / "spec" / "values.csv"

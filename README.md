@@ -41,22 +41,22 @@ column says what each figure was simulated on. An unmet row is marked, and it st
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core |
-| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.211 | 4.413 | `vco` bench, extracted core |
+| Lowest frequency, vp at vcm, vi inside the monitor's window | at most 3.90 GHz | 3.680 | 3.540 | 3.808 | `vco` bench, extracted core; 0.092 GHz inside the limit at ff |
+| Highest frequency, same window | at least 4.10 GHz | 4.323 | 4.211 | 4.413 | `vco` bench, extracted core; 0.111 GHz inside the limit at ss |
 | Smallest overlap of adjacent bands over the window | at least 30% of a step | 91.6 | 91.9 | 104.4 | `vco` bench, extracted core |
-| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core |
+| Peak across any thin-oxide terminal pair | at most 1.95 V | 1.841 | 1.752 | 1.924 | `vco` bench, extracted core; 0.026 V inside the limit at ff |
 | Margin of the drawn core's range beyond 3.90 and 4.10 GHz | at least 0 MHz | 230.9 | 145.6 | 82.7 | `core` bench, extracted core (`signoff run signoff/vco_core.toml` in the same CI run) |
 | First-harmonic amplitude equations against ngspice, worst point | at most 15% | 11.1 | | | `fit` bench, pair and coil in ngspice |
 | Frequency equation with the refitted K0, worst point | at most 3% | 1.81 | | | `fit` bench, pair and coil in ngspice |
 | Closed-loop -3 dB bandwidth after trim, 3.90 to 4.10 GHz | 2 to 4 MHz | 3.01 to 3.11 | 2.92 to 3.18 | 2.96 to 3.05 | `model` bench, model on the extracted core |
 | Phase margin after trim | at least 55 deg | 66.0 | 70.1 | 63.0 | `model` bench, model on the extracted core |
-| Lock from cold start, the one-band step path included | at most 10 us | 9.42 | 9.62 | 9.06 | `model` bench, model on the extracted core |
+| Lock from cold start, the one-band step path included | at most 10 us | 9.42 | 9.62 | 9.06 | `model` bench, model on the extracted core; 0.38 us inside the limit at ss |
 | Bandwidth, trimmed at one end of -40 to 125 C, at the other | 2 to 4 MHz | 2.44 to 3.51 | 2.37 to 3.40 | 2.48 to 3.67 | `drift` bench, model on blocks measured with the extracted core, kit coefficients on xhigh_po |
 | Phase margin, same | at least 55 deg | 64.2 | 68.2 | 58.4 | `drift` bench, model on the extracted core |
 | Lock held along a ramp from -40 to 125 C and back, vi inside the monitor's window | 1 | 1 | 0 | 1 | `drift` bench, model on the extracted core, **unmet** at ss (4.00 GHz from 125 C in band 1 reaches the top trip; the shortfall is not printed yet) |
 | Targets from 3.90 to 4.10 GHz at -40, 27 and 125 C, and in 2 MHz steps within 20 MHz of each band boundary, that fail to calibrate | 0 | 0 | 0 | 0 | `drift` bench, model on the extracted core |
 | Static phase error, pfd and both pumps, no mismatch, worst of vi 0.8, 1.2 and 1.5 V | at most 40 ps | 8.2 | 10.2 | 16.0 | `pump` bench, schematic, read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
-| Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet**, read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
+| Static phase error, 10 mismatch samples | at most 40 ps | 8.3 to 43.3, 1 over | | | `pump` bench, schematic, **unmet**, 3.3 ps over the limit at sample 4, vi 0.8 V, read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
 | Integrated jitter, 10 kHz to 62.5 MHz, an estimate | at most 1.5 ps rms (stretch 1.2) | | 0.564 | | `jitter` bench, .noise and the impulse sensitivity function on the extracted core, each source through the model's closed loop |
 | Reference spur, worst of no mismatch and two mismatch samples | at most -42 dBc | -69.2 | -61.3 | -75.3 | `spur` bench, pfd, pumps, bias and filter on schematic, Kp and Ki of the extracted core, read with ref and div through the pump bench's identical inverter chains, not with the top level's div from the TSPC stage, whose slower edges add to the static phase error |
 | Phase error of the settling run with lacus_ctrl, largest of the last ten cycles where the run stops | at most 40 ps | 7.0 | 1.0 | 4.6 | `loop` bench, oscillator and divider fitted to the extracted core |

@@ -53,10 +53,10 @@ at the others.
 
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
-| `range_low` | Lowest frequency reached over all bands and control voltages | at most 3.9 GHz | 3.67998 | 3.54004 | 3.80824 | met on the schematic | extracted layout (`vco.fmin_ghz`) |
-| `range_high` | Highest frequency reached over all bands and control voltages | at least 4.1 GHz | 4.32319 | 4.21138 | 4.41338 | met on the schematic | extracted layout (`vco.fmax_ghz`) |
+| `range_low` | Lowest frequency reached over all bands and control voltages | at most 3.9 GHz | 3.67998 | 3.54004 | 3.80824 | met on the schematic, 0.0918 GHz inside the limit at ff | extracted layout (`vco.fmin_ghz`) |
+| `range_high` | Highest frequency reached over all bands and control voltages | at least 4.1 GHz | 4.32319 | 4.21138 | 4.41338 | met on the schematic, 0.1114 GHz inside the limit at ss | extracted layout (`vco.fmax_ghz`) |
 | `band_overlap` | Smallest overlap of adjacent bands, as a share of the band step | at least 30 % | 91.5945 | 91.8699 | 104.419 | met on the schematic | extracted layout (`vco.overlap_pct`) |
-| `device_stress` | Peak voltage across any thin-oxide terminal pair in the oscillator | at most 1.95 V | 1.84092 | 1.75216 | 1.92359 | met on the schematic | extracted layout (`vco.vpeak_v`) |
+| `device_stress` | Peak voltage across any thin-oxide terminal pair in the oscillator | at most 1.95 V | 1.84092 | 1.75216 | 1.92359 | met on the schematic, 0.0264 V inside the limit at ff | extracted layout (`vco.vpeak_v`) |
 
 ### Oscillator equations
 
@@ -74,7 +74,7 @@ at the others.
 | `bandwidth_low` | Lowest closed-loop -3 dB bandwidth after trim, over the output range | at least 2 MHz | 3.01197 | 2.91823 | 2.95792 | met on the schematic | model (`model.bandwidth_min_mhz`) |
 | `bandwidth_high` | Highest closed-loop -3 dB bandwidth after trim, over the output range | at most 4 MHz | 3.11287 | 3.18492 | 3.04668 | met on the schematic | model (`model.bandwidth_max_mhz`) |
 | `phase_margin` | Lowest phase margin after trim, over the output range | at least 55 deg | 65.9756 | 70.0992 | 62.9812 | met on the schematic | model (`model.phase_margin_deg`) |
-| `lock_time` | Lock from cold start, band search included | at most 10 us | 9.416 | 9.62462 | 9.056 | met on the schematic | model (`model.lock_time_us`) |
+| `lock_time` | Lock from cold start, band search included | at most 10 us | 9.416 | 9.62462 | 9.056 | met on the schematic, 0.3754 us inside the limit at ss | model (`model.lock_time_us`) |
 
 ### Loop over temperature
 
@@ -109,7 +109,7 @@ The spur is read with ref and div through the pump bench's identical inverter ch
 | Row | What it is | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|---|
 | `static_phase_error` | Static phase error before trim, magnitude | at most 40 ps | 8.17796 | 10.2301 | 15.995 | met on the schematic | schematic (`pump.static_error_ps`) |
-| `static_phase_error_mismatch` | Static phase error before trim with pump mismatch, every sample | at most 40 ps | 10 samples, listed below | not held | not held | missed on the schematic, worst at tt sample 4, pending | schematic (`pump.static_error_ps`) |
+| `static_phase_error_mismatch` | Static phase error before trim with pump mismatch, every sample | at most 40 ps | 10 samples, listed below | not held | not held | missed on the schematic, worst at tt sample 4, 3.325 ps over the limit at tt sample 4, pending | schematic (`pump.static_error_ps`) |
 
 These figures are read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger.
 
@@ -205,7 +205,7 @@ unmet or not yet built.
 | Item | Reason |
 |---|---|
 | `crossing_pfd_skew` | at ss, 1.71 V and -40 C the first-cut pfd's complement skew is 35.8 ps on up and 29.8 ps on dn against its 20 ps target, 15.8 ps short at the worst (benches/pfd.py --corner ss --crossings on 045e6c5, outputs loaded by the present pump's switch gates; 31 to 35 ps with the earlier bench's loads); the resized pfd with an lvt pass gate gave 6.7 ps but stays out, because the loop bench's open-loop pilots lose their operating point with it; a second attempt traced that to the pilots' undefined divider state, and with div, q0 and q1 held low at the operating point the resized cell converged in all 19 pilot decks of the sign-off run of fc8ac80 and ran the loop bench to its end at ff, tt and ss in a copy of the tree, so it waits on that change to the loop bench (note on the pfd's output paths) |
-| `lacus:spec:lock_drift` | at ss the ramp of 4.00 GHz calibrated at 125 C in band 1 drops lock on its way to -40 C, where vi reaches the window monitor's top trip (window_high_margin_v -1.5 mV); the other three ramps at ss and all four at tt and ff hold (sign-off run of 5d49a09 in CI, on eight cores). The ramp stops at the first drop, so the -1.5 mV is vi's overshoot at that moment, not the shortfall; the review's estimate of the shortfall at ss is 6 to 12 MHz, about 40 to 80 mV of vi, because a band's span inside the window, taken in common over -40, 27 and 125 C, is 102 MHz against an 86 MHz band step, the count's error and the search point's own drift (R29 of the plan's design review, section on the ratio bias, the window monitor and the drift bench). Before the search counted at the search level, every ramp at ss held (CI run of b847fec), with 4.03 GHz kept in band 1. No attempt to widen the integral path's span has been made yet |
+| `lacus:spec:lock_drift` | at ss the ramp of 4.00 GHz calibrated at 125 C in band 1 drops lock on its way to -40 C, where vi reaches the window monitor's top trip (window_high_margin_v -1.5 mV); the other three ramps at ss and all four at tt and ff hold (sign-off run of 5d49a09 in CI, on eight cores; the CI run of cba0c5b reads the same -1.5 mV). The ramp stops at the first drop, so the -1.5 mV is vi's overshoot at that moment, not the shortfall; the review's estimate of the shortfall at ss is 6 to 12 MHz, about 40 to 80 mV of vi, because a band's span inside the window, taken in common over -40, 27 and 125 C, is 102 MHz against an 86 MHz band step, the count's error and the search point's own drift (R29 of the plan's design review, section on the ratio bias, the window monitor and the drift bench). Before the search counted at the search level, every ramp at ss held (CI run of b847fec), with 4.03 GHz kept in band 1. No attempt to widen the integral path's span has been made yet |
 | `lacus:spec:static_phase_error_mismatch` | two recorded attempts with a matched pfd. The first-cut pfd, read at vi 0.8, 1.2 and 1.5 V with its own bias, pfd and pump pair at each point: sample 4 gives 43.3 ps at vi 0.8 V against 40 ps and the other nine 8.3 to 39.4 ps, 8.3 ps without mismatch (pump bench at tt with 10 samples, CI run of 85938ce; the same figures in the sign-off run of fc8ac80). The spread is the pfd's, not one vi point's: over 40 seeds at tt the first cut's up and dn pulses differ by 21.3 ps sigma and div-to-dn less ref-to-up by 16.7 ps, 12.0 ps of it from the output paths (benches/pfd.py --mismatch 40). A pfd with fourfold output paths, paired flip-flops and an a21boi reset gave 7.1 to 23.3 ps over the ten samples (CI run of 496e6e6), but with it only 10 of the 18 open-loop pilot decks of the sign-off run of fc8ac80 that ran converge by dynamic gmin stepping, against 19 of 19 with the first cut and 18 with the first cut's lines reordered. The cause is the pilots' undefined divider state, not one change of the pfd: with div, q0 and q1 held low at the operating point the resized cell converged in all 19 and the loop bench ran to its end at ff, tt and ss in a copy of the tree (28 ns pilots at ff and ss), so the resized cell waits on that change to the loop bench (note on the pfd's output paths). These figures are read with ref and div through identical inverter chains; at the top level div leaves the TSPC stage with slower edges, which adds to the static phase error, so the top level's figure is larger |
 | `varactor_device` | the varactors are pfet_01v8_lvt, the low-threshold flavour of the thin-oxide 1.8 V pfet, where the specification names pfet_01v8; three recorded attempts with pfet_01v8 as the proportional varactor, each read at its point of 92% of peak gain against the 0.96 to 1.37 V that the replica can use (trial copies of the schematic core in band 3 on the working tree of 2026-12-24 on fc8ac80; note on the thin-oxide pfet as the varactor): n-well on vdd, 1.49 V at tt and 1.54 V or above at ss, -40 C, 1.71 V; n-well on 0.75 vdd, 1.40 and 1.46 V, with the source and drain junction drawing 12 uA a varactor at vp 1.8 V at ff and 125 C; l = 0.15 um in 0.5 um fingers, 1.00 to 1.36 V at ss and ff on 1.71 V and at tt from -40 to 125 C (13 mV under the ceiling at ss, -40 C), but 1.38 V or above at ff, -40 C on 1.89 V, where the pumps' range has not been measured. The third is not adopted: it needs the varactor rows redrawn, the bands re-centred, the replica and the integral varactors changed and a run on the extracted core |
 | `crossing_pump_cold` | at ss, 1.71 V and -40 C the static phase error fails 40 ps at the window's bottom and top with div from the top level's TSPC stage and ref from the loop bench's 100 ps ramp through 50 ohm; no bench of the project reads that case yet. At ss, -40 C, 1.71 V and 0.855 V the pump bench, with ref and div through identical inverter chains, reads no static error: the integral charge of the offset deck's first skew dips by 0.108 fC in one cycle at every vi, over the bench's 0.1 fC settling limit (benches/pump.py --corner ss --temp -40 --vdd 1.71 --vosc 0.855 on the working tree of 2026-12-24 on fc8ac80; note on the crossings) |
